@@ -1,0 +1,34 @@
+# wachi-sampler build and verification
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/pll.toml
+
+.PHONY: setup cosim test test-python test-rtl signoff ring lock plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+cosim:
+	bash tools/build_cosim.sh
+
+test-python: setup
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+test: test-python test-rtl signoff
+
+ring: setup
+	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+
+lock: setup cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* Switched-load reference DTC
+
+.subckt dtc vdd vss in code0 code1 code2 code3 code4 code5 out
+
+* reference inverter
+Npref load in vdd vdd pmos_lvt nfin=2 $ 2 fins: the falling input edge is not timed
+Nnref load in vss vss nmos_lvt nfin=4 $ 4 fins: steep edge at code 0
+Cload load vss {wire}
+
+* binary load
+* An off switch leaves its plate floating on its own junction and wire load,
+* which still couples part of the capacitor. The capacitors are therefore
+* larger than binary at the low bits, so that the difference between on
+* and off, and not the capacitor, doubles from bit to bit.
+Cbit0 load bottom0 {0.17f*cscale}
+Cbit1 load bottom1 {0.28f*cscale}
+Cbit2 load bottom2 {0.54f*cscale}
+Cbit3 load bottom3 {0.83f*cscale}
+Cbit4 load bottom4 {1.57f*cscale}
+Cbit5 load bottom5 {3.03f*cscale}
+Nsw0 bottom0 code0 vss vss nmos_lvt nfin=1 $ 1 fin: smallest switch
+Nsw1 bottom1 code1 vss vss nmos_lvt nfin=1 $ 1 fin: smallest switch
+Nsw2 bottom2 code2 vss vss nmos_lvt nfin=1 $ 1 fin: smallest switch
+Nsw3 bottom3 code3 vss vss nmos_lvt nfin=2 $ 2 fins: scaled with the capacitor
+Nsw4 bottom4 code4 vss vss nmos_lvt nfin=4 $ 4 fins: scaled with the capacitor
+Nsw5 bottom5 code5 vss vss nmos_lvt nfin=8 $ 8 fins: scaled with the capacitor
+Cbottom0 bottom0 vss {wire}
+Cbottom1 bottom1 vss {wire}
+Cbottom2 bottom2 vss {wire}
+Cbottom3 bottom3 vss {wire}
+Cbottom4 bottom4 vss {wire}
+Cbottom5 bottom5 vss {wire}
+
+* restoring inverter
+Nprest out load vdd vdd pmos_lvt nfin=3 $ 3 fins: 4-fin inverter load
+Nnrest out load vss vss nmos_lvt nfin=3 $ 3 fins: 4-fin inverter load
+Cout out vss {wire}
+.ends

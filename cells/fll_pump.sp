@@ -1,0 +1,89 @@
+* Dead-zone helper pump with escape flag
+
+.subckt fll_pump vdd vss up dn en ibias vctrl escape
+
+* dead-zone delay, rises late and clears at once
+* x1 discharges through R1 while up or dn is high and precharges when both are low.
+Np1 n1 up vdd vdd pmos_lvt nfin=1
+Np2 x1 dn n1 vdd pmos_lvt nfin=1
+Nn1 m1 up vss vss nmos_lvt nfin=1
+Nn2 m1 dn vss vss nmos_lvt nfin=1
+R1 x1 m1 {70k*rscale}
+C1 x1 vss {7f*cscale}
+Np3 d1 x1 vdd vdd pmos_lvt nfin=1
+Nn3 d1 x1 vss vss nmos_lvt nfin=1
+
+* second delay, the escape window
+Np4 x2 d1 vdd vdd pmos_lvt nfin=1
+Nn4 m2 d1 vss vss nmos_lvt nfin=1
+R2 x2 m2 {70k*rscale}
+C2 x2 vss {7f*cscale}
+Np5 d2 x2 vdd vdd pmos_lvt nfin=1
+Nn5 d2 x2 vss vss nmos_lvt nfin=1
+
+* escape stretch, rises at once and holds about 2.5 ns
+Np6 x3 d2 m3 vdd pmos_lvt nfin=1
+R3 vdd m3 {150k*rscale}
+Nn6 x3 d2 vss vss nmos_lvt nfin=1
+C3 x3 vss {18f*cscale}
+Np7 escape x3 vdd vdd pmos_lvt nfin=1
+Nn7 escape x3 vss vss nmos_lvt nfin=1
+
+* up switch drive, low while up, d1 and en are high
+Np8 gupb up vdd vdd pmos_lvt nfin=1
+Np9 gupb d1 vdd vdd pmos_lvt nfin=1
+Np10 gupb en vdd vdd pmos_lvt nfin=1
+Nn8 gupb up n2 vss nmos_lvt nfin=1
+Nn9 n2 d1 n3 vss nmos_lvt nfin=1
+Nn10 n3 en vss vss nmos_lvt nfin=1
+
+* bias, diode at ibias and a copy for the sink
+* 2 fins in series pairs: longer channel for matching and output resistance
+Np11 ibias ibias n4 vdd pmos_lvt nfin=2
+Np12 n4 ibias vdd vdd pmos_lvt nfin=2
+Np13 nd ibias n5 vdd pmos_lvt nfin=2
+Np14 n5 ibias vdd vdd pmos_lvt nfin=2
+Nn11 nd nd n6 vss nmos_lvt nfin=2
+Nn12 n6 nd vss vss nmos_lvt nfin=2
+
+* up source, two switches in series to cut leakage while off
+Np15 s1 ibias n7 vdd pmos_lvt nfin=2
+Np16 n7 ibias vdd vdd pmos_lvt nfin=2
+Np17 s2 gupb s1 vdd pmos_lvt nfin=1
+Np18 vctrl gupb s2 vdd pmos_lvt nfin=1
+
+* down sink, en twice in the switch stack for the same reason
+Nn13 vctrl dn s3 vss nmos_lvt nfin=1
+Nn14 s3 d1 s4 vss nmos_lvt nfin=1
+Nn15 s4 en s5 vss nmos_lvt nfin=1
+Nn16 s5 en s6 vss nmos_lvt nfin=1
+Nn17 s6 nd n8 vss nmos_lvt nfin=2
+Nn18 n8 nd vss vss nmos_lvt nfin=2
+
+* wire loads
+C4 n1 vss {wire}
+C5 x1 vss {wire}
+C6 m1 vss {wire}
+C7 d1 vss {wire}
+C8 x2 vss {wire}
+C9 m2 vss {wire}
+C10 d2 vss {wire}
+C11 x3 vss {wire}
+C12 m3 vss {wire}
+C13 escape vss {wire}
+C14 gupb vss {wire}
+C15 n2 vss {wire}
+C16 n3 vss {wire}
+C17 n4 vss {wire}
+C18 nd vss {wire}
+C19 n5 vss {wire}
+C20 n6 vss {wire}
+C21 s1 vss {wire}
+C22 n7 vss {wire}
+C23 s2 vss {wire}
+C24 s3 vss {wire}
+C25 s4 vss {wire}
+C26 s5 vss {wire}
+C27 s6 vss {wire}
+C28 n8 vss {wire}
+.ends fll_pump

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, from the requirement and the plan alone, by working concrete cases at the worst corner. A second reading of the plan against the specification added cases R10 to R14. Each row gives the failing case, its severity, the fix and what covers it now. "Not yet built" means that the part which carries the fix comes later, and the case is listed in ``signoff/pending`` with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the tap truncated and the DTC adding ``G*f``, the sampling error ramps from 0 to 13 ps at 1.95 MHz on N = 19.1875 + 2^-12 at tt, the LMS correlation is positive for every G, and G runs to a rail.
+     - serious
+     - Round the tap up when ``r[10:0]`` is not zero and let the DTC add the rest of the step, ``G*(2^11 - r[10:0])/2^11``. The LMS regressor becomes ``1 - f``.
+     - ``tests/rtl/frac_acc_tb.sv`` (every tap boundary and the values beside it). The pidtc bench and the model's cold start are not yet built.
+   * - R2
+     - On N = 19.1875 the residue is always a multiple of T/16, the regressor is constant, and a comparator offset walks G to a rail while the loop is locked.
+     - serious
+     - Update G only when ``f`` is not zero and ``|(1 - f) - 1/2| > 1/8``, otherwise hold it.
+     - Not yet built (``dtc_lms``).
+   * - R3
+     - A crossover of 8 MHz with the zero at a quarter of it gives 2.1 to 2.2 dB of peaking at ff, because R*C1 falls to 0.64 of nominal while the bias holds gm*R.
+     - serious
+     - Cross over at 5.5 MHz with the zero at a tenth of it and C2 = C1/30 (R = 10 kOhm, C1 = 29 pF, C2 = 1 pF). Both rows then hold from 0.52 to 1.94 times nominal loop gain at every RC corner.
+     - ``cells/loop_filter.sp`` carries these values. The bandwidth and peaking rows need the model, not yet built.
+   * - R4
+     - One dead zone served release and escape. After the hand-over the sampling loop moves the ring up to 104 ps to its nearest crossing, a quarter of the divider positions leave the zone, the FLL pump fights the sampling loop, and lock is never declared.
+     - serious
+     - The FLL pump is switched off when the sampling loop runs. Lock is judged on a separate escape window of twice the dead zone, built of the same delay cells.
+     - ``cells/fll_pump.sp`` flags escapes whether or not the pump is enabled, and the loop bench counts them over its last 20 reference cycles. The sequencer is not yet built.
+   * - R5
+     - A 5-bit bank cannot cover the ss to ff speed spread with a top band step below 7 %, and a rounded count can end the band search one band off with no way out.
+     - serious
+     - A 6-bit bank with its top step at most 5.7 % at ss. The search compares 10 times the count with 32*N exactly, and ``vctrl_mon`` lets the sequencer step one band when Vctrl leaves its window.
+     - The ring bench (range and overlap rows at -40 and 125 C). The band search and sequencer are not yet built.
+   * - R6
+     - A 5-bit duty code at 0.4 % a step spans only +-6.2 %.
+     - serious
+     - A wider code, see R13.
+     - Not yet built.
+   * - R7
+     - An up/down duty walk takes 1.5 to 2.3 CPU-hours a corner.
+     - serious
+     - A binary search in seven steps, one seed and one input duty a run.
+     - Not yet built.
+   * - R8
+     - The whole transistor loop might take 39 minutes a corner.
+     - minor
+     - Measure it in the first loop, and split the run where it exceeds 30 minutes.
+     - The loop bench prints its CPU time (``cpu_s``). The figures are in the README.
+   * - R9
+     - The kit's model cards carry no noise parameters, so ``.noise`` uses the BSIM-CMG defaults.
+     - minor
+     - The jitter estimate names the defaults and shows phase noise by source.
+     - Not yet built.
+   * - R10
+     - The FLL hands over after 16 cycles without a pump pulse, which passes a frequency error up to 1.5 %. At 0.5 % the saturated sampling pump (0.18 uA on average) moves the ring by only 0.06 % through R and 0.2 %/us through C1, so the divider edge drifts out of the escape window and the sequence repeats.
+     - serious
+     - Bypass the dead zone while acquiring, so that the PFD loop settles the frequency, and hand over only when the measured divider drift is inside the sampling loop's lock-in range (about 0.05 %).
+     - Not yet built (sequencer). The transistor lock run starts from preset codes and does not exercise the hand-over.
+   * - R11
+     - At ff (escape window 0.7 ns) on N = 10 + 2^-12 (T = 0.4 ns) the divider edge starts 0.4 ns early after the hand-over and wanders a further period with the residue, so every cycle past r = 0.75 is an escape and a locked loop relocks.
+     - serious
+     - At the hand-over, shift the divider by whole VCO periods to centre its edge, and size the escape window for a full VCO period of wander plus the PFD-to-sampler skew.
+     - Not yet built (sequencer, ``lock_detect``, a long model run at N = 10 + 2^-12).
+   * - R12
+     - A channel written without a reset can freeze ``r[10:0]`` at a value such as 0x200, so ``x`` stays at 3/4, both hold conditions pass, and a comparator offset walks G to a rail. From reset, F = 1 keeps ``x`` on one side for 768 cycles.
+     - serious
+     - Update G only from pairs of cycles on opposite sides of 1/2 that lie within a few reference cycles of each other.
+     - Not yet built (``dtc_lms``). Its bench must include a channel change without reset and F = 1.
+   * - R13
+     - A 6-bit duty code at 0.4 % a step at ss spans +-12.6 % there, but the capacitor spread and faster drivers shrink it to about +-6.7 % at ff, so a 40 % input ends near 47 %.
+     - serious
+     - A 7-bit duty code in ``outbuf``, ``dcc_loop`` and the registers, keeping the 0.4 % step at ss.
+     - Not yet built.
+   * - R14
+     - A chopped one-bit comparator with offset Vos gives contradicting signs for every duty error inside +-Vos. A 3-sigma offset of 21 mV is 1.5 % of duty.
+     - serious
+     - Search the flipping code in each chop state separately and apply the mean of the two codes. Add a duty case with a forced 3-sigma comparator offset.
+     - Not yet built (``duty_det``, ``dcc_loop``).

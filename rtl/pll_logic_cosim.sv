@@ -1,0 +1,62 @@
+// Logic top for ngspice co-simulation
+
+`timescale 1ns / 1ps
+
+module pll_logic_cosim (
+    input  logic [22:0] in,
+    output logic [16:0] out
+);
+
+    // Reset code of the DTC gain, the typical-corner value at 4.8 GHz
+    localparam logic [5:0] DTC_GAIN_RESET = 6'd26;
+
+    logic       ref_clk;
+    logic       rst_n;
+    logic [4:0] n_int;
+    logic [15:0] frac;
+    logic [4:0] ratio;
+    logic [1:0] quad;
+    logic [2:0] pi_code;
+    logic [5:0] dtc_code;
+    logic       div_run;
+    logic       div_rst;
+
+    // Unpack the input vector
+    // d_cosim maps its node lists from the most significant bit, so the
+    // first input node of the instance is in[22] and the last one is ref.
+    assign ref_clk = in[0];
+    assign rst_n   = in[1];
+    assign frac    = in[17:2];
+    assign n_int   = in[22:18];
+
+    frac_acc accumulator (
+        .clk(ref_clk),
+        .rst_n(rst_n),
+        .n_int(n_int),
+        .frac(frac),
+        .dtc_gain(DTC_GAIN_RESET),
+        .ratio(ratio),
+        .quad(quad),
+        .pi_code(pi_code),
+        .dtc_code(dtc_code)
+    );
+
+    // Release the divider on a rising reference edge
+    // This is the one signal launched on the rising edge. The divider then
+    // starts counting in step with a reference edge, and its first reload
+    // falls half a cycle away from the falling edge that launches the ratio.
+    // The flop resets to zero so that div_rst is high from time zero even
+    // where a simulator sees no reset edge at start-up.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            div_run <= 1'b0;
+        else
+            div_run <= 1'b1;
+    end
+
+    assign div_rst = ~div_run;
+
+    // Pack the output vector
+    assign out = {div_rst, dtc_code, pi_code, quad, ratio};
+
+endmodule

@@ -1,0 +1,16 @@
+#!/bin/bash
+# Run the RTL testbenches in Icarus Verilog
+
+set -euo pipefail
+
+out=build/tests
+mkdir -p "$out"
+
+# Compile and run the accumulator testbench
+echo "test-rtl: compiling frac_acc_tb"
+iverilog -g2012 -Wall -o "$out/frac_acc_tb" rtl/frac_acc.sv tests/rtl/frac_acc_tb.sv
+echo "test-rtl: running frac_acc_tb"
+vvp -n "$out/frac_acc_tb" | tee "$out/frac_acc_tb.log"
+
+# Require the summary line, so that a run cut short also fails
+tail -n 1 "$out/frac_acc_tb.log" | grep -Eq '^[0-9]+ passed, 0 failed$'

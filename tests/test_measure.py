@@ -1,0 +1,183 @@
+"""Measurement tests"""
+
+import numpy as np
+import pytest
+
+from wachi import measure
+
+F_REF = 250e6
+RATIO = 19.1875
+PERIOD = 1 / (RATIO * F_REF)
+
+
+def square(frequency, duration, step=0.5e-12, delay=0.0, vdd=0.7):
+    time = np.arange(0, duration, step)
+    phase = (time - delay) * frequency
+    return time, np.where(np.mod(phase, 1.0) < 0.5, vdd, 0.0)
+
+
+def clock_edges(cycles, modulation=None, start=1e-9):
+    count = int(round(cycles * RATIO))
+    edges = start + PERIOD * np.arange(count)
+    if modulation is not None:
+        edges = edges + modulation(edges)
+    return edges
+
+
+# Edges and frequency
+
+def test_edge_times_interpolates_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 0.7, 0.7, 0.0, 0.0])
+    assert measure.edge_times(time, volts, 0.35) == pytest.approx([0.5])
+    assert measure.edge_times(time, volts, 0.35, rising=False) == pytest.approx([2.5])
+
+
+def test_frequency_of_known_square():
+    time, volts = square(4.797e9, 5e-9)
+    assert measure.frequency_hz(time, volts, 0.35) == pytest.approx(4.797e9, rel=1e-3)
+    time, volts = square(2.4e9, 5e-9)
+    assert measure.frequency_hz(time, volts, 0.35) == pytest.approx(2.4e9, rel=1e-3)
+
+
+def test_frequency_needs_edges():
+    time, volts = square(1e9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_hz(time, volts, 0.35)
+    with pytest.raises(ValueError):
+        measure.frequency_hz(time, np.zeros_like(time), 0.35)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(ValueError):
+        measure.edge_times([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError):
+        measure.edge_times([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError):
+        measure.edge_times([0, 1, 2], [0, np.nan, 0], 0.5)
+    with pytest.raises(ValueError):
+        measure.edge_times([], [], 0.5)
+
+
+# Band overlap
+
+def test_overlap_of_known_bands():
+    f_low = np.array([2.0, 2.2, 2.4])
+    f_high = np.array([2.25, 2.45, 2.65])
+    assert measure.band_overlap_pct(f_low, f_high) == pytest.approx(20.0)
+
+
+def test_overlap_picks_worst_pair_in_either_order():
+    f_low = np.array([2.0, 2.2, 2.45])
+    f_high = np.array([2.25, 2.5, 2.75])
+    assert measure.band_overlap_pct(f_low, f_high) == pytest.approx(100 * 0.05 / 0.3)
+    assert measure.band_overlap_pct([2.0, 2.15, 2.4], [2.3, 2.45, 2.7]) == pytest.approx(100 * 0.05 / 0.3)
+
+
+def test_overlap_gap_is_negative():
+    assert measure.band_overlap_pct([2.0, 2.3], [2.2, 2.5]) == pytest.approx(-50.0)
+
+
+def test_overlap_rejects_bad_bands():
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct([2.0], [2.2])
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct([2.0, 2.2], [2.2])
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct([2.2, 2.3], [2.0, 2.5])
+    with pytest.raises(ValueError):
+        measure.band_overlap_pct([2.0, np.nan], [2.2, 2.5])
+
+
+# Lock error
+
+def test_lock_error_of_clean_clock_is_zero():
+    edges = clock_edges(40)
+    assert measure.lock_error_ps(edges, F_REF, RATIO) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lock_error_of_one_late_edge():
+    edges = clock_edges(40)
+    edges[-30] += 4e-12
+    error = measure.lock_error_ps(edges, F_REF, RATIO)
+    count = measure.window(edges, edges[-1] - 20 / F_REF, edges[-1]).size
+    assert error == pytest.approx(4.0 * (1 - 1 / count), rel=1e-6)
+    edges[-30] -= 8e-12
+    assert measure.lock_error_ps(edges, F_REF, RATIO) == pytest.approx(error, rel=1e-6)
+
+
+def test_lock_error_sees_sine_amplitude():
+    edges = clock_edges(60, lambda t: 3e-12 * np.sin(2 * np.pi * 12.5e6 * t))
+    assert measure.lock_error_ps(edges, F_REF, RATIO) == pytest.approx(3.0, rel=0.05)
+
+
+def test_lock_error_sees_wrong_frequency():
+    edges = clock_edges(40)
+    stretched = edges[0] + (edges - edges[0]) * (1 + 2e-4)
+    assert measure.lock_error_ps(stretched, F_REF, RATIO) > 5.0
+
+
+def test_lock_error_looks_only_at_last_cycles():
+    edges = clock_edges(60)
+    edges[:100] += 50e-12
+    assert measure.lock_error_ps(edges, F_REF, RATIO) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lock_error_fails_on_missing_edge():
+    edges = np.delete(clock_edges(40), -25)
+    with pytest.raises(ValueError):
+        measure.lock_error_ps(edges, F_REF, RATIO)
+    with pytest.raises(ValueError):
+        measure.lock_error_ps([], F_REF, RATIO)
+
+
+# Reference spur
+
+def spur_of(amplitude, frequency=F_REF):
+    edges = clock_edges(40, lambda t: amplitude * np.sin(2 * np.pi * frequency * t + 0.3))
+    return measure.ref_spur_dbc(edges, F_REF, RATIO)
+
+
+def test_spur_of_known_phase_tone():
+    beta = 2 * np.pi * 0.1e-12 / PERIOD
+    assert spur_of(0.1e-12) == pytest.approx(20 * np.log10(beta / 2), abs=0.1)
+
+
+def test_spur_doubles_with_amplitude():
+    assert spur_of(0.2e-12) - spur_of(0.1e-12) == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ignores_fractional_tone_and_trend():
+    edges = clock_edges(40, lambda t: 2e-12 * np.sin(2 * np.pi * F_REF / 16 * t) + 0.2e-12 * t / 160e-9 + 0.1e-12 * np.sin(2 * np.pi * F_REF * t))
+    beta = 2 * np.pi * 0.1e-12 / PERIOD
+    assert measure.ref_spur_dbc(edges, F_REF, RATIO) == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_spur_fails_without_edges():
+    with pytest.raises(ValueError):
+        measure.ref_spur_dbc(clock_edges(2), F_REF, RATIO)
+    with pytest.raises(ValueError):
+        measure.ref_spur_dbc(clock_edges(40), F_REF, RATIO, cycles=10)
+    with pytest.raises(ValueError):
+        measure.ref_spur_dbc(np.delete(clock_edges(40), -5), F_REF, RATIO)
+
+
+# Power and pulses
+
+def test_average_power_of_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 10e-3, 20e-3)
+    assert measure.average_power_mw(time, current, 0.7, 0, 5e-9) == pytest.approx(7.0, rel=1e-3)
+    assert measure.average_power_mw(time, current, 0.7, 6e-9, 10e-9) == pytest.approx(14.0, rel=1e-3)
+
+
+def test_average_power_window_must_lie_inside():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        measure.average_power_mw(time, np.ones_like(time), 0.7, 5e-9, 20e-9)
+
+
+def test_count_pulses_in_window():
+    time, volts = square(1e9, 10e-9)
+    assert measure.count_pulses(time, volts, 0.35, 2.1e-9, 6.1e-9) == 4
+    assert measure.count_pulses(time, np.zeros_like(time), 0.35, 0, 9e-9) == 0

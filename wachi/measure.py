@@ -1,0 +1,141 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+def _series(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("time and values must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    return time, values
+
+
+def edge_times(time, volts, level, rising=True):
+    """Crossing times of level, linearly interpolated."""
+    time, volts = _series(time, volts)
+    above = volts > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency_hz(time, volts, level, skip=2):
+    """Mean frequency from the rising crossings after the first skip of them."""
+    edges = edge_times(time, volts, level)[skip:]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} rising edges after skipping {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_overlap_pct(f_low, f_high):
+    """Worst overlap of adjacent bands, as a share of the narrower band's span.
+
+    Each band tunes from f_low[b] to f_high[b]. The overlap of bands b and b+1
+    is the length of their common interval, negative for a gap.
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.ndim != 1 or f_low.shape != f_high.shape or f_low.size < 2:
+        raise ValueError("need two or more bands, with a low and a high frequency each")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high))):
+        raise ValueError("band frequency is not finite")
+    if np.any(f_low <= 0) or np.any(f_high <= f_low):
+        raise ValueError("every band needs 0 < f_low < f_high")
+    span = f_high - f_low
+    common = np.minimum(f_high[:-1], f_high[1:]) - np.maximum(f_low[:-1], f_low[1:])
+    return float(np.min(100.0 * common / np.minimum(span[:-1], span[1:])))
+
+
+def grid_deviation(edges, period):
+    """Deviation of each edge from the best-fitting grid of the given period.
+
+    The grid's phase is the mean offset. Every edge must fall in its own
+    period: a missing or extra edge raises ValueError.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError("need three or more finite edge times")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    steps = np.diff(edges) / period
+    if np.any(np.abs(steps - 1) > 0.5):
+        raise ValueError("an edge is missing or extra: spacing of %.3f periods" % steps[np.argmax(np.abs(steps - 1))])
+    offset = edges - edges[0] - period * np.arange(edges.size)
+    return offset - offset.mean()
+
+
+def window(edges, t_start, t_stop):
+    """Edges inside [t_start, t_stop]."""
+    edges = np.asarray(edges, dtype=float)
+    if not t_stop > t_start:
+        raise ValueError("empty window")
+    return edges[(edges >= t_start) & (edges <= t_stop)]
+
+
+def lock_error_ps(edges, f_ref, ratio, cycles=20):
+    """Largest deviation of the output edges from an ideal grid at ratio * f_ref over the last cycles."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no edges")
+    last = edges[-1]
+    recent = window(edges, last - cycles / f_ref, last)
+    deviation = grid_deviation(recent, 1.0 / (ratio * f_ref))
+    return float(np.max(np.abs(deviation)) * 1e12)
+
+
+def ref_spur_dbc(edges, f_ref, ratio, cycles=16):
+    """Sideband at f_ref offset from the carrier, from the timing of the last edges.
+
+    The window holds exactly cycles * ratio output periods, which must be a
+    whole number, so every fractional tone of that channel falls on its own
+    bin and does not leak into the reference bin. The phase of each edge is
+    2*pi*deviation/period, and a phase tone of amplitude beta gives sidebands
+    of beta/2 against the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    count = cycles * ratio
+    if abs(count - round(count)) > 1e-6:
+        raise ValueError("the spur window must hold a whole number of output periods")
+    count = int(round(count))
+    if edges.size < count or count < 4 * cycles:
+        raise ValueError(f"need the last {count} edges, have {edges.size}")
+    period = 1.0 / (ratio * f_ref)
+    deviation = grid_deviation(edges[-count:], period)
+    phase = 2 * np.pi * deviation / period
+    index = np.arange(count)
+    tone = 2.0 / count * np.sum(phase * np.exp(-2j * np.pi * cycles * index / count))
+    beta = abs(tone)
+    if beta == 0:
+        raise ValueError("no phase modulation at all: the edges are not from a simulation")
+    return float(20 * np.log10(beta / 2))
+
+
+def average_power_mw(time, supply_current, vdd, t_start, t_stop):
+    """Mean of vdd times the current drawn from the supply over [t_start, t_stop]."""
+    time, supply_current = _series(time, supply_current)
+    if not (time[0] <= t_start < t_stop <= time[-1]):
+        raise ValueError("power window lies outside the waveform")
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("too few points in the power window")
+    t = time[inside]
+    i = supply_current[inside]
+    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
+    return float(vdd * charge / (t[-1] - t[0]) * 1e3)
+
+
+def count_pulses(time, volts, level, t_start, t_stop):
+    """Rising crossings of level inside [t_start, t_stop]."""
+    edges = edge_times(time, volts, level)
+    return int(window(edges, t_start, t_stop).size)
