@@ -15,10 +15,11 @@ FRAC = 0x3000
 RATIO = N_INT + FRAC / 2**16
 F_TARGET = RATIO * F_REF
 PHASE_ERROR = 30e-12
-RESET_RELEASE = 6e-9
-LOOP_RELEASE = 14e-9
+RESET_RELEASE = 2e-9
+LOOP_RELEASE = 8e-9
 CYCLES = 100
 MAX_STEP = "4p"
+WHOLE_LOOP_CORNERS = ["tt"]
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
           "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf"]
@@ -106,7 +107,8 @@ def find_preset(settings, stand_ins):
         points.append((vctrl, frequency))
         if abs(frequency / F_TARGET - 1) < 2e-4:
             break
-    gain = (f_high - f_low) / (high - low) / F_TARGET
+    (v1, f1), (v2, f2) = points[-2:]
+    gain = (f2 - f1) / (v2 - v1) / F_TARGET
     return band, points[-1][0], gain
 
 
@@ -179,21 +181,25 @@ def run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, name):
 
 
 def align(settings, stand_ins, band, vpreset, gain):
-    """Trim the preset voltage on the whole deck, then place the reference so the first sample after release is 30 ps early."""
+    """Trim the preset voltage on the whole deck, and place the reference so the first sample after release is 30 ps early.
+
+    The trim changes the ring's phase at release by the frequency step times
+    the release time, which is added to the measured sampling error.
+    """
     vdd = settings["vdd"]
-    stop = LOOP_RELEASE + 2 * T_REF
+    stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
-    for attempt in range(2):
-        wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, f"align{attempt}")
-        frequency = measure.frequency_hz(wave["time"], wave["p0"], vdd / 2, skip=int(4e-9 * F_TARGET))
-        say(f"held at {vpreset:.5f} V the ring runs at {frequency / 1e9:.5f} GHz")
-        if abs(frequency / F_TARGET - 1) < 2e-4:
-            break
-        vpreset += (F_TARGET / frequency - 1) / gain
-        say(f"preset trimmed to {vpreset:.5f} V")
+    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, "align")
+    frequency = measure.frequency_hz(wave["time"], wave["p0"], vdd / 2, skip=int(2e-9 * F_TARGET))
+    step = F_TARGET / frequency - 1
+    vpreset += step / gain
+    say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz; preset trimmed to {vpreset:.5f} V")
     samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
-    ref_delay += error[0] - PHASE_ERROR
-    say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing; reference moved to {ref_delay * 1e12:.1f} ps")
+    first = samples[0]
+    expected = error[0] - step * first
+    ref_delay += expected - PHASE_ERROR
+    say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
+        f"reference moved to {ref_delay * 1e12:.1f} ps")
     return vpreset, ref_delay
 
 
@@ -232,6 +238,10 @@ def main():
         parser.error("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     if stand_ins:
         say(f"behavioural stand-ins: {', '.join(stand_ins)} (not a sign-off run)")
+    if settings["corner"] not in WHOLE_LOOP_CORNERS:
+        raise spice.SimulationError(
+            f"the whole transistor loop is run only at {', '.join(WHOLE_LOOP_CORNERS)}: it takes about 85 CPU-minutes a corner, "
+            f"and the split runs that serve at the other corners are not built yet")
 
     band, vpreset, gain = find_preset(settings, stand_ins)
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V")

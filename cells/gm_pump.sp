@@ -5,7 +5,8 @@
 Nbias ibias ibias vdd vdd pmos_lvt nfin=2 $ 2 fins: reference for the tails
 Ntaila sa ibias vdd vdd pmos_lvt nfin=2 $ 1:1 copy of the bias current
 Ntailb sb ibias vdd vdd pmos_lvt nfin=2 $ 1:1 copy of the bias current
-Rdeg sa sb {395k*rscale}
+* 860k: gm near 2.1 uS, which puts the crossover near 5.5 MHz with the measured ring gain of 0.73 /V
+Rdeg sa sb {860k*rscale}
 
 * input pair
 Ninpa na vhold sa vdd pmos_lvt nfin=4 $ 4 fins: low vsg leaves headroom for the tail

@@ -84,10 +84,10 @@ Cdummy dummy vss {wire}
 * output buffer
 Npbuf1 buf1 x3 vdd vdd pmos_lvt nfin=2 $ 2 fins: light load on the last cell
 Nnbuf1 buf1 x3 vss vss nmos_lvt nfin=2 $ 2 fins: light load on the last cell
-Npbuf2 buf2 buf1 vdd vdd pmos_lvt nfin=5 $ 5 fins: taper of about three
-Nnbuf2 buf2 buf1 vss vss nmos_lvt nfin=5 $ 5 fins: taper of about three
-Npbuf3 out buf2 vdd vdd pmos_lvt nfin=14 $ 14 fins: 32 ps edge into the sampling switch
-Nnbuf3 out buf2 vss vss nmos_lvt nfin=14 $ 14 fins: 32 ps edge into the sampling switch
+Npbuf2 buf2 buf1 vdd vdd pmos_lvt nfin=3 $ 3 fins: taper of about two
+Nnbuf2 buf2 buf1 vss vss nmos_lvt nfin=3 $ 3 fins: taper of about two
+Npbuf3 out buf2 vdd vdd pmos_lvt nfin=6 $ 6 fins: sampled slope near 2e10 V/s, which keeps the detector linear over +-17 ps
+Nnbuf3 out buf2 vss vss nmos_lvt nfin=6 $ 6 fins: sampled slope near 2e10 V/s, which keeps the detector linear over +-17 ps
 Cbuf1 buf1 vss {wire}
 Cbuf2 buf2 vss {wire}
 Cout out vss {wire}

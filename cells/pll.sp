@@ -28,5 +28,15 @@ xfll vdd vss up dn fll_en ibias_fll vctrl escape fll_pump
 xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 
 * output
-xout vdd vss p0 clk_out outbuf
+xout vdd vss p4 clk_out outbuf
+
+* load balance
+* The divider loads p0 and the output buffer p4, so p2 and p6 carry the same
+* 1-fin inverter to keep the quadrature pairs equally loaded.
+Nbalance2n balance2 p2 vss vss nmos_lvt nfin=1
+Nbalance2p balance2 p2 vdd vdd pmos_lvt nfin=1
+Nbalance6n balance6 p6 vss vss nmos_lvt nfin=1
+Nbalance6p balance6 p6 vdd vdd pmos_lvt nfin=1
+Cbalance2 balance2 vss {wire}
+Cbalance6 balance6 vss {wire}
 .ends pll

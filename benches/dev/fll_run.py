@@ -86,7 +86,7 @@ def run(deck, name, folder, cells, overrides=None):
     log = done.stdout + done.stderr
     (folder / f"{path.stem}.log").write_text(log)
     measures, failed = {}, []
-    for key, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", log):
+    for key, value in re.findall(r"(?m)^([a-z]\w*)\s+=\s+([-+0-9.eE]+)", log):
         measures[key] = float(value)
     failed = re.findall(r"(?im)^\s*(?:Error: )?measure\s+(\w+).*(?:failed|out of interval)", log)
     failed += re.findall(r"(?m)^(\w+)\s+=\s+failed", log)

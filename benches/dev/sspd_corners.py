@@ -204,7 +204,7 @@ def transfer_figures(corner):
 
 def leak_figures(corner):
     measures, folder = run("benches/dev/sspd_leak.sp", corner)
-    check_stop(measures, 400e-9, f"leak {corner}")
+    check_stop(measures, 1000e-9, f"leak {corner}")
     worst = {}
     for name, label in (("up", "pump off, vhold = vmid + 0.3 V"),
                         ("down", "pump off, vhold = vmid - 0.3 V"),

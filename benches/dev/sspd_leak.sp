@@ -53,7 +53,7 @@ dc Vctrl2 $&lo $&hi 0.01
 wrdata sspd_leak_f2.dat i(Vctrl2)
 dc Vctrl3 $&lo $&hi 0.01
 wrdata sspd_leak_f3.dat i(Vctrl3)
-tran 0.5n 400n uic
+tran 0.5n 1000n uic
 let endtime = time[length(time)-1]
 print endtime
 let settle = abs(v(xfilter4.zero) - v(pre2))

@@ -48,7 +48,6 @@ let half = 0.5 * supply
 meas tran ref_rise trig v(refout) val=$&low10 rise=3 targ v(refout) val=$&high90 rise=3
 meas tran ref_fall trig v(refout) val=$&high90 fall=3 targ v(refout) val=$&low10 fall=3
 meas tran ref_delay trig v(refin) val=$&half rise=3 targ v(refout) val=$&half rise=3
-meas tran ref_current avg i(Vsup) from=9n to=13n
 let endtime = time[length(time)-1]
 print endtime
 wrdata sspd_levels.dat v(clk) v(vinsrc) v(vmid) v(xsspd.vs) v(vhold) v(clk_h)

@@ -10,7 +10,7 @@ At mid-supply each device of the gate has only about 50 mV of overdrive, so a 1+
 
 ## Fix
 
-The gate was widened to 6+6 fins and Cs cut to 7 fF, with Ch cut to 1.3 fF so that the hold still moves vhold 0.85 of the way to each sample (a pole near 75 MHz). The kT/C noise of 7 fF is 0.77 mV rms, under 0.1 ps at the sampled slope. The sampled slope at small errors is now 2.0e10 V/s and the gain 1.09e4 A/s at tt with the pump at 4.3 uS.
+The gate was widened to 6+6 fins and Cs cut to 7 fF, with Ch cut to 1.3 fF so that the hold still moves vhold 0.85 of the way to each sample (a pole near 75 MHz). The kT/C noise of 7 fF is 0.77 mV rms, under 0.1 ps at the sampled slope. The clk_s inverter got a 4-fin pull-down to sharpen the sampling edge. The sampled slope within 7 ps of lock is now 1.75e10 V/s at tt, and the gain 1.03e4 A/s with the pump at 4.55 uS. At ss (125 C) the slope is 0.96e10 V/s because the 6-fin input buffer itself slows to a 40 ps edge, and a wider gate did not help there.
 
 ## Run
 
