@@ -184,7 +184,9 @@ def align(settings, stand_ins, band, vpreset, gain):
     """Trim the preset voltage on the whole deck, and place the reference so the first sample after release is 30 ps early.
 
     The trim changes the ring's phase at release by the frequency step times
-    the release time, which is added to the measured sampling error.
+    the release time, which is added to the measured sampling error. The pump
+    also pulls vctrl a little through the preset switches, so a second run
+    measures the error again and moves the reference by what is left.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
@@ -195,11 +197,15 @@ def align(settings, stand_ins, band, vpreset, gain):
     vpreset += step / gain
     say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz; preset trimmed to {vpreset:.5f} V")
     samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
-    first = samples[0]
-    expected = error[0] - step * first
+    expected = error[0] - step * samples[0]
     ref_delay += expected - PHASE_ERROR
     say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
         f"reference moved to {ref_delay * 1e12:.1f} ps")
+
+    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, "check")
+    samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
+    ref_delay += error[0] - PHASE_ERROR
+    say(f"check run: first sample after release is {error[0] * 1e12:.1f} ps from its crossing; reference moved to {ref_delay * 1e12:.1f} ps")
     return vpreset, ref_delay
 
 
