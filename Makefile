@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 
-.PHONY: setup cosim test test-python test-rtl signoff ring lock plots clean
+.PHONY: setup cosim test test-python test-rtl signoff ring lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,7 @@ test: test-python test-rtl signoff
 
 ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+	$(PYTHON) tools/plot_ring.py doc/plots/ring_tt.png build/signoff/pll.sim.ring/spec/ring/tt_temp_-40 build/signoff/pll.sim.ring/spec/ring/tt_temp_125
 
 lock: setup cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

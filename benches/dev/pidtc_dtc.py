@@ -9,6 +9,9 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from wachi.measure import edge_times  # noqa: E402
+
 CORNERS = {
     "tt": ("7nm_TT.pm", 0.70, 25, 1.0, 1.0),
     "ss": ("7nm_SS.pm", 0.665, 125, 1.2, 1.2),
@@ -79,14 +82,6 @@ def write_deck(path, corner, temp, data, codes):
     return vdd, stop
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -123,16 +118,16 @@ def main():
         vin, out = raw[:, 1], raw[:, 3]
 
         # measure the rising-edge delay per code
-        edges_in = crossings(t, vin, vdd / 2, True)
-        edges_out = crossings(t, out, vdd / 2, True)
+        edges_in = edge_times(t, vin, vdd / 2, True)
+        edges_out = edge_times(t, out, vdd / 2, True)
         if len(edges_in) != len(codes) + 1 or len(edges_out) != len(codes) + 1:
             sys.exit(f"{data}: {len(edges_in)} input and {len(edges_out)} output edges "
                      f"for {len(codes)} codes")
         delays += list(edges_out[1:] - edges_in[1:])
 
         # output edge at code 0 of this run
-        lo = crossings(t, out, 0.1 * vdd, True)
-        hi = crossings(t, out, 0.9 * vdd, True)
+        lo = edge_times(t, out, 0.1 * vdd, True)
+        hi = edge_times(t, out, 0.9 * vdd, True)
         rise_times.append(hi[1] - lo[lo < hi[1]][-1])
 
     # report

@@ -9,6 +9,9 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from wachi.measure import edge_times  # noqa: E402
+
 CORNERS = {
     "tt": ("7nm_TT.pm", 0.70, 25, 1.0, 1.0),
     "ss": ("7nm_SS.pm", 0.665, 125, 1.2, 1.2),
@@ -93,14 +96,6 @@ def write_deck(path, corner, temp, freq, data, taps, uic=False):
     return vdd, stop
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
 
 def inl(delays, step):
     """Largest deviation from a least-squares line, ideal slope and fitted slope."""
@@ -160,9 +155,9 @@ def main():
         source, out, supply = raw[:, 1], raw[:, 3], raw[:, 9]
 
         # measure delay per tap from the p0 source, both output edges
-        edges_source = crossings(t, source, vdd / 2, True)
+        edges_source = edge_times(t, source, vdd / 2, True)
         for name, rising in (("rise", True), ("fall", False)):
-            edges_out = crossings(t, out, vdd / 2, rising)
+            edges_out = edge_times(t, out, vdd / 2, rising)
             for index in range(len(taps)):
                 begin = START + index * HOLD + SETTLE
                 chosen = edges_out[(edges_out > begin) & (edges_out < START + (index + 1) * HOLD)]
@@ -174,8 +169,8 @@ def main():
         # output edge and supply current over the last window
         window = t > START + (len(taps) - 1) * HOLD + SETTLE
         tw, vw = t[window], out[window]
-        lo = crossings(tw, vw, 0.1 * vdd, True)
-        hi = crossings(tw, vw, 0.9 * vdd, True)
+        lo = edge_times(tw, vw, 0.1 * vdd, True)
+        hi = edge_times(tw, vw, 0.9 * vdd, True)
         rise_times.append(np.mean([h - lo[lo < h][-1] for h in hi if (lo < h).any()]))
         supply_current.append(-np.trapezoid(supply[window], tw) / (tw[-1] - tw[0]))
     # unwrap delays that pass one period
