@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - The whole transistor loop might take 39 minutes a corner.
      - minor
      - Measure it in the first loop, and split the run where it exceeds 30 minutes.
-     - The loop bench prints its CPU time (``cpu_s``). The figures are in the README.
+     - The loop bench prints its CPU time (``cpu_s``). It was 5408 CPU-seconds at tt in the run named in the README, so the whole loop runs at tt only, and the split runs for ss and ff are not yet built.
    * - R9
      - The kit's model cards carry no noise parameters, so ``.noise`` uses the BSIM-CMG defaults.
      - minor

@@ -19,7 +19,28 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn), from one run of `signoff run signoff/pll.toml` on commit 0548fb6, which differs from this one only in documents, plots and the `as_printed` setting of the loop bench. Random jitter is not estimated yet.
+
+| Row | Limit | Value | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| range_low | at most 2.5 GHz | 2.19 GHz, the highest (ff, -40 C) | tt, ss, ff at -40 and 125 C | ring | met |
+| range_high | at least 5.0 GHz | 5.42 GHz, the lowest (ss, 125 C) | tt, ss, ff at -40 and 125 C | ring | met |
+| band_overlap | at least 20 % | 34.6 %, the lowest (ss, -40 C) | tt, ss, ff at -40 and 125 C | ring | met |
+| lock_typical | at most 5 ps | 3.04 ps | tt | loop | met |
+| power | at most 32 mW | 0.594 mW, without the logic | tt | loop | met |
+| ref_spur | at most -35 dBc | -72.8 dBc at tt | tt only | loop | pending, not run at ss and ff |
+| lock_every_corner | at most 5 ps | 3.04 ps at tt | tt only | loop | pending, not run at ss and ff |
+| model_agreement | at most 20 % | none | none | loop | pending, no model yet |
+| inl, dtc_range | 3 ps, 12.5 ps | none | none | pidtc | pending, bench not built |
+| duty | 50 +- 1.5 % | none | none | duty | pending, corrector not built |
+| jitter, jitter_stretch, cold_start, bandwidth, peaking, frac_spur | | none | none | model | pending, model not built |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | none | logic, reset, flow | pending, not built |
+
+The same lock run started 30.7 ps from the lock point, crossed it after 20 reference cycles, and held with zero escapes over the last 20 cycles. The sampled error then sits near -8 ps with a 2 ps ripple at the 16-cycle fractional pattern, which is the detector's static offset and the interpolator's nonlinearity, and the output edges stay within 3.04 ps of an ideal grid.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+![Ring tuning at tt](doc/plots/ring_tt.png)
 
 ## Using the project
 
@@ -73,7 +94,9 @@ The band code, the ratio and the phase codes are full-swing logic levels. A high
 
 The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles and must be zero.
 
-LOOP_CPU
+## CPU time
+
+The loop bench is the longest run. In the run above it took 5408 CPU-seconds at tt on one thread (about 90 minutes), of which the 100-cycle closed loop took about 76 minutes. The netlist holds about 700 BSIM-CMG devices, each evaluation costs about 15 us, and the solver takes about 5 Newton iterations for every time point of 4 ps, so the run costs about 11 CPU-seconds for every nanosecond simulated. That is past the 30 minutes a corner that the whole-loop run may take, so the bench runs the whole loop at tt only and stops with an error at ss and ff. Those corners wait for the split runs (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in lock), which are not built yet. The ring bench took 270 to 346 CPU-seconds a corner and temperature.
 
 ## Documents
 
