@@ -246,7 +246,7 @@ def main():
         say(f"behavioural stand-ins: {', '.join(stand_ins)} (not a sign-off run)")
     if settings["corner"] not in WHOLE_LOOP_CORNERS:
         raise spice.SimulationError(
-            f"the whole transistor loop is run only at {', '.join(WHOLE_LOOP_CORNERS)}: it takes about 85 CPU-minutes a corner, "
+            f"the whole transistor loop is run only at {', '.join(WHOLE_LOOP_CORNERS)}: it takes about 90 CPU-minutes a corner, "
             f"and the split runs that serve at the other corners are not built yet")
 
     band, vpreset, gain = find_preset(settings, stand_ins)
