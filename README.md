@@ -50,8 +50,8 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, runs the closed transistor loop at the typical corner through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. |
-| `make test` | The test command: pytest on the measurement code, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml`. |
+| `make lock` | The main job: builds the co-simulated logic, runs the closed transistor loop at the typical corner through `signoff sim` (about 90 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
+| `make test` | The test command: pytest on the measurement code, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml` (about 95 minutes on 8 cores, set by the loop bench). |
 
 Other targets are `make ring` (the ring bench at typical, both temperatures), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`.
 
