@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn), from one run of `signoff run signoff/pll.toml` on commit 0548fb6, which differs from this one only in documents, plots and the `as_printed` setting of the loop bench. Random jitter is not estimated yet.
+Every figure below is from the schematic (no layout is drawn), from one run of `signoff run signoff/pll.toml` on commit 0548fb6. The commits since then change no cell and no simulated deck: they add `as_printed` for the power figure, raise the loop bench's limit from 100 to 110 minutes, reword the loop bench's error at ss and ff, move the stretch rows to the project's own keys in `signoff/pending`, and touch documents, plots and the behavioural stand-ins. Random jitter is not estimated yet.
 
 | Row | Limit | Value | Corner | Bench | Status |
 |---|---|---|---|---|---|

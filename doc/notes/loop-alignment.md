@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The loop bench trims the preset voltage on the whole deck, then moves the reference so that the first sample after the loop is released lies 30 ps from its crossing. In the first transistor run at tt the first sample came out at 20.8 ps instead of 30 ps.
+The loop bench trims the preset voltage on the whole deck, then moves the reference so that the first sample after the loop is released lies 30 ps from its crossing. In the first transistor run at tt (loop bench run by hand with 3 reference cycles, schematic) the first sample came out at 20.8 ps instead of 30 ps.
 
 ## Cause
 
@@ -11,3 +11,7 @@ While the preset switches hold vctrl, the pump still drives its current into vct
 ## Fix
 
 A second short run with the trimmed preset and the moved reference measures the error again, and the reference is moved by what is left. The trimmed frequency no longer changes between the two runs, so one correction is enough.
+
+## Result
+
+In the loop bench at tt (`signoff run` on commit 0548fb6, schematic) the check run moved the reference by 9.2 ps, and the lock run's first sample lay 30.7 ps from its crossing.
