@@ -4,7 +4,7 @@
 
 * reference inverter
 Npref load in vdd vdd pmos_lvt nfin=2 $ 2 fins: the falling input edge is not timed
-Nnref load in vss vss nmos_lvt nfin=4 $ 4 fins: steep edge at code 0
+Nnref load in vss vss nmos_lvt nfin=2 $ 2 fins: sets the range, at least 12.5 ps at ff
 Cload load vss {wire}
 
 * binary load

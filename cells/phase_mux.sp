@@ -20,16 +20,24 @@ Cquad1b quad1b vss {wire}
 * leading phase
 * Every even phase drives one gate into a and one into b, so a and b see
 * the same load and delay for every quadrant.
-Xa0 vdd vss p0 a sel0 sel0b phase_mux_gate
-Xa1 vdd vss p2 a sel1 sel1b phase_mux_gate
-Xa2 vdd vss p4 a sel2 sel2b phase_mux_gate
-Xa3 vdd vss p6 a sel3 sel3b phase_mux_gate
+Xa0 vdd vss p0 am sel0 sel0b phase_mux_gate
+Xa1 vdd vss p2 am sel1 sel1b phase_mux_gate
+Xa2 vdd vss p4 am sel2 sel2b phase_mux_gate
+Xa3 vdd vss p6 am sel3 sel3b phase_mux_gate
 
 * lagging phase
-Xb0 vdd vss p2 b sel0 sel0b phase_mux_gate
-Xb1 vdd vss p4 b sel1 sel1b phase_mux_gate
-Xb2 vdd vss p6 b sel2 sel2b phase_mux_gate
-Xb3 vdd vss p0 b sel3 sel3b phase_mux_gate
+Xb0 vdd vss p2 bm sel0 sel0b phase_mux_gate
+Xb1 vdd vss p4 bm sel1 sel1b phase_mux_gate
+Xb2 vdd vss p6 bm sel2 sel2b phase_mux_gate
+Xb3 vdd vss p0 bm sel3 sel3b phase_mux_gate
+
+* output buffers
+* The mux gates alone took a and b only to 0.56 V at ss and 5.0 GHz into the
+* first interpolator stage, which then stopped switching in some taps.
+Xbufa vdd vss am a phase_mux_buffer
+Xbufb vdd vss bm b phase_mux_buffer
+Cam am vss {wire}
+Cbm bm vss {wire}
 Ca a vss {wire}
 Cb b vss {wire}
 .ends
@@ -49,4 +57,12 @@ Cselb selb vss {wire}
 .subckt phase_mux_gate vdd vss in out en enb
 Nn in en out vss nmos_lvt nfin=1 $ 1 fin: light load on the ring buffers
 Np in enb out vdd pmos_lvt nfin=1 $ 1 fin: light load on the ring buffers
+.ends
+
+.subckt phase_mux_buffer vdd vss in out
+Np1 mid in vdd vdd pmos_lvt nfin=2 $ 2 fins: light load behind the mux gates
+Nn1 mid in vss vss nmos_lvt nfin=2 $ 2 fins: light load behind the mux gates
+Np2 out mid vdd vdd pmos_lvt nfin=6 $ 6 fins: drives the first interpolator stage
+Nn2 out mid vss vss nmos_lvt nfin=6 $ 6 fins: drives the first interpolator stage
+Cmid mid vss {wire}
 .ends

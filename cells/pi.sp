@@ -1,6 +1,6 @@
 * Pipelined phase interpolator
 
-.subckt pi_cell vdd vss lead lag out load=0 gate=3 lagfins=4
+.subckt pi_cell vdd vss lead lag out load0 load1 load=0 extra=0 gate=3 lagfins=4
 
 * inverter on the leading input
 Npinv out lead vdd vdd pmos_lvt nfin=1 $ 1 fin: weakest leading drive
@@ -10,34 +10,41 @@ Nninv out lead vss vss nmos_lvt nfin=1 $ 1 fin: weakest leading drive
 * Every pull-up path needs lead low and every pull-down path needs lead high,
 * so the lagging input only adds drive after lead has switched and the two
 * inputs never fight.
-Npgate up lead vdd vdd pmos_lvt nfin={gate} $ set per stage: mid cell lands at half spacing
-Nplag out lag up vdd pmos_lvt nfin={lagfins} $ gate+1: lag input loads like the lead input
-Nnlag out lag down vss nmos_lvt nfin={lagfins} $ gate+1: lag input loads like the lead input
-Nngate down lead vss vss nmos_lvt nfin={gate} $ set per stage: mid cell lands at half spacing
+Npgate up lead vdd vdd pmos_lvt nfin={gate} $ set per stage: sets the stack's share against the inverter
+Nplag out lag up vdd pmos_lvt nfin={lagfins} $ set per stage: sets the stack's share against the inverter
+Nnlag out lag down vss nmos_lvt nfin={lagfins} $ set per stage: sets the stack's share against the inverter
+Nngate down lead vss vss nmos_lvt nfin={gate} $ set per stage: sets the stack's share against the inverter
 
 * integrating load
 * The output edge must last longer than half the input spacing, or the mid
-* cell crosses before the lagging input has added its charge.
+* cell crosses before the lagging input has added its charge. The spacing
+* scales with the period, so the load code adds extra and 2*extra with it.
 Cload out vss {load*cscale}
+Cbit0 out bottom0 {extra*cscale}
+Cbit1 out bottom1 {2*extra*cscale}
+Nsw0 bottom0 load0 vss vss nmos_lvt nfin=2 $ 2 fins: RC well inside the cell's edge
+Nsw1 bottom1 load1 vss vss nmos_lvt nfin=4 $ 4 fins: twice bit 0, as its capacitor
+Cbottom0 bottom0 vss {wire}
+Cbottom1 bottom1 vss {wire}
 Cup up vss {wire}
 Cdown down vss {wire}
 Cout out vss {wire}
 .ends
 
 .subckt pi_gate vdd vss in out en enb
-Nn in en out vss nmos_lvt nfin=1 $ 1 fin: same path for every code
-Np in enb out vdd pmos_lvt nfin=1 $ 1 fin: same path for every code
+Nn in en out vss nmos_lvt nfin=2 $ 2 fins: full swing at ss and 5 GHz, same path for every code
+Np in enb out vdd pmos_lvt nfin=2 $ 2 fins: full swing at ss and 5 GHz, same path for every code
 .ends
 
-.subckt pi_stage vdd vss x y sel selb x_next y_next load=0 gate=3 lagfins=4
+.subckt pi_stage vdd vss x y sel selb x_next y_next load0 load1 load=0 extra=0 gate=3 lagfins=4
 
 * end and mid cells
-* Both inputs see the same gate load for every code, and every cell output
+* Each input sees the same gate load for every code, and every cell output
 * drives exactly one gate, so the code never shifts a pair.
-Xendx vdd vss x x endx pi_cell load={load} gate={gate} lagfins={lagfins}
-Xmidx vdd vss x y midx pi_cell load={load} gate={gate} lagfins={lagfins}
-Xmidy vdd vss x y midy pi_cell load={load} gate={gate} lagfins={lagfins}
-Xendy vdd vss y y endy pi_cell load={load} gate={gate} lagfins={lagfins}
+Xendx vdd vss x x endx load0 load1 pi_cell load={load} extra={extra} gate={gate} lagfins={lagfins}
+Xmidx vdd vss x y midx load0 load1 pi_cell load={load} extra={extra} gate={gate} lagfins={lagfins}
+Xmidy vdd vss x y midy load0 load1 pi_cell load={load} extra={extra} gate={gate} lagfins={lagfins}
+Xendy vdd vss y y endy load0 load1 pi_cell load={load} extra={extra} gate={gate} lagfins={lagfins}
 
 * keep (x, mid) when sel is low, (mid, y) when high
 Xselx0 vdd vss endx x_next selb sel pi_gate
@@ -48,7 +55,7 @@ Cx_next x_next vss {wire}
 Cy_next y_next vss {wire}
 .ends
 
-.subckt pi vdd vss a b code0 code1 code2 out
+.subckt pi vdd vss a b code0 code1 code2 load0 load1 out
 
 * code complements
 Npc0 code0b code0 vdd vdd pmos_lvt nfin=1 $ 1 fin: static code
@@ -62,14 +69,21 @@ Ccode1b code1b vss {wire}
 Ccode2b code2b vss {wire}
 
 * first two stages
-* Stage sizes and loads were tuned on the tap sweep at 4.8 GHz, each stage
-* for half its own input spacing.
-Xstage1 vdd vss a b code2 code2b x1 y1 pi_stage load=3.5f gate=4 lagfins=5
-Xstage2 vdd vss x1 y1 code1 code1b x2 y2 pi_stage load=1.2f gate=2 lagfins=3
+* The load code is set by the logic from the integer part of the ratio, so
+* the integrating loads follow the period:
+*   N_int 10 to 11 (2.5 to 3.0 GHz): load code 3
+*   N_int 12 to 13 (3.0 to 3.5 GHz): load code 2
+*   N_int 14 to 16 (3.5 to 4.25 GHz): load code 1
+*   N_int 17 to 20 (4.25 to 5.0 GHz): load code 0
+* Stage sizes and loads were set on the pidtc tap sweep at 5.0 and 2.5 GHz at
+* tt, ss and ff. Code 0 loads stay small because the cells must still swing
+* fully at ss and 5 GHz.
+Xstage1 vdd vss a b code2 code2b x1 y1 load0 load1 pi_stage load=1.5f extra=1.6f gate=2 lagfins=2
+Xstage2 vdd vss x1 y1 code1 code1b x2 y2 load0 load1 pi_stage load=0.4f extra=1.4f gate=2 lagfins=3
 
 * last stage keeps only the leading edge
-Xendx vdd vss x2 x2 endx pi_cell load=0.5f gate=2 lagfins=3
-Xmidx vdd vss x2 y2 midx pi_cell load=0.5f gate=2 lagfins=3
+Xendx vdd vss x2 x2 endx load0 load1 pi_cell load=0.15f extra=0.45f gate=2 lagfins=2
+Xmidx vdd vss x2 y2 midx load0 load1 pi_cell load=0.15f extra=0.45f gate=2 lagfins=2
 Xsel0 vdd vss endx x3 code0b code0 pi_gate
 Xsel1 vdd vss midx x3 code0 code0b pi_gate
 Cx3 x3 vss {wire}
@@ -77,8 +91,8 @@ Cx3 x3 vss {wire}
 * y2 dummy load
 * The inverter stands in for the cell inputs that y2 no longer drives, so
 * that the last pair keeps the spacing of the others.
-Npdummy dummy y2 vdd vdd pmos_lvt nfin=6 $ 6 fins: gate load of one end cell
-Nndummy dummy y2 vss vss nmos_lvt nfin=6 $ 6 fins: gate load of one end cell
+Npdummy dummy y2 vdd vdd pmos_lvt nfin=6 $ 6 fins: y2 carries the gate load that x2 does
+Nndummy dummy y2 vss vss nmos_lvt nfin=6 $ 6 fins: y2 carries the gate load that x2 does
 Cdummy dummy vss {wire}
 
 * output buffer

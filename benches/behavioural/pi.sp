@@ -1,5 +1,5 @@
 * Behavioural interpolator stand-in
-.subckt pi vdd vss a b code0 code1 code2 out
+.subckt pi vdd vss a b code0 code1 code2 load0 load1 out
 .func on(x) {0.5+0.5*tanh((x-0.35)/0.02)}
 
 * recover the quadrature pair, then rotate by code eighths of a quadrant

@@ -76,7 +76,7 @@ def write_deck(path, corner, temp, freq, data, taps, uic=False):
 
     lines += [
         "Xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 a b phase_mux",
-        "Xpi vdd vss a b code0 code1 code2 out pi",
+        "Xpi vdd vss a b code0 code1 code2 vss vss out pi",
         "",
         "* sampling switch load",
         "Nsn out vsrc vin vss nmos_lvt nfin=4",

@@ -1,0 +1,573 @@
+"""Phase-select, interpolator and DTC runs"""
+
+import math
+import re
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from wachi import measure, spice
+
+TAPS = 32
+CODES = 64
+BANDS = 64
+
+# Interpolator load code against the integer part of the division ratio
+LOAD_CODES = ((10, 11, 3), (12, 13, 2), (14, 16, 1), (17, 20, 0))
+
+STEP = "1p"
+MAX_STEP = "2p"
+LEAD = 1.5e-9
+PIPELINE = 250e-12
+SEARCH_SKIP = 2
+VCTRL_MARGIN = 0.2
+CODE_EDGE = 20e-12
+REF_EDGE = 25e-12
+DTC_MAX_STEP = "3p"
+# The DTC runs at 1 GHz rather than the reference's 250 MHz. Only the sampling
+# edge is timed, and the nodes that load clk_s settle well inside half of 1 ns.
+DTC_PERIOD = 1e-9
+
+# Ring stage levels that start the ring at once, with stage 0 out of step
+RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
+BANK_COUPLING = 0.85
+RAIL_START = 0.12
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
+IDENTIFIER = re.compile(r"\b[a-z_]\w*\b", re.I)
+GLOBAL_NODES = {"0", "gnd"}
+
+
+def load_code(n_int):
+    """Interpolator load code for the integer part of the division ratio."""
+    for low, high, code in LOAD_CODES:
+        if low <= n_int <= high:
+            return code
+    raise ValueError(f"N_int {n_int} lies outside 10 to 20")
+
+
+# Netlist
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line before any statement")
+            lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(re.sub(r"\s*=\s*", "=", stripped))
+    return lines
+
+
+def read_subckts(text):
+    """Subcircuits of a netlist: name -> (ports, default parameters, body lines)."""
+    subckts = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested .subckt {words[1]}")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            params = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            current = (words[1].lower(), ports, params, [])
+        elif key == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            subckts[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            current[3].append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return subckts
+
+
+def subckt_ports(text, name):
+    """Port list of one subcircuit in a netlist."""
+    subckts = read_subckts(text)
+    if name.lower() not in subckts:
+        raise spice.SimulationError(f"subcircuit {name} is not in the netlist")
+    return subckts[name.lower()][0]
+
+
+def evaluate(expression):
+    """Value of a numeric expression with SPICE scale suffixes."""
+    text = expression.strip().strip("{}")
+
+    def number(found):
+        scale = SUFFIX.get((found.group(2) or "").lower(), 1.0)
+        return repr(float(found.group(1)) * scale)
+
+    plain = NUMBER.sub(number, text)
+    if IDENTIFIER.search(plain.replace("e+", "").replace("e-", "")):
+        raise ValueError(f"cannot evaluate '{expression}'")
+    return float(eval(plain, {"__builtins__": {}}, {}))
+
+
+def _substitute(word, values):
+    """Replace subcircuit parameters inside braces by their values."""
+    def inner(found):
+        body = IDENTIFIER.sub(lambda name: f"({values[name.group(0).lower()]})"
+                              if name.group(0).lower() in values else name.group(0), found.group(1))
+        return "{" + body + "}"
+    return re.sub(r"\{([^}]*)\}", inner, word)
+
+
+def _parameter_value(text, values):
+    text = _substitute(text, values)
+    if text.startswith("{"):
+        return text[1:-1]
+    return repr(evaluate(text))
+
+
+class Flattener:
+    """Expands instances into flat device lines, each with its own threshold draw."""
+
+    def __init__(self, netlist_text, seed=None, vt_sigma=0.0):
+        self.subckts = read_subckts(netlist_text)
+        self.seed = seed
+        self.vt_sigma = vt_sigma
+        self.nodes = set()
+        self.devices = 0
+        self.instances = {}
+
+    def delvt(self, name, fins):
+        if self.seed is None:
+            return None
+        # Key the draw on the device's path, so a device keeps its offset in every deck.
+        generator = np.random.default_rng([int(self.seed), zlib.crc32(name.lower().encode())])
+        return generator.standard_normal() * self.vt_sigma / math.sqrt(fins)
+
+    def expand(self, lines, prefix="", nodes=None, values=None):
+        nodes = nodes or {}
+        values = values or {}
+        out = []
+
+        def node(name):
+            lower = name.lower()
+            if lower in nodes:
+                return nodes[lower]
+            if lower in GLOBAL_NODES or not prefix:
+                self.nodes.add(lower)
+                return lower
+            flat = f"{prefix}.{lower}"
+            self.nodes.add(flat)
+            return flat
+
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].lower()
+            path = f"{prefix}.{words[0].lower()}" if prefix else words[0].lower()
+            flat_name = path.replace(".", "_")
+            if kind == "x":
+                positional = [word for word in words[1:] if "=" not in word]
+                overrides = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                name = positional[-1].lower()
+                if name not in self.subckts:
+                    raise ValueError(f"{words[0]}: subcircuit {name} is not in the netlist")
+                ports, defaults, body = self.subckts[name]
+                if len(ports) != len(positional) - 1:
+                    raise ValueError(f"{words[0]}: {len(positional) - 1} nodes for {len(ports)} ports of {name}")
+                inner = {port.lower(): node(net) for port, net in zip(ports, positional[:-1])}
+                params = {key: _parameter_value(value, values) for key, value in defaults.items()}
+                for key, value in overrides.items():
+                    if key not in defaults:
+                        raise ValueError(f"{words[0]}: {name} has no parameter {key}")
+                    params[key] = _parameter_value(value, values)
+                self.instances[path] = (name, inner)
+                out += self.expand(body, path, inner, params)
+            elif kind == "n":
+                params = [_substitute(word, values) for word in words[6:]]
+                fins = 1
+                for index, word in enumerate(params):
+                    if word.lower().startswith("nfin="):
+                        fins = evaluate(word.split("=", 1)[1])
+                        params[index] = f"nfin={int(round(fins))}"
+                offset = self.delvt(flat_name, fins)
+                if offset is not None:
+                    params.append(f"delvtrand={offset:.6g}")
+                self.devices += 1
+                out.append(" ".join([f"N{flat_name}"] + [node(word) for word in words[1:5]]
+                                    + [words[5]] + params))
+            elif kind in "cr":
+                value = _substitute(" ".join(words[3:]), values)
+                out.append(f"{kind.upper()}{flat_name} {node(words[1])} {node(words[2])} {value}")
+            else:
+                raise ValueError(f"{words[0]}: no flat form for this element")
+        return out
+
+
+# Decks
+
+def _run(text, folder, name):
+    """Run a deck; where it stops with a time step too small, run it once more with a tighter charge tolerance.
+
+    At ff the default tolerance (1e-14 C) sometimes stops a run on the
+    control node. 1e-16 C gets through but costs up to twice the time
+    points, so it is kept for the runs that need it, and for every later
+    run of the same bench once one has.
+    """
+    tight = text.replace(".options method=", ".options chgtol=1e-16 method=")
+    if _tolerance["tight"]:
+        return spice.run(tight, folder, name)
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text()
+        if "timestep too small" not in log.lower():
+            raise
+        print(f"[pidtc] {name}: time step too small, running again with chgtol=1e-16", flush=True)
+        _tolerance["tight"] = True
+        return spice.run(tight, folder, name)
+
+
+_tolerance = {"tight": False}
+
+
+def _head(settings, title):
+    return [f"* {title}", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
+
+
+def _tail(step, stop, wrdata, saved, uic=False):
+    # A shunt of 1 GOhm on every node lets the operating point converge at ff,
+    # where the open band switches and the interpolator's stack nodes float.
+    # Gear, because trap stopped with a time step too small at ff, in the
+    # tap sweep on the control node and in the DTC sweep at a reference edge.
+    return [".options method=gear klu rshunt=1e9",
+            f".tran {STEP} {stop:.10g} 0 {step}" + (" uic" if uic else ""),
+            ".control", "set wr_singlescale", "run",
+            f"wrdata {wrdata} " + " ".join(f"v({name})" for name in saved),
+            ".endc", ".end"]
+
+
+def _bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def _level_pwl(levels, times, vdd):
+    """PWL text for a logic level that takes levels[k] from times[k]."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(times[k], levels[k - 1]), (times[k] + CODE_EDGE, levels[k])]
+    return " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points)
+
+
+def _ring_lines(flattener, sspd_ports, band, vctrl, load, with_pi=True):
+    """Ring, mux, interpolator and sampler with the top level's loads on the even phases."""
+    lines = ["Vdd vdd 0 {vdd}",
+             f"Vctrl_source vctrl_source 0 {vctrl:.6g}", "Rctrl vctrl_source vctrl {10k*rscale}",
+             "Cctrl vctrl 0 {1p*cscale}"]
+    for index, bit in enumerate(_bits(band, 6)):
+        lines += [f"Vband{index} band_source{index} 0 {{{bit}*vdd}}", f"Rband{index} band_source{index} band{index} 1k",
+                  f"Cband{index} band{index} 0 {{wire}}"]
+    for index, bit in enumerate(_bits(load, 2)):
+        lines += [f"Vload{index} load_source{index} 0 {{{bit}*vdd}}", f"Rload{index} load_source{index} load{index} 1k",
+                  f"Cload{index} load{index} 0 {{wire}}"]
+
+    # divider, output buffer and balance inverters on the even phases
+    devices = []
+    for phase in (0, 2, 4, 6):
+        devices += [f"Nloadn{phase} pload{phase} p{phase} 0 0 nmos_lvt nfin=1",
+                    f"Nloadp{phase} pload{phase} p{phase} vdd vdd pmos_lvt nfin=1"]
+        lines.append(f"Cpload{phase} pload{phase} 0 {{wire}}")
+    devices += ["xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+                "xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux"]
+    if with_pi:
+        devices.append("xpi vdd 0 phase_a phase_b code0 code1 code2 load0 load1 phase_out pi")
+        devices.append(_sspd_line(sspd_ports, "phase_out", "clk_s", "0", "0"))
+        lines += ["Vmid vmid_source 0 {vdd/2}", "Rmid vmid_source vmid 10k", "Cmid vmid 0 {1f*cscale}",
+                  "Vclk_s clk_s_source 0 {vdd}", "Rclk_s clk_s_source clk_s 1k", "Cclk_s clk_s 0 {1f*cscale}"]
+    else:
+        lines += ["Ca phase_a 0 {2f*cscale}", "Cb phase_b 0 {2f*cscale}"]
+    lines += flattener.expand(devices)
+    return lines
+
+
+def _sspd_line(ports, vin, clk_s, clk_h, clk_c):
+    """Sampler instance by its own port list, with chop held low where it exists."""
+    nets = {"vdd": "vdd", "vss": "0", "vin": vin, "clk_s": clk_s, "clk_h": clk_h, "clk_c": clk_c,
+            "vhold": "vhold", "vmid": "vmid", "chop": "0", "sign": "sign"}
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise spice.SimulationError(f"sampler ports {missing} have no connection in this bench")
+    return "xsspd " + " ".join(nets[port.lower()] for port in ports) + " sspd"
+
+
+def _ring_ic(flattener, vdd, fixed=None):
+    """Start levels of the ring's stage nodes, and of the open band switch nodes below them.
+
+    The levels hold while the operating point is found. An open switch node
+    would otherwise start at vdd and take microseconds to leak down to where
+    it sits in steady state, its peak just below vdd.
+    """
+    start = {f"xring.{node}": level * vdd for node, level in RING_START.items() if f"xring.{node}" in flattener.nodes}
+    if not start:
+        raise spice.SimulationError("the ring has none of the stage nodes a0..b3 to start from")
+    for path, (name, ports) in flattener.instances.items():
+        stage = ports.get("node")
+        if name == "ring_bank" and stage in start:
+            for node in flattener.nodes:
+                if node.startswith(path + ".s"):
+                    start[node] = vdd + BANK_COUPLING * (start[stage] - vdd) - 0.05
+    # The starved rail starts near its running level, or the first step fails.
+    if "xring.vsn" in flattener.nodes:
+        start["xring.vsn"] = RAIL_START
+    start.update(fixed or {})
+    return ".ic " + " ".join(f"v({node})={level:.4g}" for node, level in start.items() if level is not None)
+
+
+def _context(settings):
+    text = Path(settings["netlist"]).read_text()
+    return text, subckt_ports(text, "sspd")
+
+
+# Band and vctrl search
+
+def ring_frequencies(settings, folder, points, seed=None, vt_sigma=0.0, name="search"):
+    """Frequency of the ring with its mux load at each (band, vctrl, stop time), one transient each in one deck."""
+    text, sspd_ports = _context(settings)
+    vdd = settings["vdd"]
+    flattener = Flattener(text, seed, vt_sigma)
+    lines = _head(settings, "ring search")
+    lines += _ring_lines(flattener, sspd_ports, points[0][0], points[0][1], 0, with_pi=False)
+    lines += ["Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd)]
+    lines += [".options method=trap klu rshunt=1e9", ".control", "set wr_singlescale"]
+    for index, (band, vctrl, stop) in enumerate(points):
+        for bit, level in enumerate(_bits(band, 6)):
+            lines.append(f"alter vband{bit} dc={level * vdd:.4g}")
+        lines += [f"alter vctrl_source dc={vctrl:.6g}",
+                  f"tran {STEP} {stop:.6g} 0 {MAX_STEP}",
+                  f"wrdata {name}_{index}.txt v(p1)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    _run("\n".join(lines) + "\n", folder, name)
+    result = []
+    for index, (_, _, stop) in enumerate(points):
+        wave = spice.read_columns(Path(folder) / f"{name}_{index}.txt", ["p1"], stop)
+        result.append(measure.frequency_hz(wave["time"], wave["p1"], vdd / 2, skip=SEARCH_SKIP))
+    return np.array(result)
+
+
+def find_setting(settings, folder, targets, seed=None, vt_sigma=0.0, log=print):
+    """Band and vctrl near each target frequency, from two short decks.
+
+    The first deck runs band 32 and band 63 at mid-window, and band 63 once
+    more 0.1 V higher. The period is taken as linear in the band code between
+    them, and the relative gain of band 63 stands for every band. The second
+    deck runs the band so chosen for each target at mid-window, and vctrl
+    then takes up what is left. The tap sweep measures the frequency it
+    actually gets.
+    """
+    vdd = settings["vdd"]
+    middle = vdd / 2
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    probe = BANDS // 2
+    ends = ring_frequencies(settings, folder, [(probe, middle, 3e-9), (BANDS - 1, middle, 1.5e-9),
+                                              (BANDS - 1, middle + 0.1, 1.5e-9)], seed, vt_sigma, "search_ends")
+    log(f"bands {probe} and {BANDS - 1} at {middle:.3f} V: {ends[0] / 1e9:.3f} and {ends[1] / 1e9:.3f} GHz")
+    slope = (1 / ends[0] - 1 / ends[1]) / (BANDS - 1 - probe)
+    gain = np.log(ends[2] / ends[1]) / 0.1
+
+    def stop(frequency):
+        return round(0.4e-9 + (SEARCH_SKIP + 4) / frequency, 12)
+
+    def band_for(period, band, reference):
+        return int(np.clip(band + round((reference - period) / slope), 0, BANDS - 1))
+
+    bands = [band_for(1 / target, BANDS - 1, 1 / ends[1]) for target in targets]
+    found = ring_frequencies(settings, folder, [(band, middle, stop(target)) for band, target in zip(bands, targets)],
+                             seed, vt_sigma, "search_bands")
+    result = []
+    for band, frequency, target in zip(bands, found, targets):
+        vctrl = middle + np.log(target / frequency) / gain
+        if not low <= vctrl <= high:
+            moved = band_for(1 / target, band, 1 / frequency)
+            frequency = 1 / (1 / frequency - (moved - band) * slope)
+            band = moved
+            vctrl = middle + np.log(target / frequency) / gain
+        vctrl = float(np.clip(vctrl, low, high))
+        log(f"{target / 1e9:.2f} GHz: band {band} at {vctrl:.3f} V")
+        result.append((band, vctrl))
+    return result, found
+
+
+# Tap sweep
+
+def _tap_schedule(period, cycles):
+    """Code change times and the window of every tap."""
+    window = cycles * period
+    return LEAD + window * np.arange(TAPS + 1)
+
+
+def cycles_per_tap(period):
+    """Whole cycles each tap holds, so that the measured edge enters the mux a cycle after the code changes.
+
+    The edge takes up to about 250 ps from the mux to the output at ss, so
+    periods shorter than that need a third cycle.
+    """
+    return 3 if period < PIPELINE else 2
+
+
+def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_sigma=0.0,
+              name="taps", cycles=None, count=TAPS, taps=None):
+    """Delay from the ring to the interpolator output for every tap, and the ring's period.
+
+    Each tap holds for a whole number of cycles, and its delay is taken from
+    the last rising crossing at the output before the next code change to the
+    rising crossing of p1 before it. The odd phases carry no mux load, so p1 keeps
+    its timing whichever phase the mux picks.
+    """
+    text, sspd_ports = _context(settings)
+    vdd = settings["vdd"]
+    flattener = Flattener(text, seed, vt_sigma)
+    cycles = cycles or cycles_per_tap(period_guess)
+    taps = np.arange(count) if taps is None else np.asarray(taps)
+    count = taps.size
+    starts = _tap_schedule(period_guess, cycles)[:count + 1]
+    stop = float(starts[-1])
+    lines = _head(settings, f"tap sweep near {1 / period_guess / 1e9:.2f} GHz")
+    lines += _ring_lines(flattener, sspd_ports, band, vctrl, load)
+    codes = {"quad1": taps >> 4 & 1, "quad0": taps >> 3 & 1,
+             "code2": taps >> 2 & 1, "code1": taps >> 1 & 1, "code0": taps & 1}
+    for port, levels in codes.items():
+        lines += [f"V{port} {port}_source 0 pwl({_level_pwl(levels, starts[:-1], vdd)})",
+                  f"R{port} {port}_source {port} 1k", f"C{port} {port} 0 {{wire}}"]
+    step = f"{min(period_guess / 50, 4e-12):.3g}"
+    lines += [_ring_ic(flattener, vdd, {"vctrl": vctrl, "vmid": vdd / 2, "clk_s": vdd})]
+    lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"])
+    _run("\n".join(lines) + "\n", folder, name)
+    wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
+
+    reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
+    output = measure.edge_times(wave["time"], wave["out"], vdd / 2)
+    reference = reference[reference > LEAD / 2]
+    if reference.size < count * cycles:
+        raise spice.SimulationError(f"{name}: only {reference.size} ring edges")
+    period = float(np.mean(np.diff(reference)))
+    delays = np.empty(count)
+    for index, tap in enumerate(taps):
+        inside = output[(output > starts[index]) & (output <= starts[index + 1])]
+        if inside.size < cycles - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
+            raise spice.SimulationError(f"{name}: {inside.size} output edges while tap {tap} holds")
+        before = reference[reference < inside[-1]]
+        if before.size == 0:
+            raise spice.SimulationError(f"{name}: no ring edge before tap {tap}")
+        delays[index] = inside[-1] - before[-1]
+    return unwrap_taps(delays, period), period
+
+
+def unwrap_taps(delays, period):
+    """Delays made to rise through one period, each within half a period of one step past the last."""
+    delays = np.asarray(delays, dtype=float).copy()
+    for tap in range(1, delays.size):
+        expected = delays[tap - 1] + period / TAPS
+        delays[tap] += period * np.round((expected - delays[tap]) / period)
+    return delays
+
+
+# DTC sweep
+
+def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_PERIOD):
+    """Delay from the reference pin to the sampling edge (clk_s falling) for every DTC code, relative to code 0.
+
+    The codes change on the falling reference edge, as the logic launches
+    them, and code 0 runs twice first so that the open capacitor plates start
+    from where they are in use.
+    """
+    text, sspd_ports = _context(settings)
+    vdd = settings["vdd"]
+    flattener = Flattener(text, seed, vt_sigma)
+    codes = np.concatenate([[0], np.arange(CODES)])
+    start = 0.5e-9
+    stop = start + codes.size * period
+    changes = start + period * (np.arange(codes.size) - 0.5)
+    lines = _head(settings, "DTC code sweep")
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vref ref_source 0 pulse(0 {{vdd}} {start:.6g} {REF_EDGE:.3g} {REF_EDGE:.3g} "
+              f"{period / 2 - REF_EDGE:.6g} {period:.6g})",
+              "Rref ref_source ref 200", "Cref ref 0 {1f*cscale}",
+              "Vmid vmid_source 0 {vdd/2}", "Rmid vmid_source vmid 10k", "Cmid vmid 0 {1f*cscale}",
+              "Vvin vin_source 0 {vdd/2}", "Rvin vin_source vin 1k", "Cvin vin 0 {1f*cscale}"]
+    for bit in range(6):
+        lines += [f"Vcode{bit} code_source{bit} 0 pwl({_level_pwl(codes >> bit & 1, changes, vdd)})",
+                  f"Rcode{bit} code_source{bit} dtc{bit} 1k", f"Ccode{bit} dtc{bit} 0 {{wire}}"]
+    devices = ["xrefbuf vdd 0 ref ref_clean refbuf",
+               "xdtc vdd 0 ref_clean dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 ref_delayed dtc",
+               "xtiming vdd 0 ref_delayed clk_s clk_h clk_c pulse sample_timing",
+               _sspd_line(sspd_ports, "vin", "clk_s", "clk_h", "clk_c"),
+               # phase detector clock input and pump pulse input
+               "Npfdn pfd_in ref_clean 0 0 nmos_lvt nfin=2", "Npfdp pfd_in ref_clean vdd vdd pmos_lvt nfin=2",
+               "Npulsen pulse_in pulse 0 0 nmos_lvt nfin=1", "Npulsep pulse_in pulse vdd vdd pmos_lvt nfin=1"]
+    lines += flattener.expand(devices)
+    lines += ["Cpfd pfd_in 0 {wire}", "Cpulse pulse_in 0 {wire}"]
+    # Start from zero, because the sampler's latch has no operating point at ff.
+    lines += _tail(DTC_MAX_STEP, stop, f"{name}.txt", ["ref", "clk_s"], uic=True)
+    _run("\n".join(lines) + "\n", folder, name)
+    wave = spice.read_columns(Path(folder) / f"{name}.txt", ["ref", "clk_s"], stop)
+    edges_in = measure.edge_times(wave["time"], wave["ref"], vdd / 2)
+    edges_out = measure.edge_times(wave["time"], wave["clk_s"], vdd / 2, rising=False)
+    if edges_in.size != codes.size:
+        raise spice.SimulationError(f"{name}: {edges_in.size} reference edges for {codes.size} cycles")
+    delays = []
+    for edge in edges_in:
+        after = edges_out[(edges_out > edge) & (edges_out < edge + period / 2)]
+        if after.size != 1:
+            raise spice.SimulationError(f"{name}: {after.size} sampling edges after the reference edge at {edge:.4g} s")
+        delays.append(after[0] - edge)
+    delays = np.array(delays[1:])
+    return delays - delays[0]
+
+
+# Runs for the model bench
+
+def tap_delays(settings, folder, frequency_hz, load_code, setting=None, log=print):
+    """Delay of each of the 32 taps at one frequency, without mismatch.
+
+    settings is the dict of wachi.spice.environment(); folder is the run
+    folder. The band and vctrl for frequency_hz are found first, then the
+    ring, mux, interpolator (at load_code) and sampler run through every
+    tap of quadrant 0 and the first tap of each other quadrant. Without
+    mismatch the interpolator steps the same way in every quadrant, so the
+    other taps are the first tap of their quadrant plus the steps measured in
+    quadrant 0. Returns (delays, period): the 32 delays in seconds from a
+    rising edge of the ring's phase p1 to the rising crossing at the
+    interpolator output, made to rise through one period, and the ring
+    period measured in the same run. Differences of the delays are what
+    matter; their common offset is p1's place in the ring. setting, a
+    (band, vctrl) pair, skips the search where the caller knows the ring's
+    setting already. At tt and 5.0 GHz it takes about 80 CPU-seconds, of
+    which the search is about 30.
+    """
+    if setting is None:
+        (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
+    quadrant = np.arange(TAPS // 4)
+    taps = np.concatenate([quadrant, TAPS // 4 * np.arange(1, 4)])
+    measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz, load_code,
+                                 name="model_taps", taps=taps)
+    starts = np.concatenate([measured[:1], measured[TAPS // 4:]])
+    delays = (starts[:, None] + measured[:TAPS // 4] - measured[0]).ravel()
+    return unwrap_taps(delays, period), period
+
+
+def dtc_delays(settings, folder):
+    """Delay added by each of the 64 DTC codes, without mismatch.
+
+    settings is the dict of wachi.spice.environment(); folder is the run
+    folder. The reference buffer, DTC, sampler timing and sampler run from
+    a 1 GHz reference with the codes launched on its falling edge, as in
+    dtc_sweep. Returns 64 delays
+    in seconds from the reference pin to the sampling edge (the falling
+    edge of clk_s), less the delay at code 0. At tt it takes about 75
+    CPU-seconds.
+    """
+    return dtc_sweep(settings, folder, name="model_dtc")
