@@ -2,13 +2,18 @@
 .subckt bias vdd vss en ibias_pump ibias_fll vmid vlo vhi
 
 * constant-gm core
-Nn1 vn vn vss vss nmos_lvt nfin=2 $ 2 fins: weak inversion at 0.75 uA
-Nn2 vp vn rs vss nmos_lvt nfin=16 $ 16 fins: ratio 8 to Nn1 sets gm*Rb
-Rb rs vss {106k*rscale}
-Np3a vp vp p3 vdd pmos_lvt nfin=2 $ stacked pair: longer channel, less vdd pull
-Np3b p3 vp vdd vdd pmos_lvt nfin=2 $ stacked pair: longer channel, less vdd pull
-Np4a vn vp p4 vdd pmos_lvt nfin=2 $ matches Np3a
-Np4b p4 vp vdd vdd pmos_lvt nfin=2 $ matches Np3b
+* R1 under Nn1 and its copies sets their ratios, so the outputs carry little of the
+* core's threshold mismatch. Rb - R1 with the 8:1 fin ratio sets gm.
+R1 r1 vss {130k*rscale}
+Nn1 vn vn r1 vss nmos_lvt nfin=16 $ 16 fins: 0.75 uA in weak inversion, 5 mV sigma
+Rb rs vss {240k*rscale}
+Nn2 vp vn rs vss nmos_lvt nfin=128 $ 128 fins: ratio 8 to Nn1 sets gm*Rb
+Rp3 vdd q3 {200k*rscale}
+Np3b p3 vp q3 vdd pmos_lvt nfin=8 $ stacked pair: longer channel, less vdd pull
+Np3a vp vp p3 vdd pmos_lvt nfin=8 $ stacked pair: longer channel, less vdd pull
+Rp4 vdd q4 {200k*rscale}
+Np4b p4 vp q4 vdd pmos_lvt nfin=8 $ matches Np3b
+Np4a vn vp p4 vdd pmos_lvt nfin=8 $ matches Np3a
 
 * start-up and enable
 * The sense device pulls su low once the core runs, so the kick device stays off in
@@ -19,8 +24,10 @@ Nkick vp su vn vss nmos_lvt nfin=1 $ 1 fin: only has to break the zero-current s
 Nen vp en vdd vdd pmos_lvt nfin=1 $ 1 fin: holds the pmos gates off when disabled
 
 * current outputs
-Npump ibias_pump vn vss vss nmos_lvt nfin=2 $ 2 fins: 1:1 copy of Nn1
-Nfll ibias_fll vn vss vss nmos_lvt nfin=14 $ 14 fins: 5 uA at tt
+Rpump rpump vss {130k*rscale}
+Npump ibias_pump vn rpump vss nmos_lvt nfin=16 $ 16 fins: 1:1 copy of Nn1
+Rfll rfll vss {12.8k*rscale}
+Nfll ibias_fll vn rfll vss nmos_lvt nfin=112 $ 112 fins over 12.8k: 5.2 uA at tt, as in the first cut
 
 * sampler midpoint
 * Same 1:1 fin ratio as the interpolator's output inverter, so vmid sits on its threshold.
@@ -47,4 +54,9 @@ Cw8 ibias_fll vss {wire}
 Cw9 vmid vss {wire}
 Cw10 vlo vss {wire}
 Cw11 vhi vss {wire}
+Cw12 r1 vss {wire}
+Cw13 q3 vss {wire}
+Cw14 q4 vss {wire}
+Cw15 rpump vss {wire}
+Cw16 rfll vss {wire}
 .ends bias

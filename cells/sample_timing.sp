@@ -22,6 +22,10 @@ Nsn clk_s clk vss vss nmos_lvt nfin=4 $ 4 fins: fast fall, the sampling edge
 Nsp clk_s clk vdd vdd pmos_lvt nfin=2 $ 2 fins: the rising edge only starts tracking
 Cws clk_s vss {wire}
 
+* comparator start, about 0.05 ns
+X0 vdd vss clk_s d0 sample_timing_inv
+X0b vdd vss d0 d0b sample_timing_inv
+
 * delay to 0.1 ns
 R1 clk_s a1 {10k*rscale}
 C1 a1 vss {8f*cscale}
@@ -46,8 +50,11 @@ C4 a4 vss {19f*cscale}
 X4 vdd vss a4 d4 sample_timing_inv
 
 * output phases
+* The comparator starts before the hold, so it compares the new sample with vhold
+* before the hold gate moves the sample onto it. It stays latched until tracking
+* starts, so its reset kick lands after the pump pulse.
+Xcomp vdd vss d0b clk_s clk_c sample_timing_nor
 Xhold vdd vss d1b d2 clk_h sample_timing_nor
-Xcomp vdd vss d3b clk_s clk_c sample_timing_nor
 Xpulse vdd vss d3b d4 pulse sample_timing_nor
 
 Cw1 a1 vss {wire}
