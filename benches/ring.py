@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring oscillator range and band overlap"""
+"""Ring oscillator range, band overlap and tuning gain"""
 
 import os
 import resource
@@ -8,9 +8,13 @@ import sys
 
 import numpy as np
 
-from wachi.measure import band_overlap_pct, frequency_hz
+from wachi import tuning
+from wachi.measure import average_power_mw, band_overlap_pct, edge_times, frequency_hz
 
 BANDS = 64
+POINTS = 5
+F_SERVED = (2.5e9, 5.0e9)
+F_TARGET = 4.796875e9
 # The step is 2 ps in and above the working range, and 200 points a cycle for
 # bands slower than 2.5 GHz, which holds the frequency within 0.05 % and keeps
 # the slow corner inside its CPU budget.
@@ -21,13 +25,19 @@ PERIODS = 3.4
 MARGIN = 50e-12
 SKIP = 1
 COUPLING = 0.85
-# Stage 0 starts in conflict, so p0 rises within one stage delay and only the
-# first edge is skipped. An open switch node left at vdd would conduct at every
+# Stage 0 starts in conflict, so p0 rises within one stage delay. Some bands
+# ring once more at the start, so the frequency is taken over the last two
+# periods of each run, at least one edge in. An open switch node left at vdd would conduct at every
 # peak and drag the frequency for about 1.5 ns, so it starts below vdd by the
-# swing that its capacitor couples in.
+# swing that its capacitor couples in. The starved rail starts where a short
+# probe run of the top band settled at the same vctrl.
 RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
 BANK_NODES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
+RAIL_GUESS = 0.2
 PROBE_STOP = {0: 4.5e-9, BANDS - 1: 1.0e-9}
+INNER_PROBE_STOP = 1.0e-9
+POWER_SETTLE = 3
+POWER_PERIODS = 12
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -46,10 +56,10 @@ def fail(text):
     sys.exit(1)
 
 
-def netlist(vctrl):
-    """Ring with its PLL loads, vctrl from a filter-like RC, bits through 1 kOhm."""
+def netlist(vctrl, rail):
+    """Ring on its own supply with its top-level loads, vctrl from a filter-like RC, bits through 1 kOhm."""
     start = {f"xring.{node}": level * VDD for node, level in RING_START.items()}
-    start["xring.vsn"] = 0.12
+    start["xring.vsn"] = rail
     start["vctrl"] = vctrl
 
     # Start open switch nodes below vdd by the coupled swing
@@ -62,8 +72,11 @@ def netlist(vctrl):
         f'.include "{HEADER}"',
         f'.include "{NETLIST}"',
         "",
-        "* Supply and controls",
+        "* Supplies, the ring on its own for its power",
+        "Vring vring 0 {vdd}",
         "Vdd vdd 0 {vdd}",
+        "",
+        "* Controls",
         f"Vctrl vsource 0 {vctrl}",
         "Rctrl vsource vctrl {10k*rscale}",
         "Cctrl vctrl 0 {1p*cscale}",
@@ -73,30 +86,41 @@ def netlist(vctrl):
     lines += [
         "",
         "* Ring",
-        "Xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        "Xring vring 0 vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         "",
-        "* Mux inputs, quadrant 0 selected",
+        "* Phase mux, quadrant 0 selected",
+        "* Every even phase drives a 1-fin transmission gate into each mux output.",
     ]
-    for phase in range(8):
-        on = phase in (0, 2)
-        ngate, pgate = ("vdd", "0") if on else ("0", "vdd")
+    for phase in (0, 2, 4, 6):
+        for output in ("a", "b"):
+            on = (phase, output) in ((0, "a"), (2, "b"))
+            node = output if on else f"mux{phase}{output}"
+            ngate, pgate = ("vdd", "0") if on else ("0", "vdd")
+            lines += [
+                f"Nmux{phase}{output}n p{phase} {ngate} {node} 0 nmos_lvt nfin=1",
+                f"Nmux{phase}{output}p p{phase} {pgate} {node} vdd pmos_lvt nfin=1",
+            ]
+            if not on:
+                lines.append(f"Cmux{phase}{output} {node} 0 {{wire}}")
+    lines += ["", "* Mux output buffers, a 2-fin inverter behind each output's gates"]
+    for output in ("a", "b"):
         lines += [
-            f"Nmuxn{phase} p{phase} {ngate} m{phase} 0 nmos_lvt nfin=2",
-            f"Nmuxp{phase} p{phase} {pgate} m{phase} vdd pmos_lvt nfin=2",
-            f"Cmux{phase} m{phase} 0 {{{'1f' if on else 'wire'}}}",
+            f"Nbuf{output}n buf{output} {output} 0 0 nmos_lvt nfin=2",
+            f"Nbuf{output}p buf{output} {output} vdd vdd pmos_lvt nfin=2",
+            f"Cw{output} {output} 0 {{wire}}",
+            f"Cbuf{output} buf{output} 0 {{wire}}",
+        ]
+    lines += ["", "* Divider input on p0, output buffer on p4, balance inverters on p2 and p6"]
+    for phase, name in ((0, "div"), (4, "out"), (2, "balance2"), (6, "balance6")):
+        lines += [
+            f"N{name}n {name} p{phase} 0 0 nmos_lvt nfin=1",
+            f"N{name}p {name} p{phase} vdd vdd pmos_lvt nfin=1",
+            f"C{name} {name} 0 {{wire}}",
         ]
     lines += [
         "",
-        "* Divider and output buffer inputs on p0",
-        "Ndivn div p0 0 0 nmos_lvt nfin=2",
-        "Ndivp div p0 vdd vdd pmos_lvt nfin=2",
-        "Cdiv div 0 1f",
-        "Noutn out p0 0 0 nmos_lvt nfin=2",
-        "Noutp out p0 vdd vdd pmos_lvt nfin=2",
-        "Cout out 0 1f",
-        "",
         "* Initial state",
-        ".ic " + " ".join(f"v({node})={value}" for node, value in start.items()),
+        ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start.items()),
         ".options method=trap",
     ]
     return lines
@@ -112,21 +136,21 @@ def control(runs, stem):
             lines.append(f"alter vband{bit} dc={level}")
         lines += [
             f"tran {step:.4g} {stop:.4e} uic",
-            f"wrdata {stem}_{index}.txt v(p0)",
+            f"wrdata {stem}_{index}.txt v(p0) v(xring.vsn) i(vring)",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
     return lines
 
 
-def simulate(vctrl, runs, name):
-    """Run one deck, return the frequency of each run (nan where too few edges)."""
+def run_deck(vctrl, rail, runs, name):
+    """Run one deck; return (time, p0, rail, supply current) for each run."""
     stem = os.path.join(RUN_DIR, name)
     for index in range(len(runs)):
         if os.path.exists(f"{stem}_{index}.txt"):
             os.remove(f"{stem}_{index}.txt")
     with open(stem + ".sp", "w") as deck:
-        deck.write("\n".join(netlist(vctrl) + control(runs, os.path.basename(stem))) + "\n")
+        deck.write("\n".join(netlist(vctrl, rail) + control(runs, os.path.basename(stem))) + "\n")
     with open(stem + ".log", "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(stem) + ".sp"], cwd=RUN_DIR,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -138,20 +162,31 @@ def simulate(vctrl, runs, name):
         if marker in text:
             fail(f"'{marker}' in {stem}.log")
 
-    frequencies = []
+    waves = []
     for index, (band, stop, _) in enumerate(runs):
         path = f"{stem}_{index}.txt"
         if not os.path.exists(path):
             fail(f"no waveform for band {band} in {name}")
-        data = np.loadtxt(path)
-        time, volts = data[:, 0], data[:, 1]
-        if time[-1] < stop - 0.1e-12:
-            fail(f"band {band} in {name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 4:
+            fail(f"{path} has {data.shape[1]} columns, expected 4")
+        if data[-1, 0] < stop - 0.1e-12:
+            fail(f"band {band} in {name} stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
+        waves.append((data[:, 0], data[:, 1], data[:, 2], data[:, 3]))
+    return waves
+
+
+def simulate(vctrl, rail, runs, name):
+    """Frequency of each run (nan where too few edges) and the rail over its second half."""
+    frequencies, rails = [], []
+    for time, volts, starved, _ in run_deck(vctrl, rail, runs, name):
+        count = edge_times(time, volts, VDD / 2).size
         try:
-            frequencies.append(frequency_hz(time, volts, VDD / 2, skip=SKIP))
+            frequencies.append(frequency_hz(time, volts, VDD / 2, skip=max(SKIP, count - 3)))
         except ValueError:
             frequencies.append(np.nan)
-    return np.array(frequencies)
+        rails.append(float(np.mean(starved[time > time[-1] / 2])))
+    return np.array(frequencies), np.array(rails)
 
 
 def step_for(period):
@@ -159,62 +194,130 @@ def step_for(period):
     return max(STEP, period / STEPS_PER_PERIOD) if period > SLOW_PERIOD else STEP
 
 
-def sweep(vctrl, tag):
-    """Frequency of every band at one vctrl."""
+def run_bands(vctrl, rail, bands, periods, tag):
+    """Frequency of the given bands at one vctrl, rerunning any band with too few edges."""
+    runs = [(band, round(PERIODS * period + MARGIN, 12), step_for(period)) for band, period in zip(bands, periods)]
+    frequency, _ = simulate(vctrl, rail, runs, f"{tag}_bands")
+    retry = [index for index in range(len(runs)) if not np.isfinite(frequency[index])]
+    if retry:
+        progress(f"vctrl {vctrl:.3f} V, rerunning {len(retry)} bands longer")
+        longer = [(runs[index][0], round(2 * runs[index][1], 12), runs[index][2]) for index in retry]
+        frequency[retry] = simulate(vctrl, rail, longer, f"{tag}_retry")[0]
+    missing = [bands[index] for index in range(len(runs)) if not np.isfinite(frequency[index])]
+    if missing:
+        fail(f"no frequency for bands {missing} at vctrl {vctrl:.3f} V")
+    return frequency
+
+
+def sweep_end(vctrl, tag):
+    """Frequency of every band at one end of the window."""
     frequency = np.full(BANDS, np.nan)
 
     # Probe the end bands, doubling the stop time while too few edges are seen
+    rail = RAIL_GUESS
     for band, stop in sorted(PROBE_STOP.items()):
         for attempt in range(3):
-            frequency[band] = simulate(vctrl, [(band, stop, STEP)], f"{tag}_probe{band}")[0]
+            found, rails = simulate(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
+            frequency[band] = found[0]
             if np.isfinite(frequency[band]):
                 break
             stop *= 2
         else:
             fail(f"band {band} did not oscillate at vctrl {vctrl:.3f} V")
+        rail = rails[0]
 
     # Interpolate the period over the switched capacitance
-    period_top = 1 / frequency[BANDS - 1]
-    period_bottom = 1 / frequency[0]
-    runs = []
-    for band in range(1, BANDS - 1):
-        period = period_top + (period_bottom - period_top) * (BANDS - 1 - band) / (BANDS - 1)
-        runs.append((band, round(PERIODS * period + MARGIN, 12), step_for(period)))
-    progress(f"vctrl {vctrl:.3f} V, {len(runs)} inner bands")
-    frequency[1:BANDS - 1] = simulate(vctrl, runs, f"{tag}_bands")
-
-    # Rerun any band with too few edges on a doubled stop time
-    retry = [(band, round(2 * stop, 12), step) for band, stop, step in runs if not np.isfinite(frequency[band])]
-    if retry:
-        progress(f"vctrl {vctrl:.3f} V, rerunning {len(retry)} bands longer")
-        frequency[[band for band, _, _ in retry]] = simulate(vctrl, retry, f"{tag}_retry")
-    missing = np.flatnonzero(~np.isfinite(frequency))
-    if missing.size:
-        fail(f"no frequency for bands {missing.tolist()} at vctrl {vctrl:.3f} V")
+    inner = np.arange(1, BANDS - 1)
+    periods = 1 / frequency[BANDS - 1] + (1 / frequency[0] - 1 / frequency[BANDS - 1]) * (BANDS - 1 - inner) / (BANDS - 1)
+    progress(f"vctrl {vctrl:.3f} V, {inner.size} inner bands, rail {rail:.3f} V")
+    frequency[inner] = run_bands(vctrl, rail, inner.tolist(), periods, tag)
     return frequency
+
+
+def sweep_inner(vctrl, bands, periods, tag):
+    """Frequency of the given bands inside the window."""
+    top = int(np.max(bands))
+    _, rails = simulate(vctrl, RAIL_GUESS, [(top, INNER_PROBE_STOP, STEP)], f"{tag}_probe{top}")
+    progress(f"vctrl {vctrl:.3f} V, {len(bands)} serving bands, rail {rails[0]:.3f} V")
+    return run_bands(vctrl, rails[0], bands, periods, tag)
+
+
+def ring_power(band, vctrl, period):
+    """Frequency and mean ring supply power over whole periods at one band and vctrl."""
+    stop = round((POWER_SETTLE + POWER_PERIODS) * period, 12)
+    _, rails = simulate(vctrl, RAIL_GUESS, [(BANDS - 1, INNER_PROBE_STOP, STEP)], "ring_power_probe")
+    time, volts, _, current = run_deck(vctrl, rails[0], [(band, stop, STEP)], "ring_power")[0]
+    edges = edge_times(time, volts, VDD / 2)
+    edges = edges[edges > POWER_SETTLE * period]
+    if edges.size < 4:
+        fail(f"only {edges.size} edges in the power run")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    # The supply source's current is negative while it delivers power
+    return frequency, average_power_mw(time, -current, VDD, edges[0], edges[-1])
+
+
+def write_table(vctrl, frequency, serving):
+    """Band table: frequency at every vctrl point, and the K' ratio of the serving bands."""
+    table = os.path.join(RUN_DIR, "ring_bands.txt")
+    with open(table, "w") as out:
+        out.write("# band  " + "  ".join(f"f_{value:.3f}_ghz" for value in vctrl) + "  kprime_ratio\n")
+        for band in range(BANDS):
+            ratio = tuning.kprime_ratio(vctrl, frequency[band]) if band in serving else np.nan
+            out.write(f"{band:4d}  " + "  ".join(f"{value / 1e9:9.4f}" for value in frequency[band]) + f"  {ratio:7.3f}\n")
+    progress(f"band table in {table}")
 
 
 def main():
     progress(f"corner {CORNER} at {TEMP} C, vdd {VDD:.3f} V")
     os.makedirs(RUN_DIR, exist_ok=True)
-    low = sweep(0.2, "ring_low")
-    high = sweep(VDD - 0.2, "ring_high")
+    vctrl = np.linspace(0.2, VDD - 0.2, POINTS)
+    frequency = np.full((BANDS, POINTS), np.nan)
 
-    # Write the band table
-    table = os.path.join(RUN_DIR, "ring_bands.txt")
-    with open(table, "w") as out:
-        out.write("# band  f_low_ghz  f_high_ghz  tuning_pct\n")
-        for band in range(BANDS):
-            tuning = 100 * (high[band] / low[band] - 1)
-            out.write(f"{band:4d}  {low[band] / 1e9:9.4f}  {high[band] / 1e9:9.4f}  {tuning:6.2f}\n")
-    progress(f"band table in {table}")
+    # Every band at both ends of the window
+    frequency[:, 0] = sweep_end(vctrl[0], "ring_low")
+    frequency[:, -1] = sweep_end(vctrl[-1], "ring_high")
+    overlap = band_overlap_pct(frequency[:, 0], frequency[:, -1])
 
-    overlap = band_overlap_pct(low, high)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    progress(f"ngspice used {cpu:.0f} s of CPU")
-    print(f"f_low_ghz = {low[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {high[BANDS - 1] / 1e9:.4f}")
+    # Serving bands inside the window
+    serving = tuning.serving_bands(frequency[:, [0, -1]], *F_SERVED)
+    if serving.size == 0:
+        fail("no band serves 2.5 to 5.0 GHz")
+    low_period, high_period = 1 / frequency[serving, 0], 1 / frequency[serving, -1]
+    for point in range(1, POINTS - 1):
+        share = (vctrl[point] - vctrl[0]) / (vctrl[-1] - vctrl[0])
+        periods = low_period + share * (high_period - low_period)
+        frequency[serving, point] = sweep_inner(vctrl[point], serving.tolist(), periods, f"ring_mid{point}")
+
+    # Tuning gain
+    try:
+        ratio, worst = tuning.worst_kprime_ratio(vctrl, frequency, serving)
+        band, working = tuning.operating_point(vctrl, frequency[serving], F_TARGET)
+    except ValueError as error:
+        fail(str(error))
+    band = int(serving[band])
+    kprime = tuning.kprime_per_volt(vctrl, frequency[band])
+    write_table(vctrl, frequency, set(serving.tolist()))
+    progress(f"bands {serving[0]} to {serving[-1]} serve the range, worst K' ratio in band {worst}")
+
+    # Ring power at the working channel
+    progress(f"band {band} at vctrl {working:.4f} V for {F_TARGET / 1e9:.4f} GHz")
+    f_working, power = ring_power(band, working, 1 / F_TARGET)
+    top_step = 100 * np.max(frequency[BANDS - 1, [0, -1]] / frequency[BANDS - 2, [0, -1]] - 1)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"ngspice used {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU")
+    print(f"f_low_ghz = {frequency[0, 0] / 1e9:.4f}")
+    print(f"f_high_ghz = {frequency[BANDS - 1, -1] / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"top_step_pct = {top_step:.2f}")
+    print(f"kprime_ratio = {ratio:.3f}")
+    print(f"working_band = {band}")
+    print(f"working_vctrl = {working:.4f}")
+    print(f"working_f_ghz = {f_working / 1e9:.4f}")
+    print(f"kprime_low = {kprime[0]:.4f}")
+    print(f"kprime_mid = {kprime[POINTS // 2]:.4f}")
+    print(f"kprime_high = {kprime[-1]:.4f}")
+    print(f"ring_power_mw = {power:.4f}")
 
 
 if __name__ == "__main__":

@@ -9,14 +9,24 @@ Xstage2 vdd vss vsn a1 b1 a2 b2 ring_stage
 Xstage3 vdd vss vsn a2 b2 a3 b3 ring_stage
 
 * Starved ground rail
-* 2 x 14 fins in series: carries the ring at the bottom of the vctrl window, so the starving stays light
-Nfix1 vsn vdd fix vss nmos_lvt nfin=14
-Nfix2 fix vdd vss vss nmos_lvt nfin=14
-* 2 x 16 fins in series: 12 % tuning over the vctrl window, so a band step of 8 % at ss still overlaps
-Nctl1 vsn vctrl ctl vss nmos_lvt nfin=16
-Nctl2 ctl vctrl vss vss nmos_lvt nfin=16
-* 100 fF: holds the starved rail steady against the stage currents
-Cvsn vsn vss {100f*cscale}
+* The fixed footer carries most of the ring current and degenerates the rail,
+* so the control devices move vsn almost linearly. The nMOS control stack adds
+* gain in the upper half of the vctrl window, and the pMOS bleed, which lifts
+* vsn less as vctrl rises, adds it in the lower half where the nMOS stack is
+* below threshold.
+* 2 x 84 fins in series: sets vsn near 0.2 V, light starving with the range kept at ss
+Nfix1 vsn vdd fix vss nmos_lvt nfin=84
+Nfix2 fix vdd vss vss nmos_lvt nfin=84
+* 4 x 84 fins in series: long channel keeps its gain rising to the top of the window
+Nctl1 vsn vctrl ctl1 vss nmos_lvt nfin=84
+Nctl2 ctl1 vctrl ctl2 vss nmos_lvt nfin=84
+Nctl3 ctl2 vctrl ctl3 vss nmos_lvt nfin=84
+Nctl4 ctl3 vctrl vss vss nmos_lvt nfin=84
+* 2 x 30 fins in series: gain at the bottom of the window, off at the top
+Nbleed1 vsn vctrl bleed vdd pmos_lvt nfin=30
+Nbleed2 bleed vctrl vdd vdd pmos_lvt nfin=30
+* 1.2 pF: holds the starved rail steady against the stage currents
+Cvsn vsn vss {1.2p*cscale}
 
 * Band bank on every stage node
 Xbank0 vdd vss a0 band0 band1 band2 band3 band4 band5 ring_bank
@@ -49,7 +59,10 @@ Cwb2 b2 vss {wire}
 Cwb3 b3 vss {wire}
 Cwvsn vsn vss {wire}
 Cwfix fix vss {wire}
-Cwctl ctl vss {wire}
+Cwctl1 ctl1 vss {wire}
+Cwctl2 ctl2 vss {wire}
+Cwctl3 ctl3 vss {wire}
+Cwbleed bleed vss {wire}
 Cwp0 p0 vss {wire}
 Cwp1 p1 vss {wire}
 Cwp2 p2 vss {wire}
@@ -63,27 +76,27 @@ Cwp7 p7 vss {wire}
 .subckt ring_stage vdd vss vsn ina inb outa outb
 
 * Rail a inverter
-* 2 x 12 fins in series: doubled length for flicker, band 63 still reaches 5.4 GHz at ss
-Npa1 vdd ina pa vdd pmos_lvt nfin=12
-Npa2 pa ina outa vdd pmos_lvt nfin=12
-* 2 x 12 fins in series: matches the pull-up
-Nna1 outa ina na vsn nmos_lvt nfin=12
-Nna2 na ina vsn vsn nmos_lvt nfin=12
+* 2 x 144 fins in series: doubled length for flicker, width for the ring's share of the jitter
+Npa1 vdd ina pa vdd pmos_lvt nfin=144
+Npa2 pa ina outa vdd pmos_lvt nfin=144
+* 2 x 144 fins in series: matches the pull-up
+Nna1 outa ina na vsn nmos_lvt nfin=144
+Nna2 na ina vsn vsn nmos_lvt nfin=144
 
 * Rail b inverter
-* 2 x 12 fins in series: as rail a
-Npb1 vdd inb pb vdd pmos_lvt nfin=12
-Npb2 pb inb outb vdd pmos_lvt nfin=12
-* 2 x 12 fins in series: as rail a
-Nnb1 outb inb nb vsn nmos_lvt nfin=12
-Nnb2 nb inb vsn vsn nmos_lvt nfin=12
+* 2 x 144 fins in series: as rail a
+Npb1 vdd inb pb vdd pmos_lvt nfin=144
+Npb2 pb inb outb vdd pmos_lvt nfin=144
+* 2 x 144 fins in series: as rail a
+Nnb1 outb inb nb vsn nmos_lvt nfin=144
+Nnb2 nb inb vsn vsn nmos_lvt nfin=144
 
 * Cross-coupled keepers
-* 3 fins: half the drive of the stacked inverter, so the pair cannot latch the ring
-Nka1 outa outb vdd vdd pmos_lvt nfin=3
-Nka2 outa outb vsn vsn nmos_lvt nfin=3
-Nkb1 outb outa vdd vdd pmos_lvt nfin=3
-Nkb2 outb outa vsn vsn nmos_lvt nfin=3
+* 36 fins: half the drive of the stacked inverter, so the pair cannot latch the ring
+Nka1 outa outb vdd vdd pmos_lvt nfin=36
+Nka2 outa outb vsn vsn nmos_lvt nfin=36
+Nkb1 outb outa vdd vdd pmos_lvt nfin=36
+Nkb2 outb outa vsn vsn nmos_lvt nfin=36
 
 * Wire loads
 Cwpa pa vss {wire}
@@ -93,31 +106,33 @@ Cwnb nb vss {wire}
 .ends ring_stage
 
 * A band bit at vdd opens its switch, which removes the capacitor and raises
-* the frequency. The small capacitors are sized up from binary because the
-* fixed wire load on an open switch node hides a larger share of them.
+* the frequency. Bit 0 sets the top band step. The upper bits weigh 2.1 to
+* 2.6 times the bit below instead of 2, which leaves steps of up to 11 % at
+* the carries, where the vctrl window tunes 15 % or more, and widens the bank
+* enough to reach 2.5 GHz at ff with the capacitors at 0.8 of nominal.
 .subckt ring_bank vdd vss node band0 band1 band2 band3 band4 band5
 
-* Binary capacitors
-C0 node s0 {0.45f*cscale}
-C1 node s1 {0.88f*cscale}
-C2 node s2 {1.54f*cscale}
-C3 node s3 {2.81f*cscale}
-C4 node s4 {5.35f*cscale}
-C5 node s5 {10.6f*cscale}
+* Weighted capacitors
+C0 node s0 {1.61f*cscale}
+C1 node s1 {4.34f*cscale}
+C2 node s2 {9.59f*cscale}
+C3 node s3 {19.4f*cscale}
+C4 node s4 {38.9f*cscale}
+C5 node s5 {80.6f*cscale}
 
 * Switches to vdd
-* 1 fin: smallest switch
-N0 vdd band0 s0 vdd pmos_lvt nfin=1
-* 1 fin: same on-resistance times capacitance as bits 2 to 5
-N1 vdd band1 s1 vdd pmos_lvt nfin=1
-* 2 fins: fins follow the capacitor, so every bit loses the same share to its switch
-N2 vdd band2 s2 vdd pmos_lvt nfin=2
-* 4 fins: as bit 2
-N3 vdd band3 s3 vdd pmos_lvt nfin=4
-* 8 fins: as bit 2
-N4 vdd band4 s4 vdd pmos_lvt nfin=8
-* 16 fins: as bit 2
-N5 vdd band5 s5 vdd pmos_lvt nfin=16
+* 4 fins: on-resistance times capacitance as the other bits, so every bit loses the same share
+N0 vdd band0 s0 vdd pmos_lvt nfin=4
+* 8 fins: fins follow the capacitor
+N1 vdd band1 s1 vdd pmos_lvt nfin=8
+* 16 fins: fins follow the capacitor
+N2 vdd band2 s2 vdd pmos_lvt nfin=16
+* 32 fins: fins follow the capacitor
+N3 vdd band3 s3 vdd pmos_lvt nfin=32
+* 64 fins: fins follow the capacitor
+N4 vdd band4 s4 vdd pmos_lvt nfin=64
+* 128 fins: fins follow the capacitor
+N5 vdd band5 s5 vdd pmos_lvt nfin=128
 
 * Wire loads
 Cws0 s0 vss {wire}
@@ -129,7 +144,7 @@ Cws5 s5 vss {wire}
 .ends ring_bank
 
 .subckt ring_buffer vdd vss in out
-* 4 fins: a sixth of the next stage's gate load, yet drives the p0 load
+* 4 fins: drives two mux gates and one 1-fin inverter, a light load on the stage node
 Np out in vdd vdd pmos_lvt nfin=4
 * 4 fins: matches the pull-up
 Nn out in vss vss nmos_lvt nfin=4

@@ -10,23 +10,44 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
+def read_table(folder):
+    """Band table of one run: vctrl points, frequencies (GHz) and K' ratios."""
+    path = folder / "ring_bands.txt"
+    with open(path) as table:
+        header = table.readline().split()
+    names = [name for name in header[2:] if name.startswith("f_")]
+    if not names or header[-1] != "kprime_ratio":
+        raise SystemExit(f"{path}: unexpected header {' '.join(header)}")
+    vctrl = np.array([float(name.split("_")[1]) for name in names])
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (64, len(names) + 2):
+        raise SystemExit(f"{path}: expected 64 bands of {len(names) + 2} columns, found {data.shape}")
+    return vctrl, data[:, 1:-1], data[:, -1]
+
+
 def main(output, folders):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, (tuning_axis, ratio_axis) = plt.subplots(1, 2, figsize=(10.0, 4.0), dpi=90)
 
     # Plot each run's band table
     for folder in map(Path, folders):
-        table = np.loadtxt(folder / "ring_bands.txt", ndmin=2)
-        if table.shape != (64, 4):
-            raise SystemExit(f"{folder}: expected 64 bands of 4 columns, found {table.shape}")
-        band, low, high = table[:, 0], table[:, 1], table[:, 2]
-        line, = axis.plot(band, low, linewidth=1, label=f"{folder.name}, vctrl 0.2 V")
-        axis.plot(band, high, linewidth=1, linestyle="--", color=line.get_color(), label=f"{folder.name}, vctrl vdd - 0.2 V")
+        vctrl, frequency, ratio = read_table(folder)
+        band = np.arange(64)
+        line, = tuning_axis.plot(band, frequency[:, 0], linewidth=1, label=f"{folder.name}, vctrl {vctrl[0]:.2f} V")
+        tuning_axis.plot(band, frequency[:, -1], linewidth=1, linestyle="--", color=line.get_color(),
+                         label=f"{folder.name}, vctrl {vctrl[-1]:.3f} V")
+        ratio_axis.plot(band, ratio, marker=".", linewidth=1, color=line.get_color(), label=folder.name)
 
-    axis.axhspan(2.5, 5.0, color="grey", alpha=0.15)
-    axis.set_xlabel("band code")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring tuning at both ends of the vctrl window (schematic)")
-    axis.legend(fontsize=7)
+    tuning_axis.axhspan(2.5, 5.0, color="grey", alpha=0.15)
+    tuning_axis.set_xlabel("band code")
+    tuning_axis.set_ylabel("frequency (GHz)")
+    tuning_axis.set_title("Tuning at both ends of the vctrl window")
+    tuning_axis.legend(fontsize=7)
+    ratio_axis.axhline(2.0, color="grey", linestyle=":")
+    ratio_axis.set_xlabel("band code")
+    ratio_axis.set_ylabel("largest K' / smallest K'")
+    ratio_axis.set_title("K' ratio of the bands serving 2.5 to 5.0 GHz")
+    ratio_axis.legend(fontsize=7)
+    figure.suptitle("Ring oscillator, schematic", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -18,3 +18,5 @@ Two effects made the bits unequal:
 - The control footer grew from 2 × 12 to 2 × 16 fins, which raises the tuning of each band to between 11.8 and 14.4 % at ss, so a top step of 8 % still leaves a wide overlap.
 
 With these changes the same bench at ss and 125 °C gives an overlap of 35.0 % (band 62 to 63, a 7.9 % step against 11.8 % tuning), and 5.42 GHz at the top of band 63.
+
+The bank was later reweighted when the ring was scaled for power, as described in the note on the ring's gain collapse and power.
