@@ -60,6 +60,15 @@ Nn16 s5 en s6 vss nmos_lvt nfin=1
 Nn17 s6 nd n8 vss nmos_lvt nfin=2
 Nn18 n8 nd vss vss nmos_lvt nfin=2
 
+* up current steered into a diode while off
+* The diode holds s1 inside the vctrl window, so the off switches see their
+* gates at vdd, 0.2 V or more beyond both terminals, instead of at Vgs = 0.
+* 2 fins: carries the full up current with little drop
+Nn19 s1 gupb park vss nmos_lvt nfin=2
+* 2 fins in series: about 0.3 V at the up current, near the window's middle
+Nn20 park park n9 vss nmos_lvt nfin=2
+Nn21 n9 park vss vss nmos_lvt nfin=2
+
 * wire loads
 C4 n1 vss {wire}
 C5 x1 vss {wire}
@@ -86,4 +95,6 @@ C25 s4 vss {wire}
 C26 s5 vss {wire}
 C27 s6 vss {wire}
 C28 n8 vss {wire}
+C29 park vss {wire}
+C30 n9 vss {wire}
 .ends fll_pump

@@ -6,7 +6,9 @@
 .temp 25
 .param tref=4n
 
-Vdd vdd 0 {vdd}
+* Supply ramp from zero, because at -40 C the operating point of the kit
+* flip-flops does not converge
+Vdd vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
 * reference at 250 MHz; div lags by 0.2, leads by 0.2, lags by 1.5, leads by 1.5 ns

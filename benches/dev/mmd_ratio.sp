@@ -6,20 +6,22 @@
 .param tclk=208.333p
 .param trst=1.01n
 
-Vdd vdd 0 {vdd}
+* Supply ramp from zero, because at -40 C the operating point of the
+* dynamic nodes does not converge
+Vdd vdd 0 pwl(0 0 100p {vdd})
 Vss vss 0 0
 
 * clock through a 2-fin inverter pair, as from the ring buffer
-Vclk clks 0 pulse(0 {vdd} 0 18p 18p {tclk/2-18p} {tclk})
+Vclk clks 0 pulse(0 {vdd} 200p 18p 18p {tclk/2-18p} {tclk})
 Np1 clkb clks vdd vdd pmos_lvt nfin=2
 Nn1 clkb clks vss vss nmos_lvt nfin=2
 Np2 clk clkb vdd vdd pmos_lvt nfin=2
 Nn2 clk clkb vss vss nmos_lvt nfin=2
 
 * reset and ratio bits through 1 kOhm
-Vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+20p} 0)
+Vrst rsts 0 pwl(0 0 100p {vdd} {trst} {vdd} {trst+20p} 0)
 Rrst rsts rst 1k
-Vhi his 0 {vdd}
+Vhi his 0 pwl(0 0 100p {vdd})
 Rhi his hi 1k
 Vlo los 0 0
 Rlo los lo 1k
