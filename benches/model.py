@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Loop model bench: bandwidth, peaking, jitter and fractional spur"""
+
+import resource
+import sys
+
+import numpy as np
+
+from wachi import characterise, loop_response, model, nonlinearity, spice
+from wachi.characterise import progress
+
+CHANNELS = [19.1875, 10.0625, 19.9375]
+SPUR_CHANNEL = 19 + 2 ** -6
+JITTER_CHANNEL = 19.1875 + 2 ** -12
+JITTER_CORNERS = ["tt"]
+SETTLE_CYCLES = 1500
+BAND_LOW, BAND_HIGH = 1e4, 1e8
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return spice.cpu_seconds() + own.ru_utime + own.ru_stime
+
+
+def report_fit(fitted):
+    ring, detector, fll, loop_filter = fitted.ring, fitted.detector, fitted.fll, fitted.filter
+    progress(f"  ring: band {ring.band}, lock vctrl {fitted.lock_vctrl():.4f} V, K' {ring.gain:.3f} /V "
+             f"from {ring.vctrl.size} points ({', '.join(f'{v:.3f}' for v in ring.vctrl)} V)")
+    low, high = detector.saturation
+    progress(f"  sampler and pump: gain {detector.gain * 1e6:.2f} uC/s at {detector.lock_error * 1e12:.2f} ps of error, "
+             f"hold share {detector.hold:.3f}, charge {low * 1e15:.3f} to {high * 1e15:.3f} fC, "
+             f"pulse {detector.pulse_width * 1e9:.3f} ns from {detector.pulse_start * 1e9:.3f} ns, vmid {detector.vmid:.4f} V")
+    progress(f"  filter: R1 {loop_filter.r1 / 1e3:.2f} kOhm, C1 {loop_filter.c1 * 1e12:.2f} pF, C2 {loop_filter.c2 * 1e12:.3f} pF")
+    lead, lag = fll.dead_zone()
+    progress(f"  helper pump: dead zone {lead * 1e9:.3f} ns lead, {lag * 1e9:.3f} ns lag, "
+             f"{fll.current() * 1e6:.2f} uA beyond it, escape beyond {fll.escape_lead * 1e9:.3f} ns lead and "
+             f"{fll.escape_lag * 1e9:.3f} ns lag")
+
+
+def pattern_run(fitted, cycles):
+    """The model on its channel from lock: the output's timing deviation (s) of each cycle after settling."""
+    state, _ = fitted.run(SETTLE_CYCLES)
+    _, records = fitted.run(cycles, state, residue=(SETTLE_CYCLES * fitted.fraction) % (1 << model.FRACTION_BITS))
+    theta = np.array([record.theta for record in records])
+    return -theta / (fitted.channel_n * model.F_REF), records
+
+
+def pattern_period(fraction):
+    return (1 << model.FRACTION_BITS) // np.gcd(fraction, 1 << model.FRACTION_BITS)
+
+
+def fractional_spur(settings, shared):
+    fitted = model.fit(settings, settings.folder, SPUR_CHANNEL, shared)
+    progress(f"channel N = {SPUR_CHANNEL} ({SPUR_CHANNEL * model.F_REF / 1e9:.4f} GHz), fractional spur")
+    report_fit(fitted)
+    period = pattern_period(fitted.fraction)
+    deviation, _ = pattern_run(fitted, 8 * period)
+    spur, where = loop_response.largest_spur_dbc(deviation, model.F_REF, fitted.channel_n * model.F_REF, period)
+    progress(f"  largest fractional spur {spur:.1f} dBc at {where / 1e6:.3f} MHz (model)")
+    return spur
+
+
+def jitter(settings, shared):
+    """Integrated jitter with phase noise by source (model and estimates), and its table in the run folder."""
+    from wachi import phase_noise
+
+    fitted = model.fit(settings, settings.folder, JITTER_CHANNEL, shared)
+    carrier = fitted.channel_n * model.F_REF
+    progress(f"channel N = 19.1875 + 2^-12 ({carrier / 1e9:.6f} GHz), jitter")
+    report_fit(fitted)
+    missing = [name for name in ("ring_noise", "loop_noise", "integrate_jitter", "reference_s_phi") if not hasattr(phase_noise, name)]
+    if missing:
+        raise RuntimeError(f"jitter not run: wachi.phase_noise has no {', '.join(missing)}")
+
+    offsets = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 401)
+    closed = fitted.closed_loop(offsets)
+    error_transfer = np.abs(1 - closed) ** 2
+    through = np.abs(closed) ** 2
+    omega = 2 * np.pi * carrier
+    sources = {}
+
+    # Fractional pattern first, from the model's own run, as it needs the interpolator tables
+    # The pattern is taken with G where the calibration settles, not at its reset code.
+    period = pattern_period(fitted.fraction)
+    try:
+        fitted.taps, fitted.dtc = fitted.table_source()
+        fitted.gain, _, _, on_rail = nonlinearity.trim(fitted.taps, fitted.dtc, 1 / carrier)
+        progress(f"  DTC gain trimmed to {fitted.gain}" + (", at its rail" if on_rail else ""))
+        deviation, _ = pattern_run(fitted, 2 * period)
+    except RuntimeError as error:
+        pattern_failure = f"the fractional pattern was not run: {error}"
+        progress(f"  FAILED: {pattern_failure}; the random sources follow without it")
+        pattern, pattern_rms = np.zeros_like(offsets), None
+    else:
+        pattern_failure = None
+        pattern = loop_response.tone_density(deviation, model.F_REF, carrier, period, offsets)
+        pattern_rms = loop_response.pattern_jitter_s(deviation, model.F_REF, period, BAND_LOW, BAND_HIGH)
+
+    failures = [pattern_failure] if pattern_failure else []
+
+    # Ring through 1 - H
+    try:
+        ring = phase_noise.ring_noise(settings, settings.folder / "ring_noise", fitted.ring.band, fitted.lock_vctrl())
+    except (RuntimeError, ValueError) as error:
+        failures.append(f"ring noise: {error}")
+        progress(f"  FAILED: ring noise: {error}")
+    else:
+        ring_offsets, ring_s_phi = (ring["offsets_hz"], ring["s_phi"]) if isinstance(ring, dict) else ring
+        ring_open = np.exp(np.interp(np.log(offsets), np.log(ring_offsets), np.log(ring_s_phi)))
+        sources["ring"] = ring_open * error_transfer
+
+    # Filter resistor through the ring's tuning, then 1 - H
+    resistor = loop_response.resistor_s_phi(offsets, fitted.filter.r1, fitted.filter.c1, fitted.filter.c2,
+                                            fitted.ring.gain * carrier, settings.temp + 273.15)
+    sources["filter resistor"] = resistor * error_transfer
+
+    # In-loop white sources, as timing at the sampler, through H
+    lock = fitted.detector.lock_error
+    slope = abs(float(fitted.sample(lock + 0.5e-12) - fitted.sample(lock - 0.5e-12))) / 1e-12
+    try:
+        loop = phase_noise.loop_noise(settings, settings.folder / "loop_noise", fitted.ring.band, fitted.lock_vctrl(), slope=slope)
+    except (RuntimeError, ValueError) as error:
+        failures.append(f"in-loop sources: {error}")
+        progress(f"  FAILED: in-loop sources: {error}")
+        loop = None
+    if loop is not None:
+        timing = loop["sources_s2_per_hz"] if isinstance(loop, dict) and "sources_s2_per_hz" in loop else loop
+        groups = {"sampler and pump": ("sampler", "pump"), "interpolator and DTC": ("interpolator", "phase_buffers", "dtc"),
+                  "reference": ("reference_buffer", "sampling_clock")}
+        if unknown := set(timing) - {name for names in groups.values() for name in names}:
+            raise RuntimeError(f"loop noise sources {sorted(unknown)} belong to no group")
+        for group, names in groups.items():
+            density = sum(float(timing[name]) for name in names if name in timing)
+            sources[group] = omega ** 2 * density * through
+
+    # Reference oscillator, as assumed in wachi.phase_noise, scaled to the output
+    reference = phase_noise.reference_s_phi(offsets) * fitted.channel_n ** 2 * through
+    sources["reference"] = sources.get("reference", 0) + reference
+
+    # Integrate and tabulate
+    total = np.zeros_like(offsets)
+    table = settings.folder / "phase_noise_by_source.txt"
+    names = list(sources)
+    with open(table, "w") as out:
+        out.write("# Phase noise by source, one-sided S_phi in dBrad^2/Hz, at N = 19.1875 + 2^-12, "
+                  f"{settings.corner}, {settings.temp:g} C (model)\n")
+        out.write(f"# Random parts: {phase_noise.NOISE_MODEL}\n")
+        out.write("# The fractional pattern is tones, spread over the cells of this grid; -300 marks a cell without one.\n")
+        out.write("# offset_hz  " + "  ".join(name.replace(" ", "_") for name in names) + "  fractional_pattern\n")
+        for index, offset in enumerate(offsets):
+            values = [sources[name][index] for name in names] + [max(pattern[index], 1e-30)]
+            out.write(f"{offset:11.4e}  " + "  ".join(f"{10 * np.log10(value):8.2f}" for value in values) + "\n")
+    for name in names:
+        value = phase_noise.integrate_jitter(offsets, sources[name], carrier, BAND_LOW, BAND_HIGH)
+        total += sources[name]
+        progress(f"  jitter from {name}: {value * 1e12:.3f} ps rms (estimate)")
+    random_part = phase_noise.integrate_jitter(offsets, total, carrier, BAND_LOW, BAND_HIGH)
+    progress(f"  random jitter, all sources: {random_part * 1e12:.3f} ps rms (estimate)")
+    progress(f"  phase noise by source in {table}")
+    progress("  the random parts are estimates from simulated sensitivities and device noise, "
+             "with BSIM-CMG's default noise parameters; the ASAP7 cards set none")
+    if failures:
+        raise RuntimeError("jitter not given: " + "; ".join(failures))
+    progress(f"  jitter from the fractional pattern: {pattern_rms * 1e12:.3f} ps rms (model, deterministic)")
+    return float(np.sqrt(random_part ** 2 + pattern_rms ** 2))
+
+
+def main():
+    settings = characterise.settings_from_environment()
+    progress(f"corner {settings.corner}, {settings.temp:g} C, vdd {settings.vdd:.3f} V, rscale {settings.rscale}, "
+             f"cscale {settings.cscale}, wire {settings.wire:.3g} F")
+    shared = {}
+    failures = []
+
+    # Bandwidth and peaking, linearised about lock
+    for channel in CHANNELS:
+        fitted = model.fit(settings, settings.folder, channel, shared)
+        bandwidth, peaking = fitted.bandwidth_and_peaking()
+        progress(f"channel N = {channel} ({channel * model.F_REF / 1e9:.4f} GHz): bandwidth and peaking "
+                 f"from the model linearised about lock")
+        report_fit(fitted)
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}", flush=True)
+        print(f"peaking_db = {peaking:.4f}", flush=True)
+
+    # Fractional spur near an integer channel
+    try:
+        print(f"frac_spur_dbc = {fractional_spur(settings, shared):.3f}", flush=True)
+    except RuntimeError as error:
+        failures.append(str(error))
+        progress(f"FAILED: {error}")
+
+    # Jitter at typical
+    if settings.corner in JITTER_CORNERS:
+        try:
+            print(f"jitter_ps = {jitter(settings, shared) * 1e12:.4f}", flush=True)
+        except (RuntimeError, ImportError) as error:
+            failures.append(str(error))
+            progress(f"FAILED: {error}")
+
+    for name, seconds in settings.runs:
+        progress(f"  run {name}: {seconds:.1f} CPU-s")
+    total = cpu_seconds()
+    progress(f"CPU time {total:.0f} s at {settings.corner}")
+    print(f"cpu_s = {total:.1f}")
+    if failures:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"[model] failed: {error}", file=sys.stderr)
+        sys.exit(1)
