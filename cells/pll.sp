@@ -2,7 +2,7 @@
 .subckt pll vdd vss ref clk_out en fll_en preset vpreset
 + band0 band1 band2 band3 band4 band5
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
-+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst load0 load1 chop
 + sign escape low high div vctrl
 
 * reference path and sampling clocks
@@ -13,10 +13,10 @@ xtiming vdd vss ref_delayed clk_s clk_h clk_c pulse sample_timing
 * oscillator and phase selection
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux
-xpi vdd vss phase_a phase_b pi0 pi1 pi2 phase_out pi
+xpi vdd vss phase_a phase_b pi0 pi1 pi2 load0 load1 phase_out pi
 
 * sub-sampling loop
-xsspd vdd vss phase_out clk_s clk_h clk_c vhold vmid sign sspd
+xsspd vdd vss phase_out clk_s clk_h clk_c vhold vmid chop sign sspd
 xpump vdd vss vhold vmid pulse ibias_pump vctrl gm_pump
 xfilter vdd vss vctrl preset vpreset loop_filter
 xbias vdd vss en ibias_pump ibias_fll vmid vlo vhi bias

@@ -4,11 +4,11 @@
 
 module pll_logic_cosim (
     input  logic [22:0] in,
-    output logic [16:0] out
+    output logic [19:0] out
 );
 
     // Reset code of the DTC gain, the typical-corner value at 4.8 GHz
-    localparam logic [5:0] DTC_GAIN_RESET = 6'd26;
+    localparam logic [5:0] DTC_GAIN_RESET = 6'd14;
 
     logic       ref_clk;
     logic       rst_n;
@@ -20,6 +20,8 @@ module pll_logic_cosim (
     logic [5:0] dtc_code;
     logic       div_run;
     logic       div_rst;
+    logic [1:0] pi_load;
+    logic       chop;
 
     // Unpack the input vector
     // d_cosim maps its node lists from the most significant bit, so the
@@ -56,7 +58,23 @@ module pll_logic_cosim (
 
     assign div_rst = ~div_run;
 
+    // Interpolator load code from the integer ratio
+    // The output runs at exactly N times the reference at every corner, so
+    // the integer ratio alone picks the load that gives steps of T/32.
+    always_ff @(negedge ref_clk)
+        pi_load <= n_int >= 5'd17 ? 2'd0 :
+                   n_int >= 5'd14 ? 2'd1 :
+                   n_int >= 5'd12 ? 2'd2 : 2'd3;
+
+    // Chop the sign comparator every reference cycle
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            chop <= 1'b0;
+        else
+            chop <= ~chop;
+    end
+
     // Pack the output vector
-    assign out = {div_rst, dtc_code, pi_code, quad, ratio};
+    assign out = {chop, pi_load, div_rst, dtc_code, pi_code, quad, ratio};
 
 endmodule
