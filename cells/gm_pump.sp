@@ -15,8 +15,10 @@ Ntail1 tail ibias t1 vdd pmos_lvt nfin=8 $ 8 fins, stacked: 1:1 copy of the bias
 * input pair
 * Rleg sets gm. The pair runs in weak inversion, where gm per ampere is highest, so
 * the standing current behind each volt of gm, which every mirror error scales, is least.
-Rlega tail sa {170k*rscale}
-Rlegb tail sb {170k*rscale}
+* 230k: about 2.7 uS. The sampled slope spreads 3.5 times from ss to ff, so the
+* bandwidth is held above 4 MHz at ss and left high at ff.
+Rlega tail sa {230k*rscale}
+Rlegb tail sb {230k*rscale}
 Ninpa na vhold sa vdd pmos_lvt nfin=16 $ 16 fins: 7 mV pair offset sigma, about 4 fF on vhold
 Ninpb nb vmid sb vdd pmos_lvt nfin=16 $ matches Ninpa
 
