@@ -181,3 +181,43 @@ def test_count_pulses_in_window():
     time, volts = square(1e9, 10e-9)
     assert measure.count_pulses(time, volts, 0.35, 2.1e-9, 6.1e-9) == 4
     assert measure.count_pulses(time, np.zeros_like(time), 0.35, 0, 9e-9) == 0
+
+
+# Step response and agreement
+
+def test_step_response_removes_settled_value():
+    errors = np.array([12.0, 6.0, 3.0, 2.0, 2.0, 2.0])
+    assert measure.step_response(errors, 3) == pytest.approx([10.0, 4.0, 1.0, 0.0, 0.0, 0.0])
+    assert measure.step_response(-errors, 3) == pytest.approx([-10.0, -4.0, -1.0, 0.0, 0.0, 0.0])
+
+
+def test_step_response_needs_a_tail():
+    with pytest.raises(ValueError):
+        measure.step_response([1.0, 2.0], 2)
+    with pytest.raises(ValueError):
+        measure.step_response([1.0, np.nan, 0.0], 1)
+
+
+def test_agreement_of_known_responses():
+    measured = np.array([10.0, 5.0, 2.0, 0.0])
+    assert measure.agreement_pct(measured, measured) == 0
+    assert measure.agreement_pct(measured, measured * 0.5) == pytest.approx(50.0)
+    assert measure.agreement_pct(-measured, -measured * 0.9) == pytest.approx(10.0)
+
+
+def test_agreement_picks_largest_difference_in_either_place():
+    measured = np.array([10.0, 5.0, 2.0, 0.0])
+    early = measured + np.array([0.0, 3.0, 1.0, 0.0])
+    late = measured + np.array([0.0, 1.0, -3.0, 0.0])
+    assert measure.agreement_pct(measured, early) == pytest.approx(30.0)
+    assert measure.agreement_pct(measured, late) == pytest.approx(30.0)
+    assert measure.agreement_pct(measured, -measured) == pytest.approx(200.0)
+
+
+def test_agreement_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.agreement_pct([10.0, 5.0], [10.0, 5.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.agreement_pct([0.0, 5.0, 1.0], [0.0, 5.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.agreement_pct([10.0, np.inf], [10.0, 1.0])

@@ -139,3 +139,32 @@ def count_pulses(time, volts, level, t_start, t_stop):
     """Rising crossings of level inside [t_start, t_stop]."""
     edges = edge_times(time, volts, level)
     return int(window(edges, t_start, t_stop).size)
+
+
+def step_response(errors, tail):
+    """Sampled phase errors less their settled value, the mean of the last tail samples."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite one-dimensional series")
+    if not 1 <= tail < errors.size:
+        raise ValueError(f"a tail of {tail} needs a longer series than {errors.size} samples")
+    return errors - errors[-tail:].mean()
+
+
+def agreement_pct(measured, modelled):
+    """Largest difference of two step responses, as a share of the measured step.
+
+    Both series hold the sampled phase error of the same reference cycles,
+    each less its own settled value, and the step is the measured one's
+    first sample.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 2:
+        raise ValueError("need two responses of equal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise ValueError("a response holds a non-finite value")
+    step = abs(measured[0])
+    if step < 1e-3 * np.max(np.abs(measured)) or step == 0:
+        raise ValueError("the measured response does not start from a step")
+    return float(100 * np.max(np.abs(measured - modelled)) / step)
