@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 
-.PHONY: setup cosim test test-python test-rtl signoff ring lock clean
+.PHONY: setup cosim test test-python test-rtl signoff ring pump pidtc divider model lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,18 @@ test: test-python test-rtl signoff
 ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	$(PYTHON) tools/plot_ring.py doc/plots/ring_tt.png build/signoff/pll.sim.ring/spec/ring/tt_temp_-40 build/signoff/pll.sim.ring/spec/ring/tt_temp_125
+
+pump: setup
+	$(SIGNOFF) sim $(CONFIG) pump --corner tt
+
+pidtc: setup
+	$(SIGNOFF) sim $(CONFIG) pidtc --corner tt
+
+divider: setup
+	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 lock: setup cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
