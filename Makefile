@@ -38,6 +38,7 @@ divider: setup
 
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/pll.sim.model/spec/model/tt/phase_noise_by_source.txt doc/plots/phase_noise_tt.png
 
 lock: setup cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -82,3 +82,40 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - serious
      - Search the flipping code in each chop state separately and apply the mean of the two codes. Add a duty case with a forced 3-sigma comparator offset.
      - Not yet built (``duty_det``, ``dcc_loop``).
+
+The first transistor loop was reviewed against the specification and the plan, with three single-block decks run at tt, which added cases R15 to R19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The ring drew about 0.15 mW at 4.8 GHz, and with a ring figure of merit of -157 to -160 dBc/Hz its noise alone integrates to 3.7 to 6.3 ps in an 8 MHz loop, against 5 ps for everything.
+     - serious
+     - Devices, band capacitors and current scaled about twelve times, to about 1.06 mW at 4.80 GHz at tt.
+     - The model bench's jitter row at tt, with phase noise by source, and the ring's phase noise from its impulse sensitivity and ``.noise`` (``wachi/phase_noise.py``).
+   * - R16
+     - K' fell from 0.7 to 0.09 /V at the bottom of the vctrl window, because the control pair of the starved footer was below threshold there.
+     - serious
+     - A fixed footer carries most of the current, an nMOS stack on vctrl adds gain in the upper half of the window and a pMOS on vctrl feeding the rail adds it in the lower half.
+     - The ring bench's ``kprime_ratio`` row (at most 2 in every band that serves 2.5 to 5.0 GHz, every corner, -40 and 125 C).
+   * - R17
+     - The interpolator, tuned at 4.8 GHz, gave steps of 8.9 to 17.6 ps at 2.5 GHz, so one DTC gain could not fit them.
+     - serious
+     - Integrating loads switched by a 2-bit code from the integer ratio, buffered mux outputs, and a DTC with twice the range. The steps still spread with the corner's drive, which the load code does not follow, so this case is not closed.
+     - The pidtc bench: ``inl``, ``dtc_range``, ``inl_2g5`` and ``pi_step`` over eight seeds at every corner. ``inl``, ``inl_2g5`` and ``pi_step`` are open in ``signoff/pending``.
+   * - R18
+     - The pump's null moved by 112 mV rms with mismatch, and the comparator's offset fixed the sign against vmid, so the gain calibration was blind.
+     - serious
+     - The pump's mirrors and sources run on degeneration out of weak inversion with a 16-fin input pair, vmid sits on the null, and the comparator compares the new sample with vhold before the hold, chopped from the logic.
+     - The pump bench's ``pump_null``, ``pump_gm`` and ``sign_offset`` rows over eight seeds at every corner. Seed 1 misses ``pump_null`` and is open in ``signoff/pending``.
+   * - R19
+     - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
+     - serious
+     - The loop bench starts 10 ps from the model's null, aligns once, runs the settling that the model predicts (8 to 16 cycles) and the 20-cycle window, and takes its preset from the model's ring fit with the top level's loads.
+     - The loop bench's CPU time at every corner, in the README.

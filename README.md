@@ -19,84 +19,129 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn), from one run of `signoff run signoff/pll.toml` on commit 0548fb6. The commits since then change no cell and no simulated deck: they add `as_printed` for the power figure, raise the loop bench's limit from 100 to 110 minutes, reword the loop bench's error at ss and ff, move the stretch rows to the project's own keys in `signoff/pending`, and touch documents, plots and the behavioural stand-ins. Random jitter is not estimated yet.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 4cc2676, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell, bench or row: they correct the open list from that run's report and add documents and plots. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
-| Row | Limit | Value | Corner | Bench | Status |
+| Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 2.19 GHz, the highest (ff, -40 C) | tt, ss, ff at -40 and 125 C | ring | met |
-| range_high | at least 5.0 GHz | 5.42 GHz, the lowest (ss, 125 C) | tt, ss, ff at -40 and 125 C | ring | met |
-| band_overlap | at least 20 % | 34.6 %, the lowest (ss, -40 C) | tt, ss, ff at -40 and 125 C | ring | met |
-| lock_typical | at most 5 ps | 3.04 ps | tt | loop | met |
-| power | at most 32 mW | 0.594 mW, without the logic | tt | loop | met |
-| ref_spur | at most -35 dBc | -72.8 dBc at tt | tt only | loop | pending, not run at ss and ff |
-| lock_every_corner | at most 5 ps | 3.04 ps at tt | tt only | loop | pending, not run at ss and ff |
-| model_agreement | at most 20 % | none | none | loop | pending, no model yet |
-| inl, dtc_range | 3 ps, 12.5 ps | none | none | pidtc | pending, bench not built |
-| duty | 50 +- 1.5 % | none | none | duty | pending, corrector not built |
-| jitter, jitter_stretch, cold_start, bandwidth, peaking, frac_spur | | none | none | model | pending, model not built |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | none | logic, reset, flow | pending, not built |
+| range_low | at most 2.5 GHz | 2.418 GHz (ff, -40 C) | ring | schematic | met |
+| range_high | at least 5.0 GHz | 5.960 GHz (ss_wire2x, 125 C) | ring | schematic | met |
+| band_overlap | at least 20 % | 35.1 % (ss_wire2x, -40 C) | ring | schematic | met |
+| kprime_ratio (own) | at most 2 | 1.74 (ff, 125 C) | ring | schematic | met |
+| inl | at most 3 ps | 11.2 ps (ss_wire2x, seed 5); 2.46 ps at best (tt, seed 7) | pidtc | schematic | open, four runs give no figure |
+| dtc_range | at least 12.5 ps | 15.6 ps (ff, seed 1) | pidtc | schematic | open, met where measured, four runs give no figure |
+| inl_2g5 (own) | at most 6 ps | 40.2 ps (ss, seed 3) | pidtc | schematic | open |
+| pi_step (own) | at most 15 % | 367 % (ss_wire2x, seed 6) | pidtc | schematic | open |
+| pump_null (own) | at most 30 mV | 60.7 mV (ss_wire2x, seed 1) | pump | schematic | open, seed 1 at every corner |
+| pump_gm (own) | 0.7 to 1.3 | 0.906 to 1.054 | pump | schematic | open, met where measured, two runs give no figure |
+| sign_offset (own) | at least 0 mV | 4.69 mV (ss_wire2x, seed 2) | pump | schematic | open, met where measured, two runs give no figure |
+| divider_counts (own) | 0 | 0 at every corner, up to 10.86 GHz at ff | divider | schematic | met |
+| lock_typical | at most 5 ps | 5.79 ps (tt) | loop | schematic | open, was 3.04 ps with the first-cut blocks |
+| lock_every_corner | at most 5 ps | 30.3 ps (ss_wire2x), 26.8 ps (ss), 5.79 ps (tt), ff not run | loop | schematic | open |
+| power | at most 32 mW | 1.55 mW (tt), without the logic | loop | schematic | met |
+| ref_spur | at most -35 dBc | -37.1 dBc (ss_wire2x), -38.1 dBc (ss), -52.6 dBc (tt), ff not run | loop | schematic | open at ff |
+| escapes (own) | 0 | 0 at ss and ss_wire2x, 0 at tt, ff not run | loop | schematic | open at ff |
+| model_agreement | at most 20 % | 125 % (ss), 81 % (ss_wire2x), 152 % (tt), ff not run | loop | model and schematic | open |
+| bandwidth | 4 to 16 MHz | 4.13 MHz (ss) to 18.2 MHz (ff) | model | model | open at ff |
+| peaking | at most 2 dB | 0.95 dB (ss) | model | model | met |
+| jitter | at most 5 ps | 1.13 ps (tt), of which ring 0.83, filter resistor 0.67, interpolator and DTC 0.34, sampler and pump 0.10, reference 0.06 ps, fractional pattern 0.15 ps | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.13 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -30.3 dBc (ff), -40.8 dBc (tt) | model | model | missed |
+| duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The same lock run started 30.7 ps from the lock point, crossed it after 20 reference cycles, and held with zero escapes over the last 20 cycles. The sampled error then sits near -8 ps with a 2 ps ripple at the 16-cycle fractional pattern, which is the detector's static offset and the interpolator's nonlinearity, and the output edges stay within 3.04 ps of an ideal grid.
+The bandwidth row and the loop's start are the two limits of this loop core. The sampled slope at the interpolator's output runs 3.5 times steeper at ff than at ss, which no single pump gm can hold inside 4 to 16 MHz. The lock runs at tt, ss and ss_wire2x start inside the detector's range, but the preset that the model's ring fit gives is 0.2 to 0.9 % off the whole deck, and after one trim the frequency error left (about 3e-4 to 4e-4) is more than the saturated pump can pull in within the run, so the phase walks off and the lock error at tt rose from 3.04 ps with the first-cut blocks to 5.79 ps. The whole loop at ff stops in its alignment run on a time step too small at 1.6 ns, the kit's cold-start trap at -40 C. Both are listed in `signoff/pending` with their causes.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Ring tuning at tt](doc/plots/ring_tt.png)
 
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
 ## Using the project
 
 You need the tools that this machine provides: ngspice 45 with its XSPICE code models, Verilator 5, Icarus Verilog, GNU make and a C++ compiler, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all of the set-up on a fresh machine:
-
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, runs the closed transistor loop at the typical corner through `signoff sim` (about 90 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
-| `make test` | The test command: pytest on the measurement code, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml` (about 95 minutes on 8 cores, set by the loop bench). |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 45 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
+| `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
+| `make test` | The test command: pytest on the measurement code and the model, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml`. |
 
-Other targets are `make ring` (the ring bench at typical, both temperatures), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`.
+Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. Every local net carries a capacitor of `{wire}`, and every resistor and capacitor is scaled by `{rscale}` or `{cscale}`, so the corner parameters reach them.
+Each block is one hand-written SPICE subcircuit in `cells/`. Every local net carries a capacitor of `{wire}`, and every resistor and capacitor is scaled by `{rscale}` or `{cscale}`, so the corner parameters reach them. Device counts are of the flattened subcircuit.
 
 | Block | Ports | Devices |
 |---|---|---|
-| ring | vdd vss vctrl band0..band5 p0..p7 | 116 |
-| phase_mux | vdd vss p0..p7 quad0 quad1 a b | 44 |
-| pi | vdd vss a b code0 code1 code2 out | 94 |
+| ring | vdd vss vctrl band0..band5 p0..p7 | 120 |
+| phase_mux | vdd vss p0..p7 quad0 quad1 a b | 52 |
+| pi | vdd vss a b code0 code1 code2 load0 load1 out | 114 |
 | dtc | vdd vss in code0..code5 out | 10 |
 | refbuf | vdd vss in out | 4 |
-| sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 28 |
-| sspd | vdd vss vin clk_s clk_h clk_c vhold vmid sign | 27 |
-| gm_pump | vdd vss vhold vmid pulse ibias vctrl | 23 |
+| sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 32 |
+| sspd | vdd vss vin clk_s clk_h clk_c vhold vmid chop sign | 47 |
+| gm_pump | vdd vss vhold vmid pulse ibias vctrl | 32 |
 | loop_filter | vdd vss vctrl preset vpreset | 6 |
 | bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi | 13 |
 | pfd | vdd vss ref div up dn | 12 and two kit flip-flops |
-| fll_pump | vdd vss up dn en ibias vctrl escape | 36 |
+| fll_pump | vdd vss up dn en ibias vctrl escape | 39 |
 | vctrl_mon | vdd vss vctrl clk vlo vhi low high | 38 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
 | outbuf | vdd vss in out | 10 |
-| code_drivers | the logic's 17 outputs, inverted in and true out | 17 kit inverters |
+| code_drivers | the logic's 20 outputs, inverted in and true out | 20 kit inverters |
 | pll | the top level that wires the blocks | 4 balance devices |
 
-The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl.
+The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states.
+
+The interpolator's integrating loads are switched by a 2-bit load code from the integer ratio, because the output runs at exactly N times the reference at every corner:
+
+| N_int | Output | Load code |
+|---|---|---|
+| 10 to 11 | 2.50 to 3.00 GHz | 3 |
+| 12 to 13 | 3.00 to 3.50 GHz | 2 |
+| 14 to 16 | 3.50 to 4.25 GHz | 1 |
+| 17 to 20 | 4.25 to 5.00 GHz | 0 |
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector, and releases the divider reset on a rising reference edge. The DTC gain G stays at its reset code of 26 for now.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on a rising reference edge, sets the interpolator's load code from N_int, and toggles the comparator's chop on every falling edge. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| ring | every band at both ends of the vctrl window (0.2 V and vdd - 0.2 V), at -40 and 125 C | f_low_ghz, f_high_ghz, overlap_pct |
-| loop | finds the band and vctrl for 4.797 GHz at the corner, trims the preset on the whole deck, places the reference 30 ps from the lock point, then runs the whole transistor loop with the co-simulated accumulator for 100 reference cycles | phase_error_ps, power_mw, ref_spur_dbc, escapes |
+| ring | every band at both ends of the vctrl window (0.2 V and vdd - 0.2 V) and the bands that serve 2.5 to 5.0 GHz at three points inside it, at -40 and 125 C | f_low_ghz, f_high_ghz, overlap_pct, kprime_ratio, ring_power_mw |
+| pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer | null_offset_mv, gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv |
+| pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
+| divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
+| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps |
+| loop | the model's fit at the corner, one alignment run on the whole deck, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, agree_pct |
 
-The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles and must be zero.
+Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
+
+The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step.
+
+## Model
+
+The model in `wachi/model.py` advances the loop one reference cycle at a time: the ring's phase from its fitted tuning in the band in use, the residue and codes by the accumulator's equations, the interpolator and DTC delays from their measured tables, the sampler and pump's fitted charge against phase error with its saturation and offset, the loop filter's exact update over the pump pulse and the rest of the cycle, and the divider and FLL pump with their dead zone and escape window. `wachi/characterise.py` makes the block runs that fit it at the corner of the run, through the same netlist and header as the benches, and nothing is shared between benches. Bandwidth and peaking come from the model linearised about lock.
+
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is taken from its impulse sensitivity (charge kicks at points of one transient) and from `.noise` at the cycle's bias points, and the in-loop sources from `.noise` and kT/C over the measured slopes (`wachi/phase_noise.py`). The ASAP7 cards set no noise parameters, so BSIM-CMG's default noise parameters apply. The reference is taken as a clean crystal oscillator at 250 MHz with -125, -140, -150 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, falling to a -160 dBc/Hz floor.
 
 ## CPU time
 
-The loop bench is the longest run. In the run above it took 5408 CPU-seconds at tt on one thread (about 90 minutes), of which the 100-cycle closed loop took about 76 minutes. The netlist holds about 700 BSIM-CMG devices, each evaluation costs about 15 us, and the solver takes about 5 Newton iterations for every time point of 4 ps, so the run costs about 11 CPU-seconds for every nanosecond simulated. That is past the 30 minutes a corner that the whole-loop run may take, so the bench runs the whole loop at tt only and stops with an error at ss and ff. Those corners wait for the split runs (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in lock), which are not built yet. The ring bench took 270 to 346 CPU-seconds a corner and temperature.
+The times below are the wall times of each run in the `.ci/run` above, one ngspice thread a run on a loaded 8-core machine, so they are close to CPU time. That `.ci/run` took 74 minutes of wall time and 545 CPU-minutes, past the 60 minutes that CI aims at.
+
+| Bench | Runs a corner | tt | ss | ss_wire2x | ff |
+|---|---|---|---|---|---|
+| ring | 2 (-40 and 125 C) | 10.6 min | 9.4 min | 9.3 min | 11.8 min |
+| pidtc | 8 seeds | 5.5 min | 5.4 min | 5.0 min | 6.3 min (10.9 at most) |
+| pump | 8 seeds | 1.9 min | 1.6 min | 1.6 min | 3.2 min |
+| divider | 1 | 6.5 min | 7.4 min | 7.3 min | 9.7 min |
+| model | 1 | 18.8 min, with the jitter estimate | 11.5 min | 12.6 min | 17.5 min |
+| loop | 1 | 46.3 min | 40.5 min | 38.8 min | 11.5 min, stopped |
+
+The loop bench's closed-loop run itself took 2055 CPU-seconds at tt, 1769 at ss and 1696 at ss_wire2x, for 36 reference cycles and the 8 ns before the release, about 11.5 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and the alignment run.
 
 ## Documents
 

@@ -15,3 +15,7 @@ A second short run with the trimmed preset and the moved reference measures the 
 ## Result
 
 In the loop bench at tt (`signoff run` on commit 0548fb6, schematic) the check run moved the reference by 9.2 ps, and the lock run's first sample lay 30.7 ps from its crossing.
+
+## Later change
+
+To hold the lock run to its CPU budget, the loop bench now aligns once and drops the check run. The lock run therefore starts a few picoseconds from its aim, and the agreement with the model uses the first error that the lock run itself measures as the step.
