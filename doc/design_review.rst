@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - A crossover of 8 MHz with the zero at a quarter of it gives 2.1 to 2.2 dB of peaking at ff, because R*C1 falls to 0.64 of nominal while the bias holds gm*R.
      - serious
      - Cross over at 5.5 MHz with the zero at a tenth of it and C2 = C1/30 (R = 10 kOhm, C1 = 29 pF, C2 = 1 pF). Both rows then hold from 0.52 to 1.94 times nominal loop gain at every RC corner.
-     - ``cells/loop_filter.sp`` carries these values. The bandwidth and peaking rows need the model, not yet built.
+     - ``cells/loop_filter.sp`` carries these values. The model bench's bandwidth and peaking rows on three channels at every corner: peaking is at most 0.95 dB, and the bandwidth runs from 4.13 MHz at ss to 18.2 MHz at ff, open at ff because the sampled slope spreads 3.5 times (model, run named in the README).
    * - R4
      - One dead zone served release and escape. After the hand-over the sampling loop moves the ring up to 104 ps to its nearest crossing, a quarter of the divider positions leave the zone, the FLL pump fights the sampling loop, and lock is never declared.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - The kit's model cards carry no noise parameters, so ``.noise`` uses the BSIM-CMG defaults.
      - minor
      - The jitter estimate names the defaults and shows phase noise by source.
-     - Not yet built.
+     - The model bench's jitter estimate and ``wachi/phase_noise.py`` name the defaults and give the phase noise by source (``doc/plots/phase_noise_tt.png``).
    * - R10
      - The FLL hands over after 16 cycles without a pump pulse, which passes a frequency error up to 1.5 %. At 0.5 % the saturated sampling pump (0.18 uA on average) moves the ring by only 0.06 % through R and 0.2 %/us through C1, so the divider edge drifts out of the escape window and the sequence repeats.
      - serious
