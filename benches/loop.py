@@ -17,19 +17,30 @@ RATIO = N_INT + FRAC / 2**16
 F_TARGET = RATIO * F_REF
 # The detector is linear over about +-17 ps, so the step starts well inside it
 PHASE_ERROR = 10e-12
-RESET_RELEASE = 2e-9
-LOOP_RELEASE = 8e-9
+# The logic leaves reset before the first reference edge, so that the codes
+# already step when the alignment measures the held frequency, because their
+# first step moves the ring's frequency by up to 2e-4.
+RESET_RELEASE = 0.5e-9
+LOOP_RELEASE = 10e-9
+# Two reference cycles average the codes' pull on the ring's frequency
+HOLD_WINDOW = 8e-9
+# A frequency error of 5e-5 walks 0.2 ps a cycle, well inside what the pump corrects
+ALIGN_TOLERANCE = 5e-5
+ALIGN_RUNS = 3
+# The first change of the mux codes kicks one ring period by about 2.5 ps
+KICK = 0.5e-12
 WINDOW = 20
 SPUR_CYCLES = 16
 SETTLE_MIN = 8
 SETTLE_MAX = 16
 MAX_STEP = "4p"
+OPTIONS = "klu bypass=1"
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
           "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf"]
 CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1", "pi0", "pi1", "pi2",
               "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "load0", "load1", "chop"]
-SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0"]
+SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero"]
 OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
@@ -46,12 +57,6 @@ def head(settings, stand_ins):
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
-
-
-def ring_start(path, vdd):
-    """Stage levels that start the ring at once, with the crossing at stage 0 out of step."""
-    levels = {"a0": 0, "a1": vdd, "a2": 0, "a3": vdd, "b0": vdd, "b1": 0, "b2": vdd, "b3": 0}
-    return " ".join(f"v({path}.{node})={level}" for node, level in levels.items())
 
 
 def top_ports(settings):
@@ -77,15 +82,19 @@ def top_instance(settings, nets):
 
 # Closed loop
 
-def logic_lines(vdd):
-    """The accumulator through d_cosim, bridged with 10 ps edges into the kit inverters that drive the codes."""
+def logic_lines(vdd, band):
+    """The accumulator through d_cosim, bridged with 10 ps edges into the kit inverters that drive the codes.
+
+    The band reaches the logic as a static input, from which it sets the
+    interpolator's load code.
+    """
     library = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
     if not library.is_file():
         raise spice.SimulationError(f"{library} is missing: run make cosim")
     fcw = bits((N_INT << 16) | FRAC, 21)
 
     # d_cosim fills its vectors from the most significant bit
-    inputs = ["one" if bit else "zero" for bit in reversed(fcw)] + ["logic_rst_n", "logic_ref"]
+    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(band, 6))] + ["logic_rst_n", "logic_ref"]
     outputs = [f"~{port}_d" for port in reversed(CODE_PORTS)]
     lines = [f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
              f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise=10p t_fall=10p)",
@@ -100,13 +109,62 @@ def logic_lines(vdd):
     return lines
 
 
-def loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, name):
+def start_levels(settings, vmid):
+    """Initial levels of the nodes that no operating point gives: the ring's stages and band plates, vmid and vhold."""
+    ring = characterise.ring_start(characterise.as_settings(settings, settings["folder"]), "xpll.xring")
+    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ring
+
+
+def plate_nodes(settings):
+    """{band plate: the stage node that its capacitor hangs on}, in the deck's node names."""
+    netlist = characterise.as_settings(settings, settings["folder"]).netlist
+    _, ring = characterise.subckt(netlist, "ring")
+    bank_ports, bank = characterise.subckt(netlist, "ring_bank")
+    plates = sorted({word.lower() for line in bank for word in line.split()[1:3] if re.fullmatch(r"s\d", word.lower())})
+    found = {}
+    for line in ring:
+        words = line.split()
+        if words[0][0].lower() == "x" and words[-1].lower() == "ring_bank":
+            node = dict(zip(bank_ports, words[1:-1]))["node"].lower()
+            found |= {f"xpll.xring.{words[0].lower()}.{plate}": f"xpll.xring.{node}" for plate in plates}
+    if not found:
+        raise spice.SimulationError("the ring holds no band bank")
+    return found
+
+
+def carried_levels(settings, start, plates, path):
+    """Start levels for the next run, from the last nanosecond of this one.
+
+    The band plates float behind their open switches and settle over tens of
+    nanoseconds, and vmid over more, which would move the ring's frequency
+    and the pump's null during the lock run. Each plate follows its stage
+    node almost linearly, so a line fitted through the two over the last
+    nanosecond gives the plate's level at its node's start level. vmid and
+    vhold start at vmid's mean.
+    """
+    data = spice.read_columns(path, carried_nodes(plates), 0)
+    late = data["time"] >= data["time"][-1] - 1e-9
+    levels = dict(start)
+    levels["xpll.vmid"] = levels["xpll.vhold"] = float(data["xpll.vmid"][late].mean())
+    for plate, node in plates.items():
+        slope, offset = np.polyfit(data[node][late], data[plate][late], 1)
+        levels[plate] = float(offset + slope * start[node])
+    return levels
+
+
+def carried_nodes(plates):
+    return ["xpll.vmid", *sorted(set(plates.values())), *plates]
+
+
+def loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry=None):
     """The whole loop, started from rest with the ring, the filter and the detector's references set.
 
     The chopped comparator's latch gives the deck no operating point, so it
-    starts from rest (uic). The slow nodes (the filter, vmid on its 2 pF and
-    vhold) start at their own levels, with vmid from the bias cell's
-    operating point, and the rest settle well before the release.
+    starts from rest (uic). The slow nodes (the filter, vmid on its 2 pF,
+    vhold and the ring's band plates) start at the levels in start, and the
+    rest settle well before the release. With carry, the band plates that it
+    maps to their stage nodes, the run also writes the levels that
+    carried_levels reads.
     """
     vdd = settings["vdd"]
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "en": "en", "fll_en": "fll_en",
@@ -128,15 +186,17 @@ def loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, name):
               "Ren en vdd 1k", "Rfll_en fll_en 0 1k"]
     for index, bit in enumerate(bits(band, 6)):
         lines.append(f"Rband{index} band{index} {'vdd' if bit else '0'} 1k")
-    lines += logic_lines(vdd)
+    lines += logic_lines(vdd, band)
     lines += instance
+    levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
+    saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) v(xpll.xfilter.zero)"]
+    if carry:
+        saves.append(f"wrdata {name}_carry.txt " + " ".join(f"v({node})" for node in carried_nodes(carry)))
     lines += ["Cload clk_out 0 100f",
-              f".ic v(vctrl)={vpreset:.6g} v(xpll.xfilter.zero)={vpreset:.6g} v(xpll.vmid)={vmid:.5g} v(xpll.vhold)={vmid:.5g} "
-              + ring_start("xpll.xring", vdd),
-              ".options klu bypass=1",
+              ".ic " + " ".join(f"v({node})={level:.5g}" for node, level in levels.items()),
+              f".options {OPTIONS}",
               f".tran 1p {stop:.6g} 0 {MAX_STEP} uic",
-              ".control", "set wr_singlescale", "run",
-              f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0)",
+              ".control", "set wr_singlescale", "run", *saves,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,36 +211,62 @@ def sampled_error(wave, vdd, after):
     return samples, nearest - samples
 
 
-def run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, name):
-    text = loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, name)
+def run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry=None):
+    text = loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry)
     spice.run(text, settings["folder"], name)
-    return spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
+    wave = spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
+    if carry:
+        return wave, carried_levels(settings, start, carry, settings["folder"] / f"{name}_carry.txt")
+    return wave
 
 
-def align(settings, stand_ins, band, vpreset, gain, null, vmid):
+def release_frequency(wave, vdd, gain):
+    """Ring frequency that the loop meets at the release.
+
+    The p0 edges of the last HOLD_WINDOW of the hold give the held frequency,
+    less any period kicked by the logic's first code change, at vctrl's mean
+    over those edges. After the release vctrl settles onto the filter's zero
+    node, which the pump's current through the preset switches leaves a
+    little apart from it, so the frequency is moved by K' times that
+    difference.
+    """
+    edges = measure.window(measure.edge_times(wave["time"], wave["p0"], vdd / 2), LOOP_RELEASE - HOLD_WINDOW, LOOP_RELEASE)
+    held = measure.steady_frequency_hz(edges, KICK)
+    vctrl = measure.time_average(wave["time"], wave["vctrl"], edges[0], edges[-1])
+    return held * (1 + gain * (np.interp(LOOP_RELEASE, wave["time"], wave["zero"]) - vctrl))
+
+
+def align(settings, stand_ins, band, vpreset, gain, null, start):
     """Trim the preset on the whole deck and place the reference so the first sample after release is PHASE_ERROR from the null.
 
-    One run with the preset held measures the ring's frequency and the first
-    sampling error after the release. The trim changes the ring's phase at
-    the release by the frequency step times the release time, which is added
-    to the measured error. The pump still pulls vctrl a little through the
-    preset switches, so the lock run starts a few picoseconds from the aim,
-    and the figures use the error that it measures.
+    Each run holds the preset, measures the frequency that the loop will meet
+    and the first sampling error after the release, and trims the preset by
+    the model's K'. The trim changes the ring's phase at the release by the
+    frequency step times the release time, which is added to the measured
+    error. Each run starts from the slow levels that the one before it ended
+    with, because the band plates move the frequency by up to 0.1 % while
+    they settle, so the first run's trim is only a start. A third run is made
+    when the second trim was large enough for a 25 % error in K' to leave
+    more than ALIGN_TOLERANCE.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
-    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, "align")
-    frequency = measure.frequency_hz(wave["time"], wave["p0"], vdd / 2, skip=int(1.5e-9 * F_TARGET))
-    step = F_TARGET / frequency - 1
-    vpreset += step / gain
-    say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz; preset trimmed to {vpreset:.5f} V")
-    samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
-    expected = error[0] - step * samples[0]
-    ref_delay += expected - null - PHASE_ERROR
-    say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
-        f"reference moved to {ref_delay * 1e12:.1f} ps")
-    return vpreset, ref_delay
+    plates = plate_nodes(settings)
+    for attempt in range(ALIGN_RUNS):
+        wave, start = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, f"align{attempt}", carry=plates)
+        frequency = release_frequency(wave, vdd, gain)
+        step = F_TARGET / frequency - 1
+        vpreset += step / gain
+        say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz ({step * 1e6:+.0f} ppm to go); preset trimmed to {vpreset:.5f} V")
+        samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
+        expected = error[0] - step * samples[0]
+        ref_delay += expected - null - PHASE_ERROR
+        say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
+            f"reference moved to {ref_delay * 1e12:.1f} ps")
+        if attempt and 0.25 * abs(step) < ALIGN_TOLERANCE:
+            break
+    return vpreset, ref_delay, start
 
 
 def report(settings, wave, cpu):
@@ -205,14 +291,6 @@ def report(settings, wave, cpu):
     return figures, error
 
 
-def settling_cycles(response, null):
-    """Cycles until the model's error stays within a tenth of its step of the null, kept inside SETTLE_MIN to SETTLE_MAX."""
-    deviation = np.abs(np.asarray(response) - null)
-    outside = np.flatnonzero(deviation > 0.1 * deviation[0])
-    cycles = int(outside[-1]) + 1 if outside.size else 0
-    return int(np.clip(cycles, SETTLE_MIN, SETTLE_MAX))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stand-in", default="", help="comma-separated blocks to replace by behavioural stand-ins (development only)")
@@ -231,18 +309,19 @@ def main():
     band, vpreset, gain = fitted.ring.band, fitted.ring.lock_vctrl, fitted.ring.gain
     null = fitted.detector.lock_error
     predicted = fitted.phase_step(band, vpreset, null + PHASE_ERROR, SETTLE_MAX + WINDOW)
-    settle = settling_cycles(predicted, null)
+    steady = fitted.phase_step(band, vpreset, null, SETTLE_MAX + WINDOW)
+    settle = int(np.clip(measure.settling_cycles(predicted, steady, PHASE_ERROR), SETTLE_MIN, SETTLE_MAX))
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V; the model's null is {null * 1e12:.2f} ps "
         f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step in {settle} cycles")
-    vmid = characterise.bias_vmid(characterise.as_settings(settings, settings["folder"]))
-    vpreset, ref_delay = align(settings, stand_ins, band, vpreset, gain, null, vmid)
+    start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])))
+    vpreset, ref_delay, start = align(settings, stand_ins, band, vpreset, gain, null, start)
 
     # Run the whole loop
     cycles = settle + WINDOW
     stop = LOOP_RELEASE + cycles * T_REF
     say(f"closed loop for {cycles} reference cycles ({settle} to settle, {WINDOW} in the lock window)")
     before = spice.cpu_seconds()
-    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, vmid, "lock")
+    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, "lock")
     figures, error = report(settings, wave, spice.cpu_seconds())
     say(f"the closed-loop run took {spice.cpu_seconds() - before:.0f} CPU-seconds")
 

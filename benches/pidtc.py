@@ -19,7 +19,6 @@ import numpy as np
 
 from wachi import nonlinearity, pidtc, spice
 
-F_REF = 250e6
 # Only the two ends of the range are swept with mismatch, because every run
 # is taken at 32 corner and seed points in sign-off.
 FREQUENCIES = (5.0e9, 2.5e9)
@@ -59,15 +58,14 @@ def main():
         # sweep the taps
         sweeps = {}
         for target, (band, vctrl) in zip(FREQUENCIES, found):
-            n_int = int(round(target / F_REF))
-            load = pidtc.load_code(n_int)
+            load = pidtc.band_load_code(band)
             delays, period = pidtc.tap_sweep(settings, folder, band, vctrl, 1 / target, load, seed, vt_sigma,
                                               name=f"taps_{target / 1e9:.1f}")
             if abs(1 / (period * target) - 1) > NEAR:
                 raise spice.SimulationError(f"the ring ran at {1 / period / 1e9:.4f} GHz, not near {target / 1e9:.2f} GHz")
             steps = np.diff(np.append(delays, delays[0] + period)) * 1e12
             step_pct = nonlinearity.step_deviation_pct(delays, period)
-            say(f"{1 / period / 1e9:.4f} GHz, load code {load}: steps {steps.min():.2f} to {steps.max():.2f} ps "
+            say(f"{1 / period / 1e9:.4f} GHz, band {band}, load code {load}: steps {steps.min():.2f} to {steps.max():.2f} ps "
                 f"against {period / 32 * 1e12:.2f} ps, worst {step_pct:.1f} %")
             say("  tap delays ps: " + " ".join(f"{value * 1e12:.1f}" for value in delays))
             sweeps[target] = (delays, period, step_pct)

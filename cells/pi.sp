@@ -18,7 +18,8 @@ Nngate down lead vss vss nmos_lvt nfin={gate} $ set per stage: sets the stack's 
 * integrating load
 * The output edge must last longer than half the input spacing, or the mid
 * cell crosses before the lagging input has added its charge. The spacing
-* scales with the period, so the load code adds extra and 2*extra with it.
+* scales with the period and with the drive, so the load code adds extra
+* and 2*extra with them.
 Cload out vss {load*cscale}
 Cbit0 out bottom0 {extra*cscale}
 Cbit1 out bottom1 {2*extra*cscale}
@@ -69,21 +70,21 @@ Ccode1b code1b vss {wire}
 Ccode2b code2b vss {wire}
 
 * first two stages
-* The load code is set by the logic from the integer part of the ratio, so
-* the integrating loads follow the period:
-*   N_int 10 to 11 (2.5 to 3.0 GHz): load code 3
-*   N_int 12 to 13 (3.0 to 3.5 GHz): load code 2
-*   N_int 14 to 16 (3.5 to 4.25 GHz): load code 1
-*   N_int 17 to 20 (4.25 to 5.0 GHz): load code 0
-* Stage sizes and loads were set on the pidtc tap sweep at 5.0 and 2.5 GHz at
-* tt, ss and ff. Code 0 loads stay small because the cells must still swing
-* fully at ss and 5 GHz.
-Xstage1 vdd vss a b code2 code2b x1 y1 load0 load1 pi_stage load=1.5f extra=1.6f gate=2 lagfins=2
-Xstage2 vdd vss x1 y1 code1 code1b x2 y2 load0 load1 pi_stage load=0.4f extra=1.4f gate=2 lagfins=3
+* The logic sets the load code from the ring's band code, so that the
+* integrating loads follow the ring's own capacitance, which grows as the
+* period grows and as the devices get faster:
+*   band 49 to 63: load code 0
+*   band 36 to 48: load code 1
+*   band 23 to 35: load code 2
+*   band 0 to 22: load code 3
+* Code 0 loads stay small because the cells must still swing fully at ss
+* and 5 GHz.
+Xstage1 vdd vss a b code2 code2b x1 y1 load0 load1 pi_stage load=1.1f extra=3.7f gate=2 lagfins=2
+Xstage2 vdd vss x1 y1 code1 code1b x2 y2 load0 load1 pi_stage load=0.05f extra=3.2f gate=2 lagfins=3
 
 * last stage keeps only the leading edge
-Xendx vdd vss x2 x2 endx load0 load1 pi_cell load=0.15f extra=0.45f gate=2 lagfins=2
-Xmidx vdd vss x2 y2 midx load0 load1 pi_cell load=0.15f extra=0.45f gate=2 lagfins=2
+Xendx vdd vss x2 x2 endx load0 load1 pi_cell load=0.05f extra=1.05f gate=2 lagfins=2
+Xmidx vdd vss x2 y2 midx load0 load1 pi_cell load=0.05f extra=1.05f gate=2 lagfins=2
 Xsel0 vdd vss endx x3 code0b code0 pi_gate
 Xsel1 vdd vss midx x3 code0 code0b pi_gate
 Cx3 x3 vss {wire}

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pll_logic_cosim (
-    input  logic [22:0] in,
+    input  logic [28:0] in,
     output logic [19:0] out
 );
 
@@ -13,6 +13,7 @@ module pll_logic_cosim (
     logic       ref_clk;
     logic       rst_n;
     logic [4:0] n_int;
+    logic [5:0] band;
     logic [15:0] frac;
     logic [4:0] ratio;
     logic [1:0] quad;
@@ -25,11 +26,12 @@ module pll_logic_cosim (
 
     // Unpack the input vector
     // d_cosim maps its node lists from the most significant bit, so the
-    // first input node of the instance is in[22] and the last one is ref.
+    // first input node of the instance is in[28] and the last one is ref.
     assign ref_clk = in[0];
     assign rst_n   = in[1];
     assign frac    = in[17:2];
     assign n_int   = in[22:18];
+    assign band    = in[28:23];
 
     frac_acc accumulator (
         .clk(ref_clk),
@@ -58,13 +60,14 @@ module pll_logic_cosim (
 
     assign div_rst = ~div_run;
 
-    // Interpolator load code from the integer ratio
-    // The output runs at exactly N times the reference at every corner, so
-    // the integer ratio alone picks the load that gives steps of T/32.
+    // Interpolator load code from the band
+    // A lower band holds more ring capacitance, which the ring needs at a
+    // lower frequency or on faster devices, and the interpolator's integrating
+    // load must follow it to keep its steps at a 32nd of the period.
     always_ff @(negedge ref_clk)
-        pi_load <= n_int >= 5'd17 ? 2'd0 :
-                   n_int >= 5'd14 ? 2'd1 :
-                   n_int >= 5'd12 ? 2'd2 : 2'd3;
+        pi_load <= band >= 6'd49 ? 2'd0 :
+                   band >= 6'd36 ? 2'd1 :
+                   band >= 6'd23 ? 2'd2 : 2'd3;
 
     // Chop the sign comparator every reference cycle
     always_ff @(negedge ref_clk or negedge rst_n) begin

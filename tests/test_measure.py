@@ -221,3 +221,88 @@ def test_agreement_rejects_bad_input():
         measure.agreement_pct([0.0, 5.0, 1.0], [0.0, 5.0, 1.0])
     with pytest.raises(ValueError):
         measure.agreement_pct([10.0, np.inf], [10.0, 1.0])
+
+
+def test_steady_frequency_of_clean_edges():
+    edges = 1e-9 + np.arange(20) / 4.8e9
+    assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(4.8e9, rel=1e-9)
+
+
+def test_steady_frequency_leaves_out_one_kicked_period():
+    periods = np.full(19, 1 / 4.8e9)
+    periods[[4, 5]] += [-2.5e-12, 0.1e-12]
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    plain = (edges.size - 1) / (edges[-1] - edges[0])
+    assert plain > 4.8e9 * (1 + 5e-4)
+    assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(4.8e9, rel=3e-5)
+
+
+def test_steady_frequency_sees_slow_and_fast_alike():
+    for frequency in (4.7e9, 4.9e9):
+        edges = np.arange(12) / frequency
+        assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(frequency, rel=1e-9)
+
+
+def test_steady_frequency_rejects_bad_edges():
+    with pytest.raises(ValueError):
+        measure.steady_frequency_hz(np.arange(3) * 1e-10, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.steady_frequency_hz(np.array([0, 1, 2, 1.5, 4, 5]) * 1e-10, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.steady_frequency_hz(np.array([0, 1, 2, 3, np.nan, 5]) * 1e-10, 0.5e-12)
+    scattered = np.cumsum(np.tile([1e-10, 1.2e-10], 6))
+    with pytest.raises(ValueError):
+        measure.steady_frequency_hz(scattered, 0.5e-12)
+
+
+def test_settling_of_a_known_decay_under_a_ripple():
+    cycles = np.arange(40)
+    ripple = 1.5e-12 * np.sin(2 * np.pi * cycles * 3 / 16)
+    stepped = ripple + 10e-12 * 0.8 ** cycles
+    # 0.8 ** 10 = 0.107 and 0.8 ** 11 = 0.086
+    assert measure.settling_cycles(stepped, ripple, 10e-12) == 11
+    assert measure.settling_cycles(-stepped, -ripple, -10e-12) == 11
+    assert measure.settling_cycles(stepped, ripple, 10e-12, fraction=0.2) == 8
+
+
+def test_settling_sees_a_late_excursion_in_either_place():
+    steady = np.zeros(30)
+    early, late = steady.copy(), steady.copy()
+    early[[0, 5]] = [10e-12, 3e-12]
+    late[[0, 20]] = [10e-12, -3e-12]
+    assert measure.settling_cycles(early, steady, 10e-12) == 6
+    assert measure.settling_cycles(late, steady, 10e-12) == 21
+
+
+def test_settling_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.settling_cycles(np.ones(5), np.ones(4), 1.0)
+    with pytest.raises(ValueError):
+        measure.settling_cycles(np.array([1.0, np.nan, 0]), np.zeros(3), 1.0)
+    with pytest.raises(ValueError):
+        measure.settling_cycles(np.ones(5), np.zeros(5), 0.0)
+    assert measure.settling_cycles(np.linspace(1, 0.5, 10), np.zeros(10), 1.0) == 10
+
+
+def test_time_average_ignores_where_the_points_fall():
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.001e-9, 4e-9, 4)])
+    values = np.where(time <= 1e-9, 0.3, 0.6)
+    # 1 ns at 0.3 V and 3 ns at 0.6 V, nearly all points in the first
+    assert measure.time_average(time, values, 0, 4e-9) == pytest.approx((0.3 + 3 * 0.6) / 4, rel=1e-3)
+    assert measure.time_average(time, values, 2e-9, 4e-9) == pytest.approx(0.6)
+
+
+def test_time_average_of_a_ramp_in_either_half():
+    time = np.linspace(0, 1, 11)
+    assert measure.time_average(time, 2 * time, 0, 0.5) == pytest.approx(0.5)
+    assert measure.time_average(time, 2 * time, 0.5, 1) == pytest.approx(1.5)
+
+
+def test_time_average_rejects_bad_windows():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.time_average(time, time, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        measure.time_average(time, time, 0.6, 0.4)
+    with pytest.raises(ValueError):
+        measure.time_average(time, np.full(11, np.nan), 0, 1)

@@ -24,13 +24,20 @@ Cload m vss {load*cscale}
 
 # Load code
 
-def test_load_code_covers_every_ratio():
-    codes = [pidtc.load_code(n_int) for n_int in range(10, 21)]
-    assert codes[0] == 3 and codes[-1] == 0
+def test_band_load_code_grows_as_the_band_falls():
+    codes = [pidtc.band_load_code(band) for band in range(64)]
+    assert codes[63] == 0 and codes[0] == 3
     assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
-    for outside in (9, 21):
+    assert set(codes) == {0, 1, 2, 3}
+    # bands the bench finds at 5.0 GHz (ss, ff) and at 2.5 GHz (tt, ff)
+    assert [pidtc.band_load_code(band) for band in (61, 39, 27, 0)] == [0, 1, 2, 3]
+    assert pidtc.band_load_code(48) == 1 and pidtc.band_load_code(49) == 0
+
+
+def test_band_load_code_refuses_bad_bands():
+    for outside in (-1, 64, 12.5):
         with pytest.raises(ValueError):
-            pidtc.load_code(outside)
+            pidtc.band_load_code(outside)
 
 
 # Netlist reading
@@ -99,6 +106,17 @@ def test_bad_instances_fail():
         flattener.expand(["Vsource a 0 1"])
 
 
+# Tap sweep timing
+
+def test_short_periods_hold_each_tap_longer():
+    assert pidtc.cycles_per_tap(1 / 5.0e9) == 2.5
+    assert pidtc.cycles_per_tap(1 / 3.5e9) == 2.5
+    assert pidtc.cycles_per_tap(1 / 2.5e9) == 2
+    # the window less one period must cover the latency at ss
+    assert pidtc.cycles_per_tap(200e-12) * 200e-12 - 200e-12 >= 190e-12 + 50e-12
+    assert pidtc.cycles_per_tap(400e-12) * 400e-12 - 400e-12 >= 340e-12 + 50e-12
+
+
 # Tap unwrapping
 
 def test_unwrap_makes_the_taps_rise_through_one_period():
@@ -109,3 +127,65 @@ def test_unwrap_makes_the_taps_rise_through_one_period():
     shifted = wrapped.copy()
     shifted[10] += period
     assert pidtc.unwrap_taps(shifted, period) == pytest.approx(ideal)
+
+
+# Fallbacks of a run
+
+def fake_runs(monkeypatch, tmp_path, failures):
+    """Stand-in for ngspice: a deck whose text is in failures fails with that log."""
+    ran = []
+
+    def run(text, folder, name):
+        ran.append(text)
+        (tmp_path / f"{name}.log").write_text(failures.get(text, "ok"))
+        if text in failures:
+            raise pidtc.spice.SimulationError(f"{name} failed")
+        return "ok"
+
+    monkeypatch.setattr(pidtc.spice, "run", run)
+    monkeypatch.setattr(pidtc, "_fallback", {"tight": set(), "rest": False})
+    return ran
+
+
+def test_first_step_failure_runs_from_rest(monkeypatch, tmp_path):
+    deck = ".options method=gear\n.tran 1p 1n\n"
+    rest = ".options method=gear\n.tran 1p 1n uic\n"
+    ran = fake_runs(monkeypatch, tmp_path, {deck: "Timestep too small; initial timepoint: trouble with node vctrl"})
+    pidtc._run(deck, tmp_path, "taps", rest=rest)
+    assert ran == [deck, rest]
+    assert not pidtc._fallback["tight"]
+    pidtc._run(deck, tmp_path, "taps_next", rest=rest)
+    assert ran == [deck, rest, rest]
+
+
+def test_later_stop_tightens_the_fallback(monkeypatch, tmp_path):
+    deck = ".options method=gear\n.tran 1p 1n\n"
+    ran = fake_runs(monkeypatch, tmp_path, {deck: "doAnalyses: TRAN: Timestep too small; timestep = 1e-20"})
+    tight = deck.replace(".options method=", ".options chgtol=1e-16 method=")
+    pidtc._run(deck, tmp_path, "taps_5.0")
+    assert ran == [deck, tight]
+    # the next tap sweep starts tight, the DTC sweep does not
+    pidtc._run(deck, tmp_path, "taps_2.5")
+    pidtc._run("dtc deck", tmp_path, "dtc")
+    assert ran == [deck, tight, tight, "dtc deck"]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    deck = ".options method=gear\n.tran 1p 1n\n"
+    ran = fake_runs(monkeypatch, tmp_path, {deck: "Error: no such model"})
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run(deck, tmp_path, "taps", rest="rest deck")
+    assert ran == [deck]
+    first_step = {deck: "Timestep too small; initial timepoint: trouble with node vctrl"}
+    ran = fake_runs(monkeypatch, tmp_path, first_step)
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run(deck, tmp_path, "taps")
+    assert ran == [deck]
+
+
+def test_a_tight_deck_that_stops_fails(monkeypatch, tmp_path):
+    deck = ".options chgtol=1e-16 method=gear\n.tran 1p 1n\n"
+    ran = fake_runs(monkeypatch, tmp_path, {deck: "doAnalyses: TRAN: Timestep too small; timestep = 1e-20"})
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run(deck, tmp_path, "taps")
+    assert ran == [deck]

@@ -174,18 +174,10 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def load_code(n_int):
-    """Interpolator load code for an integer ratio, from wachi.pidtc when it defines one."""
-    try:
-        from wachi import pidtc
-    except ImportError:
-        pidtc = None
-    if pidtc is not None and hasattr(pidtc, "load_code"):
-        return int(pidtc.load_code(n_int))
-    if not 10 <= n_int <= 20:
-        raise ValueError(f"N_int {n_int} lies outside 10 to 20")
-    # Heavier load at the low end of the range
-    return int(np.clip((20 - n_int) * 4 // 11, 0, 3))
+def load_code(band):
+    """Interpolator load code for the ring's band, as the logic sets it (wachi.pidtc's table)."""
+    from wachi import pidtc
+    return int(pidtc.band_load_code(band))
 
 
 def code_level(settings, port, codes):
@@ -318,10 +310,10 @@ def reconnect(settings, line, load):
 def pll_ring_deck(settings, band, vctrl, n_int, stop, step, name):
     """The ring with the top level's loads, vctrl held through the filter's preset."""
     ports, _ = subckt(settings.netlist, "pll")
-    codes = {"band": band, "ratio": n_int, "quad": 0, "pi": 0, "dtc": 0, "load": load_code(n_int)}
+    codes = {"band": band, "ratio": n_int, "quad": 0, "pi": 0, "dtc": 0, "load": load_code(band)}
     statics = {"en": 1, "fll_en": 0, "preset": 1, "div_rst": 0, "ref": 0, "acquire": 0, "chop": 0}
     outputs = {"sign", "escape", "low", "high", "div", "clk_out"}
-    cell, _ = ring_load_cell(settings, load_code(n_int))
+    cell, _ = ring_load_cell(settings, load_code(band))
     lines = deck_head(settings, f"{name}: ring under its top-level loads") + cell + [""]
     nets = []
     for port in ports:

@@ -38,6 +38,27 @@ def frequency_hz(time, volts, level, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def steady_frequency_hz(edges, tolerance):
+    """Mean frequency of a run of edges, leaving out periods more than tolerance (s) from the median period.
+
+    A single disturbed period, such as a kick from a load that switches once,
+    would otherwise bias a short window. At most a quarter of the periods may
+    be left out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 5 or not np.all(np.isfinite(edges)):
+        raise ValueError("need five or more finite edge times")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("edge times must rise")
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+    kept = periods[np.abs(periods - np.median(periods)) <= tolerance]
+    if kept.size < 0.75 * periods.size:
+        raise ValueError(f"{periods.size - kept.size} of {periods.size} periods lie off the median")
+    return float(1.0 / kept.mean())
+
+
 def band_overlap_pct(f_low, f_high):
     """Worst overlap of adjacent bands, as a share of the narrower band's span.
 
@@ -135,6 +156,17 @@ def average_power_mw(time, supply_current, vdd, t_start, t_stop):
     return float(vdd * charge / (t[-1] - t[0]) * 1e3)
 
 
+def time_average(time, values, t_start, t_stop):
+    """Mean of a waveform over [t_start, t_stop], weighted by time, so that the simulator's fine steps at edges do not bias it."""
+    time, values = _series(time, values)
+    if not (time[0] <= t_start < t_stop <= time[-1]):
+        raise ValueError("averaging window lies outside the waveform")
+    inside = (time > t_start) & (time < t_stop)
+    t = np.concatenate([[t_start], time[inside], [t_stop]])
+    v = np.interp(t, time, values)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t_stop - t_start))
+
+
 def count_pulses(time, volts, level, t_start, t_stop):
     """Rising crossings of level inside [t_start, t_stop]."""
     edges = edge_times(time, volts, level)
@@ -151,6 +183,30 @@ def step_response(errors, tail):
     return errors - errors[-tail:].mean()
 
 
+def _responses(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise ValueError("need two responses of equal length")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("a response holds a non-finite value")
+    return first, second
+
+
+def settling_cycles(stepped, steady, step, fraction=0.1):
+    """Cycles until a stepped response stays within fraction of the step of the same run without the step.
+
+    Subtracting the unstepped run removes a pattern that both carry, such as
+    a fractional ripple. A response still outside at its last cycle gives its
+    length.
+    """
+    stepped, steady = _responses(stepped, steady)
+    if step == 0 or not np.isfinite(step):
+        raise ValueError("the step must be finite and not zero")
+    outside = np.flatnonzero(np.abs(stepped - steady) > fraction * abs(step))
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
 def agreement_pct(measured, modelled):
     """Largest difference of two step responses, as a share of the measured step.
 
@@ -158,12 +214,7 @@ def agreement_pct(measured, modelled):
     each less its own settled value, and the step is the measured one's
     first sample.
     """
-    measured = np.asarray(measured, dtype=float)
-    modelled = np.asarray(modelled, dtype=float)
-    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 2:
-        raise ValueError("need two responses of equal length")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
-        raise ValueError("a response holds a non-finite value")
+    measured, modelled = _responses(measured, modelled)
     step = abs(measured[0])
     if step < 1e-3 * np.max(np.abs(measured)) or step == 0:
         raise ValueError("the measured response does not start from a step")

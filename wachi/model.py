@@ -298,21 +298,22 @@ def ring_preset(settings, folder, frequency_hz, table=None):
     return fit.band, fit.lock_vctrl, fit.gain
 
 
-def code_tables(settings, frequency_hz, n_int, shared):
+def code_tables(settings, frequency_hz, band, shared):
     """Tap delays at the channel and DTC delays from the interpolator and DTC runs; raises RuntimeError when those runs are not available."""
     try:
         from wachi import pidtc
     except ImportError as error:
         raise RuntimeError(f"wachi.pidtc cannot be imported ({error})") from error
-    missing = [name for name in ("tap_delays", "dtc_delays", "load_code") if not hasattr(pidtc, name)]
+    missing = [name for name in ("tap_delays", "dtc_delays", "band_load_code") if not hasattr(pidtc, name)]
     if missing:
         raise RuntimeError(f"wachi.pidtc has no {', '.join(missing)}")
 
     def log(text):
         characterise.progress(f"pidtc: {text}")
 
-    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz, load code {pidtc.load_code(n_int)}")
-    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, pidtc.load_code(n_int), log=log)
+    load = pidtc.band_load_code(band)
+    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz, load code {load} for band {band}")
+    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, load, log=log)
     if abs(period * frequency_hz - 1) > 0.02:
         raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
     if "dtc" not in shared:
@@ -338,5 +339,5 @@ def fit(settings, folder, channel_n, shared=None):
     if "fll" not in shared:
         shared["fll"], _ = characterise.characterise_fll(settings, ring.lock_vctrl)
     model = LoopModel(ring, shared["detector"], loop_filter_from(settings), channel_n, fll=shared["fll"])
-    model.table_source = lambda: code_tables(settings, frequency, n_int, shared)
+    model.table_source = lambda: code_tables(settings, frequency, ring.band, shared)
     return model

@@ -13,13 +13,15 @@ TAPS = 32
 CODES = 64
 BANDS = 64
 
-# Interpolator load code against the integer part of the division ratio
-LOAD_CODES = ((10, 11, 3), (12, 13, 2), (14, 16, 1), (17, 20, 0))
+# Interpolator load code against the ring's band code
+BAND_LOAD_CODES = ((49, 63, 0), (36, 48, 1), (23, 35, 2), (0, 22, 3))
 
 STEP = "1p"
 MAX_STEP = "2p"
+TAP_MAX_STEP = 4e-12
+CHARGE_TOLERANCE = "1e-16"
 LEAD = 1.5e-9
-PIPELINE = 250e-12
+PIPELINE = 300e-12
 SEARCH_SKIP = 2
 VCTRL_MARGIN = 0.2
 CODE_EDGE = 20e-12
@@ -41,12 +43,20 @@ IDENTIFIER = re.compile(r"\b[a-z_]\w*\b", re.I)
 GLOBAL_NODES = {"0", "gnd"}
 
 
-def load_code(n_int):
-    """Interpolator load code for the integer part of the division ratio."""
-    for low, high, code in LOAD_CODES:
-        if low <= n_int <= high:
+def band_load_code(band):
+    """Interpolator load code for the ring's band code.
+
+    A lower band holds more capacitance in the ring, which the ring needs at
+    a lower frequency or on faster devices. Both call for a larger
+    integrating load in the interpolator, which then tracks the ring's own
+    capacitance.
+    """
+    if int(band) != band:
+        raise ValueError(f"band {band} is not a whole number")
+    for low, high, code in BAND_LOAD_CODES:
+        if low <= band <= high:
             return code
-    raise ValueError(f"N_int {n_int} lies outside 10 to 20")
+    raise ValueError(f"band {band} lies outside 0 to {BANDS - 1}")
 
 
 # Netlist
@@ -209,41 +219,69 @@ class Flattener:
 
 # Decks
 
-def _run(text, folder, name):
-    """Run a deck; where it stops with a time step too small, run it once more with a tighter charge tolerance.
+def _run(text, folder, name, rest=None):
+    """Run a deck, with two fallbacks for the fast corner.
 
-    At ff the default tolerance (1e-14 C) sometimes stops a run on the
-    control node. 1e-16 C gets through but costs up to twice the time
-    points, so it is kept for the runs that need it, and for every later
-    run of the same bench once one has.
+    Where the first time point fails (at ff and -40 C some seeds give an
+    operating point from which the kit's gate-current model cannot take a
+    step), rest, the same deck started from its initial conditions (uic),
+    runs instead, and so do the later runs of the same bench. Where a run
+    stops later with a time step too small, it runs once more with a
+    tighter charge tolerance. The default (1e-14 C)
+    sometimes stops a run on the control node at ff, and 1e-16 C gets
+    through at up to twice the time points, so it is kept for the runs that
+    need it, and for every later run of the same kind (tap sweeps, DTC
+    sweeps or searches, by the first word of the name) once one has.
     """
+    start = spice.cpu_seconds()
+    if rest is not None and _fallback["rest"]:
+        log = _run_tolerant(rest, folder, name)
+    else:
+        try:
+            log = _run_tolerant(text, folder, name)
+        except spice.SimulationError:
+            failed = (Path(folder) / f"{name}.log").read_text().lower()
+            if rest is None or "initial timepoint" not in failed:
+                raise
+            print(f"[pidtc] {name}: no first time step from the operating point, starting from rest", flush=True)
+            _fallback["rest"] = True
+            log = _run_tolerant(rest, folder, name)
+    print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
+    return log
+
+
+def _run_tolerant(text, folder, name):
     tight = text.replace(".options method=", ".options chgtol=1e-16 method=")
-    if _tolerance["tight"]:
+    family = name.split("_")[0]
+    if family in _fallback["tight"] or tight == text:
         return spice.run(tight, folder, name)
     try:
         return spice.run(text, folder, name)
     except spice.SimulationError:
-        log = (Path(folder) / f"{name}.log").read_text()
-        if "timestep too small" not in log.lower():
+        failed = Path(folder) / f"{name}.log"
+        log = failed.read_text().lower()
+        if "timestep too small" not in log or "initial timepoint" in log:
             raise
+        failed.rename(failed.with_name(f"{name}_stopped.log"))
         print(f"[pidtc] {name}: time step too small, running again with chgtol=1e-16", flush=True)
-        _tolerance["tight"] = True
+        _fallback["tight"].add(family)
         return spice.run(tight, folder, name)
 
 
-_tolerance = {"tight": False}
+_fallback = {"tight": set(), "rest": False}
 
 
 def _head(settings, title):
     return [f"* {title}", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
 
 
-def _tail(step, stop, wrdata, saved, uic=False):
+def _tail(step, stop, wrdata, saved, uic=False, charge=None):
     # A shunt of 1 GOhm on every node lets the operating point converge at ff,
     # where the open band switches and the interpolator's stack nodes float.
     # Gear, because trap stopped with a time step too small at ff, in the
     # tap sweep on the control node and in the DTC sweep at a reference edge.
-    return [".options method=gear klu rshunt=1e9",
+    tolerance = f"chgtol={charge} " if charge else ""
+    return [f".options {tolerance}method=gear klu rshunt=1e9",
             f".tran {STEP} {stop:.10g} 0 {step}" + (" uic" if uic else ""),
             ".control", "set wr_singlescale", "run",
             f"wrdata {wrdata} " + " ".join(f"v({name})" for name in saved),
@@ -335,27 +373,50 @@ def _context(settings):
 # Band and vctrl search
 
 def ring_frequencies(settings, folder, points, seed=None, vt_sigma=0.0, name="search"):
-    """Frequency of the ring with its mux load at each (band, vctrl, stop time), one transient each in one deck."""
+    """Frequency of the ring with its mux load at each (band, vctrl, stop time), one transient each in one deck.
+
+    Started from rest, each point gets a deck of its own, because the
+    control node must start at that point's level.
+    """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]
-    flattener = Flattener(text, seed, vt_sigma)
-    lines = _head(settings, "ring search")
-    lines += _ring_lines(flattener, sspd_ports, points[0][0], points[0][1], 0, with_pi=False)
-    lines += ["Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd)]
-    lines += [".options method=trap klu rshunt=1e9", ".control", "set wr_singlescale"]
-    for index, (band, vctrl, stop) in enumerate(points):
-        for bit, level in enumerate(_bits(band, 6)):
-            lines.append(f"alter vband{bit} dc={level * vdd:.4g}")
-        lines += [f"alter vctrl_source dc={vctrl:.6g}",
-                  f"tran {STEP} {stop:.6g} 0 {MAX_STEP}",
-                  f"wrdata {name}_{index}.txt v(p1)", "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    _run("\n".join(lines) + "\n", folder, name)
-    result = []
-    for index, (_, _, stop) in enumerate(points):
-        wave = spice.read_columns(Path(folder) / f"{name}_{index}.txt", ["p1"], stop)
-        result.append(measure.frequency_hz(wave["time"], wave["p1"], vdd / 2, skip=SEARCH_SKIP))
-    return np.array(result)
+
+    def deck(chosen, rest):
+        flattener = Flattener(text, seed, vt_sigma)
+        lines = _head(settings, "ring search")
+        lines += _ring_lines(flattener, sspd_ports, chosen[0][1], chosen[0][2], 0, with_pi=False)
+        fixed = {"vctrl": chosen[0][2]} if rest else None
+        lines += ["Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd, fixed)]
+        lines += [".options method=trap klu rshunt=1e9", ".control", "set wr_singlescale"]
+        for index, band, vctrl, stop in chosen:
+            for bit, level in enumerate(_bits(band, 6)):
+                lines.append(f"alter vband{bit} dc={level * vdd:.4g}")
+            lines += [f"alter vctrl_source dc={vctrl:.6g}",
+                      f"tran {STEP} {stop:.6g} 0 {MAX_STEP}" + (" uic" if rest else ""),
+                      f"wrdata {name}_{index}.txt v(p1)", "destroy all"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def frequencies():
+        result = []
+        for index, (_, _, stop) in enumerate(points):
+            wave = spice.read_columns(Path(folder) / f"{name}_{index}.txt", ["p1"], stop)
+            result.append(measure.frequency_hz(wave["time"], wave["p1"], vdd / 2, skip=SEARCH_SKIP))
+        return np.array(result)
+
+    indexed = [(index, *point) for index, point in enumerate(points)]
+    if not _fallback["rest"]:
+        try:
+            _run(deck(indexed, False), folder, name)
+            return frequencies()
+        except spice.SimulationError:
+            if "initial timepoint" not in (Path(folder) / f"{name}.log").read_text().lower():
+                raise
+        print(f"[pidtc] {name}: no first time step from the operating point, starting from rest", flush=True)
+        _fallback["rest"] = True
+    for point in indexed:
+        _run(deck([point], True), folder, f"{name}_rest{point[0]}")
+    return frequencies()
 
 
 def find_setting(settings, folder, targets, seed=None, vt_sigma=0.0, log=print):
@@ -410,19 +471,23 @@ def _tap_schedule(period, cycles):
 
 
 def cycles_per_tap(period):
-    """Whole cycles each tap holds, so that the measured edge enters the mux a cycle after the code changes.
+    """Cycles each tap holds, so that the measured edge entered the mux after the code changed.
 
-    The edge takes up to about 250 ps from the mux to the output at ss, so
-    periods shorter than that need a third cycle.
+    The measured edge is the last before the next code change, so it
+    entered the mux at least the window less one period less the latency
+    after the change. The latency from the mux input to the output reaches
+    about 190 ps at ss and 5.0 GHz, and about 340 ps at ss and 2.5 GHz,
+    where the loads are larger. Half a cycle more than two leaves at least
+    50 ps at the short periods.
     """
-    return 3 if period < PIPELINE else 2
+    return 2.5 if period < PIPELINE else 2
 
 
 def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_sigma=0.0,
-              name="taps", cycles=None, count=TAPS, taps=None):
+              name="taps", cycles=None, count=TAPS, taps=None, max_step=None):
     """Delay from the ring to the interpolator output for every tap, and the ring's period.
 
-    Each tap holds for a whole number of cycles, and its delay is taken from
+    Each tap holds for two or two and a half cycles, and its delay is taken from
     the last rising crossing at the output before the next code change to the
     rising crossing of p1 before it. The odd phases carry no mux load, so p1 keeps
     its timing whichever phase the mux picks.
@@ -442,10 +507,15 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_s
     for port, levels in codes.items():
         lines += [f"V{port} {port}_source 0 pwl({_level_pwl(levels, starts[:-1], vdd)})",
                   f"R{port} {port}_source {port} 1k", f"C{port} {port} 0 {{wire}}"]
-    step = f"{min(period_guess / 50, 4e-12):.3g}"
+    step = f"{max_step or min(period_guess / 50, TAP_MAX_STEP):.3g}"
     lines += [_ring_ic(flattener, vdd, {"vctrl": vctrl, "vmid": vdd / 2, "clk_s": vdd})]
-    lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"])
-    _run("\n".join(lines) + "\n", folder, name)
+    # The default charge tolerance (1e-14 C) let the tap delays at tt and
+    # 5.0 GHz move by up to 0.88 ps about their mean, and the ring's period by
+    # 0.7 %, against 1e-17 C. At 1e-16 C they stay within 0.14 ps, at about
+    # twice the time points.
+    rest = lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True, charge=CHARGE_TOLERANCE)
+    lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], charge=CHARGE_TOLERANCE)
+    _run("\n".join(lines) + "\n", folder, name, rest="\n".join(rest) + "\n")
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
 
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
@@ -457,7 +527,9 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_s
     delays = np.empty(count)
     for index, tap in enumerate(taps):
         inside = output[(output > starts[index]) & (output <= starts[index + 1])]
-        if inside.size < cycles - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
+        # A code change at ss_wire2x can swallow the edge it lands on, so half a
+        # cycle counts for no edge.
+        if inside.size < int(cycles) - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
             raise spice.SimulationError(f"{name}: {inside.size} output edges while tap {tap} holds")
         before = reference[reference < inside[-1]]
         if before.size == 0:
@@ -477,7 +549,7 @@ def unwrap_taps(delays, period):
 
 # DTC sweep
 
-def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_PERIOD):
+def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_PERIOD, max_step=DTC_MAX_STEP):
     """Delay from the reference pin to the sampling edge (clk_s falling) for every DTC code, relative to code 0.
 
     The codes change on the falling reference edge, as the logic launches
@@ -511,7 +583,9 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
     lines += flattener.expand(devices)
     lines += ["Cpfd pfd_in 0 {wire}", "Cpulse pulse_in 0 {wire}"]
     # Start from zero, because the sampler's latch has no operating point at ff.
-    lines += _tail(DTC_MAX_STEP, stop, f"{name}.txt", ["ref", "clk_s"], uic=True)
+    # The tighter charge tolerance moved single codes by up to 0.2 ps at tt and
+    # costs only 4 % more time points here.
+    lines += _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True, charge=CHARGE_TOLERANCE)
     _run("\n".join(lines) + "\n", folder, name)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["ref", "clk_s"], stop)
     edges_in = measure.edge_times(wave["time"], wave["ref"], vdd / 2)
@@ -530,12 +604,13 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
 
 # Runs for the model bench
 
-def tap_delays(settings, folder, frequency_hz, load_code, setting=None, log=print):
+def tap_delays(settings, folder, frequency_hz, load_code=None, setting=None, log=print):
     """Delay of each of the 32 taps at one frequency, without mismatch.
 
     settings is the dict of wachi.spice.environment(); folder is the run
     folder. The band and vctrl for frequency_hz are found first, then the
-    ring, mux, interpolator (at load_code) and sampler run through every
+    ring, mux, interpolator (at load_code, or where that is None at the
+    code that band_load_code gives for the band) and sampler run through every
     tap of quadrant 0 and the first tap of each other quadrant. Without
     mismatch the interpolator steps the same way in every quadrant, so the
     other taps are the first tap of their quadrant plus the steps measured in
@@ -545,11 +620,13 @@ def tap_delays(settings, folder, frequency_hz, load_code, setting=None, log=prin
     period measured in the same run. Differences of the delays are what
     matter; their common offset is p1's place in the ring. setting, a
     (band, vctrl) pair, skips the search where the caller knows the ring's
-    setting already. At tt and 5.0 GHz it takes about 80 CPU-seconds, of
-    which the search is about 30.
+    setting already. It runs the search and one sweep of eleven taps at
+    the tighter charge tolerance, about 30 and 60 CPU-seconds at tt.
     """
     if setting is None:
         (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
+    if load_code is None:
+        load_code = band_load_code(setting[0])
     quadrant = np.arange(TAPS // 4)
     taps = np.concatenate([quadrant, TAPS // 4 * np.arange(1, 4)])
     measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz, load_code,

@@ -31,6 +31,9 @@ def settings(corner, folder, temp=None):
     if os.environ.get("PIDTC_PI"):
         sources["pi"] = Path(os.environ["PIDTC_PI"])
         netlist = folder / f"cells_{sources['pi'].stem}.spice"
+    # PIDTC_MUX names a trial quadrant mux in place of cells/phase_mux.sp
+    if os.environ.get("PIDTC_MUX"):
+        sources["phase_mux"] = Path(os.environ["PIDTC_MUX"])
     netlist.write_text("".join(sources[cell].read_text() + "\n" for cell in CELLS))
     # start-up file as the sign-off tool writes it
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
