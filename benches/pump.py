@@ -32,8 +32,10 @@ STEP = 2e-12
 # the next integration method and largest step.
 TMAX = [("trap", 5e-12), ("trap", 2e-12), ("gear", 2e-12)]
 # Hold voltages for the null, relative to vmid. The first cycle only settles the hold.
+# The pump changes its chop state at every pulse, so each level is held for three
+# cycles and its last two, one in each state, are measured.
 NULL_LEVELS = [-0.04, 0.0, 0.04]
-NULL_REPEAT = 2
+NULL_REPEAT = 3
 # The comparator runs from a 1 GHz reference, because it takes one decision a cycle.
 # Its sampling and decision phases are those of the loop. Its hold gate stays open
 # and vhold is set through 20 kOhm, so the input of every decision is known. The
@@ -129,9 +131,14 @@ def deck(name, body, stop, step, probes):
     return "\n".join(text) + "\n"
 
 
+# Decks of one kind start from the setting that the last of them needed
+SETTING = {}
+
+
 def simulate(name, text, stop, probes):
     """Run one deck and return its vectors by name, checking that it reached stop."""
-    for method, largest in TMAX:
+    kind = name.rstrip("_0123456789")
+    for method, largest in TMAX[SETTING.get(kind, 0):]:
         text = re.sub(r"^tran (\S+) (\S+) 0 \S+$", rf"tran \1 \2 0 {largest:.3g}", text, flags=re.M)
         text = re.sub(r"^\.options method=\w+", f".options method={method}", text, flags=re.M)
         path = RUN_DIR / f"{name}.sp"
@@ -145,10 +152,13 @@ def simulate(name, text, stop, probes):
         if "timestep too small" in log_text and (method, largest) != TMAX[-1]:
             progress(f"{name} stalled with {method} at a largest step of {largest * 1e12:.0f} ps, repeating")
             continue
+        SETTING[kind] = TMAX.index((method, largest))
         break
     if done.returncode != 0:
         fail(f"ngspice exited with {done.returncode}, see {name}.log")
-    for marker in ("aborted", "timestep too small", "error", "no such vector", "singular"):
+    # A singular matrix or a failed gmin stepping is not a failure when a later step
+    # finds the operating point. A failed operating point or run logs an error.
+    for marker in ("aborted", "timestep too small", "error", "no such vector"):
         if marker in log_text:
             fail(f"'{marker}' in {name}.log")
     if not output.exists():
@@ -245,14 +255,16 @@ def null_run(copies, shift=None):
     """Charge per pulse against the hold voltage for each copy; return null, gm, timing and currents.
 
     The charge is the one drawn out of vctrl, so gm is positive when a hold voltage
-    above vmid pulls vctrl down. A copy whose null lies outside the levels is run
-    once more with its levels moved 60 mV towards it.
+    above vmid pulls vctrl down. The pump chops itself, so even and odd cycles are
+    fitted apart and the null is the one of their sum, as the loop sees it. A copy
+    whose null lies outside the levels is run once more with its levels moved 60 mV
+    towards it.
     """
     body = []
     for tag, seed in copies.items():
         body += meters(tag) + chain(tag, seed, supplies(tag))
     schedule = [NULL_LEVELS[0]] + [level for level in NULL_LEVELS for _ in range(NULL_REPEAT)]
-    measured = [NULL_REPEAT * (k + 1) for k in range(len(NULL_LEVELS))]
+    measured = [1 + NULL_REPEAT * (k + 1) - last for k in range(len(NULL_LEVELS)) for last in (2, 1)]
     cycles = len(schedule)
     vmid, nodes = operating_point(body + sources({tag: [0.35] * cycles for tag in copies}, T_NULL, cycles),
                                   list(copies))
@@ -276,22 +288,28 @@ def null_run(copies, shift=None):
         falls = edge_times(time, pulse, VDD / 2, rising=False)
         if rises.size != cycles or falls.size != cycles:
             fail(f"copy {tag}: {rises.size} pump pulses, expected {cycles}")
-        held, charge = [], []
+        # Integrate to 3 ns after the edge, because the pulse ends near 1.7 ns at ss
+        points = {0: [], 1: []}
         for k in measured:
             start = 1e-9 + k * T_NULL
-            held.append(window_mean(time, waves[f"v({tag}_vhold)"] - waves[f"v({tag}_vmid)"], rises[k], falls[k]))
-            charge.append(-window_integral(time, waves[f"i(vq{tag})"], start + 0.15e-9, start + 0.5 * T_NULL))
-        order = np.argsort(held)
-        held, charge = np.array(held)[order], np.array(charge)[order]
+            held = window_mean(time, waves[f"v({tag}_vhold)"] - waves[f"v({tag}_vmid)"], rises[k], falls[k])
+            charge = -window_integral(time, waves[f"i(vq{tag})"], start + 0.15e-9, start + 0.75 * T_NULL)
+            points[k % 2].append((held, charge))
+        states = [np.array(sorted(points[state])) for state in (0, 1)]
         width = float(np.mean((falls - rises)[1:]))
         try:
-            null, gm = offsets.null_and_gm(held, charge, width)
+            null, gm, null_even, null_odd = offsets.chopped_null(states[0][:, 0], states[0][:, 1],
+                                                                states[1][:, 0], states[1][:, 1], width)
         except ValueError as error:
-            if np.all(np.sign(charge) == np.sign(charge[0])) and shift[tag] == 0.0:
+            total = states[0][:, 1] + states[1][:, 1]
+            if np.all(np.sign(total) == np.sign(total[0])) and shift[tag] == 0.0:
                 progress(f"copy {tag}: no null within the hold levels, repeating 60 mV towards it")
-                step = -0.06 if charge[0] > 0 else 0.06
+                step = -0.06 if total[0] > 0 else 0.06
                 return null_run(copies, {name: (step if name == tag else 0.0) for name in copies})
-            fail(f"copy {tag}: {error}; held {held}, charge {charge}")
+            fail(f"copy {tag}: {error}; even cycles {states[0].tolist()}, odd cycles {states[1].tolist()}")
+
+        # Take the charge that alternates between the chop states at the loop's null
+        ripple = abs(np.polyval(np.polyfit(states[0][:, 0], states[0][:, 1], 1), null))
         current = {block: window_mean(time, waves[f"i(v{block}{tag})"], 1e-9 + T_NULL, stop)
                    for block in ("pump", "sspd", "bias")}
 
@@ -301,8 +319,9 @@ def null_run(copies, shift=None):
             fail(f"copy {tag}: {starts.size + 1} comparator clocks, expected {cycles}")
         apart = waves[f"v({tag}_vhold)"] - waves[f"v({tag}.sspd.vs)"]
         kick = float(np.mean(np.interp(starts + 40e-12, time, apart) - np.interp(starts - 20e-12, time, apart)))
-        results[tag] = {"kick": kick, "vmid": vmid[tag], "null": null, "gm": gm, "width": width, "current": current, "held": held,
-                        "charge": charge, "start": float(rises[1] - 1e-9 - T_NULL)}
+        results[tag] = {"kick": kick, "vmid": vmid[tag], "null": null, "gm": gm, "width": width, "current": current,
+                        "states": states, "state_nulls": (null_even, null_odd), "ripple": ripple,
+                        "start": float(rises[1] - 1e-9 - T_NULL)}
     return results
 
 
@@ -400,6 +419,13 @@ def comparator(seed, vmid):
         plan = [centre[0] + offsets_in_stage, centre[1] + offsets_in_stage]
         progress(f"comparator: stage {stage + 1}, steps of {step * 1e3:.1f} mV, {count} decisions a chop state")
         result, samples = compare_run(f"pump_compare_{stage + 1}", seed, vmid, plan, walk, delay)
+
+        # Repeat a stage once, one span over, in a chop state whose decisions all went one way
+        missed = [0 if 0 < result[chop][1].sum() < count else (1 if result[chop][1].sum() == 0 else -1) for chop in (0, 1)]
+        if any(missed):
+            progress(f"comparator: stage {stage + 1} missed the threshold, repeating one span over")
+            plan = [plan[chop] + missed[chop] * count * step for chop in (0, 1)]
+            result, samples = compare_run(f"pump_compare_{stage + 1}", seed, vmid, plan, walk, delay)
         centre = [threshold(*result[chop], f"stage {stage + 1} chop {'high' if chop else 'low'}") for chop in (0, 1)]
         if stage + 1 < len(SEARCH):
             index = crossing(samples, f"stage {stage + 1}")
@@ -425,10 +451,15 @@ def main():
     results = null_run(copies)
     for tag, result in results.items():
         label = "mismatch-free" if copies[tag] is None else f"seed {copies[tag]}"
-        progress(f"{label}: null {result['null'] * 1e3:+.2f} mV from vmid, gm {result['gm'] * 1e6:.3f} uS, "
-                 f"pulse {result['width'] * 1e12:.0f} ps from {result['start'] * 1e12:.0f} ps")
-        progress(f"{label}: held " + " ".join(f"{x * 1e3:+.1f}" for x in result["held"]) + " mV, charge " +
-                 " ".join(f"{q * 1e15:+.4f}" for q in result["charge"]) + " fC")
+        progress(f"{label}: null {result['null'] * 1e3:+.2f} mV from vmid, the mean of the two chop states as the "
+                 f"loop sees it, gm {result['gm'] * 1e6:.3f} uS, pulse {result['width'] * 1e12:.0f} ps from "
+                 f"{result['start'] * 1e12:.0f} ps")
+        progress(f"{label}: null {result['state_nulls'][0] * 1e3:+.2f} mV in even cycles, "
+                 f"{result['state_nulls'][1] * 1e3:+.2f} mV in odd cycles, "
+                 f"{result['ripple'] * 1e15:.4f} fC alternating at the null")
+        for parity, state in zip(("even", "odd"), result["states"]):
+            progress(f"{label}: {parity} cycles held " + " ".join(f"{x * 1e3:+.1f}" for x in state[:, 0]) +
+                     " mV, charge " + " ".join(f"{q * 1e15:+.4f}" for q in state[:, 1]) + " fC")
         progress(f"{label}: the comparator's start moves vhold by {result['kick'] * 1e3:+.2f} mV against the sample")
         progress(f"{label}: supply current " +
                  ", ".join(f"{block} {value * 1e6:.2f} uA" for block, value in result["current"].items()))
@@ -442,7 +473,11 @@ def main():
     signature = offsets.gain_signature(PERIOD_5G, sampled, GAIN_ERROR)
     progress(f"ngspice used {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s of CPU")
 
+    # Refer the alternating charge to the phase error that would draw it
+    ripple = run["ripple"] / (abs(run["gm"]) * run["width"])
     print(f"null_offset_mv = {abs(run['null']) * 1e3:.3f}")
+    print(f"chop_ripple_mv = {ripple * 1e3:.3f}")
+    print(f"chop_ripple_ps = {ripple / sampled * 1e12:.3f}")
     print(f"gm_us = {run['gm'] * 1e6:.4f}")
     print(f"gm_ratio = {run['gm'] / nominal['gm']:.4f}")
     print(f"pulse_ps = {run['width'] * 1e12:.1f}")

@@ -44,10 +44,19 @@ C3 a3 vss {4f*cscale}
 X3 vdd vss a3 d3 sample_timing_inv
 X3b vdd vss d3 d3b sample_timing_inv
 
-* delay to 0.9 ns
-R4 d3b a4 {30k*rscale}
-C4 a4 vss {19f*cscale}
-X4 vdd vss a4 d4 sample_timing_inv
+* pump pulse, about 0.5 ns at tt
+* Three loaded inverters rather than an RC, so the pulse follows the drive of the
+* devices as the sampled slope does (about 0.93 ns at ss, 0.3 ns at ff), and the
+* loop gain spreads less over corners. Two bare inverters restore the edge, because
+* a slow end of the pulse turns the pump's source and sink off at different times.
+X4 vdd vss d3b e1 sample_timing_inv
+C4 e1 vss {12f*cscale}
+X5 vdd vss e1 e2 sample_timing_inv
+C5 e2 vss {12f*cscale}
+X6 vdd vss e2 e3 sample_timing_inv
+C6 e3 vss {12f*cscale}
+X7 vdd vss e3 e4 sample_timing_inv
+X8 vdd vss e4 d4 sample_timing_inv
 
 * output phases
 * The comparator starts before the hold, so it compares the new sample with vhold
@@ -60,5 +69,4 @@ Xpulse vdd vss d3b d4 pulse sample_timing_nor
 Cw1 a1 vss {wire}
 Cw2 a2 vss {wire}
 Cw3 a3 vss {wire}
-Cw4 a4 vss {wire}
 .ends sample_timing

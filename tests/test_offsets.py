@@ -154,3 +154,48 @@ def test_gain_signature_at_five_gigahertz():
     assert offsets.gain_signature(400e-12, 2e10) == pytest.approx(0.025)
     with pytest.raises(ValueError):
         offsets.gain_signature(200e-12, -2e10)
+
+
+# Chopped null
+
+def test_chopped_null_is_the_gm_weighted_mean_of_the_states():
+    held = np.array([-0.04, 0.0, 0.04])
+    first = 3e-6 * 0.5e-9 * (held - 0.025)
+    second = 2e-6 * 0.5e-9 * (held + 0.015)
+    null, gm, null_a, null_b = offsets.chopped_null(held, first, held, second, 0.5e-9)
+    assert null_a == pytest.approx(0.025, abs=1e-9)
+    assert null_b == pytest.approx(-0.015, abs=1e-9)
+    assert null == pytest.approx((3 * 0.025 - 2 * 0.015) / 5, abs=1e-9)
+    assert gm == pytest.approx(2.5e-6, rel=1e-9)
+    swapped = offsets.chopped_null(held, second, held, first, 0.5e-9)
+    assert swapped[0] == pytest.approx(null, abs=1e-9)
+    assert swapped[2] == pytest.approx(-0.015, abs=1e-9)
+    null, gm, _, _ = offsets.chopped_null(held, -first, held, -second, 0.25e-9)
+    assert gm == pytest.approx(-5e-6, rel=1e-9)
+
+
+def test_chopped_null_of_a_pump_that_does_not_chop_is_its_own_null():
+    held = np.array([-0.04, -0.01, 0.02, 0.05])
+    charge = 3e-6 * 0.5e-9 * (held - 0.012)
+    null, gm, null_a, null_b = offsets.chopped_null(held, charge, held, charge, 0.5e-9)
+    assert null == null_a == null_b == pytest.approx(0.012, abs=1e-9)
+
+
+def test_chopped_null_refuses_garbled_or_missing_states():
+    held = np.array([-0.04, 0.0, 0.04])
+    good = 3e-6 * 0.5e-9 * held
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, good, held[:2], good[:2], 0.5e-9)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, good, held, -good, 0.5e-9)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, good, held, [1e-17, np.nan, 2e-17], 0.5e-9)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, good, held, [1e-17, -1e-17, 2e-17], 0.5e-9)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held[::-1], good, held, good, 0.5e-9)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, good, held, good, 0.0)
+    far = 3e-6 * 0.5e-9 * (held - 0.1)
+    with pytest.raises(ValueError):
+        offsets.chopped_null(held, far, held, far, 0.5e-9)

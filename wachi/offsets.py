@@ -168,6 +168,43 @@ def null_and_gm(vhold, charge, pulse_width):
     return null, slope / pulse_width
 
 
+def chopped_null(held_a, charge_a, held_b, charge_b, pulse_width):
+    """Null and gm of a chopped pump as the loop sees them, and the null of each chop state.
+
+    held_x and charge_x are the hold voltages and the charge per pulse in one chop
+    state. A straight line is fitted to each state. The loop integrates the two
+    states in turn, so its null is where the sum of the two lines is zero, and its
+    gm is their mean slope over the pulse width. That null must lie within the hold
+    voltages of both states.
+    """
+    if not pulse_width > 0:
+        raise ValueError("pulse width must be positive")
+    lines = []
+    for held, charge in ((held_a, charge_a), (held_b, charge_b)):
+        held = np.asarray(held, dtype=float)
+        charge = np.asarray(charge, dtype=float)
+        if held.ndim != 1 or held.shape != charge.shape or held.size < 3:
+            raise ValueError("need three or more points of equal length in each chop state")
+        if not (np.all(np.isfinite(held)) and np.all(np.isfinite(charge))):
+            raise ValueError("a point is not finite")
+        if np.any(np.diff(held) <= 0):
+            raise ValueError("hold voltages must rise")
+        slope, intercept = np.polyfit(held, charge, 1)
+        if slope == 0 or np.any(np.sign(np.diff(charge)) != np.sign(slope)):
+            raise ValueError("the charge of a chop state does not change monotonically with the hold voltage")
+        lines.append((slope, intercept, held))
+    (slope_a, intercept_a, held_a), (slope_b, intercept_b, held_b) = lines
+    if np.sign(slope_a) != np.sign(slope_b):
+        raise ValueError("the two chop states have gm of opposite sign")
+    null = -(intercept_a + intercept_b) / (slope_a + slope_b)
+    low = max(held_a[0], held_b[0])
+    high = min(held_a[-1], held_b[-1])
+    if not low <= null <= high:
+        raise ValueError(f"the chopped null {null:.4g} V lies outside the hold voltages {low:.4g} to {high:.4g} V")
+    gm = (slope_a + slope_b) / 2 / pulse_width
+    return float(null), float(gm), float(-intercept_a / slope_a), float(-intercept_b / slope_b)
+
+
 def comparator_threshold(levels, decisions, slips=0):
     """Input level at which a comparator's decisions turn from 0 to 1.
 

@@ -94,18 +94,18 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 
 The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states.
 
-The interpolator's integrating loads are switched by a 2-bit load code from the integer ratio, because the output runs at exactly N times the reference at every corner:
+The interpolator's integrating loads are switched by a 2-bit load code from the ring's band. The ring sets its period with its band capacitance over its own drive, and the interpolator's cells need a load that is the same share of the period, so the load follows the band at every corner and frequency:
 
-| N_int | Output | Load code |
-|---|---|---|
-| 10 to 11 | 2.50 to 3.00 GHz | 3 |
-| 12 to 13 | 3.00 to 3.50 GHz | 2 |
-| 14 to 16 | 3.50 to 4.25 GHz | 1 |
-| 17 to 20 | 4.25 to 5.00 GHz | 0 |
+| Band | Load code |
+|---|---|
+| 49 to 63 | 0 |
+| 36 to 48 | 1 |
+| 23 to 35 | 2 |
+| 0 to 22 | 3 |
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on a rising reference edge, sets the interpolator's load code from N_int, and toggles the comparator's chop on every falling edge. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on a rising reference edge, sets the interpolator's load code from the ring's band (code 0 for bands 49 to 63, 1 for 36 to 48, 2 for 23 to 35 and 3 for 0 to 22), and toggles the comparator's chop on every falling edge. A lower band holds more ring capacitance, which the ring needs at a lower frequency or on faster devices, and the interpolator's integrating load follows it. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
 
 ## Benches
 
@@ -116,7 +116,7 @@ The interpolator's integrating loads are switched by a 2-bit load code from the 
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps |
-| loop | the model's fit at the corner, one alignment run on the whole deck, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, agree_pct |
+| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset and carry the band plates' settled levels, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, agree_pct |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 

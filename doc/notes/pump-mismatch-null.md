@@ -52,3 +52,5 @@ Seeds 2 to 8 hold the null within 30 mV at every corner (28.3 mV at worst, seed 
 The DC sweep is `benches/dev/pump_dc.py` (nine copies with the pulse held on, its own seeds), the bench runs are `benches/pump.py`. The pump draws 1.7 uA at tt (1.8 uA at ss, 1.7 uA at ff), and the bias 7.9 uA (6.7 uA at ss, 10.5 uA at ff), most of it in the vmid inverter and the window ladder.
 
 Note that the null is measured with vctrl at vdd/2. It moves with vctrl (see the note on the pump null and vctrl).
+
+The pump has since been changed again: its input pair is chopped inside the pump, and side a, the sink and the source path use eight stacked 4-fin devices. See the note on the pump null held by chopping for the figures that replace the table above.

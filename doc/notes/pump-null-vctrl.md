@@ -12,4 +12,6 @@ Note that the null is held within 30 mV only at vctrl near vmid. At the ends of 
 
 ## Fix
 
-Not done. The output nodes must be parked on a voltage that follows vctrl, for example a unity-gain follower of vctrl inside the window, so that they do not move at the pulse edges. Narrower output devices do not help much, because the wire load dominates.
+In part. The output nodes are now parked on vpark, the middle of the vctrl window from a divider inside the pump, instead of on vmid, so the charge that the output nodes draw is zero with vctrl at the middle of the window and equal and opposite at its two ends. vmid lay 5 to 19 mV below the middle (ss to ff), which the short pulse at ff had turned into a null of -18 mV with vctrl at the middle (pump bench, ff, -40 C, mismatch-free, schematic). With vpark the same run gives -5.2 mV.
+
+The shift towards the ends of the window is still there. The output nodes must be parked on a voltage that follows vctrl, for example a unity-gain follower of vctrl inside the window, so that they do not move at the pulse edges. Narrower output devices do not help much, because the wire load dominates.

@@ -15,3 +15,5 @@ An inverter now stands between each of op and on and the latch, which became a p
 ## Open
 
 With vhold held through 1 MOhm instead, closer to the loop where vhold floats, seed 4 at tt still decided low at -29 mV in one search and high at -27 mV in the one before, about 20 mV of history. The cause was not found. The kick that a decision leaves on a soft vhold is the first suspect. The bench keeps 20 kOhm, so its figures do not include this, and a loop run with the LMS must show whether the sign still follows the signature.
+
+In the chopped pump's sweep the comparator run at ff, -40 C, seed 4 (pump bench, schematic) decided low at every input of its third search with chop low, from -35.9 to -22.9 mV, so the second search had put the centre more than 7 mV below the threshold and the run gave no figure. The search now repeats a stage once, one span further on, in a chop state whose decisions all went one way. For this seed the repeat decided high at every input from -22.1 to -9.0 mV, so the threshold moved with the run's history by more than the 13 mV of one span, and the run still gives no figure. This is the history described above, and it stays open.
