@@ -107,15 +107,15 @@ The first transistor loop was reviewed against the specification and the plan, w
    * - R17
      - The interpolator, tuned at 4.8 GHz, gave steps of 8.9 to 17.6 ps at 2.5 GHz, so one DTC gain could not fit them.
      - serious
-     - Integrating loads switched by a 2-bit code from the integer ratio, buffered mux outputs, and a DTC with twice the range. The steps still spread with the corner's drive, which the load code does not follow, so this case is not closed.
-     - The pidtc bench: ``inl``, ``dtc_range``, ``inl_2g5`` and ``pi_step`` over eight seeds at every corner. ``inl``, ``inl_2g5`` and ``pi_step`` are open in ``signoff/pending``.
+     - Integrating loads switched by a 2-bit code from the ring's band, so that they follow the ring's own capacitance over frequency and corner, buffered mux outputs, and a DTC with twice the range. With mismatch the steps still miss T/32 by more than 15 %, because the interpolator's small cells set a pattern that repeats in every quadrant, so this case is not closed.
+     - The pidtc bench: ``inl``, ``dtc_range``, ``inl_2g5`` and ``pi_step`` over eight seeds at every corner. ``dtc_range`` is met at every corner and seed, and ``inl``, ``inl_2g5`` and ``pi_step`` are open in ``signoff/pending``.
    * - R18
      - The pump's null moved by 112 mV rms with mismatch, and the comparator's offset fixed the sign against vmid, so the gain calibration was blind.
      - serious
-     - The pump's mirrors and sources run on degeneration out of weak inversion with a 16-fin input pair, vmid sits on the null, and the comparator compares the new sample with vhold before the hold, chopped from the logic.
-     - The pump bench's ``pump_null``, ``pump_gm`` and ``sign_offset`` rows over eight seeds at every corner. Seed 1 misses ``pump_null`` and is open in ``signoff/pending``.
+     - The pump's mirrors and sources run on degeneration out of weak inversion, its 16-fin input pair is swapped after every pulse so that the loop averages its offset away, its outputs park at the middle of the vctrl window, and the comparator compares the new sample with vhold before the hold, chopped from the logic.
+     - The pump bench's ``pump_null``, ``pump_gm`` and ``sign_offset`` rows over eight seeds at every corner, figures in the README.
    * - R19
      - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
      - serious
-     - The loop bench starts 10 ps from the model's null, aligns once, runs the settling that the model predicts (8 to 16 cycles) and the 20-cycle window, and takes its preset from the model's ring fit with the top level's loads.
-     - The loop bench's CPU time at every corner, in the README. The closed-loop run took 2055 CPU-seconds at tt, 1769 at ss and 1696 at ss_wire2x in the run named there, so tt is still past 30 CPU-minutes, and the lock runs walk off after the one trim (see the note on the lock runs' pull-in). At ff the alignment run stops at -40 C, and the split runs are not built.
+     - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (16 cycles on N = 19.1875) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
+     - The loop bench's CPU time at every corner, in the README. In the run named there the closed-loop run took 2086 CPU-seconds at tt, 1799 at ss and 1775 at ss_wire2x, and the whole bench 49 to 54 CPU-minutes, past the 30-minute budget. At ff the bench stops in the model's fit, and the lock run would need gear at 2 ps, about 90 CPU-minutes (note on the whole loop at ff). Open in ``signoff/pending``.

@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 4cc2676, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell, bench or row: they correct the open list from that run's report and add documents and plots. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 36540f7, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell, bench or row: they correct the open list from that run's report and add documents and plots. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -27,28 +27,28 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | range_high | at least 5.0 GHz | 5.960 GHz (ss_wire2x, 125 C) | ring | schematic | met |
 | band_overlap | at least 20 % | 35.1 % (ss_wire2x, -40 C) | ring | schematic | met |
 | kprime_ratio (own) | at most 2 | 1.74 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 11.2 ps (ss_wire2x, seed 5); 2.46 ps at best (tt, seed 7) | pidtc | schematic | open, four runs give no figure |
-| dtc_range | at least 12.5 ps | 15.6 ps (ff, seed 1) | pidtc | schematic | open, met where measured, four runs give no figure |
-| inl_2g5 (own) | at most 6 ps | 40.2 ps (ss, seed 3) | pidtc | schematic | open |
-| pi_step (own) | at most 15 % | 367 % (ss_wire2x, seed 6) | pidtc | schematic | open |
-| pump_null (own) | at most 30 mV | 60.7 mV (ss_wire2x, seed 1) | pump | schematic | open, seed 1 at every corner |
-| pump_gm (own) | 0.7 to 1.3 | 0.906 to 1.054 | pump | schematic | open, met where measured, two runs give no figure |
-| sign_offset (own) | at least 0 mV | 4.69 mV (ss_wire2x, seed 2) | pump | schematic | open, met where measured, two runs give no figure |
-| divider_counts (own) | 0 | 0 at every corner, up to 10.86 GHz at ff | divider | schematic | met |
-| lock_typical | at most 5 ps | 5.79 ps (tt) | loop | schematic | open, was 3.04 ps with the first-cut blocks |
-| lock_every_corner | at most 5 ps | 30.3 ps (ss_wire2x), 26.8 ps (ss), 5.79 ps (tt), ff not run | loop | schematic | open |
+| inl | at most 3 ps | 15.6 ps (ss_wire2x, seed 3); 1.84 ps at best (ff, seed 7) | pidtc | schematic | open, 24 of 32 runs outside |
+| dtc_range | at least 12.5 ps | 15.2 ps (ff, seed 6) | pidtc | schematic | met |
+| inl_2g5 (own) | at most 6 ps | 24.2 ps (ss_wire2x, seed 3) | pidtc | schematic | open, 23 of 32 runs outside |
+| pi_step (own) | at most 15 % | 255 % (ss_wire2x, seed 3); 36 % at best (ff, seed 7) | pidtc | schematic | open |
+| pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | open, ff seed 4 gives no figure |
+| pump_gm (own) | 0.7 to 1.3 | 0.911 to 1.039 | pump | schematic | open, ff seed 4 gives no figure |
+| sign_offset (own) | at least 0 mV | 4.53 mV (ss_wire2x, seed 2) | pump | schematic | open, ff seed 4 gives no figure |
+| divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
+| lock_typical | at most 5 ps | 6.19 ps (tt) | loop | schematic | open |
+| lock_every_corner | at most 5 ps | 6.19 ps (tt), 4.06 ps (ss), 3.56 ps (ss_wire2x), ff not run | loop | schematic | open at tt and ff |
 | power | at most 32 mW | 1.55 mW (tt), without the logic | loop | schematic | met |
-| ref_spur | at most -35 dBc | -37.1 dBc (ss_wire2x), -38.1 dBc (ss), -52.6 dBc (tt), ff not run | loop | schematic | open at ff |
-| escapes (own) | 0 | 0 at ss and ss_wire2x, 0 at tt, ff not run | loop | schematic | open at ff |
-| model_agreement | at most 20 % | 125 % (ss), 81 % (ss_wire2x), 152 % (tt), ff not run | loop | model and schematic | open |
-| bandwidth | 4 to 16 MHz | 4.13 MHz (ss) to 18.2 MHz (ff) | model | model | open at ff |
-| peaking | at most 2 dB | 0.95 dB (ss) | model | model | met |
-| jitter | at most 5 ps | 1.13 ps (tt), of which ring 0.83, filter resistor 0.67, interpolator and DTC 0.34, sampler and pump 0.10, reference 0.06 ps, fractional pattern 0.15 ps | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.13 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -30.3 dBc (ff), -40.8 dBc (tt) | model | model | missed |
+| ref_spur | at most -35 dBc | -59.9 dBc (ss), -62.1 dBc (tt), -89.0 dBc (ss_wire2x), ff not run | loop | schematic | open at ff |
+| escapes (own) | 0 | 20 (tt), 0 at ss and ss_wire2x, ff not run | loop | schematic | open at tt and ff |
+| model_agreement | at most 20 % | 130 % (ss), 58 % (ss_wire2x), 55 % (tt), ff not run | loop | model and schematic | open |
+| bandwidth | 4 to 16 MHz | 5.25 MHz (ss) to 12.43 MHz (ff) | model | model | met |
+| peaking | at most 2 dB | 0.94 dB (ff) | model | model | met |
+| jitter | at most 5 ps | 1.16 ps (tt), of which ring 0.84, filter resistor 0.68, interpolator and DTC 0.33, sampler and pump 0.10, reference 0.06 ps, fractional pattern 0.24 ps | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -38.1 dBc (ss_wire2x), -49.7 dBc (ff) | model | model | missed |
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The bandwidth row and the loop's start are the two limits of this loop core. The sampled slope at the interpolator's output runs 3.5 times steeper at ff than at ss, which no single pump gm can hold inside 4 to 16 MHz. The lock runs at tt, ss and ss_wire2x start inside the detector's range, but the preset that the model's ring fit gives is 0.2 to 0.9 % off the whole deck, and after one trim the frequency error left (about 3e-4 to 4e-4) is more than the saturated pump can pull in within the run, so the phase walks off and the lock error at tt rose from 3.04 ps with the first-cut blocks to 5.79 ps. The whole loop at ff stops in its alignment run on a time step too small at 1.6 ns, the kit's cold-start trap at -40 C. Both are listed in `signoff/pending` with their causes.
+The loop now holds lock at ss and ss_wire2x within the row, and the bandwidth row is met at every corner and channel. The alignment carries the band plates' settled levels from run to run, because plates that float behind open switches moved the ring's frequency by up to 0.1 % while they settled, which is more than the loop's narrow pull-in takes up (see the note on the lock runs' pull-in). At tt the loop settled onto a lock point 3 ps past the model's null and was still moving inside the lock window, and its escape flag fired in every cycle. The whole loop at ff stops in the model's fit and, once past it, would need gear integration at 2 ps, about 90 CPU-minutes (see the note on the whole loop at ff). The interpolator's steps remain the limit of the fractional path, and every open row is listed in `signoff/pending` with its cause.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -62,7 +62,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 45 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 54 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml`. |
 
@@ -79,9 +79,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | pi | vdd vss a b code0 code1 code2 load0 load1 out | 114 |
 | dtc | vdd vss in code0..code5 out | 10 |
 | refbuf | vdd vss in out | 4 |
-| sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 32 |
+| sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 40 |
 | sspd | vdd vss vin clk_s clk_h clk_c vhold vmid chop sign | 47 |
-| gm_pump | vdd vss vhold vmid pulse ibias vctrl | 32 |
+| gm_pump | vdd vss vhold vmid pulse ibias vctrl | 72 |
 | loop_filter | vdd vss vctrl preset vpreset | 6 |
 | bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi | 13 |
 | pfd | vdd vss ref div up dn | 12 and two kit flip-flops |
@@ -92,7 +92,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | code_drivers | the logic's 20 outputs, inverted in and true out | 20 kit inverters |
 | pll | the top level that wires the blocks | 4 balance devices |
 
-The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states.
+The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
 
 The interpolator's integrating loads are switched by a 2-bit load code from the ring's band. The ring sets its period with its band capacitance over its own drive, and the interpolator's cells need a load that is the same share of the period, so the load follows the band at every corner and frequency:
 
@@ -112,7 +112,7 @@ The interpolator's integrating loads are switched by a 2-bit load code from the 
 | Bench | What it runs | Figures |
 |---|---|---|
 | ring | every band at both ends of the vctrl window (0.2 V and vdd - 0.2 V) and the bands that serve 2.5 to 5.0 GHz at three points inside it, at -40 and 125 C | f_low_ghz, f_high_ghz, overlap_pct, kprime_ratio, ring_power_mw |
-| pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer | null_offset_mv, gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv |
+| pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer, the pump in both chop states | null_offset_mv (of both chop states together, as the loop sees it), gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv, chop_ripple_mv, chop_ripple_ps |
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps |
@@ -130,18 +130,18 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the wall times of each run in the `.ci/run` above, one ngspice thread a run on a loaded 8-core machine, so they are close to CPU time. That `.ci/run` took 74 minutes of wall time and 545 CPU-minutes, past the 60 minutes that CI aims at.
+The times below are the wall times of each run in the `.ci/run` above, one ngspice thread a run on a loaded 8-core machine, so they are close to CPU time. That `.ci/run` took 94 minutes of wall time and 685 CPU-minutes, past the 60 minutes that CI aims at.
 
 | Bench | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|
-| ring | 2 (-40 and 125 C) | 10.6 min | 9.4 min | 9.3 min | 11.8 min |
-| pidtc | 8 seeds | 5.5 min | 5.4 min | 5.0 min | 6.3 min (10.9 at most) |
-| pump | 8 seeds | 1.9 min | 1.6 min | 1.6 min | 3.2 min |
-| divider | 1 | 6.5 min | 7.4 min | 7.3 min | 9.7 min |
-| model | 1 | 18.8 min, with the jitter estimate | 11.5 min | 12.6 min | 17.5 min |
-| loop | 1 | 46.3 min | 40.5 min | 38.8 min | 11.5 min, stopped |
+| ring | 2 (-40 and 125 C) | 10.9 min | 10.3 min | 10.4 min | 12.7 min |
+| pidtc | 8 seeds | 8.2 min | 6.3 min | 5.8 min | 9.1 min (9.7 at most) |
+| pump | 8 seeds | 2.8 min | 2.7 min | 2.5 min | 5.3 min (7.4 at most) |
+| divider | 1 | 6.2 min | 6.4 min | 5.8 min | 8.0 min |
+| model | 1 | 19.7 min, with the jitter estimate | 12.7 min | 13.4 min | 18.6 min |
+| loop | 1 | 53.9 min | 50.1 min | 48.7 min | 14.7 min, stopped |
 
-The loop bench's closed-loop run itself took 2055 CPU-seconds at tt, 1769 at ss and 1696 at ss_wire2x, for 36 reference cycles and the 8 ns before the release, about 11.5 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and the alignment run.
+The loop bench's closed-loop run itself took 2086 CPU-seconds at tt, 1799 at ss and 1775 at ss_wire2x, for the 10 ns hold and 36 reference cycles, about 12 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and two or three alignment runs of 16 ns.
 
 ## Documents
 

@@ -28,6 +28,6 @@ The lock run's length now comes from the model's stepped response less its respo
 
 ## Result
 
-By hand on the decks of the `.ci/run` above (schematic, 12 reference cycles after the release), the bench as committed left -181 ppm at ss, -186 ppm at ss_wire2x and +54 ppm at tt before its last trim. The sampled error then stayed between -3.4 and -6.5 ps at ss, -5.5 and -14.1 ps at ss_wire2x and -2.6 and 4.8 ps at tt, moving towards the model's null (-12.1, -17.9 and -7.4 ps) rather than walking off. The figures of the bench itself are in the README.
+By hand on the decks of the `.ci/run` above (schematic, 12 reference cycles after the release), the bench as committed left -181 ppm at ss, -186 ppm at ss_wire2x and +54 ppm at tt before its last trim. The sampled error then stayed between -3.4 and -6.5 ps at ss, -5.5 and -14.1 ps at ss_wire2x and -2.6 and 4.8 ps at tt, moving towards the model's null (-12.1, -17.9 and -7.4 ps) rather than walking off. In the `.ci/run` on commit 36540f7 (loop bench, schematic, 36 cycles) the lock error over the last 20 cycles was 4.06 ps at ss and 3.56 ps at ss_wire2x, within the row, and 6.19 ps at tt, where the sampled error settled from 12 ps to about -10.8 ps, 3 ps past the model's null, and was still moving early in the window.
 
 The loop's frequency pull-in is narrow by design. Near lock the proportional path corrects about a tenth of the error each cycle, so a frequency error of 2e-4 already holds the phase 8 ps off the null while the integrating path takes it up, and 4e-4 reaches the edge of the detector's range. The FLL covers larger errors in a cold start.

@@ -1,0 +1,22 @@
+# Whole loop at ff stopping on its time step
+
+## What was seen
+
+At ff (-40 C, 0.735 V) the loop bench's first alignment run stops with "Timestep too small" within the first nanoseconds, after singular-matrix warnings on an internal node of one device. The same deck (`.ci/run` on commit 4cc2676, schematic, run again by hand for 14 ns with the preset held) was tried four ways:
+
+| Attempt | Integration, largest step | Result |
+|---|---|---|
+| 1 | trap, 4 ps, with a 100 GOhm shunt on every node | stops at 2.02 ns, singular at a bias pMOS |
+| 2 | trap, 1 ps | stops at 13.0 ns, in a PFD flip-flop |
+| 3 | gear, 4 ps | stops at 1.19 ns, in the sign comparator's chop inverter |
+| 4 | gear, 2 ps | runs through 14 ns, 24 CPU-seconds a simulated nanosecond |
+
+Without the shunt, trap at 4 ps stops at 1.6 ns with the trouble on the pump. The run at gear and 2 ps costs about twice what the deck costs at tt, ss and ss_wire2x (11 to 13 CPU-seconds a nanosecond).
+
+## Cause
+
+This is the cold-start trap of the note on the MMD and PFD operating point. At -40 C the kit's pMOS gate-current model returns NaN where a node swings a little beyond a rail while the step is long, and the whole loop has such nodes in the bias, the pump, the comparator and the divider. No one block can be mended for it.
+
+## Result
+
+Open. With gear at 2 ps the lock run alone (10 ns of hold and 36 reference cycles) would take about 62 CPU-minutes, and the fit and alignment about 25 more, three times the 30-minute budget of a corner and more than the bench's time-out. The two runs that the specification allows do not save enough, because the settling run keeps the bias, sampler and pump on transistors, which need the same step, and the ten-cycle run on transistors still needs its alignment. lock_every_corner, ref_spur, escapes and model_agreement stay listed at ff, and the loop bench at ff is left as it runs at the other corners. In the `.ci/run` on commit 36540f7 it stopped even earlier, in the model's detector fit, whose coarse deck found no operating point at ff with the chopped pump.
