@@ -117,19 +117,10 @@ def start_levels(settings, vmid):
 
 def plate_nodes(settings):
     """{band plate: the stage node that its capacitor hangs on}, in the deck's node names."""
-    netlist = characterise.as_settings(settings, settings["folder"]).netlist
-    _, ring = characterise.subckt(netlist, "ring")
-    bank_ports, bank = characterise.subckt(netlist, "ring_bank")
-    plates = sorted({word.lower() for line in bank for word in line.split()[1:3] if re.fullmatch(r"s\d", word.lower())})
-    found = {}
-    for line in ring:
-        words = line.split()
-        if words[0][0].lower() == "x" and words[-1].lower() == "ring_bank":
-            node = dict(zip(bank_ports, words[1:-1]))["node"].lower()
-            found |= {f"xpll.xring.{words[0].lower()}.{plate}": f"xpll.xring.{node}" for plate in plates}
-    if not found:
+    plates = characterise.band_plates(characterise.as_settings(settings, settings["folder"]), "xpll.xring")
+    if not plates:
         raise spice.SimulationError("the ring holds no band bank")
-    return found
+    return {plate: f"xpll.xring.{node}" for plate, node in plates.items()}
 
 
 def carried_levels(settings, start, plates, path):

@@ -306,3 +306,16 @@ def test_time_average_rejects_bad_windows():
         measure.time_average(time, time, 0.6, 0.4)
     with pytest.raises(ValueError):
         measure.time_average(time, np.full(11, np.nan), 0, 1)
+
+
+def test_paired_passes_good_series_and_refuses_bad_ones():
+    first, second = measure.paired([1, 2, 3], [4.0, 5.0, 6.0], 3, "series")
+    assert first.dtype == float and np.array_equal(second, [4.0, 5.0, 6.0])
+    with pytest.raises(ValueError):
+        measure.paired([1, 2], [1, 2], 3, "series")
+    with pytest.raises(ValueError):
+        measure.paired([1, 2, 3], [1, 2], 2, "series")
+    with pytest.raises(ValueError):
+        measure.paired([[1, 2], [3, 4]], [[1, 2], [3, 4]], 2, "series")
+    with pytest.raises(ValueError):
+        measure.paired([1, np.inf, 3], [1, 2, 3], 2, "series")

@@ -232,17 +232,24 @@ def ring_start(settings, ring_path):
     start = {f"{ring_path}.{node}": high * settings.vdd for node, high in RING_LEVELS.items() if node in nets}
 
     # Plates of the band banks on the stage nodes
+    for plate, node in band_plates(settings, ring_path).items():
+        if node in RING_LEVELS:
+            start[plate] = settings.vdd * (1 + PLATE_COUPLING * (RING_LEVELS[node] - 1)) - 0.05
+    return start
+
+
+def band_plates(settings, ring_path):
+    """{plate of a band bank in the ring: the ring node that its capacitor hangs on}, plates by their full path."""
+    _, body = subckt(settings.netlist, "ring")
+    bank_ports, bank_body = subckt(settings.netlist, "ring_bank")
+    plates = sorted({word.lower() for inner in bank_body for word in inner.split()[1:3] if re.fullmatch(r"s\d", word.lower())})
+    found = {}
     for line in body:
         words = line.split()
-        if words[0][0].lower() != "x" or words[-1].lower() != "ring_bank":
-            continue
-        bank_ports, bank_body = subckt(settings.netlist, "ring_bank")
-        node = dict(zip(bank_ports, words[1:-1])).get("node", "").lower()
-        plates = {word.lower() for inner in bank_body for word in inner.split()[1:3] if re.fullmatch(r"s\d", word.lower())}
-        if node in RING_LEVELS:
-            for plate in sorted(plates):
-                start[f"{ring_path}.{words[0].lower()}.{plate}"] = settings.vdd * (1 + PLATE_COUPLING * (RING_LEVELS[node] - 1)) - 0.05
-    return start
+        if words[0][0].lower() == "x" and words[-1].lower() == "ring_bank":
+            node = dict(zip(bank_ports, words[1:-1])).get("node", "").lower()
+            found |= {f"{ring_path}.{words[0].lower()}.{plate}": node for plate in plates}
+    return found
 
 
 def ring_load_cell(settings, load=0):

@@ -17,6 +17,17 @@ def _series(time, values):
     return time, values
 
 
+def paired(first, second, minimum, what):
+    """Two finite one-dimensional series of equal length, minimum points or more, as float arrays."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < minimum:
+        raise ValueError(f"{what} must be one-dimensional and of equal length, {minimum} points or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{what} holds a non-finite value")
+    return first, second
+
+
 def edge_times(time, volts, level, rising=True):
     """Crossing times of level, linearly interpolated."""
     time, volts = _series(time, volts)
@@ -65,12 +76,7 @@ def band_overlap_pct(f_low, f_high):
     Each band tunes from f_low[b] to f_high[b]. The overlap of bands b and b+1
     is the length of their common interval, negative for a gap.
     """
-    f_low = np.asarray(f_low, dtype=float)
-    f_high = np.asarray(f_high, dtype=float)
-    if f_low.ndim != 1 or f_low.shape != f_high.shape or f_low.size < 2:
-        raise ValueError("need two or more bands, with a low and a high frequency each")
-    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high))):
-        raise ValueError("band frequency is not finite")
+    f_low, f_high = paired(f_low, f_high, 2, "the bands' low and high frequencies")
     if np.any(f_low <= 0) or np.any(f_high <= f_low):
         raise ValueError("every band needs 0 < f_low < f_high")
     span = f_high - f_low
@@ -183,16 +189,6 @@ def step_response(errors, tail):
     return errors - errors[-tail:].mean()
 
 
-def _responses(first, second):
-    first = np.asarray(first, dtype=float)
-    second = np.asarray(second, dtype=float)
-    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
-        raise ValueError("need two responses of equal length")
-    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
-        raise ValueError("a response holds a non-finite value")
-    return first, second
-
-
 def settling_cycles(stepped, steady, step, fraction=0.1):
     """Cycles until a stepped response stays within fraction of the step of the same run without the step.
 
@@ -200,7 +196,7 @@ def settling_cycles(stepped, steady, step, fraction=0.1):
     a fractional ripple. A response still outside at its last cycle gives its
     length.
     """
-    stepped, steady = _responses(stepped, steady)
+    stepped, steady = paired(stepped, steady, 2, "the responses")
     if step == 0 or not np.isfinite(step):
         raise ValueError("the step must be finite and not zero")
     outside = np.flatnonzero(np.abs(stepped - steady) > fraction * abs(step))
@@ -214,7 +210,7 @@ def agreement_pct(measured, modelled):
     each less its own settled value, and the step is the measured one's
     first sample.
     """
-    measured, modelled = _responses(measured, modelled)
+    measured, modelled = paired(measured, modelled, 2, "the responses")
     step = abs(measured[0])
     if step < 1e-3 * np.max(np.abs(measured)) or step == 0:
         raise ValueError("the measured response does not start from a step")

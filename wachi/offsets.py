@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from wachi import measure
+
 NODES = {"n": 4, "r": 2, "c": 2, "v": 2, "i": 2, "l": 2}
 
 
@@ -129,12 +131,7 @@ def zero_crossing(x, y):
 
     x must rise; y must change sign exactly once over the points.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise ValueError("need two or more points of equal length")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("a point is not finite")
+    x, y = measure.paired(x, y, 2, "x and y")
     if np.any(np.diff(x) <= 0):
         raise ValueError("x must rise")
     sign = np.sign(y)
@@ -181,12 +178,7 @@ def chopped_null(held_a, charge_a, held_b, charge_b, pulse_width):
         raise ValueError("pulse width must be positive")
     lines = []
     for held, charge in ((held_a, charge_a), (held_b, charge_b)):
-        held = np.asarray(held, dtype=float)
-        charge = np.asarray(charge, dtype=float)
-        if held.ndim != 1 or held.shape != charge.shape or held.size < 3:
-            raise ValueError("need three or more points of equal length in each chop state")
-        if not (np.all(np.isfinite(held)) and np.all(np.isfinite(charge))):
-            raise ValueError("a point is not finite")
+        held, charge = measure.paired(held, charge, 3, "each chop state's hold voltages and charges")
         if np.any(np.diff(held) <= 0):
             raise ValueError("hold voltages must rise")
         slope, intercept = np.polyfit(held, charge, 1)

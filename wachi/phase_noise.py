@@ -57,12 +57,7 @@ def say(text):
 # Jitter integration
 
 def _spectrum(offsets_hz, s_phi):
-    offsets = np.asarray(offsets_hz, dtype=float)
-    density = np.asarray(s_phi, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != density.shape or offsets.size < 2:
-        raise ValueError("offsets and S_phi must be one-dimensional and of equal length, two points or more")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(density))):
-        raise ValueError("spectrum holds a non-finite value")
+    offsets, density = measure.paired(offsets_hz, s_phi, 2, "offsets and S_phi")
     if np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0):
         raise ValueError("offsets must be positive and increasing")
     if np.any(density < 0):
