@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 36540f7, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell, bench or row: they correct the open list from that run's report and add documents and plots. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 36540f7, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell or row. One corrects the open list from that run's report and adds documents and plots, and one merges repeated code in the loop bench and the measurement code without changing what they compute (the loop bench's start levels and plate map come out identical on the netlists of all four corners, and pytest passes). Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
