@@ -32,15 +32,20 @@ KICK = 0.5e-12
 WINDOW = 20
 SPUR_CYCLES = 16
 SETTLE_MIN = 8
-SETTLE_MAX = 16
-MAX_STEP = "4p"
+# The transistors settled a 10 ps step about half as fast as the model at tt
+# and ss, and were still moving after 16 cycles
+SETTLE_MAX = 24
+# A run that stops on its time step is run again with the next largest step.
+# At tt with the octant interpolator the first run stopped at 0.23 ns in a PFD
+# flip-flop at 4 ps and ran at 3 ps.
+MAX_STEPS = ["4p", "3p", "2p"]
 OPTIONS = "klu bypass=1"
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
           "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf"]
 CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1", "pi0", "pi1", "pi2",
-              "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "load0", "load1", "chop"]
-SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero"]
+              "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "chop"]
+SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean"]
 OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
@@ -82,11 +87,11 @@ def top_instance(settings, nets):
 
 # Closed loop
 
-def logic_lines(vdd, band):
+def logic_lines(vdd, skew):
     """The accumulator through d_cosim, bridged with 10 ps edges into the kit inverters that drive the codes.
 
-    The band reaches the logic as a static input, from which it sets the
-    interpolator's load code.
+    The divider's skew in whole VCO periods reaches the logic as a static
+    input, which it takes up over the counts after the divider's first.
     """
     library = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
     if not library.is_file():
@@ -94,7 +99,7 @@ def logic_lines(vdd, band):
     fcw = bits((N_INT << 16) | FRAC, 21)
 
     # d_cosim fills its vectors from the most significant bit
-    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(band, 6))] + ["logic_rst_n", "logic_ref"]
+    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(skew, 3))] + ["logic_rst_n", "logic_ref"]
     outputs = [f"~{port}_d" for port in reversed(CODE_PORTS)]
     lines = [f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
              f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise=10p t_fall=10p)",
@@ -116,11 +121,11 @@ def start_levels(settings, vmid):
 
 
 def plate_nodes(settings):
-    """{band plate: the stage node that its capacitor hangs on}, in the deck's node names."""
-    plates = characterise.band_plates(characterise.as_settings(settings, settings["folder"]), "xpll.xring")
+    """{band plate: the node that its capacitor hangs on}, for the ring's and the interpolator's banks, in the deck's node names."""
+    plates = characterise.bank_plates(characterise.as_settings(settings, settings["folder"]), "pll", "xpll")
     if not plates:
-        raise spice.SimulationError("the ring holds no band bank")
-    return {plate: f"xpll.xring.{node}" for plate, node in plates.items()}
+        raise spice.SimulationError("the top level holds no band bank")
+    return plates
 
 
 def carried_levels(settings, start, plates, path):
@@ -130,8 +135,9 @@ def carried_levels(settings, start, plates, path):
     nanoseconds, and vmid over more, which would move the ring's frequency
     and the pump's null during the lock run. Each plate follows its stage
     node almost linearly, so a line fitted through the two over the last
-    nanosecond gives the plate's level at its node's start level. vmid and
-    vhold start at vmid's mean.
+    nanosecond gives the plate's level at its node's start level, which is
+    0 V for a node with no start level of its own. vmid and vhold start at
+    vmid's mean.
     """
     data = spice.read_columns(path, carried_nodes(plates), 0)
     late = data["time"] >= data["time"][-1] - 1e-9
@@ -139,7 +145,7 @@ def carried_levels(settings, start, plates, path):
     levels["xpll.vmid"] = levels["xpll.vhold"] = float(data["xpll.vmid"][late].mean())
     for plate, node in plates.items():
         slope, offset = np.polyfit(data[node][late], data[plate][late], 1)
-        levels[plate] = float(offset + slope * start[node])
+        levels[plate] = float(offset + slope * start.get(node, 0.0))
     return levels
 
 
@@ -147,7 +153,7 @@ def carried_nodes(plates):
     return ["xpll.vmid", *sorted(set(plates.values())), *plates]
 
 
-def loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry=None):
+def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None, max_step=MAX_STEPS[0]):
     """The whole loop, started from rest with the ring, the filter and the detector's references set.
 
     The chopped comparator's latch gives the deck no operating point, so it
@@ -177,16 +183,16 @@ def loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, 
               "Ren en vdd 1k", "Rfll_en fll_en 0 1k"]
     for index, bit in enumerate(bits(band, 6)):
         lines.append(f"Rband{index} band{index} {'vdd' if bit else '0'} 1k")
-    lines += logic_lines(vdd, band)
+    lines += logic_lines(vdd, skew)
     lines += instance
     levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
-    saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) v(xpll.xfilter.zero)"]
+    saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) v(xpll.xfilter.zero) v(div) v(xpll.ref_clean)"]
     if carry:
         saves.append(f"wrdata {name}_carry.txt " + " ".join(f"v({node})" for node in carried_nodes(carry)))
     lines += ["Cload clk_out 0 100f",
               ".ic " + " ".join(f"v({node})={level:.5g}" for node, level in levels.items()),
               f".options {OPTIONS}",
-              f".tran 1p {stop:.6g} 0 {MAX_STEP} uic",
+              f".tran 1p {stop:.6g} 0 {max_step} uic",
               ".control", "set wr_singlescale", "run", *saves,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -202,9 +208,17 @@ def sampled_error(wave, vdd, after):
     return samples, nearest - samples
 
 
-def run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry=None):
-    text = loop_deck(settings, stand_ins, band, vpreset, ref_delay, stop, start, name, carry)
-    spice.run(text, settings["folder"], name)
+def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None):
+    for max_step in MAX_STEPS:
+        text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry, max_step)
+        try:
+            spice.run(text, settings["folder"], name)
+            break
+        except spice.SimulationError:
+            log = (settings["folder"] / f"{name}.log").read_text().lower()
+            if "timestep too small" not in log or max_step == MAX_STEPS[-1]:
+                raise
+            say(f"{name} stopped on its time step at a largest step of {max_step}; running again")
     wave = spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
     if carry:
         return wave, carried_levels(settings, start, carry, settings["folder"] / f"{name}_carry.txt")
@@ -227,6 +241,31 @@ def release_frequency(wave, vdd, gain):
     return held * (1 + gain * (np.interp(LOOP_RELEASE, wave["time"], wave["zero"]) - vctrl))
 
 
+def divider_offsets(wave, vdd, after):
+    """Time from each reference edge at the PFD to the divider's edge near it, for divider edges after a time."""
+    edges = measure.window(measure.edge_times(wave["time"], wave["div"], vdd / 2), after, wave["time"][-1])
+    references = measure.edge_times(wave["time"], wave["ref_clean"], vdd / 2)
+    if edges.size == 0:
+        raise spice.SimulationError("the divider gave no edge")
+    return measure.edge_offsets(edges, references)
+
+
+def divider_skew(wave, vdd):
+    """Whole VCO periods that centre the divider's edges on the reference.
+
+    The divider's first count after release is short, and centring it by
+    whole VCO periods is what the sequencer will do at the hand-over. The
+    logic takes the skew up one period a count, over the counts after the
+    first, and its input holds 0 to 7.
+    """
+    offset = float(np.mean(divider_offsets(wave, vdd, RESET_RELEASE)))
+    skew = int(round(-offset * F_TARGET))
+    if not 0 <= skew <= 7:
+        raise spice.SimulationError(f"the divider's edges are {offset * 1e9:.3f} ns off, more than the logic's skew can take up")
+    say(f"divider edges lie {offset * 1e9:+.3f} ns from the reference; the counts after the first take up {skew:+d} VCO periods")
+    return skew
+
+
 def align(settings, stand_ins, band, vpreset, gain, null, start):
     """Trim the preset on the whole deck and place the reference so the first sample after release is PHASE_ERROR from the null.
 
@@ -238,14 +277,18 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     with, because the band plates move the frequency by up to 0.1 % while
     they settle, so the first run's trim is only a start. A third run is made
     when the second trim was large enough for a 25 % error in K' to leave
-    more than ALIGN_TOLERANCE.
+    more than ALIGN_TOLERANCE. The first run also finds the divider's skew,
+    which later runs apply.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
+    skew = 0
     plates = plate_nodes(settings)
     for attempt in range(ALIGN_RUNS):
-        wave, start = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, f"align{attempt}", carry=plates)
+        wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=plates)
+        if attempt == 0:
+            skew = divider_skew(wave, vdd)
         frequency = release_frequency(wave, vdd, gain)
         step = F_TARGET / frequency - 1
         vpreset += step / gain
@@ -257,7 +300,7 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
             f"reference moved to {ref_delay * 1e12:.1f} ps")
         if attempt and 0.25 * abs(step) < ALIGN_TOLERANCE:
             break
-    return vpreset, ref_delay, start
+    return vpreset, ref_delay, start, skew
 
 
 def report(settings, wave, cpu):
@@ -273,6 +316,7 @@ def report(settings, wave, cpu):
         "power_mw": measure.average_power_mw(wave["time"], -wave["supply"], vdd, start, end),
         "ref_spur_dbc": measure.ref_spur_dbc(edges, F_REF, RATIO, cycles=SPUR_CYCLES),
         "escapes": measure.count_pulses(wave["time"], wave["escape"], vdd / 2, start, end),
+        "divider_offset_ns": float(np.max(np.abs(divider_offsets(wave, vdd, start))) * 1e9),
         "final_sampled_error_ps": float(np.max(np.abs(error[samples > start])) * 1e12),
         "cpu_s": cpu,
     }
@@ -305,20 +349,23 @@ def main():
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V; the model's null is {null * 1e12:.2f} ps "
         f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step in {settle} cycles")
     start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])))
-    vpreset, ref_delay, start = align(settings, stand_ins, band, vpreset, gain, null, start)
+    vpreset, ref_delay, start, skew = align(settings, stand_ins, band, vpreset, gain, null, start)
 
     # Run the whole loop
     cycles = settle + WINDOW
     stop = LOOP_RELEASE + cycles * T_REF
     say(f"closed loop for {cycles} reference cycles ({settle} to settle, {WINDOW} in the lock window)")
     before = spice.cpu_seconds()
-    wave = run_loop(settings, stand_ins, band, vpreset, ref_delay, stop, start, "lock")
+    wave = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, "lock")
     figures, error = report(settings, wave, spice.cpu_seconds())
     say(f"the closed-loop run took {spice.cpu_seconds() - before:.0f} CPU-seconds")
 
     # Compare with the model on the same step
-    modelled = fitted.phase_step(band, fitted.ring.lock_vctrl, error[0], error.size)
+    # The transistors and the model settle onto lock points a few ps apart,
+    # so the model starts the measured step away from its own lock point.
     measured_response = measure.step_response(error, SPUR_CYCLES)
+    settled = fitted.phase_step(band, fitted.ring.lock_vctrl, null, error.size)[-SPUR_CYCLES:].mean()
+    modelled = fitted.phase_step(band, fitted.ring.lock_vctrl, settled + measured_response[0], error.size)
     modelled_response = measure.step_response(modelled, SPUR_CYCLES)
     np.savetxt(settings["folder"] / "agreement.txt", np.column_stack([error, modelled]), header="transistor_error_s model_error_s")
     for cycle in range(0, error.size, 4):

@@ -58,14 +58,13 @@ def main():
         # sweep the taps
         sweeps = {}
         for target, (band, vctrl) in zip(FREQUENCIES, found):
-            load = pidtc.band_load_code(band)
-            delays, period = pidtc.tap_sweep(settings, folder, band, vctrl, 1 / target, load, seed, vt_sigma,
+            delays, period = pidtc.tap_sweep(settings, folder, band, vctrl, 1 / target, seed, vt_sigma,
                                               name=f"taps_{target / 1e9:.1f}")
             if abs(1 / (period * target) - 1) > NEAR:
                 raise spice.SimulationError(f"the ring ran at {1 / period / 1e9:.4f} GHz, not near {target / 1e9:.2f} GHz")
             steps = np.diff(np.append(delays, delays[0] + period)) * 1e12
             step_pct = nonlinearity.step_deviation_pct(delays, period)
-            say(f"{1 / period / 1e9:.4f} GHz, band {band}, load code {load}: steps {steps.min():.2f} to {steps.max():.2f} ps "
+            say(f"{1 / period / 1e9:.4f} GHz, band {band}: steps {steps.min():.2f} to {steps.max():.2f} ps "
                 f"against {period / 32 * 1e12:.2f} ps, worst {step_pct:.1f} %")
             say("  tap delays ps: " + " ".join(f"{value * 1e12:.1f}" for value in delays))
             sweeps[target] = (delays, period, step_pct)

@@ -29,8 +29,9 @@ EDGE = 30e-12
 STEP = 2e-12
 # The kit's devices sometimes fail to converge at a reference edge (timestep too
 # small), more often with a longer largest step, so a stalled run is repeated with
-# the next integration method and largest step.
-TMAX = [("trap", 5e-12), ("trap", 2e-12), ("gear", 2e-12)]
+# the next integration method and largest step. At ff a 3 ps step costs about 1.6
+# times the 5 ps one in the null deck, and 2 ps about 2.3 times.
+TMAX = [("trap", 5e-12), ("trap", 3e-12), ("trap", 2e-12), ("gear", 2e-12)]
 # Hold voltages for the null, relative to vmid. The first cycle only settles the hold.
 # The pump changes its chop state at every pulse, so each level is held for three
 # cycles and its last two, one in each state, are measured.
@@ -44,12 +45,14 @@ NULL_REPEAT = 3
 T_COMPARE = 1e-9
 R_HOLD = "20k"
 SEARCH = [(0.04, 6), (0.008, 7), (0.0012, 11)]
-# Decisions near the threshold depend a little on the comparator's history.
+# Decisions within about 0.3 mV of the threshold scatter, so one may disagree.
 SLIPS = 1
 # The sampled slope comes from a 5.0 GHz edge through a copy of the interpolator's
-# output stage, whose phase walks by WALK a reference cycle.
+# output stage, whose phase walks by WALK a reference cycle. The last walk is 1 ps,
+# because at ff a 1.2 ps step moved the sample by up to 41 mV and left only two
+# samples within the 60 mV of the fit.
 PERIOD_5G = 200e-12
-WALK = [40e-12, 8e-12, 1.2e-12]
+WALK = [40e-12, 8e-12, 1.0e-12]
 GAIN_ERROR = 0.1
 
 
@@ -122,9 +125,11 @@ def deck(name, body, stop, step, probes):
 
     rshunt (3.5 pA at mid-supply on every node) lets the operating point converge at
     ff with vhold floating. It moves a held value by under 1 mV within a pulse.
+    chgtol is a hundredth of its default, which keeps the step short enough after a
+    reference edge that trap at 5 ps stalls less often at ff.
     """
     text = [f"* Pump bench, {name}", f'.include "{HEADER}"', "",
-            "Vdd vdd 0 {vdd}", *body, ".options method=trap rshunt=1e11", ".control",
+            "Vdd vdd 0 {vdd}", *body, ".options method=trap rshunt=1e11 chgtol=1e-16", ".control",
             f"tran {step:.3g} {stop:.6g} 0 {TMAX[0][1]:.3g}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(probes), "quit", ".endc", ".end"]
@@ -137,7 +142,7 @@ SETTING = {}
 
 def simulate(name, text, stop, probes):
     """Run one deck and return its vectors by name, checking that it reached stop."""
-    kind = name.rstrip("_0123456789")
+    kind = re.match(r"[a-z]+_[a-z]+", name).group(0)
     for method, largest in TMAX[SETTING.get(kind, 0):]:
         text = re.sub(r"^tran (\S+) (\S+) 0 \S+$", rf"tran \1 \2 0 {largest:.3g}", text, flags=re.M)
         text = re.sub(r"^\.options method=\w+", f".options method={method}", text, flags=re.M)
@@ -149,8 +154,17 @@ def simulate(name, text, stop, probes):
         with open(RUN_DIR / f"{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, stdout=log, stderr=subprocess.STDOUT)
         log_text = (RUN_DIR / f"{name}.log").read_text().lower()
-        if "timestep too small" in log_text and (method, largest) != TMAX[-1]:
-            progress(f"{name} stalled with {method} at a largest step of {largest * 1e12:.0f} ps, repeating")
+
+        # Treat a run that stopped short without a message as a stall too, because
+        # at ff trap can also end a deck silently at a reference edge
+        end = None
+        if output.exists():
+            data = np.loadtxt(output, skiprows=1, ndmin=2)
+            end = data[-1, 0] if data.size else None
+        short = done.returncode == 0 and end is not None and end < stop * (1 - 1e-6)
+        if ("timestep too small" in log_text or short) and (method, largest) != TMAX[-1]:
+            where = f" at {end * 1e9:.3f} ns" if end is not None else ""
+            progress(f"{name} stalled{where} with {method} at a largest step of {largest * 1e12:.0f} ps, repeating")
             continue
         SETTING[kind] = TMAX.index((method, largest))
         break
@@ -163,7 +177,6 @@ def simulate(name, text, stop, probes):
             fail(f"'{marker}' in {name}.log")
     if not output.exists():
         fail(f"{name} wrote no waveforms")
-    data = np.loadtxt(output, skiprows=1, ndmin=2)
     if data.shape[1] != 1 + len(probes):
         fail(f"{name}.txt has {data.shape[1]} columns, expected {1 + len(probes)}")
     if data[-1, 0] < stop * (1 - 1e-6):
@@ -420,13 +433,27 @@ def comparator(seed, vmid):
         progress(f"comparator: stage {stage + 1}, steps of {step * 1e3:.1f} mV, {count} decisions a chop state")
         result, samples = compare_run(f"pump_compare_{stage + 1}", seed, vmid, plan, walk, delay)
 
-        # Repeat a stage once, one span over, in a chop state whose decisions all went one way
+        # Repeat a stage once, one span over, in a chop state whose decisions all went one
+        # way, and judge that state on the decisions of both runs
         missed = [0 if 0 < result[chop][1].sum() < count else (1 if result[chop][1].sum() == 0 else -1) for chop in (0, 1)]
         if any(missed):
             progress(f"comparator: stage {stage + 1} missed the threshold, repeating one span over")
-            plan = [plan[chop] + missed[chop] * count * step for chop in (0, 1)]
-            result, samples = compare_run(f"pump_compare_{stage + 1}", seed, vmid, plan, walk, delay)
-        centre = [threshold(*result[chop], f"stage {stage + 1} chop {'high' if chop else 'low'}") for chop in (0, 1)]
+            shifted = [plan[chop] + missed[chop] * count * step for chop in (0, 1)]
+            repeat, samples = compare_run(f"pump_compare_{stage + 1}_repeat", seed, vmid, shifted, walk, delay)
+            for chop in (0, 1):
+                if missed[chop]:
+                    plan[chop] = np.concatenate((plan[chop], shifted[chop]))
+                    result[chop] = tuple(np.concatenate(pair) for pair in zip(result[chop], repeat[chop]))
+        found = [threshold(*result[chop], f"stage {stage + 1} chop {'high' if chop else 'low'}") for chop in (0, 1)]
+
+        # Centre the next stage on the source level that puts the threshold at the
+        # comparator. The sampler's injection and the comparator's start move the input
+        # it sees by up to 4 mV from the source level at ff, which on top of a stage's
+        # own step can put the threshold outside the next span.
+        try:
+            centre = [offsets.applied_level(plan[chop], result[chop][0], found[chop]) for chop in (0, 1)]
+        except ValueError as error:
+            fail(f"stage {stage + 1}: {error}")
         if stage + 1 < len(SEARCH):
             index = crossing(samples, f"stage {stage + 1}")
             following = WALK[stage + 1]
@@ -438,7 +465,7 @@ def comparator(seed, vmid):
     if near.size < 3 or np.any(np.diff(near) != 1):
         fail(f"last walk has {near.size} samples near vmid, not three in a row; samples {np.round(samples * 1e3, 1)} mV")
     sampled = -np.polyfit(near * walk, samples[near], 1)[0]
-    return centre, sampled
+    return found, sampled
 
 
 def main():

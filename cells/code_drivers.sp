@@ -1,6 +1,6 @@
 * Logic output drivers
-.subckt code_drivers vdd vss ratio0_n ratio1_n ratio2_n ratio3_n ratio4_n quad0_n quad1_n pi0_n pi1_n pi2_n dtc0_n dtc1_n dtc2_n dtc3_n dtc4_n dtc5_n div_rst_n load0_n load1_n chop_n
-+ ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst load0 load1 chop
+.subckt code_drivers vdd vss ratio0_n ratio1_n ratio2_n ratio3_n ratio4_n quad0_n quad1_n pi0_n pi1_n pi2_n dtc0_n dtc1_n dtc2_n dtc3_n dtc4_n dtc5_n div_rst_n chop_n
++ ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
 
 * kit inverters, as the synthesised logic drives its outputs
 xratio0 vss vdd ratio0_n ratio0 INVx1_ASAP7_75t_L
@@ -20,8 +20,6 @@ xdtc3 vss vdd dtc3_n dtc3 INVx1_ASAP7_75t_L
 xdtc4 vss vdd dtc4_n dtc4 INVx1_ASAP7_75t_L
 xdtc5 vss vdd dtc5_n dtc5 INVx1_ASAP7_75t_L
 xdiv_rst vss vdd div_rst_n div_rst INVx1_ASAP7_75t_L
-xload0 vss vdd load0_n load0 INVx1_ASAP7_75t_L
-xload1 vss vdd load1_n load1 INVx1_ASAP7_75t_L
 xchop vss vdd chop_n chop INVx1_ASAP7_75t_L
 
 * wire loads
@@ -42,7 +40,5 @@ Cw_dtc3 dtc3 vss {wire}
 Cw_dtc4 dtc4 vss {wire}
 Cw_dtc5 dtc5 vss {wire}
 Cw_div_rst div_rst vss {wire}
-Cw_load0 load0 vss {wire}
-Cw_load1 load1 vss {wire}
 Cw_chop chop vss {wire}
 .ends code_drivers

@@ -2,7 +2,7 @@
 .subckt pll vdd vss ref clk_out en fll_en preset vpreset
 + band0 band1 band2 band3 band4 band5
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
-+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst load0 load1 chop
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
 + sign escape low high div vctrl
 
 * reference path and sampling clocks
@@ -12,8 +12,8 @@ xtiming vdd vss ref_delayed clk_s clk_h clk_c pulse sample_timing
 
 * oscillator and phase selection
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux
-xpi vdd vss phase_a phase_b pi0 pi1 pi2 load0 load1 phase_out pi
+xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 pi2 quad0 quad1 phase_a phase_b phase_mux
+xpi vdd vss phase_a phase_b pi0 pi1 band0 band1 band2 band3 band4 band5 phase_out pi
 
 * sub-sampling loop
 xsspd vdd vss phase_out clk_s clk_h clk_c vhold vmid chop sign sspd
@@ -31,12 +31,24 @@ xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 xout vdd vss p4 clk_out outbuf
 
 * load balance
-* The divider loads p0 and the output buffer p4, so p2 and p6 carry the same
-* 1-fin inverter to keep the quadrature pairs equally loaded.
+* Every phase drives the mux, and p0 also drives the divider and p4 the
+* output buffer, so each other phase carries the same 1-fin inverter.
+Nbalance1n balance1 p1 vss vss nmos_lvt nfin=1
+Nbalance1p balance1 p1 vdd vdd pmos_lvt nfin=1
+Cbalance1 balance1 vss {wire}
 Nbalance2n balance2 p2 vss vss nmos_lvt nfin=1
 Nbalance2p balance2 p2 vdd vdd pmos_lvt nfin=1
+Cbalance2 balance2 vss {wire}
+Nbalance3n balance3 p3 vss vss nmos_lvt nfin=1
+Nbalance3p balance3 p3 vdd vdd pmos_lvt nfin=1
+Cbalance3 balance3 vss {wire}
+Nbalance5n balance5 p5 vss vss nmos_lvt nfin=1
+Nbalance5p balance5 p5 vdd vdd pmos_lvt nfin=1
+Cbalance5 balance5 vss {wire}
 Nbalance6n balance6 p6 vss vss nmos_lvt nfin=1
 Nbalance6p balance6 p6 vdd vdd pmos_lvt nfin=1
-Cbalance2 balance2 vss {wire}
 Cbalance6 balance6 vss {wire}
+Nbalance7n balance7 p7 vss vss nmos_lvt nfin=1
+Nbalance7p balance7 p7 vdd vdd pmos_lvt nfin=1
+Cbalance7 balance7 vss {wire}
 .ends pll

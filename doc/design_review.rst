@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - At ff (escape window 0.7 ns) on N = 10 + 2^-12 (T = 0.4 ns) the divider edge starts 0.4 ns early after the hand-over and wanders a further period with the residue, so every cycle past r = 0.75 is an escape and a locked loop relocks.
      - serious
      - At the hand-over, shift the divider by whole VCO periods to centre its edge, and size the escape window for a full VCO period of wander plus the PFD-to-sampler skew.
-     - Not yet built (sequencer, ``lock_detect``, a long model run at N = 10 + 2^-12).
+     - Partly built. The co-simulated logic releases the divider only after a ratio has been launched and lengthens the counts after the first by a skew of whole VCO periods, which the loop bench measures in its first alignment run, and the loop bench counts escapes over its lock window (note on centring the divider). The sequencer, ``lock_detect`` and a long model run at N = 10 + 2^-12 are not yet built.
    * - R12
      - A channel written without a reset can freeze ``r[10:0]`` at a value such as 0x200, so ``x`` stays at 3/4, both hold conditions pass, and a comparator offset walks G to a rail. From reset, F = 1 keeps ``x`` on one side for 768 cycles.
      - serious

@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module pll_logic_cosim (
-    input  logic [28:0] in,
-    output logic [19:0] out
+    input  logic [25:0] in,
+    output logic [17:0] out
 );
 
     // Reset code of the DTC gain, the typical-corner value at 4.8 GHz
@@ -13,25 +13,27 @@ module pll_logic_cosim (
     logic       ref_clk;
     logic       rst_n;
     logic [4:0] n_int;
-    logic [5:0] band;
     logic [15:0] frac;
     logic [4:0] ratio;
+    logic [2:0] skew;
+    logic [4:0] div_ratio;
     logic [1:0] quad;
     logic [2:0] pi_code;
     logic [5:0] dtc_code;
+    logic [3:0] launches;
+    logic       skewing;
     logic       div_run;
     logic       div_rst;
-    logic [1:0] pi_load;
     logic       chop;
 
     // Unpack the input vector
     // d_cosim maps its node lists from the most significant bit, so the
-    // first input node of the instance is in[28] and the last one is ref.
+    // first input node of the instance is in[25] and the last one is ref.
     assign ref_clk = in[0];
     assign rst_n   = in[1];
     assign frac    = in[17:2];
     assign n_int   = in[22:18];
-    assign band    = in[28:23];
+    assign skew    = in[25:23];
 
     frac_acc accumulator (
         .clk(ref_clk),
@@ -45,29 +47,40 @@ module pll_logic_cosim (
         .dtc_code(dtc_code)
     );
 
+    // Count the ratios launched since reset
+    // The ratio has no reset and is loaded only on falling edges, so the
+    // divider is released on the rising edge after the first one. A reset
+    // released between a rising and a falling edge would otherwise start
+    // the divider on a stale ratio. The count resets to zero so that div_rst
+    // is high from time zero even where a simulator sees no reset edge.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            launches <= 4'd0;
+        else if (launches != 4'd15)
+            launches <= launches + 4'd1;
+    end
+
     // Release the divider on a rising reference edge
     // This is the one signal launched on the rising edge. The divider then
     // starts counting in step with a reference edge, and its first reload
     // falls half a cycle away from the falling edge that launches the ratio.
-    // The flop resets to zero so that div_rst is high from time zero even
-    // where a simulator sees no reset edge at start-up.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             div_run <= 1'b0;
         else
-            div_run <= 1'b1;
+            div_run <= launches != 4'd0;
     end
 
-    assign div_rst = ~div_run;
+    // Centre the divider edge by whole VCO periods
+    // The divider's first count after its release is short, so its edges
+    // lead the reference by a few VCO periods. The counts after it are
+    // lengthened by one VCO period each until skew is taken up, so no ratio
+    // moves by more than one. The divider reads each ratio at the end of the
+    // count before the one it sets.
+    assign skewing   = launches >= 4'd2 && launches <= {1'b0, skew} + 4'd1;
+    assign div_ratio = skewing ? ratio + 5'd1 : ratio;
 
-    // Interpolator load code from the band
-    // A lower band holds more ring capacitance, which the ring needs at a
-    // lower frequency or on faster devices, and the interpolator's integrating
-    // load must follow it to keep its steps at a 32nd of the period.
-    always_ff @(negedge ref_clk)
-        pi_load <= band >= 6'd49 ? 2'd0 :
-                   band >= 6'd36 ? 2'd1 :
-                   band >= 6'd23 ? 2'd2 : 2'd3;
+    assign div_rst = ~div_run;
 
     // Chop the sign comparator every reference cycle
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -78,6 +91,6 @@ module pll_logic_cosim (
     end
 
     // Pack the output vector
-    assign out = {chop, pi_load, div_rst, dtc_code, pi_code, quad, ratio};
+    assign out = {chop, div_rst, dtc_code, pi_code, quad, div_ratio};
 
 endmodule

@@ -319,3 +319,30 @@ def test_paired_passes_good_series_and_refuses_bad_ones():
         measure.paired([[1, 2], [3, 4]], [[1, 2], [3, 4]], 2, "series")
     with pytest.raises(ValueError):
         measure.paired([1, np.inf, 3], [1, 2, 3], 2, "series")
+
+
+def test_edge_offsets_sign_and_size():
+    references = np.arange(5) * 4e-9 + 1e-9
+    edges = np.array([5e-9 - 0.7e-9, 9e-9 + 0.2e-9, 13e-9 - 0.05e-9])
+    offsets = measure.edge_offsets(edges, references)
+    assert offsets == pytest.approx([-0.7e-9, 0.2e-9, -0.05e-9], abs=1e-15)
+
+
+def test_edge_offsets_pick_the_nearest_reference_in_either_order():
+    references = np.array([0.0, 4e-9, 8e-9])
+    assert measure.edge_offsets([3.9e-9, 0.1e-9], references) == pytest.approx([-0.1e-9, 0.1e-9], abs=1e-15)
+    assert measure.edge_offsets([0.1e-9, 3.9e-9], references) == pytest.approx([0.1e-9, -0.1e-9], abs=1e-15)
+
+
+def test_edge_offsets_reject_bad_input():
+    references = np.array([0.0, 4e-9, 8e-9])
+    with pytest.raises(ValueError):
+        measure.edge_offsets([], references)
+    with pytest.raises(ValueError):
+        measure.edge_offsets([1e-9], [0.0])
+    with pytest.raises(ValueError):
+        measure.edge_offsets([np.nan], references)
+    with pytest.raises(ValueError):
+        measure.edge_offsets([1e-9], [4e-9, 0.0])
+    with pytest.raises(ValueError):
+        measure.edge_offsets([20e-9], references)

@@ -221,12 +221,8 @@ def test_netlist_reading(tmp_path):
     settings = characterise.Settings("header", str(path), tmp_path, 0.7, "tt", 25)
     _, kept = characterise.ring_load_cell(settings)
     assert kept == ["cbal", "nbal", "xmux", "xpi"]
-    cell, _ = characterise.ring_load_cell(settings, load=2)
+    cell, _ = characterise.ring_load_cell(settings)
     assert "xpi vdd vss phase_a phase_out pi" in cell
-    path.write_text(NETLIST.replace(".subckt pi vdd vss a out", ".subckt pi vdd vss a load0 load1 out"))
-    cell, _ = characterise.ring_load_cell(settings, load=2)
-    assert "xpi vdd vss phase_a xpi_load0 xpi_load1 phase_out pi" in cell
-    assert "Rxpi_load0 xpi_load0 vss 1k" in cell and "Rxpi_load1 xpi_load1 vdd 1k" in cell
     path.write_text(NETLIST.replace(".subckt pi vdd vss a out", ".subckt pi vdd vss a b out"))
     with pytest.raises(Exception):
         characterise.ring_load_cell(settings)

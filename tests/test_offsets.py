@@ -142,6 +142,28 @@ def test_comparator_threshold_tolerates_only_the_slips_allowed():
         offsets.comparator_threshold(levels, [1, 1, 1, 1, 1], slips=1)
 
 
+def test_applied_level_undoes_an_offset_and_gain_of_the_measured_input():
+    applied = np.array([-0.024, -0.016, -0.008, 0.0, 0.008])
+    measured = 1.07 * applied - 0.0035
+    assert offsets.applied_level(applied, measured, -0.0227) == pytest.approx((-0.0227 + 0.0035) / 1.07)
+    assert offsets.applied_level(applied[::-1], measured[::-1], -0.0227) == pytest.approx(-0.017944, abs=1e-6)
+    assert offsets.applied_level(applied, measured, measured[2]) == pytest.approx(-0.008)
+
+
+def test_applied_level_refuses_a_target_outside_or_a_garbled_series():
+    applied = [-0.01, 0.0, 0.01]
+    with pytest.raises(ValueError):
+        offsets.applied_level(applied, [-0.012, -0.002, 0.008], 0.009)
+    with pytest.raises(ValueError):
+        offsets.applied_level(applied, [-0.012, 0.008, -0.002], 0.0)
+    with pytest.raises(ValueError):
+        offsets.applied_level(applied, [-0.012, np.nan, 0.008], 0.0)
+    with pytest.raises(ValueError):
+        offsets.applied_level(applied, [-0.012, 0.008], 0.0)
+    with pytest.raises(ValueError):
+        offsets.applied_level([0.0, 0.0, 0.01], [-0.012, -0.002, 0.008], 0.0)
+
+
 def test_chopping_leaves_the_mean_of_both_states():
     assert offsets.chopped_offset(0.013, -0.011) == pytest.approx(0.001)
     assert offsets.chopped_offset(-0.011, 0.013) == pytest.approx(0.001)

@@ -22,24 +22,6 @@ Cload m vss {load*cscale}
 """
 
 
-# Load code
-
-def test_band_load_code_grows_as_the_band_falls():
-    codes = [pidtc.band_load_code(band) for band in range(64)]
-    assert codes[63] == 0 and codes[0] == 3
-    assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
-    assert set(codes) == {0, 1, 2, 3}
-    # bands the bench finds at 5.0 GHz (ss, ff) and at 2.5 GHz (tt, ff)
-    assert [pidtc.band_load_code(band) for band in (61, 39, 27, 0)] == [0, 1, 2, 3]
-    assert pidtc.band_load_code(48) == 1 and pidtc.band_load_code(49) == 0
-
-
-def test_band_load_code_refuses_bad_bands():
-    for outside in (-1, 64, 12.5):
-        with pytest.raises(ValueError):
-            pidtc.band_load_code(outside)
-
-
 # Netlist reading
 
 def test_ports_with_a_continuation_line():
@@ -127,6 +109,49 @@ def test_unwrap_makes_the_taps_rise_through_one_period():
     shifted = wrapped.copy()
     shifted[10] += period
     assert pidtc.unwrap_taps(shifted, period) == pytest.approx(ideal)
+
+
+# Interpolator instance
+
+def test_interpolator_line_follows_the_port_list():
+    banded = ["vdd", "vss", "a", "b", "code0", "code1"] + [f"band{bit}" for bit in range(6)] + ["out"]
+    line = pidtc._pi_line(banded)
+    print(line)
+    assert line == "xpi vdd 0 phase_a phase_b code0 code1 band0 band1 band2 band3 band4 band5 phase_out pi"
+
+
+def test_interpolator_line_refuses_an_unknown_port():
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "code2", "out"])
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "load0", "load1", "out"])
+
+
+# Model taps
+
+def test_model_taps_repeat_the_first_octant(monkeypatch):
+    period = 200e-12
+    steps = np.array([7.0, 5.0, 6.5, 6.5]) * 1e-12
+    starts = 30e-12 + period / 8 * np.arange(8) + np.array([0, 1, 0, -1, 0, 2, 0, 1]) * 1e-12
+    asked = {}
+
+    def sweep(settings, folder, band, vctrl, period_guess, name, taps):
+        asked["taps"] = list(taps)
+        asked["band"] = band
+        measured = np.concatenate([starts[0] + np.cumsum(np.append(0, steps[:3])), starts[1:]])
+        return np.mod(measured, period), period
+
+    monkeypatch.setattr(pidtc, "tap_sweep", sweep)
+    delays, measured_period = pidtc.tap_delays({}, "folder", 5e9, setting=(53, 0.35))
+    print(f"taps asked {asked['taps']}")
+    assert asked["taps"] == [0, 1, 2, 3, 4, 8, 12, 16, 20, 24, 28]
+    assert asked["band"] == 53
+    assert measured_period == period
+    expected = (starts[:, None] + np.append(0, np.cumsum(steps[:3]))).ravel()
+    assert delays == pytest.approx(expected, abs=1e-16)
+    # the octant steps repeat, and the step into the next octant is the octant's own
+    assert np.diff(delays)[4:7] == pytest.approx(steps[:3], abs=1e-16)
+    assert delays[4] - delays[3] == pytest.approx(starts[1] - starts[0] - steps[:3].sum(), abs=1e-16)
 
 
 # Fallbacks of a run

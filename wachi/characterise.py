@@ -174,14 +174,8 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def load_code(band):
-    """Interpolator load code for the ring's band, as the logic sets it (wachi.pidtc's table)."""
-    from wachi import pidtc
-    return int(pidtc.band_load_code(band))
-
-
 def code_level(settings, port, codes):
-    """Level of a code port such as band3, ratio0, load1, or None for a port that is not a code."""
+    """Level of a code port such as band3 or ratio0, or None for a port that is not a code."""
     found = re.fullmatch(r"([a-z_]+?)(\d+)", port.lower())
     if not found or found.group(1) not in codes:
         return None
@@ -232,27 +226,40 @@ def ring_start(settings, ring_path):
     start = {f"{ring_path}.{node}": high * settings.vdd for node, high in RING_LEVELS.items() if node in nets}
 
     # Plates of the band banks on the stage nodes
-    for plate, node in band_plates(settings, ring_path).items():
-        if node in RING_LEVELS:
-            start[plate] = settings.vdd * (1 + PLATE_COUPLING * (RING_LEVELS[node] - 1)) - 0.05
+    for plate, node in bank_plates(settings, "ring", ring_path).items():
+        name = node.removeprefix(f"{ring_path}.")
+        if name in RING_LEVELS:
+            start[plate] = settings.vdd * (1 + PLATE_COUPLING * (RING_LEVELS[name] - 1)) - 0.05
     return start
 
 
-def band_plates(settings, ring_path):
-    """{plate of a band bank in the ring: the ring node that its capacitor hangs on}, plates by their full path."""
-    _, body = subckt(settings.netlist, "ring")
-    bank_ports, bank_body = subckt(settings.netlist, "ring_bank")
-    plates = sorted({word.lower() for inner in bank_body for word in inner.split()[1:3] if re.fullmatch(r"s\d", word.lower())})
+def bank_plates(settings, cell, path, nets=None):
+    """{plate of every switched bank under cell: the net its capacitor hangs on}, both by their full path.
+
+    A bank is an instance of a subcircuit named *_bank, whose plates are its
+    nets s0, s1 and so on, and whose port node is the net its capacitors
+    hang on. nets maps the ports of cell to full net paths; its other nets
+    are path's own.
+    """
+    ports, _ = subckt(settings.netlist, cell)
+    nets = nets or {}
     found = {}
-    for line in body:
-        words = line.split()
-        if words[0][0].lower() == "x" and words[-1].lower() == "ring_bank":
-            node = dict(zip(bank_ports, words[1:-1])).get("node", "").lower()
-            found |= {f"{ring_path}.{words[0].lower()}.{plate}": node for plate in plates}
+    for name, inner_nets, kind in instances(settings.netlist, cell):
+        try:
+            inner_ports, inner_body = subckt(settings.netlist, kind)
+        except spice.SimulationError:
+            continue
+        mapping = {port.lower(): nets.get(net.lower(), f"{path}.{net.lower()}") for port, net in zip(inner_ports, inner_nets)}
+        inner_path = f"{path}.{name.lower()}"
+        if kind.lower().endswith("_bank"):
+            plates = {word.lower() for line in inner_body for word in line.split()[1:3] if re.fullmatch(r"s\d", word.lower())}
+            found |= {f"{inner_path}.{plate}": mapping["node"] for plate in sorted(plates)}
+        else:
+            found |= bank_plates(settings, kind, inner_path, mapping)
     return found
 
 
-def ring_load_cell(settings, load=0):
+def ring_load_cell(settings):
     """The ring and its loads as the top level wires them, as a cell with the top level's ports.
 
     Kept are the ring, every element on a ring phase, and every element on an
@@ -275,52 +282,21 @@ def ring_load_cell(settings, load=0):
     first = {name for name, nets, _ in elements if name != ring and phases & set(nets)}
     reached = {net for name, nets, _ in elements if name in first for net in nets} - supplies - port_set - phases
     second = {name for name, nets, _ in elements if name != ring and name not in first and reached & set(nets)}
-    kept = [reconnect(settings, line, load) for name, _, line in elements if name in first | second | {ring}]
-    return ["", f".subckt ring_loads {' '.join(ports)}", *[part for lines in kept for part in lines], ".ends ring_loads"], sorted(first | second)
-
-
-_REPORTED = set()
-
-
-def reconnect(settings, line, load):
-    """An element line, with load-code ports that the cell has and the top level does not yet wire tied to the code.
-
-    Any other difference between a cell's ports and its instance is an error.
-    """
-    words = line.split()
-    if words[0][0].lower() != "x":
-        return [line]
-    nets = [word for word in words[1:] if "=" not in word]
-    cell, nets = nets[-1], nets[:-1]
-    ports, _ = subckt(settings.netlist, cell)
-    if len(ports) == len(nets):
-        return [line]
-    extra = [port for port in ports if re.fullmatch(r"load\d", port.lower())]
-    if len(ports) - len(extra) != len(nets):
-        raise spice.SimulationError(f"{words[0]} has {len(nets)} nets for the {len(ports)} ports of {cell}")
-    given = iter(nets)
-    wired, ties = [], []
-    for port in ports:
-        if port in extra:
-            bit = int(port[-1])
-            net = f"{words[0].lower()}_{port.lower()}"
-            ties.append(f"R{net} {net} {'vdd' if load >> bit & 1 else 'vss'} 1k")
-            wired.append(net)
-        else:
-            wired.append(next(given))
-    if words[0] not in _REPORTED:
-        _REPORTED.add(words[0])
-        progress(f"{words[0]}: the top level does not wire {', '.join(extra)} of {cell}; tied to load code {load}")
-    return [f"{words[0]} {' '.join(wired)} {cell}", *ties]
+    kept = [line for name, _, line in elements if name in first | second | {ring}]
+    for line in kept:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() == "x" and len(subckt(settings.netlist, words[-1])[0]) != len(words) - 2:
+            raise spice.SimulationError(f"{words[0]} has {len(words) - 2} nets for the ports of {words[-1]}")
+    return ["", f".subckt ring_loads {' '.join(ports)}", *kept, ".ends ring_loads"], sorted(first | second)
 
 
 def pll_ring_deck(settings, band, vctrl, n_int, stop, step, name):
     """The ring with the top level's loads, vctrl held through the filter's preset."""
     ports, _ = subckt(settings.netlist, "pll")
-    codes = {"band": band, "ratio": n_int, "quad": 0, "pi": 0, "dtc": 0, "load": load_code(band)}
+    codes = {"band": band, "ratio": n_int, "quad": 0, "pi": 0, "dtc": 0}
     statics = {"en": 1, "fll_en": 0, "preset": 1, "div_rst": 0, "ref": 0, "acquire": 0, "chop": 0}
     outputs = {"sign", "escape", "low", "high", "div", "clk_out"}
-    cell, _ = ring_load_cell(settings, load_code(band))
+    cell, _ = ring_load_cell(settings)
     lines = deck_head(settings, f"{name}: ring under its top-level loads") + cell + [""]
     nets = []
     for port in ports:

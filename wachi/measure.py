@@ -70,6 +70,26 @@ def steady_frequency_hz(edges, tolerance):
     return float(1.0 / kept.mean())
 
 
+def edge_offsets(edges, references):
+    """Time from the nearest reference edge to each edge (s), positive for an edge that lags.
+
+    Every edge must lie within half the reference spacing of its nearest
+    reference edge, which needs two or more reference edges to tell.
+    """
+    edges = np.asarray(edges, dtype=float)
+    references = np.asarray(references, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("need one or more finite edge times")
+    if references.ndim != 1 or references.size < 2 or not np.all(np.isfinite(references)) or np.any(np.diff(references) <= 0):
+        raise ValueError("need two or more rising reference times")
+    spacing = np.min(np.diff(references))
+    nearest = references[np.abs(edges[:, None] - references[None, :]).argmin(axis=1)]
+    offsets = edges - nearest
+    if np.any(np.abs(offsets) > spacing / 2):
+        raise ValueError("an edge lies more than half a reference cycle from every reference edge")
+    return offsets
+
+
 def band_overlap_pct(f_low, f_high):
     """Worst overlap of adjacent bands, as a share of the narrower band's span.
 

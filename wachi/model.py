@@ -304,16 +304,15 @@ def code_tables(settings, frequency_hz, band, shared):
         from wachi import pidtc
     except ImportError as error:
         raise RuntimeError(f"wachi.pidtc cannot be imported ({error})") from error
-    missing = [name for name in ("tap_delays", "dtc_delays", "band_load_code") if not hasattr(pidtc, name)]
+    missing = [name for name in ("tap_delays", "dtc_delays") if not hasattr(pidtc, name)]
     if missing:
         raise RuntimeError(f"wachi.pidtc has no {', '.join(missing)}")
 
     def log(text):
         characterise.progress(f"pidtc: {text}")
 
-    load = pidtc.band_load_code(band)
-    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz, load code {load} for band {band}")
-    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, load, log=log)
+    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz")
+    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, log=log)
     if abs(period * frequency_hz - 1) > 0.02:
         raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
     if "dtc" not in shared:

@@ -227,6 +227,23 @@ def comparator_threshold(levels, decisions, slips=0):
     return float(np.mean(0.5 * (levels[turns - 1] + levels[turns])))
 
 
+def applied_level(applied, measured, target):
+    """Applied level at which the measured input reaches target, interpolated.
+
+    A comparator's input is measured on its own nodes, which the sampler's charge
+    injection and the comparator's start move away from the level applied at the
+    source. measured must rise with applied, and target must lie within it.
+    """
+    applied, measured = measure.paired(applied, measured, 2, "applied and measured levels")
+    order = np.argsort(applied)
+    applied, measured = applied[order], measured[order]
+    if np.any(np.diff(applied) <= 0) or np.any(np.diff(measured) <= 0):
+        raise ValueError("measured levels must rise with distinct applied levels")
+    if not np.isfinite(target) or not measured[0] <= target <= measured[-1]:
+        raise ValueError(f"target {target:.4g} lies outside the measured levels {measured[0]:.4g} to {measured[-1]:.4g}")
+    return float(np.interp(target, measured, applied))
+
+
 def chopped_offset(offset_plain, offset_chopped):
     """Offset that is left when the two chop states are averaged."""
     values = np.array([offset_plain, offset_chopped], dtype=float)

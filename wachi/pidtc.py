@@ -10,11 +10,12 @@ import numpy as np
 from wachi import measure, spice
 
 TAPS = 32
+OCTANT = 4
 CODES = 64
 BANDS = 64
 
-# Interpolator load code against the ring's band code
-BAND_LOAD_CODES = ((49, 63, 0), (36, 48, 1), (23, 35, 2), (0, 22, 3))
+# Load code that the logic derives from the band code. No cell uses it,
+# because the interpolator takes the band bits itself.
 
 STEP = "1p"
 MAX_STEP = "2p"
@@ -41,22 +42,6 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 IDENTIFIER = re.compile(r"\b[a-z_]\w*\b", re.I)
 GLOBAL_NODES = {"0", "gnd"}
-
-
-def band_load_code(band):
-    """Interpolator load code for the ring's band code.
-
-    A lower band holds more capacitance in the ring, which the ring needs at
-    a lower frequency or on faster devices. Both call for a larger
-    integrating load in the interpolator, which then tracks the ring's own
-    capacitance.
-    """
-    if int(band) != band:
-        raise ValueError(f"band {band} is not a whole number")
-    for low, high, code in BAND_LOAD_CODES:
-        if low <= band <= high:
-            return code
-    raise ValueError(f"band {band} lies outside 0 to {BANDS - 1}")
 
 
 # Netlist
@@ -301,28 +286,25 @@ def _level_pwl(levels, times, vdd):
     return " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points)
 
 
-def _ring_lines(flattener, sspd_ports, band, vctrl, load, with_pi=True):
-    """Ring, mux, interpolator and sampler with the top level's loads on the even phases."""
+def _ring_lines(flattener, sspd_ports, band, vctrl, with_pi=True):
+    """Ring, mux, interpolator and sampler, with a 1-fin inverter on every phase as the top level's loads."""
     lines = ["Vdd vdd 0 {vdd}",
              f"Vctrl_source vctrl_source 0 {vctrl:.6g}", "Rctrl vctrl_source vctrl {10k*rscale}",
              "Cctrl vctrl 0 {1p*cscale}"]
     for index, bit in enumerate(_bits(band, 6)):
         lines += [f"Vband{index} band_source{index} 0 {{{bit}*vdd}}", f"Rband{index} band_source{index} band{index} 1k",
                   f"Cband{index} band{index} 0 {{wire}}"]
-    for index, bit in enumerate(_bits(load, 2)):
-        lines += [f"Vload{index} load_source{index} 0 {{{bit}*vdd}}", f"Rload{index} load_source{index} load{index} 1k",
-                  f"Cload{index} load{index} 0 {{wire}}"]
 
-    # divider, output buffer and balance inverters on the even phases
+    # divider, output buffer and balance inverters
     devices = []
-    for phase in (0, 2, 4, 6):
+    for phase in range(8):
         devices += [f"Nloadn{phase} pload{phase} p{phase} 0 0 nmos_lvt nfin=1",
                     f"Nloadp{phase} pload{phase} p{phase} vdd vdd pmos_lvt nfin=1"]
         lines.append(f"Cpload{phase} pload{phase} 0 {{wire}}")
     devices += ["xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring",
-                "xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux"]
+                "xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 code2 quad0 quad1 phase_a phase_b phase_mux"]
     if with_pi:
-        devices.append("xpi vdd 0 phase_a phase_b code0 code1 code2 load0 load1 phase_out pi")
+        devices.append(_pi_line(flattener.subckts["pi"][0]))
         devices.append(_sspd_line(sspd_ports, "phase_out", "clk_s", "0", "0"))
         lines += ["Vmid vmid_source 0 {vdd/2}", "Rmid vmid_source vmid 10k", "Cmid vmid 0 {1f*cscale}",
                   "Vclk_s clk_s_source 0 {vdd}", "Rclk_s clk_s_source clk_s 1k", "Cclk_s clk_s 0 {1f*cscale}"]
@@ -330,6 +312,17 @@ def _ring_lines(flattener, sspd_ports, band, vctrl, load, with_pi=True):
         lines += ["Ca phase_a 0 {2f*cscale}", "Cb phase_b 0 {2f*cscale}"]
     lines += flattener.expand(devices)
     return lines
+
+
+def _pi_line(ports):
+    """Interpolator instance by its own port list, on the codes and the band."""
+    nets = {"vdd": "vdd", "vss": "0", "a": "phase_a", "b": "phase_b", "code0": "code0", "code1": "code1",
+            "out": "phase_out"}
+    nets.update({f"band{bit}": f"band{bit}" for bit in range(6)})
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise spice.SimulationError(f"interpolator ports {missing} have no connection in this bench")
+    return "xpi " + " ".join(nets[port.lower()] for port in ports) + " pi"
 
 
 def _sspd_line(ports, vin, clk_s, clk_h, clk_c):
@@ -384,9 +377,9 @@ def ring_frequencies(settings, folder, points, seed=None, vt_sigma=0.0, name="se
     def deck(chosen, rest):
         flattener = Flattener(text, seed, vt_sigma)
         lines = _head(settings, "ring search")
-        lines += _ring_lines(flattener, sspd_ports, chosen[0][1], chosen[0][2], 0, with_pi=False)
+        lines += _ring_lines(flattener, sspd_ports, chosen[0][1], chosen[0][2], with_pi=False)
         fixed = {"vctrl": chosen[0][2]} if rest else None
-        lines += ["Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd, fixed)]
+        lines += ["Vcode2 code2 0 0", "Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd, fixed)]
         lines += [".options method=trap klu rshunt=1e9", ".control", "set wr_singlescale"]
         for index, band, vctrl, stop in chosen:
             for bit, level in enumerate(_bits(band, 6)):
@@ -483,14 +476,14 @@ def cycles_per_tap(period):
     return 2.5 if period < PIPELINE else 2
 
 
-def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_sigma=0.0,
+def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0.0,
               name="taps", cycles=None, count=TAPS, taps=None, max_step=None):
     """Delay from the ring to the interpolator output for every tap, and the ring's period.
 
     Each tap holds for two or two and a half cycles, and its delay is taken from
     the last rising crossing at the output before the next code change to the
-    rising crossing of p1 before it. The odd phases carry no mux load, so p1 keeps
-    its timing whichever phase the mux picks.
+    rising crossing of p1 before it. Every phase drives the inputs of the same
+    two mux gates, so p1 keeps its timing whichever octant the mux picks.
     """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]
@@ -501,7 +494,7 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, load, seed=None, vt_s
     starts = _tap_schedule(period_guess, cycles)[:count + 1]
     stop = float(starts[-1])
     lines = _head(settings, f"tap sweep near {1 / period_guess / 1e9:.2f} GHz")
-    lines += _ring_lines(flattener, sspd_ports, band, vctrl, load)
+    lines += _ring_lines(flattener, sspd_ports, band, vctrl)
     codes = {"quad1": taps >> 4 & 1, "quad0": taps >> 3 & 1,
              "code2": taps >> 2 & 1, "code1": taps >> 1 & 1, "code0": taps & 1}
     for port, levels in codes.items():
@@ -604,17 +597,16 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
 
 # Runs for the model bench
 
-def tap_delays(settings, folder, frequency_hz, load_code=None, setting=None, log=print):
+def tap_delays(settings, folder, frequency_hz, setting=None, log=print):
     """Delay of each of the 32 taps at one frequency, without mismatch.
 
     settings is the dict of wachi.spice.environment(); folder is the run
     folder. The band and vctrl for frequency_hz are found first, then the
-    ring, mux, interpolator (at load_code, or where that is None at the
-    code that band_load_code gives for the band) and sampler run through every
-    tap of quadrant 0 and the first tap of each other quadrant. Without
-    mismatch the interpolator steps the same way in every quadrant, so the
-    other taps are the first tap of their quadrant plus the steps measured in
-    quadrant 0. Returns (delays, period): the 32 delays in seconds from a
+    ring, mux, interpolator (its load switched by the same band) and
+    sampler run through every tap of octant 0 and the first tap of each other octant. Without
+    mismatch the interpolator steps the same way in every octant, so the
+    other taps are the first tap of their octant plus the steps measured in
+    octant 0. Returns (delays, period): the 32 delays in seconds from a
     rising edge of the ring's phase p1 to the rising crossing at the
     interpolator output, made to rise through one period, and the ring
     period measured in the same run. Differences of the delays are what
@@ -625,14 +617,12 @@ def tap_delays(settings, folder, frequency_hz, load_code=None, setting=None, log
     """
     if setting is None:
         (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
-    if load_code is None:
-        load_code = band_load_code(setting[0])
-    quadrant = np.arange(TAPS // 4)
-    taps = np.concatenate([quadrant, TAPS // 4 * np.arange(1, 4)])
-    measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz, load_code,
+    octant = np.arange(OCTANT)
+    taps = np.concatenate([octant, OCTANT * np.arange(1, TAPS // OCTANT)])
+    measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz,
                                  name="model_taps", taps=taps)
-    starts = np.concatenate([measured[:1], measured[TAPS // 4:]])
-    delays = (starts[:, None] + measured[:TAPS // 4] - measured[0]).ravel()
+    starts = np.concatenate([measured[:1], measured[OCTANT:]])
+    delays = (starts[:, None] + measured[:OCTANT] - measured[0]).ravel()
     return unwrap_taps(delays, period), period
 
 

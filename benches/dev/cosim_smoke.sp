@@ -29,12 +29,15 @@ Alow zero logic_low
 .model logic_low d_pulldown
 
 * Co-simulated logic
-* Both vectors are listed from the most significant bit. Every output is
-* inverted here because the kit inverter behind each bridge inverts it back.
-Alogic [one zero zero one one
+* Both vectors are listed from the most significant bit: divider skew 0,
+* the channel word, reset and reference in, then chop, divider reset and
+* codes out. Every output is inverted here because the kit inverter behind
+* each bridge inverts it back.
+Alogic [zero zero zero
++ one zero zero one one
 + zero zero one one zero zero zero zero zero zero zero zero zero zero zero zero
 + rst_n_d ref_d]
-+ [~div_rst_d ~dtc5_d ~dtc4_d ~dtc3_d ~dtc2_d ~dtc1_d ~dtc0_d
++ [~chop_d ~div_rst_d ~dtc5_d ~dtc4_d ~dtc3_d ~dtc2_d ~dtc1_d ~dtc0_d
 + ~pi2_d ~pi1_d ~pi0_d ~quad1_d ~quad0_d
 + ~ratio4_d ~ratio3_d ~ratio2_d ~ratio1_d ~ratio0_d] pll_logic
 
@@ -49,6 +52,7 @@ Cbridge bridge vss {wire}
 Xbuffer vss vdd bridge out INVx1_ASAP7_75t_L
 Cout out vss {wire+load} $ about four 1-fin gate inputs
 .ends
+Xchop vdd vss chop_d chop cosim_smoke_out
 Xdiv_rst vdd vss div_rst_d div_rst cosim_smoke_out
 Xdtc5 vdd vss dtc5_d dtc5 cosim_smoke_out
 Xdtc4 vdd vss dtc4_d dtc4 cosim_smoke_out
@@ -105,7 +109,7 @@ let release_delay = release_div - release_ref
 let release_ps = release_delay * 1e12
 echo "div_rst released $&release_ps ps after ref rising edge 4"
 if release_delay lt 0 | release_delay gt 0.2e-9
-  echo "FAIL div_rst not released on the first rising edge after reset"
+  echo "FAIL div_rst not released on the first rising edge after a falling edge out of reset"
   let failed = failed + 1
 end
 

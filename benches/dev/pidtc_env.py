@@ -31,7 +31,7 @@ def settings(corner, folder, temp=None):
     if os.environ.get("PIDTC_PI"):
         sources["pi"] = Path(os.environ["PIDTC_PI"])
         netlist = folder / f"cells_{sources['pi'].stem}.spice"
-    # PIDTC_MUX names a trial quadrant mux in place of cells/phase_mux.sp
+    # PIDTC_MUX names a trial phase mux in place of cells/phase_mux.sp
     if os.environ.get("PIDTC_MUX"):
         sources["phase_mux"] = Path(os.environ["PIDTC_MUX"])
     netlist.write_text("".join(sources[cell].read_text() + "\n" for cell in CELLS))

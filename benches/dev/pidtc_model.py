@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model-bench runs of the taps and DTC codes without mismatch, run from the repository root.
 
-Usage: pidtc_model.py CORNER FREQUENCY LOAD_CODE
+Usage: pidtc_model.py CORNER FREQUENCY
 """
 
 import sys
@@ -17,13 +17,13 @@ from wachi import nonlinearity, pidtc, spice  # noqa: E402
 
 
 def main():
-    corner, frequency, load = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
+    corner, frequency = sys.argv[1], float(sys.argv[2])
     folder = Path(f"/tmp/pidtc/{corner}/model_{frequency / 1e9:.2f}")
     settings = pidtc_env.settings(corner, folder)
 
     # time each run
     start = spice.cpu_seconds()
-    delays, period = pidtc.tap_delays(settings, folder, frequency, load)
+    delays, period = pidtc.tap_delays(settings, folder, frequency)
     taps_cpu = spice.cpu_seconds() - start
     print(f"tap_delays: {1 / period / 1e9:.4f} GHz, worst step {nonlinearity.step_deviation_pct(delays, period):.1f} %, "
           f"{taps_cpu:.0f} s of CPU", flush=True)

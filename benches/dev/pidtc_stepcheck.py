@@ -38,12 +38,11 @@ def main():
         return
 
     (setting,), _ = pidtc.find_setting(settings, folder, [frequency], log=lambda text: print("  " + text))
-    load = pidtc.band_load_code(setting[0])
 
     # compare the taps
     runs = {}
     for step in (None, tap_step):
-        delays, period = pidtc.tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency, load,
+        delays, period = pidtc.tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency,
                                          name=f"taps_{step}", max_step=step)
         runs[step] = delays
         print(f"tap step {step}: {1 / period / 1e9:.4f} GHz, worst step {nonlinearity.step_deviation_pct(delays, period):.1f} %",

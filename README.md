@@ -1,6 +1,6 @@
 # wachi-sampler
 
-wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V, and it is designed at transistor level. A four-stage pseudo-differential ring is phase-locked by sampling an interpolated ring phase at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing: a quadrant is picked among the ring's quadrature phases, a three-stage pipelined interpolator of short-circuit-current-free cells moves the phase in eighths of a quadrant, and a switched-load DTC on the reference delays by what is left, at most one interpolator step. A frequency-locked helper with a dead zone brings the ring close enough for the sampling loop, and it flags escapes on a wider window.
+wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V, and it is designed at transistor level. A four-stage pseudo-differential ring is phase-locked by sampling an interpolated ring phase at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing: an octant is picked among the ring's eight phases, a weighted interpolator of short-circuit-current-free cells moves the phase in quarters of an octant, and a switched-load DTC on the reference delays by what is left, at most one interpolator step. A frequency-locked helper with a dead zone brings the ring close enough for the sampling loop, and it flags escapes on a wider window.
 
 ```
  ref ─► refbuf ─┬──────────────► dtc ─► sample_timing ─┐ clk_s, clk_h, clk_c, pulse
@@ -64,7 +64,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 |---|---|
 | `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 54 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
-| `make test` | The test command: pytest on the measurement code and the model, the accumulator's RTL test in Icarus, and `signoff run signoff/pll.toml`. |
+| `make test` | The test command: pytest on the measurement code and the model, the RTL tests in Icarus (the accumulator, and the divider release and skew of the co-simulation top), and `signoff run signoff/pll.toml`. |
 
 Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`.
 
@@ -75,8 +75,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | Block | Ports | Devices |
 |---|---|---|
 | ring | vdd vss vctrl band0..band5 p0..p7 | 120 |
-| phase_mux | vdd vss p0..p7 quad0 quad1 a b | 52 |
-| pi | vdd vss a b code0 code1 code2 load0 load1 out | 114 |
+| phase_mux | vdd vss p0..p7 octant0 octant1 octant2 a b | 138 |
+| pi | vdd vss a b code0 code1 band0..band5 out | 92 |
 | dtc | vdd vss in code0..code5 out | 10 |
 | refbuf | vdd vss in out | 4 |
 | sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 40 |
@@ -89,23 +89,16 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | vctrl_mon | vdd vss vctrl clk vlo vhi low high | 38 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
 | outbuf | vdd vss in out | 10 |
-| code_drivers | the logic's 20 outputs, inverted in and true out | 20 kit inverters |
-| pll | the top level that wires the blocks | 4 balance devices |
+| code_drivers | the logic's 18 outputs, inverted in and true out | 18 kit inverters |
+| pll | the top level that wires the blocks | 12 balance devices |
 
-The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
+The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The mux takes the octant from the quadrant and the interpolator code's top bit (octant0 = pi2, octant1 = quad0, octant2 = quad1), so a is one ring phase and b the next, T/8 later, and the interpolator's two low code bits pick one of four taps between them. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
 
-The interpolator's integrating loads are switched by a 2-bit load code from the ring's band. The ring sets its period with its band capacitance over its own drive, and the interpolator's cells need a load that is the same share of the period, so the load follows the band at every corner and frequency:
-
-| Band | Load code |
-|---|---|
-| 49 to 63 | 0 |
-| 36 to 48 | 1 |
-| 23 to 35 | 2 |
-| 0 to 22 | 3 |
+Tap k of the interpolator has 4 - k units on a alone and k units on a and b together, so every tap has the same drive once b has switched and lags tap 0 by k/4 of the octant. Its integrating load is a fixed capacitor and a scaled copy of the ring's band bank (0.112 of it), switched by the same band bits. The ring sets its period with its band capacitance over its own drive, and the interpolator's taps need a load that is the same share of the period, so the copy follows the ring at every band, corner and frequency.
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on a rising reference edge, sets the interpolator's load code from the ring's band (code 0 for bands 49 to 63, 1 for 36 to 48, 2 for 23 to 35 and 3 for 0 to 22), and toggles the comparator's chop on every falling edge. A lower band holds more ring capacitance, which the ring needs at a lower frequency or on faster devices, and the interpolator's integrating load follows it. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt, so its edges would lead the reference. A 3-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
 
 ## Benches
 
@@ -116,11 +109,11 @@ The interpolator's integrating loads are switched by a 2-bit load code from the 
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps |
-| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset and carry the band plates' settled levels, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, agree_pct |
+| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset, carry the settled levels of the ring's and the interpolator's band plates and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (at most 24 cycles) and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, divider_offset_ns, agree_pct |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
-The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step.
+The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles, and divider_offset_ns the largest distance of a divider edge from its reference edge at the PFD in those cycles. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step. The two settle onto lock points a few ps apart, so the model starts the measured step away from its own lock point.
 
 ## Model
 

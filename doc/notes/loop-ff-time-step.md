@@ -19,4 +19,4 @@ This is the cold-start trap of the note on the MMD and PFD operating point. At -
 
 ## Result
 
-Open. With gear at 2 ps the lock run alone (10 ns of hold and 36 reference cycles) would take about 62 CPU-minutes, and the fit and alignment about 25 more, three times the 30-minute budget of a corner and more than the bench's time-out. The two runs that the specification allows do not save enough, because the settling run keeps the bias, sampler and pump on transistors, which need the same step, and the ten-cycle run on transistors still needs its alignment. lock_every_corner, ref_spur, escapes and model_agreement stay listed at ff, and the loop bench at ff is left as it runs at the other corners. In the `.ci/run` on commit 36540f7 it stopped even earlier, in the model's detector fit, whose coarse deck found no operating point at ff with the chopped pump.
+Open. With gear at 2 ps the lock run alone (10 ns of hold and 36 reference cycles) would take about 62 CPU-minutes, and the fit and alignment about 25 more, three times the 30-minute budget of a corner and more than the bench's time-out. The two runs that the specification allows do not save enough, because the settling run keeps the bias, sampler and pump on transistors, which need the same step, and the ten-cycle run on transistors still needs its alignment. lock_every_corner, ref_spur, escapes and model_agreement stay listed at ff, and the loop bench at ff is left as it runs at the other corners. In the `.ci/run` on commit 36540f7 the model's fit at ff completed (its detector and helper decks found no operating point and ran again from rest), and the first alignment run stopped with a time step too small at 9.8 ns, after singular-matrix warnings on an internal node of an interpolator device.

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first interpolator had fixed integrating loads (3.5, 1.2 and 0.5 fF) sized at 4.8 GHz. At 2.5 GHz its mid cells crossed before the lagging input arrived, and the steps of one quadrant ran from 8.9 to 17.6 ps against 12.5 ps. With the real ring, mux and sampler (`benches/dev/pidtc_quadrant.py`, tt, no mismatch, schematic) the same cell missed at 5.0 GHz too: the steps of quadrant 0 were 1.11, 0.99, 1.54, 0.86, 1.10, 0.87, 1.05 and 0.42 times T/32, so the mid cells sat late and the step into the next quadrant was short.
+The first interpolator had fixed integrating loads (3.5, 1.2 and 0.5 fF) sized at 4.8 GHz. At 2.5 GHz its mid cells crossed before the lagging input arrived, and the steps of one quadrant ran from 8.9 to 17.6 ps against 12.5 ps. With the real ring, mux and sampler (`benches/dev/pidtc_quadrant.py`, a scan of the quadrant design that was removed with it, tt, no mismatch, schematic) the same cell missed at 5.0 GHz too: the steps of quadrant 0 were 1.11, 0.99, 1.54, 0.86, 1.10, 0.87, 1.05 and 0.42 times T/32, so the mid cells sat late and the step into the next quadrant was short.
 
 ## Cause
 
@@ -19,7 +19,7 @@ The drive of the cells also changes by about 2.5 times between ss (125 C) and ff
 
 ## Result
 
-On one quadrant without mismatch (`benches/dev/pidtc_quadrant.py`, schematic), the worst step is off T/32 by:
+On one quadrant without mismatch (`benches/dev/pidtc_quadrant.py`, a scan of the quadrant design that was removed with it, schematic), the worst step is off T/32 by:
 
 | Corner | 5.0 GHz, load code 0 | 2.5 GHz, load code 3 |
 |---|---|---|
@@ -36,7 +36,7 @@ The limit of 15 % is not met. Larger loads bring ff closer and push ss further o
 | 2.2/7.0, 1.0/5.8, 0.4/2.2 | 21 / 22 % | 76 / 151 % | 27 / 46 % |
 | 1.0/5.8 (3+4 fins), 0.4/3.7, 0.15/1.5 | 28 / 43 % | 36 / 51 % | run stopped |
 
-Without mismatch the trimmed INL at tt and 5.0 GHz is 2.14 ps (`benches/dev/pidtc_model.py tt 5e9 0`, schematic), with the steps repeating in every quadrant. Threshold mismatch adds to this, because the cells are 1 and 2 fins. The pidtc bench (schematic, one seed a run) gives:
+Without mismatch the trimmed INL at tt and 5.0 GHz is 2.14 ps (`benches/dev/pidtc_model.py tt 5e9 0`, with the load code as a third argument in the quadrant design, schematic), with the steps repeating in every quadrant. Threshold mismatch adds to this, because the cells are 1 and 2 fins. The pidtc bench (schematic, one seed a run) gives:
 
 | Corner | Seed | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct |
 |---|---|---|---|---|---|

@@ -12,8 +12,8 @@ The comparator's outputs op and on drove the set-reset latch directly. The latch
 
 An inverter now stands between each of op and on and the latch, which became a pair of NOR gates. The inverters start every decision in the same state, whatever the latch holds. In the same bench, with vhold held through 20 kOhm, the decisions near the threshold now scatter by about 0.3 mV, and the threshold search allows one decision that disagrees.
 
-## Open
+## Later runs
 
-With vhold held through 1 MOhm instead, closer to the loop where vhold floats, seed 4 at tt still decided low at -29 mV in one search and high at -27 mV in the one before, about 20 mV of history. The cause was not found. The kick that a decision leaves on a soft vhold is the first suspect. The bench keeps 20 kOhm, so its figures do not include this, and a loop run with the LMS must show whether the sign still follows the signature.
+With vhold held through 1 MOhm instead, closer to the loop where vhold floats, seed 4 at tt was reported to decide low at -29 mV in one search and high at -27 mV in the one before, and the run at ff, -40 C, seed 4 stopped in its third search stage with every decision one way, also after a repeat one span over. Neither is a memory of the comparator. Direct tests after a high and after a low decision, and in rising and falling sweeps, put the threshold between the same two levels 1 mV apart, at ff with 20 kOhm and 1 MOhm and at tt with 1 MOhm. The ff run stopped because the bench centred its search on the measured input rather than on the source level (see the note on the comparator threshold search).
 
-In the chopped pump's sweep the comparator run at ff, -40 C, seed 4 (pump bench, schematic) decided low at every input of its third search with chop low, from -35.9 to -22.9 mV, so the second search had put the centre more than 7 mV below the threshold and the run gave no figure. The search now repeats a stage once, one span further on, in a chop state whose decisions all went one way. For this seed the repeat decided high at every input from -22.1 to -9.0 mV, so the threshold moved with the run's history by more than the 13 mV of one span, and the run still gives no figure. This is the history described above, and it stays open.
+The kick that a decision leaves on vhold in the loop, where the hold gate closes while the comparator is latched, is not covered by these tests. A loop run with the gain calibration must still show that the sign follows the signature.
