@@ -99,7 +99,7 @@ def logic_lines(vdd, skew):
     fcw = bits((N_INT << 16) | FRAC, 21)
 
     # d_cosim fills its vectors from the most significant bit
-    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(skew, 3))] + ["logic_rst_n", "logic_ref"]
+    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(skew, 4))] + ["logic_rst_n", "logic_ref"]
     outputs = [f"~{port}_d" for port in reversed(CODE_PORTS)]
     lines = [f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
              f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise=10p t_fall=10p)",
@@ -242,9 +242,16 @@ def release_frequency(wave, vdd, gain):
 
 
 def divider_offsets(wave, vdd, after):
-    """Time from each reference edge at the PFD to the divider's edge near it, for divider edges after a time."""
-    edges = measure.window(measure.edge_times(wave["time"], wave["div"], vdd / 2), after, wave["time"][-1])
+    """Time from each reference edge at the PFD to the divider's edge near it, for divider edges after a time.
+
+    A divider edge more than half a reference cycle past the last reference
+    edge of the run has no reference edge to be measured against, so it is
+    left out.
+    """
     references = measure.edge_times(wave["time"], wave["ref_clean"], vdd / 2)
+    if references.size < 2:
+        raise spice.SimulationError("the reference at the PFD gave fewer than two edges")
+    edges = measure.window(measure.edge_times(wave["time"], wave["div"], vdd / 2), after, references[-1] + T_REF / 2)
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no edge")
     return measure.edge_offsets(edges, references)
@@ -256,11 +263,11 @@ def divider_skew(wave, vdd):
     The divider's first count after release is short, and centring it by
     whole VCO periods is what the sequencer will do at the hand-over. The
     logic takes the skew up one period a count, over the counts after the
-    first, and its input holds 0 to 7.
+    first, and its input holds 0 to 15.
     """
     offset = float(np.mean(divider_offsets(wave, vdd, RESET_RELEASE)))
     skew = int(round(-offset * F_TARGET))
-    if not 0 <= skew <= 7:
+    if not 0 <= skew <= 15:
         raise spice.SimulationError(f"the divider's edges are {offset * 1e9:.3f} ns off, more than the logic's skew can take up")
     say(f"divider edges lie {offset * 1e9:+.3f} ns from the reference; the counts after the first take up {skew:+d} VCO periods")
     return skew

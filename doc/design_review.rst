@@ -107,7 +107,7 @@ The first transistor loop was reviewed against the specification and the plan, w
    * - R17
      - The interpolator, tuned at 4.8 GHz, gave steps of 8.9 to 17.6 ps at 2.5 GHz, so one DTC gain could not fit them.
      - serious
-     - Integrating loads switched by a 2-bit code from the ring's band, so that they follow the ring's own capacitance over frequency and corner, buffered mux outputs, and a DTC with twice the range. With mismatch the steps still miss T/32 by more than 15 %, because the interpolator's small cells set a pattern that repeats in every quadrant, so this case is not closed.
+     - The mux picks one of the ring's eight phases and the next one, T/8 later, and one weighted interpolator stage cuts the octant in four. Each tap's integrating load is a scaled copy of the ring's band bank, switched by the same band bits, so it follows the ring's own capacitance over frequency and corner, and the DTC has twice its first range. With mismatch the steps still miss T/32 by more than 15 %, from the ring's phase spacing and the taps' own threshold offsets (note on the octant select), so this case is not closed.
      - The pidtc bench: ``inl``, ``dtc_range``, ``inl_2g5`` and ``pi_step`` over eight seeds at every corner. ``dtc_range`` is met at every corner and seed, and ``inl``, ``inl_2g5`` and ``pi_step`` are open in ``signoff/pending``.
    * - R18
      - The pump's null moved by 112 mV rms with mismatch, and the comparator's offset fixed the sign against vmid, so the gain calibration was blind.
@@ -117,5 +117,5 @@ The first transistor loop was reviewed against the specification and the plan, w
    * - R19
      - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
      - serious
-     - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (16 cycles on N = 19.1875) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
+     - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (at most 24 cycles, which N = 19.1875 takes at every corner) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
      - The loop bench's CPU time at every corner, in the README. In the run named there the closed-loop run took 2086 CPU-seconds at tt, 1799 at ss and 1775 at ss_wire2x, and the whole bench 49 to 54 CPU-minutes, past the 30-minute budget. At ff the bench stops in the model's fit, and the lock run would need gear at 2 ps, about 90 CPU-minutes (note on the whole loop at ff). Open in ``signoff/pending``.

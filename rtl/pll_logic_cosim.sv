@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pll_logic_cosim (
-    input  logic [25:0] in,
+    input  logic [26:0] in,
     output logic [17:0] out
 );
 
@@ -15,12 +15,12 @@ module pll_logic_cosim (
     logic [4:0] n_int;
     logic [15:0] frac;
     logic [4:0] ratio;
-    logic [2:0] skew;
+    logic [3:0] skew;
     logic [4:0] div_ratio;
     logic [1:0] quad;
     logic [2:0] pi_code;
     logic [5:0] dtc_code;
-    logic [3:0] launches;
+    logic [4:0] launches;
     logic       skewing;
     logic       div_run;
     logic       div_rst;
@@ -28,12 +28,12 @@ module pll_logic_cosim (
 
     // Unpack the input vector
     // d_cosim maps its node lists from the most significant bit, so the
-    // first input node of the instance is in[25] and the last one is ref.
+    // first input node of the instance is in[26] and the last one is ref.
     assign ref_clk = in[0];
     assign rst_n   = in[1];
     assign frac    = in[17:2];
     assign n_int   = in[22:18];
-    assign skew    = in[25:23];
+    assign skew    = in[26:23];
 
     frac_acc accumulator (
         .clk(ref_clk),
@@ -55,9 +55,9 @@ module pll_logic_cosim (
     // is high from time zero even where a simulator sees no reset edge.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
-            launches <= 4'd0;
-        else if (launches != 4'd15)
-            launches <= launches + 4'd1;
+            launches <= 5'd0;
+        else if (launches != 5'd31)
+            launches <= launches + 5'd1;
     end
 
     // Release the divider on a rising reference edge
@@ -68,7 +68,7 @@ module pll_logic_cosim (
         if (!rst_n)
             div_run <= 1'b0;
         else
-            div_run <= launches != 4'd0;
+            div_run <= launches != 5'd0;
     end
 
     // Centre the divider edge by whole VCO periods
@@ -77,7 +77,7 @@ module pll_logic_cosim (
     // lengthened by one VCO period each until skew is taken up, so no ratio
     // moves by more than one. The divider reads each ratio at the end of the
     // count before the one it sets.
-    assign skewing   = launches >= 4'd2 && launches <= {1'b0, skew} + 4'd1;
+    assign skewing   = launches >= 5'd2 && launches <= {1'b0, skew} + 5'd1;
     assign div_ratio = skewing ? ratio + 5'd1 : ratio;
 
     assign div_rst = ~div_run;

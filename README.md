@@ -98,7 +98,7 @@ Tap k of the interpolator has 4 - k units on a alone and k units on a and b toge
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt, so its edges would lead the reference. A 3-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
 
 ## Benches
 

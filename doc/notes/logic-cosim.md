@@ -14,13 +14,13 @@ The script verilates the sources with `ngspice vlnggen`, compiles them without `
 
 ## Vectors
 
-`d_cosim` maps the nodes of each list from the most significant bit. The first input node is `in[25]` and the last is `in[0]`, so list the inputs as `skew[2]` down to `skew[0]`, `fcw[20]` down to `fcw[0]`, then `rst_n`, then `ref`. The same holds for the outputs, which start with `chop` and end with `ratio[0]`.
+`d_cosim` maps the nodes of each list from the most significant bit. The first input node is `in[26]` and the last is `in[0]`, so list the inputs as `skew[3]` down to `skew[0]`, `fcw[20]` down to `fcw[0]`, then `rst_n`, then `ref`. The same holds for the outputs, which start with `chop` and end with `ratio[0]`.
 
-Keep each vector at 32 bits or fewer. With a 33-bit input vector (a 4-bit skew), the top bit was read wrong in ngspice: a skew of 4 and a skew of -4 both shortened the counts, while the same RTL in Icarus gave the right ratios.
+Keep each vector at 32 bits or fewer. With a 33-bit input vector (a 4-bit skew beside the band code that the logic then took), the top bit was read wrong in ngspice: a skew of 4 and a skew of -4 both shortened the counts, while the same RTL in Icarus gave the right ratios.
 
 | Bits | Input | Meaning |
 |---|---|---|
-| in[25:23] | skew[2:0] | VCO periods added to the divider's counts after its first, one a count |
+| in[26:23] | skew[3:0] | VCO periods added to the divider's counts after its first, one a count |
 | in[22:18] | n_int[4:0] | integer part of N, 10 to 20 |
 | in[17:2] | frac[15:0] | fraction of N in units of 2^-16 |
 | in[1] | rst_n | active-low reset |
@@ -45,7 +45,7 @@ Feed `ref` and `rst_n` through an `adc_bridge` with its thresholds at vdd/2 and 
 
 `div_rst` is high from the first time step. It is released at the first rising edge of `ref` that follows a falling edge after `rst_n` goes high, so the divider never starts on a ratio that no falling edge has loaded. While `rst_n` is low, the codes are those of a zero residue. The ratio has no reset and is zero before the first falling edge, which does no harm because the divider is held in reset until then.
 
-The divider's first count after its release is short, by about 3.4 VCO periods at tt and N = 19.1875, so its edges lead the reference by about 0.7 ns (the loop bench's deck at tt, schematic). The logic adds one VCO period to each of the `skew` counts that follow the first. The ratio that the divider reads at the end of a count sets the next count, so the ratio launched on the falling edge after the release lengthens the second count. The loop bench measures the divider's offset in its first alignment run and sets `skew` for the later runs.
+The divider's first count after its release is short, by about 3.4 VCO periods at tt and by about 8 at ss on N = 19.1875, so its edges lead the reference by 0.7 to 1.7 ns (the loop bench's first alignment runs, schematic). The logic adds one VCO period to each of the `skew` counts that follow the first, up to 15. The ratio that the divider reads at the end of a count sets the next count, so the ratio launched on the falling edge after the release lengthens the second count. The loop bench measures the divider's offset in its first alignment run and sets `skew` for the later runs.
 
 The smoke deck gives these figures on N = 19.1875 (schematic, `benches/dev/cosim_smoke.sp`, tt, 25 C).
 

@@ -16,8 +16,10 @@ A divider that leads by more than the escape window after the hand-over is R11's
 ## Fix
 
 - The co-simulated logic releases the divider on the first rising edge that follows a falling edge out of reset. An Icarus test (`tests/rtl/pll_logic_cosim_tb.sv`) leaves reset at three points of the reference cycle and checks that the divider is never released on an unloaded ratio.
-- The logic gained a 3-bit skew input. It adds one VCO period to each of the skew counts that follow the divider's first, so no ratio moves by more than one. A single count moved by four periods went wrong (a ratio of 23 counted 15 periods), and ratio 23 lies outside the divider's rows.
+- The logic gained a 4-bit skew input. It adds one VCO period to each of the skew counts that follow the divider's first, so no ratio moves by more than one. A single count moved by four periods went wrong (a ratio of 23 counted 15 periods), and ratio 23 lies outside the divider's rows.
 - The loop bench measures the divider's offset from the reference in its first alignment run, sets the skew to the nearest whole number of VCO periods, and applies it in the later runs and the lock run. It prints the largest offset in the lock window as divider_offset_ns.
+
+The start-up count is not the same at every corner. In the `.ci/run` on commit 842d3f5 the first alignment runs found the divider 0.88 ns ahead at tt and 0.60 ns at ss_wire2x, but 1.69 ns (about 8 VCO periods) at ss, beyond the 3-bit skew of that commit, and the bench stopped there. The skew is now 4 bits wide. The same run also showed that a divider edge after the last reference edge of a run has nothing to be measured against; such an edge is now left out.
 
 ## Result
 
