@@ -33,7 +33,7 @@ Alow zero logic_low
 * the channel word, reset and reference in, then chop, divider reset and
 * codes out. Every output is inverted here because the kit inverter behind
 * each bridge inverts it back.
-Alogic [zero zero zero
+Alogic [zero zero zero zero
 + one zero zero one one
 + zero zero one one zero zero zero zero zero zero zero zero zero zero zero zero
 + rst_n_d ref_d]
