@@ -35,10 +35,10 @@ SETTLE_MIN = 8
 # The transistors settled a 10 ps step about half as fast as the model at tt
 # and ss, and were still moving after 16 cycles
 SETTLE_MAX = 24
-# A run that stops on its time step is run again with the next largest step.
-# At tt with the octant interpolator the first run stopped at 0.23 ns in a PFD
-# flip-flop at 4 ps and ran at 3 ps.
-MAX_STEPS = ["4p", "3p", "2p"]
+# A run that stops on its time step is run again at 3 ps with a 1 TOhm shunt on
+# every node. At tt with the octant interpolator the lock run stopped at 4 ps
+# in its first nanosecond and at 3 ps alone after 42 ns.
+INTEGRATIONS = [("4p", ""), ("3p", "rshunt=1e12")]
 OPTIONS = "klu bypass=1"
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
@@ -153,7 +153,7 @@ def carried_nodes(plates):
     return ["xpll.vmid", *sorted(set(plates.values())), *plates]
 
 
-def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None, max_step=MAX_STEPS[0]):
+def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None, integration=INTEGRATIONS[0]):
     """The whole loop, started from rest with the ring, the filter and the detector's references set.
 
     The chopped comparator's latch gives the deck no operating point, so it
@@ -191,8 +191,8 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
         saves.append(f"wrdata {name}_carry.txt " + " ".join(f"v({node})" for node in carried_nodes(carry)))
     lines += ["Cload clk_out 0 100f",
               ".ic " + " ".join(f"v({node})={level:.5g}" for node, level in levels.items()),
-              f".options {OPTIONS}",
-              f".tran 1p {stop:.6g} 0 {max_step} uic",
+              f".options {OPTIONS} {integration[1]}".rstrip(),
+              f".tran 1p {stop:.6g} 0 {integration[0]} uic",
               ".control", "set wr_singlescale", "run", *saves,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -209,16 +209,16 @@ def sampled_error(wave, vdd, after):
 
 
 def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None):
-    for max_step in MAX_STEPS:
-        text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry, max_step)
+    for integration in INTEGRATIONS:
+        text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry, integration)
         try:
             spice.run(text, settings["folder"], name)
             break
         except spice.SimulationError:
             log = (settings["folder"] / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or max_step == MAX_STEPS[-1]:
+            if "timestep too small" not in log or integration == INTEGRATIONS[-1]:
                 raise
-            say(f"{name} stopped on its time step at a largest step of {max_step}; running again")
+            say(f"{name} stopped on its time step at a largest step of {integration[0]}; running again at {INTEGRATIONS[-1][0]} with {INTEGRATIONS[-1][1]}")
     wave = spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
     if carry:
         return wave, carried_levels(settings, start, carry, settings["folder"] / f"{name}_carry.txt")

@@ -118,4 +118,4 @@ The first transistor loop was reviewed against the specification and the plan, w
      - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
      - serious
      - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (at most 24 cycles, which N = 19.1875 takes at every corner) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
-     - The loop bench's CPU time at every corner, in the README. In the run named there the closed-loop run took 2086 CPU-seconds at tt, 1799 at ss and 1775 at ss_wire2x, and the whole bench 49 to 54 CPU-minutes, past the 30-minute budget. At ff the bench stops in the model's fit, and the lock run would need gear at 2 ps, about 90 CPU-minutes (note on the whole loop at ff). Open in ``signoff/pending``.
+     - The loop bench's CPU time at every corner, in the README. In the runs named there the whole bench took 53 CPU-minutes at ss and ss_wire2x, past the 30-minute budget. At tt the lock run with the octant mux stops on its time step, and at ff the first alignment run does (notes on the whole loop at ff and on the loop stopping on its time step). Open in ``signoff/pending``.

@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 36540f7, with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner. The commits after it change no cell or row. One corrects the open list from that run's report and adds documents and plots, and one merges repeated code in the loop bench and the measurement code without changing what they compute (the loop bench's start levels and plate map come out identical on the netlists of all four corners, and pytest passes). Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 842d3f5 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Two loop bench faults showed in that run and were mended after it (the divider skew at ss and the retry of a run that stops on its time step, see the notes on centring the divider and on the loop stopping on its time step), and the loop bench at ss was then run alone with `signoff sim signoff/pll.toml loop --corner ss` on commit ab05b80. No cell changed after commit 842d3f5. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -27,30 +27,32 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | range_high | at least 5.0 GHz | 5.960 GHz (ss_wire2x, 125 C) | ring | schematic | met |
 | band_overlap | at least 20 % | 35.1 % (ss_wire2x, -40 C) | ring | schematic | met |
 | kprime_ratio (own) | at most 2 | 1.74 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 15.6 ps (ss_wire2x, seed 3); 1.84 ps at best (ff, seed 7) | pidtc | schematic | open, 24 of 32 runs outside |
+| inl | at most 3 ps | 4.69 ps (ss, seed 3); 1.49 ps at best (ff, seed 5) | pidtc | schematic | open, 9 of 32 runs outside |
 | dtc_range | at least 12.5 ps | 15.2 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 24.2 ps (ss_wire2x, seed 3) | pidtc | schematic | open, 23 of 32 runs outside |
-| pi_step (own) | at most 15 % | 255 % (ss_wire2x, seed 3); 36 % at best (ff, seed 7) | pidtc | schematic | open |
-| pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | open, ff seed 4 gives no figure |
-| pump_gm (own) | 0.7 to 1.3 | 0.911 to 1.039 | pump | schematic | open, ff seed 4 gives no figure |
-| sign_offset (own) | at least 0 mV | 4.53 mV (ss_wire2x, seed 2) | pump | schematic | open, ff seed 4 gives no figure |
+| inl_2g5 (own) | at most 6 ps | 6.12 ps (ss_wire2x, seed 3); 2.24 ps at best (ff, seed 6) | pidtc | schematic | open, 1 of 32 runs outside |
+| pi_step (own) | at most 15 % | 81.5 % (ss_wire2x, seed 8); 19.1 % at best (ff, seed 6) | pidtc | schematic | open |
+| pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
+| pump_gm (own) | 0.7 to 1.3 | 0.943 to 1.038 | pump | schematic | met |
+| sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 6.19 ps (tt) | loop | schematic | open |
-| lock_every_corner | at most 5 ps | 6.19 ps (tt), 4.06 ps (ss), 3.56 ps (ss_wire2x), ff not run | loop | schematic | open at tt and ff |
-| power | at most 32 mW | 1.55 mW (tt), without the logic | loop | schematic | met |
-| ref_spur | at most -35 dBc | -59.9 dBc (ss), -62.1 dBc (tt), -89.0 dBc (ss_wire2x), ff not run | loop | schematic | open at ff |
-| escapes (own) | 0 | 20 (tt), 0 at ss and ss_wire2x, ff not run | loop | schematic | open at tt and ff |
-| model_agreement | at most 20 % | 130 % (ss), 58 % (ss_wire2x), 55 % (tt), ff not run | loop | model and schematic | open |
-| bandwidth | 4 to 16 MHz | 5.25 MHz (ss) to 12.43 MHz (ff) | model | model | met |
-| peaking | at most 2 dB | 0.94 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.16 ps (tt), of which ring 0.84, filter resistor 0.68, interpolator and DTC 0.33, sampler and pump 0.10, reference 0.06 ps, fractional pattern 0.24 ps | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -38.1 dBc (ss_wire2x), -49.7 dBc (ff) | model | model | missed |
+| lock_typical | at most 5 ps | no figure at tt: the lock run stops on its time step | loop | schematic | open |
+| lock_every_corner | at most 5 ps | 0.40 ps (ss_wire2x), 2.60 ps (ss, signoff sim on ab05b80); tt and ff stop on their time step | loop | schematic | open at tt and ff |
+| power | at most 32 mW | no figure at tt; 1.16 mW (ss, signoff sim on ab05b80), 1.11 mW (ss_wire2x), without the logic | loop | schematic | open |
+| ref_spur | at most -35 dBc | -56.4 dBc (ss, signoff sim on ab05b80), -71.8 dBc (ss_wire2x) | loop | schematic | open at tt and ff |
+| escapes (own) | 0 | 5 (ss, signoff sim on ab05b80), 0 (ss_wire2x) | loop | schematic | open |
+| model_agreement | at most 20 % | 51 % (ss, signoff sim on ab05b80), 32 % (ss_wire2x) | loop | model and schematic | open |
+| bandwidth | 4 to 16 MHz | 5.27 MHz (ss) to 12.32 MHz (ff) | model | model | met |
+| peaking | at most 2 dB | 0.95 dB (ff) | model | model | met |
+| jitter | at most 5 ps | 1.22 ps (tt) | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.22 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -44.4 dBc (ss), -54.3 dBc (ff) | model | model | met |
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The loop now holds lock at ss and ss_wire2x within the row, and the bandwidth row is met at every corner and channel. The alignment carries the band plates' settled levels from run to run, because plates that float behind open switches moved the ring's frequency by up to 0.1 % while they settled, which is more than the loop's narrow pull-in takes up (see the note on the lock runs' pull-in). At tt the loop settled onto a lock point 3 ps past the model's null and was still moving inside the lock window, and its escape flag fired in every cycle. The whole loop at ff stops in the model's fit and, once past it, would need gear integration at 2 ps, about 90 CPU-minutes (see the note on the whole loop at ff). The interpolator's steps remain the limit of the fractional path, and every open row is listed in `signoff/pending` with its cause.
+The octant mux and the weighted interpolator cut the worst INL from 15.6 to 4.7 ps and meet the inl row in 23 of 32 runs, and the pump rows are now met at every corner and seed. The loop locks within 2.6 ps at ss and 0.4 ps at ss_wire2x, with the divider centred by whole VCO periods. At tt the whole loop with the octant mux stops on its time step, and at ff it stops in its first alignment run; with the quadrant interpolator the loop bench at tt gave 1.73 ps (see the note on centring the divider). Every open row is listed in `signoff/pending` with its cause.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Lock transient at ss_wire2x, loop bench in the .ci/run on commit 842d3f5, schematic](doc/plots/lock_ss_wire2x.png)
+
+The plots are written by the scripts in `tools/` from the runs that the captions and the table name; the phase-noise plot comes from the model bench at tt in the same `.ci/run`.
 
 ![Ring tuning at tt](doc/plots/ring_tt.png)
 
@@ -62,7 +64,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 54 CPU-minutes), and plots the lock transient into `doc/plots/lock_tt.png`. |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 55 CPU-minutes where it runs at 4 ps), and plots the lock transient into `doc/plots/lock_tt.png`. |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL tests in Icarus (the accumulator, and the divider release and skew of the co-simulation top), and `signoff run signoff/pll.toml`. |
 
@@ -123,18 +125,18 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the wall times of each run in the `.ci/run` above, one ngspice thread a run on a loaded 8-core machine, so they are close to CPU time. That `.ci/run` took 94 minutes of wall time and 685 CPU-minutes, past the 60 minutes that CI aims at.
+The `.ci/run` on commit 842d3f5 took 122 minutes for `signoff run`, past the 60 minutes that CI aims at. Two thirds of the excess came from the lock run at tt, which stopped on its time step at 4 and 3 ps and ran at 2 ps into the bench's time-out of 75 minutes. A run that stops now fails at once after its retry. The times below are the CPU times that each run of that `.ci/run` printed, with the pidtc bench's taken from single runs of the same commit, one ngspice thread a run on a loaded 8-core machine.
 
 | Bench | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|
-| ring | 2 (-40 and 125 C) | 10.9 min | 10.3 min | 10.4 min | 12.7 min |
-| pidtc | 8 seeds | 8.2 min | 6.3 min | 5.8 min | 9.1 min (9.7 at most) |
-| pump | 8 seeds | 2.8 min | 2.7 min | 2.5 min | 5.3 min (7.4 at most) |
-| divider | 1 | 6.2 min | 6.4 min | 5.8 min | 8.0 min |
-| model | 1 | 19.7 min, with the jitter estimate | 12.7 min | 13.4 min | 18.6 min |
-| loop | 1 | 53.9 min | 50.1 min | 48.7 min | 14.7 min, stopped |
+| ring | 2 (-40 and 125 C) | 10.8 to 11.0 min | 8.9 to 9.5 min | 8.6 to 9.0 min | 11.0 to 11.9 min |
+| pidtc | 8 seeds | 9.2 to 10.5 min | 7.5 to 8.3 min | 7.1 to 7.7 min | 12.5 to 13.0 min |
+| divider | 1 | 4.7 min | 5.0 min | 5.1 min | 6.9 min |
+| pump | 8 seeds | 2.8 min | 2.4 min | 2.6 to 2.7 min | 3.0 to 6.0 min |
+| model | 1 | 23.5 min, with the jitter estimate | 13.5 min | 14.3 min | 22.5 min |
+| loop | 1 | timed out | 52.7 min (signoff sim on ab05b80) | 53.5 min | stopped in its first alignment run |
 
-The loop bench's closed-loop run itself took 2086 CPU-seconds at tt, 1799 at ss and 1775 at ss_wire2x, for the 10 ns hold and 36 reference cycles, about 12 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and two or three alignment runs of 16 ns.
+The loop bench's closed-loop run at ss_wire2x took 2023 CPU-seconds for the 10 ns hold and 44 reference cycles, about 11 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and two or three alignment runs of 16 ns.
 
 ## Documents
 

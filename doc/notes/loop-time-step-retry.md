@@ -10,8 +10,8 @@ Not found in the circuit. The stop moved with the integration and not with the s
 
 ## Fix
 
-A loop bench run that stops on its time step is run again with a largest step of 3 ps, and then 2 ps. A run that stops for any other reason still fails the bench. The retry costs CPU time only where a run stops, about a third more time points for that run.
+A loop bench run that stops on its time step is run again at a largest step of 3 ps with a shunt of 1 TOhm on every node. A run that stops for any other reason, or stops again, fails the bench. The shunt passes at most 0.7 pA from a node, which moves the lock point by about 0.1 ps at tt (1 ps takes about 9 pA on vctrl).
 
 ## Result
 
-The deck above ran through 2 ns at 3 ps after its stop at 4 ps. The loop bench's runs in the README's table say which step each took.
+Open. The `.ci/run` on commit 842d3f5 retried at 3 ps without the shunt and then at 2 ps. Its lock run at tt stopped at 3 ps after 41.9 ns (singular matrix on an internal node of a mux device), and the 2 ps run could not finish inside the bench's time-out of 75 minutes, which also took that `.ci/run` to 122 minutes. The same lock deck stopped at 4 ps with a relative tolerance of 1e-4 after 15.2 ns, and at 3 ps with the shunt after 83.8 ns. The runs at ss and ss_wire2x went through at 4 ps. Every one of these stops follows singular-matrix warnings on internal nodes of devices whose nodes can be coupled beyond a rail while they float (the clocked inverters of the octant mux, the kit flip-flops of the PFD), as in the note on the whole loop at ff, so the remedy lies in those cells rather than in the integration. The retry is kept at 3 ps with the shunt so that a stopped run fails within the bench's time-out.
