@@ -209,16 +209,16 @@ def sampled_error(wave, vdd, after):
 
 
 def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None):
-    for integration in INTEGRATIONS:
+    for integration, following in zip(INTEGRATIONS, INTEGRATIONS[1:] + [None]):
         text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry, integration)
         try:
             spice.run(text, settings["folder"], name)
             break
         except spice.SimulationError:
             log = (settings["folder"] / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or integration == INTEGRATIONS[-1]:
+            if "timestep too small" not in log or following is None:
                 raise
-            say(f"{name} stopped on its time step at a largest step of {integration[0]}; running again at {INTEGRATIONS[-1][0]} with {INTEGRATIONS[-1][1]}")
+            say(f"{name} stopped on its time step at a largest step of {integration[0]}; running again at {' with '.join(following)}")
     wave = spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
     if carry:
         return wave, carried_levels(settings, start, carry, settings["folder"] / f"{name}_carry.txt")

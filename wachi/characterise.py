@@ -241,10 +241,10 @@ def bank_plates(settings, cell, path, nets=None):
     hang on. nets maps the ports of cell to full net paths; its other nets
     are path's own.
     """
-    ports, _ = subckt(settings.netlist, cell)
     nets = nets or {}
     found = {}
     for name, inner_nets, kind in instances(settings.netlist, cell):
+        # Kit cells such as the PFD's flip-flops are not in the netlist and hold no bank
         try:
             inner_ports, inner_body = subckt(settings.netlist, kind)
         except spice.SimulationError:

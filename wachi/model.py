@@ -298,7 +298,7 @@ def ring_preset(settings, folder, frequency_hz, table=None):
     return fit.band, fit.lock_vctrl, fit.gain
 
 
-def code_tables(settings, frequency_hz, band, shared):
+def code_tables(settings, frequency_hz, shared):
     """Tap delays at the channel and DTC delays from the interpolator and DTC runs; raises RuntimeError when those runs are not available."""
     try:
         from wachi import pidtc
@@ -338,5 +338,5 @@ def fit(settings, folder, channel_n, shared=None):
     if "fll" not in shared:
         shared["fll"], _ = characterise.characterise_fll(settings, ring.lock_vctrl)
     model = LoopModel(ring, shared["detector"], loop_filter_from(settings), channel_n, fll=shared["fll"])
-    model.table_source = lambda: code_tables(settings, frequency, ring.band, shared)
+    model.table_source = lambda: code_tables(settings, frequency, shared)
     return model

@@ -14,9 +14,6 @@ OCTANT = 4
 CODES = 64
 BANDS = 64
 
-# Load code that the logic derives from the band code. No cell uses it,
-# because the interpolator takes the band bits itself.
-
 STEP = "1p"
 MAX_STEP = "2p"
 TAP_MAX_STEP = 4e-12
