@@ -88,3 +88,7 @@ The wider first and second stages moved the loads' working point, and were not r
 ## Open
 
 With mismatch the steps repeat in every quadrant, so the interpolator's own devices set them and not the ring or the mux. At tt with seed 1 and 5.0 GHz, the step from tap 3 to tap 4 is 0.41 to 0.52 of T/32 in every quadrant and the step from tap 5 to tap 6 is 1.39 to 1.54, against 0.78 and 1.14 without mismatch. Taps 4 and 5 of each quadrant, the two that pass the first stage's midy cell through the second stage's end cell, sit 0.9 of a step early. Widening the first stage four times moved them to 0.65 of a step early and left the step from tap 3 to tap 4 at 0.43, so part of the error sits in the later stages, where the third stage's mid cell lands at 0.45 to 0.49 of its pair when the leading input comes from an end cell and at 0.53 to 0.63 when it comes from a mid cell, whose edge is slower (scan at tt with u = 0.5 and at ss with u = 0, no mismatch). A cell whose output edge does not depend on which pair it took (an end cell and a mid cell with the same final slope), and second and third stages wide enough for 2 % of T/32 per sigma, are not built. The first stage, which splits a quarter period, is the one whose mid position moves most with frequency. Taking the ring's odd phases too and picking among eight phases would leave two stages that split an eighth and a sixteenth of a period, but it needs a 3-bit phase select, a 2-bit interpolator code and a new reference phase for the bench.
+
+## Later change
+
+The quadrant mux and the three-stage interpolator were replaced by the octant select and one weighted stage, whose tap loads copy the ring's band bank and take the band bits themselves, so the load code and its table were removed from the cells, the logic and the benches (note on the octant select).
