@@ -31,21 +31,23 @@ ALIGN_RUNS = 3
 KICK = 0.5e-12
 WINDOW = 20
 SPUR_CYCLES = 16
+# Cycles in which the residue of N = 19.1875 repeats
+PATTERN = 2**16 // np.gcd(FRAC, 2**16)
 SETTLE_MIN = 8
 # The transistors settled a 10 ps step about half as fast as the model at tt
 # and ss, and were still moving after 16 cycles
 SETTLE_MAX = 24
-# A run that stops on its time step is run again at 3 ps with a 1 TOhm shunt on
-# every node. At tt with the octant interpolator the lock run stopped at 4 ps
-# in its first nanosecond and at 3 ps alone after 42 ns.
-INTEGRATIONS = [("4p", ""), ("3p", "rshunt=1e12")]
+MAX_STEP = "4p"
 OPTIONS = "klu bypass=1"
+# A lock window counts as settled below this drift of the sampled error
+DRIFT_LIMIT = 0.02e-12
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
           "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf"]
 CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1", "pi0", "pi1", "pi2",
               "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "chop"]
-SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean"]
+SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean", "ref",
+         "quad0", "quad1", "pi0", "pi1", "pi2"]
 OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
@@ -120,48 +122,28 @@ def start_levels(settings, vmid):
     return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ring
 
 
-def plate_nodes(settings):
-    """{band plate: the node that its capacitor hangs on}, for the ring's and the interpolator's banks, in the deck's node names."""
-    plates = characterise.bank_plates(characterise.as_settings(settings, settings["folder"]), "pll", "xpll")
-    if not plates:
-        raise spice.SimulationError("the top level holds no band bank")
-    return plates
+def carried_levels(start, path):
+    """Start levels for the next run, with vmid and vhold at vmid's mean over the last nanosecond of this one.
 
-
-def carried_levels(settings, start, plates, path):
-    """Start levels for the next run, from the last nanosecond of this one.
-
-    The band plates float behind their open switches and settle over tens of
-    nanoseconds, and vmid over more, which would move the ring's frequency
-    and the pump's null during the lock run. Each plate follows its stage
-    node almost linearly, so a line fitted through the two over the last
-    nanosecond gives the plate's level at its node's start level, which is
-    0 V for a node with no start level of its own. vmid and vhold start at
-    vmid's mean.
+    vmid sits on 2 pF and settles over more than a run. The band plates are
+    held through their weak devices and settle within a run, so none is
+    carried.
     """
-    data = spice.read_columns(path, carried_nodes(plates), 0)
+    data = spice.read_columns(path, ["xpll.vmid"], 0)
     late = data["time"] >= data["time"][-1] - 1e-9
     levels = dict(start)
     levels["xpll.vmid"] = levels["xpll.vhold"] = float(data["xpll.vmid"][late].mean())
-    for plate, node in plates.items():
-        slope, offset = np.polyfit(data[node][late], data[plate][late], 1)
-        levels[plate] = float(offset + slope * start.get(node, 0.0))
     return levels
 
 
-def carried_nodes(plates):
-    return ["xpll.vmid", *sorted(set(plates.values())), *plates]
-
-
-def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None, integration=INTEGRATIONS[0]):
+def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=False):
     """The whole loop, started from rest with the ring, the filter and the detector's references set.
 
     The chopped comparator's latch gives the deck no operating point, so it
     starts from rest (uic). The slow nodes (the filter, vmid on its 2 pF,
     vhold and the ring's band plates) start at the levels in start, and the
-    rest settle well before the release. With carry, the band plates that it
-    maps to their stage nodes, the run also writes the levels that
-    carried_levels reads.
+    rest settle well before the release. With carry the run also writes the
+    levels that carried_levels reads.
     """
     vdd = settings["vdd"]
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "en": "en", "fll_en": "fll_en",
@@ -186,13 +168,14 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
     lines += logic_lines(vdd, skew)
     lines += instance
     levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
-    saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) v(xpll.xfilter.zero) v(div) v(xpll.ref_clean)"]
+    saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) "
+             "v(xpll.xfilter.zero) v(div) v(xpll.ref_clean) v(ref) v(quad0) v(quad1) v(pi0) v(pi1) v(pi2)"]
     if carry:
-        saves.append(f"wrdata {name}_carry.txt " + " ".join(f"v({node})" for node in carried_nodes(carry)))
+        saves.append(f"wrdata {name}_carry.txt v(xpll.vmid)")
     lines += ["Cload clk_out 0 100f",
               ".ic " + " ".join(f"v({node})={level:.5g}" for node, level in levels.items()),
-              f".options {OPTIONS} {integration[1]}".rstrip(),
-              f".tran 1p {stop:.6g} 0 {integration[0]} uic",
+              f".options {OPTIONS}",
+              f".tran 1p {stop:.6g} 0 {MAX_STEP} uic",
               ".control", "set wr_singlescale", "run", *saves,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -208,21 +191,32 @@ def sampled_error(wave, vdd, after):
     return samples, nearest - samples
 
 
-def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=None):
-    for integration, following in zip(INTEGRATIONS, INTEGRATIONS[1:] + [None]):
-        text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry, integration)
-        try:
-            spice.run(text, settings["folder"], name)
-            break
-        except spice.SimulationError:
-            log = (settings["folder"] / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or following is None:
-                raise
-            say(f"{name} stopped on its time step at a largest step of {integration[0]}; running again at {' with '.join(following)}")
+def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=False):
+    text = loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry)
+    spice.run(text, settings["folder"], name)
     wave = spice.read_columns(settings["folder"] / f"{name}_wave.txt", SAVED, stop)
     if carry:
-        return wave, carried_levels(settings, start, carry, settings["folder"] / f"{name}_carry.txt")
+        return wave, carried_levels(start, settings["folder"] / f"{name}_carry.txt")
     return wave
+
+
+def first_residue(wave, vdd, fitted):
+    """Accumulator residue at the first sample after the release, checked against the codes on the deck's nets.
+
+    The accumulator leaves reset at zero and adds the fraction on every
+    falling reference edge, and the codes of the new residue are launched
+    on the same edge.
+    """
+    samples, _ = sampled_error(wave, vdd, LOOP_RELEASE)
+    falling = measure.window(measure.edge_times(wave["time"], wave["ref"], vdd / 2, rising=False), RESET_RELEASE, samples[0])
+    residue = falling.size * FRAC % (1 << model.FRACTION_BITS)
+    level = {name: int(np.interp(samples[0], wave["time"], wave[name]) > vdd / 2) for name in ("quad1", "quad0", "pi2", "pi1", "pi0")}
+    tap = 16 * level["quad1"] + 8 * level["quad0"] + 4 * level["pi2"] + 2 * level["pi1"] + level["pi0"]
+    expected, _ = model.phase_codes(residue, fitted.gain)
+    if tap != expected:
+        raise spice.SimulationError(f"the codes at the first sample give tap {tap}, but {falling.size} falling edges "
+                                    f"give residue {residue:#06x} and tap {expected}")
+    return residue
 
 
 def release_frequency(wave, vdd, gain):
@@ -280,9 +274,8 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     and the first sampling error after the release, and trims the preset by
     the model's K'. The trim changes the ring's phase at the release by the
     frequency step times the release time, which is added to the measured
-    error. Each run starts from the slow levels that the one before it ended
-    with, because the band plates move the frequency by up to 0.1 % while
-    they settle, so the first run's trim is only a start. A third run is made
+    error. Each run starts with vmid where the one before it ended. A third
+    run is made
     when the second trim was large enough for a 25 % error in K' to leave
     more than ALIGN_TOLERANCE. The first run also finds the divider's skew,
     which later runs apply.
@@ -291,9 +284,8 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
     skew = 0
-    plates = plate_nodes(settings)
     for attempt in range(ALIGN_RUNS):
-        wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=plates)
+        wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=True)
         if attempt == 0:
             skew = divider_skew(wave, vdd)
         frequency = release_frequency(wave, vdd, gain)
@@ -316,6 +308,9 @@ def report(settings, wave, cpu):
     end = wave["time"][-1]
     start = end - WINDOW * T_REF
     samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
+    drift = measure.drift_per_cycle(error[samples > start], PATTERN)
+    verdict = "settled" if abs(drift) < DRIFT_LIMIT else "not settled"
+    say(f"the sampled error drifts {drift * 1e12:+.4f} ps a cycle over the lock window ({verdict})")
     for time, value in zip(samples[::4], error[::4]):
         say(f"t {time * 1e9:7.2f} ns  sampled error {value * 1e12:7.2f} ps  vctrl {np.interp(time, wave['time'], wave['vctrl']):.4f} V")
     figures = {
@@ -325,6 +320,7 @@ def report(settings, wave, cpu):
         "escapes": measure.count_pulses(wave["time"], wave["escape"], vdd / 2, start, end),
         "divider_offset_ns": float(np.max(np.abs(divider_offsets(wave, vdd, start))) * 1e9),
         "final_sampled_error_ps": float(np.max(np.abs(error[samples > start])) * 1e12),
+        "drift_ps_per_cycle": abs(drift) * 1e12,
         "cpu_s": cpu,
     }
     np.savetxt(settings["folder"] / "sampled_error.txt", np.column_stack([samples, error]), header="time_s error_s")
@@ -367,18 +363,27 @@ def main():
     figures, error = report(settings, wave, spice.cpu_seconds())
     say(f"the closed-loop run took {spice.cpu_seconds() - before:.0f} CPU-seconds")
 
-    # Compare with the model on the same step
-    # The transistors and the model settle onto lock points a few ps apart,
-    # so the model starts the measured step away from its own lock point.
+    # Compare with the model on the same phase and frequency step
+    # The model starts from the residue that the logic holds at the first
+    # sample and from the frequency that the lock run held before its
+    # release. The two settle onto lock points a few ps apart, so the model
+    # starts the measured step away from its own lock point.
+    vdd = settings["vdd"]
+    residue = first_residue(wave, vdd, fitted)
+    frequency_error = release_frequency(wave, vdd, gain) / F_TARGET - 1
+    start_vctrl = fitted.vctrl_at(F_TARGET * (1 + frequency_error))
+    say(f"the first sample after release holds residue {residue:#06x}, and the held preset ran the ring "
+        f"{frequency_error * 1e6:+.0f} ppm off the channel")
     measured_response = measure.step_response(error, SPUR_CYCLES)
-    settled = fitted.phase_step(band, fitted.ring.lock_vctrl, null, error.size)[-SPUR_CYCLES:].mean()
-    modelled = fitted.phase_step(band, fitted.ring.lock_vctrl, settled + measured_response[0], error.size)
+    settled = fitted.phase_step(band, fitted.lock_vctrl(), null, error.size, residue)[-SPUR_CYCLES:].mean()
+    modelled = fitted.phase_step(band, start_vctrl, settled + measured_response[0], error.size, residue)
     modelled_response = measure.step_response(modelled, SPUR_CYCLES)
     np.savetxt(settings["folder"] / "agreement.txt", np.column_stack([error, modelled]), header="transistor_error_s model_error_s")
     for cycle in range(0, error.size, 4):
         say(f"cycle {cycle:3d}  transistors {measured_response[cycle] * 1e12:7.2f} ps  model {modelled_response[cycle] * 1e12:7.2f} ps")
     figures["agree_pct"] = measure.agreement_pct(measured_response, modelled_response)
     figures["step_ps"] = float(measured_response[0] * 1e12)
+    figures["frequency_error_ppm"] = frequency_error * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -346,3 +346,24 @@ def test_edge_offsets_reject_bad_input():
         measure.edge_offsets([1e-9], [4e-9, 0.0])
     with pytest.raises(ValueError):
         measure.edge_offsets([20e-9], references)
+
+
+def test_drift_cancels_the_pattern_and_keeps_its_sign():
+    cycles = np.arange(20)
+    pattern = 1.5 * np.sin(2 * np.pi * cycles / 16) + 0.7 * (cycles % 16 == 5)
+    for slope in (0.05, -0.05):
+        assert measure.drift_per_cycle(pattern + slope * cycles, 16) == pytest.approx(slope, rel=1e-9)
+    assert measure.drift_per_cycle(pattern, 16) == pytest.approx(0.0, abs=1e-12)
+    # a one-cycle period sees the pattern as drift
+    assert abs(measure.drift_per_cycle(pattern, 1)) > 0.01
+
+
+def test_drift_needs_a_pair_and_finite_samples():
+    with pytest.raises(ValueError):
+        measure.drift_per_cycle(np.zeros(16), 16)
+    with pytest.raises(ValueError):
+        measure.drift_per_cycle([0.0, np.nan, 1.0], 1)
+    with pytest.raises(ValueError):
+        measure.drift_per_cycle(np.zeros(20), 2.5)
+    with pytest.raises(ValueError):
+        measure.drift_per_cycle(np.zeros((4, 5)), 1)

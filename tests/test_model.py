@@ -118,6 +118,30 @@ def test_phase_step_settles_with_the_right_sign():
         loop.phase_step(49, loop.lock_vctrl(), 20e-12, 10)
 
 
+def test_phase_step_starts_on_the_given_residue_and_frequency():
+    print("a step taken from residue 3F with a bent tap table follows that residue's codes; a vctrl off lock drifts")
+    loop = synthetic(channel=19.1875, pulse_width=0.5e-9)
+    frequency = loop.channel_n * F_REF
+    taps, dtc = ideal_tables(frequency)
+    taps = taps.copy()
+    taps[18] += 2e-12
+    loop.taps, loop.dtc = taps, dtc
+    residue = 3 * loop.fraction % 65536
+    assert model.phase_codes(residue, loop.gain)[0] == 18
+    at_zero = loop.phase_step(50, loop.lock_vctrl(), 10e-12, 40)
+    at_three = loop.phase_step(50, loop.lock_vctrl(), 10e-12, 40, residue)
+    assert at_zero[0] == pytest.approx(10e-12, abs=1e-15)
+    assert at_three[0] == pytest.approx(10e-12, abs=1e-15)
+    # tap 18 comes round again 16 cycles later only in the run that started on it
+    assert at_three[16] - at_zero[16] == pytest.approx(2e-12 * np.sign(at_three[16] - at_zero[16]), rel=0.2)
+    fast = loop.phase_step(50, loop.vctrl_at(frequency * (1 + 2e-4)), 10e-12, 40, residue)
+    slow = loop.phase_step(50, loop.vctrl_at(frequency * (1 - 2e-4)), 10e-12, 40, residue)
+    assert np.sign(fast[3] - at_three[3]) == -np.sign(slow[3] - at_three[3]) != 0
+    assert loop.vctrl_at(frequency) == pytest.approx(loop.lock_vctrl(), abs=1e-9)
+    with pytest.raises(ValueError):
+        loop.phase_step(50, loop.lock_vctrl(), 10e-12, 5, 1 << 16)
+
+
 def test_ideal_tables_cancel_the_fractional_pattern():
     print("ideal interpolator and DTC leave no pattern; an interpolator error makes a spur at F f_ref")
     channel = 19 + 2 ** -6

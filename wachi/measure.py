@@ -235,3 +235,21 @@ def agreement_pct(measured, modelled):
     if step < 1e-3 * np.max(np.abs(measured)) or step == 0:
         raise ValueError("the measured response does not start from a step")
     return float(100 * np.max(np.abs(measured - modelled)) / step)
+
+
+def drift_per_cycle(errors, period):
+    """Mean change of a sampled error per cycle, from pairs of samples one fractional pattern period apart.
+
+    Samples a whole pattern period apart see the same codes, so the pattern
+    cancels and what is left is the loop's own drift. Every pair that the
+    series holds is used.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite one-dimensional series")
+    if int(period) != period or period < 1:
+        raise ValueError(f"the pattern period must be a whole number of cycles, not {period}")
+    period = int(period)
+    if errors.size <= period:
+        raise ValueError(f"{errors.size} samples hold no pair {period} cycles apart")
+    return float(np.mean(errors[period:] - errors[:-period]) / period)

@@ -192,9 +192,12 @@ class LoopModel:
     # Lock
 
     def lock_vctrl(self):
-        target = self.channel_n * F_REF
+        return self.vctrl_at(self.channel_n * F_REF)
+
+    def vctrl_at(self, frequency_hz):
+        """Control voltage that runs the fitted ring at a frequency."""
         low, high = self.ring.vctrl[0], self.ring.vctrl[-1]
-        return float(brentq(lambda v: float(self.tuning(v)) - target, low - 0.05, high + 0.05))
+        return float(brentq(lambda v: float(self.tuning(v)) - frequency_hz, low - 0.05, high + 0.05))
 
     def lock_state(self):
         """The fixed point of core_step with no code offset: no charge, vhold at the pump's null, the sample at lock."""
@@ -272,19 +275,23 @@ class LoopModel:
             records.append(CycleRecord(error, charge, state[0], theta, tap, code, divider_offset, escape))
         return state, records
 
-    def phase_step(self, band, vctrl, step_s, cycles):
+    def phase_step(self, band, vctrl, step_s, cycles, residue=0):
         """Sampled error (crossing minus sample, s) of each cycle, from the filter at vctrl and a first sampled error of step_s.
 
-        The hold starts settled at the sample of that error, as it is after
-        the preset, and the zero node at vctrl.
+        The first cycle samples with the codes of residue in force, as the
+        logic holds them at that sample. The hold starts settled at the
+        sample of that error, as it is after the preset, and the zero node
+        at vctrl, so a vctrl off the lock point adds a frequency step.
         """
         if band != self.ring.band:
             raise ValueError(f"the model's ring is fitted in band {self.ring.band}, not {band}")
+        if not 0 <= residue < 1 << FRACTION_BITS:
+            raise ValueError(f"residue {residue} lies outside 0 to 2^{FRACTION_BITS} - 1")
         frequency = float(self.tuning(vctrl))
-        offset, _, _ = self.code_offset(0, frequency)
+        offset, _, _ = self.code_offset(residue, frequency)
         theta = -step_s * frequency - offset * frequency
         vhold = float(self.sample(np.clip(step_s, self.detector.error[0], self.detector.error[-1])))
-        _, records = self.run(cycles, np.array([vctrl, vctrl, vhold, theta]))
+        _, records = self.run(cycles, np.array([vctrl, vctrl, vhold, theta]), residue=residue)
         return np.array([record.error for record in records])
 
 
