@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the pump idle (up, dn low) the up source pushed current into vctrl through its two series switches. In benches/dev/fll_leak.sp at ss, 125 C (schematic, 5 uA bias), the first pump put 1.75 nA into vctrl at vctrl = 0.2 V and 1.52 nA at vdd - 0.2 V with en low, the state it stays in once the sampling loop runs. With en high the net figure was 1.37 to 1.10 nA, because the idle down path then pulls the other way.
+With the pump idle (up, dn low) the up source pushed current into vctrl through its two series switches. In benches/dev/fll_leak.sp (removed, kept in commit e99817f) at ss, 125 C (schematic, 5 uA bias), the first pump put 1.75 nA into vctrl at vctrl = 0.2 V and 1.52 nA at vdd - 0.2 V with en low, the state it stays in once the sampling loop runs. With en high the net figure was 1.37 to 1.10 nA, because the idle down path then pulls the other way.
 
 ## Cause
 
@@ -26,4 +26,4 @@ What is left is the down path, which sinks about 0.37 nA with en low (four serie
 
 ## Run
 
-Run `ngspice -b benches/dev/fll_leak.sp` from the repository root with the kit's model file loaded. It prints the current into vctrl over the window with en low, then with en high.
+Run `ngspice -b benches/dev/fll_leak.sp` (removed, kept in commit e99817f) from the repository root with the kit's model file loaded. It prints the current into vctrl over the window with en low, then with en high.

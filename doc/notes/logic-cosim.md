@@ -39,7 +39,7 @@ The DTC gain is fixed at its reset code of 14 inside the module.
 
 ## Bridging
 
-Feed `ref` and `rst_n` through an `adc_bridge` with its thresholds at vdd/2 and delays of 1 ps. Tie the channel word to `d_pullup` and `d_pulldown` nodes. Set `delay=20p` on the `d_cosim` model, because its default of 1 ns would move every code and the divider release 1 ns late. Drive each output through a `dac_bridge` with `t_rise=10p` and `t_fall=10p` into a kit `INVx1_ASAP7_75t_L`. The inverter inverts, so invert the output node in the `d_cosim` port list (`~div_rst_d`) to get the true polarity at the analog net. `benches/dev/cosim_smoke.sp` shows the complete set-up.
+Feed `ref` and `rst_n` through an `adc_bridge` with its thresholds at vdd/2 and delays of 1 ps. Tie the channel word to `d_pullup` and `d_pulldown` nodes. Set `delay=20p` on the `d_cosim` model, because its default of 1 ns would move every code and the divider release 1 ns late. Drive each output through a `dac_bridge` with `t_rise=10p` and `t_fall=10p` into a kit `INVx1_ASAP7_75t_L`. The inverter inverts, so invert the output node in the `d_cosim` port list (`~div_rst_d`) to get the true polarity at the analog net. `benches/dev/cosim_smoke.sp` (removed, kept in commit e99817f) shows the complete set-up.
 
 ## Reset and start-up
 
@@ -47,7 +47,7 @@ Feed `ref` and `rst_n` through an `adc_bridge` with its thresholds at vdd/2 and 
 
 The divider's first count after its release is short, by about 3.4 VCO periods at tt and by about 8 at ss on N = 19.1875, so its edges lead the reference by 0.7 to 1.7 ns (the loop bench's first alignment runs, schematic). The logic adds one VCO period to each of the `skew` counts that follow the first, up to 15. The ratio that the divider reads at the end of a count sets the next count, so the ratio launched on the falling edge after the release lengthens the second count. The loop bench measures the divider's offset in its first alignment run and sets `skew` for the later runs.
 
-The smoke deck gives these figures on N = 19.1875 (schematic, `benches/dev/cosim_smoke.sp`, tt, 25 C).
+The smoke deck gives these figures on N = 19.1875 (schematic, `benches/dev/cosim_smoke.sp` (removed, kept in commit e99817f), tt, 25 C).
 
 | Quantity | Value |
 |---|---|

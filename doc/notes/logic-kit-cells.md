@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first run of `benches/dev/cosim_smoke.sp` stopped before the transient. ngspice reported "incorrect model type" on the first transistor of `INVx1_ASAP7_75t_L` when the deck included the kit netlist `/opt/pdk/asap7/netlist/asap7sc7p5t_28_L.sp` directly.
+The first run of `benches/dev/cosim_smoke.sp` (removed, kept in commit e99817f) stopped before the transient. ngspice reported "incorrect model type" on the first transistor of `INVx1_ASAP7_75t_L` when the deck included the kit netlist `/opt/pdk/asap7/netlist/asap7sc7p5t_28_L.sp` directly.
 
 ## Cause
 
@@ -20,4 +20,4 @@ Include the converted copy, not the kit file, in every deck that uses kit cells:
 
 ## Run that showed it
 
-`SPICE_USERINIT_DIR=/tmp/logic/spinit ngspice -b benches/dev/cosim_smoke.sp` at tt, 25 C. With the converted copy the deck completes 80 ns, and a bare `INVx1_ASAP7_75t_L` with 0.5 fF load switches in about 5 ps (schematic).
+`SPICE_USERINIT_DIR=/tmp/logic/spinit ngspice -b benches/dev/cosim_smoke.sp` (removed, kept in commit e99817f) at tt, 25 C. With the converted copy the deck completes 80 ns, and a bare `INVx1_ASAP7_75t_L` with 0.5 fF load switches in about 5 ps (schematic).

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the first transient of the divider at ratio 20 (tt, 4.8 GHz clock, `benches/dev/mmd_ratio.sp`), the first 2/3 cell produced extra pulses on its output `y1` about 70 ps after a clock rising edge, and the divider never produced an output edge. The last stage showed the same fault, with `y3` falling and rising again within one clock-high phase.
+In the first transient of the divider at ratio 20 (tt, 4.8 GHz clock, `benches/dev/mmd_ratio.sp` (removed, kept in commit e99817f)), the first 2/3 cell produced extra pulses on its output `y1` about 70 ps after a clock rising edge, and the divider never produced an output edge. The last stage showed the same fault, with `y3` falling and rising again within one clock-high phase.
 
 ## Cause
 

@@ -13,7 +13,7 @@ The band search runs the divider at ratio 10 in every band, and the ring's top b
 
 ## Speed of the divider alone
 
-benches/dev/mmd_speed.py drives the divider at ratio 10 from a sine through a 4-fin inverter pair, as from the ring's phase buffer, and prints the length of every output cycle:
+benches/dev/mmd_speed.py (removed, kept in commit e99817f) drives the divider at ratio 10 from a sine through a 4-fin inverter pair, as from the ring's phase buffer, and prints the length of every output cycle:
 
 | Corner | Counts right up to | First failure seen |
 |---|---|---|
@@ -24,4 +24,4 @@ The divider therefore has a margin of about 2.8 over the ring's top band at ff a
 
 ## Run
 
-`PYTHONPATH=. python3 benches/dev/mmd_speed.py ss 18 21` reproduces the ss rows.
+`PYTHONPATH=. python3 benches/dev/mmd_speed.py ss 18 21` (removed, kept in commit e99817f) reproduces the ss rows.

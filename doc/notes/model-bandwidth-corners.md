@@ -21,7 +21,7 @@ The pulse is now the delay of three inverters, each loaded by 12 fF (scaled by c
 | ss, -40 C | not run | 809 ps | 24 ps | 153 to 556 ps | 1468 ps |
 | ff, 125 C | not run | 346 ps | 17 ps | 77 to 273 ps | 674 ps |
 
-Times are after the sampling edge, from `benches/dev/pump_pulse.py` (timing cell alone, driven as in the pump bench, schematic). The comparator start and the hold are unchanged. The pulse ends at most 1.7 ns after the sampling edge, before the falling reference edge at 2.0 ns, where the sampler starts to track and the comparator's reset kick reaches vhold, so that kick still lands after the pulse.
+Times are after the sampling edge, from `benches/dev/pump_pulse.py` (removed, kept in commit e99817f) (timing cell alone, driven as in the pump bench, schematic). The comparator start and the hold are unchanged. The pulse ends at most 1.7 ns after the sampling edge, before the falling reference edge at 2.0 ns, where the sampler starts to track and the comparator's reset kick reaches vhold, so that kick still lands after the pulse.
 
 The leg resistors were then set to 250 kOhm for the pump as it now stands (chopped input pair, see the note on the pump null held by chopping).
 

@@ -48,7 +48,7 @@ The reference is taken as a clean crystal oscillator at 250 MHz with L(f) of -12
 
 Schematic, tt, 25 C, 0.70 V, no mismatch, unless a row names another corner (ss is 0.665 V with passives at 1.2, ff 0.735 V with passives at 0.8). Every figure is an estimate on BSIM-CMG's default noise parameters.
 
-The ring's figures come from `benches/dev/noise_ring.py` and the loop sources from `benches/dev/noise_loop.py`, run by hand on the tt header that signoff writes and on the cells as they stood. The committed ring is the first cut. The resized ring was taken from the working tree twice, the second time with its band capacitors and control devices retuned, and each point was found at 4.797 GHz by the script's own band search.
+The ring's figures come from `benches/dev/noise_ring.py` (removed, kept in commit e99817f) and the loop sources from `benches/dev/noise_loop.py` (removed, kept in commit e99817f), run by hand on the tt header that signoff writes and on the cells as they stood. The committed ring is the first cut. The resized ring was taken from the working tree twice, the second time with its band capacitors and control devices retuned, and each point was found at 4.797 GHz by the script's own band search.
 
 | Ring | Band, vctrl | Frequency | Ring power | White (rad^2 Hz) | Flicker (rad^2 Hz^2) | Flicker corner | L(1 MHz) | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ An earlier working-tree interpolator gave no output edge at band 52 and 4.8 GHz 
 
 Setting the noise parameters named above explicitly on the nmos_lvt card gives the same noise to ten digits (a 4-fin device at 0.5 V gate and 0.35 V drain, 1 MHz and 10 MHz), while a NOIA ten times larger changes it. The compiled model's defaults are therefore the ones named.
 
-`benches/dev/noise_check.py` injects seeded white current noise (trrandom, a new Gaussian value every 2 ps) on the eight stage nodes in one 33 ns transient and measures the period jitter of every node, with the second crossing of a twice-crossed edge dropped. The impulse sensitivity predicts the jitter from the injected density.
+`benches/dev/noise_check.py` (removed, kept in commit e99817f) injects seeded white current noise (trrandom, a new Gaussian value every 2 ps) on the eight stage nodes in one 33 ns transient and measures the period jitter of every node, with the second crossing of a twice-crossed edge dropped. The impulse sensitivity predicts the jitter from the injected density.
 
 | Ring | Injected rms | Predicted | Measured | Variance ratio | CPU |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ With 150 periods a run the ratio is known to about 12 %. The sensitivity therefo
 
 ### What was seen
 
-With 0.3 fC on the stage nodes and 1.5 fC on vsn, all of one sign in each run, the two kicked runs of the current ring drifted apart by more than a quarter period, and their edges could no longer be paired (tt, band 55, vctrl 0.40 V, `benches/dev/noise_ring.py`).
+With 0.3 fC on the stage nodes and 1.5 fC on vsn, all of one sign in each run, the two kicked runs of the current ring drifted apart by more than a quarter period, and their edges could no longer be paired (tt, band 55, vctrl 0.40 V, `benches/dev/noise_ring.py` (removed, kept in commit e99817f)).
 
 ### Cause
 

@@ -8,7 +8,7 @@ With the load code set from N_int (interpolator load-code note), the sign-off ru
 
 A cell interpolates correctly when its integrating load, over its drive, is a fixed share of the period. The ring sets its period the same way, with its band capacitance over its own drive. So the load that the interpolator needs follows the ring's capacitance, which the band code gives: a lower band holds more capacitance, and the ring needs a lower band both at a lower frequency and on faster devices.
 
-The load was scanned on one quadrant without mismatch (`benches/dev/pidtc_loadscan.py`, a scan of the quadrant design that was removed with it, schematic, taps 0 to 8 at the band and vctrl that the bench finds). A load of u adds u times the switched load of one code step (1.6, 1.4 and 0.45 fF, the earlier step) to the earlier code 0 loads (1.5, 0.4 and 0.15 fF) as fixed capacitors. These scans ran at ngspice's default charge tolerance, so each step carries up to about 0.9 ps of numerical error at 5.0 GHz (CPU and accuracy note of the pidtc bench). The worst step off T/32 was:
+The load was scanned on one quadrant without mismatch (`benches/dev/pidtc_loadscan.py` (removed, kept in commit e8ba2e1), a scan of the quadrant design that was removed with it, schematic, taps 0 to 8 at the band and vctrl that the bench finds). A load of u adds u times the switched load of one code step (1.6, 1.4 and 0.45 fF, the earlier step) to the earlier code 0 loads (1.5, 0.4 and 0.15 fF) as fixed capacitors. These scans ran at ngspice's default charge tolerance, so each step carries up to about 0.9 ps of numerical error at 5.0 GHz (CPU and accuracy note of the pidtc bench). The worst step off T/32 was:
 
 | Corner, frequency | Band | u = -0.25 | 0 | 0.5 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The best u falls with the band, close to u = 0.17 (56 - band), over every corner
 
 ## Result
 
-One quadrant without mismatch at 3.5 GHz (`benches/dev/pidtc_quadrant.py`, a scan of the quadrant design that was removed with it, schematic, at the band's code, default charge tolerance) gives a worst step of 17.8 % at tt (code 1), 33.1 % at ss (code 0) and 27.4 % at ff (code 3).
+One quadrant without mismatch at 3.5 GHz (`benches/dev/pidtc_quadrant.py` (removed, kept in commit e8ba2e1), a scan of the quadrant design that was removed with it, schematic, at the band's code, default charge tolerance) gives a worst step of 17.8 % at tt (code 1), 33.1 % at ss (code 0) and 27.4 % at ff (code 3).
 
 The pidtc bench (schematic, one seed a run, every sweep at a charge tolerance of 1e-16 C):
 

@@ -26,7 +26,7 @@ Every transient of the bench runs at its largest time step most of the time (95 
 - A bench that had to start one run from rest starts its later runs from rest at once, without the failing operating point first.
 - Every run prints its own CPU time.
 
-Other savings were tried and dropped (`benches/dev/pidtc_stepcheck.py`, schematic, no mismatch):
+Other savings were tried and dropped (`benches/dev/pidtc_stepcheck.py` (removed, kept in commit e99817f), schematic, no mismatch):
 
 | Trial | Result |
 |---|---|

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the first interpolator each stage had two cells, one with the code mux on its lagging input and one with the mux on its leading input. On the tap sweep at tt and 4.797 GHz (`benches/dev/pidtc_taps.py`, schematic), the spacing from a to b came out at 43 ps instead of T/4 = 52 ps at quadrant 0, and the INL was 5.1 ps with steps from 3.0 to 10.7 ps.
+In the first interpolator each stage had two cells, one with the code mux on its lagging input and one with the mux on its leading input. On the tap sweep at tt and 4.797 GHz (`benches/dev/pidtc_taps.py` (removed, kept in commit e99817f), schematic), the spacing from a to b came out at 43 ps instead of T/4 = 52 ps at quadrant 0, and the INL was 5.1 ps with steps from 3.0 to 10.7 ps.
 
 ## Cause
 

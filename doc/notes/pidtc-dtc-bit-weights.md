@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With binary capacitors (0.1 fF to 3.2 fF), the DTC code sweep at tt (`benches/dev/pidtc_dtc.py`, schematic) was monotonic, but each bit added 2.2 to 2.5 times the delay of the bit below. The step from code 31 to 32 was 1.31 ps against an LSB of 0.22 ps, and the end-point INL was 3.9 LSB (0.87 ps).
+With binary capacitors (0.1 fF to 3.2 fF), the DTC code sweep at tt (`benches/dev/pidtc_dtc.py` (removed, kept in commit e99817f), schematic) was monotonic, but each bit added 2.2 to 2.5 times the delay of the bit below. The step from code 31 to 32 was 1.31 ps against an LSB of 0.22 ps, and the end-point INL was 3.9 LSB (0.87 ps).
 
 ## Cause
 

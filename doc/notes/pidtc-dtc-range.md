@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The DTC must span the largest interpolator step that is left at ff, which is about 12.5 ps at 2.5 GHz and more where a step runs long. The first DTC spanned 8.1 ps at ff and -40 C on its own code sweep (`benches/dev/pidtc_dtc.py`, schematic), and 7.7 ps in the pidtc DTC sweep at ff with seed 1 (reference buffer, DTC, sampler timing and sampler, schematic).
+The DTC must span the largest interpolator step that is left at ff, which is about 12.5 ps at 2.5 GHz and more where a step runs long. The first DTC spanned 8.1 ps at ff and -40 C on its own code sweep (`benches/dev/pidtc_dtc.py` (removed, kept in commit e99817f), schematic), and 7.7 ps in the pidtc DTC sweep at ff with seed 1 (reference buffer, DTC, sampler timing and sampler, schematic).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the sign-off run of the pidtc bench at ff (-40 C), seeds 5, 6 and 7 stopped in the band search with a time step too small, and so gave no figure for any row. The ring-only search deck at ff with seed 5 (`benches/dev/pidtc_search.py ff 5`, schematic) fails in every one of its transients with "Timestep too small; initial timepoint: trouble with node vctrl". The operating point converges after dynamic gmin stepping, so the failure is at the first step out of it. Neither a charge tolerance of 1e-16 C, nor gear in place of trap, nor vctrl held by `.ic` gets the run through.
+In the sign-off run of the pidtc bench at ff (-40 C), seeds 5, 6 and 7 stopped in the band search with a time step too small, and so gave no figure for any row. The ring-only search deck at ff with seed 5 (`benches/dev/pidtc_search.py ff 5` (removed, kept in commit e99817f), schematic) fails in every one of its transients with "Timestep too small; initial timepoint: trouble with node vctrl". The operating point converges after dynamic gmin stepping, so the failure is at the first step out of it. Neither a charge tolerance of 1e-16 C, nor gear in place of trap, nor vctrl held by `.ic` gets the run through.
 
 ## Cause
 

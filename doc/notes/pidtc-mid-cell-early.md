@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the load fixed, the tap sweep at tt and 4.797 GHz (`benches/dev/pidtc_taps.py`, schematic) still put the first stage's mid output at 0.28 of the spacing from a to b instead of 0.5. The steps of one quadrant ran from 4.8 to 10.7 ps, and the INL was 5 ps.
+With the load fixed, the tap sweep at tt and 4.797 GHz (`benches/dev/pidtc_taps.py` (removed, kept in commit e99817f), schematic) still put the first stage's mid output at 0.28 of the spacing from a to b instead of 0.5. The steps of one quadrant ran from 4.8 to 10.7 ps, and the INL was 5 ps.
 
 ## Cause
 

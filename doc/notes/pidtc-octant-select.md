@@ -25,7 +25,7 @@ Every ring phase now drives the mux, so the top level must load p1, p3, p5 and p
 
 ## Scans without mismatch
 
-The first two octants (taps 0 to 8, `benches/dev/pidtc_octant.py`, schematic, no mismatch, tt at 25 C, ss_wire2x at 125 C, ff at -40 C), worst step off T/32. The factor m scales every tap load.
+The first two octants (taps 0 to 8, `benches/dev/pidtc_octant.py` (removed, kept in commit e99817f), schematic, no mismatch, tt at 25 C, ss_wire2x at 125 C, ff at -40 C), worst step off T/32. The factor m scales every tap load.
 
 | Design | tt, 5.0 GHz | ss_wire2x, 5.0 GHz | ff, 2.5 GHz |
 |---|---|---|---|

@@ -27,7 +27,7 @@ The output nodes xn and xp are parked between pulses on vpark, the middle of the
 | ff, -40 C | 0.268 V | not run | +1.6 mV |
 | ff, -40 C | 0.367 V | not run | +0.6 mV |
 
-Both pair drains sit at 0.270 V at ss (0.282 V at tt, 0.291 V at ff). The DC runs are `benches/dev/pump_stacks.py`.
+Both pair drains sit at 0.270 V at ss (0.282 V at tt, 0.291 V at ff). The DC runs are `benches/dev/pump_stacks.py` (removed, kept in commit e99817f).
 
 ## What the loop sees
 

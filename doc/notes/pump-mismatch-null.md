@@ -19,7 +19,7 @@ The pump keeps its topology (a PMOS pair folded into a source and a sink, parked
 | mirrors | 2 fins, stacked pairs | side a and its fold 2 x 16 fins, side b, sink, source and its diode 4 x 4 fins, each over 270 kOhm |
 | I/gm | about 0.28 V | about 0.11 V |
 
-Every mirror drops about 0.1 V on its source resistor, several times its own 1/gm, so the mirror ratios are set by ideal resistors and only part of the device mismatch reaches the null. The input pair runs in weak inversion, where gm per ampere is highest, which keeps I/gm low. Its gm is then I/(n·kT/q), and the bias core in weak inversion sets I to n·(kT/q)·ln 8 over its resistor, so gm times the filter resistor holds over corners. gm is set by Rleg, the one element to re-tune once the new ring is measured. With the pulse held on at tt (mismatch-free, `benches/dev/pump_dc.py` with Rleg changed), 1/gm is about 110 kOhm plus 1.13 Rleg.
+Every mirror drops about 0.1 V on its source resistor, several times its own 1/gm, so the mirror ratios are set by ideal resistors and only part of the device mismatch reaches the null. The input pair runs in weak inversion, where gm per ampere is highest, which keeps I/gm low. Its gm is then I/(n·kT/q), and the bias core in weak inversion sets I to n·(kT/q)·ln 8 over its resistor, so gm times the filter resistor holds over corners. gm is set by Rleg, the one element to re-tune once the new ring is measured. With the pulse held on at tt (mismatch-free, `benches/dev/pump_dc.py` (removed, kept in commit e99817f) with Rleg changed), 1/gm is about 110 kOhm plus 1.13 Rleg.
 
 | Rleg | 80 kOhm | 170 kOhm | 300 kOhm | 500 kOhm |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Seeds 2 to 8 hold the null within 30 mV at every corner (28.3 mV at worst, seed 
 | 3 | 8 fins | 2 x 16 fins, outputs 4 x 4 fins | 9.2 mV | over 44 mV |
 | 4 | 16 fins | as 3 | not run | 40 mV |
 
-The DC sweep is `benches/dev/pump_dc.py` (nine copies with the pulse held on, its own seeds), the bench runs are `benches/pump.py`. The pump draws 1.7 uA at tt (1.8 uA at ss, 1.7 uA at ff), and the bias 7.9 uA (6.7 uA at ss, 10.5 uA at ff), most of it in the vmid inverter and the window ladder.
+The DC sweep is `benches/dev/pump_dc.py` (removed, kept in commit e99817f) (nine copies with the pulse held on, its own seeds), the bench runs are `benches/pump.py`. The pump draws 1.7 uA at tt (1.8 uA at ss, 1.7 uA at ff), and the bias 7.9 uA (6.7 uA at ss, 10.5 uA at ff), most of it in the vmid inverter and the window ladder.
 
 Note that the null is measured with vctrl at vdd/2. It moves with vctrl (see the note on the pump null and vctrl).
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first ring drew 0.141 mW at 4.50 GHz in band 55 at tt, too little for its share of the integrated jitter (design review, finding R15). Its gain inside one band also fell apart at the bottom of the vctrl window (finding R16). Run again with the top-level loads of the ring bench (`benches/dev/ring_design.py` on the first-cut sizes, tt, 25 °C, band 55, schematic), the five-point K' over the window was:
+The first ring drew 0.141 mW at 4.50 GHz in band 55 at tt, too little for its share of the integrated jitter (design review, finding R15). Its gain inside one band also fell apart at the bottom of the vctrl window (finding R16). Run again with the top-level loads of the ring bench (`benches/dev/ring_design.py` (removed, kept in commit e99817f) on the first-cut sizes, tt, 25 °C, band 55, schematic), the five-point K' over the window was:
 
 | vctrl (V) | 0.200 | 0.275 | 0.350 | 0.425 | 0.500 |
 |---|---|---|---|---|---|
@@ -20,7 +20,7 @@ The rail is now set by three parts that share the work across the window:
 - The nMOS control stack (4 × 84 fins in series, gate at vctrl) adds gain in the upper half of the window. The long stack keeps its transconductance rising toward the top of the window, where a short device would flatten.
 - A pMOS bleed (2 × 30 fins in series, gate at vctrl, from vdd into vsn) adds gain in the lower half. It is strongly on at 0.2 V and lifts vsn less as vctrl rises, which is the same sense as the nMOS stack. It is off at the top of the window.
 
-The sizes were found by tabulating the ring's frequency and rail current against a forced vsn at each corner and temperature (`benches/dev/ring_table.py`), solving the footer's DC balance against those tables (`benches/dev/ring_footer.py`), and then confirming each candidate with the ring bench.
+The sizes were found by tabulating the ring's frequency and rail current against a forced vsn at each corner and temperature (`benches/dev/ring_table.py` (removed, kept in commit e99817f)), solving the footer's DC balance against those tables (`benches/dev/ring_footer.py` (removed, kept in commit e99817f)), and then confirming each candidate with the ring bench.
 
 For power, every stage device, keeper, band capacitor and switch was scaled by about 12 from the first cut (stage inverters of 2 × 144 fins). The phase buffers keep their 4-fin strength, because their loads are fixed by the mux, the divider, the output buffer and the balance inverters.
 

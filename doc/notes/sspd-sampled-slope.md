@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first sampler put a 4+4 fin transmission gate onto a 10 fF sampling capacitor. In benches/dev/sspd_transfer.sp at tt (schematic), with a 4.8 GHz square wave from a 6-fin buffer, the sample lagged vin by about 25 ps and the held value moved by only 1.06e10 V per second of phase error. The detector-plus-pump gain was 5.8e3 A/s, 0.55 of the 1.05e4 A/s that the loop design takes (gm 4.2 uS, slope 2e10 V/s, 0.5 ns pulse in 4 ns), which would put the crossover at the edge of the loop's gain window.
+The first sampler put a 4+4 fin transmission gate onto a 10 fF sampling capacitor. In benches/dev/sspd_transfer.sp (removed, kept in commit e99817f) at tt (schematic), with a 4.8 GHz square wave from a 6-fin buffer, the sample lagged vin by about 25 ps and the held value moved by only 1.06e10 V per second of phase error. The detector-plus-pump gain was 5.8e3 A/s, 0.55 of the 1.05e4 A/s that the loop design takes (gm 4.2 uS, slope 2e10 V/s, 0.5 ns pulse in 4 ns), which would put the crossover at the edge of the loop's gain window.
 
 ## Cause
 
@@ -14,4 +14,4 @@ The gate was widened to 6+6 fins and Cs cut to 7 fF, with Ch cut to 1.3 fF so th
 
 ## Run
 
-`python3 benches/dev/sspd_corners.py transfer` runs the transfer at tt, ss (125 C) and ff (-40 C) and prints the slope and gain.
+`python3 benches/dev/sspd_corners.py transfer` (removed, kept in commit e99817f) runs the transfer at tt, ss (125 C) and ff (-40 C) and prints the slope and gain.

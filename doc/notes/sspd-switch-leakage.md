@@ -14,4 +14,4 @@ Every off switch that touches vctrl now has both of its terminals inside the vct
 
 ## Run
 
-`python3 benches/dev/sspd_corners.py leak` runs benches/dev/sspd_leak.sp at tt, ss (125 C), ff (-40 C), ss at -40 C and ff at 125 C, and prints the largest leakage of the pump and of the filter over the window.
+`python3 benches/dev/sspd_corners.py leak` (removed, kept in commit e99817f) runs benches/dev/sspd_leak.sp (removed, kept in commit e99817f) at tt, ss (125 C), ff (-40 C), ss at -40 C and ff at 125 C, and prints the largest leakage of the pump and of the filter over the window.

@@ -10,7 +10,7 @@ The search, not the comparator. Every decision of the three stages and of the re
 
 The bench measures each decision's input on the comparator's own nodes, as vs - vhold when the comparator clock crosses mid-supply. It finds the threshold in that measured input, but it centred the next stage's source levels on it, as if the two were the same. The sampler's charge injection and the comparator's start put the measured input 3.4 to 3.8 mV below the source level at ff (about 1.2 mV at tt). The third stage spans ±6 mV in steps of 1.2 mV. The second stage's midpoint lay 3.5 mV below the threshold, which its 8 mV step allows, and the shift from source to comparator added another 3.4 mV, so the third stage ended 0.4 mV short of the threshold. The repeat moved exactly one span, so the threshold fell in the gap between the two runs, and neither run alone held a turn.
 
-The comparator was tested for memory directly with `benches/dev/sspd_history.py`, which runs the bench's own comparator deck with each test level taken once after a decision driven high (60 mV above) and once after one driven low, and then in a rising and a falling sweep. The levels are 1 mV apart, so a history below 1 mV is not resolved.
+The comparator was tested for memory directly with `benches/dev/sspd_history.py` (removed, kept in commit e99817f), which runs the bench's own comparator deck with each test level taken once after a decision driven high (60 mV above) and once after one driven low, and then in a rising and a falling sweep. The levels are 1 mV apart, so a history below 1 mV is not resolved.
 
 | Run (schematic, seed 4) | vhold held through | Chop low, after high / after low | Chop high, after high / after low | Sweeps, rising / falling |
 |---|---|---|---|---|
