@@ -36,6 +36,11 @@ Np10 gupb en vdd vdd pmos_lvt nfin=1
 Nn8 gupb up n2 vss nmos_lvt nfin=1
 Nn9 n2 d1 n3 vss nmos_lvt nfin=1
 Nn10 n3 en vss vss nmos_lvt nfin=1
+* en is static and d1 is low between pulses, so n2 and n3 are held at vdd
+* whenever a device below them is off.
+Np19 n2 d1 vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
+Np20 n3 en vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
+Np22 n2 en vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
 
 * bias, diode at ibias and a copy for the sink
 * 2 fins in series pairs: longer channel for matching and output resistance
@@ -51,12 +56,20 @@ Np15 s1 ibias n7 vdd pmos_lvt nfin=2
 Np16 n7 ibias vdd vdd pmos_lvt nfin=2
 Np17 s2 gupb s1 vdd pmos_lvt nfin=1
 Np18 vctrl gupb s2 vdd pmos_lvt nfin=1
+* s2 would sit between the two off switches
+Nn22 s2 gupb park vss nmos_lvt nfin=1 $ 1 fin: only holds s2 at the park level
 
 * down sink, en twice in the switch stack for the same reason
 Nn13 vctrl dn s3 vss nmos_lvt nfin=1
 Nn14 s3 d1 s4 vss nmos_lvt nfin=1
 Nn15 s4 en s5 vss nmos_lvt nfin=1
 Nn16 s5 en s6 vss nmos_lvt nfin=1
+* With en low s5 would sit between the two off en switches, so it is held at
+* vss. s4 is not held, because a device from s4 to a rail would sink vctrl
+* through dn and d1 while the helper is disabled.
+Np21 enb en vdd vdd pmos_lvt nfin=1
+Nn23 enb en vss vss nmos_lvt nfin=1
+Nn24 s5 enb vss vss nmos_lvt nfin=1 $ 1 fin: only holds the stack node
 Nn17 s6 nd n8 vss nmos_lvt nfin=2
 Nn18 n8 nd vss vss nmos_lvt nfin=2
 
@@ -97,4 +110,5 @@ C27 s6 vss {wire}
 C28 n8 vss {wire}
 C29 park vss {wire}
 C30 n9 vss {wire}
+C31 enb vss {wire}
 .ends fll_pump

@@ -23,6 +23,8 @@ Np3 qb o2 vdd vdd pmos_lvt nfin=1
 Np4 qb q vdd vdd pmos_lvt nfin=1
 Nn3 qb o2 n2 vss nmos_lvt nfin=1
 Nn4 n2 q vss vss nmos_lvt nfin=1
+Np5 n1 qb vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
+Np6 n2 q vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
 
 C1 tail vss {wire}
 C2 d1 vss {wire}
