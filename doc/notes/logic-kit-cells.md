@@ -12,6 +12,8 @@ The kit netlist names its transistors `M0`, `M1` and gives each a width (`W=8.1e
 
 `tools/build_cosim.sh` writes a converted copy of the whole LVT cell library to `build/cosim/asap7sc7p5t_28_L.sp`. Every line that starts with `M` is renamed to start with `N` and loses its `W=` field. Nothing else changes, so the parasitic networks of the cells stay as extracted. The script fails if an `M` line is left.
 
+The extracted networks (resistors below 1 Ohm, coupling capacitors down to 1e-19 F) stop the whole loop on its time step (see the note on stack nodes without a DC path in the loop's clocked cells), so the loop deck holds no kit cell. The code drivers behind the bridges and the PFD's flip-flops are the project's own cells, and the converted copy serves only the development decks that still use kit cells (`benches/dev/cosim_smoke.sp`).
+
 Include the converted copy, not the kit file, in every deck that uses kit cells:
 
 ```
