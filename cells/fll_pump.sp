@@ -67,8 +67,8 @@ Nn16 s5 en s6 vss nmos_lvt nfin=1
 * With en low s5 would sit between the two off en switches, so it is held at
 * vss. s4 is not held, because a device from s4 to a rail would sink vctrl
 * through dn and d1 while the helper is disabled.
-Np21 enb en vdd vdd pmos_lvt nfin=1
-Nn23 enb en vss vss nmos_lvt nfin=1
+Np21 enb en vdd vdd pmos_lvt nfin=1 $ 1 fin: static enable, one gate load
+Nn23 enb en vss vss nmos_lvt nfin=1 $ 1 fin: static enable, one gate load
 Nn24 s5 enb vss vss nmos_lvt nfin=1 $ 1 fin: only holds the stack node
 Nn17 s6 nd n8 vss nmos_lvt nfin=2
 Nn18 n8 nd vss vss nmos_lvt nfin=2

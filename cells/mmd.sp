@@ -116,12 +116,12 @@ Xc1 vdd vss ck1 rst mi1 ratio1 ratio1b ck2 y21 mi0 mmd_cell
 Xc2 vdd vss ck2 rst mi2 ratio2 ratio2b ck3 y22 mi1 mmd_cell
 
 * ratio bits inverted for the swallow stacks
-Np12 ratio0b ratio0 vdd vdd pmos_lvt nfin=1
-Nn12 ratio0b ratio0 vss vss nmos_lvt nfin=1
-Np13 ratio1b ratio1 vdd vdd pmos_lvt nfin=1
-Nn13 ratio1b ratio1 vss vss nmos_lvt nfin=1
-Np14 ratio2b ratio2 vdd vdd pmos_lvt nfin=1
-Nn14 ratio2b ratio2 vss vss nmos_lvt nfin=1
+Np12 ratio0b ratio0 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Nn12 ratio0b ratio0 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Np13 ratio1b ratio1 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Nn13 ratio1b ratio1 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Np14 ratio2b ratio2 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Nn14 ratio2b ratio2 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
 
 * range extension
 * ratio3 is not read: ratio4 low selects 8 to 15 and ratio4 high 16 to 23.

@@ -79,5 +79,5 @@ The whole loop at tt was run by `signoff sim signoff/pll.toml loop --corner tt` 
 
 At 4 ps every variant stops at the same instant, 0.232 to 0.234 ns, long before any code moves, so that stop does not follow from a floating node of these cells. At 3 ps without the shunt the deck as built stops just after the first codes are launched, and with the cells of this note it runs through, with or without the holds on the mux and the plates. The mux and plate holds exist only in that trial copy: a 1-fin pMOS to vdd on each gate's up node driven by its select, a 1-fin nMOS to vss on its down node driven by the inverted select, an nMOS to vss on each decode stack node driven by the literal above it, and 100 MOhm (ring and interpolator plates) or 1 GOhm (DTC plates) to a rail. With the kit's extracted flip-flops the same deck took 20.4 CPU-seconds a simulated nanosecond at 2 ps over 12 ns, and 13.4 with their schematic views, so the project's own cells cost no more than the kit's schematic views.
 
-The DC-path check on the last trial (16 ns, a gate at least 0.05 V beyond its source side counts as on) finds no node of the PFD, the code drivers, sample_timing or the helper pump's NAND that floats for 0.3 ns or more. What it still lists in these cells is the divider's TSPC nodes during its reset (up to 5.4 ns from the start) and for at most one phase of the slowest stage's clock (1.5 ns), the helper pump's s3 and s4 (between 0 and 0.42 V, never past a rail), the dynamic outputs y2 of the divider's second and third 2/3 cells, which undershoot to -0.13 V while they hold, and the losing input node of each vctrl_mon comparator, which its clock edge lifts 49 mV above vdd for the 2 ns of every decision. The last one is not mended yet. Outside these cells it lists the sampler's hold nodes, which hold by design, and the nodes noted above. At the 4 ps stop the ring stage nodes between the stacked pMOS (pa and pb, up to 0.84 V) and the interpolator taps' up nodes (0.77 V) sat above vdd, both of them pMOS stack nodes whose devices are both off for part of every cycle.
+The DC-path check on the last trial (16 ns, a gate at least 0.05 V beyond its source side counts as on) finds no node of the PFD, the code drivers, sample_timing or the helper pump's NAND that floats for 0.3 ns or more. What it still lists in these cells is the divider's TSPC nodes during its reset (up to 5.4 ns from the start) and for at most one phase of the slowest stage's clock (1.5 ns), the helper pump's s3 and s4 (between 0 and 0.42 V, never past a rail), the dynamic outputs y2 of the divider's second and third 2/3 cells, which undershoot to -0.13 V while they hold, and the losing input node of each vctrl_mon comparator, which its clock edge lifts 49 mV above vdd for the 2 ns of every decision. That last node floats only because the loop deck starts vlo and vhi at 0 V and their ladder (0.5 pF on each tap) takes tens of nanoseconds to reach 0.2 and 0.5 V, so the input device on vlo is still off. With vlo at its level that device conducts, and the node is driven. The loop bench should start vlo and vhi at their levels, as it does vmid. Outside these cells it lists the sampler's hold nodes, which hold by design, and the nodes noted above. At the 4 ps stop the ring stage nodes between the stacked pMOS (pa and pb, up to 0.84 V) and the interpolator taps' up nodes (0.77 V) sat above vdd, both of them pMOS stack nodes whose devices are both off for part of every cycle.
 
