@@ -16,6 +16,9 @@ JITTER_CORNERS = ["tt"]
 SETTLE_CYCLES = 1500
 BAND_LOW, BAND_HIGH = 1e4, 1e8
 
+# Sources made by transistors, which the raised jitter scales
+DEVICE_SOURCES = ("ring", "sampler and pump", "interpolator and DTC", "reference buffer and clock")
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -31,10 +34,38 @@ def report_fit(fitted):
              f"hold share {detector.hold:.3f}, charge {low * 1e15:.3f} to {high * 1e15:.3f} fC, "
              f"pulse {detector.pulse_width * 1e9:.3f} ns from {detector.pulse_start * 1e9:.3f} ns, vmid {detector.vmid:.4f} V")
     progress(f"  filter: R1 {loop_filter.r1 / 1e3:.2f} kOhm, C1 {loop_filter.c1 * 1e12:.2f} pF, C2 {loop_filter.c2 * 1e12:.3f} pF")
+    if fll is None:
+        progress("  helper pump: not fitted, as no figure of this bench uses it")
+        return
     lead, lag = fll.dead_zone()
     progress(f"  helper pump: dead zone {lead * 1e9:.3f} ns lead, {lag * 1e9:.3f} ns lag, "
              f"{fll.current() * 1e6:.2f} uA beyond it, escape beyond {fll.escape_lead * 1e9:.3f} ns lead and "
              f"{fll.escape_lag * 1e9:.3f} ns lag")
+
+
+def code_tables(settings, fitted, shared):
+    """Tap delays at the channel with the ring where the model's fit sets it, and the DTC delays once a run."""
+    from wachi import pidtc
+
+    frequency = fitted.channel_n * model.F_REF
+    setting = (fitted.ring.band, round(fitted.lock_vctrl(), 4))
+    progress(f"interpolator taps at {frequency / 1e9:.5f} GHz, band {setting[0]} at {setting[1]:.4f} V from the ring fit")
+    taps, period = pidtc.tap_delays(settings, settings.folder, frequency, setting=setting,
+                                    log=lambda text: progress(f"pidtc: {text}"))
+    progress(f"  taps measured at {1 / period / 1e9:.5f} GHz")
+    if abs(period * frequency - 1) > 0.02:
+        raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency / 1e9:.4f} GHz")
+    if "dtc" not in shared:
+        progress("DTC delays")
+        shared["dtc"] = np.asarray(pidtc.dtc_delays(settings, settings.folder), dtype=float)
+    return np.asarray(taps, dtype=float), shared["dtc"]
+
+
+def fit(settings, channel, shared):
+    """The model fitted at the channel, its tables taken at the ring setting of its own fit."""
+    fitted = model.fit(settings, settings.folder, channel, shared)
+    fitted.table_source = lambda: code_tables(settings, fitted, shared)
+    return fitted
 
 
 def pattern_run(fitted, cycles):
@@ -50,7 +81,7 @@ def pattern_period(fraction):
 
 
 def fractional_spur(settings, shared):
-    fitted = model.fit(settings, settings.folder, SPUR_CHANNEL, shared)
+    fitted = fit(settings, SPUR_CHANNEL, shared)
     progress(f"channel N = {SPUR_CHANNEL} ({SPUR_CHANNEL * model.F_REF / 1e9:.4f} GHz), fractional spur")
     report_fit(fitted)
     period = pattern_period(fitted.fraction)
@@ -64,7 +95,7 @@ def jitter(settings, shared):
     """Integrated jitter with phase noise by source (model and estimates), and its table in the run folder."""
     from wachi import phase_noise
 
-    fitted = model.fit(settings, settings.folder, JITTER_CHANNEL, shared)
+    fitted = fit(settings, JITTER_CHANNEL, shared)
     carrier = fitted.channel_n * model.F_REF
     progress(f"channel N = 19.1875 + 2^-12 ({carrier / 1e9:.6f} GHz), jitter")
     report_fit(fitted)
@@ -105,7 +136,7 @@ def jitter(settings, shared):
         failures.append(f"ring noise: {error}")
         progress(f"  FAILED: ring noise: {error}")
     else:
-        ring_offsets, ring_s_phi = (ring["offsets_hz"], ring["s_phi"]) if isinstance(ring, dict) else ring
+        ring_offsets, ring_s_phi = ring["offsets_hz"], ring["s_phi"]
         ring_open = np.exp(np.interp(np.log(offsets), np.log(ring_offsets), np.log(ring_s_phi)))
         sources["ring"] = ring_open * error_transfer
 
@@ -126,7 +157,7 @@ def jitter(settings, shared):
     if loop is not None:
         timing = loop["sources_s2_per_hz"] if isinstance(loop, dict) and "sources_s2_per_hz" in loop else loop
         groups = {"sampler and pump": ("sampler", "pump"), "interpolator and DTC": ("interpolator", "phase_buffers", "dtc"),
-                  "reference": ("reference_buffer", "sampling_clock")}
+                  "reference buffer and clock": ("reference_buffer", "sampling_clock")}
         if unknown := set(timing) - {name for names in groups.values() for name in names}:
             raise RuntimeError(f"loop noise sources {sorted(unknown)} belong to no group")
         for group, names in groups.items():
@@ -134,8 +165,7 @@ def jitter(settings, shared):
             sources[group] = omega ** 2 * density * through
 
     # Reference oscillator, as assumed in wachi.phase_noise, scaled to the output
-    reference = phase_noise.reference_s_phi(offsets) * fitted.channel_n ** 2 * through
-    sources["reference"] = sources.get("reference", 0) + reference
+    sources["reference oscillator"] = phase_noise.reference_s_phi(offsets) * fitted.channel_n ** 2 * through
 
     # Integrate and tabulate
     total = np.zeros_like(offsets)
@@ -161,20 +191,38 @@ def jitter(settings, shared):
              "with BSIM-CMG's default noise parameters; the ASAP7 cards set none")
     if failures:
         raise RuntimeError("jitter not given: " + "; ".join(failures))
+
+    # Every transistor source raised by 5 dB. The filter resistor is ideal and
+    # its 4kTR does not depend on the device cards, so it is kept, as are the
+    # assumed crystal and the fractional pattern, which is not noise.
+    raised = phase_noise.raised_sources(sources, DEVICE_SOURCES)
+    raised_part = phase_noise.integrate_jitter(offsets, sum(raised.values()), carrier, BAND_LOW, BAND_HIGH)
+    progress(f"  random jitter with every device's noise {phase_noise.DEVICE_NOISE_RAISE_DB:+.0f} dB "
+             f"({', '.join(DEVICE_SOURCES)}): {raised_part * 1e12:.3f} ps rms (estimate)")
+
+    # Ring's figure of merit in its 1/f^2 region
+    fom = phase_noise.ring_figure_of_merit(ring, phase_noise.FOM_OFFSET)
+    progress(f"  ring: L(1 MHz) {ring['l_1mhz_dbc']:.2f} dBc/Hz, {ring['ring_power_mw']:.3f} mW, "
+             f"{ring['frequency_hz'] / 1e9:.4f} GHz, flicker corner {ring['flicker_corner_hz'] / 1e3:.0f} kHz; "
+             f"figure of merit {fom:.2f} dBc/Hz at {phase_noise.FOM_OFFSET / 1e6:g} MHz (estimate)")
+
     progress(f"  jitter from the fractional pattern: {pattern_rms * 1e12:.3f} ps rms (model, deterministic)")
-    return float(np.sqrt(random_part ** 2 + pattern_rms ** 2))
+    return (float(np.sqrt(random_part ** 2 + pattern_rms ** 2)), float(np.sqrt(raised_part ** 2 + pattern_rms ** 2)), fom)
 
 
 def main():
     settings = characterise.settings_from_environment()
     progress(f"corner {settings.corner}, {settings.temp:g} C, vdd {settings.vdd:.3f} V, rscale {settings.rscale}, "
              f"cscale {settings.cscale}, wire {settings.wire:.3g} F")
-    shared = {}
     failures = []
+
+    # No figure here depends on the helper pump, so its sweep is left out.
+    # The cold start will need it back in this bench.
+    shared = {"fll": None}
 
     # Bandwidth and peaking, linearised about lock
     for channel in CHANNELS:
-        fitted = model.fit(settings, settings.folder, channel, shared)
+        fitted = fit(settings, channel, shared)
         bandwidth, peaking = fitted.bandwidth_and_peaking()
         progress(f"channel N = {channel} ({channel * model.F_REF / 1e9:.4f} GHz): bandwidth and peaking "
                  f"from the model linearised about lock")
@@ -189,11 +237,14 @@ def main():
         failures.append(str(error))
         progress(f"FAILED: {error}")
 
-    # Jitter at typical
+    # Jitter at typical, also with the device noise raised, and the ring's figure of merit
     if settings.corner in JITTER_CORNERS:
         try:
-            print(f"jitter_ps = {jitter(settings, shared) * 1e12:.4f}", flush=True)
-        except (RuntimeError, ImportError) as error:
+            nominal, raised, fom = jitter(settings, shared)
+            print(f"jitter_ps = {nominal * 1e12:.4f}", flush=True)
+            print(f"jitter_5db_ps = {raised * 1e12:.4f}", flush=True)
+            print(f"ring_fom_dbc = {fom:.2f}", flush=True)
+        except (RuntimeError, ImportError, ValueError) as error:
             failures.append(str(error))
             progress(f"FAILED: {error}")
 

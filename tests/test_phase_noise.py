@@ -79,6 +79,90 @@ def test_reference_profile_levels():
         phase_noise.reference_s_phi([0.0, 1e6])
 
 
+# Figure of merit and raised device noise
+
+def test_figure_of_merit_known_answer():
+    print("L(1 MHz) -89.8 dBc/Hz at 4.797 GHz and 1.122 mW gives -162.92 dBc/Hz")
+    fom = phase_noise.figure_of_merit_dbc(-89.8, 1e6, 4.797e9, 1.122e-3)
+    assert fom == pytest.approx(-89.8 - 73.6194 + 0.4999, abs=0.01)
+
+    # Twice the power costs 3 dB, twice the carrier at the same L gains 6 dB
+    assert phase_noise.figure_of_merit_dbc(-89.8, 1e6, 4.797e9, 2.244e-3) == pytest.approx(fom + 3.0103, abs=1e-3)
+    assert phase_noise.figure_of_merit_dbc(-89.8, 1e6, 9.594e9, 1.122e-3) == pytest.approx(fom - 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.nan, 1e6, 4.797e9, 1.122e-3),
+    (-89.8, 0.0, 4.797e9, 1.122e-3),
+    (-89.8, 1e6, 0.5e6, 1.122e-3),
+    (-89.8, 1e6, 4.797e9, -1.122e-3),
+    (-89.8, 1e6, 4.797e9, None),
+])
+def test_garbled_figure_of_merit_fails(arguments):
+    print("a missing, negative or non-finite input must raise")
+    with pytest.raises((ValueError, TypeError)):
+        phase_noise.figure_of_merit_dbc(*arguments)
+
+
+def test_ring_figure_of_merit_reads_the_white_region():
+    print("white 1.6e3 rad^2 Hz at 10 MHz, 4.8 GHz and 1 mW: L = -110.97 dBc/Hz, FOM -164.59 dBc/Hz")
+    ring = {"white_coef": 1.6e3, "flicker_coef": 0.0, "frequency_hz": 4.8e9, "ring_power_mw": 1.0}
+    expected = 10 * np.log10(1.6e3 / 1e14 / 2) - 20 * np.log10(480)
+    assert phase_noise.ring_figure_of_merit(ring) == pytest.approx(expected, abs=1e-6)
+    assert expected == pytest.approx(-164.594, abs=1e-3)
+
+    # Taking S_phi for L would read 3 dB high; the power enters in mW
+    assert phase_noise.ring_figure_of_merit(ring | {"ring_power_mw": 2.0}) == pytest.approx(expected + 3.0103, abs=1e-3)
+
+    # Flicker at a tenth of the white part at 10 MHz is the most that is accepted
+    edge = ring | {"flicker_coef": 0.1 * 1.6e3 * 1e7}
+    assert phase_noise.ring_figure_of_merit(edge) == pytest.approx(expected + 10 * np.log10(1.1), abs=1e-6)
+    with pytest.raises(ValueError):
+        phase_noise.ring_figure_of_merit(ring | {"flicker_coef": 0.2 * 1.6e3 * 1e7})
+
+
+def test_garbled_ring_result_fails():
+    print("a ring result with a missing or unusable coefficient must raise")
+    ring = {"white_coef": 1.6e3, "flicker_coef": 4.9e8, "frequency_hz": 4.8e9, "ring_power_mw": 1.1}
+    for broken in ({key: value for key, value in ring.items() if key != "ring_power_mw"},
+                   ring | {"white_coef": 0.0}, ring | {"flicker_coef": np.nan}, ring | {"ring_power_mw": -1.0}):
+        with pytest.raises(ValueError):
+            phase_noise.ring_figure_of_merit(broken)
+
+
+def test_raised_sources_scale_device_noise_only():
+    print("+5 dB is 3.162 times the power on the device sources, the resistor kept, jitter 1.778 times")
+    offsets = grid()
+    sources = {"ring": 1e-2 / offsets ** 2, "filter resistor": np.full(41, 1e-15), "pump": np.full(41, 4e-15)}
+    raised = phase_noise.raised_sources(sources, ["ring", "pump"])
+    assert raised["ring"] == pytest.approx(sources["ring"] * 3.16228, rel=1e-5)
+    assert raised["pump"] == pytest.approx(sources["pump"] * 3.16228, rel=1e-5)
+    assert raised["filter resistor"] == pytest.approx(sources["filter resistor"])
+    assert sources["pump"][0] == 4e-15
+    before = phase_noise.integrate_jitter(offsets, sources["ring"], CARRIER)
+    after = phase_noise.integrate_jitter(offsets, raised["ring"], CARRIER)
+    assert after / before == pytest.approx(1.77828, rel=1e-4)
+
+    # A lowered source would give 0.316 times, not 3.162
+    lowered = phase_noise.raised_sources(sources, ["pump"], -5.0)
+    assert lowered["pump"] == pytest.approx(sources["pump"] / 3.16228, rel=1e-5)
+
+
+def test_garbled_raise_fails():
+    print("an unknown source, no source, a garbled density or raise must raise")
+    sources = {"ring": np.full(41, 1e-12), "pump": np.full(41, 4e-15)}
+    with pytest.raises(ValueError):
+        phase_noise.raised_sources(sources, ["ring", "sampler"])
+    with pytest.raises(ValueError):
+        phase_noise.raised_sources(sources, [])
+    with pytest.raises(ValueError):
+        phase_noise.raised_sources(sources | {"dtc": np.full(41, np.nan)}, ["ring"])
+    with pytest.raises(ValueError):
+        phase_noise.raised_sources(sources | {"dtc": np.array([])}, ["ring"])
+    with pytest.raises(ValueError):
+        phase_noise.raised_sources(sources, ["ring"], np.nan)
+
+
 # Impulse sensitivity sum
 
 def test_constant_sensitivity_gives_known_coefficients():

@@ -27,6 +27,7 @@ class Settings:
     cscale: float = 1.0
     wire: float = 0.15e-15
     runs: list = field(default_factory=list)
+    steps: dict = field(default_factory=dict)
 
     def __getitem__(self, key):
         """Dict-style access, as the other measurement modules read their settings."""
@@ -191,16 +192,22 @@ def run_deck(settings, lines, name):
         settings.runs.append((name, spice.cpu_seconds() - started))
 
 
-def run_stepped(settings, build, steps, name):
+def run_stepped(settings, build, steps, name, memory=None):
     """Run the deck that build(step) makes, at the next maximum step when ngspice stalls on a step too small.
 
     ASAP7 decks stall now and then at one maximum step and run at another, so
     each deck gets a short list of steps to try. Any other failure raises.
+    Decks of one kind share a memory dict, and a deck starts at the step
+    where the last one of its kind ran, so that the points of one fit share
+    their step and a stall is not met again on every point.
     """
-    for index, step in enumerate(steps):
+    memory = {} if memory is None else memory
+    for index in range(memory.get("first", 0), len(steps)):
+        step = steps[index]
         lines, stop = build(step)
         try:
             run_deck(settings, lines, name)
+            memory["first"] = index
             return stop
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
@@ -343,7 +350,8 @@ def ring_frequency(settings, band, vctrl, n_int, expected_hz=4e9):
     name = f"ring_b{band}_v{vctrl * 1e3:.1f}".replace(".", "p")
     stop = round(0.1e-9 + 7.5 / expected_hz, 12)
     for _ in range(2):
-        run_stepped(settings, lambda step: (pll_ring_deck(settings, band, vctrl, n_int, stop, step, name), stop), [2e-12, 1.5e-12, 1e-12], name)
+        run_stepped(settings, lambda step: (pll_ring_deck(settings, band, vctrl, n_int, stop, step, name), stop),
+                    [2e-12, 1.5e-12, 1e-12], name, settings.steps.setdefault("ring", {}))
         wave = spice.read_columns(settings.folder / f"{name}.txt", ["p0", "vctrl"], stop)
         edges = measure.edge_times(wave["time"], wave["p0"], settings.vdd / 2)[2:]
         if edges.size >= 4:
@@ -664,21 +672,27 @@ def bias_vmid(settings):
     return float(found[-1])
 
 
-def run_or_rest(settings, build, steps, name, rest_level=None):
+def run_or_rest(settings, build, steps, name, rest_level=None, memory=None):
     """A run from its operating point, or from rest (uic) when the operating point fails.
 
     build(step, rest) makes the deck; rest is None for the operating point,
-    else the value that rest_level() gives (True when there is none).
+    else the value that rest_level() gives (True when there is none). Runs
+    that share a memory dict share one circuit and one operating point, so
+    once it has failed the later runs start from rest at once.
     """
+    memory = {} if memory is None else memory
+    stepping = memory.setdefault("steps", {})
+    if "rest" in memory:
+        return run_stepped(settings, lambda step: build(step, memory["rest"]), steps, name, stepping)
     try:
-        return run_stepped(settings, lambda step: build(step, None), steps, name)
+        return run_stepped(settings, lambda step: build(step, None), steps, name, stepping)
     except spice.SimulationError as error:
         log = settings.folder / f"{name}.log"
         if not log.is_file() or "operating point could not be simulated" not in log.read_text():
             raise
-        rest = rest_level() if rest_level else True
+        memory["rest"] = rest_level() if rest_level else True
         progress(f"{name}: no operating point ({error}); run again from rest")
-        return run_stepped(settings, lambda step: build(step, rest), steps, name)
+        return run_stepped(settings, lambda step: build(step, memory["rest"]), steps, name, stepping)
 
 
 def detector_cycles(settings, name, stop, cycles):
@@ -832,9 +846,10 @@ def characterise_detector(settings, n_int, frequency_hz, vctrl):
     steps = [3e-12, 2.5e-12, 3.5e-12]
     guess = 0.37e-12
     coarse_errors = [-40, -40, -20, 0, 20, 40]
+    memory = {}
     name = "detector_coarse"
     stop = run_or_rest(settings, lambda step, rest: detector_deck(settings, n_int, frequency_hz, vctrl, [value * 1e-12 for value in coarse_errors],
-                                                                   name, guess, step, rest), steps, name, lambda: bias_vmid(settings))
+                                                                   name, guess, step, rest), steps, name, lambda: bias_vmid(settings), memory)
     coarse = detector_cycles(settings, name, stop, len(coarse_errors))
     offset = float(np.median(coarse["error"][1:] - np.array(coarse_errors[1:]) * 1e-12))
     error, sampled = _curve(coarse["error"][1:], coarse["sampled"][1:], 0.3e-12)
@@ -848,7 +863,7 @@ def characterise_detector(settings, n_int, frequency_hz, vctrl):
     nominal = [-15.0] + list(np.arange(-15.0, 15.1, 2.5))
     errors = [(value * 1e-12 + centre - offset) for value in nominal]
     stop = run_or_rest(settings, lambda step, rest: detector_deck(settings, n_int, frequency_hz, vctrl, errors, name, guess, step, rest),
-                       steps, name, lambda: bias_vmid(settings))
+                       steps, name, lambda: bias_vmid(settings), memory)
     fine = detector_cycles(settings, name, stop, len(errors))
     return fit_detector(coarse, fine, vctrl), {"coarse": coarse, "fine": fine}
 

@@ -23,6 +23,15 @@ REFERENCE_PROFILE = ((1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0),
 
 OFFSET_GRID = np.logspace(4, 8, 41)
 
+# The ring's figure of merit is read at 10 MHz, some 16 to 33 times its
+# flicker corner, so that it measures the 1/f^2 region alone.
+FOM_OFFSET = 10e6
+FOM_FLICKER_SHARE = 0.1
+
+# Raise on every transistor noise source, to cover noise parameters that the
+# ASAP7 cards leave at BSIM-CMG's defaults.
+DEVICE_NOISE_RAISE_DB = 5.0
+
 # Ring state and start, as in the ring bench: stage 0 starts in conflict
 RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
 VSN_START = 0.12
@@ -114,6 +123,56 @@ def reference_s_phi(offsets_hz):
     knots = np.array([point[0] for point in REFERENCE_PROFILE])
     levels = np.array([point[1] for point in REFERENCE_PROFILE])
     return s_phi_from_ssb(np.interp(np.log(offsets), np.log(knots), levels))
+
+
+# Figure of merit and raised device noise
+
+def figure_of_merit_dbc(l_dbc, offset_hz, carrier_hz, power_w):
+    """Oscillator figure of merit L(df) - 20 log10(f0/df) + 10 log10(P/1 mW), in dBc/Hz."""
+    values = np.array([l_dbc, offset_hz, carrier_hz, power_w], dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise ValueError("the figure of merit needs four finite numbers")
+    if not (offset_hz > 0 and carrier_hz > offset_hz and power_w > 0):
+        raise ValueError("need 0 < offset < carrier and a positive power")
+    return float(l_dbc - 20 * np.log10(carrier_hz / offset_hz) + 10 * np.log10(power_w / 1e-3))
+
+
+def ring_figure_of_merit(ring, offset_hz=FOM_OFFSET):
+    """The ring's figure of merit (dBc/Hz) from the result of ring_noise, read at offset_hz.
+
+    The offset must lie in the 1/f^2 region, so the flicker term there must
+    stay below FOM_FLICKER_SHARE of the white term.
+    """
+    missing = [key for key in ("white_coef", "flicker_coef", "frequency_hz", "ring_power_mw") if key not in ring]
+    if missing:
+        raise ValueError(f"ring noise result lacks {', '.join(missing)}")
+    white, flicker = float(ring["white_coef"]), float(ring["flicker_coef"])
+    if not (np.isfinite(white) and white > 0 and np.isfinite(flicker) and flicker >= 0):
+        raise ValueError("the ring's noise coefficients are not usable")
+    if not offset_hz > 0:
+        raise ValueError("the offset must be positive")
+    if flicker / offset_hz > FOM_FLICKER_SHARE * white:
+        raise ValueError(f"{offset_hz / 1e6:g} MHz lies below the ring's 1/f^2 region "
+                         f"(flicker corner {flicker / white / 1e6:.3g} MHz)")
+    level = float(ssb_dbc(s_phi_curve(offset_hz, white, flicker)))
+    return figure_of_merit_dbc(level, offset_hz, float(ring["frequency_hz"]), float(ring["ring_power_mw"]) * 1e-3)
+
+
+def raised_sources(sources, device_sources, raise_db=DEVICE_NOISE_RAISE_DB):
+    """A copy of sources (name: S_phi) with every name in device_sources raised by raise_db in power."""
+    if not np.isfinite(raise_db):
+        raise ValueError("the raise must be a finite number of dB")
+    if unknown := set(device_sources) - set(sources):
+        raise ValueError(f"device sources {sorted(unknown)} are not among the sources")
+    if not device_sources:
+        raise ValueError("no device source to raise")
+    raised = {}
+    for name, density in sources.items():
+        density = np.asarray(density, dtype=float)
+        if density.size == 0 or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise ValueError(f"source {name} is not a noise density")
+        raised[name] = density * 10 ** (raise_db / 10) if name in device_sources else density
+    return raised
 
 
 # Impulse sensitivity and the Hajimiri-Lee sum

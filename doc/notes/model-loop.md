@@ -22,6 +22,10 @@ The state at reference edge k is vctrl and the filter's zero node (V), vhold (V)
 | helper | reference buffer into the PFD, divider edges through kit-sized inverters, fll_pump enabled into a held vctrl | charge against the divider offset, dead zone, escape thresholds |
 | interpolator and DTC | `wachi.pidtc.tap_delays` and `dtc_delays` | 32 tap delays at the channel and 64 DTC delays |
 
+In the model bench the tap table is measured with the ring at the band and lock vctrl of the model's own ring fit for the channel, passed to `tap_delays` as its setting, so that the table belongs to the band that the loop uses and the interpolator bench's own band search is not run again. The frequency that the tap sweep measures is printed, and it must lie within 2 % of the channel. The model bench fits no helper pump, because none of its figures depends on it (the helper acts only while it is enabled, and an escape flag is no figure there). The cold start will need it back.
+
+Runs of one kind in one bench run share what they learn. A ring deck that stops on a time step too small runs again at the next step of its list, and every later ring deck of the run starts at that step, so the points of one band share their step. The sampler and pump decks have one operating point, and once it has failed the fine sweep starts from rest at once.
+
 The ring's loads are taken from the top level's netlist, not from a list, so a change in `cells/pll.sp` reaches the fit. A cell port that the top level does not wire yet (the interpolator's load code) is tied to the load code of the channel, and the bench says so.
 
 The sampler tracks its input afresh every cycle, but the pump's internal nodes remember the previous cycle's vhold after a large step. The coarse sweep (20 ps steps) therefore only places the fine sweep, and the pump's charge is fitted from the fine sweep's 2.5 ps steps. Points closer than 15 mV in vctrl are averaged before the tuning curve is drawn, because the secant search ends close to the target and a slope between two such points would be mostly measurement error. When no other point lies 15 to 37 mV from the lock point, one more run is made about 25 mV from it, towards mid-window, so that K' is local.
@@ -48,3 +52,5 @@ Bandwidth and peaking are taken from the model linearised about lock: the Jacobi
 ## Jitter
 
 The jitter figure is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters, which the ASAP7 cards leave unset. The ring's free-running phase noise (`wachi.phase_noise.ring_noise`) is shaped by 1 − H, the filter resistor's 4kTR reaches the ring through the filter and K' and is shaped by 1 − H, and the in-loop white sources referred to timing at the sampler are shaped by H. The fractional pattern's own contribution is the rms of the tones of the model's time-domain run on the channel between 10 kHz and 100 MHz. The bench writes the phase noise by source to `phase_noise_by_source.txt` in its run folder.
+
+The bench also prints `jitter_5db_ps`, the same jitter with the noise of every transistor source raised by 5 dB (the ring, the sampler and pump, the interpolator and DTC, the reference buffer and sampling clock), and `ring_fom_dbc`, the free-running ring's figure of merit at 10 MHz. The filter resistor, the assumed crystal and the fractional pattern are kept as they are. The note on the phase noise estimate gives the reasons.

@@ -10,6 +10,9 @@ The code is `wachi/phase_noise.py`. The model bench calls it at tt and shapes th
 | `loop_noise(settings, folder, band, vctrl, slope=None)` | the in-loop sources as white timing densities at the sampler, in s^2/Hz |
 | `integrate_jitter(offsets_hz, s_phi, carrier_hz, f_lo=1e4, f_hi=1e8)` | rms jitter in seconds |
 | `reference_s_phi(offsets_hz)` | S_phi of the assumed reference, from `REFERENCE_PROFILE` |
+| `ring_figure_of_merit(ring, offset_hz=FOM_OFFSET)` | the ring's figure of merit in dBc/Hz from a result of `ring_noise` |
+| `figure_of_merit_dbc(l_dbc, offset_hz, carrier_hz, power_w)` | L(df) - 20 log10(f0/df) + 10 log10(P/1 mW) |
+| `raised_sources(sources, device_sources, raise_db=5)` | a copy of a set of S_phi curves with the named ones raised by raise_db in power |
 
 `settings` is the dict of `wachi.spice.environment()`. Both simulating functions raise `SimulationError` when a run fails, a measure is missing or a result is unusable.
 
@@ -43,6 +46,26 @@ For an edge path, every net on the output edge's fan-in (through gates and condu
 The sampled slope should come from the detector's characterisation. Without it the interpolator output's slope at its crossing is used, which leaves out the sampling gate's filtering and reads the sampler and the pump low.
 
 The reference is taken as a clean crystal oscillator at 250 MHz with L(f) of -125 dBc/Hz at 1 kHz, -140 at 10 kHz, -150 at 100 kHz, -155 at 1 MHz and -160 dBc/Hz from 250 MHz on, interpolated on log f (`REFERENCE_PROFILE`).
+
+## Figure of merit and raised device noise
+
+With BSIM-CMG's default noise parameters the ring's estimate lies close to the physical bound of a ring oscillator (about -165 dBc/Hz at 1 mW for long-channel devices), while a pseudo-differential ring with keepers usually lands a few dB above it. The estimate is therefore likely to be optimistic, and the model bench gives two more figures at tt beside `jitter_ps`.
+
+`ring_fom_dbc` is the free-running ring's figure of merit, FOM = L(df) - 20 log10(f0/df) + 10 log10(P/1 mW), with f0 and P the frequency and ring supply power of the pilot run of `ring_noise`. It is read at df = 10 MHz (`FOM_OFFSET`), where the flicker term of the estimate is about 3 % of the white term at tt, so that the figure belongs to the 1/f^2 region. `ring_figure_of_merit` fails when the flicker term at the offset exceeds a tenth of the white term. At 1 MHz the same ring reads about 1 dB higher, the flicker term's share.
+
+`jitter_5db_ps` is the jitter with the noise of every transistor raised by 5 dB (3.16 times in power), so that the jitter row can be checked against device noise that is worse than the cards give. The table below names what is raised.
+
+| Source | Raised by 5 dB | Reason |
+|---|---|---|
+| ring (every device group and band switch) | yes | transistor noise |
+| sampler and pump | yes | the sampler's kT/C is the switch's channel noise, and is raised although an equilibrium kT/C does not depend on the cards |
+| interpolator, phase buffers and DTC | yes | transistor noise, with each node's kT/C |
+| reference buffer and sampling clock | yes | transistor noise, with each node's kT/C |
+| filter resistor | no | an ideal resistor, whose 4kTR does not depend on the device cards |
+| reference oscillator | no | the assumed crystal, outside the IP |
+| fractional pattern | no | deterministic, taken from the model's own run |
+
+Both figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The jitter row (5 ps at tt) must hold at both, and `jitter_5db_ps` has its own row at 5 ps.
 
 ## Results
 
