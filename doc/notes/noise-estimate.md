@@ -67,6 +67,20 @@ With BSIM-CMG's default noise parameters the ring's estimate lies close to the p
 
 Both figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The jitter row (5 ps at tt) must hold at both, and `jitter_5db_ps` has its own row at 5 ps.
 
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt` on commit 9118c30, schematic, N = 19.1875 + 2^-12) gives the following.
+
+| Figure | Value |
+|---|---|
+| ring, band 51 at 0.4172 V | 4.7917 GHz, 1.124 mW, L(1 MHz) -89.86 dBc/Hz, flicker corner 308 kHz |
+| `ring_fom_dbc` at 10 MHz | -164.00 dBc/Hz (-162.96 dBc/Hz at 1 MHz, where flicker adds about 1 dB) |
+| random jitter | 1.214 ps (ring 0.845, filter resistor 0.682, interpolator and DTC 0.529, sampler and pump 0.104, reference oscillator 0.051, reference buffer and clock 0.029) |
+| random jitter, device noise +5 dB | 1.910 ps |
+| fractional pattern | 0.140 ps |
+| `jitter_ps` | 1.22 ps |
+| `jitter_5db_ps` | 1.91 ps |
+
+The filter resistor, which is not raised, then carries about an eighth of the variance. Both figures meet the 5 ps row with room, and `jitter_5db_ps` also meets the 4 ps stretch.
+
 ## Results
 
 Schematic, tt, 25 C, 0.70 V, no mismatch, unless a row names another corner (ss is 0.665 V with passives at 1.2, ff 0.735 V with passives at 0.8). Every figure is an estimate on BSIM-CMG's default noise parameters.
