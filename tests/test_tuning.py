@@ -135,3 +135,56 @@ def test_operating_point_out_of_reach_fails():
         tuning.operating_point(VCTRL, table, 5.0e9)
     with pytest.raises(ValueError):
         tuning.operating_point(VCTRL, table[:, ::-1], 4.5e9)
+
+
+# Run of bands that the range needs
+
+def ladder(count=10, bottom=1.0e9, ratio=1.2, tuning=1.3):
+    low = bottom * ratio ** np.arange(count)
+    return low, tuning * low
+
+
+def test_span_whole_with_a_neighbour_each_side():
+    # Bands 0 to 9 tune 1.0 to 5.16 GHz at the bottom and 1.3 to 6.71 GHz at the top
+    low, high = ladder()
+    print("ladder low", np.round(low / 1e9, 3), "high", np.round(high / 1e9, 3))
+    # Band 3 tops out at 2.25 GHz and band 4 at 2.70 GHz, so band 3 is the lower neighbour
+    assert tuning.span_growth(low, high, 3, 9) == (False, False)
+    assert tuning.span_growth(low, high, 2, 9) == (False, False)
+    assert tuning.span_growth(low, high, 4, 9) == (True, False)
+    assert tuning.span_growth(low, high, 5, 9) == (True, False)
+    # Band 8 starts at 4.30 GHz and serves, band 9 at 5.16 GHz does not
+    assert tuning.span_growth(low, high, 3, 8) == (False, True)
+    assert tuning.span_growth(low, high, 5, 8) == (True, True)
+
+
+def test_span_at_the_bank_ends():
+    low, high = ladder(bottom=2.6e9, ratio=1.05)
+    assert tuning.span_growth(low, high, 0, 9) == (False, False)
+    assert tuning.span_growth(low, high, 0, 4) == (False, True)
+    assert tuning.span_growth(low, high, 4, 9) == (True, False)
+
+
+def test_span_above_the_range_grows_down():
+    low, high = ladder(bottom=1.0e9, ratio=1.3)
+    assert tuning.span_growth(low, high, 7, 9) == (True, False)
+
+
+def test_span_garbled_fails():
+    low, high = ladder()
+    with pytest.raises(ValueError):
+        tuning.span_growth(low, high, 5, 5)
+    with pytest.raises(ValueError):
+        tuning.span_growth(low, high, 3, 10)
+    with pytest.raises(ValueError):
+        tuning.span_growth(low[::-1], high[::-1], 0, 9)
+    with pytest.raises(ValueError):
+        tuning.span_growth(low, np.where(np.arange(10) == 4, np.nan, high), 2, 8)
+    with pytest.raises(ValueError):
+        tuning.span_growth(high, low, 2, 8)
+    with pytest.raises(ValueError):
+        tuning.span_growth(low, high[:9], 2, 8)
+    with pytest.raises(ValueError):
+        tuning.span_growth(low, high, 2, 8, 5.0e9, 2.5e9)
+    # A band outside the run may be unmeasured
+    assert tuning.span_growth(low, np.where(np.arange(10) == 0, np.nan, high), 1, 9) == (False, False)
