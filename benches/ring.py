@@ -21,7 +21,7 @@ F_TARGET = 4.796875e9
 # because a start at 4 ps stalled in the first half nanosecond.
 STEP = 2e-12
 LARGEST_STEP = 4e-12
-PRINT_STEP = 1e-12
+FIRST_STEP = 1e-12
 STEPS_PER_PERIOD = 50
 RETRY_SHRINK = 0.97
 RETRIES = 3
@@ -151,7 +151,7 @@ def control(runs, stem):
             level = VDD if band >> bit & 1 else 0
             lines.append(f"alter vband{bit} dc={level}")
         lines += [
-            f"tran {PRINT_STEP:.3g} {stop:.4e} 0 {step:.4g} uic",
+            f"tran {FIRST_STEP:.3g} {stop:.4e} 0 {step:.4g} uic",
             f"wrdata {stem}_{index}.txt v(p0) v(xring.vsn) i(vring)",
             "destroy all",
         ]
@@ -299,11 +299,15 @@ def sweep_ends(vctrl_low, vctrl_high):
     above = np.flatnonzero(guess[:, 0] > F_SERVED[1] * GUESS_MARGIN)
     first = int(below[-1]) if below.size else 0
     last = int(above[0]) if above.size else BANDS - 1
-    wanted = set(range(first, last + 1)) | {BANDS - 2}
+    wanted = set(range(first, last + 1)) | {BANDS - 2, BANDS - 1}
 
-    # Run the missing bands at both ends, and grow the run while a side still serves
+    # Run the missing bands at both ends, and grow the run while a side still serves.
+    # Band 63 runs again at the step of its period, because its probe runs at 2 ps
+    # and its points inside the window do not.
+    measured = {0}
     for attempt in range(BANDS // GROWTH + 1):
-        bands = sorted(band for band in wanted if not np.isfinite(frequency[band, 0]))
+        bands = sorted(wanted - measured)
+        measured |= wanted
         progress(f"bands {first} to {last}, running {len(bands)} of them at both ends")
         for point, (vctrl, tag) in enumerate(((vctrl_low, "ring_low"), (vctrl_high, "ring_high"))):
             periods = predicted_periods(frequency[:, point])[bands]
