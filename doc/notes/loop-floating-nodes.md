@@ -65,7 +65,7 @@ Each extra picosecond of phase error adds a picosecond to the leading pulse at e
 
 A DC-path check was run on the transient node voltages. It joins every node to its neighbours through resistors and through each MOSFET whose gate is at least 0.2 V beyond its source side, and lists the nodes that reach no rail or driven net. On the PFD deck above at tt (ref leading by 200 ps, 17 ns) no node of the new cell floats at any time point.
 
-The whole loop at tt was run by `signoff sim signoff/pll.toml loop --corner tt` on the commit that brought in the new PFD and code drivers, with every other cell as before. The model's fit completed, the first alignment run (align0, 16 ns) stopped on its time step at a largest step of 4 ps, and the bench's retry at 3 ps with the 1 TOhm shunt ran it through (divider edges 0.884 ns early, skew 4 VCO periods, held preset 1816 ppm slow). The run was stopped in align1. In that run three of the model's fitting decks (detector_coarse, detector_fine and fll_sweep) found no operating point and were run again from rest. With every cell of this note the same bench found all three operating points at once. Its align0 again stopped at 4 ps and ran through at 3 ps with the shunt, with the same divider offset, skew and preset error. Its align1, started from align0's carried plate levels, stopped at 4 ps, and its retry at 3 ps with the shunt stopped at 6.51 ns after singular-matrix warnings on the bank switch of bit 2 of ring stage a0. No stop in either run named a node of the cells of this note. The retry overwrites align0's log, so the deck was run again by hand, with its start levels, from a copy outside the repository. The table lists these runs, all at tt, schematic, trap.
+The whole loop at tt was run by `signoff sim signoff/pll.toml loop --corner tt` on commit ce8ca0e, which brought in the new PFD and code drivers with every other cell as before. The model's fit completed, the first alignment run (align0, 16 ns) stopped on its time step at a largest step of 4 ps, and the bench's retry at 3 ps with the 1 TOhm shunt ran it through (divider edges 0.884 ns early, skew 4 VCO periods, held preset 1816 ppm slow). The run was stopped in align1. In that run three of the model's fitting decks (detector_coarse, detector_fine and fll_sweep) found no operating point and were run again from rest. With every cell of this note (commit 8815e74, whose cells are those of 1a40e0b) the same bench found all three operating points at once. Its align0 again stopped at 4 ps and ran through at 3 ps with the shunt, with the same divider offset, skew and preset error. Its align1, started from align0's carried plate levels, stopped at 4 ps, and its retry at 3 ps with the shunt stopped at 6.51 ns after singular-matrix warnings on the bank switch of bit 2 of ring stage a0. No stop in either run named a node of the cells of this note. The retry overwrites align0's log, so the deck was run again by hand, with its start levels, from a copy outside the repository. The table lists these runs, all at tt, schematic, trap, without the shunt. "As built" is the cells of ce8ca0e, "every cell of this note" those of 1a40e0b.
 
 | Deck | Largest step | Result | CPU-seconds a simulated ns |
 |---|---|---|---|
@@ -80,5 +80,5 @@ The whole loop at tt was run by `signoff sim signoff/pll.toml loop --corner tt` 
 
 At 4 ps every variant stops at the same instant, 0.232 to 0.234 ns, long before any code moves, so that stop does not follow from a floating node of these cells. At 3 ps without the shunt the deck as built stops just after the first codes are launched, and with the cells of this note it runs through, with or without the holds on the mux and the plates. The mux and plate holds exist only in that trial copy: a 1-fin pMOS to vdd on each gate's up node driven by its select, a 1-fin nMOS to vss on its down node driven by the inverted select, an nMOS to vss on each decode stack node driven by the literal above it, and 100 MOhm (ring and interpolator plates) or 1 GOhm (DTC plates) to a rail. The CPU time of one deck moved by up to 40% from run to run with the machine's load, so the two 2 ps decks were also run back to back (the second figure of each row): 16.9 and 17.6 CPU-seconds a simulated nanosecond, and both took the same 6158 time points. With the kit's extracted flip-flops the same deck took 20.4 at 2 ps over 12 ns, and 13.4 with their schematic views. The project's cells cost about what the schematic views cost, within that spread, and the added holds about 4%.
 
-The DC-path check on the last trial (16 ns, a gate at least 0.05 V beyond its source side counts as on) finds no node of the PFD, the code drivers, sample_timing or the helper pump's NAND that floats for 0.3 ns or more. What it still lists in these cells is the divider's TSPC nodes during its reset (up to 5.4 ns from the start) and for at most one phase of the slowest stage's clock (1.5 ns), the helper pump's s3 and s4 (between 0 and 0.42 V, never past a rail), the dynamic outputs y2 of the divider's second and third 2/3 cells, which undershoot to -0.13 V while they hold, and the losing input node of each vctrl_mon comparator, which its clock edge lifts 49 mV above vdd for the 2 ns of every decision. That last node floats only because the loop deck starts vlo and vhi at 0 V and their ladder (0.5 pF on each tap) takes tens of nanoseconds to reach 0.2 and 0.5 V, so the input device on vlo is still off. With vlo at its level that device conducts, and the node is driven. The loop bench should start vlo and vhi at their levels, as it does vmid. Outside these cells it lists the sampler's hold nodes, which hold by design, and the nodes noted above. At the 4 ps stop the ring stage nodes between the stacked pMOS (pa and pb, up to 0.84 V) and the interpolator taps' up nodes (0.77 V) sat above vdd, both of them pMOS stack nodes whose devices are both off for part of every cycle.
+The DC-path check on the 3 ps run with every cell of this note and the holds (16 ns, a gate at least 0.05 V beyond its source side counts as on) finds no node of the PFD, the code drivers, sample_timing or the helper pump's NAND that floats for 0.3 ns or more. What it still lists in these cells is the divider's TSPC nodes during its reset (up to 5.4 ns from the start) and for at most one phase of the slowest stage's clock (1.5 ns), the helper pump's s3 and s4 (between 0 and 0.42 V, never past a rail), the dynamic outputs y2 of the divider's second and third 2/3 cells, which undershoot to -0.13 V while they hold, and the losing input node of each vctrl_mon comparator, which its clock edge lifts 49 mV above vdd for the 2 ns of every decision. That last node floats only because the loop deck starts vlo and vhi at 0 V and their ladder (0.5 pF on each tap) takes tens of nanoseconds to reach 0.2 and 0.5 V, so the input device on vlo is still off. With vlo at its level that device conducts, and the node is driven. The loop bench should start vlo and vhi at their levels, as it does vmid. Outside these cells it lists the sampler's hold nodes, which hold by design, and the nodes noted above. At the 4 ps stop the ring stage nodes between the stacked pMOS (pa and pb, up to 0.84 V) and the interpolator taps' up nodes (0.77 V) sat above vdd, both of them pMOS stack nodes whose devices are both off for part of every cycle.
 
