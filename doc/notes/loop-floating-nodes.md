@@ -76,7 +76,7 @@ The whole loop at tt was run by `signoff sim signoff/pll.toml loop --corner tt` 
 | every cell of this note | 4 ps | stops at 0.232 ns, "trouble with node ref", no singular matrix | |
 | every cell of this note | 3 ps, 16 ns | runs through, no singular-matrix warning | 15.7 |
 | every cell of this note, mux gates, mux decode and bank plates held | 4 ps | stops at 0.234 ns, "trouble with node ref", no singular matrix | |
-| every cell of this note, mux gates, mux decode and bank plates held | 3 ps, 16 ns | runs through, no singular-matrix warning | 11.6 and 16.1 (two runs, machine load differs) |
+| every cell of this note, mux gates, mux decode and bank plates held | 3 ps, 16 ns | runs through, no singular-matrix warning | 16.1, and 11.6 in an earlier run whose helper pump also held s4 |
 
 At 4 ps every variant stops at the same instant, 0.232 to 0.234 ns, long before any code moves, so that stop does not follow from a floating node of these cells. At 3 ps without the shunt the deck as built stops just after the first codes are launched, and with the cells of this note it runs through, with or without the holds on the mux and the plates. The mux and plate holds exist only in that trial copy: a 1-fin pMOS to vdd on each gate's up node driven by its select, a 1-fin nMOS to vss on its down node driven by the inverted select, an nMOS to vss on each decode stack node driven by the literal above it, and 100 MOhm (ring and interpolator plates) or 1 GOhm (DTC plates) to a rail. The CPU time of one deck moved by up to 40% from run to run with the machine's load, so the two 2 ps decks were also run back to back (the second figure of each row): 16.9 and 17.6 CPU-seconds a simulated nanosecond, and both took the same 6158 time points. With the kit's extracted flip-flops the same deck took 20.4 at 2 ps over 12 ns, and 13.4 with their schematic views. The project's cells cost about what the schematic views cost, within that spread, and the added holds about 4%.
 
