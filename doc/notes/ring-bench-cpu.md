@@ -17,7 +17,7 @@ Every band ran at a largest step of 2 ps, or a two-hundredth of its period below
 
 ## Stalls above 2 ps
 
-Above 2 ps the kit's devices stall now and then with a time step too small, always on vctrl, most often at -40 C. In trial runs of band 1 at ff, -40 C and vctrl 0.2 V (old decks, one band a deck), a largest step of 4 ps ran when the first step was 1 ps and stalled at 0.36 ns when the first step was also 4 ps, and every largest step of 5 ps or more stalled, with trap and with gear. So a run that stops short is repeated at 0.97 of its step up to three times, and only then at 2 ps. A repeat at 2 ps reads the band about 0.1 % faster than its other points, which tilts its K', so it is printed when it happens. In the run at ff and -40 C, 9 of the 51 runs at 0.2 V stalled at 4 ps and one needed 2 ps. Some runs stall in the first 18 ps at every step down to 3.65 ps.
+Above 2 ps the kit's devices stall now and then with a time step too small, always on vctrl, most often at -40 C. In trial runs of band 1 at ff, -40 C and vctrl 0.2 V (old decks, one band a deck), a largest step of 4 ps ran when the first step was 1 ps and stalled at 0.36 ns when the first step was also 4 ps, and every largest step of 5 ps or more stalled, with trap and with gear. So a run that stops short is repeated at 0.97 of its step up to three times, and only then at 2 ps. A repeat at 2 ps reads the band about 0.1 % faster than its other points, which tilts its K', so it is printed when it happens. In the run at ff and -40 C on commit 48d3045, 9 of the 49 runs at 0.2 V and 17 of the 49 at 0.535 V stalled at 4 ps, and 6, 10 and 3 of the 44 at each inner point. One run at 0.535 V and one at the first inner point still stalled at 3.65 ps and ran at 2 ps. Those runs stall in the first 18 ps at every step down to 3.65 ps. At 125 C no run stalled.
 
 A frequency taken from the last period of a shorter run was tried on the waveforms of the old run at ff and -40 C and dropped. At 2.8 periods it moved the worst K' ratio from 1.71 to 1.94, because the last period then sometimes belongs to the start. In the same trial runs of band 1, a largest step of 4.1 ps read the band 0.035 % slow against 2 ps (2.4344 against 2.4352 GHz).
 
