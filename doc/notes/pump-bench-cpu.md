@@ -32,4 +32,4 @@ The line through the settled even cycles gives -0.0123 fC at -12.08 mV, half the
 
 ## Result
 
-The pump bench is unchanged. The run above took 94 s at tt, 4 % over the budget. In the last sign-off run the runs at ff took 3.0 to 6.0 minutes, because the null deck and about one comparator deck in two stall once at 5 ps there (see the note on pump bench stalls). Bringing ff within the budget needs the stalls at the reference edges removed, so that the null deck runs through at 5 ps or above, and that was not done.
+The pump bench is unchanged. The run above took 94 s at tt, 4 % over the budget, and the same run at ss (`--corner ss --at mc_seed=1`, commit 48d3045, whose pump bench is that of e99817f) took 140 s, with null_offset_mv 10.557, gm_ratio 1.0374 and signature_margin_mv 4.784. In the last sign-off run the runs at ff took 3.0 to 6.0 minutes, because the null deck and about one comparator deck in two stall once at 5 ps there (see the note on pump bench stalls). Bringing ff within the budget needs the stalls at the reference edges removed, so that the null deck runs through at 5 ps or above, and that was not done.
