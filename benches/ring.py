@@ -15,21 +15,13 @@ BANDS = 64
 POINTS = 5
 F_SERVED = (2.5e9, 5.0e9)
 F_TARGET = 4.796875e9
-# The largest step is a fiftieth of the band's period, from 2 to 4 ps. The
-# ring's edges last a fixed share of its period, so the step follows it, and
-# the kit's devices stall more often above 4 ps. The first step is 1 ps,
-# because a start at 4 ps stalled in the first half nanosecond.
+# The step is 2 ps in and above the working range, and 200 points a cycle for
+# bands slower than 2.5 GHz, which holds the frequency within 0.05 % and keeps
+# the slow corner inside its CPU budget.
 STEP = 2e-12
-LARGEST_STEP = 4e-12
-FIRST_STEP = 1e-12
-STEPS_PER_PERIOD = 50
-RETRY_SHRINK = 0.97
-RETRIES = 3
-PROBE_STEP = 4e-12
-# A run at the window's ends gets 3.4 periods of its guessed period. Inside the
-# window the period is interpolated from the ends, close enough for 3.1.
+SLOW_PERIOD = 400e-12
+STEPS_PER_PERIOD = 200
 PERIODS = 3.4
-INNER_PERIODS = 3.1
 MARGIN = 50e-12
 SKIP = 1
 COUPLING = 0.85
@@ -42,16 +34,8 @@ COUPLING = 0.85
 RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
 BANK_NODES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
 RAIL_GUESS = 0.2
-# Band 0's probe is long enough for 3.4 periods at tt and 125 C, and doubles
-# where it sees too few edges, as at ss.
-PROBE_STOP = {0: 2.6e-9, BANDS - 1: 1.0e-9}
+PROBE_STOP = {0: 4.5e-9, BANDS - 1: 1.0e-9}
 INNER_PROBE_STOP = 1.0e-9
-# Only the bands that serve the range and one neighbour on each side are run at
-# the window's ends, besides bands 0 and 63 for the range and 62 for the top
-# step. The first run is guessed from the end bands with a margin in
-# frequency, and grows by a few bands while a side still serves.
-GUESS_MARGIN = 1.05
-GROWTH = 4
 POWER_SETTLE = 3
 POWER_PERIODS = 12
 
@@ -151,7 +135,7 @@ def control(runs, stem):
             level = VDD if band >> bit & 1 else 0
             lines.append(f"alter vband{bit} dc={level}")
         lines += [
-            f"tran {FIRST_STEP:.3g} {stop:.4e} 0 {step:.4g} uic",
+            f"tran {step:.4g} {stop:.4e} uic",
             f"wrdata {stem}_{index}.txt v(p0) v(xring.vsn) i(vring)",
             "destroy all",
         ]
@@ -159,15 +143,8 @@ def control(runs, stem):
     return lines
 
 
-def run_deck(vctrl, rail, runs, name, attempt=0):
-    """Run one deck; return (time, p0, rail, supply current) for each run.
-
-    The kit's devices stall now and then at a step above 2 ps (timestep too
-    small, always on vctrl, chiefly at -40 C). A run that stops short is
-    repeated at a step a few percent smaller, which moves the stall without
-    moving the frequency, and only then at 2 ps, which would read the band
-    up to 0.15 % faster than its other points.
-    """
+def run_deck(vctrl, rail, runs, name):
+    """Run one deck; return (time, p0, rail, supply current) for each run."""
     stem = os.path.join(RUN_DIR, name)
     for index in range(len(runs)):
         if os.path.exists(f"{stem}_{index}.txt"):
@@ -181,39 +158,21 @@ def run_deck(vctrl, rail, runs, name, attempt=0):
         fail(f"ngspice exited with {result.returncode}, see {stem}.log")
     with open(stem + ".log") as log:
         text = log.read().lower()
-    for marker in ("simulation interrupted", "no such vector"):
+    for marker in ("aborted", "timestep too small", "simulation interrupted", "no such vector"):
         if marker in text:
             fail(f"'{marker}' in {stem}.log")
 
-    waves, short = [], []
-    for index, (band, stop, step) in enumerate(runs):
+    waves = []
+    for index, (band, stop, _) in enumerate(runs):
         path = f"{stem}_{index}.txt"
-        data = np.loadtxt(path, ndmin=2) if os.path.exists(path) else None
-        if data is not None and data.shape[1] != 4:
+        if not os.path.exists(path):
+            fail(f"no waveform for band {band} in {name}")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 4:
             fail(f"{path} has {data.shape[1]} columns, expected 4")
-        if data is None or data[-1, 0] < stop - 0.1e-12:
-            if step <= STEP:
-                end = f"stopped at {data[-1, 0]:.4g} s" if data is not None else "wrote no waveform"
-                fail(f"band {band} in {name} {end} of {stop:.4g} s")
-            short.append(index)
-            waves.append(None)
-            continue
+        if data[-1, 0] < stop - 0.1e-12:
+            fail(f"band {band} in {name} stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
         waves.append((data[:, 0], data[:, 1], data[:, 2], data[:, 3]))
-    if not short:
-        for marker in ("aborted", "timestep too small"):
-            if marker in text:
-                fail(f"'{marker}' in {stem}.log")
-        return waves
-
-    # Repeat the stalled runs at a slightly smaller step, then at 2 ps
-    last = attempt >= RETRIES
-    steps = [STEP if last else max(STEP, runs[index][2] * RETRY_SHRINK) for index in short]
-    progress(f"{name}: {len(short)} runs stalled on their time step, repeating them at " +
-             ", ".join(f"{step * 1e12:.2f}" for step in steps) + " ps")
-    again = run_deck(vctrl, rail, [(runs[index][0], runs[index][1], step) for index, step in zip(short, steps)],
-                     f"{name}_again{attempt + 1}", attempt + 1)
-    for index, wave in zip(short, again):
-        waves[index] = wave
     return waves
 
 
@@ -231,13 +190,13 @@ def simulate(vctrl, rail, runs, name):
 
 
 def step_for(period):
-    """Largest time step for a band of the given period."""
-    return min(LARGEST_STEP, max(STEP, period / STEPS_PER_PERIOD))
+    """Time step, 2 ps in the working range and 200 points a cycle below it."""
+    return max(STEP, period / STEPS_PER_PERIOD) if period > SLOW_PERIOD else STEP
 
 
-def run_bands(vctrl, rail, bands, periods, tag, length=PERIODS):
-    """Frequency of the given bands at one vctrl, rerunning any band with too few edges or too coarse a step."""
-    runs = [(band, round(length * period + MARGIN, 12), step_for(period)) for band, period in zip(bands, periods)]
+def run_bands(vctrl, rail, bands, periods, tag):
+    """Frequency of the given bands at one vctrl, rerunning any band with too few edges."""
+    runs = [(band, round(PERIODS * period + MARGIN, 12), step_for(period)) for band, period in zip(bands, periods)]
     frequency, _ = simulate(vctrl, rail, runs, f"{tag}_bands")
     retry = [index for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if retry:
@@ -247,80 +206,32 @@ def run_bands(vctrl, rail, bands, periods, tag, length=PERIODS):
     missing = [bands[index] for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if missing:
         fail(f"no frequency for bands {missing} at vctrl {vctrl:.3f} V")
-
-    # Rerun a band that came out faster than its step allows
-    coarse = [index for index in range(len(runs)) if runs[index][2] > 1.2 * step_for(1 / frequency[index])]
-    if coarse:
-        progress(f"vctrl {vctrl:.3f} V, rerunning {len(coarse)} bands at a finer step")
-        finer = [(runs[index][0], round(length / frequency[index] + MARGIN, 12), step_for(1 / frequency[index]))
-                 for index in coarse]
-        frequency[coarse] = simulate(vctrl, rail, finer, f"{tag}_finer")[0]
-        if not np.all(np.isfinite(frequency[coarse])):
-            fail(f"no frequency at the finer step at vctrl {vctrl:.3f} V")
     return frequency
 
 
-def probe_ends(vctrl, tag):
-    """Frequency of bands 0 and 63 at one vctrl, and the rail that band 63 settles to."""
-    found = {}
+def sweep_end(vctrl, tag):
+    """Frequency of every band at one end of the window."""
+    frequency = np.full(BANDS, np.nan)
+
+    # Probe the end bands, doubling the stop time while too few edges are seen
+    rail = RAIL_GUESS
     for band, stop in sorted(PROBE_STOP.items()):
-        step = PROBE_STEP if band == 0 else STEP
         for attempt in range(3):
-            frequency, rails = simulate(vctrl, RAIL_GUESS, [(band, stop, step)], f"{tag}_probe{band}")
-            if np.isfinite(frequency[0]):
+            found, rails = simulate(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
+            frequency[band] = found[0]
+            if np.isfinite(frequency[band]):
                 break
             stop *= 2
         else:
             fail(f"band {band} did not oscillate at vctrl {vctrl:.3f} V")
-        if step > 1.2 * step_for(1 / frequency[0]):
-            fail(f"band {band} at vctrl {vctrl:.3f} V runs at {frequency[0] / 1e9:.3f} GHz, too fast for its probe step")
-        found[band] = frequency[0]
-    return found[0], found[BANDS - 1], rails[0]
+        rail = rails[0]
 
-
-def predicted_periods(frequency):
-    """Period of every band from the measured ones, linear in the band between them."""
-    known = np.flatnonzero(np.isfinite(frequency))
-    return np.interp(np.arange(BANDS), known, 1 / frequency[known])
-
-
-def sweep_ends(vctrl_low, vctrl_high):
-    """Frequency at both ends of the window of the bands that the range needs; returns the table and the run."""
-    frequency = np.full((BANDS, 2), np.nan)
-    rails = [0.0, 0.0]
-    for point, (vctrl, tag) in enumerate(((vctrl_low, "ring_low"), (vctrl_high, "ring_high"))):
-        frequency[0, point], frequency[BANDS - 1, point], rails[point] = probe_ends(vctrl, tag)
-        progress(f"vctrl {vctrl:.3f} V, bands 0 and {BANDS - 1} at {frequency[0, point] / 1e9:.3f} and "
-                 f"{frequency[BANDS - 1, point] / 1e9:.3f} GHz, rail {rails[point]:.3f} V")
-
-    # First guess of the run from the end bands
-    guess = 1 / np.column_stack([predicted_periods(frequency[:, point]) for point in (0, 1)])
-    below = np.flatnonzero(guess[:, 1] < F_SERVED[0] / GUESS_MARGIN)
-    above = np.flatnonzero(guess[:, 0] > F_SERVED[1] * GUESS_MARGIN)
-    first = int(below[-1]) if below.size else 0
-    last = int(above[0]) if above.size else BANDS - 1
-    wanted = set(range(first, last + 1)) | {BANDS - 2, BANDS - 1}
-
-    # Run the missing bands at both ends, and grow the run while a side still serves.
-    # Band 63 runs again at the step of its period, because its probe runs at 2 ps
-    # and its points inside the window do not.
-    measured = {0}
-    for attempt in range(BANDS // GROWTH + 1):
-        bands = sorted(wanted - measured)
-        measured |= wanted
-        progress(f"bands {first} to {last}, running {len(bands)} of them at both ends")
-        for point, (vctrl, tag) in enumerate(((vctrl_low, "ring_low"), (vctrl_high, "ring_high"))):
-            periods = predicted_periods(frequency[:, point])[bands]
-            frequency[bands, point] = run_bands(vctrl, rails[point], bands, periods, f"{tag}{attempt}")
-        try:
-            down, up = tuning.span_growth(frequency[:, 0], frequency[:, 1], first, last, *F_SERVED)
-        except ValueError as error:
-            fail(str(error))
-        if not (down or up):
-            return frequency, first, last
-        first, last = (max(0, first - GROWTH) if down else first), (min(BANDS - 1, last + GROWTH) if up else last)
-        wanted |= set(range(first, last + 1))
-    fail("the run of bands did not close")
+    # Interpolate the period over the switched capacitance
+    inner = np.arange(1, BANDS - 1)
+    periods = 1 / frequency[BANDS - 1] + (1 / frequency[0] - 1 / frequency[BANDS - 1]) * (BANDS - 1 - inner) / (BANDS - 1)
+    progress(f"vctrl {vctrl:.3f} V, {inner.size} inner bands, rail {rail:.3f} V")
+    frequency[inner] = run_bands(vctrl, rail, inner.tolist(), periods, tag)
+    return frequency
 
 
 def sweep_inner(vctrl, bands, periods, tag):
@@ -328,7 +239,7 @@ def sweep_inner(vctrl, bands, periods, tag):
     top = int(np.max(bands))
     _, rails = simulate(vctrl, RAIL_GUESS, [(top, INNER_PROBE_STOP, STEP)], f"{tag}_probe{top}")
     progress(f"vctrl {vctrl:.3f} V, {len(bands)} serving bands, rail {rails[0]:.3f} V")
-    return run_bands(vctrl, rails[0], bands, periods, tag, INNER_PERIODS)
+    return run_bands(vctrl, rails[0], bands, periods, tag)
 
 
 def ring_power(band, vctrl, period):
@@ -362,12 +273,13 @@ def main():
     vctrl = np.linspace(0.2, VDD - 0.2, POINTS)
     frequency = np.full((BANDS, POINTS), np.nan)
 
-    # The bands that the range needs, at both ends of the window
-    frequency[:, [0, -1]], first, last = sweep_ends(vctrl[0], vctrl[-1])
-    overlap = band_overlap_pct(frequency[first:last + 1, 0], frequency[first:last + 1, -1])
+    # Every band at both ends of the window
+    frequency[:, 0] = sweep_end(vctrl[0], "ring_low")
+    frequency[:, -1] = sweep_end(vctrl[-1], "ring_high")
+    overlap = band_overlap_pct(frequency[:, 0], frequency[:, -1])
 
     # Serving bands inside the window
-    serving = first + tuning.serving_bands(frequency[first:last + 1][:, [0, -1]], *F_SERVED)
+    serving = tuning.serving_bands(frequency[:, [0, -1]], *F_SERVED)
     if serving.size == 0:
         fail("no band serves 2.5 to 5.0 GHz")
     low_period, high_period = 1 / frequency[serving, 0], 1 / frequency[serving, -1]
@@ -385,8 +297,7 @@ def main():
     band = int(serving[band])
     kprime = tuning.kprime_per_volt(vctrl, frequency[band])
     write_table(vctrl, frequency, set(serving.tolist()))
-    progress(f"bands {serving[0]} to {serving[-1]} serve the range, bands {first} to {last} give the overlap, "
-             f"worst K' ratio in band {worst}")
+    progress(f"bands {serving[0]} to {serving[-1]} serve the range, worst K' ratio in band {worst}")
 
     # Ring power at the working channel
     progress(f"band {band} at vctrl {working:.4f} V for {F_TARGET / 1e9:.4f} GHz")

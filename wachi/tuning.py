@@ -79,31 +79,3 @@ def operating_point(vctrl, frequency, target):
     middle = np.log(np.sqrt(low[inside] * high[inside]))
     band = int(inside[np.argmin(np.abs(np.log(target) - middle))])
     return band, float(np.interp(target, frequency[band], vctrl))
-
-
-def span_growth(low, high, first, last, f_min=2.5e9, f_max=5.0e9):
-    """Whether a measured run of bands first..last must grow down and up.
-
-    low and high hold every band's frequency at the two ends of the window.
-    Frequency must rise with the band through the run. The run is whole when
-    each side ends at the bank's end or at a band that does not serve
-    f_min to f_max, so that every serving band and both its neighbours are in.
-    Returns (grow_down, grow_up).
-    """
-    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
-    if low.ndim != 1 or low.shape != high.shape:
-        raise ValueError("need one low and one high frequency for every band")
-    if not 0 <= first < last < low.size:
-        raise ValueError(f"run {first} to {last} is not inside 0 to {low.size - 1}")
-    run_low, run_high = low[first:last + 1], high[first:last + 1]
-    if not (np.all(np.isfinite(run_low)) and np.all(np.isfinite(run_high))):
-        raise ValueError("a band of the run is not measured")
-    if np.any(run_low <= 0) or np.any(run_high <= run_low):
-        raise ValueError("every band needs 0 < low < high")
-    if np.any(np.diff(run_low) <= 0) or np.any(np.diff(run_high) <= 0):
-        raise ValueError("frequency does not rise with the band through the run")
-    if not f_max > f_min:
-        raise ValueError("empty frequency range")
-    grow_down = first > 0 and high[first] >= f_min
-    grow_up = last < low.size - 1 and low[last] <= f_max
-    return bool(grow_down), bool(grow_up)

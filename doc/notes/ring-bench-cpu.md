@@ -39,3 +39,7 @@ Every figure that a row reads moved by far less than its margin, except the over
 Other printed figures moved too. Bands run at 4 ps read about 0.1 % slow against 2 ps, while the power run stays at 2 ps, so working_f_ghz at ff and -40 C rose from 4.7998 to 4.8059 GHz. The top step at ss_wire2x and -40 C read 5.07 % against 4.93 % in the earlier note while band 62 ran at its own step and band 63 came from its 2 ps probe, which is why band 63 now runs at its own step too.
 
 The bench is now within its budget of 360 s at tt and ss_wire2x, and still over it at ff, with 472 s at -40 C and 487 s at 125 C. At ff 44 to 51 bands serve the range, so the runs inside the window are the most of any corner, and at -40 C 14 decks of stalled runs were repeated, two of them down to 2 ps. The same code with a guess margin of 1.15 took 350 s at ff and -40 C in an earlier run on a less loaded machine, so the CPU of a run moves by about a quarter with the machine's load. A larger step at 125 C alone, where no run stalled, was not tried.
+
+## Not taken into the bench
+
+The bench keeps every band at both ends of the window, as before, because the overlap row is taken over every pair of adjacent bands, and a bench that runs only the bands near the range would judge fewer pairs than the row names. The changes above are kept in commit d8e1b9d. The ring bench therefore still takes 9 to 12 CPU-minutes a run, over its budget of 6. Its largest step could follow the period on its own, without the band subset, which has not been run.
