@@ -52,10 +52,15 @@ Schematic, `signoff sim signoff/pll.toml model --corner CORNER`, no mismatch see
 | Corner | Before | After | Run after |
 |---|---|---|---|
 | tt | 1606 s (commit e99817f) | 1294 s | commit 9118c30 |
+| ss | 810 s (`.ci/run` on commit 842d3f5) | 652 s | commit 9118c30 |
 | ff | 1350 s (`.ci/run` on commit 842d3f5) | 903 s | working tree on commit e99817f with the helper left out, the tap tables at the model's setting and the shared operating point, before the shared step |
+
+ss_wire2x was not run after the change.
+
+At ss the sampler and pump decks found their operating point and no ring deck stalled. The run spent 408 CPU-s on 18 ring points, 140 on the sampler and pump, 60 on the tap table and 76 on the DTC table, and it meets the budget. Its figures are bandwidth 5.27, 6.77 and 5.93 MHz, peaking 0.83, 0.73 and 0.78 dB and a fractional spur of -44.9 dBc (the tap sweep at 4.72603 GHz for the 4.75391 GHz channel, 0.6 % low), against 5.27 MHz at its lowest and -44.4 dBc in the `.ci/run`.
 
 The run at tt after the change spent 468 CPU-s on its 19 ring points, 201 on the sampler and pump, 200 on two tap tables, 76 on the DTC table, 295 on the ring noise and 40 on the in-loop sources. The ring noise took 212 CPU-s in the run before, on the same decks, which is the machine's scatter.
 
 Bandwidth and peaking did not move at tt (10.29, 11.09 and 10.26 MHz, 0.74, 0.75 and 0.74 dB, before and after) nor at ff against the `.ci/run` (12.32 MHz and 0.95 dB at its worst). The tap tables now belong to the band that the model's ring fit uses, and the figures that rest on them moved. At tt the fractional spur went from -48.6 dBc (band 52 at 0.315 V, from the interpolator bench's search) to -55.5 dBc (band 51 at 0.4033 V, measured at 4.74736 GHz), and the fractional pattern's share of the jitter from 0.164 to 0.140 ps. At ff the spur is -55.5 dBc, against -54.3 dBc in the `.ci/run` on commit 842d3f5. The spur at tt and ff agrees to 0.004 dB, which the tables do not explain by themselves and should be checked with the tables printed.
 
-The bench is still over its budget at both corners. What is left at ff is the ring points (about 576 CPU-s, 107 of them in stalled decks), the sampler and pump (110), the tap table (123) and the DTC table (83). At tt the tables and the noise estimate alone take about 610 CPU-s, so tt cannot meet 12 minutes while the tap sweep, the DTC sweep and the kicked ring runs keep their present length.
+The bench is still over its budget at tt and ff. What is left at ff is the ring points (about 576 CPU-s, 107 of them in stalled decks), the sampler and pump (110), the tap table (123) and the DTC table (83). At tt the tables and the noise estimate alone take about 610 CPU-s, so tt cannot meet 12 minutes while the tap sweep, the DTC sweep and the kicked ring runs keep their present length.
