@@ -57,7 +57,7 @@ Schematic, `signoff sim signoff/pll.toml model --corner CORNER`, no mismatch see
 
 ss_wire2x was not run after the change.
 
-At ss the sampler and pump decks found their operating point and no ring deck stalled. The run spent 408 CPU-s on 18 ring points, 140 on the sampler and pump, 60 on the tap table and 76 on the DTC table, and it meets the budget. Its figures are bandwidth 5.27, 6.77 and 5.93 MHz, peaking 0.83, 0.73 and 0.78 dB and a fractional spur of -44.9 dBc (the tap sweep at 4.72603 GHz for the 4.75391 GHz channel, 0.6 % low), against 5.27 MHz at its lowest and -44.4 dBc in the `.ci/run`.
+At ss the sampler and pump decks found their operating point and no ring deck stalled. The run spent 368 CPU-s on 16 ring points, 140 on the sampler and pump, 60 on the tap table and 76 on the DTC table, and it meets the budget. Its figures are bandwidth 5.27, 6.77 and 5.93 MHz, peaking 0.83, 0.73 and 0.78 dB and a fractional spur of -44.9 dBc (the tap sweep at 4.72603 GHz for the 4.75391 GHz channel, 0.6 % low), against 5.27 MHz at its lowest and -44.4 dBc in the `.ci/run`.
 
 The run at tt after the change spent 468 CPU-s on its 19 ring points, 201 on the sampler and pump, 200 on two tap tables, 76 on the DTC table, 295 on the ring noise and 40 on the in-loop sources. The ring noise took 212 CPU-s in the run before, on the same decks, which is the machine's scatter.
 
