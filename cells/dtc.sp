@@ -24,6 +24,20 @@ Nsw2 bottom2 code2 vss vss nmos_lvt nfin=1 $ 1 fin: smallest switch
 Nsw3 bottom3 code3 vss vss nmos_lvt nfin=2 $ 2 fins: scaled with the capacitor
 Nsw4 bottom4 code4 vss vss nmos_lvt nfin=4 $ 4 fins: scaled with the capacitor
 Nsw5 bottom5 code5 vss vss nmos_lvt nfin=8 $ 8 fins: scaled with the capacitor
+
+* open plate hold
+* An open plate is held only by off devices and would take microseconds to
+* settle, so each plate goes to vss, its switch's rail, through a resistor
+* with a time constant of 4 ns against its capacitor. The timed edge lasts
+* tens of ps and sees the plate as floating. The plate then sits where it
+* starts when its switch opens, its low end at vss where the open switch
+* holds it, so its level does not depend on how long the bit has been open.
+Rhold0 bottom0 vss {4e-9/0.17f*rscale}
+Rhold1 bottom1 vss {4e-9/0.28f*rscale}
+Rhold2 bottom2 vss {4e-9/0.54f*rscale}
+Rhold3 bottom3 vss {4e-9/0.83f*rscale}
+Rhold4 bottom4 vss {4e-9/1.57f*rscale}
+Rhold5 bottom5 vss {4e-9/3.03f*rscale}
 Cbottom0 bottom0 vss {wire}
 Cbottom1 bottom1 vss {wire}
 Cbottom2 bottom2 vss {wire}

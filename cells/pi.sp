@@ -1,37 +1,44 @@
-* Weighted phase interpolator
+* Pipelined phase interpolator
 
-.subckt pi_tap vdd vss a b out band0 band1 band2 band3 band4 band5 lead=1 gate=2 lagfins=2 load=0 bank=0
+.subckt pi_cell vdd vss lead lag out band0 band1 band2 band3 band4 band5 fins=1 stack=1 load=0 bank=0 switch=1
 
-* inverter on the leading input
-Npinv out a vdd vdd pmos_lvt nfin={lead} $ set per tap: the leading input's share
-Nninv out a vss vss nmos_lvt nfin={lead} $ set per tap: the leading input's share
+* stacked inverter on the leading input
+Npinv1 pinv lead vdd vdd pmos_lvt nfin={fins} $ set per stage: mismatch over the ramp's slope
+Npinv2 ramp lead pinv vdd pmos_lvt nfin={fins} $ set per stage: two in series halve the current for the same area
+Nninv2 ramp lead ninv vss nmos_lvt nfin={fins} $ set per stage: two in series halve the current for the same area
+Nninv1 ninv lead vss vss nmos_lvt nfin={fins} $ set per stage: mismatch over the ramp's slope
 
 * stacked branch
-* Every pull-up path needs a low and every pull-down path needs a high, so
-* the lagging input only adds drive after a has switched and the two inputs
-* never fight.
-Npgate up a vdd vdd pmos_lvt nfin={gate} $ set per tap: the lagging input's share
-Nplag out b up vdd pmos_lvt nfin={lagfins} $ set per tap: the lagging input's share
-Nnlag out b down vss nmos_lvt nfin={lagfins} $ set per tap: the lagging input's share
-Nngate down a vss vss nmos_lvt nfin={gate} $ set per tap: the lagging input's share
+* Every pull-up path needs lead low and every pull-down path needs lead high,
+* so the lagging input only adds drive after lead has switched and the two
+* inputs never fight. The branch carries the inverter's current, so a mid
+* cell lands halfway once its ramp outlasts the input spacing.
+Npgate up lead vdd vdd pmos_lvt nfin={stack} $ set per stage: centres the mid cell
+Nplag ramp lag up vdd pmos_lvt nfin={stack} $ set per stage: centres the mid cell
+Nnlag ramp lag down vss nmos_lvt nfin={stack} $ set per stage: centres the mid cell
+Nngate down lead vss vss nmos_lvt nfin={stack} $ set per stage: centres the mid cell
 
 * integrating load
-* The output edge must last longer than the input spacing, or tap 1 crosses
-* before b has added its charge, and must end within half a period. The
-* band bank is a scaled copy of the ring's own bank, so the load follows the
+* The ramp must last at least twice the input spacing and end within half a
+* period. The bank copies the ring's own bank, so the load follows the
 * ring's capacitance, and with it the period and the drive of the devices.
-Cload out vss {load*cscale}
-Xbank vdd vss out band0 band1 band2 band3 band4 band5 pi_bank bank={bank}
+Cload ramp vss {load*cscale}
+Xbank vdd vss ramp band0 band1 band2 band3 band4 band5 pi_bank bank={bank} switch={switch}
+
+* restoring inverter
+Nprest out ramp vdd vdd pmos_lvt nfin={fins} $ set per stage: its offset over the ramp's slope
+Nnrest out ramp vss vss nmos_lvt nfin={fins} $ set per stage: its offset over the ramp's slope
+Cpinv pinv vss {wire}
+Cninv ninv vss {wire}
 Cup up vss {wire}
 Cdown down vss {wire}
+Cramp ramp vss {wire}
 Cout out vss {wire}
 .ends
 
-.subckt pi_bank vdd vss node band0 band1 band2 band3 band4 band5 bank=0
+.subckt pi_bank vdd vss node band0 band1 band2 band3 band4 band5 bank=0 switch=1
 
 * ring bank weights
-* The weights are those of the ring's bank over its bit 0, so that the
-* load tracks the ring's capacitance at every band.
 C0 node s0 {1.0*bank*cscale}
 C1 node s1 {2.70*bank*cscale}
 C2 node s2 {5.96*bank*cscale}
@@ -40,12 +47,26 @@ C4 node s4 {24.16*bank*cscale}
 C5 node s5 {50.06*bank*cscale}
 
 * switches to vdd, open when the band bit is high
-N0 vdd band0 s0 vdd pmos_lvt nfin=1 $ 1 fin: smallest switch
-N1 vdd band1 s1 vdd pmos_lvt nfin=1 $ 1 fin: smallest switch
-N2 vdd band2 s2 vdd pmos_lvt nfin=2 $ 2 fins: fins follow the capacitor
-N3 vdd band3 s3 vdd pmos_lvt nfin=4 $ 4 fins: fins follow the capacitor
-N4 vdd band4 s4 vdd pmos_lvt nfin=8 $ 8 fins: fins follow the capacitor
-N5 vdd band5 s5 vdd pmos_lvt nfin=16 $ 16 fins: fins follow the capacitor
+N0 vdd band0 s0 vdd pmos_lvt nfin={switch} $ set per stage: about 2 fins a fF keeps every bit's RC near 2 ps
+N1 vdd band1 s1 vdd pmos_lvt nfin={2*switch} $ fins follow the capacitor
+N2 vdd band2 s2 vdd pmos_lvt nfin={4*switch} $ fins follow the capacitor
+N3 vdd band3 s3 vdd pmos_lvt nfin={8*switch} $ fins follow the capacitor
+N4 vdd band4 s4 vdd pmos_lvt nfin={16*switch} $ fins follow the capacitor
+N5 vdd band5 s5 vdd pmos_lvt nfin={32*switch} $ fins follow the capacitor
+
+* open plate hold
+* An open plate is held only by off devices and would take microseconds to
+* settle, so each plate goes to vdd, its switch's rail, through a resistor
+* with a time constant of 4 ns against its capacitor. That is twenty periods
+* at 5.0 GHz, so the ramp sees the plate as floating, and the plate settles
+* within the first 20 ns of a run, at the level where the open switch holds
+* its peak near vdd. A closed switch leaves the resistor without current.
+Rhold0 s0 vdd {4e-9/(1.0*bank)*rscale}
+Rhold1 s1 vdd {4e-9/(2.70*bank)*rscale}
+Rhold2 s2 vdd {4e-9/(5.96*bank)*rscale}
+Rhold3 s3 vdd {4e-9/(12.05*bank)*rscale}
+Rhold4 s4 vdd {4e-9/(24.16*bank)*rscale}
+Rhold5 s5 vdd {4e-9/(50.06*bank)*rscale}
 Cs0 s0 vss {wire}
 Cs1 s1 vss {wire}
 Cs2 s2 vss {wire}
@@ -54,66 +75,73 @@ Cs4 s4 vss {wire}
 Cs5 s5 vss {wire}
 .ends
 
-.subckt pi_gate vdd vss in out en enb
-Nn in en out vss nmos_lvt nfin=2 $ 2 fins: full swing at ss and 5 GHz, same path for every code
-Np in enb out vdd pmos_lvt nfin=2 $ 2 fins: full swing at ss and 5 GHz, same path for every code
+.subckt pi_gate vdd vss in out en enb fins=1
+Nn in en out vss nmos_lvt nfin={fins} $ set per stage: RC well inside the next stage's spacing
+Np in enb out vdd pmos_lvt nfin={fins} $ set per stage: RC well inside the next stage's spacing
 .ends
 
-.subckt pi_decode vdd vss in1 in2 selb sel
-Npa mid in1 vdd vdd pmos_lvt nfin=1 $ 1 fin: static code
-Npb sel in2 mid vdd pmos_lvt nfin=1 $ 1 fin: static code
-Nna sel in1 vss vss nmos_lvt nfin=1 $ 1 fin: static code
-Nnb sel in2 vss vss nmos_lvt nfin=1 $ 1 fin: static code
-Npi selb sel vdd vdd pmos_lvt nfin=1 $ 1 fin: static code
-Nni selb sel vss vss nmos_lvt nfin=1 $ 1 fin: static code
-Cmid mid vss {wire}
-Csel sel vss {wire}
-Cselb selb vss {wire}
+.subckt pi_stage vdd vss x y sel selb x_next y_next band0 band1 band2 band3 band4 band5 fins=1 stack=1 load=0 bank=0 switch=1 gate=1 yload=1
+
+* end and mid cells
+* Every output comes from the same cell and restoring inverter, and each
+* drives exactly one gate, so the code never shifts a pair.
+Xendx vdd vss x x endx band0 band1 band2 band3 band4 band5 pi_cell fins={fins} stack={stack} load={load} bank={bank} switch={switch}
+Xmidx vdd vss x y midx band0 band1 band2 band3 band4 band5 pi_cell fins={fins} stack={stack} load={load} bank={bank} switch={switch}
+Xmidy vdd vss x y midy band0 band1 band2 band3 band4 band5 pi_cell fins={fins} stack={stack} load={load} bank={bank} switch={switch}
+Xendy vdd vss y y endy band0 band1 band2 band3 band4 band5 pi_cell fins={fins} stack={stack} load={load} bank={bank} switch={switch}
+
+* y load
+* x drives the leading devices of both mid cells and y only their lagging
+* ones, but the ramps that y's devices see run at full drive while y
+* switches, so y carries more Miller charge a device. A gate load with its
+* drains at the rails makes up the rest. Its size is 0.65 of the missing
+* devices: with all of them b ran about 3 ps late at tt and 5.0 GHz, and
+* with none about 5 ps early.
+Npyload vdd y vdd vdd pmos_lvt nfin={yload} $ set per stage: a and b carry the same delay
+Nnyload vss y vss vss nmos_lvt nfin={yload} $ set per stage: a and b carry the same delay
+
+* (end x, mid) when sel is low, (mid, end y) when high
+Xselx0 vdd vss endx x_next selb sel pi_gate fins={gate}
+Xselx1 vdd vss midx x_next sel selb pi_gate fins={gate}
+Xsely0 vdd vss midy y_next selb sel pi_gate fins={gate}
+Xsely1 vdd vss endy y_next sel selb pi_gate fins={gate}
+Cx_next x_next vss {wire}
+Cy_next y_next vss {wire}
 .ends
 
-.subckt pi vdd vss a b code0 code1 band0 band1 band2 band3 band4 band5 out
+.subckt pi vdd vss a b code0 code1 code2 band0 band1 band2 band3 band4 band5 out
 
-* code decode
-Npc0 code0b code0 vdd vdd pmos_lvt nfin=1 $ 1 fin: static code
-Nnc0 code0b code0 vss vss nmos_lvt nfin=1 $ 1 fin: static code
-Npc1 code1b code1 vdd vdd pmos_lvt nfin=1 $ 1 fin: static code
-Nnc1 code1b code1 vss vss nmos_lvt nfin=1 $ 1 fin: static code
-Xdecode0 vdd vss code1 code0 sel0b sel0 pi_decode
-Xdecode1 vdd vss code1 code0b sel1b sel1 pi_decode
-Xdecode2 vdd vss code1b code0 sel2b sel2 pi_decode
-Xdecode3 vdd vss code1b code0b sel3b sel3 pi_decode
+* code complements
+Npc0 code0b code0 vdd vdd pmos_lvt nfin=1 $ 1 fin: two 4-fin gates
+Nnc0 code0b code0 vss vss nmos_lvt nfin=1 $ 1 fin: two 4-fin gates
+Npc1 code1b code1 vdd vdd pmos_lvt nfin=4 $ 4 fins: four 16-fin gates within 50 ps
+Nnc1 code1b code1 vss vss nmos_lvt nfin=4 $ 4 fins: four 16-fin gates within 50 ps
+Npc2 code2b code2 vdd vdd pmos_lvt nfin=12 $ 12 fins: four 48-fin gates within 50 ps
+Nnc2 code2b code2 vss vss nmos_lvt nfin=12 $ 12 fins: four 48-fin gates within 50 ps
 Ccode0b code0b vss {wire}
 Ccode1b code1b vss {wire}
+Ccode2b code2b vss {wire}
 
-* taps a quarter of the octant apart
-* Tap k has 4-k units on a alone and k units on a and b together, so every
-* tap has the same drive once b has switched and lags tap 0 by k/4 of the
-* spacing. A unit is a 1-fin inverter or a 2+2 fin stack. Tap 0 takes its
-* fourth unit as a stack on a, so that every tap has a stack.
-Xtap0 vdd vss a a tap0 band0 band1 band2 band3 band4 band5 pi_tap lead=3 gate=2 lagfins=2 load=1.9f bank=0.18f
-Xtap1 vdd vss a b tap1 band0 band1 band2 band3 band4 band5 pi_tap lead=3 gate=2 lagfins=2 load=1.9f bank=0.18f
-Xtap2 vdd vss a b tap2 band0 band1 band2 band3 band4 band5 pi_tap lead=2 gate=4 lagfins=4 load=1.9f bank=0.18f
-Xtap3 vdd vss a b tap3 band0 band1 band2 band3 band4 band5 pi_tap lead=1 gate=6 lagfins=6 load=1.9f bank=0.18f
+* first two stages
+* Each stage's load per fin halves with its input spacing, so every ramp
+* lasts about twice the spacing that it splits.
+Xstage1 vdd vss a b code2 code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=84 load=100f bank=5f switch=10 gate=48 yload=192
+Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.44f switch=1 gate=16 yload=47
 
-* b dummy load
-* a drives 50 fins of gate and b 24, because tap 0 takes a on both inputs.
-* The dummy is smaller than the difference because its own output is light
-* and switches early, which adds Miller charge. With 13 fins b ran 1 ps late
-* at tt and 5.0 GHz.
-Npdummy dummy b vdd vdd pmos_lvt nfin=10 $ 10 fins: b carries the gate load that a does
-Nndummy dummy b vss vss nmos_lvt nfin=10 $ 10 fins: b carries the gate load that a does
-Cdummy dummy vss {wire}
-
-* tap select
-Xsel0 vdd vss tap0 x sel0 sel0b pi_gate
-Xsel1 vdd vss tap1 x sel1 sel1b pi_gate
-Xsel2 vdd vss tap2 x sel2 sel2b pi_gate
-Xsel3 vdd vss tap3 x sel3 sel3b pi_gate
-Cx x vss {wire}
+* last stage passes one edge
+* End y and a gate load give y2 the load of x2, as in the other stages.
+Xendx vdd vss x2 x2 endx band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
+Xmid vdd vss x2 y2 mid band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
+Xendy vdd vss y2 y2 endy band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
+Npyload vdd y2 vdd vdd pmos_lvt nfin=8 $ 0.65 of the mid cell's leading devices less its ramp device
+Nnyload vss y2 vss vss nmos_lvt nfin=8 $ 0.65 of the mid cell's leading devices less its ramp device
+Xsel0 vdd vss endx x3 code0b code0 pi_gate fins=4
+Xsel1 vdd vss mid x3 code0 code0b pi_gate fins=4
+Cx3 x3 vss {wire}
 
 * output buffer
-Npbuf1 buf1 x vdd vdd pmos_lvt nfin=2 $ 2 fins: light load on the taps
-Nnbuf1 buf1 x vss vss nmos_lvt nfin=2 $ 2 fins: light load on the taps
+Npbuf1 buf1 x3 vdd vdd pmos_lvt nfin=2 $ 2 fins: light load on the last stage
+Nnbuf1 buf1 x3 vss vss nmos_lvt nfin=2 $ 2 fins: light load on the last stage
 Npbuf2 buf2 buf1 vdd vdd pmos_lvt nfin=3 $ 3 fins: taper of about two
 Nnbuf2 buf2 buf1 vss vss nmos_lvt nfin=3 $ 3 fins: taper of about two
 Npbuf3 out buf2 vdd vdd pmos_lvt nfin=6 $ 6 fins: sampled slope near 2e10 V/s, which keeps the detector linear over +-17 ps

@@ -12,8 +12,8 @@ xtiming vdd vss ref_delayed clk_s clk_h clk_c pulse sample_timing
 
 * oscillator and phase selection
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 pi2 quad0 quad1 phase_a phase_b phase_mux
-xpi vdd vss phase_a phase_b pi0 pi1 band0 band1 band2 band3 band4 band5 phase_out pi
+xmux vdd vss p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux
+xpi vdd vss phase_a phase_b pi0 pi1 pi2 band0 band1 band2 band3 band4 band5 phase_out pi
 
 * sub-sampling loop
 xsspd vdd vss phase_out clk_s clk_h clk_c vhold vmid chop sign sspd
@@ -31,8 +31,9 @@ xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 xout vdd vss p4 clk_out outbuf
 
 * load balance
-* Every phase drives the mux, and p0 also drives the divider and p4 the
-* output buffer, so each other phase carries the same 1-fin inverter.
+* The even phases drive the mux and the odd ones its dummy loads, and p0
+* also drives the divider and p4 the output buffer, so each other phase
+* carries the same 1-fin inverter.
 Nbalance1n balance1 p1 vss vss nmos_lvt nfin=1
 Nbalance1p balance1 p1 vdd vdd pmos_lvt nfin=1
 Cbalance1 balance1 vss {wire}

@@ -134,6 +134,20 @@ N4 vdd band4 s4 vdd pmos_lvt nfin=64
 * 128 fins: fins follow the capacitor
 N5 vdd band5 s5 vdd pmos_lvt nfin=128
 
+* Open plate hold
+* An open plate is held only by off devices and would take microseconds to
+* settle, so each plate goes to vdd, its switch's rail, through a resistor
+* with a time constant of 4 ns against its capacitor. That is twenty periods
+* at 5.0 GHz, so the edges see the plate as floating, and the plate settles
+* within the first 20 ns of a run, at the level where the open switch holds
+* its peak near vdd. A closed switch leaves the resistor without current.
+Rhold0 s0 vdd {4e-9/1.61f*rscale}
+Rhold1 s1 vdd {4e-9/4.34f*rscale}
+Rhold2 s2 vdd {4e-9/9.59f*rscale}
+Rhold3 s3 vdd {4e-9/19.4f*rscale}
+Rhold4 s4 vdd {4e-9/38.9f*rscale}
+Rhold5 s5 vdd {4e-9/80.6f*rscale}
+
 * Wire loads
 Cws0 s0 vss {wire}
 Cws1 s1 vss {wire}
@@ -144,8 +158,9 @@ Cws5 s5 vss {wire}
 .ends ring_bank
 
 .subckt ring_buffer vdd vss in out
-* 4 fins: drives two mux gates and one 1-fin inverter, a light load on the stage node
-Np out in vdd vdd pmos_lvt nfin=4
-* 4 fins: matches the pull-up
-Nn out in vss vss nmos_lvt nfin=4
+* 24 fins: twice the pull-down, which lifts the trip point towards the middle of
+* the node's swing (vsn to vdd), so the phases keep a duty near 50 %
+Np out in vdd vdd pmos_lvt nfin=24
+* 12 fins: 5.8 mV sigma over a stage node near 1.5e10 V/s at ss, about 0.25 ps a phase with the pull-up
+Nn out in vss vss nmos_lvt nfin=12
 .ends ring_buffer

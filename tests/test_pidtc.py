@@ -111,47 +111,102 @@ def test_unwrap_makes_the_taps_rise_through_one_period():
     assert pidtc.unwrap_taps(shifted, period) == pytest.approx(ideal)
 
 
-# Interpolator instance
+# Mux and interpolator instances
 
 def test_interpolator_line_follows_the_port_list():
-    banded = ["vdd", "vss", "a", "b", "code0", "code1"] + [f"band{bit}" for bit in range(6)] + ["out"]
+    banded = ["vdd", "vss", "a", "b", "code0", "code1", "code2"] + [f"band{bit}" for bit in range(6)] + ["out"]
     line = pidtc._pi_line(banded)
     print(line)
-    assert line == "xpi vdd 0 phase_a phase_b code0 code1 band0 band1 band2 band3 band4 band5 phase_out pi"
+    assert line == "xpi vdd 0 phase_a phase_b code0 code1 code2 band0 band1 band2 band3 band4 band5 phase_out pi"
+    swapped = ["vdd", "vss", "a", "b", "code2", "code1", "code0"] + [f"band{bit}" for bit in range(6)] + ["out"]
+    assert pidtc._pi_line(swapped).startswith("xpi vdd 0 phase_a phase_b code2 code1 code0 band0")
 
 
 def test_interpolator_line_refuses_an_unknown_port():
     with pytest.raises(pidtc.spice.SimulationError):
-        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "code2", "out"])
+        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "code2", "load0", "out"])
     with pytest.raises(pidtc.spice.SimulationError):
-        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "load0", "load1", "out"])
+        pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "octant0", "out"])
+
+
+def test_mux_line_follows_the_port_list():
+    ports = ["vdd", "vss"] + [f"p{phase}" for phase in range(8)] + ["quad0", "quad1", "a", "b"]
+    line = pidtc._mux_line(ports)
+    print(line)
+    assert line == "xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 quad0 quad1 phase_a phase_b phase_mux"
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._mux_line(ports[:10] + ["octant0", "quad0", "quad1", "a", "b"])
+
+
+def test_band_plates_start_open_or_closed():
+    netlist = (".subckt ring_bank vdd vss node band0 band1 band2 band3 band4 band5\n"
+               + "".join(f"C{bit} node s{bit} 1f\n" for bit in range(6)) + ".ends\n"
+               ".subckt ring vdd vss\nXbank0 vdd vss a0 b0 b1 b2 b3 b4 b5 ring_bank\nCa a0 vss 1f\n.ends\n")
+    flattener = pidtc.Flattener(netlist)
+    flattener.expand(["xring vdd 0 ring"])
+    line = pidtc._ring_ic(flattener, 0.7, band=0b000101)
+    print(line)
+    levels = dict(item.split("=") for item in line.split()[1:])
+    # closed bits (band bit low) start at vdd, open ones below it
+    assert float(levels["v(xring.xbank0.s1)"]) == pytest.approx(0.7)
+    assert float(levels["v(xring.xbank0.s0)"]) == pytest.approx(0.7 - 0.85 * 0.7 - 0.05)
+    assert float(levels["v(xring.xbank0.s2)"]) == pytest.approx(0.7 - 0.85 * 0.7 - 0.05)
+    every = dict(item.split("=") for item in pidtc._ring_ic(flattener, 0.7).split()[1:])
+    assert float(every["v(xring.xbank0.s1)"]) < 0.7
 
 
 # Model taps
 
-def test_model_taps_repeat_the_first_octant(monkeypatch):
+def test_model_taps_repeat_the_first_quadrant(monkeypatch):
     period = 200e-12
-    steps = np.array([7.0, 5.0, 6.5, 6.5]) * 1e-12
-    starts = 30e-12 + period / 8 * np.arange(8) + np.array([0, 1, 0, -1, 0, 2, 0, 1]) * 1e-12
+    steps = np.array([7.0, 5.0, 6.5, 6.5, 6.0, 7.0, 5.5, 6.0]) * 1e-12
+    starts = 30e-12 + period / 4 * np.arange(4) + np.array([0, 1, -2, 2]) * 1e-12
     asked = {}
 
-    def sweep(settings, folder, band, vctrl, period_guess, name, taps):
+    def sweep(settings, folder, band, vctrl, period_guess, name, taps, loop_like):
         asked["taps"] = list(taps)
         asked["band"] = band
-        measured = np.concatenate([starts[0] + np.cumsum(np.append(0, steps[:3])), starts[1:]])
+        asked["loop_like"] = loop_like
+        measured = np.concatenate([starts[0] + np.cumsum(np.append(0, steps[:7])), starts[1:]])
         return np.mod(measured, period), period
 
     monkeypatch.setattr(pidtc, "tap_sweep", sweep)
     delays, measured_period = pidtc.tap_delays({}, "folder", 5e9, setting=(53, 0.35))
     print(f"taps asked {asked['taps']}")
-    assert asked["taps"] == [0, 1, 2, 3, 4, 8, 12, 16, 20, 24, 28]
-    assert asked["band"] == 53
+    assert asked["taps"] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24]
+    assert asked["band"] == 53 and asked["loop_like"]
     assert measured_period == period
-    expected = (starts[:, None] + np.append(0, np.cumsum(steps[:3]))).ravel()
+    expected = (starts[:, None] + np.append(0, np.cumsum(steps[:7]))).ravel()
     assert delays == pytest.approx(expected, abs=1e-16)
-    # the octant steps repeat, and the step into the next octant is the octant's own
-    assert np.diff(delays)[4:7] == pytest.approx(steps[:3], abs=1e-16)
-    assert delays[4] - delays[3] == pytest.approx(starts[1] - starts[0] - steps[:3].sum(), abs=1e-16)
+    # the quadrant steps repeat, and the step into the next quadrant is the quadrant's own
+    assert np.diff(delays)[8:15] == pytest.approx(steps[:7], abs=1e-16)
+    assert delays[8] - delays[7] == pytest.approx(starts[1] - starts[0] - steps[:7].sum(), abs=1e-16)
+
+
+def test_model_decks_integrate_as_the_loop():
+    tail = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.LOOP_INTEGRATIONS[0]))
+    print(tail)
+    assert ".options klu bypass=1\n" in tail and ".tran 1p 1e-08 0 4p uic" in tail
+    for absent in ("gear", "rshunt", "chgtol"):
+        assert absent not in tail
+    retry = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.LOOP_INTEGRATIONS[1]))
+    assert ".options klu bypass=1 rshunt=1e12" in retry and ".tran 1p 1e-08 0 3p uic" in retry
+    bench = "\n".join(pidtc._tail("4p", 10e-9, "taps.txt", ["p1"], charge="1e-16"))
+    assert "chgtol=1e-16" in bench and "gear" in bench
+
+
+def test_model_deck_retries_as_the_loop(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, {"4p": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
+    pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
+    assert ran == ["4p", "3p"]
+    ran = fake_runs(monkeypatch, tmp_path, {"4p": "Error: no such model"})
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
+    assert ran == ["4p"]
+    ran = fake_runs(monkeypatch, tmp_path, {step: "Timestep too small" for step in ("4p", "3p")})
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
+    assert ran == ["4p", "3p"]
 
 
 # Fallbacks of a run

@@ -10,7 +10,7 @@ import numpy as np
 from wachi import measure, spice
 
 TAPS = 32
-OCTANT = 4
+QUADRANT = 8
 CODES = 64
 BANDS = 64
 
@@ -25,6 +25,8 @@ VCTRL_MARGIN = 0.2
 CODE_EDGE = 20e-12
 REF_EDGE = 25e-12
 DTC_MAX_STEP = "3p"
+# The whole loop's largest step and shunt, and those of its retry
+LOOP_INTEGRATIONS = [("4p", ""), ("3p", "rshunt=1e12")]
 # The DTC runs at 1 GHz rather than the reference's 250 MHz. Only the sampling
 # edge is timed, and the nodes that load clk_s settle well inside half of 1 ns.
 DTC_PERIOD = 1e-9
@@ -257,17 +259,43 @@ def _head(settings, title):
     return [f"* {title}", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
 
 
-def _tail(step, stop, wrdata, saved, uic=False, charge=None):
-    # A shunt of 1 GOhm on every node lets the operating point converge at ff,
-    # where the open band switches and the interpolator's stack nodes float.
-    # Gear, because trap stopped with a time step too small at ff, in the
-    # tap sweep on the control node and in the DTC sweep at a reference edge.
-    tolerance = f"chgtol={charge} " if charge else ""
-    return [f".options {tolerance}method=gear klu rshunt=1e9",
-            f".tran {STEP} {stop:.10g} 0 {step}" + (" uic" if uic else ""),
-            ".control", "set wr_singlescale", "run",
+def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
+    """Options, transient and output of a deck.
+
+    loop_like, one of LOOP_INTEGRATIONS, integrates as the whole-loop deck
+    does (trap, the default charge tolerance, from the initial conditions),
+    for the tables that fit the loop model.
+    """
+    if loop_like:
+        options = f".options klu bypass=1 {loop_like[1]}".rstrip()
+        transient = f".tran {STEP} {stop:.10g} 0 {loop_like[0]} uic"
+    else:
+        # A shunt of 1 GOhm on every node lets the operating point converge
+        # at ff, where the interpolator's stack nodes float. Gear, because
+        # trap stopped with a time step too small at ff, in the tap sweep on
+        # the control node and in the DTC sweep at a reference edge.
+        tolerance = f"chgtol={charge} " if charge else ""
+        options = f".options {tolerance}method=gear klu rshunt=1e9"
+        transient = f".tran {STEP} {stop:.10g} 0 {step}" + (" uic" if uic else "")
+    return [options, transient, ".control", "set wr_singlescale", "run",
             f"wrdata {wrdata} " + " ".join(f"v({name})" for name in saved),
             ".endc", ".end"]
+
+
+def _run_loop_like(deck, folder, name):
+    """Run a model deck at the whole loop's largest step, and at its retry step and shunt where that stops."""
+    for integration in LOOP_INTEGRATIONS:
+        try:
+            start = spice.cpu_seconds()
+            log = spice.run(deck(integration), folder, name)
+            print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
+            return log
+        except spice.SimulationError:
+            failed = Path(folder) / f"{name}.log"
+            if integration == LOOP_INTEGRATIONS[-1] or "timestep too small" not in failed.read_text().lower():
+                raise
+            failed.rename(failed.with_name(f"{name}_stopped.log"))
+            print(f"[pidtc] {name}: time step too small at {integration[0]}, running again as the loop does", flush=True)
 
 
 def _bits(value, count):
@@ -299,7 +327,7 @@ def _ring_lines(flattener, sspd_ports, band, vctrl, with_pi=True):
                     f"Nloadp{phase} pload{phase} p{phase} vdd vdd pmos_lvt nfin=1"]
         lines.append(f"Cpload{phase} pload{phase} 0 {{wire}}")
     devices += ["xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 p4 p5 p6 p7 ring",
-                "xmux vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 code2 quad0 quad1 phase_a phase_b phase_mux"]
+                _mux_line(flattener.subckts["phase_mux"][0])]
     if with_pi:
         devices.append(_pi_line(flattener.subckts["pi"][0]))
         devices.append(_sspd_line(sspd_ports, "phase_out", "clk_s", "0", "0"))
@@ -311,10 +339,20 @@ def _ring_lines(flattener, sspd_ports, band, vctrl, with_pi=True):
     return lines
 
 
+def _mux_line(ports):
+    """Quadrant mux instance by its own port list."""
+    nets = {"vdd": "vdd", "vss": "0", "quad0": "quad0", "quad1": "quad1", "a": "phase_a", "b": "phase_b"}
+    nets.update({f"p{phase}": f"p{phase}" for phase in range(8)})
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise spice.SimulationError(f"mux ports {missing} have no connection in this bench")
+    return "xmux " + " ".join(nets[port.lower()] for port in ports) + " phase_mux"
+
+
 def _pi_line(ports):
     """Interpolator instance by its own port list, on the codes and the band."""
     nets = {"vdd": "vdd", "vss": "0", "a": "phase_a", "b": "phase_b", "code0": "code0", "code1": "code1",
-            "out": "phase_out"}
+            "code2": "code2", "out": "phase_out"}
     nets.update({f"band{bit}": f"band{bit}" for bit in range(6)})
     missing = [port for port in ports if port.lower() not in nets]
     if missing:
@@ -332,22 +370,34 @@ def _sspd_line(ports, vin, clk_s, clk_h, clk_c):
     return "xsspd " + " ".join(nets[port.lower()] for port in ports) + " sspd"
 
 
-def _ring_ic(flattener, vdd, fixed=None):
-    """Start levels of the ring's stage nodes, and of the open band switch nodes below them.
+def _ring_ic(flattener, vdd, fixed=None, band=None):
+    """Start levels of the ring's stage nodes, and of the open band plates.
 
-    The levels hold while the operating point is found. An open switch node
-    would otherwise start at vdd and take microseconds to leak down to where
-    it sits in steady state, its peak just below vdd.
+    The levels hold while the operating point is found. An open plate is held
+    at vdd through a resistor, and settles with its peak just below vdd, so
+    it starts from the node's coupled share below vdd (an interpolator
+    plate, whose node is not started, from mid-swing). A closed plate starts
+    at vdd. Without a band every plate starts as if open, which suits a deck
+    that runs several bands.
     """
     start = {f"xring.{node}": level * vdd for node, level in RING_START.items() if f"xring.{node}" in flattener.nodes}
     if not start:
         raise spice.SimulationError("the ring has none of the stage nodes a0..b3 to start from")
+    bits = _bits(band, 6) if band is not None else [1] * 6
     for path, (name, ports) in flattener.instances.items():
+        if name not in ("ring_bank", "pi_bank"):
+            continue
         stage = ports.get("node")
-        if name == "ring_bank" and stage in start:
-            for node in flattener.nodes:
-                if node.startswith(path + ".s"):
-                    start[node] = vdd + BANK_COUPLING * (start[stage] - vdd) - 0.05
+        for bit in range(6):
+            node = f"{path}.s{bit}"
+            if node not in flattener.nodes:
+                continue
+            if not bits[bit]:
+                start[node] = vdd
+            elif name == "ring_bank" and stage in start:
+                start[node] = vdd + BANK_COUPLING * (start[stage] - vdd) - 0.05
+            else:
+                start[node] = vdd - BANK_COUPLING * vdd / 2
     # The starved rail starts near its running level, or the first step fails.
     if "xring.vsn" in flattener.nodes:
         start["xring.vsn"] = RAIL_START
@@ -376,7 +426,7 @@ def ring_frequencies(settings, folder, points, seed=None, vt_sigma=0.0, name="se
         lines = _head(settings, "ring search")
         lines += _ring_lines(flattener, sspd_ports, chosen[0][1], chosen[0][2], with_pi=False)
         fixed = {"vctrl": chosen[0][2]} if rest else None
-        lines += ["Vcode2 code2 0 0", "Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd, fixed)]
+        lines += ["Vquad0 quad0 0 0", "Vquad1 quad1 0 0", _ring_ic(flattener, vdd, fixed)]
         lines += [".options method=trap klu rshunt=1e9", ".control", "set wr_singlescale"]
         for index, band, vctrl, stop in chosen:
             for bit, level in enumerate(_bits(band, 6)):
@@ -474,13 +524,13 @@ def cycles_per_tap(period):
 
 
 def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0.0,
-              name="taps", cycles=None, count=TAPS, taps=None, max_step=None):
+              name="taps", cycles=None, count=TAPS, taps=None, max_step=None, loop_like=False):
     """Delay from the ring to the interpolator output for every tap, and the ring's period.
 
     Each tap holds for two or two and a half cycles, and its delay is taken from
     the last rising crossing at the output before the next code change to the
     rising crossing of p1 before it. Every phase drives the inputs of the same
-    two mux gates, so p1 keeps its timing whichever octant the mux picks.
+    two mux gates or their dummy, so p1 keeps its timing whichever quadrant the mux picks.
     """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]
@@ -498,14 +548,19 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
         lines += [f"V{port} {port}_source 0 pwl({_level_pwl(levels, starts[:-1], vdd)})",
                   f"R{port} {port}_source {port} 1k", f"C{port} {port} 0 {{wire}}"]
     step = f"{max_step or min(period_guess / 50, TAP_MAX_STEP):.3g}"
-    lines += [_ring_ic(flattener, vdd, {"vctrl": vctrl, "vmid": vdd / 2, "clk_s": vdd})]
+    lines += [_ring_ic(flattener, vdd, {"vctrl": vctrl, "vmid": vdd / 2, "clk_s": vdd}, band)]
     # The default charge tolerance (1e-14 C) let the tap delays at tt and
     # 5.0 GHz move by up to 0.88 ps about their mean, and the ring's period by
     # 0.7 %, against 1e-17 C. At 1e-16 C they stay within 0.14 ps, at about
     # twice the time points.
-    rest = lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True, charge=CHARGE_TOLERANCE)
-    lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], charge=CHARGE_TOLERANCE)
-    _run("\n".join(lines) + "\n", folder, name, rest="\n".join(rest) + "\n")
+    if loop_like:
+        _run_loop_like(lambda integration: "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"],
+                                                                   loop_like=integration)) + "\n", folder, name)
+    else:
+        # The operating point of the stage-1 cells with their large loads did not
+        # converge at tt, so the sweep starts from the initial conditions.
+        lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True, charge=CHARGE_TOLERANCE)
+        _run("\n".join(lines) + "\n", folder, name)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
 
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
@@ -539,7 +594,8 @@ def unwrap_taps(delays, period):
 
 # DTC sweep
 
-def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_PERIOD, max_step=DTC_MAX_STEP):
+def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_PERIOD, max_step=DTC_MAX_STEP,
+              loop_like=False):
     """Delay from the reference pin to the sampling edge (clk_s falling) for every DTC code, relative to code 0.
 
     The codes change on the falling reference edge, as the logic launches
@@ -575,8 +631,12 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
     # Start from zero, because the sampler's latch has no operating point at ff.
     # The tighter charge tolerance moved single codes by up to 0.2 ps at tt and
     # costs only 4 % more time points here.
-    lines += _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True, charge=CHARGE_TOLERANCE)
-    _run("\n".join(lines) + "\n", folder, name)
+    if loop_like:
+        _run_loop_like(lambda integration: "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"],
+                                                                   loop_like=integration)) + "\n", folder, name)
+    else:
+        lines += _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True, charge=CHARGE_TOLERANCE)
+        _run("\n".join(lines) + "\n", folder, name)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["ref", "clk_s"], stop)
     edges_in = measure.edge_times(wave["time"], wave["ref"], vdd / 2)
     edges_out = measure.edge_times(wave["time"], wave["clk_s"], vdd / 2, rising=False)
@@ -599,27 +659,27 @@ def tap_delays(settings, folder, frequency_hz, setting=None, log=print):
 
     settings is the dict of wachi.spice.environment(); folder is the run
     folder. The band and vctrl for frequency_hz are found first, then the
-    ring, mux, interpolator (its load switched by the same band) and
-    sampler run through every tap of octant 0 and the first tap of each other octant. Without
-    mismatch the interpolator steps the same way in every octant, so the
-    other taps are the first tap of their octant plus the steps measured in
-    octant 0. Returns (delays, period): the 32 delays in seconds from a
+    ring, mux, interpolator (its loads switched by the same band) and
+    sampler run through the eight taps of quadrant 0 and the first tap of
+    each other quadrant, integrated as the whole-loop deck is. Without
+    mismatch the interpolator steps the same way in every quadrant, so the
+    other taps are the first tap of their quadrant plus the steps measured
+    in quadrant 0. Returns (delays, period): the 32 delays in seconds from a
     rising edge of the ring's phase p1 to the rising crossing at the
     interpolator output, made to rise through one period, and the ring
     period measured in the same run. Differences of the delays are what
     matter; their common offset is p1's place in the ring. setting, a
     (band, vctrl) pair, skips the search where the caller knows the ring's
-    setting already. It runs the search and one sweep of eleven taps at
-    the tighter charge tolerance, about 30 and 60 CPU-seconds at tt.
+    setting already.
     """
     if setting is None:
         (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
-    octant = np.arange(OCTANT)
-    taps = np.concatenate([octant, OCTANT * np.arange(1, TAPS // OCTANT)])
+    quadrant = np.arange(QUADRANT)
+    taps = np.concatenate([quadrant, QUADRANT * np.arange(1, TAPS // QUADRANT)])
     measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz,
-                                 name="model_taps", taps=taps)
-    starts = np.concatenate([measured[:1], measured[OCTANT:]])
-    delays = (starts[:, None] + measured[:OCTANT] - measured[0]).ravel()
+                                 name="model_taps", taps=taps, loop_like=True)
+    starts = np.concatenate([measured[:1], measured[QUADRANT:]])
+    delays = (starts[:, None] + measured[:QUADRANT] - measured[0]).ravel()
     return unwrap_taps(delays, period), period
 
 
@@ -631,7 +691,7 @@ def dtc_delays(settings, folder):
     a 1 GHz reference with the codes launched on its falling edge, as in
     dtc_sweep. Returns 64 delays
     in seconds from the reference pin to the sampling edge (the falling
-    edge of clk_s), less the delay at code 0. At tt it takes about 75
-    CPU-seconds.
+    edge of clk_s), less the delay at code 0, integrated as the whole-loop
+    deck is.
     """
-    return dtc_sweep(settings, folder, name="model_dtc")
+    return dtc_sweep(settings, folder, name="model_dtc", loop_like=True)
