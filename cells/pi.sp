@@ -125,7 +125,7 @@ Ccode2b code2b vss {wire}
 * first two stages
 * Each stage's load per fin halves with its input spacing, so every ramp
 * lasts about twice the spacing that it splits.
-Xstage1 vdd vss a b code2 code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=84 load=100f bank=5f switch=10 gate=48 yload=192
+Xstage1 vdd vss a b code2 code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=76 load=100f bank=5f switch=10 gate=48 yload=192
 Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.44f switch=1 gate=16 yload=47
 
 * last stage passes one edge
@@ -133,8 +133,8 @@ Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_
 Xendx vdd vss x2 x2 endx band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
 Xmid vdd vss x2 y2 mid band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
 Xendy vdd vss y2 y2 endy band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
-Npyload vdd y2 vdd vdd pmos_lvt nfin=8 $ 0.65 of the mid cell's leading devices less its ramp device
-Nnyload vss y2 vss vss nmos_lvt nfin=8 $ 0.65 of the mid cell's leading devices less its ramp device
+Npyload vdd y2 vdd vdd pmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
+Nnyload vss y2 vss vss nmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
 Xsel0 vdd vss endx x3 code0b code0 pi_gate fins=4
 Xsel1 vdd vss mid x3 code0 code0b pi_gate fins=4
 Cx3 x3 vss {wire}

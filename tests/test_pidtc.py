@@ -195,6 +195,19 @@ def test_model_decks_integrate_as_the_loop():
     assert "chgtol=1e-16" in bench and "gear" in bench
 
 
+def test_bench_sweep_falls_back_to_gear(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, {"3p": "doAnalyses: TRAN: Timestep too small; trouble with node vctrl"})
+    pidtc._run_fast(lambda integration: integration[0], ".options method=gear\n", tmp_path, "taps_5.0")
+    assert ran == ["3p", ".options method=gear\n"]
+    ran = fake_runs(monkeypatch, tmp_path, {})
+    pidtc._run_fast(lambda integration: integration[0], "gear deck", tmp_path, "taps_5.0")
+    assert ran == ["3p"]
+    ran = fake_runs(monkeypatch, tmp_path, {"3p": "Error: unknown subckt"})
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._run_fast(lambda integration: integration[0], "gear deck", tmp_path, "taps_5.0")
+    assert ran == ["3p"]
+
+
 def test_model_deck_retries_as_the_loop(monkeypatch, tmp_path):
     ran = fake_runs(monkeypatch, tmp_path, {"4p": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
     pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")

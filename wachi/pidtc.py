@@ -282,6 +282,27 @@ def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
             ".endc", ".end"]
 
 
+def _run_fast(deck, careful, folder, name):
+    """Run a bench sweep with trap at 3 ps and the loop's retry shunt, and with gear where that stops.
+
+    Trap at 3 ps with a 1 TOhm shunt took about a third of the CPU time of
+    gear at a charge tolerance of 1e-16 C on the same tap sweep, and gave
+    the same steps within 0.03 of T/32 at tt and 4.8 GHz.
+    """
+    start = spice.cpu_seconds()
+    try:
+        log = spice.run(deck(LOOP_INTEGRATIONS[1]), folder, name)
+        print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
+        return log
+    except spice.SimulationError:
+        failed = Path(folder) / f"{name}.log"
+        if "timestep too small" not in failed.read_text().lower():
+            raise
+        failed.rename(failed.with_name(f"{name}_trap.log"))
+        print(f"[pidtc] {name}: time step too small with trap, running again with gear", flush=True)
+    return _run(careful, folder, name)
+
+
 def _run_loop_like(deck, folder, name):
     """Run a model deck at the whole loop's largest step, and at its retry step and shunt where that stops."""
     for integration in LOOP_INTEGRATIONS:
@@ -559,8 +580,10 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
     else:
         # The operating point of the stage-1 cells with their large loads did not
         # converge at tt, so the sweep starts from the initial conditions.
-        lines += _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True, charge=CHARGE_TOLERANCE)
-        _run("\n".join(lines) + "\n", folder, name)
+        _run_fast(lambda integration: "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"],
+                                                              loop_like=integration)) + "\n",
+                  "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True,
+                                          charge=CHARGE_TOLERANCE)) + "\n", folder, name)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
 
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
@@ -635,8 +658,10 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
         _run_loop_like(lambda integration: "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"],
                                                                    loop_like=integration)) + "\n", folder, name)
     else:
-        lines += _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True, charge=CHARGE_TOLERANCE)
-        _run("\n".join(lines) + "\n", folder, name)
+        _run_fast(lambda integration: "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"],
+                                                              loop_like=integration)) + "\n",
+                  "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True,
+                                          charge=CHARGE_TOLERANCE)) + "\n", folder, name)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["ref", "clk_s"], stop)
     edges_in = measure.edge_times(wave["time"], wave["ref"], vdd / 2)
     edges_out = measure.edge_times(wave["time"], wave["clk_s"], vdd / 2, rising=False)

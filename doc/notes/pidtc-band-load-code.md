@@ -91,4 +91,4 @@ With mismatch the steps repeat in every quadrant, so the interpolator's own devi
 
 ## Later change
 
-The quadrant mux and the three-stage interpolator were replaced by the octant select and one weighted stage, whose tap loads copy the ring's band bank and take the band bits themselves, so the load code and its table were removed from the cells, the logic and the benches (note on the octant select).
+The quadrant mux and the three-stage interpolator were replaced by the octant select and one weighted stage, whose tap loads copy the ring's band bank and take the band bits themselves, so the load code and its table were removed from the cells, the logic and the benches (note on the octant select). The pipelined stages came back in commit 854b8b1 with band-following loads in every cell and no load code (note on the pipelined interpolator's sizing).

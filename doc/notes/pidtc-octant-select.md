@@ -73,3 +73,7 @@ Two further designs were run without mismatch and dropped. Pass-gate trees in pl
 - The pi_step row is missed (19.1 to 59.8 %), and the inl row in five runs, by threshold mismatch. At ss and ss_wire2x the error changes from octant to octant. In the tap sweep at ss_wire2x with seed 3 and 5.0 GHz, the ring's phases sit up to 3.7 ps off their T/8 places (p2), and the mux takes 37.4 to 39.6 ps to a and 39.0 to 43.8 ps to b. Doubling the mux gates left the widths of octants 1 and 2 at 20.6 and 29.8 ps, so there the ring's phase spacing is the larger part. At tt the error repeats in every octant (taps 1 and 3 about 1 ps early with seed 1), which is the taps' own mismatch.
 - In the same run the mux and its buffers take 2.4 ps longer to b than to a on average (40.95 against 38.51 ps), while the b dummy was sized at tt. The dummy is an inverter and not a copy of the stacked devices that a drives, so its share does not follow the corner.
 - The bench takes 427 to 496 CPU-seconds a run at ss and ss_wire2x, 554 to 630 at tt and 753 to 780 at ff, against 325 to 348, 394 to 433 and 517 to 566 before. The tap sweep has 413 devices against 341, and the mux alone 138 against 52.
+
+## Later change
+
+The octant select and the weighted stage were replaced in commit 854b8b1 by the quadrant select and three pipelined stages again, now with a restoring inverter behind every cell, loads that copy the ring's band bank, and devices sized against mismatch (note on the pipelined interpolator's sizing). The mux ports are again quad0 and quad1, and the interpolator takes code0 to code2 and the band.
