@@ -124,15 +124,18 @@ Ccode2b code2b vss {wire}
 
 * first two stages
 * Each stage's load per fin halves with its input spacing, so every ramp
-* lasts about twice the spacing that it splits.
+* lasts about twice the spacing that it splits. The bank of every stage is
+* about four times its fixed load and the cell's own capacitance together,
+* as the ring's bank is against its stage node. Stage 2 and 3 banks at 0.44
+* and 0.08 fF left their mid cells early at ff and 2.5 GHz (band 0).
 Xstage1 vdd vss a b code2 code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=76 load=100f bank=5f switch=10 gate=48 yload=192
-Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.44f switch=1 gate=16 yload=47
+Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.6f switch=1 gate=16 yload=47
 
 * last stage passes one edge
 * End y and a gate load give y2 the load of x2, as in the other stages.
-Xendx vdd vss x2 x2 endx band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
-Xmid vdd vss x2 y2 mid band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
-Xendy vdd vss y2 y2 endy band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.08f switch=1
+Xendx vdd vss x2 x2 endx band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.125f switch=1
+Xmid vdd vss x2 y2 mid band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.125f switch=1
+Xendy vdd vss y2 y2 endy band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.125f switch=1
 Npyload vdd y2 vdd vdd pmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
 Nnyload vss y2 vss vss nmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
 Xsel0 vdd vss endx x3 code0b code0 pi_gate fins=4

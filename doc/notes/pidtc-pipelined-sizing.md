@@ -43,12 +43,27 @@ The cell's own devices shift the ramp through its current. An offset dVt moves t
 
 ## Scans without mismatch
 
-Taps 0 to 8 (quadrant 0 and the first tap of quadrant 1), tt at 25 C, 5.0 GHz, band 53, schematic, gear with a charge tolerance of 1e-16 C, one sweep of 6 ns. The position of a stage's mid cell is its share of the pair it splits, from the tap delays.
+Taps 0 to 8 (quadrant 0 and the first tap of quadrant 1) at 5.0 GHz, schematic, no mismatch, one sweep of 6 ns. The position of stage 1's mid cell is the step from tap 0 to tap 4 over the step from tap 0 to tap 8. Loads are given as factors on a first sizing of 200, 25 and 4.7 fF with bank units of 10, 1.25 and 0.23 fF. The first five rows ran with gear at a charge tolerance of 1e-16 C, the rest with trap at 3 ps (see below).
 
-| Loads (stage 1, 2, 3, times the kept loads at scale 1 of 200, 25 and 4.7 fF) | Stack fins | Stage 1 mid | Worst step | CPU |
+| Design | Corner | Stage 1 mid | Worst step | CPU |
 |---|---|---|---|---|
-| 0.5, 0.25, 0.25 | 64, 16, 6 | 0.40 | 87.1 % | 104 s |
-| 0.7, 0.35, 0.35 | 84, 16, 5 | 0.47 | 79.2 % | 109 s |
-| 0.5, 0.35, 0.35 (kept) | 84, 20, 6 | 0.475 | 52.6 % | 98 s |
+| loads 1, stack 64, 64 and 6 fins | tt | no output edge | | |
+| loads 0.5, 0.25, 0.25, stack 64, 16, 6 | tt | 0.40 | 87.1 % | 104 s |
+| loads 0.7, 0.35, 0.35, stack 84, 16, 5 | tt | 0.47 | 79.2 % | 109 s |
+| loads 0.5, 0.35, 0.35, stack 84, 20, 6 | tt | 0.475 | 52.6 % | 98 s |
+| as above | ss_wire2x | 0.45 | 86.7 % | 75 s |
+| as above, gates and y load of the note on the lagging input | tt | | 20.0 % | 70 s |
+| as above | ss_wire2x | | 26.6 % | 49 s |
+| stage-1 stack 76 fins, stage-3 y load 12 fins (kept) | tt | 0.51 | 9.0 % | 40 s |
 
-RESULTS
+With the whole first sizing the stage-1 ramps swung only to 0.41 V within half a period and the later stages stopped switching. At tt and 2.5 GHz (band 28), the design of the sixth row gave 21.3 %.
+
+## Results
+
+The pidtc bench, schematic, one seed a run. Design 1 is commit 854b8b1 (stage-1 stack 84 fins, stage-3 y load 8 fins), design 2 is commit 2e84b09.
+
+| Design | Corner | Seed | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct | CPU s | Octant design, same run: inl_ps, inl_2g5_ps, pi_step_pct |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tt, 25 C | 3 | 1.818 | 3.845 | 30.755 | 22.04 | 366 | 3.229, 4.002, 35.13 |
+| 1, gear | ss_wire2x, 125 C | 3 | 2.143 | 4.132 | 48.294 | 28.56 | 548 | 4.530, 6.118, 59.82 |
+BENCHROWS
