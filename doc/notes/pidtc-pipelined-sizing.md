@@ -15,15 +15,15 @@ Every output of an interpolator stage comes from the same cell, followed by the 
 | integrating load | a fixed capacitor and a copy of the ring's band bank on the ramp |
 | restoring inverter | one device a side, fins as the stage |
 
-The branch conducts only once both inputs have switched, so the cell draws no short-circuit current between its inputs. An end cell takes one phase on both inputs. Each stage forms end x, end y and two mid cells, and passes (end x, mid) when its bit is 0 and (mid, end y) when it is 1, through transmission gates. Two more cells with their inputs swapped give y the gate load that x carries. The last stage passes end x or the mid cell into the output buffer (2, 3 and 6 fins, as before).
+The branch conducts only once both inputs have switched, so the cell draws no short-circuit current between its inputs. An end cell takes one phase on both inputs. Each stage forms end x, end y and two mid cells, and passes (end x, mid) when its bit is 0 and (mid, end y) when it is 1, through transmission gates. A gate load with its drains at the rails makes up the leading devices that x drives beyond y (note on the lagging input running late). The last stage passes end x or the mid cell into the output buffer (2, 3 and 6 fins, as before).
 
-| Stage | Code bit | Input spacing at 5.0 GHz | Fins (inverter, stack) | Load at band 63 | Bank unit |
-|---|---|---|---|---|---|
-| 1 | pi2 | T/4, 50 ps | 64, 84 | 100 fF | 5 fF |
-| 2 | pi1 | T/8, 25 ps | 16, 20 | 8.8 fF | 0.44 fF |
-| 3 | pi0 | T/16, 12.5 ps | 6, 6 | 1.6 fF | 0.08 fF |
+| Stage | Code bit | Input spacing at 5.0 GHz | Fins (inverter, stack) | Load at band 63 | Bank unit | Gate load on y | Gates to the next stage |
+|---|---|---|---|---|---|---|---|
+| 1 | pi2 | T/4, 50 ps | 64, 76 | 100 fF | 5 fF | 192 fins | 48 fins |
+| 2 | pi1 | T/8, 25 ps | 16, 20 | 8.8 fF | 0.6 fF | 47 fins | 16 fins |
+| 3 | pi0 | T/16, 12.5 ps | 6, 6 | 1.6 fF | 0.125 fF | 12 fins | 4 fins |
 
-The bank unit is the capacitor of band bit 0, and the upper bits carry the ring's own weights, so every load follows the ring's capacitance over the 64 bands.
+The bank unit is the capacitor of band bit 0, and the upper bits carry the ring's own weights, so every load follows the ring's capacitance over the 64 bands. Each bank is about four times the stage's fixed load and its cells' own capacitance together, as the ring's bank is against its stage node.
 
 Every open band plate (ring, interpolator and DTC) is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor, scaled by rscale and cscale. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of a run. No plate level needs to be carried between runs.
 
@@ -54,16 +54,61 @@ Taps 0 to 8 (quadrant 0 and the first tap of quadrant 1) at 5.0 GHz, schematic, 
 | as above | ss_wire2x | 0.45 | 86.7 % | 75 s |
 | as above, gates and y load of the note on the lagging input | tt | | 20.0 % | 70 s |
 | as above | ss_wire2x | | 26.6 % | 49 s |
-| stage-1 stack 76 fins, stage-3 y load 12 fins (kept) | tt | 0.51 | 9.0 % | 40 s |
+| stage-1 stack 76 fins, stage-3 y load 12 fins | tt | 0.51 | 9.0 % | 40 s |
+| as above, stage-2 and stage-3 banks 0.6 and 0.125 fF (kept), 2.5 GHz, band 0 | ff | | 16.2 % | 67 s |
 
-With the whole first sizing the stage-1 ramps swung only to 0.41 V within half a period and the later stages stopped switching. At tt and 2.5 GHz (band 28), the design of the sixth row gave 21.3 %.
+With the whole first sizing the stage-1 ramps swung only to 0.41 V within half a period and the later stages stopped switching. At tt and 2.5 GHz (band 28), the design of the fourth row gave 21.3 %. At ff and 2.5 GHz (band 0) with seed 1, design 1 below gave 44.2 %, with the stage-3 mid cell early in every pair, which the larger stage-2 and stage-3 banks of the last row repair.
+
+## Ring rows
+
+The larger phase buffers and the held band plates were run on the ring bench (`signoff sim signoff/pll.toml ring`, schematic, commit 854b8b1 for the ring, which later commits leave unchanged). The ring bench still loads the even phases with its own model of a 1-fin transmission-gate mux, not with the 16-fin gates.
+
+| Corner | range_low (at most 2.5 GHz) | range_high (at least 5.0 GHz) | band_overlap (at least 20 %) | kprime_ratio (at most 2) | Ring power |
+|---|---|---|---|---|---|
+| ff, -40 C | 2.388 GHz | 10.316 GHz | 70.31 % | 1.70 | 1.681 mW |
+| ff, 125 C | 2.082 GHz | 8.342 GHz | 70.28 % | 1.734 | 1.679 mW |
+| ss_wire2x, -40 C | 1.018 GHz | 6.990 GHz | 39.53 % | 1.45 | 0.765 mW |
+| ss_wire2x, 125 C | 0.904 GHz | 5.675 GHz | 45.09 % | 1.804 | 0.764 mW |
+
+Before the change the worst figures were 2.418 GHz (ff, -40 C), 5.96 GHz (ss_wire2x, 125 C), 35.1 % and 1.74 (ff, 125 C). range_high lost 0.29 GHz at ss_wire2x and 125 C, and kprime_ratio there rose to 1.804. In the pidtc bench's search, with the real mux as load, band 63 at mid-window ran at 5.30 GHz at ss_wire2x and 125 C.
 
 ## Results
 
-The pidtc bench, schematic, one seed a run. Design 1 is commit 854b8b1 (stage-1 stack 84 fins, stage-3 y load 8 fins), design 2 is commit 2e84b09.
+The pidtc bench, schematic, one seed a run. Design 1 is commit 854b8b1 (stage-1 stack 84 fins, stage-3 y load 8 fins, stage-2 and stage-3 bank units 0.44 and 0.08 fF), design 3 is commit b8ba2ea, the design described above. Trap ran every sweep unless the row says gear.
 
 | Design | Corner | Seed | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct | CPU s | Octant design, same run: inl_ps, inl_2g5_ps, pi_step_pct |
 |---|---|---|---|---|---|---|---|---|
 | 1 | tt, 25 C | 3 | 1.818 | 3.845 | 30.755 | 22.04 | 366 | 3.229, 4.002, 35.13 |
 | 1, gear | ss_wire2x, 125 C | 3 | 2.143 | 4.132 | 48.294 | 28.56 | 548 | 4.530, 6.118, 59.82 |
+| 1, gear at 5.0 GHz | ff, -40 C | 1 | 2.116 | 4.504 | 15.428 | 44.19 | 743 | 1.731, 3.466, 31.54 |
+| 3 | tt, 25 C | 3 | 1.472 | 3.037 | 30.755 | 19.95 | 480 | 3.229, 4.002, 35.13 |
+| 3 | ss_wire2x, 125 C | 3 | 2.408 | 3.317 | 48.411 | 31.18 | 455 | 4.530, 6.118, 59.82 |
+| 3 | ss, 125 C | 8 | 2.841 | 3.089 | 47.011 | 35.78 | 435 | |
+| 3 | ss_wire2x, 125 C | 8 | 2.694 | 2.902 | 43.928 | 33.18 | 371 | |
+| 3 | tt, 25 C | 1 | 1.814 | 3.243 | 27.687 | 29.71 | 424 | 2.172, 3.414, 36.50 |
+| 3, gear at 5.0 GHz | ff, -40 C | 1 | 1.844 | 2.880 | 15.428 | 29.28 | 825 | 1.731, 3.466, 31.54 |
 BENCHROWS
+
+The dtc_range row holds with the held plates (15.43 ps at ff with seed 1, design 1, against 15.59 ps for the octant design). At tt and ss_wire2x every inl and inl_2g5 figure is better than the octant design's at the same corner and seed, at ff with seed 1 inl is 0.11 ps worse and inl_2g5 0.59 ps better (design 3), and the pi_step row is missed everywhere.
+
+## Power
+
+At tt and 5.0 GHz (band 54, the tap sweep's deck with seed 3, design 3, 3 ns from the initial conditions, trap at 3 ps, the supply current averaged over the last 1.5 ns), the interpolator draws 2.59 mW and the mux 0.14 mW. The ring, sampler and phase loads draw 1.12 mW beside them. Each part was found by removing it from the deck.
+
+## Attempts on pi_step
+
+The pi_step row (15 %) is missed. Without mismatch the worst step at 5.0 GHz is 9.0 % at tt and 18.3 % at ss_wire2x, and with mismatch 17.7 to 31.2 % at 5.0 and 2.5 GHz.
+
+| Attempt | Run | Worst step |
+|---|---|---|
+| 1. Design 1 (commit 854b8b1) | pidtc bench, tt seed 3, ss_wire2x seed 3, ff seed 1 | 22.04, 28.56, 44.19 % |
+| 2. Design 3 (commit b8ba2ea): stage-1 stack 76 fins, whole y load in stage 3, stage-2 and stage-3 banks scaled with the cells' own capacitance | pidtc bench, tt seed 3, ss_wire2x seed 3 | 19.95, 31.18 % |
+| 3. Design 3 with the mux output buffers at 32 and 128 fins in place of 16 and 64, so that a and b differ less where their loads differ | taps 0 to 8, no mismatch, tt and ss_wire2x at 5.0 GHz | 14.4 % (against 9.0 %) and 22.6 % (against 18.3 %), so dropped |
+
+In the tap sweep at ss_wire2x and 5.0 GHz without mismatch, the ring's phases lie within 0.1 ps of their T/8 places, but b leaves the mux 2.2 ps later after p2 than a after p0 (38.7 against 36.5 ps), and the delay already differs by 2.1 ps at the gate outputs. The gate load on y balances a and b at tt but not at ss_wire2x, where the doubled wire load changes the share of Miller charge. The stronger buffers of attempt 3 turned the skew round, so the load on y would have to be set again with them.
+
+## Open
+
+- pi_step is missed (best 19.95 % at tt, 31.18 % at ss_wire2x). The change proposed in its place: give y its extra load as real cells at a fraction of the stage's size, each with its own ramp load, so that the Miller charge on y tracks the corner as the mid cells' does, and grow the mux gates to 32 fins for the quadrant boundaries.
+- The CPU budget of 300 s a run is missed (note on the bench sweeps with trap).
+- Not run: tt seeds other than 1 and 3, ss seeds other than 8, ss_wire2x seeds other than 3 and 8, ff seeds other than 1, and mc_seed 2, 4 to 7 anywhere.

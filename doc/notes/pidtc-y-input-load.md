@@ -15,7 +15,7 @@ Every path that ends on a stage's y input ran late against the same edge on x. T
 
 ## Result
 
-Taps 0 to 8, no mismatch, schematic, worst step off T/32 and the step from tap 7 to tap 8:
+Taps 0 to 8, no mismatch, schematic, worst step off T/32 and the step from tap 7 to tap 8 in units of T/32 (stage-1 stack 84 fins, stage-3 y load 8 fins):
 
 | Design | tt, 5.0 GHz | ss_wire2x, 5.0 GHz |
 |---|---|---|
@@ -23,4 +23,6 @@ Taps 0 to 8, no mismatch, schematic, worst step off T/32 and the step from tap 7
 | Gates 48, 16 and 4 fins, two swapped cells | 52.4 %, 0.48 | 70.5 %, 0.30 |
 | Gates 48, 16 and 4 fins, the whole gate load on y | 46.8 %, 0.53 | 51.3 %, 0.49 |
 | Gates 48, 16 and 4 fins, no gate load on y | 88.0 %, 1.88 | |
-| Gates 48, 16 and 4 fins, 0.65 of the gate load on y (kept) | Y65TT | Y65SS |
+| Gates 48, 16 and 4 fins, 0.65 of the gate load on y (kept) | 20.0 %, 1.02 | 26.6 %, 1.10 |
+
+The stage-3 y load was later raised to the whole 12 fins, with the stage-1 stack at 76 fins, which gave 9.0 % at tt (note on the pipelined interpolator's sizing).
