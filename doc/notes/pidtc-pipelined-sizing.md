@@ -43,21 +43,23 @@ The cell's own devices shift the ramp through its current. An offset dVt moves t
 
 ## Scans without mismatch
 
-Taps 0 to 8 (quadrant 0 and the first tap of quadrant 1) at 5.0 GHz, schematic, no mismatch, one sweep of 6 ns. The position of stage 1's mid cell is the step from tap 0 to tap 4 over the step from tap 0 to tap 8. Loads are given as factors on a first sizing of 200, 25 and 4.7 fF with bank units of 10, 1.25 and 0.23 fF. The first five rows ran with gear at a charge tolerance of 1e-16 C, the rest with trap at 3 ps (see below).
+Taps 0 to 8 (quadrant 0 and the first tap of quadrant 1) at 5.0 GHz, schematic, no mismatch, one sweep of 6 ns. The position of stage 1's mid cell is the step from tap 0 to tap 4 over the step from tap 0 to tap 8. Loads are given as factors on a first sizing of 200, 25 and 4.7 fF with bank units of 10, 1.25 and 0.23 fF. The first seven rows ran with gear at a charge tolerance of 1e-16 C, the rest with trap at 3 ps (note on the bench sweeps with trap).
 
 | Design | Corner | Stage 1 mid | Worst step | CPU |
 |---|---|---|---|---|
-| loads 1, stack 64, 64 and 6 fins | tt | no output edge | | |
-| loads 0.5, 0.25, 0.25, stack 64, 16, 6 | tt | 0.40 | 87.1 % | 104 s |
-| loads 0.7, 0.35, 0.35, stack 84, 16, 5 | tt | 0.47 | 79.2 % | 109 s |
-| loads 0.5, 0.35, 0.35, stack 84, 20, 6 | tt | 0.475 | 52.6 % | 98 s |
-| as above | ss_wire2x | 0.45 | 86.7 % | 75 s |
+| loads 1, stack as the inverter in every stage | tt | no output edge | | |
+| loads 0.5, 0.25, 1, stack 64, 16, 6, two swapped cells on y | tt | 0.40 | 87.1 % | 104 s |
+| loads 0.7, 0.35, 1, stack 84, 16, 6, as above | tt | 0.47 | 79.2 % | 109 s |
+| loads 0.5, 0.35, 1, stack 84, 20, 6, as above | tt | 0.475 | 52.6 % | 98 s |
+| loads 0.5, 0.35, 0.35, stack 84, 20, 6, as above | ss_wire2x | 0.45 | 86.7 % | 75 s |
 | as above, gates and y load of the note on the lagging input | tt | | 20.0 % | 70 s |
 | as above | ss_wire2x | | 26.6 % | 49 s |
+| stage-1 stack 76 fins | tt | 0.51 | 14.3 % | 48 s |
 | stage-1 stack 76 fins, stage-3 y load 12 fins | tt | 0.51 | 9.0 % | 40 s |
 | as above, stage-2 and stage-3 banks 0.6 and 0.125 fF (kept), 2.5 GHz, band 0 | ff | | 16.2 % | 67 s |
+| as above, 5.0 GHz, band 62 | ss_wire2x | | 18.3 % | 54 s |
 
-With the whole first sizing the stage-1 ramps swung only to 0.41 V within half a period and the later stages stopped switching. At tt and 2.5 GHz (band 28), the design of the fourth row gave 21.3 %. At ff and 2.5 GHz (band 0) with seed 1, design 1 below gave 44.2 %, with the stage-3 mid cell early in every pair, which the larger stage-2 and stage-3 banks of the last row repair.
+With the whole first sizing the stage-1 ramps swung only to 0.41 V within half a period and the later stages stopped switching. At tt and 2.5 GHz (band 28), the design of the fifth row gave 21.3 %. A stage-3 load of 1.5 times 1.6 fF with the stage-1 stack at 76 fins gave 14.6 % at tt, against 14.3 %. At ff and 2.5 GHz (band 0) with seed 1, design 1 below gave 44.2 %, with the stage-3 mid cell early in every pair, which the larger stage-2 and stage-3 banks of the last row repair.
 
 ## Ring rows
 
@@ -87,28 +89,38 @@ The pidtc bench, schematic, one seed a run. Design 1 is commit 854b8b1 (stage-1 
 | 3 | ss_wire2x, 125 C | 8 | 2.694 | 2.902 | 43.928 | 33.18 | 371 | |
 | 3 | tt, 25 C | 1 | 1.814 | 3.243 | 27.687 | 29.71 | 424 | 2.172, 3.414, 36.50 |
 | 3, gear at 5.0 GHz | ff, -40 C | 1 | 1.844 | 2.880 | 15.428 | 29.28 | 825 | 1.731, 3.466, 31.54 |
-BENCHROWS
+| 3 | ss, 125 C | 3 | 2.550 | 3.215 | 51.700 | 33.03 | 365 | 4.687, 5.601, 51.98 |
+| 3 | ss_wire2x, 125 C | 1 | 2.712 | 4.071 | 42.824 | 52.14 | 367 | 3.569, 4.659, 52.46 |
+| 3 | tt, 25 C | 8 | 1.174 | 2.294 | 28.288 | 21.98 | 387 | |
+| 3, gear at 5.0 GHz | ff, -40 C | 8 | 1.339 | 2.216 | 15.711 | 20.51 | 873 | |
+| 3 | ss_wire2x, 125 C | 5 | 2.733 | 3.516 | 45.935 | 48.95 | 525 | 3.433, 3.968, 46.03 |
+| 3 | ss, 125 C | 1 | 2.859 | 3.812 | 45.801 | 50.54 | 528 | 2.991, 4.261, 46.29 |
+| 3 | tt, 25 C | 2 | 1.587 | 1.842 | 28.348 | 14.04 | 570 | 2.173, 4.133, 45.93 |
 
-The dtc_range row holds with the held plates (15.43 ps at ff with seed 1, design 1, against 15.59 ps for the octant design). At tt and ss_wire2x every inl and inl_2g5 figure is better than the octant design's at the same corner and seed, at ff with seed 1 inl is 0.11 ps worse and inl_2g5 0.59 ps better (design 3), and the pi_step row is missed everywhere.
+The dtc_range row holds with the held plates (15.43 ps at ff with seed 1 in designs 1 and 3, against 15.59 ps for the octant design), so the DTC was not resized. The inl row (3 ps) and the inl_2g5 row (6 ps) are met in every run, the worst being 2.859 and 4.071 ps. At tt, ss and ss_wire2x every inl and inl_2g5 figure is better than the octant design's at the same corner and seed. At ff with seed 1 inl is 0.11 ps worse and inl_2g5 0.59 ps better (design 3). The pi_step row is met only at tt with seed 2 (14.04 %).
+
+## Output slope
+
+The output buffer is unchanged (2, 3 and 6 fins). Its rising edge at mid-supply, from the points that the nine-tap sweeps saved 3 ps apart, has a slope of 2.2 to 3.9e10 V/s at tt and 1.1 to 1.3e10 V/s at ss_wire2x (5.0 GHz, no mismatch).
 
 ## Power
 
-At tt and 5.0 GHz (band 54, the tap sweep's deck with seed 3, design 3, 3 ns from the initial conditions, trap at 3 ps, the supply current averaged over the last 1.5 ns), the interpolator draws 2.59 mW and the mux 0.14 mW. The ring, sampler and phase loads draw 1.12 mW beside them. Each part was found by removing it from the deck.
+At tt and 5.0 GHz (band 54, the tap sweep's deck with seed 3, design 3, 3 ns from the initial conditions, trap at 3 ps, the supply current averaged over the last 1.5 ns), the interpolator and the mux together draw 2.73 mW. Removing the interpolator from the deck takes away 2.59 mW, which includes the charge that the mux buffers put on its inputs, and removing the mux as well takes away 0.14 mW more. The ring, sampler and phase loads draw 1.12 mW.
 
 ## Attempts on pi_step
 
-The pi_step row (15 %) is missed. Without mismatch the worst step at 5.0 GHz is 9.0 % at tt and 18.3 % at ss_wire2x, and with mismatch 17.7 to 31.2 % at 5.0 and 2.5 GHz.
+The pi_step row (15 %) is missed. Without mismatch the worst step at 5.0 GHz is 9.0 % at tt and 18.3 % at ss_wire2x, and with mismatch the row's figure runs from 14.04 to 52.14 % over the runs above.
 
 | Attempt | Run | Worst step |
 |---|---|---|
 | 1. Design 1 (commit 854b8b1) | pidtc bench, tt seed 3, ss_wire2x seed 3, ff seed 1 | 22.04, 28.56, 44.19 % |
-| 2. Design 3 (commit b8ba2ea): stage-1 stack 76 fins, whole y load in stage 3, stage-2 and stage-3 banks scaled with the cells' own capacitance | pidtc bench, tt seed 3, ss_wire2x seed 3 | 19.95, 31.18 % |
+| 2. Design 3 (commit b8ba2ea): stage-1 stack 76 fins, whole y load in stage 3, stage-2 and stage-3 banks scaled with the cells' own capacitance | pidtc bench, the runs of design 3 above | 14.04 % (tt seed 2) to 52.14 % (ss_wire2x seed 1) |
 | 3. Design 3 with the mux output buffers at 32 and 128 fins in place of 16 and 64, so that a and b differ less where their loads differ | taps 0 to 8, no mismatch, tt and ss_wire2x at 5.0 GHz | 14.4 % (against 9.0 %) and 22.6 % (against 18.3 %), so dropped |
 
 In the tap sweep at ss_wire2x and 5.0 GHz without mismatch, the ring's phases lie within 0.1 ps of their T/8 places, but b leaves the mux 2.2 ps later after p2 than a after p0 (38.7 against 36.5 ps), and the delay already differs by 2.1 ps at the gate outputs. The gate load on y balances a and b at tt but not at ss_wire2x, where the doubled wire load changes the share of Miller charge. The stronger buffers of attempt 3 turned the skew round, so the load on y would have to be set again with them.
 
 ## Open
 
-- pi_step is missed (best 19.95 % at tt, 31.18 % at ss_wire2x). The change proposed in its place: give y its extra load as real cells at a fraction of the stage's size, each with its own ramp load, so that the Miller charge on y tracks the corner as the mid cells' does, and grow the mux gates to 32 fins for the quadrant boundaries.
+- pi_step is missed in every run but tt with seed 2 (14.04 %), worst 52.14 % at ss_wire2x with seed 1. The sizing above aims each of the four contributors at about 0.45 ps, which suits the inl row, but a step is the difference of two taps, and 15 % of T/32 is 0.94 ps at 5.0 GHz. Over 64 steps the worst lies near 3 sigma, so the step sigma must stay near 0.3 ps, against up to about 1.3 ps from four contributors of 0.45 ps where two neighbouring taps share no cell (taps 3 and 4, and the quadrant boundaries). The row therefore needs about ten times the area of every timed device, or a trim of each quadrant's a and b. With seed 1 at ss_wire2x and 5.0 GHz, the steps alternate between 0.75 to 0.91 and 1.16 to 1.35 of T/32 in every quadrant, so there the stage-3 mid cell sits about 1.1 ps early against stage 3's end cell, near 2 sigma of the 6-fin cells. The change proposed in its place: give y its extra load as real cells at a fraction of the stage's size, each with its own ramp load, so that the Miller charge on y tracks the corner as the mid cells' does, and grow the mux gates to 32 fins for the quadrant boundaries.
 - The CPU budget of 300 s a run is missed (note on the bench sweeps with trap).
-- Not run: tt seeds other than 1 and 3, ss seeds other than 8, ss_wire2x seeds other than 3 and 8, ff seeds other than 1, and mc_seed 2, 4 to 7 anywhere.
+- Not run with design 3: tt seeds 4 to 7, ss seeds 2 and 4 to 7, ss_wire2x seeds 2, 4, 6 and 7, ff seeds 2 to 7, so 19 of the 32 sign-off runs. The ring bench was not run at tt or ss.

@@ -29,8 +29,17 @@ CPU-seconds of the pidtc bench (schematic, one seed a run, with the machine shar
 | 3 | tt, seed 1 | 54 | 148 | 155 | 66 | 424 |
 | 3 | ss, seed 8 | 64 | 137 | 172 | 62 | 435 |
 | 3 | ss_wire2x, seed 8 | 41 | 112 | 167 | 51 | 371 |
+| 3 | ss, seed 3 | 40 | 113 | 153 | 59 | 365 |
+| 3 | ss_wire2x, seed 1 | 39 | 96 | 162 | 70 | 367 |
+| 3 | tt, seed 8 | 46 | 111 | 168 | 62 | 387 |
 | 3 | ff, seed 1, gear at 5.0 GHz | 70 | 472 | 184 | 62 | 825 |
+| 3 | ff, seed 8, gear at 5.0 GHz | 52 | 467 | 254 | 93 | 873 |
+| 3 | ss_wire2x, seed 5 | 58 | 165 | 222 | 79 | 525 |
+| 3 | ss, seed 1 | 58 | 158 | 228 | 83 | 528 |
+| 3 | tt, seed 2 | 76 | 173 | 242 | 79 | 570 |
 
 The same deck took 88 and 145 s in two runs of tt with seed 3 (designs 1 and 3 differ little there), so the machine's load moves these figures by up to about 60 %.
 
 At ff and 5.0 GHz trap stops at 4.1 ns on vctrl, after singular-matrix warnings on a stage-2 ramp, with bypass or without and with a 1 GOhm shunt, so that sweep runs in gear. The budget of 300 CPU-seconds a run is not met at any corner that ran. The 2.5 GHz sweep (27 ns) is the largest share, and the ff run pays for gear at 5.0 GHz.
+
+The model's tables ran at tt and 4.797 GHz (band 53, `tap_delays` and `dtc_delays` from a scratch script, no mismatch, stage-1 stack 84 fins and the whole gate load on y): the tap deck stopped at 4 ps on band0 at 0.96 ns and ran through at 3 ps with the shunt in 33 CPU-seconds, and the DTC deck ran at 4 ps in 34 CPU-seconds with a range of 28.14 ps.

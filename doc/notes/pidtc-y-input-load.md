@@ -15,7 +15,7 @@ Every path that ends on a stage's y input ran late against the same edge on x. T
 
 ## Result
 
-Taps 0 to 8, no mismatch, schematic, worst step off T/32 and the step from tap 7 to tap 8 in units of T/32 (stage-1 stack 84 fins, stage-3 y load 8 fins):
+Taps 0 to 8, no mismatch, schematic, worst step off T/32 and the step from tap 7 to tap 8 in units of T/32 (stage-1 stack 84 fins, stage-3 y load 8 fins, gear at 1e-16 C):
 
 | Design | tt, 5.0 GHz | ss_wire2x, 5.0 GHz |
 |---|---|---|
