@@ -97,7 +97,7 @@ The pidtc bench, schematic, one seed a run. Design 1 is commit 854b8b1 (stage-1 
 | 3 | ss, 125 C | 1 | 2.859 | 3.812 | 45.801 | 50.54 | 528 | 2.991, 4.261, 46.29 |
 | 3 | tt, 25 C | 2 | 1.587 | 1.842 | 28.348 | 14.04 | 570 | 2.173, 4.133, 45.93 |
 
-The dtc_range row holds with the held plates (15.43 ps at ff with seed 1 in designs 1 and 3, against 15.59 ps for the octant design), so the DTC was not resized. The inl row (3 ps) and the inl_2g5 row (6 ps) are met in every run, the worst being 2.859 and 4.071 ps. At tt, ss and ss_wire2x every inl and inl_2g5 figure is better than the octant design's at the same corner and seed. At ff with seed 1 inl is 0.11 ps worse and inl_2g5 0.59 ps better (design 3). The pi_step row is met only at tt with seed 2 (14.04 %).
+The dtc_range row holds with the held plates (15.43 ps at ff with seed 1 in designs 1 and 3, against 15.59 ps for the octant design), so the DTC was not resized. The inl row (3 ps) and the inl_2g5 row (6 ps) are met in every run, the worst of design 3 being 2.859 and 4.071 ps. At tt, ss and ss_wire2x every inl and inl_2g5 figure is better than the octant design's at the same corner and seed. At ff with seed 1 inl is 0.11 ps worse and inl_2g5 0.59 ps better (design 3). The pi_step row is met only at tt with seed 2 (14.04 %).
 
 ## Output slope
 
