@@ -37,7 +37,10 @@ SETTLE_MIN = 8
 # The transistors settled a 10 ps step about half as fast as the model at tt
 # and ss, and were still moving after 16 cycles
 SETTLE_MAX = 24
-MAX_STEP = "4p"
+# The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
+# of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
+# are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
+MAX_STEP = "3p"
 OPTIONS = "klu bypass=1"
 # A lock window counts as settled below this drift of the sampled error
 DRIFT_LIMIT = 0.02e-12
@@ -90,7 +93,7 @@ def top_instance(settings, nets):
 # Closed loop
 
 def logic_lines(vdd, skew):
-    """The accumulator through d_cosim, bridged with 10 ps edges into the kit inverters that drive the codes.
+    """The accumulator through d_cosim, bridged with 10 ps edges into the inverters that drive the codes.
 
     The divider's skew in whole VCO periods reaches the logic as a static
     input, which it takes up over the counts after the divider's first.
@@ -117,9 +120,18 @@ def logic_lines(vdd, skew):
 
 
 def start_levels(settings, vmid):
-    """Initial levels of the nodes that no operating point gives: the ring's stages and band plates, vmid and vhold."""
-    ring = characterise.ring_start(characterise.as_settings(settings, settings["folder"]), "xpll.xring")
-    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ring
+    """Initial levels of the nodes that no operating point gives: the ring's stages and band plates, vmid, vhold and the window references.
+
+    The window references sit on a resistor ladder with 0.5 pF on each tap,
+    which would take tens of ns to charge from 0 V while the monitor's input
+    node is pushed past vdd.
+    """
+    fitted = characterise.as_settings(settings, settings["folder"])
+    ring = characterise.ring_start(fitted, "xpll.xring")
+    top, middle, bottom = (characterise.element_value(fitted.netlist, "bias", name) for name in ("Rtop", "Rmid", "Rbot"))
+    total = top + middle + bottom
+    ladder = {"xpll.vlo": settings["vdd"] * bottom / total, "xpll.vhi": settings["vdd"] * (bottom + middle) / total}
+    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ladder | ring
 
 
 def carried_levels(start, path):

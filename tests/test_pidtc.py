@@ -184,13 +184,13 @@ def test_model_taps_repeat_the_first_quadrant(monkeypatch):
 
 
 def test_model_decks_integrate_as_the_loop():
-    tail = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.LOOP_INTEGRATIONS[0]))
+    tail = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.LOOP_INTEGRATION))
     print(tail)
-    assert ".options klu bypass=1\n" in tail and ".tran 1p 1e-08 0 4p uic" in tail
+    assert ".options klu bypass=1\n" in tail and ".tran 1p 1e-08 0 3p uic" in tail
     for absent in ("gear", "rshunt", "chgtol"):
         assert absent not in tail
-    retry = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.LOOP_INTEGRATIONS[1]))
-    assert ".options klu bypass=1 rshunt=1e12" in retry and ".tran 1p 1e-08 0 3p uic" in retry
+    fast = "\n".join(pidtc._tail("2p", 10e-9, "taps.txt", ["p1"], loop_like=pidtc.FAST_INTEGRATION))
+    assert ".options klu bypass=1 rshunt=1e12" in fast and ".tran 1p 1e-08 0 3p uic" in fast
     bench = "\n".join(pidtc._tail("4p", 10e-9, "taps.txt", ["p1"], charge="1e-16"))
     assert "chgtol=1e-16" in bench and "gear" in bench
 
@@ -208,18 +208,14 @@ def test_bench_sweep_falls_back_to_gear(monkeypatch, tmp_path):
     assert ran == ["3p"]
 
 
-def test_model_deck_retries_as_the_loop(monkeypatch, tmp_path):
-    ran = fake_runs(monkeypatch, tmp_path, {"4p": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
+def test_model_deck_runs_once_as_the_loop(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, {})
     pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
-    assert ran == ["4p", "3p"]
-    ran = fake_runs(monkeypatch, tmp_path, {"4p": "Error: no such model"})
+    assert ran == ["3p"]
+    ran = fake_runs(monkeypatch, tmp_path, {"3p": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
     with pytest.raises(pidtc.spice.SimulationError):
         pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
-    assert ran == ["4p"]
-    ran = fake_runs(monkeypatch, tmp_path, {step: "Timestep too small" for step in ("4p", "3p")})
-    with pytest.raises(pidtc.spice.SimulationError):
-        pidtc._run_loop_like(lambda integration: integration[0], tmp_path, "model_taps")
-    assert ran == ["4p", "3p"]
+    assert ran == ["3p"]
 
 
 # Fallbacks of a run

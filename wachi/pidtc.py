@@ -26,7 +26,10 @@ CODE_EDGE = 20e-12
 REF_EDGE = 25e-12
 DTC_MAX_STEP = "3p"
 # The whole loop's largest step and shunt, and those of its retry
-LOOP_INTEGRATIONS = [("4p", ""), ("3p", "rshunt=1e12")]
+# The whole-loop deck's integration (largest step, options), which the model's
+# tables must share, and the faster trap sweep of the bench's own runs
+LOOP_INTEGRATION = ("3p", "")
+FAST_INTEGRATION = ("3p", "rshunt=1e12")
 # The DTC runs at 1 GHz rather than the reference's 250 MHz. Only the sampling
 # edge is timed, and the nodes that load clk_s settle well inside half of 1 ns.
 DTC_PERIOD = 1e-9
@@ -262,7 +265,7 @@ def _head(settings, title):
 def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
     """Options, transient and output of a deck.
 
-    loop_like, one of LOOP_INTEGRATIONS, integrates as the whole-loop deck
+    loop_like, a (largest step, options) pair, integrates as the whole-loop deck
     does (trap, the default charge tolerance, from the initial conditions),
     for the tables that fit the loop model.
     """
@@ -291,7 +294,7 @@ def _run_fast(deck, careful, folder, name):
     """
     start = spice.cpu_seconds()
     try:
-        log = spice.run(deck(LOOP_INTEGRATIONS[1]), folder, name)
+        log = spice.run(deck(FAST_INTEGRATION), folder, name)
         print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
         return log
     except spice.SimulationError:
@@ -304,19 +307,11 @@ def _run_fast(deck, careful, folder, name):
 
 
 def _run_loop_like(deck, folder, name):
-    """Run a model deck at the whole loop's largest step, and at its retry step and shunt where that stops."""
-    for integration in LOOP_INTEGRATIONS:
-        try:
-            start = spice.cpu_seconds()
-            log = spice.run(deck(integration), folder, name)
-            print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
-            return log
-        except spice.SimulationError:
-            failed = Path(folder) / f"{name}.log"
-            if integration == LOOP_INTEGRATIONS[-1] or "timestep too small" not in failed.read_text().lower():
-                raise
-            failed.rename(failed.with_name(f"{name}_stopped.log"))
-            print(f"[pidtc] {name}: time step too small at {integration[0]}, running again as the loop does", flush=True)
+    """Run a model deck as the whole loop is run, with no retry."""
+    start = spice.cpu_seconds()
+    log = spice.run(deck(LOOP_INTEGRATION), folder, name)
+    print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
+    return log
 
 
 def _bits(value, count):
