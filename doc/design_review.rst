@@ -107,7 +107,7 @@ The first transistor loop was reviewed against the specification and the plan, w
    * - R17
      - The interpolator, tuned at 4.8 GHz, gave steps of 8.9 to 17.6 ps at 2.5 GHz, so one DTC gain could not fit them.
      - serious
-     - The mux picks one of the ring's eight phases and the next one, T/8 later, and one weighted interpolator stage cuts the octant in four. Each tap's integrating load is a scaled copy of the ring's band bank, switched by the same band bits, so it follows the ring's own capacitance over frequency and corner, and the DTC has twice its first range. With mismatch the steps still miss T/32 by more than 15 %, from the ring's phase spacing and the taps' own threshold offsets (note on the octant select), so this case is not closed.
+     - The mux picks one of the ring's eight phases and the next one, T/8 later, and one weighted interpolator stage cuts the octant in four. Each tap's integrating load is a scaled copy of the ring's band bank, switched by the same band bits, so it follows the ring's own capacitance over frequency and corner, and the DTC has twice its first range. With mismatch the steps still missed T/32 by more than 15 %, from the ring's phase spacing and the taps' own threshold offsets (note on the octant select). The octant design was then replaced by the specified pipelined one (R20), which keeps the band-following loads.
      - The pidtc bench: ``inl``, ``dtc_range``, ``inl_2g5`` and ``pi_step`` over eight seeds at every corner. ``dtc_range`` is met at every corner and seed, and ``inl``, ``inl_2g5`` and ``pi_step`` are open in ``signoff/pending``.
    * - R18
      - The pump's null moved by 112 mV rms with mismatch, and the comparator's offset fixed the sign against vmid, so the gain calibration was blind.
@@ -119,3 +119,45 @@ The first transistor loop was reviewed against the specification and the plan, w
      - serious
      - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (at most 24 cycles, which N = 19.1875 takes at every corner) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
      - The loop bench's CPU time at every corner, in the README. In the runs named there the whole bench took 53 CPU-minutes at ss and ss_wire2x, past the 30-minute budget. At tt the lock run with the octant mux stops on its time step, and at ff the first alignment run does (notes on the whole loop at ff and on the loop stopping on its time step). Open in ``signoff/pending``.
+
+A review of the loop core after those repairs, with the mux and interpolator cells run at tt and the tap tables refitted, added cases R20 to R25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
+     - serious
+     - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. RUN_R20
+   * - R21
+     - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
+     - serious
+     - Every stack node has a DC path in every state: deselected mux gates hold their inner nodes through 1-fin devices on their own enable, the PFD's flip-flops and the code drivers are cells of the project's own, the divider, helper pump, monitor and sample timing hold their static stack nodes, and every switched-out plate is held through a resistor (note on the loop's floating stack nodes). The shunt retry is gone, and the loop runs at 3 ps, because the deck stopped at 4 ps within its first 0.3 ns with any of the clocked cells.
+     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). RUN_R21
+   * - R22
+     - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
+     - serious
+     - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
+     - The ``model_agreement`` row at every corner where the loop runs. RUN_R22
+   * - R23
+     - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
+     - serious
+     - The model bench prints the ring's figure of merit and a second jitter figure with every transistor's noise raised by 5 dB, which must also meet the jitter row.
+     - The model bench at tt: ``ring_fom_dbc`` and the ``jitter_5db`` row of the project's own (at most 5 ps). RUN_R23
+   * - R24
+     - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
+     - serious
+     - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
+     - CI and the README's CPU table. RUN_R24
+   * - R25
+     - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
+     - serious
+     - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. RUN_R25

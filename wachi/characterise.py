@@ -359,7 +359,9 @@ def ring_frequency(settings, band, vctrl, n_int, expected_hz=4e9):
         stop = round(2 * stop, 12)
     else:
         raise spice.SimulationError(f"{name}: only {edges.size} ring edges after the first two")
-    drift = np.ptp(wave["vctrl"])
+    # Judge vctrl over the measured edges only, as the start kicks it through the control devices
+    measured = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    drift = np.ptp(wave["vctrl"][measured])
     if drift > 2e-3:
         raise spice.SimulationError(f"{name}: vctrl moved by {drift * 1e3:.1f} mV while held")
     return (edges.size - 1) / (edges[-1] - edges[0])

@@ -1,6 +1,6 @@
 # wachi-sampler
 
-wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V, and it is designed at transistor level. A four-stage pseudo-differential ring is phase-locked by sampling an interpolated ring phase at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing: an octant is picked among the ring's eight phases, a weighted interpolator of short-circuit-current-free cells moves the phase in quarters of an octant, and a switched-load DTC on the reference delays by what is left, at most one interpolator step. A frequency-locked helper with a dead zone brings the ring close enough for the sampling loop, and it flags escapes on a wider window.
+wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V, and it is designed at transistor level. A four-stage pseudo-differential ring is phase-locked by sampling an interpolated ring phase at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing: a quadrant is picked among the ring's quadrature phases, a three-stage pipelined interpolator of short-circuit-current-free cells moves the phase in eighths of a quadrant, and a switched-load DTC on the reference delays by what is left, at most one interpolator step. A frequency-locked helper with a dead zone brings the ring close enough for the sampling loop, and it flags escapes on a wider window.
 
 ```
  ref ─► refbuf ─┬──────────────► dtc ─► sample_timing ─┐ clk_s, clk_h, clk_c, pulse
@@ -77,8 +77,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | Block | Ports | Devices |
 |---|---|---|
 | ring | vdd vss vctrl band0..band5 p0..p7 | 120 |
-| phase_mux | vdd vss p0..p7 octant0 octant1 octant2 a b | 138 |
-| pi | vdd vss a b code0 code1 band0..band5 out | 92 |
+| phase_mux | vdd vss p0..p7 quad0 quad1 a b | 88 |
+| pi | vdd vss a b code0 code1 code2 band0..band5 out | 214 |
 | dtc | vdd vss in code0..code5 out | 10 |
 | refbuf | vdd vss in out | 4 |
 | sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 40 |
@@ -86,17 +86,29 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | gm_pump | vdd vss vhold vmid pulse ibias vctrl | 72 |
 | loop_filter | vdd vss vctrl preset vpreset | 6 |
 | bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi | 13 |
-| pfd | vdd vss ref div up dn | 12 and two kit flip-flops |
+| pfd | vdd vss ref div up dn | 63 |
 | fll_pump | vdd vss up dn en ibias vctrl escape | 39 |
 | vctrl_mon | vdd vss vctrl clk vlo vhi low high | 38 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
 | outbuf | vdd vss in out | 10 |
-| code_drivers | the logic's 18 outputs, inverted in and true out | 18 kit inverters |
+| code_drivers | the logic's 18 outputs, inverted in and true out | 36 |
 | pll | the top level that wires the blocks | 12 balance devices |
 
-The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The mux takes the octant from the quadrant and the interpolator code's top bit (octant0 = pi2, octant1 = quad0, octant2 = quad1), so a is one ring phase and b the next, T/8 later, and the interpolator's two low code bits pick one of four taps between them. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
+The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The mux picks a = p(2q) and b = p(2q+2), a quarter period later, by the quadrant code q = 2 quad1 + quad0, and the interpolator's code bits pi2, pi1 and pi0 each steer one of its three stages. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
 
-Tap k of the interpolator has 4 - k units on a alone and k units on a and b together, so every tap has the same drive once b has switched and lags tap 0 by k/4 of the octant. Its integrating load is a fixed capacitor and a scaled copy of the ring's band bank (0.112 of it), switched by the same band bits. The ring sets its period with its band capacitance over its own drive, and the interpolator's taps need a load that is the same share of the period, so the copy follows the ring at every band, corner and frequency.
+Each even ring phase drives one clocked inverter into a and one into b, and each odd phase a dummy of the same input load, so every phase carries the same load whichever quadrant is selected. A deselected clocked inverter holds its inner nodes at the rails through 1-fin devices driven by its own enable, so no node of the mux is left without a DC path.
+
+Each interpolator stage forms its two end outputs and its midpoint with one kind of cell, an inverter on the leading input and a stacked branch that adds drive only once both inputs have switched, so the two inputs never fight and the cell draws no short-circuit current between them. An end cell takes one phase on both inputs, and every cell drives a restoring inverter, so the next stage always sees one edge shape. A stage passes on (end x, mid) when its bit is 0 and (mid, end y) when it is 1, through transmission gates. Each cell's integrating load is a fixed capacitor and a scaled copy of the ring's band bank, switched by the same band bits, so the ramp follows the ring's period at every band, corner and frequency and lasts at least twice the stage's input spacing. The devices are sized against threshold mismatch from offset over slope, about 0.45 ps of timing sigma for each of the mux and the three stages:
+
+| Part | Input spacing at 5.0 GHz | Fins (inverter, stack) | Fixed load, bank bit 0 |
+|---|---|---|---|
+| ring phase buffers | | 24 p, 12 n | |
+| mux gates | | 16 | |
+| stage 1 (pi2) | 50 ps | 64, 76 | 100 fF, 5 fF |
+| stage 2 (pi1) | 25 ps | 16, 20 | 8.8 fF, 0.6 fF |
+| stage 3 (pi0) | 12.5 ps | 6, 6 | 1.6 fF, 0.125 fF |
+
+Every switched-out plate of the ring's bank, the interpolator's banks and the DTC is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of every run. Every stack node of the PFD's flip-flops, the divider, the helper pump, the Vctrl monitor and the sample timing has a DC path in every state of its inputs (note on the loop's floating stack nodes).
 
 ## Logic
 
@@ -110,18 +122,18 @@ Tap k of the interpolator has 4 - k units on a alone and k units on a and b toge
 | pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer, the pump in both chop states | null_offset_mv (of both chop states together, as the loop sees it), gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv, chop_ripple_mv, chop_ripple_ps |
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
-| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps |
-| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset, carry the settled levels of the ring's and the interpolator's band plates and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (at most 24 cycles) and a 20-cycle window, and the model on the same step | phase_error_ps, power_mw, ref_spur_dbc, escapes, divider_offset_ns, agree_pct |
+| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc |
+| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (at most 24 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
-The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles, and divider_offset_ns the largest distance of a divider edge from its reference edge at the PFD in those cycles. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step. The two settle onto lock points a few ps apart, so the model starts the measured step away from its own lock point.
+The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles, and divider_offset_ns the largest distance of a divider edge from its reference edge at the PFD in those cycles. The drift is the mean change of the sampled error per cycle over the lock window, from pairs of samples one fractional pattern period (16 cycles) apart, so that the pattern cancels, and a window drifting by more than 0.02 ps a cycle is not settled. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step. The model starts from the residue and codes that the logic holds at the first sample of the lock run, checked against the code nets of the deck, and from the frequency that the lock run's held preset gave the ring before the release, so both see the same phase and frequency step. The two settle onto lock points a few ps apart, so the model starts the measured step away from its own lock point.
 
 ## Model
 
 The model in `wachi/model.py` advances the loop one reference cycle at a time: the ring's phase from its fitted tuning in the band in use, the residue and codes by the accumulator's equations, the interpolator and DTC delays from their measured tables, the sampler and pump's fitted charge against phase error with its saturation and offset, the loop filter's exact update over the pump pulse and the rest of the cycle, and the divider and FLL pump with their dead zone and escape window. `wachi/characterise.py` makes the block runs that fit it at the corner of the run, through the same netlist and header as the benches, and nothing is shared between benches. Bandwidth and peaking come from the model linearised about lock.
 
-Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is taken from its impulse sensitivity (charge kicks at points of one transient) and from `.noise` at the cycle's bias points, and the in-loop sources from `.noise` and kT/C over the measured slopes (`wachi/phase_noise.py`). The ASAP7 cards set no noise parameters, so BSIM-CMG's default noise parameters apply. The reference is taken as a clean crystal oscillator at 250 MHz with -125, -140, -150 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, falling to a -160 dBc/Hz floor.
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is taken from its impulse sensitivity (charge kicks at points of one transient) and from `.noise` at the cycle's bias points, and the in-loop sources from `.noise` and kT/C over the measured slopes (`wachi/phase_noise.py`). The ASAP7 cards set no noise parameters, so BSIM-CMG's default noise parameters apply, which puts the ring near the physical bound of its figure of merit. The model bench therefore prints the ring's figure of merit (`ring_fom_dbc`, read at 10 MHz in its 1/f^2 region) and gives the jitter a second time with the noise of every transistor raised by 5 dB (`jitter_5db_ps`), which must also meet the jitter row. The ideal filter resistor, the assumed crystal and the fractional pattern are not raised. The reference is taken as a clean crystal oscillator at 250 MHz with -125, -140, -150 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, falling to a -160 dBc/Hz floor.
 
 ## CPU time
 
