@@ -1231,8 +1231,9 @@ def interpolator_path(settings, folder, band, vctrl, pi_code):
     vdd = settings["vdd"]
     netlist = settings["netlist"]
     ring = Ring(netlist)
+    # The interpolator's loads follow the ring's band bits, as at the top level
     pi_known = {"vdd": "vdd", "vss": "0", "a": "phase_a", "b": "phase_b", "out": "phase_out"} | \
-               {f"code{bit}": f"pi_code{bit}" for bit in range(3)}
+               {f"code{bit}": f"pi_code{bit}" for bit in range(3)} | {f"band{bit}": f"band{bit}" for bit in range(6)}
     extra = ["Cphase_a phase_a 0 {wire}", "Cphase_b phase_b 0 {wire}"]
     _code_lines("pi_code", [f"pi_code{bit}" for bit in range(3)], pi_code, extra)
     pi_ports = subckt_ports(netlist, "pi")
