@@ -355,7 +355,8 @@ def main():
         say(f"behavioural stand-ins: {', '.join(stand_ins)} (not a sign-off run)")
 
     # Fit the model and take its preset
-    fitted = model.fit(settings, settings["folder"], RATIO)
+    # The helper pump is left out, as the lock run starts with it disabled
+    fitted = model.fit(settings, settings["folder"], RATIO, {"fll": None})
     band, vpreset, gain = fitted.ring.band, fitted.ring.lock_vctrl, fitted.ring.gain
     null = fitted.detector.lock_error
     predicted = fitted.phase_step(band, vpreset, null + PHASE_ERROR, SETTLE_MAX + WINDOW)

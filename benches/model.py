@@ -43,31 +43,6 @@ def report_fit(fitted):
              f"{fll.escape_lag * 1e9:.3f} ns lag")
 
 
-def code_tables(settings, fitted, shared):
-    """Tap delays at the channel with the ring where the model's fit sets it, and the DTC delays once a run."""
-    from wachi import pidtc
-
-    frequency = fitted.channel_n * model.F_REF
-    setting = (fitted.ring.band, round(fitted.lock_vctrl(), 4))
-    progress(f"interpolator taps at {frequency / 1e9:.5f} GHz, band {setting[0]} at {setting[1]:.4f} V from the ring fit")
-    taps, period = pidtc.tap_delays(settings, settings.folder, frequency, setting=setting,
-                                    log=lambda text: progress(f"pidtc: {text}"))
-    progress(f"  taps measured at {1 / period / 1e9:.5f} GHz")
-    if abs(period * frequency - 1) > 0.02:
-        raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency / 1e9:.4f} GHz")
-    if "dtc" not in shared:
-        progress("DTC delays")
-        shared["dtc"] = np.asarray(pidtc.dtc_delays(settings, settings.folder), dtype=float)
-    return np.asarray(taps, dtype=float), shared["dtc"]
-
-
-def fit(settings, channel, shared):
-    """The model fitted at the channel, its tables taken at the ring setting of its own fit."""
-    fitted = model.fit(settings, settings.folder, channel, shared)
-    fitted.table_source = lambda: code_tables(settings, fitted, shared)
-    return fitted
-
-
 def pattern_run(fitted, cycles):
     """The model on its channel from lock: the output's timing deviation (s) of each cycle after settling."""
     state, _ = fitted.run(SETTLE_CYCLES)
@@ -81,7 +56,7 @@ def pattern_period(fraction):
 
 
 def fractional_spur(settings, shared):
-    fitted = fit(settings, SPUR_CHANNEL, shared)
+    fitted = model.fit(settings, settings.folder, SPUR_CHANNEL, shared)
     progress(f"channel N = {SPUR_CHANNEL} ({SPUR_CHANNEL * model.F_REF / 1e9:.4f} GHz), fractional spur")
     report_fit(fitted)
     period = pattern_period(fitted.fraction)
@@ -95,7 +70,7 @@ def jitter(settings, shared):
     """Integrated jitter with phase noise by source (model and estimates), and its table in the run folder."""
     from wachi import phase_noise
 
-    fitted = fit(settings, JITTER_CHANNEL, shared)
+    fitted = model.fit(settings, settings.folder, JITTER_CHANNEL, shared)
     carrier = fitted.channel_n * model.F_REF
     progress(f"channel N = 19.1875 + 2^-12 ({carrier / 1e9:.6f} GHz), jitter")
     report_fit(fitted)
@@ -222,7 +197,7 @@ def main():
 
     # Bandwidth and peaking, linearised about lock
     for channel in CHANNELS:
-        fitted = fit(settings, channel, shared)
+        fitted = model.fit(settings, settings.folder, channel, shared)
         bandwidth, peaking = fitted.bandwidth_and_peaking()
         progress(f"channel N = {channel} ({channel * model.F_REF / 1e9:.4f} GHz): bandwidth and peaking "
                  f"from the model linearised about lock")

@@ -305,8 +305,12 @@ def ring_preset(settings, folder, frequency_hz, table=None):
     return fit.band, fit.lock_vctrl, fit.gain
 
 
-def code_tables(settings, frequency_hz, shared):
-    """Tap delays at the channel and DTC delays from the interpolator and DTC runs; raises RuntimeError when those runs are not available."""
+def code_tables(settings, frequency_hz, shared, setting=None):
+    """Tap delays at the channel and DTC delays from the interpolator and DTC runs; raises RuntimeError when those runs are not available.
+
+    setting, the (band, vctrl) of the model's own ring fit, runs the taps
+    there without the interpolator bench's band search.
+    """
     try:
         from wachi import pidtc
     except ImportError as error:
@@ -318,8 +322,9 @@ def code_tables(settings, frequency_hz, shared):
     def log(text):
         characterise.progress(f"pidtc: {text}")
 
-    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz")
-    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, log=log)
+    where = f", band {setting[0]} at {setting[1]:.4f} V from the ring fit" if setting else ""
+    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz{where}")
+    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, setting=setting, log=log)
     if abs(period * frequency_hz - 1) > 0.02:
         raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
     if "dtc" not in shared:
@@ -332,7 +337,8 @@ def fit(settings, folder, channel_n, shared=None):
     """A LoopModel fitted to block runs at the corner of the settings.
 
     shared may hold a ring table and a detector and helper fit from earlier
-    channels of the same run, so that one bench run measures each once.
+    channels of the same run, so that one bench run measures each once. A
+    helper entry of None leaves the helper pump out, where no figure uses it.
     """
     settings = characterise.as_settings(settings, folder)
     shared = {} if shared is None else shared
@@ -345,5 +351,5 @@ def fit(settings, folder, channel_n, shared=None):
     if "fll" not in shared:
         shared["fll"], _ = characterise.characterise_fll(settings, ring.lock_vctrl)
     model = LoopModel(ring, shared["detector"], loop_filter_from(settings), channel_n, fll=shared["fll"])
-    model.table_source = lambda: code_tables(settings, frequency, shared)
+    model.table_source = lambda: code_tables(settings, frequency, shared, (ring.band, round(model.lock_vctrl(), 4)))
     return model

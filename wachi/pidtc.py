@@ -307,9 +307,21 @@ def _run_fast(deck, careful, folder, name):
 
 
 def _run_loop_like(deck, folder, name):
-    """Run a model deck as the whole loop is run, with no retry."""
+    """Run a model deck as the whole loop is run, and with the bench's 1 TOhm shunt where that stops.
+
+    At ff and -40 C the tap deck stopped on the ramp of a stage-2 end cell
+    without the shunt, so the fallback is printed with the table it gives.
+    """
     start = spice.cpu_seconds()
-    log = spice.run(deck(LOOP_INTEGRATION), folder, name)
+    try:
+        log = spice.run(deck(LOOP_INTEGRATION), folder, name)
+    except spice.SimulationError:
+        failed = Path(folder) / f"{name}.log"
+        if "timestep too small" not in failed.read_text().lower():
+            raise
+        failed.rename(failed.with_name(f"{name}_stopped.log"))
+        print(f"[pidtc] {name}: time step too small as the loop integrates, running again with a 1 TOhm shunt", flush=True)
+        log = spice.run(deck(FAST_INTEGRATION), folder, name)
     print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
     return log
 

@@ -27,3 +27,7 @@ The loop bench now starts the model the measured step away from the model's own 
 ## Result
 
 In the `.ci/run` on commit 842d3f5 (octant interpolator, schematic) the agreement was 32 % at ss_wire2x. The row stays open.
+
+## Later change
+
+The cause of most of the table's difference was found in the design review: the whole loop's first sample after its release uses the residue 3F (tap 18), while the model's step started at residue 0, so the two compared fractional patterns three cycles out of step. The loop bench now counts the falling reference edges between the logic's reset and the first sample, starts the model from that residue, and checks the tap against the code nets of the deck at that sample. The model also starts with the frequency that the lock run's held preset gave the ring, and its tap and DTC tables are integrated as the whole loop is (trap, 3 ps, no shunt).
