@@ -1,0 +1,23 @@
+# CPU time of the whole loop with the pipelined interpolator
+
+## What was seen
+
+With the pipelined interpolator, the held stack nodes and the project's own PFD and code drivers, the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt` on commit ff468f9, schematic, on a shared 8-core machine) spent about 14 minutes on the model's fit and about 6 minutes on each 16 ns alignment run. Its lock run of 186 ns (a 10 ns hold, 24 cycles to settle and the 20-cycle window) would have needed about 68 more minutes, so the bench would have stopped at its time-out of 75 minutes. The lock deck was therefore run to its end by hand (below).
+
+## Cause
+
+The top level now holds 938 devices, against about 660 with the octant mux, because the interpolator has twelve cells, each with its own copy of the ring's band bank, and the mux gates carry hold devices. Its deck takes about 53 ms of CPU a time point, and the 3 ps largest step sets most time points, so the whole loop costs about 22 CPU-seconds a simulated nanosecond, twice the 11 of the first loop.
+
+Two ways to cut it were tried on the second alignment deck of that run (16 ns, hand runs):
+
+| Trial | Result |
+|---|---|
+| 4 ps largest step | stopped at 5.1 ns, singular matrix on the ramp of a stage-2 end cell |
+| 4 ps, with the first nanosecond held to 2 ps steps | stopped at 12.3 ns, singular matrix on the inner node of the stage-2 gate load of y (a device with drain and source at a rail); 302 CPU-seconds to that point |
+| 3 ps and `xtrtol=7` (the XSPICE bridges otherwise set trtol to 1) | ran through in 287 CPU-seconds with 5426 time points against 5704, 30 ppm off in the held frequency, so it saves only 5 % |
+
+## Fix
+
+None within the budget. The loop bench keeps its 3 ps step and stops at its budget of 30 CPU-minutes a corner, so that sign-off fits within CI's time, and every row taken from the lock run stays open in `signoff/pending`. The specification allows two runs in place of the whole loop where it would take longer than 30 minutes a corner: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors started in lock that show the right count and a correction of the right sign. That is the change proposed (`bench:loop_two_runs`).
+
+The bench was also shortened where it did work that no figure uses: the model's fit leaves out the helper pump, and its tap table is taken at the ring fit's own band and vctrl without the interpolator bench's band search.
