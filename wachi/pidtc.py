@@ -297,13 +297,18 @@ def _run_fast(deck, careful, folder, name):
         log = spice.run(deck(FAST_INTEGRATION), folder, name)
         print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
         return log
-    except spice.SimulationError:
-        failed = Path(folder) / f"{name}.log"
-        if "timestep too small" not in failed.read_text().lower():
-            raise
-        failed.rename(failed.with_name(f"{name}_trap.log"))
+    except spice.SimulationError as error:
+        _set_aside_stall(folder, name, "trap", error)
         print(f"[pidtc] {name}: time step too small with trap, running again with gear", flush=True)
     return _run(careful, folder, name)
+
+
+def _set_aside_stall(folder, name, suffix, error):
+    """Keep the log of a run that stopped on its time step under another name; raise error for any other failure."""
+    failed = Path(folder) / f"{name}.log"
+    if "timestep too small" not in failed.read_text().lower():
+        raise error
+    failed.rename(failed.with_name(f"{name}_{suffix}.log"))
 
 
 def _run_loop_like(deck, folder, name):
@@ -315,15 +320,23 @@ def _run_loop_like(deck, folder, name):
     start = spice.cpu_seconds()
     try:
         log = spice.run(deck(LOOP_INTEGRATION), folder, name)
-    except spice.SimulationError:
-        failed = Path(folder) / f"{name}.log"
-        if "timestep too small" not in failed.read_text().lower():
-            raise
-        failed.rename(failed.with_name(f"{name}_stopped.log"))
+    except spice.SimulationError as error:
+        _set_aside_stall(folder, name, "stopped", error)
         print(f"[pidtc] {name}: time step too small as the loop integrates, running again with a 1 TOhm shunt", flush=True)
         log = spice.run(deck(FAST_INTEGRATION), folder, name)
     print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
     return log
+
+
+def _run_sweep(lines, step, stop, name, saved, folder, loop_like):
+    """Run a sweep deck from its initial conditions, as the loop does for a model table, else as the bench does."""
+    def deck(integration):
+        return "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, loop_like=integration)) + "\n"
+
+    if loop_like:
+        return _run_loop_like(deck, folder, name)
+    careful = "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, uic=True, charge=CHARGE_TOLERANCE)) + "\n"
+    return _run_fast(deck, careful, folder, name)
 
 
 def _bits(value, count):
@@ -581,16 +594,9 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
     # 5.0 GHz move by up to 0.88 ps about their mean, and the ring's period by
     # 0.7 %, against 1e-17 C. At 1e-16 C they stay within 0.14 ps, at about
     # twice the time points.
-    if loop_like:
-        _run_loop_like(lambda integration: "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"],
-                                                                   loop_like=integration)) + "\n", folder, name)
-    else:
-        # The operating point of the stage-1 cells with their large loads did not
-        # converge at tt, so the sweep starts from the initial conditions.
-        _run_fast(lambda integration: "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"],
-                                                              loop_like=integration)) + "\n",
-                  "\n".join(lines + _tail(step, stop, f"{name}.txt", ["p1", "phase_out"], uic=True,
-                                          charge=CHARGE_TOLERANCE)) + "\n", folder, name)
+    # The operating point of the stage-1 cells with their large loads did not
+    # converge at tt, so the sweep starts from the initial conditions.
+    _run_sweep(lines, step, stop, name, ["p1", "phase_out"], folder, loop_like)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
 
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
@@ -661,14 +667,7 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
     # Start from zero, because the sampler's latch has no operating point at ff.
     # The tighter charge tolerance moved single codes by up to 0.2 ps at tt and
     # costs only 4 % more time points here.
-    if loop_like:
-        _run_loop_like(lambda integration: "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"],
-                                                                   loop_like=integration)) + "\n", folder, name)
-    else:
-        _run_fast(lambda integration: "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"],
-                                                              loop_like=integration)) + "\n",
-                  "\n".join(lines + _tail(max_step, stop, f"{name}.txt", ["ref", "clk_s"], uic=True,
-                                          charge=CHARGE_TOLERANCE)) + "\n", folder, name)
+    _run_sweep(lines, max_step, stop, name, ["ref", "clk_s"], folder, loop_like)
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["ref", "clk_s"], stop)
     edges_in = measure.edge_times(wave["time"], wave["ref"], vdd / 2)
     edges_out = measure.edge_times(wave["time"], wave["clk_s"], vdd / 2, rising=False)
