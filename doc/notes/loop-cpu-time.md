@@ -21,3 +21,19 @@ Two ways to cut it were tried on the second alignment deck of that run (16 ns, h
 None within the budget. The loop bench keeps its 3 ps step and stops at its budget of 30 CPU-minutes a corner, so that sign-off fits within CI's time, and every row taken from the lock run stays open in `signoff/pending`. The specification allows two runs in place of the whole loop where it would take longer than 30 minutes a corner: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors started in lock that show the right count and a correction of the right sign. That is the change proposed (`bench:loop_two_runs`).
 
 The bench was also shortened where it did work that no figure uses: the model's fit leaves out the helper pump, and its tap table is taken at the ring fit's own band and vctrl without the interpolator bench's band search.
+
+## The lock run at tt, run by hand
+
+The lock deck that the bench wrote at tt (commit ff468f9, schematic, 186 ns, the model's settling of 24 cycles and the 20-cycle window) was run to its end outside the bench, in 58.5 CPU-minutes and 65847 time points (18.9 CPU-seconds a simulated nanosecond), and its waveforms were measured with the bench's own functions and a model fitted at tt on the same netlist. The loop did not lock (note on the hold measuring the frequency too early):
+
+| Figure | Value | Row |
+|---|---|---|
+| phase_error_ps | 11.38 | lock_typical, at most 5 ps: missed |
+| power_mw | 4.14 | power, at most 32 mW |
+| ref_spur_dbc | -47.7 | ref_spur, at most -35 dBc |
+| escapes | 0 | escapes, 0 |
+| drift_ps_per_cycle | 1.13 | drift, at most 0.02 ps: missed |
+| agree_pct | 25.9 | model_agreement, at most 20 %: missed |
+| frequency_error_ppm | -0.9 (from the hold) | |
+
+The residue at the first sample was 0x9000 (three falling edges after the reset), and the tap on the deck's code nets agreed with it.
