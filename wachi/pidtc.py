@@ -311,11 +311,13 @@ def _set_aside_stall(folder, name, suffix, error):
     failed.rename(failed.with_name(f"{name}_{suffix}.log"))
 
 
-def _run_loop_like(deck, folder, name):
-    """Run a model deck as the whole loop is run, and with the bench's 1 TOhm shunt where that stops.
+def _run_loop_like(deck, careful, folder, name):
+    """Run a model deck as the whole loop is run, then with the bench's 1 TOhm shunt, then as the bench's careful deck.
 
     At ff and -40 C the tap deck stopped on the ramp of a stage-2 end cell
-    without the shunt, so the fallback is printed with the table it gives.
+    without the shunt, and on the ramp of the stage-3 mid cell with it, as
+    the bench's own trap sweeps do there, so each fallback is printed with
+    the table it gives.
     """
     start = spice.cpu_seconds()
     try:
@@ -323,7 +325,12 @@ def _run_loop_like(deck, folder, name):
     except spice.SimulationError as error:
         _set_aside_stall(folder, name, "stopped", error)
         print(f"[pidtc] {name}: time step too small as the loop integrates, running again with a 1 TOhm shunt", flush=True)
-        log = spice.run(deck(FAST_INTEGRATION), folder, name)
+        try:
+            log = spice.run(deck(FAST_INTEGRATION), folder, name)
+        except spice.SimulationError as again:
+            _set_aside_stall(folder, name, "shunt", again)
+            print(f"[pidtc] {name}: time step too small with the shunt, running again with gear", flush=True)
+            log = _run(careful, folder, name)
     print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
     return log
 
@@ -333,9 +340,9 @@ def _run_sweep(lines, step, stop, name, saved, folder, loop_like):
     def deck(integration):
         return "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, loop_like=integration)) + "\n"
 
-    if loop_like:
-        return _run_loop_like(deck, folder, name)
     careful = "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, uic=True, charge=CHARGE_TOLERANCE)) + "\n"
+    if loop_like:
+        return _run_loop_like(deck, careful, folder, name)
     return _run_fast(deck, careful, folder, name)
 
 

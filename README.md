@@ -19,44 +19,39 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 842d3f5 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Two loop bench faults showed in that run and were mended after it (the divider skew at ss and the retry of a run that stops on its time step, see the notes on centring the divider and on the loop stopping on its time step), and the loop bench at ss was then run alone with `signoff sim signoff/pll.toml loop --corner ss` on commit ab05b80. No cell changed after commit 842d3f5. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5cf4ced with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 2.418 GHz (ff, -40 C) | ring | schematic | met |
-| range_high | at least 5.0 GHz | 5.960 GHz (ss_wire2x, 125 C) | ring | schematic | met |
-| band_overlap | at least 20 % | 35.1 % (ss_wire2x, -40 C) | ring | schematic | met |
-| kprime_ratio (own) | at most 2 | 1.74 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 4.69 ps (ss, seed 3); 1.49 ps at best (ff, seed 5) | pidtc | schematic | open, 9 of 32 runs outside |
-| dtc_range | at least 12.5 ps | 15.2 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 6.12 ps (ss_wire2x, seed 3); 2.24 ps at best (ff, seed 6) | pidtc | schematic | open, 1 of 32 runs outside |
-| pi_step (own) | at most 15 % | 81.5 % (ss_wire2x, seed 8); 19.1 % at best (ff, seed 6) | pidtc | schematic | open |
-| pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
-| pump_gm (own) | 0.7 to 1.3 | 0.943 to 1.038 | pump | schematic | met |
-| sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
-| divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | no figure at tt: the lock run stops on its time step | loop | schematic | open |
-| lock_every_corner | at most 5 ps | 0.40 ps (ss_wire2x), 2.60 ps (ss, signoff sim on ab05b80); tt and ff stop on their time step | loop | schematic | open at tt and ff |
-| power | at most 32 mW | no figure at tt; 1.16 mW (ss, signoff sim on ab05b80), 1.11 mW (ss_wire2x), without the logic | loop | schematic | open |
-| ref_spur | at most -35 dBc | -56.4 dBc (ss, signoff sim on ab05b80), -71.8 dBc (ss_wire2x) | loop | schematic | open at tt and ff |
-| escapes (own) | 0 | 5 (ss, signoff sim on ab05b80), 0 (ss_wire2x) | loop | schematic | open |
-| model_agreement | at most 20 % | 51 % (ss, signoff sim on ab05b80), 32 % (ss_wire2x) | loop | model and schematic | open |
-| bandwidth | 4 to 16 MHz | 5.27 MHz (ss) to 12.32 MHz (ff) | model | model | met |
-| peaking | at most 2 dB | 0.95 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.22 ps (tt) | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.22 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -44.4 dBc (ss), -54.3 dBc (ff) | model | model | met |
+| range_low | at most 2.5 GHz | 2.388 GHz (ff, -40 C) | ring | schematic | met |
+| range_high | at least 5.0 GHz | 5.675 GHz (ss_wire2x, 125 C) | ring | schematic | met |
+| band_overlap | at least 20 % | 39.5 % (ss_wire2x, -40 C) | ring | schematic | met |
+| kprime_ratio (own) | at most 2 | 1.80 (ss_wire2x, 125 C) | ring | schematic | met |
+| inl | at most 3 ps | 3.27 ps (ss, seed 6) and 3.07 ps (ss_wire2x, seed 6); 1.18 ps at best (tt, seed 8) | pidtc | schematic | open, 2 of 32 runs outside |
+| dtc_range | at least 12.5 ps | 15.26 ps (ff, seed 6) | pidtc | schematic | met |
+| inl_2g5 (own) | at most 6 ps | 4.45 ps (ss_wire2x, seed 6) | pidtc | schematic | met |
+| pi_step (own) | at most 15 % | 52.1 % (ss_wire2x, seed 1); 13.3 % at best (ff, seed 2) | pidtc | schematic | open, 29 of 32 runs outside |
+PUMP_ROWS
+| divider_counts (own) | 0 | DIVIDER | divider | schematic | met |
+| lock_typical | at most 5 ps | no figure: the loop bench stops at its 30-minute budget; 11.38 ps in the lock deck at tt run by hand on commit ff468f9, which did not lock | loop | schematic | open |
+| lock_every_corner | at most 5 ps | no figure: the loop bench stops at its budget at every corner | loop | schematic | open |
+| power | at most 32 mW | no figure; 4.14 mW in the hand run at tt, without the logic | loop | schematic | open |
+| ref_spur | at most -35 dBc | no figure; -47.7 dBc in the hand run at tt | loop | schematic | open |
+| escapes (own) | 0 | no figure; 0 in the hand run at tt | loop | schematic | open |
+| drift (own) | at most 0.02 ps a cycle | no figure; 1.13 ps a cycle in the hand run at tt | loop | schematic | open |
+| model_agreement | at most 20 % | no figure; 25.9 % in the hand run at tt | loop | model and schematic | open |
+MODEL_ROWS
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The octant mux and the weighted interpolator cut the worst INL from 15.6 to 4.7 ps and meet the inl row in 23 of 32 runs, and the pump rows are now met at every corner and seed. The loop locks within 2.6 ps at ss and 0.4 ps at ss_wire2x, with the divider centred by whole VCO periods. At tt the whole loop with the octant mux stops on its time step, and at ff it stops in its first alignment run; with the quadrant interpolator the loop bench at tt gave 1.73 ps (see the note on centring the divider). Every open row is listed in `signoff/pending` with its cause.
+The phase path is the specified one again: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. It meets the INL row in 30 of 32 runs, against 23 with the octant design, and misses it by 0.07 and 0.27 ps with seed 6 at ss_wire2x and ss. Its steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The whole loop now runs at every corner without stopping on its time step, but it costs about 19 to 22 CPU-seconds a simulated nanosecond, so the loop bench stops at its budget of 30 CPU-minutes a corner before its lock run ends (note on the loop's CPU time). The lock deck at tt, run to its end by hand, did not lock, because the hold measured the ring's frequency before the ring had settled (note on the hold measuring the frequency too early). Every open row is listed in `signoff/pending` with its cause.
 
-![Lock transient at ss_wire2x, loop bench in the .ci/run on commit 842d3f5, schematic](doc/plots/lock_ss_wire2x.png)
+![Lock transient at tt, the lock deck of the loop bench on commit ff468f9 run by hand, schematic](doc/plots/lock_tt.png)
 
-The plots are written by the scripts in `tools/` from the runs that the captions and the table name; the phase-noise plot comes from the model bench at tt in the same `.ci/run`.
+The plots are written by the scripts in `tools/` from the runs that the captions name. The ring plot comes from `signoff sim signoff/pll.toml ring --corner tt` on commit ff468f9, and the phase-noise plot from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116.
 
 ![Ring tuning at tt](doc/plots/ring_tt.png)
 
-![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+![Phase noise by source at tt (model, random parts estimated)](doc/plots/phase_noise_tt.png)
 
 ## Using the project
 
@@ -64,7 +59,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim` (about 55 CPU-minutes where it runs at 4 ps), and plots the lock transient into `doc/plots/lock_tt.png`. |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. With the pipelined interpolator the bench stops at its budget of 30 CPU-minutes before its lock run ends (note on the loop's CPU time). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL tests in Icarus (the accumulator, and the divider release and skew of the co-simulation top), and `signoff run signoff/pll.toml`. |
 

@@ -18,4 +18,4 @@ Open. The `.ci/run` on commit 842d3f5 retried at 3 ps without the shunt and then
 
 ## Later change
 
-The retry is gone. With every stack node held (note on the loop's floating stack nodes) and the pipelined interpolator, the whole deck at tt ran its 16 ns alignment runs at a largest step of 3 ps without a shunt, and the lock run runs at 3 ps too. At 4 ps the same deck still stopped, at 5.1 ns with singular-matrix warnings on the ramp of a stage-2 end cell of the interpolator and at 12.3 ns (with the first nanosecond held to 2 ps steps) on the inner node of the y-side gate load of stage 2, a device whose drain and source both sit at a rail (hand runs of the alignment deck of `signoff sim signoff/pll.toml loop --corner tt` on commit ff468f9, schematic). The model's tap and DTC tables are integrated at the same 3 ps without a shunt, and again with a 1 TOhm shunt where that stops, as the tap deck did at ff and -40 C on the ramp of a stage-2 end cell (model bench at ff on commit cbb160d).
+The retry is gone. With every stack node held (note on the loop's floating stack nodes) and the pipelined interpolator, the whole deck at tt ran its 16 ns alignment runs at a largest step of 3 ps without a shunt, and the lock run runs at 3 ps too. At 4 ps the same deck still stopped, at 5.1 ns with singular-matrix warnings on the ramp of a stage-2 end cell of the interpolator and at 12.3 ns (with the first nanosecond held to 2 ps steps) on the inner node of the y-side gate load of stage 2, a device whose drain and source both sit at a rail (hand runs of the alignment deck of `signoff sim signoff/pll.toml loop --corner tt` on commit ff468f9, schematic). The model's tap and DTC tables are integrated at the same 3 ps without a shunt, again with a 1 TOhm shunt where that stops, as the tap deck did at ff and -40 C on the ramp of a stage-2 end cell (model bench at ff on commit cbb160d), and with gear where that stops too, as it did on the ramp of the stage-3 mid cell (model bench at ff in the `.ci/run` on commit 5cf4ced).
