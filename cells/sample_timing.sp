@@ -10,7 +10,6 @@ Nna y a vss vss nmos_lvt nfin=1 $ 1 fin: pull-down of a NOR
 Nnb y b vss vss nmos_lvt nfin=1 $ 1 fin: pull-down of a NOR
 Npa m a vdd vdd pmos_lvt nfin=2 $ 2 fins: stacked pull-up as strong as one pull-down
 Npb y b m vdd pmos_lvt nfin=2 $ 2 fins: stacked pull-up as strong as one pull-down
-Nmk m a vss vss nmos_lvt nfin=1 $ 1 fin: holds m at vss while a keeps Npa off
 Cw1 m vss {wire}
 Cw2 y vss {wire}
 .ends sample_timing_nor

@@ -103,7 +103,7 @@ Each interpolator stage forms its two end outputs and its midpoint with one kind
 | stage 2 (pi1) | 25 ps | 16, 20 | 8.8 fF, 0.6 fF |
 | stage 3 (pi0) | 12.5 ps | 6, 6 | 1.6 fF, 0.125 fF |
 
-Every switched-out plate of the ring's bank, the interpolator's banks and the DTC is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of every run. Every stack node of the PFD's flip-flops, the divider, the helper pump, the Vctrl monitor and the sample timing has a DC path in every state of its inputs (note on the loop's floating stack nodes).
+Every switched-out plate of the ring's bank, the interpolator's banks and the DTC is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of every run. Every stack node of the PFD's flip-flops, the divider, the helper pump and the Vctrl monitor has a DC path in every state of its inputs (note on the loop's floating stack nodes).
 
 ## Logic
 
@@ -132,18 +132,18 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The `.ci/run` on commit 842d3f5 took 122 minutes for `signoff run`, past the 60 minutes that CI aims at. Two thirds of the excess came from the lock run at tt, which stopped on its time step at 4 and 3 ps and ran at 2 ps into the bench's time-out of 75 minutes. A run that stops now fails at once after its retry. The times below are the CPU times that each run of that `.ci/run` printed, with the pidtc bench's taken from single runs of the same commit, one ngspice thread a run on a loaded 8-core machine.
+The times below are the CPU times that each run of the `.ci/run` on commit 5cf4ced printed, one ngspice thread a run on a loaded 8-core machine. That `.ci/run` took WALL for `signoff run`, past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
 
-| Bench | Runs a corner | tt | ss | ss_wire2x | ff |
-|---|---|---|---|---|---|
-| ring | 2 (-40 and 125 C) | 10.8 to 11.0 min | 8.9 to 9.5 min | 8.6 to 9.0 min | 11.0 to 11.9 min |
-| pidtc | 8 seeds | 9.2 to 10.5 min | 7.5 to 8.3 min | 7.1 to 7.7 min | 12.5 to 13.0 min |
-| divider | 1 | 4.7 min | 5.0 min | 5.1 min | 6.9 min |
-| pump | 8 seeds | 2.8 min | 2.4 min | 2.6 to 2.7 min | 3.0 to 6.0 min |
-| model | 1 | 23.5 min, with the jitter estimate | 13.5 min | 14.3 min | 22.5 min |
-| loop | 1 | timed out | 52.7 min (signoff sim on ab05b80) | 53.5 min | stopped in its first alignment run |
+| Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
+|---|---|---|---|---|---|---|
+| ring | 6 min | 2 (-40 and 125 C) | 11.7 to 12.4 min | 10.4 to 10.7 min | 10.1 to 10.5 min | 12.8 to 14.1 min |
+| pidtc | 5 min | 8 seeds | 8.7 to 9.1 min | 7.8 to 8.4 min | 7.6 to 8.1 min | 15.4 to 16.7 min |
+| pump | 1.5 min | 8 seeds | 3.5 to 3.8 min | 3.3 to 3.5 min | 3.3 to 3.5 min | 4.5 to 7.6 min |
+| divider | 5 min | 1 | DIV_TT | DIV_SS | DIV_SS2 | DIV_FF |
+| model | 12 min | 1 | 25.8 min, with the jitter estimate | 15.6 min | 16.3 min | 23.4 min |
+| loop | 30 min | 1 | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped in its first alignment run |
 
-The loop bench's closed-loop run at ss_wire2x took 2023 CPU-seconds for the 10 ns hold and 44 reference cycles, about 11 CPU-seconds a simulated nanosecond. The rest of the loop bench is the model's fit at the corner and two or three alignment runs of 16 ns.
+The lock deck at tt, run by hand to its end, took 58.5 CPU-minutes for the 10 ns hold and 44 reference cycles, 18.9 CPU-seconds a simulated nanosecond, and each 16 ns alignment run about 6 minutes (note on the loop's CPU time). The loop bench would need about 95 CPU-minutes a corner.
 
 ## Documents
 

@@ -26,7 +26,7 @@ A node that floats for as long as a static input holds is mended with a 1-fin de
 | fll_pump | n2 and n3, stack of the up switch's NAND | en low, and d1 low between pulses | 1-fin pMOS to vdd gated by en on both, and by d1 on n2 |
 | fll_pump | s4, between the d1 and en switches of the down sink | en low and d1 low | none, see below |
 | vctrl_mon | n1 and n2, stacks of the output latch | half of every cycle on the deciding side | 1-fin pMOS to vdd gated by the latch's other output |
-| sample_timing | m, stack of each NOR | both inputs high, about half of every cycle | 1-fin nMOS to vss gated by the upper input |
+| sample_timing | m, stack of each NOR | both inputs high, about half of every cycle | none, see below |
 | bias | p3 and p4, between the stacked core pMOS | en low | none yet, see below |
 
 s4 of the helper pump is left floating while the helper is disabled. A device from s4 to either rail would pass current from vctrl through the dn and d1 switches whenever a pulse outlasts the dead zone, and with en low the sink must stay off. s3 above it is driven from vctrl by every dn pulse.
@@ -82,3 +82,7 @@ At 4 ps every variant stops at the same instant, 0.232 to 0.234 ns, long before 
 
 The DC-path check on the 3 ps run with every cell of this note and the holds (16 ns, a gate at least 0.05 V beyond its source side counts as on) finds no node of the PFD, the code drivers, sample_timing or the helper pump's NAND that floats for 0.3 ns or more. What it still lists in these cells is the divider's TSPC nodes during its reset (up to 5.4 ns from the start) and for at most one phase of the slowest stage's clock (1.5 ns), the helper pump's s3 and s4 (between 0 and 0.42 V, never past a rail), the dynamic outputs y2 of the divider's second and third 2/3 cells, which undershoot to -0.13 V while they hold, and the losing input node of each vctrl_mon comparator, which its clock edge lifts 49 mV above vdd for the 2 ns of every decision. That last node floats only because the loop deck starts vlo and vhi at 0 V and their ladder (0.5 pF on each tap) takes tens of nanoseconds to reach 0.2 and 0.5 V, so the input device on vlo is still off. With vlo at its level that device conducts, and the node is driven. The loop bench should start vlo and vhi at their levels, as it does vmid. Outside these cells it lists the sampler's hold nodes, which hold by design, and the nodes noted above. At the 4 ps stop the ring stage nodes between the stacked pMOS (pa and pb, up to 0.84 V) and the interpolator taps' up nodes (0.77 V) sat above vdd, both of them pMOS stack nodes whose devices are both off for part of every cycle.
 
+
+## Later change
+
+The 1-fin hold on the stack node of each NOR in the sample timing was taken out again. In the `.ci/run` on commit 5cf4ced the pump bench, which holds the sample timing, found no operating point for three of its 32 runs (tt with seed 7, ss and ss_wire2x with seed 6), with every node of its first copy at NaN, while the same bench without the hold had met its rows at every seed. The node is driven again in every cycle, so it is left as it was, and it is listed in `signoff/pending` until a hold is found that keeps the operating point.
