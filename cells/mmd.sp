@@ -3,7 +3,7 @@
 * 2/3 cell
 * State (y1, y2) runs (1,0) (0,1) and back, with (0,0) inserted once when
 * mi and p are both high. y1 clocks the next cell and y2 gates the mod chain.
-.subckt mmd_cell vdd vss ck rst mi p pb y1 y2 mo
+.subckt mmd_cell vdd vss ck rst mi p y1 y2 mo
 
 * swallow flop, y1 <= not (y1 or (y2 and mi and p))
 * The clocked device sits next to a1 so that the stack above it cannot
@@ -17,7 +17,6 @@ Nn1 a1 y1 vss vss nmos_lvt nfin=1
 Nn2 a1 p n3 vss nmos_lvt nfin=1
 Nn3 n3 mi n4 vss nmos_lvt nfin=1
 Nn4 n4 y2 vss vss nmos_lvt nfin=1
-Nn20 n3 pb vss vss nmos_lvt nfin=1 $ 1 fin: holds n3 while the ratio bit keeps Nn2 off
 Np6 b1 ck vdd vdd pmos_lvt nfin=1
 Nn5 b1 a1 n5 vss nmos_lvt nfin=1
 Nn6 n5 ck vss vss nmos_lvt nfin=1
@@ -73,8 +72,6 @@ C19 mo vss {wire}
 .ends mmd_cell
 
 * Last stage, a divide-by-2 held at y3 = 0 while ratio4 is low
-* With en low and the clock stopped in reset, n2 and n3 would sit between off
-* devices, so Np5 and Np6 hold them at vdd, where b already is.
 .subckt mmd_last vdd vss ck rst en y3
 Np1 n1 y3 vdd vdd pmos_lvt nfin=1
 Np2 a ck n1 vdd pmos_lvt nfin=1
@@ -83,8 +80,6 @@ Np3 b ck vdd vdd pmos_lvt nfin=1
 Nn2 b a n2 vss nmos_lvt nfin=1
 Nn3 n2 en n3 vss nmos_lvt nfin=1
 Nn4 n3 ck vss vss nmos_lvt nfin=1
-Np5 n2 en vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
-Np6 n3 ck vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
 Np4 y3 b vdd vdd pmos_lvt nfin=1
 Nn5 y3 ck n4 vss nmos_lvt nfin=1
 Nn6 n4 b vss vss nmos_lvt nfin=1
@@ -111,17 +106,9 @@ Nn2 ck0 clkb vss vss nmos_lvt nfin=2
 Nn3 ck0 rst vss vss nmos_lvt nfin=1
 
 * 2/3 chain
-Xc0 vdd vss ck0 rst mi0 ratio0 ratio0b ck1 y20 out mmd_cell
-Xc1 vdd vss ck1 rst mi1 ratio1 ratio1b ck2 y21 mi0 mmd_cell
-Xc2 vdd vss ck2 rst mi2 ratio2 ratio2b ck3 y22 mi1 mmd_cell
-
-* ratio bits inverted for the swallow stacks
-Np12 ratio0b ratio0 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
-Nn12 ratio0b ratio0 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
-Np13 ratio1b ratio1 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
-Nn13 ratio1b ratio1 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
-Np14 ratio2b ratio2 vdd vdd pmos_lvt nfin=1 $ 1 fin: static bit, one gate load
-Nn14 ratio2b ratio2 vss vss nmos_lvt nfin=1 $ 1 fin: static bit, one gate load
+Xc0 vdd vss ck0 rst mi0 ratio0 ck1 y20 out mmd_cell
+Xc1 vdd vss ck1 rst mi1 ratio1 ck2 y21 mi0 mmd_cell
+Xc2 vdd vss ck2 rst mi2 ratio2 ck3 y22 mi1 mmd_cell
 
 * range extension
 * ratio3 is not read: ratio4 low selects 8 to 15 and ratio4 high 16 to 23.
@@ -146,10 +133,6 @@ Np10 n3 r4b vdd vdd pmos_lvt nfin=1
 Np11 r4 en n3 vdd pmos_lvt nfin=1
 Nn10 r4 enb n4 vss nmos_lvt nfin=1
 Nn11 n4 r4b vss vss nmos_lvt nfin=1
-* While the latch is open one of n3 and n4 would sit between off devices, for
-* the whole reset, so each is held at the level that the closed latch gives it.
-Nn15 n3 r4b vss vss nmos_lvt nfin=1 $ 1 fin: only holds the stack node
-Np15 n4 r4b vdd vdd pmos_lvt nfin=1 $ 1 fin: only holds the stack node
 
 * wire loads
 C1 clkb vss {wire}
@@ -163,7 +146,4 @@ C8 r4 vss {wire}
 C9 r4b vss {wire}
 C10 n3 vss {wire}
 C11 n4 vss {wire}
-C12 ratio0b vss {wire}
-C13 ratio1b vss {wire}
-C14 ratio2b vss {wire}
 .ends mmd

@@ -31,7 +31,9 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | dtc_range | at least 12.5 ps | 15.26 ps (ff, seed 6) | pidtc | schematic | met |
 | inl_2g5 (own) | at most 6 ps | 4.45 ps (ss_wire2x, seed 6) | pidtc | schematic | met |
 | pi_step (own) | at most 15 % | 52.1 % (ss_wire2x, seed 1); 13.3 % at best (ff, seed 2) | pidtc | schematic | open, 29 of 32 runs outside |
-PUMP_ROWS
+| pump_null (own) | at most 30 mV | 16.6 mV (ss_wire2x, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
+| pump_gm (own) | 0.7 to 1.3 | 0.910 (ff, seed 6) to 1.060 (ff, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
+| sign_offset (own) | at least 0 mV | 4.72 mV (ss_wire2x, seed 2) | pump | schematic | met in 29 of 32 runs; see below |
 | divider_counts (own) | 0 | DIVIDER | divider | schematic | met |
 | lock_typical | at most 5 ps | no figure: the loop bench stops at its 30-minute budget; 11.38 ps in the lock deck at tt run by hand on commit ff468f9, which did not lock | loop | schematic | open |
 | lock_every_corner | at most 5 ps | no figure: the loop bench stops at its budget at every corner | loop | schematic | open |
@@ -40,10 +42,17 @@ PUMP_ROWS
 | escapes (own) | 0 | no figure; 0 in the hand run at tt | loop | schematic | open |
 | drift (own) | at most 0.02 ps a cycle | no figure; 1.13 ps a cycle in the hand run at tt | loop | schematic | open |
 | model_agreement | at most 20 % | no figure; 25.9 % in the hand run at tt | loop | model and schematic | open |
-MODEL_ROWS
+| bandwidth | 4 to 16 MHz | 7.01 MHz (ss_wire2x) to 12.31 MHz (ff) | model | model | met |
+| peaking | at most 2 dB | 0.92 dB (ff) | model | model | met |
+| jitter | at most 5 ps | 1.19 ps (tt) | model | model, random parts estimated | met |
+| jitter_5db (own) | at most 5 ps | 1.79 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.19 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -29.4 dBc (ss_wire2x), -35.9 dBc (ss), -48.8 dBc (tt) | model | model | missed at ss and ss_wire2x |
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
 The phase path is the specified one again: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. It meets the INL row in 30 of 32 runs, against 23 with the octant design, and misses it by 0.07 and 0.27 ps with seed 6 at ss_wire2x and ss. Its steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The whole loop now runs at every corner without stopping on its time step, but it costs about 19 to 22 CPU-seconds a simulated nanosecond, so the loop bench stops at its budget of 30 CPU-minutes a corner before its lock run ends (note on the loop's CPU time). The lock deck at tt, run to its end by hand, did not lock, because the hold measured the ring's frequency before the ring had settled (note on the hold measuring the frequency too early). Every open row is listed in `signoff/pending` with its cause.
+
+In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. MODEL_FF_RERUN The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, the lock deck of the loop bench on commit ff468f9 run by hand, schematic](doc/plots/lock_tt.png)
 
