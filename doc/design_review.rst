@@ -135,7 +135,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
      - serious
      - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
-     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` and ``dtc_range`` are met in RUN_INL of 32 runs and every run respectively, ``inl_2g5`` in every run, and ``pi_step`` in one, so ``inl`` and ``pi_step`` stay open with their attempts.
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` and ``dtc_range`` are met in 30 of 32 runs and every run respectively, ``inl_2g5`` in every run, and ``pi_step`` in one, so ``inl`` and ``pi_step`` stay open with their attempts.
    * - R21
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious

@@ -34,7 +34,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | pump_null (own) | at most 30 mV | 16.6 mV (ss_wire2x, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
 | pump_gm (own) | 0.7 to 1.3 | 0.910 (ff, seed 6) to 1.060 (ff, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
 | sign_offset (own) | at least 0 mV | 4.72 mV (ss_wire2x, seed 2) | pump | schematic | met in 29 of 32 runs; see below |
-| divider_counts (own) | 0 | DIVIDER | divider | schematic | met |
+| divider_counts (own) | 0 | 0 at tt, ss_wire2x and ff; 1 at ss with holds in the divider, since taken out, and 0 at ss and tt without them (`signoff sim signoff/pll.toml divider` on commit c997c8d) | divider | schematic | met |
 | lock_typical | at most 5 ps | no figure: the loop bench stops at its 30-minute budget; 11.38 ps in the lock deck at tt run by hand on commit ff468f9, which did not lock | loop | schematic | open |
 | lock_every_corner | at most 5 ps | no figure: the loop bench stops at its budget at every corner | loop | schematic | open |
 | power | at most 32 mW | no figure; 4.14 mW in the hand run at tt, without the logic | loop | schematic | open |
@@ -52,7 +52,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 
 The phase path is the specified one again: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. It meets the INL row in 30 of 32 runs, against 23 with the octant design, and misses it by 0.07 and 0.27 ps with seed 6 at ss_wire2x and ss. Its steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The whole loop now runs at every corner without stopping on its time step, but it costs about 19 to 22 CPU-seconds a simulated nanosecond, so the loop bench stops at its budget of 30 CPU-minutes a corner before its lock run ends (note on the loop's CPU time). The lock deck at tt, run to its end by hand, did not lock, because the hold measured the ring's frequency before the ring had settled (note on the hold measuring the frequency too early). Every open row is listed in `signoff/pending` with its cause.
 
-In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. MODEL_FF_RERUN The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. Its tap deck now falls back to gear there, as the pidtc bench's own sweeps do, and that run of the model bench at ff (`signoff sim signoff/pll.toml model --corner ff` on commit 5db60c0) had not ended when these figures were written. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, the lock deck of the loop bench on commit ff468f9 run by hand, schematic](doc/plots/lock_tt.png)
 
@@ -112,7 +112,7 @@ Each interpolator stage forms its two end outputs and its midpoint with one kind
 | stage 2 (pi1) | 25 ps | 16, 20 | 8.8 fF, 0.6 fF |
 | stage 3 (pi0) | 12.5 ps | 6, 6 | 1.6 fF, 0.125 fF |
 
-Every switched-out plate of the ring's bank, the interpolator's banks and the DTC is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of every run. Every stack node of the PFD's flip-flops, the divider, the helper pump and the Vctrl monitor has a DC path in every state of its inputs (note on the loop's floating stack nodes).
+Every switched-out plate of the ring's bank, the interpolator's banks and the DTC is held at its switch's rail through a resistor with a time constant of 4 ns against its capacitor. That is twenty periods at 5.0 GHz, so an edge sees the plate as floating, and the plate settles within the first 20 ns of every run. Every stack node of the PFD's flip-flops, the helper pump and the Vctrl monitor has a DC path in every state of its inputs (note on the loop's floating stack nodes).
 
 ## Logic
 
@@ -141,14 +141,14 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 5cf4ced printed, one ngspice thread a run on a loaded 8-core machine. That `.ci/run` took WALL for `signoff run`, past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit 5cf4ced printed, one ngspice thread a run on a loaded 8-core machine. That `.ci/run` took 108 minutes for `signoff run` (6494 s for its spec check), past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
 | ring | 6 min | 2 (-40 and 125 C) | 11.7 to 12.4 min | 10.4 to 10.7 min | 10.1 to 10.5 min | 12.8 to 14.1 min |
 | pidtc | 5 min | 8 seeds | 8.7 to 9.1 min | 7.8 to 8.4 min | 7.6 to 8.1 min | 15.4 to 16.7 min |
 | pump | 1.5 min | 8 seeds | 3.5 to 3.8 min | 3.3 to 3.5 min | 3.3 to 3.5 min | 4.5 to 7.6 min |
-| divider | 5 min | 1 | DIV_TT | DIV_SS | DIV_SS2 | DIV_FF |
+| divider | 5 min | 1 | 8.7 min | 8.8 min | 8.9 min | 12.0 min |
 | model | 12 min | 1 | 25.8 min, with the jitter estimate | 15.6 min | 16.3 min | 23.4 min |
 | loop | 30 min | 1 | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped in its first alignment run |
 

@@ -86,3 +86,5 @@ The DC-path check on the 3 ps run with every cell of this note and the holds (16
 ## Later change
 
 The 1-fin hold on the stack node of each NOR in the sample timing was taken out again. In the `.ci/run` on commit 5cf4ced the pump bench, which holds the sample timing, found no operating point for three of its 32 runs (tt with seed 7, ss and ss_wire2x with seed 6), with every node of its first copy at NaN, while the same bench without the hold had met its rows at every seed. The node is driven again in every cycle, so it is left as it was, and it is listed in `signoff/pending` until a hold is found that keeps the operating point.
+
+The holds in the divider were taken out again too. In the same `.ci/run` the divider bench counted one wrong cycle at ss (divider_counts, met before at every corner), and the divider's dynamic nodes are driven again within one cycle of its running clock. Its static stack nodes (the swallow stacks below a low ratio bit, the last stage and the ratio4 latch in reset) are listed in `signoff/pending` until a hold is found that keeps the count.
