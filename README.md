@@ -52,7 +52,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 
 The phase path is the specified one again: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. It meets the INL row in 30 of 32 runs, against 23 with the octant design, and misses it by 0.07 and 0.27 ps with seed 6 at ss_wire2x and ss. Its steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The whole loop now runs at every corner without stopping on its time step, but it costs about 19 to 22 CPU-seconds a simulated nanosecond, so the loop bench stops at its budget of 30 CPU-minutes a corner before its lock run ends (note on the loop's CPU time). The lock deck at tt, run to its end by hand, did not lock, because the hold measured the ring's frequency before the ring had settled (note on the hold measuring the frequency too early). Every open row is listed in `signoff/pending` with its cause.
 
-In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. Its tap deck now falls back to gear there, as the pidtc bench's own sweeps do, and that run of the model bench at ff (`signoff sim signoff/pll.toml model --corner ff` on commit 5db60c0) had not ended when these figures were written. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. Its tap deck now falls back to gear there, as the pidtc bench's own sweeps do, and the model bench at ff then met its rows (12.31 MHz, 0.92 dB, fractional spur -47.6 dBc, 1701 CPU-seconds, `signoff sim signoff/pll.toml model --corner ff` on commit 5db60c0). The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, the lock deck of the loop bench on commit ff468f9 run by hand, schematic](doc/plots/lock_tt.png)
 
