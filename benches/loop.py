@@ -34,9 +34,10 @@ SPUR_CYCLES = 16
 # Cycles in which the residue of N = 19.1875 repeats
 PATTERN = 2**16 // np.gcd(FRAC, 2**16)
 SETTLE_MIN = 8
-# The transistors settled a 10 ps step about half as fast as the model at tt
-# and ss, and were still moving after 16 cycles
-SETTLE_MAX = 24
+# The whole loop costs about 19 CPU-seconds a simulated nanosecond, so the
+# settling is held to 12 cycles, which keeps the bench near an hour a corner.
+# The drift row shows whether the window has settled.
+SETTLE_MAX = 12
 # The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
 # are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
@@ -119,8 +120,8 @@ def logic_lines(vdd, skew):
     return lines
 
 
-def start_levels(settings, vmid):
-    """Initial levels of the nodes that no operating point gives: the ring's stages and band plates, vmid, vhold and the window references.
+def start_levels(settings, vmid, band):
+    """Initial levels of the nodes that no operating point gives: the ring's stages, the ring's and the interpolator's band plates, vmid, vhold and the window references.
 
     The window references sit on a resistor ladder with 0.5 pF on each tap,
     which would take tens of ns to charge from 0 V while the monitor's input
@@ -128,6 +129,7 @@ def start_levels(settings, vmid):
     """
     fitted = characterise.as_settings(settings, settings["folder"])
     ring = characterise.ring_start(fitted, "xpll.xring")
+    ring |= characterise.plate_start(fitted, "pll", "xpll", band, ring)
     top, middle, bottom = (characterise.element_value(fitted.netlist, "bias", name) for name in ("Rtop", "Rmid", "Rbot"))
     total = top + middle + bottom
     ladder = {"xpll.vlo": settings["vdd"] * bottom / total, "xpll.vhi": settings["vdd"] * (bottom + middle) / total}
@@ -212,17 +214,16 @@ def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, n
     return wave
 
 
-def first_residue(wave, vdd, fitted):
+def first_residue(wave, vdd, fitted, sample):
     """Accumulator residue at the first sample after the release, checked against the codes on the deck's nets.
 
     The accumulator leaves reset at zero and adds the fraction on every
     falling reference edge, and the codes of the new residue are launched
     on the same edge.
     """
-    samples, _ = sampled_error(wave, vdd, LOOP_RELEASE)
-    falling = measure.window(measure.edge_times(wave["time"], wave["ref"], vdd / 2, rising=False), RESET_RELEASE, samples[0])
+    falling = measure.window(measure.edge_times(wave["time"], wave["ref"], vdd / 2, rising=False), RESET_RELEASE, sample)
     residue = falling.size * FRAC % (1 << model.FRACTION_BITS)
-    level = {name: int(np.interp(samples[0], wave["time"], wave[name]) > vdd / 2) for name in ("quad1", "quad0", "pi2", "pi1", "pi0")}
+    level = {name: int(np.interp(sample, wave["time"], wave[name]) > vdd / 2) for name in ("quad1", "quad0", "pi2", "pi1", "pi0")}
     tap = 16 * level["quad1"] + 8 * level["quad0"] + 4 * level["pi2"] + 2 * level["pi1"] + level["pi0"]
     expected, _ = model.phase_codes(residue, fitted.gain)
     if tap != expected:
@@ -287,10 +288,9 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     the model's K'. The trim changes the ring's phase at the release by the
     frequency step times the release time, which is added to the measured
     error. Each run starts with vmid where the one before it ended. A third
-    run is made
-    when the second trim was large enough for a 25 % error in K' to leave
-    more than ALIGN_TOLERANCE. The first run also finds the divider's skew,
-    which later runs apply.
+    run is made when the second trim was large enough for a 25 % error in K'
+    to leave more than ALIGN_TOLERANCE. The first run also finds the
+    divider's skew, which later runs apply.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
@@ -338,7 +338,7 @@ def report(settings, wave, cpu):
     np.savetxt(settings["folder"] / "sampled_error.txt", np.column_stack([samples, error]), header="time_s error_s")
     thinned = slice(None, None, max(1, wave["time"].size // 4000))
     np.savetxt(settings["folder"] / "lock_vctrl.txt", np.column_stack([wave["time"][thinned], wave["vctrl"][thinned]]), header="time_s vctrl_v")
-    return figures, error
+    return figures, samples, error
 
 
 def main():
@@ -364,7 +364,7 @@ def main():
     settle = int(np.clip(measure.settling_cycles(predicted, steady, PHASE_ERROR), SETTLE_MIN, SETTLE_MAX))
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V; the model's null is {null * 1e12:.2f} ps "
         f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step in {settle} cycles")
-    start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])))
+    start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])), band)
     vpreset, ref_delay, start, skew = align(settings, stand_ins, band, vpreset, gain, null, start)
 
     # Run the whole loop
@@ -373,7 +373,7 @@ def main():
     say(f"closed loop for {cycles} reference cycles ({settle} to settle, {WINDOW} in the lock window)")
     before = spice.cpu_seconds()
     wave = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, "lock")
-    figures, error = report(settings, wave, spice.cpu_seconds())
+    figures, samples, error = report(settings, wave, spice.cpu_seconds())
     say(f"the closed-loop run took {spice.cpu_seconds() - before:.0f} CPU-seconds")
 
     # Compare with the model on the same phase and frequency step
@@ -382,7 +382,7 @@ def main():
     # release. The two settle onto lock points a few ps apart, so the model
     # starts the measured step away from its own lock point.
     vdd = settings["vdd"]
-    residue = first_residue(wave, vdd, fitted)
+    residue = first_residue(wave, vdd, fitted, samples[0])
     frequency_error = release_frequency(wave, vdd, gain) / F_TARGET - 1
     start_vctrl = fitted.vctrl_at(F_TARGET * (1 + frequency_error))
     say(f"the first sample after release holds residue {residue:#06x}, and the held preset ran the ring "

@@ -256,6 +256,24 @@ def test_netlist_reading(tmp_path):
         characterise.spice_number("1x2p")
 
 
+def test_plates_start_closed_at_vdd_and_open_where_they_settle(tmp_path):
+    print("band 5 opens bits 0 and 2; a ring plate follows its node's start, an interpolator plate starts as for 0 V")
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ring_bank vdd vss node band0 band1 band2 band3 band4 band5\n"
+                    + "".join(f"C{bit} node s{bit} 1f\nN{bit} vdd band{bit} s{bit} vdd pmos_lvt nfin=1\n" for bit in range(6))
+                    + ".ends\n.subckt ring vdd vss a0 b0\nXbank0 vdd vss a0 c0 c1 c2 c3 c4 c5 ring_bank\n"
+                    "Xbank1 vdd vss b0 c0 c1 c2 c3 c4 c5 ring_bank\n.ends\n"
+                    ".subckt top vdd vss\nXring vdd vss ra rb ring\nXpib vdd vss ramp c0 c1 c2 c3 c4 c5 ring_bank\n.ends\n")
+    settings = characterise.Settings("header", str(path), tmp_path, 0.7, "tt", 25)
+    start = characterise.plate_start(settings, "top", "x", 0b000101, {"x.ra": 0.0, "x.rb": 0.7})
+    assert start["x.xring.xbank0.s1"] == pytest.approx(0.7)
+    assert start["x.xring.xbank0.s0"] == pytest.approx(0.86 - 0.88 * 0.7)
+    assert start["x.xring.xbank1.s2"] == pytest.approx(0.86)
+    assert start["x.xpib.s0"] == pytest.approx(0.86 - 0.88 * 0.7)
+    assert start["x.xpib.s3"] == pytest.approx(0.7)
+    assert len(start) == 18
+
+
 def test_detector_fit_takes_the_pump_from_the_fine_sweep():
     print("coarse-sweep pump points near the fine range are left out")
     def cycles(error, after, charge):

@@ -147,10 +147,10 @@ def test_band_plates_start_open_or_closed():
     line = pidtc._ring_ic(flattener, 0.7, band=0b000101)
     print(line)
     levels = dict(item.split("=") for item in line.split()[1:])
-    # closed bits (band bit low) start at vdd, open ones below it
+    # closed bits (band bit low) start at vdd, open ones where they settle for a node at 0 V
     assert float(levels["v(xring.xbank0.s1)"]) == pytest.approx(0.7)
-    assert float(levels["v(xring.xbank0.s0)"]) == pytest.approx(0.7 - 0.85 * 0.7 - 0.05)
-    assert float(levels["v(xring.xbank0.s2)"]) == pytest.approx(0.7 - 0.85 * 0.7 - 0.05)
+    assert float(levels["v(xring.xbank0.s0)"]) == pytest.approx(0.7 + 0.16 - 0.88 * 0.7, abs=1e-4)
+    assert float(levels["v(xring.xbank0.s2)"]) == pytest.approx(0.7 + 0.16 - 0.88 * 0.7, abs=1e-4)
     every = dict(item.split("=") for item in pidtc._ring_ic(flattener, 0.7).split()[1:])
     assert float(every["v(xring.xbank0.s1)"]) < 0.7
 

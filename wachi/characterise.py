@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from wachi import measure, spice
+from wachi.startup import RING_LEVELS, open_plate
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -217,26 +218,23 @@ def run_stepped(settings, build, steps, name, memory=None):
 
 # Ring with its top-level loads
 
-RING_LEVELS = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
-PLATE_COUPLING = 0.85
-
-
 def ring_start(settings, ring_path):
-    """Initial levels that start the ring at once, where the ring cell has the nets they name.
-
-    Open band switch plates start below vdd by the swing that their capacitor
-    couples in, so that they do not conduct at every peak and drag the
-    frequency while they are pumped down.
-    """
+    """Initial levels that start the ring at once, where the ring cell has the nets they name."""
     _, body = subckt(settings.netlist, "ring")
     nets = {word.lower() for line in body for word in line.split()[1:] if "=" not in word}
-    start = {f"{ring_path}.{node}": high * settings.vdd for node, high in RING_LEVELS.items() if node in nets}
+    return {f"{ring_path}.{node}": high * settings.vdd for node, high in RING_LEVELS.items() if node in nets}
 
-    # Plates of the band banks on the stage nodes
-    for plate, node in bank_plates(settings, "ring", ring_path).items():
-        name = node.removeprefix(f"{ring_path}.")
-        if name in RING_LEVELS:
-            start[plate] = settings.vdd * (1 + PLATE_COUPLING * (RING_LEVELS[name] - 1)) - 0.05
+
+def plate_start(settings, cell, path, band, levels):
+    """Start level of every band plate under cell: vdd behind a closed switch, else where the open plate settles.
+
+    levels gives the start level of the nets that the plates hang on; a net
+    without one (an interpolator ramp) starts at 0 V.
+    """
+    start = {}
+    for plate, node in bank_plates(settings, cell, path).items():
+        closed = not band >> int(plate[-1]) & 1
+        start[plate] = settings.vdd if closed else open_plate(settings.vdd, levels.get(node, 0.0))
     return start
 
 
@@ -329,6 +327,7 @@ def pll_ring_deck(settings, band, vctrl, n_int, stop, step, name):
             nets.append(lower)
     ring = instance_of(settings.netlist, "pll", "ring").lower()
     start = ring_start(settings, f"xpll.{ring}")
+    start |= plate_start(settings, "ring", f"xpll.{ring}", band, start)
     start["vctrl"] = vctrl
     lines += [f"Xpll {' '.join(nets)} ring_loads", f"Cload clk_out 0 {PHY_LOAD}",
               ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from wachi import measure, spice
+from wachi.startup import open_plate
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,7 +36,6 @@ DEVICE_NOISE_RAISE_DB = 5.0
 # Ring state and start, as in the ring bench: stage 0 starts in conflict
 RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
 VSN_START = 0.12
-PLATE_COUPLING = 0.85
 
 # Transient settings
 STEP = 1e-12
@@ -446,7 +446,7 @@ class Ring:
                 self.left_out.append(names)
 
     def start(self, vdd, vctrl):
-        """Initial conditions: stage levels, starved rail, and every open band plate below vdd by its coupled swing."""
+        """Initial conditions: stage levels, starved rail, and every open band plate where it settles behind its hold."""
         levels = {f"xring.{node}": level * vdd for node, level in RING_START.items()}
         start = dict(levels)
         start["xring.vsn"] = VSN_START
@@ -456,7 +456,7 @@ class Ring:
         for _, _, (first, second), _, _ in self.capacitors:
             for node, plate in ((first, second), (second, first)):
                 if node in levels and plate in switched and plate not in self.state:
-                    start[plate] = vdd + PLATE_COUPLING * (levels[node] / vdd - 1) * vdd - 0.05
+                    start[plate] = open_plate(vdd, levels[node])
         if "xring.vsn" not in self.state:
             del start["xring.vsn"]
         return start

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from wachi import measure, spice
+from wachi.startup import RING_LEVELS, open_plate
 
 TAPS = 32
 QUADRANT = 8
@@ -34,9 +35,6 @@ FAST_INTEGRATION = ("3p", "rshunt=1e12")
 # edge is timed, and the nodes that load clk_s settle well inside half of 1 ns.
 DTC_PERIOD = 1e-9
 
-# Ring stage levels that start the ring at once, with stage 0 out of step
-RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
-BANK_COUPLING = 0.85
 RAIL_START = 0.12
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -421,14 +419,13 @@ def _sspd_line(ports, vin, clk_s, clk_h, clk_c):
 def _ring_ic(flattener, vdd, fixed=None, band=None):
     """Start levels of the ring's stage nodes, and of the open band plates.
 
-    The levels hold while the operating point is found. An open plate is held
-    at vdd through a resistor, and settles with its peak just below vdd, so
-    it starts from the node's coupled share below vdd (an interpolator
-    plate, whose node is not started, from mid-swing). A closed plate starts
-    at vdd. Without a band every plate starts as if open, which suits a deck
-    that runs several bands.
+    The levels hold while the operating point is found. An open plate starts
+    where it settles behind its hold (an interpolator plate as for a ramp at
+    0 V, since the ramps are not started), and a closed plate at vdd.
+    Without a band every plate starts as if open, which suits a deck that
+    runs several bands.
     """
-    start = {f"xring.{node}": level * vdd for node, level in RING_START.items() if f"xring.{node}" in flattener.nodes}
+    start = {f"xring.{node}": level * vdd for node, level in RING_LEVELS.items() if f"xring.{node}" in flattener.nodes}
     if not start:
         raise spice.SimulationError("the ring has none of the stage nodes a0..b3 to start from")
     bits = _bits(band, 6) if band is not None else [1] * 6
@@ -442,10 +439,8 @@ def _ring_ic(flattener, vdd, fixed=None, band=None):
                 continue
             if not bits[bit]:
                 start[node] = vdd
-            elif name == "ring_bank" and stage in start:
-                start[node] = vdd + BANK_COUPLING * (start[stage] - vdd) - 0.05
             else:
-                start[node] = vdd - BANK_COUPLING * vdd / 2
+                start[node] = open_plate(vdd, start.get(stage, 0.0))
     # The starved rail starts near its running level, or the first step fails.
     if "xring.vsn" in flattener.nodes:
         start["xring.vsn"] = RAIL_START
