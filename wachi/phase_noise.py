@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from wachi import measure, spice
-from wachi.startup import open_plate
+from wachi.startup import RING_LEVELS, open_plate
 
 BOLTZMANN = 1.380649e-23
 
@@ -33,8 +33,6 @@ FOM_FLICKER_SHARE = 0.1
 # ASAP7 cards leave at BSIM-CMG's defaults.
 DEVICE_NOISE_RAISE_DB = 5.0
 
-# Ring state and start, as in the ring bench: stage 0 starts in conflict
-RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
 VSN_START = 0.12
 
 # Transient settings
@@ -421,7 +419,7 @@ class Ring:
                 reach[channel] = reach.get(channel, 0) + 1
         state = gates | {net for net, count in reach.items() if count >= 3}
         self.state = sorted(state - set(RAILS) - outputs)
-        self.stage_nodes = [f"xring.{node}" for node in RING_START]
+        self.stage_nodes = [f"xring.{node}" for node in RING_LEVELS]
         if missing := [node for node in self.stage_nodes if node not in self.state]:
             raise spice.SimulationError(f"ring stage nodes {missing} are missing")
 
@@ -447,7 +445,7 @@ class Ring:
 
     def start(self, vdd, vctrl):
         """Initial conditions: stage levels, starved rail, and every open band plate where it settles behind its hold."""
-        levels = {f"xring.{node}": level * vdd for node, level in RING_START.items()}
+        levels = {f"xring.{node}": level * vdd for node, level in RING_LEVELS.items()}
         start = dict(levels)
         start["xring.vsn"] = VSN_START
         start["vctrl"] = vctrl

@@ -26,7 +26,6 @@ VCTRL_MARGIN = 0.2
 CODE_EDGE = 20e-12
 REF_EDGE = 25e-12
 DTC_MAX_STEP = "3p"
-# The whole loop's largest step and shunt, and those of its retry
 # The whole-loop deck's integration (largest step, options), which the model's
 # tables must share, and the faster trap sweep of the bench's own runs
 LOOP_INTEGRATION = ("3p", "")
@@ -272,7 +271,7 @@ def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
         transient = f".tran {STEP} {stop:.10g} 0 {loop_like[0]} uic"
     else:
         # A shunt of 1 GOhm on every node lets the operating point converge
-        # at ff, where the interpolator's stack nodes float. Gear, because
+        # at ff. Gear, because
         # trap stopped with a time step too small at ff, in the tap sweep on
         # the control node and in the DTC sweep at a reference edge.
         tolerance = f"chgtol={charge} " if charge else ""
@@ -284,7 +283,7 @@ def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
 
 
 def _run_fast(deck, careful, folder, name):
-    """Run a bench sweep with trap at 3 ps and the loop's retry shunt, and with gear where that stops.
+    """Run a bench sweep with trap at 3 ps and a 1 TOhm shunt, and with gear where that stops.
 
     Trap at 3 ps with a 1 TOhm shunt took about a third of the CPU time of
     gear at a charge tolerance of 1e-16 C on the same tap sweep, and gave
