@@ -139,8 +139,9 @@ N5 vdd band5 s5 vdd pmos_lvt nfin=128
 * settle, so each plate goes to vdd, its switch's rail, through a resistor
 * with a time constant of 4 ns against its capacitor. That is twenty periods
 * at 5.0 GHz, so the edges see the plate as floating, and the plate settles
-* within the first 20 ns of a run, at the level where the open switch holds
-* its peak near vdd. A closed switch leaves the resistor without current.
+* within the first 20 ns of a run, with its peak about 0.16 V above vdd at tt,
+* where the open switch starts to conduct on each peak. A closed switch
+* leaves the resistor without current.
 Rhold0 s0 vdd {4e-9/1.61f*rscale}
 Rhold1 s1 vdd {4e-9/4.34f*rscale}
 Rhold2 s2 vdd {4e-9/9.59f*rscale}
