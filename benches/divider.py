@@ -9,6 +9,7 @@ import numpy as np
 from wachi.counting import count_errors
 from wachi.measure import edge_times
 from wachi.spice import SimulationError, cpu_seconds, read_columns, run
+from wachi.startup import RING_LEVELS, open_plate
 
 # A step above 1 ps stopped runs at -40 C with a vanishing time step, so the
 # cold runs take 1 ps and the others 2 ps.
@@ -22,8 +23,6 @@ SEARCH_CYCLES = 3
 # cycle from the divider's edge, so every change here lands in mid-cycle.
 PROGRAM = {"top": [10, 10, 13, 19, 20, 19], "mid": [10, 10, 20, 19]}
 MID_CYCLE = (0.25, 0.75)
-RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
-COUPLING = 0.85
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -56,12 +55,13 @@ def ratio_source(bit, initial, changes):
 
 def deck(band, vctrl, stop, initial=10, changes=(), divider=True):
     """Ring with its top-level loads, and the MMD on p0 loaded like the PFD clock pin."""
-    start = {f"xring.{node}": level * VDD for node, level in RING_START.items()}
+    start = {f"xring.{node}": level * VDD for node, level in RING_LEVELS.items()}
     start["xring.vsn"] = 0.12
     start["vctrl"] = vctrl
-    for index, node in enumerate(RING_START):
+    # Every plate starts where an open one settles; a closed switch pulls its plate to its rail at once
+    for index, node in enumerate(RING_LEVELS):
         for bit in range(6):
-            start[f"xring.xbank{index}.s{bit}"] = VDD + COUPLING * (RING_START[node] - 1) * VDD - 0.05
+            start[f"xring.xbank{index}.s{bit}"] = open_plate(VDD, RING_LEVELS[node] * VDD)
 
     lines = [
         "* Divider on the transistor ring",

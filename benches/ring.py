@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from wachi import tuning
+from wachi.startup import RING_LEVELS, open_plate
 from wachi.measure import average_power_mw, band_overlap_pct, edge_times, frequency_hz
 
 BANDS = 64
@@ -24,14 +25,13 @@ STEPS_PER_PERIOD = 200
 PERIODS = 3.4
 MARGIN = 50e-12
 SKIP = 1
-COUPLING = 0.85
 # Stage 0 starts in conflict, so p0 rises within one stage delay. Some bands
 # ring once more at the start, so the frequency is taken over the last two
-# periods of each run, at least one edge in. An open switch node left at vdd would conduct at every
-# peak and drag the frequency for about 1.5 ns, so it starts below vdd by the
-# swing that its capacitor couples in. The starved rail starts where a short
-# probe run of the top band settled at the same vctrl.
-RING_START = {"a0": 0, "a1": 1, "a2": 0, "a3": 1, "b0": 1, "b1": 0, "b2": 1, "b3": 0}
+# periods of each run, at least one edge in. Every plate starts where an open
+# plate settles behind its hold (wachi.startup); a closed switch pulls its
+# plate to its rail within a few picoseconds, so one deck serves every band.
+# The starved rail starts where a short probe run of the top band settled at
+# the same vctrl.
 BANK_NODES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
 RAIL_GUESS = 0.2
 PROBE_STOP = {0: 4.5e-9, BANDS - 1: 1.0e-9}
@@ -58,14 +58,14 @@ def fail(text):
 
 def netlist(vctrl, rail):
     """Ring on its own supply with its top-level loads, vctrl from a filter-like RC, bits through 1 kOhm."""
-    start = {f"xring.{node}": level * VDD for node, level in RING_START.items()}
+    start = {f"xring.{node}": level * VDD for node, level in RING_LEVELS.items()}
     start["xring.vsn"] = rail
     start["vctrl"] = vctrl
 
-    # Start open switch nodes below vdd by the coupled swing
+    # Start every plate where an open one settles
     for index, node in enumerate(BANK_NODES):
         for bit in range(6):
-            start[f"xring.xbank{index}.s{bit}"] = VDD + COUPLING * (RING_START[node] - 1) * VDD - 0.05
+            start[f"xring.xbank{index}.s{bit}"] = open_plate(VDD, RING_LEVELS[node] * VDD)
 
     lines = [
         "* Ring oscillator band sweep",
