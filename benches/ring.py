@@ -10,28 +10,35 @@ import numpy as np
 
 from wachi import tuning
 from wachi.startup import RING_LEVELS, open_plate
-from wachi.measure import average_power_mw, band_overlap_pct, edge_times, frequency_hz
+from wachi.measure import average_power_mw, band_overlap_pct, edge_times, frequency_hz, last_period_frequency_hz
 
 BANDS = 64
 POINTS = 5
 F_SERVED = (2.5e9, 5.0e9)
 F_TARGET = 4.796875e9
-# The step is 2 ps in and above the working range, and 200 points a cycle for
-# bands slower than 2.5 GHz, which holds the frequency within 0.05 % and keeps
-# the slow corner inside its CPU budget.
+# Every band run takes 70 points a period, and no step below 2 ps. The trap
+# error then reads every point of a band about 0.07 % slow alike, so it drops
+# out of K' and the overlap. At tt and ff and -40 C the kit's devices stall
+# now and then above about 5 ps (always on vctrl), so a run that stops short
+# is repeated at 4.5 ps and then at 2 ps.
 STEP = 2e-12
-SLOW_PERIOD = 400e-12
-STEPS_PER_PERIOD = 200
-PERIODS = 3.4
-MARGIN = 50e-12
+FIRST_STEP = 1e-12
+POINTS_PER_PERIOD = 70
+STALL_STEPS = (4.5e-12, 2e-12)
+# Stage 0 starts in conflict, so p0 rises within one stage delay, and the
+# first period runs long. A band run therefore takes its frequency from the
+# falling edges of p0 at 1.5 and 2.5 periods, whose middle lies where the
+# last two rising periods of a 3.4-period run had theirs, and it stops at
+# 2.65 periods. Crossings in the first quarter period belong to the start.
+PERIODS = 2.65
+MARGIN = 15e-12
+START = 0.25
+# The probes take the last two rising periods, at least one edge in. Every
+# plate starts where an open plate settles behind its hold (wachi.startup); a
+# closed switch pulls its plate to its rail within a few picoseconds, so one
+# deck serves every band. The starved rail starts where a short probe run of
+# the top band settled at the same vctrl.
 SKIP = 1
-# Stage 0 starts in conflict, so p0 rises within one stage delay. Some bands
-# ring once more at the start, so the frequency is taken over the last two
-# periods of each run, at least one edge in. Every plate starts where an open
-# plate settles behind its hold (wachi.startup); a closed switch pulls its
-# plate to its rail within a few picoseconds, so one deck serves every band.
-# The starved rail starts where a short probe run of the top band settled at
-# the same vctrl.
 BANK_NODES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
 RAIL_GUESS = 0.2
 PROBE_STOP = {0: 4.5e-9, BANDS - 1: 1.0e-9}
@@ -126,16 +133,17 @@ def netlist(vctrl, rail):
     return lines
 
 
-def control(runs, stem):
-    """Control block running one transient per (band, stop time, step)."""
+def control(runs, stem, first):
+    """Control block running one transient per (band, stop time, step), the band runs from a first step of 1 ps."""
     lines = [".control", "set filetype=ascii", "set wr_singlescale"]
     for index, (band, stop, step) in enumerate(runs):
         lines.append(f"echo band {band} stop {stop:.4g} step {step:.3g}")
         for bit in range(6):
             level = VDD if band >> bit & 1 else 0
             lines.append(f"alter vband{bit} dc={level}")
+        start = f"tran {first:.4g} {stop:.4e} 0 {step:.4g} uic" if first else f"tran {step:.4g} {stop:.4e} uic"
         lines += [
-            f"tran {step:.4g} {stop:.4e} uic",
+            start,
             f"wrdata {stem}_{index}.txt v(p0) v(xring.vsn) i(vring)",
             "destroy all",
         ]
@@ -143,14 +151,14 @@ def control(runs, stem):
     return lines
 
 
-def run_deck(vctrl, rail, runs, name):
-    """Run one deck; return (time, p0, rail, supply current) for each run."""
+def run_deck(vctrl, rail, runs, name, first=None):
+    """Run one deck; return (time, p0, rail, supply current) for each run, and the runs that stalled."""
     stem = os.path.join(RUN_DIR, name)
     for index in range(len(runs)):
         if os.path.exists(f"{stem}_{index}.txt"):
             os.remove(f"{stem}_{index}.txt")
     with open(stem + ".sp", "w") as deck:
-        deck.write("\n".join(netlist(vctrl, rail) + control(runs, os.path.basename(stem))) + "\n")
+        deck.write("\n".join(netlist(vctrl, rail) + control(runs, os.path.basename(stem), first)) + "\n")
     with open(stem + ".log", "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(stem) + ".sp"], cwd=RUN_DIR,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -158,11 +166,12 @@ def run_deck(vctrl, rail, runs, name):
         fail(f"ngspice exited with {result.returncode}, see {stem}.log")
     with open(stem + ".log") as log:
         text = log.read().lower()
-    for marker in ("aborted", "timestep too small", "simulation interrupted", "no such vector"):
+    for marker in ("simulation interrupted", "no such vector"):
         if marker in text:
             fail(f"'{marker}' in {stem}.log")
 
-    waves = []
+    # Read every run, and note those that stopped short
+    waves, stalled = [], []
     for index, (band, stop, _) in enumerate(runs):
         path = f"{stem}_{index}.txt"
         if not os.path.exists(path):
@@ -171,15 +180,21 @@ def run_deck(vctrl, rail, runs, name):
         if data.shape[1] != 4:
             fail(f"{path} has {data.shape[1]} columns, expected 4")
         if data[-1, 0] < stop - 0.1e-12:
-            fail(f"band {band} in {name} stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
+            stalled.append(index)
         waves.append((data[:, 0], data[:, 1], data[:, 2], data[:, 3]))
-    return waves
+    if len(stalled) != text.count("timestep too small"):
+        fail(f"{len(stalled)} runs stopped short in {name}, but the log names {text.count('timestep too small')} stalls")
+    return waves, stalled
 
 
-def simulate(vctrl, rail, runs, name):
-    """Frequency of each run (nan where too few edges) and the rail over its second half."""
+def probe(vctrl, rail, runs, name):
+    """Frequency of each probe run from its last two rising periods (nan where too few edges), and its rail over its second half."""
+    waves, stalled = run_deck(vctrl, rail, runs, name)
+    if stalled:
+        band, stop, _ = runs[stalled[0]]
+        fail(f"band {band} in {name} stalled before {stop:.4g} s")
     frequencies, rails = [], []
-    for time, volts, starved, _ in run_deck(vctrl, rail, runs, name):
+    for time, volts, starved, _ in waves:
         count = edge_times(time, volts, VDD / 2).size
         try:
             frequencies.append(frequency_hz(time, volts, VDD / 2, skip=max(SKIP, count - 3)))
@@ -189,20 +204,50 @@ def simulate(vctrl, rail, runs, name):
     return np.array(frequencies), np.array(rails)
 
 
+def simulate(vctrl, rail, runs, periods, name):
+    """Frequency of each band run from its last falling period (nan where too few edges), repeating stalled runs at a shorter step."""
+    frequencies = np.full(len(runs), np.nan)
+    pending = list(range(len(runs)))
+    attempt = 0
+    while pending:
+        waves, stalled = run_deck(vctrl, rail, [runs[index] for index in pending], f"{name}_stall{attempt}" if attempt else name, FIRST_STEP)
+        for index, (time, volts, _, _) in zip(pending, waves):
+            try:
+                frequencies[index] = last_period_frequency_hz(time, volts, VDD / 2, START * periods[index], rising=False)
+            except ValueError:
+                pass
+
+        # Repeat stalled runs at the next shorter step
+        retry = []
+        for position in stalled:
+            index = pending[position]
+            band, stop, step = runs[index]
+            shorter = [value for value in STALL_STEPS if value < step - 1e-15]
+            if not shorter:
+                fail(f"band {band} in {name} stalled at {step:.3g} s steps")
+            progress(f"vctrl {vctrl:.3f} V, band {band} stalled at {step * 1e12:.2f} ps, repeating at {shorter[0] * 1e12:.2f} ps")
+            runs[index] = (band, stop, shorter[0])
+            frequencies[index] = np.nan
+            retry.append(index)
+        pending = retry
+        attempt += 1
+    return frequencies
+
+
 def step_for(period):
-    """Time step, 2 ps in the working range and 200 points a cycle below it."""
-    return max(STEP, period / STEPS_PER_PERIOD) if period > SLOW_PERIOD else STEP
+    """Time step, 70 points a period and no less than 2 ps."""
+    return max(STEP, period / POINTS_PER_PERIOD)
 
 
 def run_bands(vctrl, rail, bands, periods, tag):
     """Frequency of the given bands at one vctrl, rerunning any band with too few edges."""
     runs = [(band, round(PERIODS * period + MARGIN, 12), step_for(period)) for band, period in zip(bands, periods)]
-    frequency, _ = simulate(vctrl, rail, runs, f"{tag}_bands")
+    frequency = simulate(vctrl, rail, runs, periods, f"{tag}_bands")
     retry = [index for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if retry:
         progress(f"vctrl {vctrl:.3f} V, rerunning {len(retry)} bands longer")
         longer = [(runs[index][0], round(2 * runs[index][1], 12), runs[index][2]) for index in retry]
-        frequency[retry] = simulate(vctrl, rail, longer, f"{tag}_retry")[0]
+        frequency[retry] = simulate(vctrl, rail, longer, [periods[index] for index in retry], f"{tag}_retry")
     missing = [bands[index] for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if missing:
         fail(f"no frequency for bands {missing} at vctrl {vctrl:.3f} V")
@@ -217,7 +262,7 @@ def sweep_end(vctrl, tag):
     rail = RAIL_GUESS
     for band, stop in sorted(PROBE_STOP.items()):
         for attempt in range(3):
-            found, rails = simulate(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
+            found, rails = probe(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
             frequency[band] = found[0]
             if np.isfinite(frequency[band]):
                 break
@@ -237,7 +282,7 @@ def sweep_end(vctrl, tag):
 def sweep_inner(vctrl, bands, periods, tag):
     """Frequency of the given bands inside the window."""
     top = int(np.max(bands))
-    _, rails = simulate(vctrl, RAIL_GUESS, [(top, INNER_PROBE_STOP, STEP)], f"{tag}_probe{top}")
+    _, rails = probe(vctrl, RAIL_GUESS, [(top, INNER_PROBE_STOP, STEP)], f"{tag}_probe{top}")
     progress(f"vctrl {vctrl:.3f} V, {len(bands)} serving bands, rail {rails[0]:.3f} V")
     return run_bands(vctrl, rails[0], bands, periods, tag)
 
@@ -245,8 +290,11 @@ def sweep_inner(vctrl, bands, periods, tag):
 def ring_power(band, vctrl, period):
     """Frequency and mean ring supply power over whole periods at one band and vctrl."""
     stop = round((POWER_SETTLE + POWER_PERIODS) * period, 12)
-    _, rails = simulate(vctrl, RAIL_GUESS, [(BANDS - 1, INNER_PROBE_STOP, STEP)], "ring_power_probe")
-    time, volts, _, current = run_deck(vctrl, rails[0], [(band, stop, STEP)], "ring_power")[0]
+    _, rails = probe(vctrl, RAIL_GUESS, [(BANDS - 1, INNER_PROBE_STOP, STEP)], "ring_power_probe")
+    waves, stalled = run_deck(vctrl, rails[0], [(band, stop, STEP)], "ring_power")
+    if stalled:
+        fail("the power run stalled")
+    time, volts, _, current = waves[0]
     edges = edge_times(time, volts, VDD / 2)
     edges = edges[edges > POWER_SETTLE * period]
     if edges.size < 4:

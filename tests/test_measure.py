@@ -48,6 +48,20 @@ def test_frequency_needs_edges():
         measure.frequency_hz(time, np.zeros_like(time), 0.35)
 
 
+def test_last_period_frequency_takes_the_last_period():
+    time, volts = square(2.5e9, 1.35e-9, delay=0.1e-9)
+    assert measure.last_period_frequency_hz(time, volts, 0.35, 0.0, rising=False) == pytest.approx(2.5e9, rel=2e-3)
+    slower = np.where(time < 0.9e-9, volts, square(2.0e9, 1.35e-9, delay=-0.05e-9)[1])
+    assert measure.last_period_frequency_hz(time, slower, 0.35, 0.0, rising=False) == pytest.approx(2.0e9, rel=2e-3)
+
+
+def test_last_period_frequency_needs_a_crossing_before_the_period():
+    time, volts = square(2.5e9, 1.35e-9, delay=0.1e-9)
+    assert measure.last_period_frequency_hz(time, volts, 0.35, 0.0) == pytest.approx(2.5e9, rel=2e-3)
+    with pytest.raises(ValueError):
+        measure.last_period_frequency_hz(time, volts, 0.35, 0.55e-9)
+
+
 def test_garbled_waveforms_fail():
     with pytest.raises(ValueError):
         measure.edge_times([0, 1, 2], [0, 1], 0.5)

@@ -49,6 +49,15 @@ def frequency_hz(time, volts, level, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def last_period_frequency_hz(time, volts, level, after, rising=True):
+    """Frequency from the last two crossings of level, with at least one more crossing after time after before them."""
+    edges = edge_times(time, volts, level, rising)
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} crossings after {after:.4g} s")
+    return 1.0 / (edges[-1] - edges[-2])
+
+
 def steady_frequency_hz(edges, tolerance):
     """Mean frequency of a run of edges, leaving out periods more than tolerance (s) from the median period.
 
