@@ -19,12 +19,13 @@ F_TARGET = 4.796875e9
 # Every band run takes 70 points a period, and no step below 2 ps. The trap
 # error then reads every point of a band about 0.07 % slow alike, so it drops
 # out of K' and the overlap. At tt and ff and -40 C the kit's devices stall
-# now and then above about 5 ps (always on vctrl), so a run that stops short
-# is repeated at 4.5 ps and then at 2 ps.
+# above about 3.8 ps (always on vctrl). A run that stops short is therefore
+# repeated at 3.5 ps, every later run of the bench keeps to 3.5 ps, and a run
+# that stalls even there is repeated at 2 ps.
 STEP = 2e-12
 FIRST_STEP = 1e-12
 POINTS_PER_PERIOD = 70
-STALL_STEPS = (4.5e-12, 2e-12)
+STALL_STEP = 3.5e-12
 # Stage 0 starts in conflict, so p0 rises within one stage delay, and the
 # first period runs long. A band run therefore takes its frequency from the
 # falling edges of p0 at 1.5 and 2.5 periods, whose middle lies where the
@@ -41,8 +42,12 @@ START = 0.25
 SKIP = 1
 BANK_NODES = ["a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3"]
 RAIL_GUESS = 0.2
-PROBE_STOP = {0: 4.5e-9, BANDS - 1: 1.0e-9}
-INNER_PROBE_STOP = 1.0e-9
+PROBE_STOP = 1.0e-9
+# Band 0 runs at 0.16 to 0.30 of band 63's frequency, so its probe lasts 3.4
+# periods at 0.15 of band 63's, and at most the 4.5 ns that covers it at ss.
+BAND0_SHARE = 0.15
+BAND0_PERIODS = 3.4
+BAND0_STOP = 4.5e-9
 POWER_SETTLE = 3
 POWER_PERIODS = 12
 
@@ -52,6 +57,8 @@ RUN_DIR = os.environ["SIGNOFF_DIR"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "")
 TEMP = os.environ.get("SIGNOFF_TEMP", "")
+
+largest_step = np.inf
 
 
 def progress(text):
@@ -206,6 +213,7 @@ def probe(vctrl, rail, runs, name):
 
 def simulate(vctrl, rail, runs, periods, name):
     """Frequency of each band run from its last falling period (nan where too few edges), repeating stalled runs at a shorter step."""
+    global largest_step
     frequencies = np.full(len(runs), np.nan)
     pending = list(range(len(runs)))
     attempt = 0
@@ -217,16 +225,17 @@ def simulate(vctrl, rail, runs, periods, name):
             except ValueError:
                 pass
 
-        # Repeat stalled runs at the next shorter step
+        # Repeat stalled runs at a shorter step, and keep later runs to it
         retry = []
         for position in stalled:
             index = pending[position]
             band, stop, step = runs[index]
-            shorter = [value for value in STALL_STEPS if value < step - 1e-15]
-            if not shorter:
-                fail(f"band {band} in {name} stalled at {step:.3g} s steps")
-            progress(f"vctrl {vctrl:.3f} V, band {band} stalled at {step * 1e12:.2f} ps, repeating at {shorter[0] * 1e12:.2f} ps")
-            runs[index] = (band, stop, shorter[0])
+            if step <= STEP:
+                fail(f"band {band} in {name} stalled at {step * 1e12:.2f} ps")
+            shorter = STALL_STEP if step > STALL_STEP else STEP
+            largest_step = min(largest_step, STALL_STEP)
+            progress(f"vctrl {vctrl:.3f} V, band {band} stalled at {step * 1e12:.2f} ps, repeating at {shorter * 1e12:.2f} ps")
+            runs[index] = (band, stop, shorter)
             frequencies[index] = np.nan
             retry.append(index)
         pending = retry
@@ -235,8 +244,8 @@ def simulate(vctrl, rail, runs, periods, name):
 
 
 def step_for(period):
-    """Time step, 70 points a period and no less than 2 ps."""
-    return max(STEP, period / POINTS_PER_PERIOD)
+    """Time step, 70 points a period, no less than 2 ps, and no more than 3.5 ps once a run has stalled."""
+    return min(max(STEP, period / POINTS_PER_PERIOD), largest_step)
 
 
 def run_bands(vctrl, rail, bands, periods, tag):
@@ -254,22 +263,24 @@ def run_bands(vctrl, rail, bands, periods, tag):
     return frequency
 
 
+def probe_band(vctrl, band, stop, tag):
+    """Frequency and settled rail of one band from the rail guess, doubling the stop time while too few edges are seen."""
+    for attempt in range(3):
+        found, rails = probe(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
+        if np.isfinite(found[0]):
+            return found[0], rails[0]
+        stop *= 2
+    fail(f"band {band} did not oscillate at vctrl {vctrl:.3f} V")
+
+
 def sweep_end(vctrl, tag):
     """Frequency of every band at one end of the window."""
     frequency = np.full(BANDS, np.nan)
 
-    # Probe the end bands, doubling the stop time while too few edges are seen
-    rail = RAIL_GUESS
-    for band, stop in sorted(PROBE_STOP.items()):
-        for attempt in range(3):
-            found, rails = probe(vctrl, RAIL_GUESS, [(band, stop, STEP)], f"{tag}_probe{band}")
-            frequency[band] = found[0]
-            if np.isfinite(frequency[band]):
-                break
-            stop *= 2
-        else:
-            fail(f"band {band} did not oscillate at vctrl {vctrl:.3f} V")
-        rail = rails[0]
+    # Probe the top band for the rail, then band 0
+    frequency[BANDS - 1], rail = probe_band(vctrl, BANDS - 1, PROBE_STOP, tag)
+    stop = min(BAND0_STOP, round(BAND0_PERIODS / (BAND0_SHARE * frequency[BANDS - 1]), 12))
+    frequency[0], _ = probe_band(vctrl, 0, stop, tag)
 
     # Interpolate the period over the switched capacitance
     inner = np.arange(1, BANDS - 1)
@@ -282,7 +293,7 @@ def sweep_end(vctrl, tag):
 def sweep_inner(vctrl, bands, periods, tag):
     """Frequency of the given bands inside the window."""
     top = int(np.max(bands))
-    _, rails = probe(vctrl, RAIL_GUESS, [(top, INNER_PROBE_STOP, STEP)], f"{tag}_probe{top}")
+    _, rails = probe(vctrl, RAIL_GUESS, [(top, PROBE_STOP, STEP)], f"{tag}_probe{top}")
     progress(f"vctrl {vctrl:.3f} V, {len(bands)} serving bands, rail {rails[0]:.3f} V")
     return run_bands(vctrl, rails[0], bands, periods, tag)
 
@@ -290,7 +301,7 @@ def sweep_inner(vctrl, bands, periods, tag):
 def ring_power(band, vctrl, period):
     """Frequency and mean ring supply power over whole periods at one band and vctrl."""
     stop = round((POWER_SETTLE + POWER_PERIODS) * period, 12)
-    _, rails = probe(vctrl, RAIL_GUESS, [(BANDS - 1, INNER_PROBE_STOP, STEP)], "ring_power_probe")
+    _, rails = probe(vctrl, RAIL_GUESS, [(BANDS - 1, PROBE_STOP, STEP)], "ring_power_probe")
     waves, stalled = run_deck(vctrl, rails[0], [(band, stop, STEP)], "ring_power")
     if stalled:
         fail("the power run stalled")
