@@ -16,16 +16,19 @@ BANDS = 64
 POINTS = 5
 F_SERVED = (2.5e9, 5.0e9)
 F_TARGET = 4.796875e9
-# Every band run takes 70 points a period, and no step below 2 ps. The trap
-# error then reads every point of a band about 0.07 % slow alike, so it drops
-# out of K' and the overlap. At tt and ff and -40 C the kit's devices stall
-# above about 3.8 ps (always on vctrl). A run that stops short is therefore
-# repeated at 3.5 ps, every later run of the bench keeps to 3.5 ps, and a run
-# that stalls even there is repeated at 2 ps.
+# The step is 2 ps in and above the working range, and 200 points a period
+# for bands slower than 2.5 GHz, which holds the frequency within 0.05 %. A
+# band that cannot serve 2.5 to 5.0 GHz, because it stays below 2.5 GHz at
+# the top of the window, counts only for the overlap and runs at 70 points a
+# period. At tt and -40 C the kit's devices stall now and then above about
+# 5 ps (always on vctrl). Such a run is repeated at 4.5 ps, every later run
+# of those bands keeps to 4.5 ps, and a run that stalls there is repeated at
+# its own step.
 STEP = 2e-12
 FIRST_STEP = 1e-12
-POINTS_PER_PERIOD = 70
-STALL_STEP = 3.5e-12
+POINTS_PER_PERIOD = 200
+SPARE_POINTS_PER_PERIOD = 70
+SPARE_STALL_STEP = 4.5e-12
 # Stage 0 starts in conflict, so p0 rises within one stage delay, and the
 # first period runs long. A band run therefore takes its frequency from the
 # falling edges of p0 at 1.5 and 2.5 periods, whose middle lies where the
@@ -34,6 +37,9 @@ STALL_STEP = 3.5e-12
 PERIODS = 2.65
 MARGIN = 15e-12
 START = 0.25
+# The guessed periods of the inner bands at the top end are within 4 % of
+# their own, so a band guessed 8 % below 2.5 GHz cannot reach it.
+SPARE_GUESS = 1.08
 # The probes take the last two rising periods, at least one edge in. Every
 # plate starts where an open plate settles behind its hold (wachi.startup); a
 # closed switch pulls its plate to its rail within a few picoseconds, so one
@@ -58,7 +64,7 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 CORNER = os.environ.get("SIGNOFF_CORNER", "")
 TEMP = os.environ.get("SIGNOFF_TEMP", "")
 
-largest_step = np.inf
+largest_spare_step = np.inf
 
 
 def progress(text):
@@ -211,9 +217,9 @@ def probe(vctrl, rail, runs, name):
     return np.array(frequencies), np.array(rails)
 
 
-def simulate(vctrl, rail, runs, periods, name):
+def simulate(vctrl, rail, runs, periods, steps, name):
     """Frequency of each band run from its last falling period (nan where too few edges), repeating stalled runs at a shorter step."""
-    global largest_step
+    global largest_spare_step
     frequencies = np.full(len(runs), np.nan)
     pending = list(range(len(runs)))
     attempt = 0
@@ -225,15 +231,18 @@ def simulate(vctrl, rail, runs, periods, name):
             except ValueError:
                 pass
 
-        # Repeat stalled runs at a shorter step, and keep later runs to it
+        # Repeat stalled runs at a shorter step
         retry = []
         for position in stalled:
             index = pending[position]
             band, stop, step = runs[index]
-            if step <= STEP:
+            if step > steps[index]:
+                shorter = SPARE_STALL_STEP if step > SPARE_STALL_STEP else steps[index]
+                largest_spare_step = min(largest_spare_step, SPARE_STALL_STEP)
+            elif step > STEP:
+                shorter = STEP
+            else:
                 fail(f"band {band} in {name} stalled at {step * 1e12:.2f} ps")
-            shorter = STALL_STEP if step > STALL_STEP else STEP
-            largest_step = min(largest_step, STALL_STEP)
             progress(f"vctrl {vctrl:.3f} V, band {band} stalled at {step * 1e12:.2f} ps, repeating at {shorter * 1e12:.2f} ps")
             runs[index] = (band, stop, shorter)
             frequencies[index] = np.nan
@@ -243,20 +252,23 @@ def simulate(vctrl, rail, runs, periods, name):
     return frequencies
 
 
-def step_for(period):
-    """Time step, 70 points a period, no less than 2 ps, and no more than 3.5 ps once a run has stalled."""
-    return min(max(STEP, period / POINTS_PER_PERIOD), largest_step)
+def step_for(period, spare=False):
+    """Time step, 2 ps or 200 points a period, and 70 points a period for a band that cannot serve."""
+    if spare:
+        return max(STEP, min(period / SPARE_POINTS_PER_PERIOD, largest_spare_step))
+    return max(STEP, period / POINTS_PER_PERIOD)
 
 
-def run_bands(vctrl, rail, bands, periods, tag):
+def run_bands(vctrl, rail, bands, periods, tag, spare=()):
     """Frequency of the given bands at one vctrl, rerunning any band with too few edges."""
-    runs = [(band, round(PERIODS * period + MARGIN, 12), step_for(period)) for band, period in zip(bands, periods)]
-    frequency = simulate(vctrl, rail, runs, periods, f"{tag}_bands")
+    steps = [step_for(period) for period in periods]
+    runs = [(band, round(PERIODS * period + MARGIN, 12), step_for(period, band in spare)) for band, period in zip(bands, periods)]
+    frequency = simulate(vctrl, rail, runs, periods, steps, f"{tag}_bands")
     retry = [index for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if retry:
         progress(f"vctrl {vctrl:.3f} V, rerunning {len(retry)} bands longer")
         longer = [(runs[index][0], round(2 * runs[index][1], 12), runs[index][2]) for index in retry]
-        frequency[retry] = simulate(vctrl, rail, longer, [periods[index] for index in retry], f"{tag}_retry")
+        frequency[retry] = simulate(vctrl, rail, longer, [periods[index] for index in retry], [steps[index] for index in retry], f"{tag}_retry")
     missing = [bands[index] for index in range(len(runs)) if not np.isfinite(frequency[index])]
     if missing:
         fail(f"no frequency for bands {missing} at vctrl {vctrl:.3f} V")
@@ -273,8 +285,8 @@ def probe_band(vctrl, band, stop, tag):
     fail(f"band {band} did not oscillate at vctrl {vctrl:.3f} V")
 
 
-def sweep_end(vctrl, tag):
-    """Frequency of every band at one end of the window."""
+def sweep_end(vctrl, tag, spare=None):
+    """Frequency of every band at one end of the window, the given bands or those guessed below 2.5 GHz counting only for the overlap."""
     frequency = np.full(BANDS, np.nan)
 
     # Probe the top band for the rail, then band 0
@@ -285,8 +297,11 @@ def sweep_end(vctrl, tag):
     # Interpolate the period over the switched capacitance
     inner = np.arange(1, BANDS - 1)
     periods = 1 / frequency[BANDS - 1] + (1 / frequency[0] - 1 / frequency[BANDS - 1]) * (BANDS - 1 - inner) / (BANDS - 1)
-    progress(f"vctrl {vctrl:.3f} V, {inner.size} inner bands, rail {rail:.3f} V")
-    frequency[inner] = run_bands(vctrl, rail, inner.tolist(), periods, tag)
+    if spare is None:
+        spare = inner[periods > SPARE_GUESS / F_SERVED[0]]
+    spare = set(int(band) for band in spare) & set(inner.tolist())
+    progress(f"vctrl {vctrl:.3f} V, {inner.size} inner bands, {len(spare)} of them only for the overlap, rail {rail:.3f} V")
+    frequency[inner] = run_bands(vctrl, rail, inner.tolist(), periods, tag, spare)
     return frequency
 
 
@@ -332,9 +347,9 @@ def main():
     vctrl = np.linspace(0.2, VDD - 0.2, POINTS)
     frequency = np.full((BANDS, POINTS), np.nan)
 
-    # Every band at both ends of the window
-    frequency[:, 0] = sweep_end(vctrl[0], "ring_low")
+    # Every band at both ends of the window, the top end first to find the bands that cannot serve
     frequency[:, -1] = sweep_end(vctrl[-1], "ring_high")
+    frequency[:, 0] = sweep_end(vctrl[0], "ring_low", np.flatnonzero(frequency[:, -1] < F_SERVED[0]))
     overlap = band_overlap_pct(frequency[:, 0], frequency[:, -1])
 
     # Serving bands inside the window
