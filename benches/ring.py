@@ -31,7 +31,7 @@ SPARE_POINTS_PER_PERIOD = 70
 SPARE_STALL_STEP = 4.5e-12
 # Stage 0 starts in conflict, so p0 rises within one stage delay, and the
 # first period runs long. A band run therefore takes its frequency from the
-# falling edges of p0 at 1.5 and 2.5 periods, whose middle lies where the
+# falling edges of p0 at 1.5 and 2.5 periods, whose middle lies near where the
 # last two rising periods of a 3.4-period run had theirs, and it stops at
 # 2.65 periods. Crossings in the first quarter period belong to the start.
 PERIODS = 2.65
