@@ -30,6 +30,10 @@ DTC_MAX_STEP = "3p"
 # tables must share, and the faster trap sweep of the bench's own runs
 LOOP_INTEGRATION = ("3p", "")
 FAST_INTEGRATION = ("3p", "rshunt=1e12")
+# A tap sweep that stops at 3 ps runs trap again at 2 ps before it falls back
+# to gear. At ff and 5.0 GHz trap stops at 3 ps in every seed, and gear at
+# 1e-16 C costs about 2.6 times the CPU of trap at 2 ps.
+FINE_INTEGRATION = ("2p", "rshunt=1e12")
 # The DTC runs at 1 GHz rather than the reference's 250 MHz. Only the sampling
 # edge is timed, and the nodes that load clk_s settle well inside half of 1 ns.
 DTC_PERIOD = 1e-9
@@ -282,21 +286,23 @@ def _tail(step, stop, wrdata, saved, uic=False, charge=None, loop_like=None):
             ".endc", ".end"]
 
 
-def _run_fast(deck, careful, folder, name):
-    """Run a bench sweep with trap at 3 ps and a 1 TOhm shunt, and with gear where that stops.
+def _run_fast(deck, careful, folder, name, finer=()):
+    """Run a bench sweep with trap at 3 ps and a 1 TOhm shunt, then with each of finer, and with gear where all of them stop.
 
     Trap at 3 ps with a 1 TOhm shunt took about a third of the CPU time of
     gear at a charge tolerance of 1e-16 C on the same tap sweep, and gave
     the same steps within 0.03 of T/32 at tt and 4.8 GHz.
     """
     start = spice.cpu_seconds()
-    try:
-        log = spice.run(deck(FAST_INTEGRATION), folder, name)
-        print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
-        return log
-    except spice.SimulationError as error:
-        _set_aside_stall(folder, name, "trap", error)
-        print(f"[pidtc] {name}: time step too small with trap, running again with gear", flush=True)
+    for integration in (FAST_INTEGRATION, *finer):
+        try:
+            log = spice.run(deck(integration), folder, name)
+            print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
+            return log
+        except spice.SimulationError as error:
+            _set_aside_stall(folder, name, f"trap_{integration[0]}", error)
+            print(f"[pidtc] {name}: time step too small with trap at {integration[0]}", flush=True)
+    print(f"[pidtc] {name}: running again with gear", flush=True)
     return _run(careful, folder, name)
 
 
@@ -332,7 +338,7 @@ def _run_loop_like(deck, careful, folder, name):
     return log
 
 
-def _run_sweep(lines, step, stop, name, saved, folder, loop_like):
+def _run_sweep(lines, step, stop, name, saved, folder, loop_like, finer=()):
     """Run a sweep deck from its initial conditions, as the loop does for a model table, else as the bench does."""
     def deck(integration):
         return "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, loop_like=integration)) + "\n"
@@ -340,7 +346,7 @@ def _run_sweep(lines, step, stop, name, saved, folder, loop_like):
     careful = "\n".join(lines + _tail(step, stop, f"{name}.txt", saved, uic=True, charge=CHARGE_TOLERANCE)) + "\n"
     if loop_like:
         return _run_loop_like(deck, careful, folder, name)
-    return _run_fast(deck, careful, folder, name)
+    return _run_fast(deck, careful, folder, name, finer)
 
 
 def _bits(value, count):
@@ -597,7 +603,7 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
     # twice the time points.
     # The operating point of the stage-1 cells with their large loads did not
     # converge at tt, so the sweep starts from the initial conditions.
-    _run_sweep(lines, step, stop, name, ["p1", "phase_out"], folder, loop_like)
+    _run_sweep(lines, step, stop, name, ["p1", "phase_out"], folder, loop_like, finer=(FINE_INTEGRATION,))
     wave = spice.read_columns(Path(folder) / f"{name}.txt", ["p1", "out"], stop)
 
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
