@@ -24,9 +24,10 @@ RESET_RELEASE = 0.5e-9
 LOOP_RELEASE = 10e-9
 # Two reference cycles average the codes' pull on the ring's frequency
 HOLD_WINDOW = 8e-9
-# A frequency error of 5e-5 walks 0.2 ps a cycle, well inside what the pump corrects
-ALIGN_TOLERANCE = 5e-5
-ALIGN_RUNS = 3
+# The second trim goes into the lock run unconfirmed, because the lock run's
+# own hold measures what it leaves, and the model starts from that (at ss a
+# third run only confirmed +32 ppm after a trim of -729 ppm)
+ALIGN_RUNS = 2
 # The first change of the mux codes kicks one ring period by about 2.5 ps
 KICK = 0.5e-12
 WINDOW = 20
@@ -287,10 +288,8 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     and the first sampling error after the release, and trims the preset by
     the model's K'. The trim changes the ring's phase at the release by the
     frequency step times the release time, which is added to the measured
-    error. Each run starts with vmid where the one before it ended. A third
-    run is made when the second trim was large enough for a 25 % error in K'
-    to leave more than ALIGN_TOLERANCE. The first run also finds the
-    divider's skew, which later runs apply.
+    error. Each run starts with vmid where the one before it ended. The
+    first run also finds the divider's skew, which the second applies.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
@@ -309,8 +308,6 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
         ref_delay += expected - null - PHASE_ERROR
         say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
             f"reference moved to {ref_delay * 1e12:.1f} ps")
-        if attempt and 0.25 * abs(step) < ALIGN_TOLERANCE:
-            break
     return vpreset, ref_delay, start, skew
 
 
