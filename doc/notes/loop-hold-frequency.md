@@ -17,4 +17,16 @@ The alignment measures the held frequency over the last 8 ns of the 10 ns hold, 
 
 ## Fix
 
-Not made yet. The start levels of the ring's and the interpolator's plates and of the starved rail should be those that the holds settle to, so that the ring starts settled, or the hold must last until the plates have settled (about 30 ns) and measure over its end only. Either must be checked against the frequency over windows as above before the lock rows are judged again. The lock rows stay open in `signoff/pending`.
+The band plates of the ring and the interpolator now start where their holds settle them, from one rule in `wachi/startup.py` that the loop bench, the model's ring fit, the pidtc bench and the noise decks share. A closed switch's plate starts at vdd, and an open one follows its node through 0.88 of the node's swing with its peak 0.16 V above vdd. These figures come from a hand run of the second alignment deck of the run above, extended to 30 ns with the plates saved (schematic, tt, band 53):
+
+| Window from | 1 ns | 3 ns | 6 ns | 10 ns | 14 ns | 20 ns | 25 ns |
+|---|---|---|---|---|---|---|---|
+| Ring frequency against the channel, old start levels | -2015 ppm | -34 ppm | +690 ppm | +669 ppm | +627 ppm | +1024 ppm | +846 ppm |
+
+The open ring plates there rose from a mean of about 0.46 to 0.55 V in their first 2 ns to about 0.62 V after 10 ns, and swung between about 0.40 and 0.87 V. The frequency over single reference cycles still moves by about 200 ppm from cycle to cycle, as the codes change the quadrant, so the hold keeps measuring over two cycles.
+
+## Result
+
+With these start levels the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt` on commit a1f19b0, schematic) held the ring within 24 ppm of the channel after one trim, and its lock run's hold left it 12 ppm off. The sampled error then moved about 0.26 ps a cycle over the lock window, against 1.1 ps before, and the lock row was met (4.70 ps). The error still does not settle, because the loop corrects more slowly than the model (note on the loop correcting its phase step more slowly than the model).
+
+The same rule does not describe the plates at ss. The model's short ring runs, which start from it, read the held whole deck 2721 ppm fast at tt, 13090 ppm at ss and 12034 ppm at ss_wire2x in the first alignment runs of the same runs, against 3374, 781 and 350 ppm slow with the former start levels (`.ci/run` on commit 5cf4ced). The alignment trims this away, but the model's tuning for the cold start needs plates settled at every corner (`model:ring_plates` in `signoff/pending`).

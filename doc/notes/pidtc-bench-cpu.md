@@ -52,3 +52,5 @@ The pidtc bench (schematic, CPU time as ngspice reports it to the bench, with th
 | ff, -40 C | 7 | 35 | 218 | 181 | 77 | 517 |
 
 The aim of about 3 minutes a run is not met. A run takes 394 to 433 CPU-seconds (6.6 to 7.2 minutes) at tt, 325 to 348 CPU-seconds (5.4 to 5.8 minutes) at ss and ss_wire2x and 517 to 566 CPU-seconds (8.6 to 9.4 minutes) at ff. At the default tolerance the runs took 195 to 291 CPU-seconds at tt, ss and ss_wire2x, but their tap delays carry the error above. The CPU time of the same deck moved by up to 40 % between runs (the DTC sweep at tt took 52 and 83 seconds) while other simulations shared the machine.
+
+The present CPU time of each deck and the finer trap retry at ff are in the note on the pidtc bench's CPU time against its budget.

@@ -43,3 +43,5 @@ The bench is now within its budget of 360 s at tt and ss_wire2x, and still over 
 ## Not taken into the bench
 
 The bench keeps every band at both ends of the window, as before, because the overlap row is taken over every pair of adjacent bands, and a bench that runs only the bands near the range would judge fewer pairs than the row names. The changes above are kept in commit d8e1b9d. The ring bench therefore still takes 9 to 12 CPU-minutes a run, over its budget of 6. Its largest step could follow the period on its own, without the band subset, which has not been run.
+
+The band runs have since been shortened again, and the present figures are in the note on the ring bench's CPU time against its budget.

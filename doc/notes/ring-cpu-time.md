@@ -1,4 +1,4 @@
-# CPU time of the ring bench
+# CPU time of the ring bench against its budget
 
 The ring bench runs every band of the ring at both ends of the vctrl window and the serving bands at three points inside it, each as its own transient of the transistor ring with its top-level loads. Its budget is 6 CPU-minutes a run, one corner at one temperature. Every figure below is from the schematic, from `signoff sim signoff/pll.toml ring --corner CORNER --at temp=T`, with the CPU that the bench prints for ngspice. The machine was shared with other simulations throughout, and the CPU of one time point moved between 5.7 and 8.5 ms from run to run, so you should compare time points rather than seconds.
 
