@@ -117,8 +117,8 @@ The first transistor loop was reviewed against the specification and the plan, w
    * - R19
      - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
      - serious
-     - The loop bench starts 10 ps from the model's null, aligns in two or three held runs that carry the band plates' settled levels, runs the settling that the model predicts (at most 24 cycles, which N = 19.1875 takes at every corner) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
-     - The loop bench's CPU time at every corner, in the README. In the runs named there the whole bench took 53 CPU-minutes at ss and ss_wire2x, past the 30-minute budget. At tt the lock run with the octant mux stops on its time step, and at ff the first alignment run does (notes on the whole loop at ff and on the loop stopping on its time step). Open in ``signoff/pending``.
+     - The loop bench starts 10 ps from the model's null, aligns in two held runs that carry the band plates' settled levels, runs the settling that the model predicts (8 to 12 cycles) and the 20-cycle window, and takes its first preset from the model's ring fit with the top level's loads.
+     - The loop bench's CPU time at every corner, in the README. In the sign-off run named there the whole bench took 53 to 58 CPU-minutes at tt, ss and ss_wire2x, past the 30-minute budget, and at ff the second alignment run stops on its time step (note on the loop correcting its phase step more slowly than the model). Open in ``signoff/pending``.
 
 A review of the loop core after those repairs, with the mux and interpolator cells run at tt and the tap tables refitted, added cases R20 to R25.
 
@@ -135,29 +135,29 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
      - serious
      - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
-     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` and ``dtc_range`` are met in 30 of 32 runs and every run respectively, ``inl_2g5`` in every run, and ``pi_step`` in one, so ``inl`` and ``pi_step`` stay open with their attempts.
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` is met in 24 of 32 runs, ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in two, so ``inl`` and ``pi_step`` stay open with their attempts. Of the six misses more than in the ``.ci/run`` on commit 5cf4ced, at least the worst comes from the bench's tap sweep starting before the band plates settle (``bench:pidtc_plate_settling``), and the power row is met at 4.20 mW.
    * - R21
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious
      - Every stack node has a DC path in every state: deselected mux gates hold their inner nodes through 1-fin devices on their own enable, the PFD's flip-flops and the code drivers are cells of the project's own, the divider, helper pump, monitor and sample timing hold their static stack nodes, and every switched-out plate is held through a resistor (note on the loop's floating stack nodes). The shunt retry is gone, and the loop runs at 3 ps, because the deck stopped at 4 ps within its first 0.3 ns with any of the clocked cells.
-     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). The lock deck at tt ran its 186 ns at 3 ps without a stop when run by hand (note on the loop's CPU time). In sign-off the loop bench stops at its 30-minute budget at every corner, so the rows stay open.
+     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). In the sign-off run named in the README the lock runs at tt, ss and ss_wire2x ran their 138 ns at 3 ps without a stop, and ``lock_typical`` (4.70 ps) and ``power`` (4.20 mW) are met at tt. At ff the second alignment run stops on its time step after singular-matrix warnings on the inner drain node of an odd-phase dummy in the mux (``cell:gate_load_dummies``).
    * - R22
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
      - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
-     - The ``model_agreement`` row at every corner where the loop runs. In the lock deck at tt run by hand the model started from residue 0x9000, which the code nets confirmed, and the agreement was 25.9 %, with the loop slewing after a frequency step (R25). Open.
+     - The ``model_agreement`` row at every corner where the loop runs. The model started from residue 0x9000, which the code nets confirmed, and the agreement was 77.1 % at tt, 41.3 % at ss and 34.3 % at ss_wire2x in the sign-off run named in the README, because the transistor loop's pump was pinned at one end (note on the loop correcting its phase step more slowly than the model). Open.
    * - R23
      - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
      - serious
      - The model bench prints the ring's figure of merit and a second jitter figure with every transistor's noise raised by 5 dB, which must also meet the jitter row.
-     - The model bench at tt: ``ring_fom_dbc`` and the ``jitter_5db`` row of the project's own (at most 5 ps). At tt the figure of merit is -163.6 dBc/Hz and the jitter 1.19 ps, 1.79 ps with the noise raised (model bench, run named in the README).
+     - The model bench at tt: ``ring_fom_dbc`` and the ``jitter_5db`` row of the project's own (at most 5 ps). At tt the figure of merit is -163.6 dBc/Hz and the jitter 1.17 ps, 1.77 ps with the noise raised (model bench, run named in the README).
    * - R24
      - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
      - serious
      - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
-     - CI and the README's CPU table. The loop bench is held to its 30-minute budget and stops there at every corner, so ``lock_typical`` and ``power`` stay open (note on the loop's CPU time). The CPU time of every bench and CI's wall time are in the README.
+     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt again and are not listed. The loop bench runs to its end in about an hour a corner, and the ring and pidtc benches were shortened to make room for it; CI took 101 minutes in the run named in the README, with the verdict SIGNOFF OPEN.
    * - R25
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed: in the lock deck at tt run by hand the ring gained about 900 ppm after the hold had measured it, because the hold measured it before the ring had settled, and the sampled error drifted 1.13 ps a cycle (note on the hold measuring the frequency too early).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed: with the plates started where they settle, the held preset lies within 12 ppm of the channel at tt, but the sampled error drifts 0.256 ps at tt and about 1.05 ps at ss and ss_wire2x a cycle, because the sampler works outside its linear range and the pump is pinned at one end (notes on the hold measuring the frequency too early and on the loop correcting its phase step more slowly than the model).

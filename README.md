@@ -19,42 +19,42 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5cf4ced with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 45b6ff8 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 2.388 GHz (ff, -40 C) | ring | schematic | met |
-| range_high | at least 5.0 GHz | 5.675 GHz (ss_wire2x, 125 C) | ring | schematic | met |
-| band_overlap | at least 20 % | 39.5 % (ss_wire2x, -40 C) | ring | schematic | met |
-| kprime_ratio (own) | at most 2 | 1.80 (ss_wire2x, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 3.27 ps (ss, seed 6) and 3.07 ps (ss_wire2x, seed 6); 1.18 ps at best (tt, seed 8) | pidtc | schematic | open, 2 of 32 runs outside |
-| dtc_range | at least 12.5 ps | 15.26 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 4.45 ps (ss_wire2x, seed 6) | pidtc | schematic | met |
-| pi_step (own) | at most 15 % | 52.1 % (ss_wire2x, seed 1); 13.3 % at best (ff, seed 2) | pidtc | schematic | open, 29 of 32 runs outside |
-| pump_null (own) | at most 30 mV | 16.6 mV (ss_wire2x, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
-| pump_gm (own) | 0.7 to 1.3 | 0.910 (ff, seed 6) to 1.060 (ff, seed 4) | pump | schematic | met in 29 of 32 runs; see below |
-| sign_offset (own) | at least 0 mV | 4.72 mV (ss_wire2x, seed 2) | pump | schematic | met in 29 of 32 runs; see below |
-| divider_counts (own) | 0 | 0 at tt, ss_wire2x and ff; 1 at ss with holds in the divider, since taken out, and 0 at ss and tt without them (`signoff sim signoff/pll.toml divider` on commit c997c8d) | divider | schematic | met |
-| lock_typical | at most 5 ps | no figure: the loop bench stops at its 30-minute budget; 11.38 ps in the lock deck at tt run by hand on commit ff468f9, which did not lock | loop | schematic | open |
-| lock_every_corner | at most 5 ps | no figure: the loop bench stops at its budget at every corner | loop | schematic | open |
-| power | at most 32 mW | no figure; 4.14 mW in the hand run at tt, without the logic | loop | schematic | open |
-| ref_spur | at most -35 dBc | no figure; -47.7 dBc in the hand run at tt | loop | schematic | open |
-| escapes (own) | 0 | no figure; 0 in the hand run at tt | loop | schematic | open |
-| drift (own) | at most 0.02 ps a cycle | no figure; 1.13 ps a cycle in the hand run at tt | loop | schematic | open |
-| model_agreement | at most 20 % | no figure; 25.9 % in the hand run at tt | loop | model and schematic | open |
-| bandwidth | 4 to 16 MHz | 7.01 MHz (ss_wire2x) to 12.31 MHz (ff) | model | model | met |
-| peaking | at most 2 dB | 0.92 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.19 ps (tt) | model | model, random parts estimated | met |
-| jitter_5db (own) | at most 5 ps | 1.79 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.19 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -29.4 dBc (ss_wire2x), -35.9 dBc (ss), -48.8 dBc (tt) | model | model | missed at ss and ss_wire2x |
+| range_low | at most 2.5 GHz | 2.389 GHz (ff, -40 C) | ring | schematic | met |
+| range_high | at least 5.0 GHz | 5.763 GHz (ss_wire2x, 125 C) | ring | schematic | met |
+| band_overlap | at least 20 % | 38.0 % (ss_wire2x, -40 C) | ring | schematic | met |
+| kprime_ratio (own) | at most 2 | 1.77 (ff, 125 C) | ring | schematic | met |
+| inl | at most 3 ps | 5.67 ps (ss_wire2x, seed 6); 1.12 ps at best (ff, seed 2) | pidtc | schematic | open, 8 of 32 runs outside |
+| dtc_range | at least 12.5 ps | 15.27 ps (ff, seed 6) | pidtc | schematic | met |
+| inl_2g5 (own) | at most 6 ps | 4.00 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
+| pi_step (own) | at most 15 % | 91.9 % (ss_wire2x, seed 6); 14.4 % at best (ff, seed 2) | pidtc | schematic | open, 30 of 32 runs outside |
+| pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
+| pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 (ss, seed 2) | pump | schematic | met |
+| sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
+| divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
+| lock_typical | at most 5 ps | 4.70 ps (tt), with the pump pinned at one end (see below) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 11.27 ps (ss), 10.78 ps (ss_wire2x); no figure at ff, where the second alignment run stops on its time step | loop | schematic | open |
+| power | at most 32 mW | 4.20 mW (tt), without the logic and the duty corrector | loop | schematic | met |
+| ref_spur | at most -35 dBc | -43.2 dBc (ss); no figure at ff | loop | schematic | open at ff |
+| escapes (own) | 0 | 0 at tt, ss and ss_wire2x; no figure at ff | loop | schematic | open at ff |
+| drift (own) | at most 0.02 ps a cycle | 1.057 ps a cycle (ss), 0.256 at tt | loop | schematic | open |
+| model_agreement | at most 20 % | 77.1 % (tt), 41.3 % (ss), 34.3 % (ss_wire2x) | loop | model and schematic | open |
+| bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
+| peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
+| jitter | at most 5 ps | 1.17 ps (tt) | model | model, random parts estimated | met |
+| jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.17 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -34.8 dBc (ss_wire2x), -36.9 dBc (ss), -51.3 dBc (tt) | model | model | missed at ss and ss_wire2x |
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The phase path is the specified one again: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. It meets the INL row in 30 of 32 runs, against 23 with the octant design, and misses it by 0.07 and 0.27 ps with seed 6 at ss_wire2x and ss. Its steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The whole loop now runs at every corner without stopping on its time step, but it costs about 19 to 22 CPU-seconds a simulated nanosecond, so the loop bench stops at its budget of 30 CPU-minutes a corner before its lock run ends (note on the loop's CPU time). The lock deck at tt, run to its end by hand, did not lock, because the hold measured the ring's frequency before the ring had settled (note on the hold measuring the frequency too early). Every open row is listed in `signoff/pending` with its cause.
+The whole loop runs to the end of its lock run at tt, ss and ss_wire2x, and meets lock_typical and power at tt. That run is not a settled lock, though. In the whole deck the sampler works outside its linear range, because the interpolator's output reaches it at about 4.8e10 V/s against the 1.77e10 V/s that set the detector's range, and vhold sits near 0.1 V against a vmid of 0.337 V. The pump is therefore pinned at one end and the loop slews slowly instead of correcting. At tt the preset was trimmed to 12 ppm, so the error stayed within 5 ps over the window, while at ss and ss_wire2x it did not (note on the loop correcting its phase step more slowly than the model). The drift and agreement rows show this, and the change proposed is in that note.
 
-In that `.ci/run` three pump runs (tt with seed 7, ss and ss_wire2x with seed 6) found no operating point, because of a hold device in the sample timing's NOR stacks, which was then taken out (note on the loop's floating stack nodes). Without it the bench met every pump row at tt with seed 7 (8.82 mV, 0.993, 11.36 mV) and at ss with seed 6 (4.58 mV, 0.996, 5.77 mV) (`signoff sim signoff/pll.toml pump` on commit 0830c10, schematic); ss_wire2x with seed 6 was not run again. The model bench at ff stopped there when its tap table stopped with and without the shunt, and its bandwidth and peaking above are those it printed before it stopped. Its tap deck now falls back to gear there, as the pidtc bench's own sweeps do, and the model bench at ff then met its rows (12.31 MHz, 0.92 dB, fractional spur -47.6 dBc, 1701 CPU-seconds, `signoff sim signoff/pll.toml model --corner ff` on commit 5db60c0). The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL now misses 3 ps in 8 of 32 runs, against 2 in the `.ci/run` on commit 5cf4ced, because the pidtc bench now starts its band plates by the loop's rule and its tap sweep begins before they settle. The same run with the bench's former start levels gives 3.07 ps at ss_wire2x with seed 6, against 5.67 ps (`bench:pidtc_plate_settling` in `signoff/pending`). The steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
-![Lock transient at tt, the lock deck of the loop bench on commit ff468f9 run by hand, schematic](doc/plots/lock_tt.png)
+![Lock transient at tt, from `signoff sim signoff/pll.toml loop --corner tt` on commit a1f19b0, schematic](doc/plots/lock_tt.png)
 
 The plots are written by the scripts in `tools/` from the runs that the captions name. The ring plot comes from `signoff sim signoff/pll.toml ring --corner tt` on commit ff468f9, and the phase-noise plot from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116.
 
@@ -68,7 +68,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. With the pipelined interpolator the bench stops at its budget of 30 CPU-minutes before its lock run ends (note on the loop's CPU time). |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. It takes about an hour (58.1 CPU-minutes at tt in the run named under Results), against its budget of 30 (note on the loop's CPU time). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL tests in Icarus (the accumulator, and the divider release and skew of the co-simulation top), and `signoff run signoff/pll.toml`. |
 
@@ -127,7 +127,7 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc |
-| loop | the model's fit at the corner, two or three alignment runs on the whole deck that trim the preset and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (at most 24 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct |
+| loop | the model's fit at the corner, two alignment runs on the whole deck that trim the preset and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (8 to 12 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
@@ -141,18 +141,18 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 5cf4ced printed, one ngspice thread a run on a loaded 8-core machine. That `.ci/run` took 108 minutes for `signoff run` (6494 s for its spec check), past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit 45b6ff8 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 101 minutes of wall time (6036 s, of which 6001 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 11.7 to 12.4 min | 10.4 to 10.7 min | 10.1 to 10.5 min | 12.8 to 14.1 min |
-| pidtc | 5 min | 8 seeds | 8.7 to 9.1 min | 7.8 to 8.4 min | 7.6 to 8.1 min | 15.4 to 16.7 min |
-| pump | 1.5 min | 8 seeds | 3.5 to 3.8 min | 3.3 to 3.5 min | 3.3 to 3.5 min | 4.5 to 7.6 min |
-| divider | 5 min | 1 | 8.7 min | 8.8 min | 8.9 min | 12.0 min |
-| model | 12 min | 1 | 25.8 min, with the jitter estimate | 15.6 min | 16.3 min | 23.4 min |
-| loop | 30 min | 1 | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped at 30 min in its lock run | stopped in its first alignment run |
+| ring | 6 min | 2 (-40 and 125 C) | 8.4 to 9.9 min | 8.3 to 9.1 min | 6.5 to 8.1 min | 10.2 to 11.6 min |
+| pidtc | 5 min | 8 seeds | 7.5 to 7.9 min | 7.4 to 8.0 min | 7.1 to 7.5 min | 8.7 to 11.7 min |
+| pump | 1.5 min | 8 seeds | 2.1 to 2.8 min | 2.3 to 3.0 min | 2.1 to 2.7 min | 2.4 to 6.2 min |
+| divider | 5 min | 1 | 7.2 min | 7.6 min | 7.2 min | 10.4 min |
+| model | 12 min | 1 | 19.4 min, with the jitter estimate | 13.2 min | 13.2 min | 18.6 min |
+| loop | 30 min | 1 | 58.1 min | 53.1 min | 53.4 min | stopped in its second alignment run after 19 minutes of wall time |
 
-The lock deck at tt, run by hand to its end, took 58.5 CPU-minutes for the 10 ns hold and 44 reference cycles, 18.9 CPU-seconds a simulated nanosecond, and each 16 ns alignment run about 6 minutes (note on the loop's CPU time). The loop bench would need about 95 CPU-minutes a corner.
+Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring and pidtc runs are done, 41 minutes into the spec check, and its run at tt ended after 100 minutes. The lock run at tt took 2605 CPU-seconds for its 10 ns hold and 32 reference cycles, about 19 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
 
 ## Documents
 

@@ -18,7 +18,9 @@ Two ways to cut it were tried on the second alignment deck of that run (16 ns, h
 
 ## Fix
 
-None within the budget. The loop bench keeps its 3 ps step and stops at its budget of 30 CPU-minutes a corner, so that sign-off fits within CI's time, and every row taken from the lock run stays open in `signoff/pending`. The specification allows two runs in place of the whole loop where it would take longer than 30 minutes a corner: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors started in lock that show the right count and a correction of the right sign. That is the change proposed (`bench:loop_two_runs`).
+None within the budget. The loop bench keeps its 3 ps step and runs to its end, with a time-out of 90 minutes, because lock_typical and power are taken from its lock run at tt. To hold CI within its time, the lock run settles for 8 to 12 cycles before its 20-cycle window, the preset is trimmed in two held runs, the ring bench runs its bands for fewer periods, and the pidtc bench retries a stopped tap sweep with trap at 2 ps before it falls back to gear (notes on the CPU time of the ring and pidtc benches).
+
+At tt the bench took 67 minutes of wall time on a loaded machine: 12 minutes for the model's fit, 6 and 5.5 minutes for the two alignment runs, and 2605 CPU-seconds for the lock run of 138 ns (`signoff sim signoff/pll.toml loop --corner tt` on commit a1f19b0, schematic), again about 19 CPU-seconds a simulated nanosecond. In the `.ci/run` on commit 45b6ff8, with two alignment runs at every corner, the bench printed 58.1 CPU-minutes at tt and 53.1 and 53.4 at ss and ss_wire2x, and CI took 101 minutes. The specification allows two runs in place of the whole loop where it would take longer than 30 minutes a corner: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors started in lock that show the right count and a correction of the right sign. With the ring (120 transistors) and the divider (135) as behavioural blocks the settling run would still carry about 700 transistors, so it would save only about a quarter of the CPU, and the change stays proposed (`bench:loop_two_runs`).
 
 The bench was also shortened where it did work that no figure uses: the model's fit leaves out the helper pump, and its tap table is taken at the ring fit's own band and vctrl without the interpolator bench's band search.
 

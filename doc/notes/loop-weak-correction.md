@@ -26,10 +26,29 @@ The transistor response and the model's on the same step, every fourth cycle (ps
 
 At tt the sampled error fell from -0.27 ps at the first sample to -6.33 ps after 28 cycles while vctrl rose by only 0.26 mV and fell back. At ss it rose from -4.78 to +12.63 ps, faster towards the end, with vctrl moving by about 0.2 mV. The model's null lies at -8.46 ps at tt and -15.90 ps at ss, so at tt the transistor loop creeps towards a null near the model's, and at ss it passes the first sample's error and keeps going.
 
+The interpolator's output at the falling edge of clk_s, read from the same tt run's waveforms, shows where it goes wrong:
+
+| Time (ns) | 12.9 | 24.9 | 36.9 | 48.9 | 60.9 | 84.9 | 108.9 | 132.9 |
+|---|---|---|---|---|---|---|---|---|
+| Sampled phase_out (V) | 0.122 | 0.279 | 0.324 | 0.408 | 0.444 | 0.474 | 0.509 | 0.514 |
+| Slope there (V/s) | 4.8e10 | 4.9e10 | 4.9e10 | 4.8e10 | 4.6e10 | 4.1e10 | 3.0e10 | 2.8e10 |
+| Net vctrl change over the next cycle (mV) | +0.107 | +0.056 | +0.053 | +0.049 | +0.041 | +0.037 | +0.016 | +0.037 |
+
+The sample crosses vmid (0.35 V) near 40 ns and ends 160 mV above it, but the pump keeps adding charge of the same sign in every cycle, falling only slowly. The slope at the sampling instant is about 2.7 times the 1.77e10 V/s of the pump bench, so a 1 ps shift of the effective sampling instant moves the sample by about 50 mV, and the detector's linear range is about +-6 ps rather than +-17 ps.
+
+A hand run of the same lock deck to 34 ns with vhold and the sampler's clocks saved (commit a1f19b0, tt, schematic) shows what the pump sees:
+
+| clk_s falls at (ns) | 4.93 | 8.93 | 12.93 | 16.93 | 20.93 | 24.93 | 28.93 |
+|---|---|---|---|---|---|---|---|
+| vhold before the hold (V) | 0.145 | 0.120 | 0.108 | 0.117 | 0.106 | 0.112 | 0.103 |
+| vhold during the pump pulse (V) | 0.064 | 0.066 | 0.060 | 0.063 | 0.052 | 0.060 | 0.062 |
+
+vmid is 0.337 V. Each hold pulls vhold towards about 0.02 V, whatever phase_out reads at the 50 % crossing of clk_s, and vhold recovers to about 0.11 V after the pulse. The sampling capacitor therefore holds a level near ground at every hold, so the sampler works outside its linear range in every cycle, the pump's charge is pinned at one end, and the loop slews at that charge instead of correcting in proportion to the error. At tt the preset was trimmed to 12 ppm, so the slew stayed within the lock row's 5 ps over the window. At ss and ss_wire2x it did not.
+
 ## Cause
 
-Not found yet. The first cycles show that the loop's proportional correction is several times weaker than the model's, which would also let the slow frequency drift that remains after the hold (note on the hold measuring the frequency too early) walk the phase. The candidates to check next are the sampled slope of the interpolator's output in the whole deck against the detector fit's deck, the pump's charge per pulse in the whole deck against the pump bench, and the ring's frequency over windows after the release, as in the note on the hold.
+Not proven yet. The steep output edge of the pipelined interpolator's last stage, together with the 10 ps step and the offset between the clock's 50 % crossing and the instant at which the sampling gate opens, puts the sample beyond the detector's linear range. The pump bench drives the sampler from its own ramp of 1.77e10 V/s, and the pidtc bench only loads the interpolator with the sampler, so neither bench shows this. The lock deck does not save vhold, so the bench cannot see it either.
 
 ## Fix
 
-None yet. lock_typical and power are met at tt, and the rows that need a settled lock at every corner stay open in `signoff/pending`.
+None yet. The figures of lock_typical and power at tt are within their limits, but that run is not a settled lock, because its pump is pinned at one end, as the drift row shows. The change proposed is to bring the sampled slope back to about 1.8e10 V/s (a last interpolator stage sized for the sampler rather than for a sharp edge, as before the pipelined design), to save vhold in the lock deck and print how often the sample lies outside the detector's linear range, and to run the pump bench from the interpolator's own output stage. The rows that need a settled lock stay open in `signoff/pending` (`cell:sspd_range`).
