@@ -145,7 +145,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
      - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
-     - The ``model_agreement`` row at every corner where the loop runs. The model started from residue 0x9000, which the code nets confirmed, and the agreement was 77.1 % at tt, 41.3 % at ss and 34.3 % at ss_wire2x in the sign-off run named in the README, because the transistor loop's pump was pinned at one end (note on the loop correcting its phase step more slowly than the model). Open.
+     - The ``model_agreement`` row at every corner where the loop runs. The model started from residue 0x9000, which the code nets confirmed, and the agreement was 77.1 % at tt, 41.3 % at ss and 34.3 % at ss_wire2x in the sign-off run named in the README, because the transistor loop started on the floor of the sampler's range and slewed at the pump's saturated charge (note on the loop correcting its phase step more slowly than the model). Open.
    * - R23
      - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
      - serious
@@ -160,4 +160,4 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed: with the plates started where they settle, the held preset lies within 12 ppm of the channel at tt, but the sampled error drifts 0.256 ps at tt and about 1.05 ps at ss and ss_wire2x a cycle, because the sampler works outside its linear range and the pump is pinned at one end (notes on the hold measuring the frequency too early and on the loop correcting its phase step more slowly than the model).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed: with the plates started where they settle, the held preset lies within 12 ppm of the channel at tt, but the sampled error drifts 0.256 ps at tt and about 1.05 ps at ss and ss_wire2x a cycle, because the loop starts on the floor of the sampler's range and slews at the pump's saturated charge (notes on the hold measuring the frequency too early and on the loop correcting its phase step more slowly than the model).

@@ -35,7 +35,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 (ss, seed 2) | pump | schematic | met |
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 4.70 ps (tt), with the pump pinned at one end (see below) | loop | schematic | met |
+| lock_typical | at most 5 ps | 4.70 ps (tt), slewing at the pump's saturated charge (see below) | loop | schematic | met |
 | lock_every_corner | at most 5 ps | 11.27 ps (ss), 10.78 ps (ss_wire2x); no figure at ff, where the second alignment run stops on its time step | loop | schematic | open |
 | power | at most 32 mW | 4.20 mW (tt), without the logic and the duty corrector | loop | schematic | met |
 | ref_spur | at most -35 dBc | -43.2 dBc (ss); no figure at ff | loop | schematic | open at ff |
@@ -50,7 +50,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | frac_spur (stretch) | at most -40 dBc | -34.8 dBc (ss_wire2x), -36.9 dBc (ss), -51.3 dBc (tt) | model | model | missed at ss and ss_wire2x |
 | duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
 
-The whole loop runs to the end of its lock run at tt, ss and ss_wire2x, and meets lock_typical and power at tt. That run is not a settled lock, though. In the whole deck the sampler works outside its linear range, because the interpolator's output reaches it at about 4.8e10 V/s against the 1.77e10 V/s that set the detector's range, and vhold sits near 0.1 V against a vmid of 0.337 V. The pump is therefore pinned at one end and the loop slews slowly instead of correcting. At tt the preset was trimmed to 12 ppm, so the error stayed within 5 ps over the window, while at ss and ss_wire2x it did not (note on the loop correcting its phase step more slowly than the model). The drift and agreement rows show this, and the change proposed is in that note.
+The whole loop runs to the end of its lock run at tt, ss and ss_wire2x, and meets lock_typical and power at tt. That run is not a settled lock, though. In the whole deck the held sample stops at a floor of about 0.08 V once the error is about 11 ps to the positive side of the detector's null, against the +-17 ps the loop was sized for. The bench's 10 ps step starts the loop on that floor, so the pump gives only its saturated charge and the loop slews towards its null. At tt the preset was trimmed to 12 ppm, so the error stayed within 5 ps over the window, while at ss and ss_wire2x it did not (note on the loop correcting its phase step more slowly than the model). The drift and agreement rows show this, and the change proposed is in that note.
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL now misses 3 ps in 8 of 32 runs, against 2 in the `.ci/run` on commit 5cf4ced, because the pidtc bench now starts its band plates by the loop's rule and its tap sweep begins before they settle. The same run with the bench's former start levels gives 3.07 ps at ss_wire2x with seed 6, against 5.67 ps (`bench:pidtc_plate_settling` in `signoff/pending`). The steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 

@@ -34,7 +34,7 @@ The interpolator's output at the falling edge of clk_s, read from the same tt ru
 | Slope there (V/s) | 4.8e10 | 4.9e10 | 4.9e10 | 4.8e10 | 4.6e10 | 4.1e10 | 3.0e10 | 2.8e10 |
 | Net vctrl change over the next cycle (mV) | +0.107 | +0.056 | +0.053 | +0.049 | +0.041 | +0.037 | +0.016 | +0.037 |
 
-The sample crosses vmid (0.35 V) near 40 ns and ends 160 mV above it, but the pump keeps adding charge of the same sign in every cycle, falling only slowly. The slope at the sampling instant is about 2.7 times the 1.77e10 V/s of the pump bench, so a 1 ps shift of the effective sampling instant moves the sample by about 50 mV, and the detector's linear range is about +-6 ps rather than +-17 ps.
+The sample read at the 50 % crossing of clk_s crosses vmid near 40 ns, but the pump keeps adding charge of the same sign in every cycle. The output edge is steep there, so the value at that crossing says little about what the sampling gate holds.
 
 A hand run of the same lock deck to 34 ns with vhold and the sampler's clocks saved (commit a1f19b0, tt, schematic) shows what the pump sees:
 
@@ -43,12 +43,18 @@ A hand run of the same lock deck to 34 ns with vhold and the sampler's clocks sa
 | vhold before the hold (V) | 0.145 | 0.120 | 0.108 | 0.117 | 0.106 | 0.112 | 0.103 |
 | vhold during the pump pulse (V) | 0.064 | 0.066 | 0.060 | 0.063 | 0.052 | 0.060 | 0.062 |
 
-vmid is 0.337 V. Each hold pulls vhold towards about 0.02 V, whatever phase_out reads at the 50 % crossing of clk_s, and vhold recovers to about 0.11 V after the pulse. The sampling capacitor therefore holds a level near ground at every hold, so the sampler works outside its linear range in every cycle, the pump's charge is pinned at one end, and the loop slews at that charge instead of correcting in proportion to the error. At tt the preset was trimmed to 12 ppm, so the slew stayed within the lock row's 5 ps over the window. At ss and ss_wire2x it did not.
+vmid is 0.337 V, so vhold lies at its floor in every cycle. Six copies of that deck to 26 ns with the reference moved (same commit, tt, schematic) give vhold against the sampled error of the bench's measure:
+
+| Sampled error (ps) | +27 | +12 | +3 | -3 | -9 to -12 | -16 to -23 |
+|---|---|---|---|---|---|---|
+| vhold after the pulse (V) | 0.07 to 0.09 | 0.07 to 0.09 | 0.07 to 0.09 | 0.19 | 0.29 to 0.34 | 0.46 to 0.48 |
+
+The sampler works, with a slope of about 1.7e10 V/s of error around a null near -11 ps, close to the model's -8.46 ps. On the positive side, though, vhold stops at a floor of about 0.08 V from an error of about 0 ps on, only 11 ps from the null. The bench places the first sample 10 ps from the model's null, +1.5 ps, so the loop starts on that floor. There the pump gives its saturated charge, which moved vctrl by only about 0.04 mV a cycle, and the loop slews towards its null instead of correcting in proportion. At tt the preset was trimmed to 12 ppm, so the slew stayed within the lock row's 5 ps over the window. At ss and ss_wire2x, where the model's null lies at -15.9 and -14.4 ps, it did not.
 
 ## Cause
 
-Not proven yet. The steep output edge of the pipelined interpolator's last stage, together with the 10 ps step and the offset between the clock's 50 % crossing and the instant at which the sampling gate opens, puts the sample beyond the detector's linear range. The pump bench drives the sampler from its own ramp of 1.77e10 V/s, and the pidtc bench only loads the interpolator with the sampler, so neither bench shows this. The lock deck does not save vhold, so the bench cannot see it either.
+The detector's linear range ends about 11 ps from its null on the positive side in the whole deck, against the +-17 ps the loop was sized for, and the saturated charge of the pump is far smaller than the model's. The pump bench drives the sampler from its own ramp, and the pidtc bench only loads the interpolator with the sampler, so neither bench shows the floor. The lock deck does not save vhold, so the loop bench cannot see it either.
 
 ## Fix
 
-None yet. The figures of lock_typical and power at tt are within their limits, but that run is not a settled lock, because its pump is pinned at one end, as the drift row shows. The change proposed is to bring the sampled slope back to about 1.8e10 V/s (a last interpolator stage sized for the sampler rather than for a sharp edge, as before the pipelined design), to save vhold in the lock deck and print how often the sample lies outside the detector's linear range, and to run the pump bench from the interpolator's own output stage. The rows that need a settled lock stay open in `signoff/pending` (`cell:sspd_range`).
+None yet. The figures of lock_typical and power at tt are within their limits, but that run is not a settled lock, because its pump sits at its saturated charge, as the drift row shows. The change proposed is to find what sets the floor of vhold (the interpolator's output level at the sampling instant or the sampling gate), to widen the range or take the step inside it, to fit the model's saturated charge from the whole deck, to save vhold in the lock deck, and to run the pump bench from the interpolator's own output stage. The rows that need a settled lock stay open in `signoff/pending` (`cell:sspd_range`).
