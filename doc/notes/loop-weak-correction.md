@@ -51,6 +51,8 @@ vmid is 0.337 V, so vhold lies at its floor in every cycle. Six copies of that d
 
 The sampler works, with a slope of about 1.7e10 V/s of error around a null near -11 ps, close to the model's -8.46 ps. On the positive side, though, vhold stops at a floor of about 0.08 V from an error of about 0 ps on, only 11 ps from the null. The bench places the first sample 10 ps from the model's null, +1.5 ps, so the loop starts on that floor. There the pump gives its saturated charge, which moved vctrl by only about 0.04 mV a cycle, and the loop slews towards its null instead of correcting in proportion. At tt the preset was trimmed to 12 ppm, so the slew stayed within the lock row's 5 ps over the window. At ss and ss_wire2x, where the model's null lies at -15.9 and -14.4 ps, it did not.
 
+Two full copies of the lock deck with the reference moved by +10 and +15 ps, so that the first sample lies at -5.6 and -9.6 ps, inside the range (same commit, tt, schematic, 138 ns each), kept the sampled error within about 2 ps (-3 to -6 ps) over their last 20 cycles, with vhold between 0.24 and 0.28 V and a drift of -0.07 ps a cycle. Both runs settle onto the same path, so the loop corrects once it starts inside the range, though it still drifts more than the row's 0.02 ps a cycle, and it settles with vhold about 70 mV below vmid.
+
 ## Cause
 
 The detector's linear range ends about 11 ps from its null on the positive side in the whole deck, against the +-17 ps the loop was sized for, and the saturated charge of the pump is far smaller than the model's. The pump bench drives the sampler from its own ramp, and the pidtc bench only loads the interpolator with the sampler, so neither bench shows the floor. The lock deck does not save vhold, so the loop bench cannot see it either.
