@@ -15,13 +15,13 @@ The pump's largest correction is small. Its charge saturates near 0.2 fC a cycle
 
 ## Fix
 
-The alignment in `benches/loop.py` now takes two or three runs of the whole deck with the preset held, and the hold lasts 10 ns.
+The alignment in `benches/loop.py` now takes two runs of the whole deck with the preset held, and the hold lasts 10 ns.
 
 - Each run starts the band plates and vmid from the levels that the run before it ended with, the first from the model's start levels. A plate's start level comes from a line fitted through the plate and its stage node over the last nanosecond, taken at the node's start level. A first form that took the plate's lowest or highest level started the ring 2.5e-3 fast at ss.
 - The logic leaves reset at 0.5 ns, so that the codes already step, and the kick falls, before the frequency is measured.
 - The held frequency is taken over the last two reference cycles of the hold, with any period more than 0.5 ps off the median left out (`measure.steady_frequency_hz`), and moved by K' from vctrl's mean over those cycles to the zero node's level at the release (`measure.time_average`).
 - Every trim uses the model's K'. A K' measured between two runs of the whole deck came out between 0.05 and 0.7 /V where the model gives 0.53 to 0.65 /V, because the frequency reading scatters by about 1e-4 from run to run, which is as much as a trim of a few hundred ppm moves it.
-- A third run is made only when the second trim could leave more than 5e-5 with K' 25 % off.
+- A third run was made only when the second trim could leave more than 5e-5 with K' 25 % off. It has since been dropped to hold the bench's CPU time, and the second trim goes into the lock run unconfirmed, whose own hold measures what is left. At ss the third run had confirmed +32 ppm after a trim of -729 ppm (`signoff sim signoff/pll.toml loop --corner ss` on commit a1f19b0, schematic).
 - The lock run starts from the levels that the last alignment run ended with.
 
 The lock run's length now comes from the model's stepped response less its response without the step (`measure.settling_cycles`), so that the fractional ripple that both carry does not hold the count at its upper clamp. On N = 19.1875 the model still needs the full 16 cycles.
