@@ -1,0 +1,233 @@
+// Start-up and relock sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       band_override,
+    input  logic       escape,
+    input  logic       div_late,
+    input  logic       vctrl_low,
+    input  logic       vctrl_high,
+    input  logic       search_done,
+    input  logic       lost,
+    input  logic       adjust_taken,
+    output logic [3:0] state,
+    output logic       bias_en,
+    output logic       preset_en,
+    output logic       fll_en,
+    output logic       fll_bypass,
+    output logic       loop_en,
+    output logic       running,
+    output logic       divider_run,
+    output logic       search_start,
+    output logic       band_up,
+    output logic       band_down,
+    output logic       shorten,
+    output logic       lengthen
+);
+
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] BIAS   = 4'd1;
+    localparam logic [3:0] PRESET = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] FLL    = 4'd4;
+    localparam logic [3:0] CENTRE = 4'd5;
+    localparam logic [3:0] RUN    = 4'd6;
+
+    // Bias start-up, 0.1 us
+    localparam int BIAS_CYCLES = 25;
+
+    // Preset before the search, the 9 cycles that the search's 0.9 us leaves
+    // beside its six steps. Vctrl follows the preset within a few ns, and the
+    // zero node finishes settling while the search holds the preset.
+    localparam int PRESET_CYCLES = 9;
+
+    // Preset after a band step, while the filter's zero node settles (100 ns)
+    localparam int RESET_CYCLES = 25;
+
+    // Drift windows of 16 cycles
+    // Over one ring period of fractional wander the PFD sign's late count
+    // moves by 16*16*d/T between two windows for a drift of d a cycle, so a
+    // change of at most 2 holds the drift below 0.04% at N = 19.19 and 0.08%
+    // at N = 10, about the sampling loop's lock-in range of 0.05%.
+    localparam int WINDOW_CYCLES = 16;
+    localparam int DRIFT_COUNTS = 2;
+
+    // Centring windows skip the 2 cycles that a divider shift takes to reach
+    // the PFD sign, and stop after 8 shifts, the short first count at ss
+    localparam int CENTRE_SKIP = 2;
+    localparam int CENTRE_SHIFTS = 8;
+
+    logic [3:0] state_next;
+    logic [4:0] timer;
+    logic       band_decided;
+    logic       window_end;
+    logic [4:0] late_count;
+    logic [4:0] late_total;
+    logic [4:0] late_before;
+    logic       escape_seen;
+    logic       escape_before;
+    logic       before_valid;
+    logic [4:0] late_change;
+    logic       drift_small;
+    logic       pending;
+    logic [3:0] shifts;
+    logic       shifted_early;
+    logic       shifted_late;
+    logic       shift_early;
+    logic       shift_late;
+    logic       vctrl_out;
+
+    // Late count of the window, this cycle included
+    assign late_total  = late_count + {4'd0, div_late};
+    assign late_change = late_total > late_before ? late_total - late_before : late_before - late_total;
+    assign drift_small = before_valid && !escape_seen && !escape && !escape_before &&
+                         late_change <= 5'(DRIFT_COUNTS);
+    assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
+
+    assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + WINDOW_CYCLES - 1)
+                                        : timer == 5'(WINDOW_CYCLES - 1);
+
+    // Shift the divider edge by one ring period toward the reference edge
+    // while every edge of the window lies on one side, and never back
+    assign shift_early = !pending && window_end && late_total == 5'(WINDOW_CYCLES) &&
+                         !shifted_late && shifts != 4'(CENTRE_SHIFTS);
+    assign shift_late  = !pending && window_end && late_total == 5'd0 &&
+                         !shifted_early && shifts != 4'(CENTRE_SHIFTS);
+
+    always_comb begin
+        state_next = state;
+        case (state)
+            IDLE:   state_next = BIAS;
+            BIAS:   if (timer == 5'(BIAS_CYCLES - 1)) state_next = PRESET;
+            PRESET: begin
+                if (band_decided ? timer == 5'(RESET_CYCLES - 1) : timer == 5'(PRESET_CYCLES - 1))
+                    state_next = band_decided || band_override ? FLL : SEARCH;
+            end
+            SEARCH: if (!search_start && search_done) state_next = FLL;
+            FLL: begin
+                if (vctrl_out)
+                    state_next = PRESET;
+                else if (window_end && drift_small)
+                    state_next = CENTRE;
+            end
+            CENTRE: if (!pending && window_end && !shift_early && !shift_late) state_next = RUN;
+            RUN:    if (lost) state_next = FLL;
+            default: state_next = IDLE;
+        endcase
+        if (!enable)
+            state_next = IDLE;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            timer         <= 5'd0;
+            band_decided  <= 1'b0;
+            late_count    <= 5'd0;
+            late_before   <= 5'd0;
+            escape_seen   <= 1'b0;
+            escape_before <= 1'b0;
+            before_valid  <= 1'b0;
+            pending       <= 1'b0;
+            shifts        <= 4'd0;
+            shifted_early <= 1'b0;
+            shifted_late  <= 1'b0;
+            bias_en       <= 1'b0;
+            preset_en     <= 1'b0;
+            fll_en        <= 1'b0;
+            fll_bypass    <= 1'b0;
+            loop_en       <= 1'b0;
+            running       <= 1'b0;
+            divider_run   <= 1'b0;
+            search_start  <= 1'b0;
+            band_up       <= 1'b0;
+            band_down     <= 1'b0;
+            shorten       <= 1'b0;
+            lengthen      <= 1'b0;
+        end else begin
+            state <= state_next;
+
+            // Launch the controls of the next state
+            bias_en      <= state_next != IDLE;
+            preset_en    <= state_next == PRESET || state_next == SEARCH;
+            fll_en       <= state_next == FLL;
+            fll_bypass   <= state_next == FLL;
+            loop_en      <= state_next == CENTRE || state_next == RUN;
+            running      <= state_next == RUN;
+            divider_run  <= state_next == FLL || state_next == CENTRE || state_next == RUN;
+            search_start <= state == PRESET && state_next == SEARCH;
+            band_up      <= state == FLL && state_next == PRESET && vctrl_high;
+            band_down    <= state == FLL && state_next == PRESET && !vctrl_high;
+
+            // Remember whether the band is settled since the last enable
+            if (state_next == IDLE)
+                band_decided <= 1'b0;
+            else if (state == SEARCH && state_next == FLL || state == PRESET && band_override)
+                band_decided <= 1'b1;
+
+            // Restart the timer and the windows on every change of state
+            if (state_next != state) begin
+                timer         <= 5'd0;
+                late_count    <= 5'd0;
+                escape_seen   <= 1'b0;
+                before_valid  <= 1'b0;
+                pending       <= 1'b0;
+                shifts        <= 4'd0;
+                shifted_early <= 1'b0;
+                shifted_late  <= 1'b0;
+                shorten       <= 1'b0;
+                lengthen      <= 1'b0;
+            end else if (state == FLL) begin
+                // Compare each window's late count with the one before
+                if (window_end) begin
+                    timer         <= 5'd0;
+                    late_count    <= 5'd0;
+                    escape_seen   <= 1'b0;
+                    late_before   <= late_total;
+                    escape_before <= escape_seen || escape;
+                    before_valid  <= 1'b1;
+                end else begin
+                    timer       <= timer + 5'd1;
+                    late_count  <= late_total;
+                    escape_seen <= escape_seen || escape;
+                end
+            end else if (state == CENTRE) begin
+                if (pending) begin
+                    // Hold the shift until a ratio in range has carried it
+                    // The divider has no ratio below 10 or above 20, so a
+                    // shift that never fits is dropped after 16 cycles.
+                    if (adjust_taken || timer == 5'(WINDOW_CYCLES - 1)) begin
+                        pending  <= 1'b0;
+                        shorten  <= 1'b0;
+                        lengthen <= 1'b0;
+                        timer    <= 5'd0;
+                    end else begin
+                        timer <= timer + 5'd1;
+                    end
+                end else if (window_end) begin
+                    timer      <= 5'd0;
+                    late_count <= 5'd0;
+                    if (shift_early || shift_late) begin
+                        pending       <= 1'b1;
+                        shorten       <= shift_early;
+                        lengthen      <= shift_late;
+                        shifts        <= shifts + 4'd1;
+                        shifted_early <= shifted_early || shift_early;
+                        shifted_late  <= shifted_late || shift_late;
+                    end
+                end else begin
+                    timer <= timer + 5'd1;
+                    if (timer >= 5'(CENTRE_SKIP))
+                        late_count <= late_total;
+                end
+            end else if (timer != 5'd31) begin
+                timer <= timer + 5'd1;
+            end
+        end
+    end
+
+endmodule
