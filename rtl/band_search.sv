@@ -46,6 +46,8 @@ module band_search (
     // cleared between steps. Each step's count is the difference of two
     // totals read while the divider is held in reset, so the count is still
     // when it is sampled and the clear never releases near a divider edge.
+    // The first total of a search is read as its first window opens, which
+    // needs the divider held for the two cycles before the start.
     always_ff @(posedge div_clk or posedge count_clear) begin
         if (count_clear) begin
             count_binary <= 8'd0;
@@ -98,13 +100,14 @@ module band_search (
                 cycle        <= 6'd0;
                 bit_index    <= 3'd5;
                 band         <= 6'b100000;
-                total_before <= 8'd0;
             end else if (busy) begin
+                if (cycle == 6'd0)
+                    total_before <= total;
+
                 if (cycle != 6'(DECIDE_CYCLE)) begin
                     cycle <= cycle + 6'd1;
                 end else begin
-                    cycle        <= 6'd0;
-                    total_before <= total;
+                    cycle <= 6'd0;
 
                     // Keep the bit only when the ring is too slow
                     // A zero count means that the divider stopped, which

@@ -49,10 +49,12 @@ module sequencer (
     localparam int RESET_CYCLES = 25;
 
     // Drift windows of 16 cycles
-    // Over one ring period of fractional wander the PFD sign's late count
-    // moves by 16*16*d/T between two windows for a drift of d a cycle, so a
-    // change of at most 2 holds the drift below 0.04% at N = 19.19 and 0.08%
-    // at N = 10, about the sampling loop's lock-in range of 0.05%.
+    // The fractional wander spreads the divider edge over one ring period T,
+    // so while the edge straddles the reference edge the PFD sign's late
+    // count moves by 16*16*d/T between two windows for a drift of d a cycle.
+    // Both windows must hold late and early edges, and a change of at most 2
+    // holds the drift below 0.04% at N = 19.19 and 0.08% at N = 10, about the
+    // sampling loop's lock-in range of 0.05%.
     localparam int WINDOW_CYCLES = 16;
     localparam int DRIFT_COUNTS = 2;
 
@@ -85,6 +87,8 @@ module sequencer (
     assign late_total  = late_count + {4'd0, div_late};
     assign late_change = late_total > late_before ? late_total - late_before : late_before - late_total;
     assign drift_small = before_valid && !escape_seen && !escape && !escape_before &&
+                         late_total != 5'd0 && late_total != 5'(WINDOW_CYCLES) &&
+                         late_before != 5'd0 && late_before != 5'(WINDOW_CYCLES) &&
                          late_change <= 5'(DRIFT_COUNTS);
     assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
 
