@@ -55,6 +55,7 @@ module dtc_lms (
     logic        last_up;
     logic        moved;
     logic [1:0]  reversals;
+    logic [4:0]  balanced;
 
     // Shadow the accumulator of frac_acc
     // It is reset and clocked exactly as frac_acc's own, so at each falling
@@ -115,12 +116,14 @@ module dtc_lms (
             last_up     <= 1'b0;
             moved       <= 1'b0;
             reversals   <= 2'd0;
+            balanced    <= 5'd0;
             cal_done    <= 1'b0;
         end else if (!enable || restart) begin
             slot_valid <= 2'b00;
             if (restart) begin
                 moved     <= 1'b0;
                 reversals <= 2'd0;
+                balanced  <= 5'd0;
                 cal_done  <= 1'b0;
             end
         end else begin
@@ -137,7 +140,12 @@ module dtc_lms (
                 slot_valid[sample_chop] <= 1'b0;
                 accumulator <= accumulator_next;
 
-                // Count the turns of the G code
+                // Count the turns of the G code and the pairs in balance
+                if (accumulator_next == accumulator)
+                    balanced <= balanced == 5'd16 ? balanced : balanced + 5'd1;
+                else
+                    balanced <= 5'd0;
+
                 if (accumulator_next[12:FRACTION_BITS] != gain) begin
                     if (moved && last_up != going_up && reversals != 2'd3)
                         reversals <= reversals + 2'd1;
@@ -151,8 +159,9 @@ module dtc_lms (
                 slot_age[sample_chop]   <= 3'd0;
             end
 
-            // Call the calibration done once G has turned back twice
-            if (reversals == 2'd2)
+            // Call the calibration done once G has turned back twice, or
+            // once 16 pairs in a row have found G in balance
+            if (reversals == 2'd2 || balanced == 5'd16)
                 cal_done <= 1'b1;
         end
     end

@@ -170,7 +170,7 @@ module sequencer (
             // Remember whether the band is settled since the last enable
             if (state_next == IDLE)
                 band_decided <= 1'b0;
-            else if (state == SEARCH && state_next == FLL || state == PRESET && band_override)
+            else if (state_next == FLL)
                 band_decided <= 1'b1;
 
             // Restart the timer and the windows on every change of state

@@ -1,0 +1,305 @@
+// Self-checking testbench for sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam int IDLE = 0, BIAS = 1, PRESET = 2, SEARCH = 3, FLL = 4, CENTRE = 5, RUN = 6;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       enable = 1'b0;
+    logic       band_override = 1'b0;
+    logic       escape = 1'b0;
+    logic       div_late = 1'b0;
+    logic       vctrl_low = 1'b0;
+    logic       vctrl_high = 1'b0;
+    logic       search_done = 1'b0;
+    logic       lost = 1'b0;
+    logic       adjust_taken = 1'b0;
+    logic [3:0] state;
+    logic       bias_en;
+    logic       preset_en;
+    logic       fll_en;
+    logic       fll_bypass;
+    logic       loop_en;
+    logic       running;
+    logic       divider_run;
+    logic       search_start;
+    logic       band_up;
+    logic       band_down;
+    logic       shorten;
+    logic       lengthen;
+
+    // Divider edge model in ring periods: offset + drift*k less the residue
+    // fraction r_k of the channel, centred, so div_late = edge > 0
+    real offset = 0.0;
+    real drift = 0.0;
+    int  frac = 16'h3000;
+    int  residue = 0;
+    logic model_on = 1'b0;
+    logic adjust_allowed = 1'b1;
+    int  shifts_early = 0;
+    int  shifts_late = 0;
+    int  starts = 0;
+    int  ups = 0;
+    int  downs = 0;
+
+    int passed = 0;
+    int failed = 0;
+
+    sequencer dut (.*);
+
+    always #2 clk = ~clk;
+
+    // Advance the divider model one reference cycle
+    always @(posedge clk) begin
+        real edge_position;
+        if (search_start === 1'b1) starts++;
+        if (band_up === 1'b1) ups++;
+        if (band_down === 1'b1) downs++;
+        adjust_taken <= 1'b0;
+        if (adjust_allowed && (shorten === 1'b1 || lengthen === 1'b1) && !adjust_taken) begin
+            adjust_taken <= 1'b1;
+            if (shorten) begin
+                offset = offset - 1.0;
+                shifts_early++;
+            end else begin
+                offset = offset + 1.0;
+                shifts_late++;
+            end
+        end
+        if (model_on) begin
+            residue = (residue + frac) % 65536;
+            offset = offset + drift;
+            edge_position = offset + (frac == 0 ? 0.0 : 0.5 - residue / 65536.0);
+            div_late <= edge_position > 0.0;
+        end
+    end
+
+    task automatic check(string label, logic condition);
+        if (condition === 1'b1) begin
+            passed++;
+            $display("pass %s", label);
+        end else begin
+            failed++;
+            $display("FAIL %s: state=%0d bias=%b preset=%b fll=%b bypass=%b loop=%b run=%b",
+                     label, state, bias_en, preset_en, fll_en, fll_bypass, loop_en, divider_run);
+        end
+    endtask
+
+    // Count the cycles spent in one state
+    task automatic time_state(int which, output int cycles);
+        cycles = 0;
+        while (state == which[3:0] && cycles < 10000) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+    endtask
+
+    task automatic wait_state(int which, int limit, output int cycles);
+        cycles = 0;
+        while (state != which[3:0] && cycles < limit) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+    endtask
+
+    task automatic restart_sequence();
+        enable = 1'b0;
+        model_on = 1'b0;
+        @(posedge clk);
+        #1 enable = 1'b1;
+    endtask
+
+    // Bring the sequence to the FLL, answering the search at once
+    task automatic reach_fll();
+        int cycles;
+        restart_sequence();
+        wait_state(SEARCH, 100, cycles);
+        @(posedge clk);
+        #1 search_done = 1'b1;
+        wait_state(FLL, 10, cycles);
+        search_done = 1'b0;
+    endtask
+
+    // Start the divider model in the FLL
+    task automatic fll_model(real start, real per_cycle, int fraction);
+        offset = start;
+        drift = per_cycle;
+        frac = fraction;
+        residue = 0;
+        model_on = 1'b1;
+    endtask
+
+    initial begin
+        int cycles;
+
+        $display("reset: asserting rst_n for two cycles");
+        #0.1 rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 rst_n = 1'b1;
+        check("reset: idle, every control off",
+              state == IDLE && !bias_en && !preset_en && !fll_en && !loop_en && !divider_run);
+        repeat (5) @(posedge clk);
+        #1 check("enable clear: stays idle", state == IDLE && !bias_en);
+
+        // Cold start: bias 25 cycles, preset 9, then the search
+        enable = 1'b1;
+        @(posedge clk);
+        #1 check("enable: bias on, preset off", state == BIAS && bias_en && !preset_en);
+        time_state(BIAS, cycles);
+        check($sformatf("bias for %0d cycles (expected 25)", cycles), cycles == 25);
+        check("preset on after the bias", state == PRESET && bias_en && preset_en && !divider_run);
+        time_state(PRESET, cycles);
+        check($sformatf("preset for %0d cycles (expected 9)", cycles), cycles == 9);
+        check("search with the preset held", state == SEARCH && preset_en && !fll_en && !divider_run);
+        repeat (20) @(posedge clk);
+        #1 check("one search start", starts == 1 && state == SEARCH);
+        search_done = 1'b1;
+        @(posedge clk);
+        #1 search_done = 1'b0;
+        check("FLL after the search: pump on, dead zone bypassed, divider running",
+              state == FLL && fll_en && fll_bypass && !preset_en && divider_run && !loop_en);
+
+        // Vctrl above its window steps the band up and presets again
+        vctrl_high = 1'b1;
+        @(posedge clk);
+        #1 vctrl_high = 1'b0;
+        @(posedge clk);
+        #1 check("Vctrl high: one band step up", ups == 1 && downs == 0);
+        check("Vctrl high: preset again, FLL pump off", state == PRESET && preset_en && !fll_en);
+        time_state(PRESET, cycles);
+        check($sformatf("preset after a band step for %0d cycles (expected 24 more)", cycles), cycles == 24);
+        check("FLL again without a search", state == FLL && starts == 1);
+        vctrl_low = 1'b1;
+        @(posedge clk);
+        #1 vctrl_low = 1'b0;
+        @(posedge clk);
+        #1 check("Vctrl low: one band step down", ups == 1 && downs == 1 && state == PRESET);
+        time_state(PRESET, cycles);
+
+        // No drift on N = 19.1875: hand over after two windows
+        fll_model(0.0, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("no drift: hand-over after %0d cycles (expected 32)", cycles), cycles == 32);
+        check("hand-over: FLL off, sampling loop on", !fll_en && !fll_bypass && loop_en && divider_run);
+
+        // A drift of 0.5% is refused (R10)
+        reach_fll();
+        fll_model(0.0, 0.005 * 19.1875, 16'h3000);
+        wait_state(CENTRE, 480, cycles);
+        check("0.5% drift: no hand-over in 480 cycles", state == FLL);
+        drift = 0.0;
+        offset = 0.0;
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("drift removed: hand-over %0d cycles later", cycles), state == CENTRE && cycles <= 48);
+
+        // A drift of 0.1% is refused, 0.01% is taken
+        reach_fll();
+        fll_model(0.0, 0.001 * 19.1875, 16'h3000);
+        wait_state(CENTRE, 480, cycles);
+        check("0.1% drift: no hand-over in 480 cycles", state == FLL);
+        reach_fll();
+        fll_model(-0.3, 0.0001 * 19.1875, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("0.01%% drift: hand-over after %0d cycles", cycles), state == CENTRE && cycles <= 48);
+
+        // Edges all on one side are refused
+        reach_fll();
+        fll_model(0.7, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        check("every edge late: no hand-over", state == FLL);
+
+        // An escape in either window is refused
+        reach_fll();
+        fll_model(0.0, 0.0, 16'h3000);
+        for (int k = 0; k < 10; k++) begin
+            repeat (15) @(posedge clk);
+            #1 escape = 1'b1;
+            @(posedge clk);
+            #1 escape = 1'b0;
+        end
+        check("an escape every 16 cycles: no hand-over", state == FLL);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("escapes stopped: hand-over %0d cycles later (expected 32)", cycles), cycles == 32);
+
+        // Centre the divider edge from 2.3 periods late: two shifts (R11)
+        shifts_early = 0;
+        offset = offset + 2.3;
+        wait_state(RUN, 200, cycles);
+        check($sformatf("2.3 periods late: %0d shifts earlier (expected 2)", shifts_early),
+              shifts_early == 2 && shifts_late == 0 && state == RUN);
+        check("RUN: sampling loop on, FLL off", loop_en && running && !fll_en && divider_run);
+
+        // An integer channel 0.3 periods late steps once and never back
+        reach_fll();
+        fll_model(0.0, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        shifts_early = 0;
+        shifts_late = 0;
+        frac = 0;
+        offset = 0.3;
+        wait_state(RUN, 200, cycles);
+        check($sformatf("integer channel 0.3 late: %0d early, %0d late shifts (expected 1, 0)",
+                        shifts_early, shifts_late), shifts_early == 1 && shifts_late == 0 && state == RUN);
+
+        // Centring stops after 8 shifts
+        reach_fll();
+        fll_model(0.0, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        shifts_early = 0;
+        offset = -20.0;
+        wait_state(RUN, 400, cycles);
+        check($sformatf("20 periods early: %0d shifts later (expected 8)", shifts_late),
+              shifts_late == 8 && state == RUN);
+
+        // A shift that never fits is dropped after 16 cycles
+        reach_fll();
+        fll_model(0.0, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        adjust_allowed = 1'b0;
+        offset = 5.0;
+        wait_state(RUN, 400, cycles);
+        check($sformatf("shifts refused: RUN after %0d cycles (expected 8*34 + 18 = 290)", cycles),
+              state == RUN && cycles == 290);
+        adjust_allowed = 1'b1;
+
+        // Loss of lock relocks through the FLL
+        lost = 1'b1;
+        @(posedge clk);
+        #1 lost = 1'b0;
+        check("loss of lock: back to the FLL", state == FLL && fll_en && fll_bypass && !loop_en);
+
+        // Clearing enable stops everything at once
+        enable = 1'b0;
+        @(posedge clk);
+        #1 check("enable cleared: idle, every control off",
+                 state == IDLE && !bias_en && !fll_en && !loop_en && !divider_run && !preset_en);
+
+        // Band override skips the search and the band steps
+        band_override = 1'b1;
+        starts = 0;
+        ups = 0;
+        restart_sequence();
+        wait_state(FLL, 100, cycles);
+        check($sformatf("band override: FLL after %0d cycles without a search (expected 35)", cycles),
+              state == FLL && starts == 0 && cycles == 35);
+        vctrl_high = 1'b1;
+        repeat (3) @(posedge clk);
+        #1 vctrl_high = 1'b0;
+        check("band override: Vctrl high ignored", state == FLL && ups == 0);
+        band_override = 1'b0;
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish_and_return(failed != 0);
+    end
+
+    initial begin
+        #1ms;
+        $display("FAIL timeout");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish_and_return(1);
+    end
+
+endmodule
