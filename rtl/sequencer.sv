@@ -40,10 +40,11 @@ module sequencer (
     // Bias start-up, 0.1 us
     localparam int BIAS_CYCLES = 25;
 
-    // Preset before the search, the 9 cycles that the search's 0.9 us leaves
-    // beside its six steps. Vctrl follows the preset within a few ns, and the
-    // zero node finishes settling while the search holds the preset.
-    localparam int PRESET_CYCLES = 9;
+    // Preset before the search, the 7 cycles that the search's 0.9 us leaves
+    // beside its six steps and its two cycles of start and finish. Vctrl
+    // follows the preset within a few ns, and the zero node finishes settling
+    // while the search holds the preset.
+    localparam int PRESET_CYCLES = 7;
 
     // Preset after a band step, while the filter's zero node settles (100 ns)
     localparam int RESET_CYCLES = 25;

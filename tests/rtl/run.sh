@@ -6,18 +6,30 @@ set -euo pipefail
 out=build/tests
 mkdir -p "$out"
 
-# Compile and run the accumulator testbench
-echo "test-rtl: compiling frac_acc_tb"
-iverilog -g2012 -Wall -o "$out/frac_acc_tb" rtl/frac_acc.sv tests/rtl/frac_acc_tb.sv
-echo "test-rtl: running frac_acc_tb"
-vvp -n "$out/frac_acc_tb" | tee "$out/frac_acc_tb.log"
+# Compile and run one testbench, then require its summary line
+# The summary must be the last line and report no failure, so that a run
+# cut short or a missing summary also fails.
+run_bench() {
+    local bench=$1
+    shift
+    echo "test-rtl: compiling $bench"
+    iverilog -g2012 -Wall -o "$out/$bench" "$@" "tests/rtl/$bench.sv"
+    echo "test-rtl: running $bench"
+    vvp -n "$out/$bench" | tee "$out/$bench.log"
+    if ! tail -n 1 "$out/$bench.log" | grep -Eq '^[0-9]+ passed, 0 failed$'; then
+        echo "test-rtl: $bench failed or gave no summary" >&2
+        exit 1
+    fi
+}
 
-# Require the summary line, so that a run cut short also fails
-tail -n 1 "$out/frac_acc_tb.log" | grep -Eq '^[0-9]+ passed, 0 failed$'
+units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv"
 
-# Run the divider release test of the co-simulation top
-echo "test-rtl: compiling pll_logic_cosim_tb"
-iverilog -g2012 -Wall -o "$out/pll_logic_cosim_tb" rtl/frac_acc.sv rtl/pll_logic_cosim.sv tests/rtl/pll_logic_cosim_tb.sv
-echo "test-rtl: running pll_logic_cosim_tb"
-vvp -n "$out/pll_logic_cosim_tb" | tee "$out/pll_logic_cosim_tb.log"
-tail -n 1 "$out/pll_logic_cosim_tb.log" | grep -Eq '^[0-9]+ passed, 0 failed$'
+run_bench frac_acc_tb rtl/frac_acc.sv
+run_bench pll_logic_cosim_tb rtl/frac_acc.sv rtl/pll_logic_cosim.sv
+run_bench regs_tb rtl/regs.sv
+run_bench lock_detect_tb rtl/lock_detect.sv
+run_bench band_search_tb rtl/band_search.sv
+run_bench dtc_lms_tb rtl/dtc_lms.sv
+run_bench sequencer_tb rtl/sequencer.sv
+# shellcheck disable=SC2086
+run_bench pll_logic_tb $units rtl/pll_logic.sv

@@ -144,7 +144,7 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
         #1 check("enable clear: stays idle", state == IDLE && !bias_en);
 
-        // Cold start: bias 25 cycles, preset 9, then the search
+        // Cold start: bias 25 cycles, preset 7, then the search
         enable = 1'b1;
         @(posedge clk);
         #1 check("enable: bias on, preset off", state == BIAS && bias_en && !preset_en);
@@ -152,7 +152,7 @@ module sequencer_tb;
         check($sformatf("bias for %0d cycles (expected 25)", cycles), cycles == 25);
         check("preset on after the bias", state == PRESET && bias_en && preset_en && !divider_run);
         time_state(PRESET, cycles);
-        check($sformatf("preset for %0d cycles (expected 9)", cycles), cycles == 9);
+        check($sformatf("preset for %0d cycles (expected 7)", cycles), cycles == 7);
         check("search with the preset held", state == SEARCH && preset_en && !fll_en && !divider_run);
         repeat (20) @(posedge clk);
         #1 check("one search start", starts == 1 && state == SEARCH);
@@ -283,8 +283,8 @@ module sequencer_tb;
         ups = 0;
         restart_sequence();
         wait_state(FLL, 100, cycles);
-        check($sformatf("band override: FLL after %0d cycles without a search (expected 35)", cycles),
-              state == FLL && starts == 0 && cycles == 35);
+        check($sformatf("band override: FLL after %0d cycles without a search (expected 33)", cycles),
+              state == FLL && starts == 0 && cycles == 33);
         vctrl_high = 1'b1;
         repeat (3) @(posedge clk);
         #1 vctrl_high = 1'b0;
