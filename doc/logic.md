@@ -1,0 +1,144 @@
+# Logic
+
+The logic of wachi-sampler is synthesisable SystemVerilog in `rtl/`, one unit a file, with `pll_logic` as its top. Every register is clocked by the 250 MHz reference except a small counter in the band search, which the divider output clocks. The analog flags (sign, escape, div_late, vctrl_low, vctrl_high) are sampled on the falling reference edge, when the comparator, the escape window, the PFD and the Vctrl monitor have settled. The ratio and the phase codes are launched on the falling edge, half a cycle away from the sample and from the divider's reload. The enables, the band and div_rst change on the rising edge. rst_n resets every register asynchronously and is released through two flops on a rising edge.
+
+| Unit | File | Function |
+|---|---|---|
+| frac_acc | `rtl/frac_acc.sv` | first-order accumulator, ratio and phase codes |
+| regs | `rtl/regs.sv` | host registers, channel word check |
+| sequencer | `rtl/sequencer.sv` | start-up, band steps, hand-over, centring and relock |
+| band_search | `rtl/band_search.sv` | six-step binary search of the band by counting the divider |
+| lock_detect | `rtl/lock_detect.sv` | lock, loss of lock and the loss counter |
+| dtc_lms | `rtl/dtc_lms.sv` | sign-LMS calibration of the DTC gain G |
+| pll_logic | `rtl/pll_logic.sv` | the top, which wires the units together |
+
+`rtl/pll_logic_cosim.sv` is a separate top for the transistor loop deck and is described in the note on the co-simulated logic.
+
+## Start-up
+
+Nothing runs until you set CTRL.enable. The sequencer then steps through the states below, and STATUS[11:8] shows the state in use. Clearing enable returns it to IDLE at the next rising edge, with every control off and the divider held in reset.
+
+| Code | State | Controls on | Length (reference cycles) |
+|---|---|---|---|
+| 0 | IDLE | none | until enable is set |
+| 1 | BIAS | bias_en | 25 (0.1 µs) |
+| 2 | PRESET | bias_en, preset_en | 7 before the search, 25 after a band step |
+| 3 | SEARCH | bias_en, preset_en | 218 (six steps of 36, one cycle to start and one to finish) |
+| 4 | FLL | bias_en, fll_en, fll_bypass, divider | until the drift test passes, at least 32 |
+| 5 | CENTRE | bias_en, loop_en, chop, divider | 18 a window, plus up to 16 for each shift |
+| 6 | RUN | bias_en, loop_en, chop, divider | until loss of lock or enable is cleared |
+
+BIAS, PRESET and SEARCH take 250 cycles, which is the 1.0 µs that the cold-start budget gives to the bias and the band search. The preset before the search is short because Vctrl follows its 2-fin switch within a few ns, and the filter's zero node finishes settling while the search holds the preset. After a band step the preset lasts 25 cycles, the 100 ns that the 4-fin switch takes to settle the zero node.
+
+### Band search
+
+The search sets one band bit at a time from the top. In each step of 36 cycles the divider runs at ratio 10 for exactly 32 reference cycles, and the ring is too slow when 10 times the count is less than 32·N. The compare is exact (10·count·2^11 against N_int·2^16 + F), so equality counts as fast enough. A higher band code gives a higher frequency, so a bit is kept only when the ring is too slow. A count of zero reads as too fast, because a divider above its speed stops rather than counts low, and the search then moves down.
+
+The counter is clocked by div_clk and counts in Gray code. It is cleared only while no search runs and never between steps, and each step's count is the difference of two totals read while the divider is held in reset. The total crosses into the reference domain through two flops, and it is read two cycles after the count window closes, so the sampled value no longer moves. For a timing tool, the path from the Gray register to the first synchroniser flop is an asynchronous crossing (a false path, or a maximum delay of one reference period). The counter's asynchronous clear is released only while the divider is held in reset, so it has no recovery or removal check against div_clk. The search needs the divider held for the two cycles before its start, which the preset state gives.
+
+### FLL and band steps
+
+In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles the frequency and holds the divider edge on the reference edge. If vctrl_high or vctrl_low is seen, the sequencer steps the band one code up or down and returns to PRESET for 25 cycles. Band steps stop at codes 0 and 63, and with CTRL.band_override set the Vctrl monitor is ignored.
+
+### Hand-over
+
+The sequencer hands the loop to the sampler only when the divider's drift lies inside the sampling loop's lock-in range (R10). It measures the drift from the PFD sign in windows of 16 cycles. The fractional wander spreads the divider edge over one VCO period T, so while the edge straddles the reference edge, the number of late edges in a window moves by 16·16·d/T between two windows for a drift of d a cycle. The hand-over takes place at the end of a window when:
+
+- neither this window nor the one before saw an escape,
+- both windows hold late and early edges,
+- the late counts of the two differ by at most 2.
+
+That holds the drift below about 0.04% at N = 19.19 and 0.08% at N = 10, near the lock-in range of 0.05%. At the hand-over the FLL pump is switched off, the sampling pump is enabled and chop starts toggling.
+
+### Centring
+
+In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It counts late edges over 16 cycles, after 2 cycles that let a shift reach the PFD sign. If every edge is late it shortens one count by one VCO period (ratio − 1), and if every edge is early it lengthens one (ratio + 1). A shift is applied only where the ratio stays within 10 to 20, and one that cannot be applied within 16 cycles is dropped. Centring ends when a window holds both late and early edges, when the edges change sides (it never shifts back), or after 8 shifts, the divider's short first count at ss. The edge then lies within one VCO period of the reference edge.
+
+### Lock and relock
+
+In RUN, lock_detect declares lock after 64 consecutive cycles without an escape. Four escapes within any 16 cycles drop the lock, add one to LOSS_COUNT (saturating at 255) and send the sequencer back to FLL. Four escapes in RUN before lock was declared also return the sequencer to FLL, without counting a loss.
+
+## DTC gain calibration
+
+dtc_lms trims G by sign-LMS while CTRL.lms_en is set, CTRL.gain_override is clear and the sampling loop runs. It keeps a copy of frac_acc's accumulator, reset and clocked like it, so at each falling edge it knows the residue whose codes the incoming sign judged, and it reads the chop state of that decision.
+
+A cycle is used only when its fine residue f = r[10:0] is not zero and lies away from one half, with the regressor x = 1 − f/2^11 above 5/8 (the high side, f below 768) or below 3/8 (the low side, f above 1280). G is then updated only from a pair of such cycles on opposite sides, at most 4 cycles apart and in the same chop state (R2, R12). The comparator's offset changes sign with chop, so it is the same in both cycles of a pair and cancels in their difference (R18). A pair that is late on the high side and early on the low side means that the DTC adds too much, and G falls. The opposite pair raises G, and a pair with equal signs leaves G alone. sign is high when the new sample lies above vhold, in either chop state, which on the loop's rising crossing is a late sample.
+
+G is the top 6 bits of a 13-bit accumulator that starts in the middle of code 14. Each update moves it by 2^(7 − LMS_STEP) LSBs of the accumulator, so step 0 moves G one code a pair and step 7 moves it 1/128 of a code. A G that reaches 0 or 63 sets cal_fail, and the lock is kept. cal_done is set once the G code has turned back twice, or once 16 pairs in a row have left G in balance. A new channel word clears cal_done and any waiting cycles.
+
+Pairs occur only where the residue crosses from the low side to the high side within 4 cycles. On N = 19.1875 + 2^-12 that happens at each wrap of the fine residue, twice in 128 cycles. On N = 19.1875 the fine residue is always zero, and on a channel whose fine residue is frozen by a channel change (for example at 0x200) no pair exists, so G holds. With F = 1 one pair occurs every 2048 cycles.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low, released synchronously inside |
+| div_clk | in | 1 | MMD output, clocks the band-search counter |
+| sign | in | 1 | chopped comparator decision of the cycle (new sample against vhold) |
+| escape | in | 1 | the divider edge fell outside the escape window this cycle |
+| div_late | in | 1 | PFD sign: the divider edge lags the reference edge |
+| vctrl_low | in | 1 | Vctrl below 0.2 V (vctrl_mon) |
+| vctrl_high | in | 1 | Vctrl above vdd - 0.2 V (vctrl_mon) |
+| bus_addr | in | 4 | host register address |
+| bus_wdata | in | 16 | host write data |
+| bus_we | in | 1 | host write strobe, taken on the rising edge of ref_clk |
+| bus_rdata | out | 16 | host read data of bus_addr (combinational) |
+| ratio | out | 5 | divider ratio of the next count |
+| quad | out | 2 | phase_mux quadrant code |
+| pi_code | out | 3 | interpolator code |
+| dtc_code | out | 6 | DTC code |
+| div_rst | out | 1 | holds the divider in reset |
+| chop | out | 1 | comparator chop, toggled every reference cycle while the sampling loop runs |
+| band | out | 6 | ring band code |
+| bias_en | out | 1 | bias block enabled |
+| preset_en | out | 1 | Vctrl held at the preset tap of the bias block's window ladder |
+| fll_en | out | 1 | FLL pump enabled |
+| fll_bypass | out | 1 | FLL dead zone bypassed (acquisition) |
+| loop_en | out | 1 | sampling pump enabled |
+| locked | out | 1 | lock detected |
+| cal_fail | out | 1 | DTC gain calibration saturated |
+
+ratio is 10 throughout the band search. div_rst is released on the rising edge after the ratio of the next count has been launched, and chop is launched on the falling edge.
+
+## Registers
+
+The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 0 and ignore writes.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x0 | FCW_FRAC | rw | [15:0] fraction F, staged until FCW_INT is written; reads the staged value |
+| 0x1 | FCW_INT | rw | [4:0] integer N. A write commits N with the staged F. N below 10, above 20, or 20 with F not zero is refused: the FCW in use and the lock are kept and fcw_error is set |
+| 0x2 | CTRL | rw | [0] enable (start-up sequence runs while set), [1] lms_en, [2] band_override, [3] gain_override |
+| 0x3 | BAND | rw | [5:0] band used when band_override is set; reads the band in use |
+| 0x4 | DTC_GAIN | rw | [5:0] G used when gain_override is set; reads the G in use |
+| 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
+| 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
+| 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+
+At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+
+## Limits
+
+- The hand-over needs the PFD sign to change within each window. On an integer channel (F = 0) the divider edge does not wander, so a loop that holds a static phase offset on one side never hands over. The noise of a real loop moves the sign, but a noiseless bench on an integer channel will stay in FLL.
+- Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
+- cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
+
+## Verification
+
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 737a8d4 (Icarus Verilog 13.0, RTL simulation).
+
+| Testbench | Cases | Passed | Failed |
+|---|---|---|---|
+| frac_acc_tb | every tap boundary, channels across the range, reset | 2407 | 0 |
+| pll_logic_cosim_tb | divider release and skew of the co-simulation top | 124 | 0 |
+| regs_tb | reset values, read-back, channel words at and beyond the range, clearing writes, unlisted addresses | 52 | 0 |
+| lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
+| band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
+| dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
+| sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift and with escapes, centring, relock, band override | 32 | 0 |
+| pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
+
+The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 737a8d4. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
+
+`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 737a8d4. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2030 generic cells, of which 289 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
