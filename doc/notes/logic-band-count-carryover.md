@@ -14,4 +14,4 @@ Every step, the first included, now reads its starting total from the synchronis
 
 ## Run that showed it
 
-`bash tests/rtl/run.sh` on the commit before 0f70f8f gave 22 passed, 7 failed in `band_search_tb`, and 29 passed, 0 failed with the fix (Icarus Verilog 13.0, RTL simulation).
+`band_search_tb` compiled with `iverilog -g2012` and run with `vvp` on the working tree before commit f0bc250, which carries the fix, gave 22 passed, 7 failed, and 29 passed, 0 failed with the fix (Icarus Verilog 13.0, RTL simulation).

@@ -14,4 +14,4 @@ cal_done is also set after 16 pairs in a row have left G in balance. Note that a
 
 ## Run that showed it
 
-`bash tests/rtl/run.sh` on the commit before d175416 (`dtc_lms_tb`, 15 passed, 2 failed, then 17 passed, 0 failed, Icarus Verilog 13.0, RTL simulation).
+`dtc_lms_tb` compiled with `iverilog -g2012` and run with `vvp` on the working tree before commit d175416, which carries the fix (15 passed, 2 failed, then 17 passed, 0 failed, Icarus Verilog 13.0, RTL simulation).

@@ -14,4 +14,4 @@ The preset before the search is 7 cycles. Vctrl follows the preset within a few 
 
 ## Run that showed it
 
-`bash tests/rtl/run.sh` on the commit before 0f70f8f (`pll_logic_tb`, "search done in 218 cycles", Icarus Verilog 13.0, RTL simulation).
+`pll_logic_tb` compiled with `iverilog -g2012` and run with `vvp` on the working tree before commit 0f70f8f, which carries the fix ("search done in 218 cycles", Icarus Verilog 13.0, RTL simulation).

@@ -14,4 +14,4 @@ The band is marked settled when the sequencer enters FLL, whether from the searc
 
 ## Run that showed it
 
-`bash tests/rtl/run.sh` on the commit before d175416 (`sequencer_tb`, 31 passed, 1 failed, then 32 passed, 0 failed, Icarus Verilog 13.0, RTL simulation).
+`sequencer_tb` compiled with `iverilog -g2012` and run with `vvp` on the working tree before commit d175416, which carries the fix (31 passed, 1 failed, then 32 passed, 0 failed, Icarus Verilog 13.0, RTL simulation).
