@@ -24,8 +24,7 @@ module band_search_tb;
     real slope = 0.1;
     real divider_limit = 1.0;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
     int window_cycles = 0;
 
     band_search dut (.*);
@@ -82,13 +81,8 @@ module band_search_tb;
     endfunction
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: band=%0d busy=%b done=%b", label, band, busy, done);
-        end
+        report(label, condition, $sformatf("band=%0d busy=%b done=%b",
+                                          band, busy, done));
     endtask
 
     // Run one search and check its band and length
@@ -173,15 +167,9 @@ module band_search_tb;
         repeat (50) @(posedge clk);
         search("restart after 50 cycles, N = 19.1875", 19, 16'h3000);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #1ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(1ms);
 
 endmodule

@@ -22,8 +22,7 @@ module dtc_lms_tb;
     real offset = 0.0;
     int  residue = 0;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
 
     dtc_lms dut (.*);
 
@@ -50,13 +49,8 @@ module dtc_lms_tb;
     end
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: gain=%0d at_rail=%b cal_done=%b", label, gain, at_rail, cal_done);
-        end
+        report(label, condition, $sformatf("gain=%0d at_rail=%b cal_done=%b",
+                                          gain, at_rail, cal_done));
     endtask
 
     task automatic start(int f, real truth, real comparator_offset, int shift);
@@ -183,15 +177,9 @@ module dtc_lms_tb;
         restart = 1'b0;
         check("restart: cal_done cleared, G kept", cal_done == 1'b0 && gain == moved[5:0]);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #10ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(10ms);
 
 endmodule

@@ -13,8 +13,7 @@ module lock_detect_tb;
     logic       lost;
     logic [7:0] loss_count;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
     int lost_pulses = 0;
 
     lock_detect dut (
@@ -35,13 +34,8 @@ module lock_detect_tb;
             lost_pulses++;
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: locked=%b lost=%b loss_count=%0d", label, locked, lost, loss_count);
-        end
+        report(label, condition, $sformatf("locked=%b lost=%b loss_count=%0d",
+                                          locked, lost, loss_count));
     endtask
 
     // Run cycles with the escape flag given for each
@@ -154,15 +148,9 @@ module lock_detect_tb;
         clean(1);
         check("260 losses: count saturates at 255", loss_count == 8'd255);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #10ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(10ms);
 
 endmodule

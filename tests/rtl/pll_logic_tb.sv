@@ -37,8 +37,7 @@ module pll_logic_tb;
     logic escape_burst = 1'b0;
     int  search_ratio_errors = 0;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
 
     pll_logic dut (.*);
 
@@ -71,14 +70,8 @@ module pll_logic_tb;
     end
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: state=%0d band=%0d locked=%b ratio=%0d div_rst=%b",
-                     label, dut.state, band, locked, ratio, div_rst);
-        end
+        report(label, condition, $sformatf("state=%0d band=%0d locked=%b ratio=%0d div_rst=%b",
+                                          dut.state, band, locked, ratio, div_rst));
     endtask
 
     task automatic write(logic [3:0] address, logic [15:0] data);
@@ -204,15 +197,9 @@ module pll_logic_tb;
         repeat (2) @(posedge ref_clk);
         #1 check("disabled two cycles later: idle and unlocked", !bias_en && !loop_en && !locked && div_rst);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #1ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(1ms);
 
 endmodule

@@ -31,8 +31,7 @@ module regs_tb;
     logic        cal_fail;
     logic        loss_clear;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
     int commits = 0;
     int clears = 0;
 
@@ -46,13 +45,8 @@ module regs_tb;
     end
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: rdata=0x%04h n_int=%0d frac=0x%04h", label, bus_rdata, n_int, frac);
-        end
+        report(label, condition, $sformatf("rdata=0x%04h n_int=%0d frac=0x%04h",
+                                          bus_rdata, n_int, frac));
     endtask
 
     task automatic write(logic [3:0] address, logic [15:0] data);
@@ -71,13 +65,8 @@ module regs_tb;
     task automatic expect_read(string label, logic [3:0] address, logic [15:0] expected);
         logic [15:0] value;
         read(address, value);
-        if (value === expected) begin
-            passed++;
-            $display("pass %s: 0x%04h", label, value);
-        end else begin
-            failed++;
-            $display("FAIL %s: read 0x%04h, expected 0x%04h", label, value, expected);
-        end
+        report($sformatf("%s: 0x%04h", label, value), value === expected,
+               $sformatf("expected 0x%04h", expected));
     endtask
 
     // Try one channel word and check whether it is taken
@@ -209,15 +198,9 @@ module regs_tb;
               n_int == 5'd19 && frac == 16'd0 && !enable && lms_en && band_set == 6'h2a &&
               gain_set == 6'h15 && lms_step == 3'd5);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #1ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(1ms);
 
 endmodule

@@ -13,7 +13,7 @@ run_bench() {
     local bench=$1
     shift
     echo "test-rtl: compiling $bench"
-    iverilog -g2012 -Wall -o "$out/$bench" "$@" "tests/rtl/$bench.sv"
+    iverilog -g2012 -Wall -I tests/rtl -o "$out/$bench" "$@" "tests/rtl/$bench.sv"
     echo "test-rtl: running $bench"
     vvp -n "$out/$bench" | tee "$out/$bench.log"
     if ! tail -n 1 "$out/$bench.log" | grep -Eq '^[0-9]+ passed, 0 failed$'; then

@@ -45,8 +45,7 @@ module sequencer_tb;
     int  ups = 0;
     int  downs = 0;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
 
     sequencer dut (.*);
 
@@ -78,14 +77,8 @@ module sequencer_tb;
     end
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: state=%0d bias=%b preset=%b fll=%b bypass=%b loop=%b run=%b",
-                     label, state, bias_en, preset_en, fll_en, fll_bypass, loop_en, divider_run);
-        end
+        report(label, condition, $sformatf("state=%0d bias=%b preset=%b fll=%b bypass=%b loop=%b run=%b",
+                                          state, bias_en, preset_en, fll_en, fll_bypass, loop_en, divider_run));
     endtask
 
     // Count the cycles spent in one state
@@ -291,15 +284,9 @@ module sequencer_tb;
         check("band override: Vctrl high ignored", state == FLL && ups == 0);
         band_override = 1'b0;
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #1ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(1ms);
 
 endmodule
