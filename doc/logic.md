@@ -126,7 +126,7 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN 
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 737a8d4 (Icarus Verilog 13.0, RTL simulation).
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 8f409aa (Icarus Verilog 13.0, RTL simulation).
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
@@ -139,6 +139,6 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift and with escapes, centring, relock, band override | 32 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
 
-The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 737a8d4. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
+The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 8f409aa. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 737a8d4. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2030 generic cells, of which 289 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
+`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 8f409aa. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2030 generic cells, of which 289 are flip-flops. The kit's OpenROAD flow has not been run on the logic.

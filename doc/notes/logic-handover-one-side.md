@@ -10,4 +10,4 @@ A late count only measures the edge's movement while the edge straddles the refe
 
 ## Fix
 
-Both windows must hold late and early edges. The sequencer testbench refuses the hand-over for 480 cycles at 0.5% and at 0.1% drift, and takes it after 32 cycles with no drift and at 0.01% (`bash tests/rtl/run.sh` on commit 737a8d4, Icarus Verilog 13.0, RTL simulation). On an integer channel the edge does not wander, so the rule needs the sign to be moved by the loop's noise (limit in the logic's guide).
+Both windows must hold late and early edges. The sequencer testbench refuses the hand-over for 480 cycles at 0.5% and at 0.1% drift, and takes it after 32 cycles with no drift and at 0.01% (`bash tests/rtl/run.sh` on commit 8f409aa, Icarus Verilog 13.0, RTL simulation). On an integer channel the edge does not wander, so the rule needs the sign to be moved by the loop's noise (limit in the logic's guide).
