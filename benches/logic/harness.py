@@ -1,0 +1,239 @@
+"""pll_logic in Icarus around the analog side"""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from benches.logic.analog import T_REF, Analog, Injection, Outputs, load
+from wachi import cycle_measure, model
+
+PERIOD_PS = round(T_REF * 1e12)
+LEVELS_AT_PS = 1500
+
+# Registers
+FCW_FRAC, FCW_INT, CTRL, BAND, DTC_GAIN, LMS_STEP, STATUS, LOSS_COUNT = range(8)
+ENABLE, LMS_EN, BAND_OVERRIDE, GAIN_OVERRIDE = 1, 2, 4, 8
+
+# Rules that the checks hold the logic to
+COLD_START_CYCLES = 750
+LOCK_ERROR_S = 5e-12
+LOCK_IN_RANGE = 5e-4
+LOCK_CYCLES = 64
+
+
+def value(handle):
+    """Integer value of a logic output; an unknown bit raises ValueError."""
+    return int(handle.value)
+
+
+class Case:
+    """One case of the bench: its checks, each printed as it is made and kept for the summary."""
+
+    def __init__(self, dut, test, name, span=1.0, injection=None):
+        self.dut = dut
+        self.test = test
+        self.name = name
+        self.failed = 0
+        self.analog = Analog(load(), span, injection)
+        self.actions = []
+        self.driver = None
+        self.enabled_at = None
+        self.log(f"case {name} starts")
+
+    def log(self, text):
+        print(f"[logic] {self.name}: {text}", flush=True)
+
+    def check(self, what, passed, detail=""):
+        passed = bool(passed)
+        self.failed += not passed
+        self.log(f"check {what}: {'pass' if passed else 'FAIL'}{f' ({detail})' if detail else ''}")
+        path = os.environ.get("LOGIC_CHECKS")
+        if path:
+            with open(path, "a") as out:
+                out.write(json.dumps({"test": self.test, "case": self.name, "check": what, "passed": passed, "detail": detail}) + "\n")
+        return passed
+
+    def finish(self):
+        self.log(f"case {self.name} ends with {self.failed} failed check{'s' if self.failed != 1 else ''}")
+        path = os.environ.get("LOGIC_CHECKS")
+        if path:
+            with open(path, "a") as out:
+                out.write(json.dumps({"test": self.test, "case": self.name, "finished": True}) + "\n")
+        assert self.failed == 0, f"{self.failed} failed checks"
+
+    # Clock, reset and the analog side
+
+    async def start(self):
+        dut = self.dut
+        for name, level in (("rst_n", 0), ("div_clk", 0), ("sign", 0), ("escape", 0), ("div_late", 0),
+                            ("vctrl_low", 0), ("vctrl_high", 0), ("bus_addr", 0), ("bus_wdata", 0), ("bus_we", 0)):
+            getattr(dut, name).value = level
+        Clock(dut.ref_clk, PERIOD_PS, unit="ps").start()
+        await Timer(3 * PERIOD_PS + 700, unit="ps")
+        dut.rst_n.value = 1
+        await RisingEdge(dut.ref_clk)
+        self.driver = cocotb.start_soon(self.drive())
+        await RisingEdge(dut.ref_clk)
+
+    def outputs(self):
+        dut = self.dut
+        return Outputs(ratio=value(dut.ratio), tap=8 * value(dut.quad) + value(dut.pi_code), dtc_code=value(dut.dtc_code),
+                       div_rst=bool(value(dut.div_rst)), chop=bool(value(dut.chop)), band=value(dut.band),
+                       bias_en=bool(value(dut.bias_en)), preset_en=bool(value(dut.preset_en)), fll_en=bool(value(dut.fll_en)),
+                       fll_bypass=bool(value(dut.fll_bypass)), loop_en=bool(value(dut.loop_en)),
+                       locked=bool(value(dut.locked)), cal_fail=bool(value(dut.cal_fail)))
+
+    async def run_actions(self, until_ps):
+        """Apply the timed level changes due before until_ps, in order."""
+        self.actions.sort(key=lambda action: action[0])
+        while self.actions and self.actions[0][0] < until_ps:
+            when, name, level = self.actions.pop(0)
+            now = cocotb.utils.get_sim_time("ps")
+            if when > now:
+                await Timer(when - now, unit="ps")
+            getattr(self.dut, name).value = int(level)
+
+    def divider_actions(self, edges, origin_ps, origin_s, ratio, frequency):
+        high = max(1, round(ratio / (2 * frequency) * 1e12))
+        for edge in edges:
+            when = origin_ps + round((edge - origin_s) * 1e12)
+            self.actions += [(when, "div_clk", 1), (when + high, "div_clk", 0)]
+
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await ReadOnly()
+            start_ps = cocotb.utils.get_sim_time("ps")
+            outputs = self.outputs()
+            origin_s = self.analog.time
+            levels, first = self.analog.rising(outputs)
+            frequency = self.analog.record.frequency
+            self.divider_actions(first, start_ps, origin_s, outputs.ratio, frequency)
+            self.actions += [(start_ps + LEVELS_AT_PS, name, level) for name, level in levels.items()]
+            await Timer(1, unit="ps")
+            await self.run_actions(start_ps + PERIOD_PS // 2)
+            await FallingEdge(dut.ref_clk)
+            await ReadOnly()
+            ratio, div_rst = value(dut.ratio), bool(value(dut.div_rst))
+            second = self.analog.falling(ratio, div_rst)
+            self.divider_actions(second, start_ps, origin_s, ratio, frequency)
+            await Timer(1, unit="ps")
+            await self.run_actions(start_ps + PERIOD_PS)
+            await RisingEdge(dut.ref_clk)
+
+    # Host bus
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.bus_addr.value = address
+        dut.bus_wdata.value = data
+        dut.bus_we.value = 1
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        dut.bus_we.value = 0
+
+    async def read(self, address):
+        self.dut.bus_addr.value = address
+        await Timer(1, unit="ps")
+        return value(self.dut.bus_rdata)
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.ref_clk)
+
+    # Start-up
+
+    async def channel(self, channel_n):
+        n_int, fraction = model.fraction_word(channel_n)
+        await self.write(FCW_FRAC, fraction)
+        await self.write(FCW_INT, n_int)
+        self.channel_n = channel_n
+
+    async def enable(self, control=ENABLE):
+        await self.write(CTRL, control)
+        self.enabled_at = self.analog.cycle
+
+    async def until(self, condition, limit):
+        """Cycles until condition() holds, at most limit; None when it never does."""
+        for count in range(limit + 1):
+            if condition():
+                return count
+            await RisingEdge(self.dut.ref_clk)
+        return None
+
+    def locked(self):
+        return bool(value(self.dut.locked))
+
+    # Measurements from the analog side
+
+    def window(self, cycles, end=None):
+        records = self.analog.records[:end][-cycles:]
+        return (np.array([record.time for record in records]), np.array([record.phase for record in records]),
+                np.array([record.frequency for record in records]))
+
+    def lock_error(self, cycles=20, end=None):
+        times, phases, frequencies = self.window(cycles + 1, end)
+        return cycle_measure.lock_error_s(times, phases, frequencies, self.channel_n, cycles)
+
+    def frequency_error(self, cycles=16, end=None):
+        _, phases, _ = self.window(cycles + 1, end)
+        return cycle_measure.frequency_error(phases, self.channel_n)
+
+    def handovers(self, since=0):
+        """Cycles at which loop_en rose."""
+        records = self.analog.records
+        return [index for index in range(max(since, 1), len(records))
+                if records[index].outputs.loop_en and not records[index - 1].outputs.loop_en]
+
+    # Checks shared by the cases
+
+    async def cold_start(self, channel_n, control=ENABLE, what="cold start"):
+        """Enable on a channel and hold the start-up to the cold-start rules; returns the cycles to lock."""
+        await self.channel(channel_n)
+        await self.enable(control)
+        start = self.analog.cycle
+        taken = await self.until(self.locked, 2 * COLD_START_CYCLES)
+        self.check(f"{what}: lock declared within 3 us ({COLD_START_CYCLES} cycles)",
+                   taken is not None and taken <= COLD_START_CYCLES,
+                   "never in 1500 cycles" if taken is None else f"{taken} cycles, {taken * T_REF * 1e6:.2f} us")
+        if taken is None:
+            return None
+        await self.cycles(max(0, COLD_START_CYCLES - taken) + 21)
+        self.judge_lock(start, what)
+        return taken
+
+    def judge_lock(self, since, what):
+        """Hand-over drift, lock declared after 64 clean cycles, helper pump off and lock error within 5 ps."""
+        records = self.analog.records
+        handovers = self.handovers(since)
+        if not self.check(f"{what}: hand-over made", handovers, "loop_en never rose"):
+            return
+        for index in handovers:
+            drift = self.frequency_error(16, index)
+            self.check(f"{what}: drift at the hand-over in cycle {index - since} inside the lock-in range (0.05 %)",
+                       abs(drift) <= LOCK_IN_RANGE, f"{drift * 100:+.4f} %")
+        rise = next((index for index in range(since + 1, len(records))
+                     if records[index].outputs.locked and not records[index - 1].outputs.locked), None)
+        if rise is not None:
+            running = [index for index in range(since, rise) if records[index].outputs.loop_en]
+            clean = 0
+            for index in range(rise - 1, since, -1):
+                if records[index].escape or not records[index].outputs.loop_en:
+                    break
+                clean += 1
+            self.check(f"{what}: lock declared only after {LOCK_CYCLES} escape-free cycles of the sampling loop",
+                       clean >= LOCK_CYCLES, f"{clean} clean cycles before lock, loop on for {len(running)}")
+        after = records[rise:] if rise is not None else []
+        self.check(f"{what}: helper pump off while the sampling loop runs",
+                   not any(record.outputs.fll_en for record in records[since:] if record.outputs.loop_en))
+        error = self.lock_error(20)
+        self.check(f"{what}: lock error over the last 20 cycles within 5 ps", error <= LOCK_ERROR_S, f"{error * 1e12:.2f} ps")
+        frequency = self.frequency_error(64)
+        self.check(f"{what}: ring on N * f_ref within 1 ppm", abs(frequency) < 1e-6, f"{frequency * 1e6:+.3f} ppm")
+        self.check(f"{what}: no escape once locked", not any(record.escape for record in after),
+                   f"{sum(record.escape for record in after)} escapes in {len(after)} cycles")
