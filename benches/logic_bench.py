@@ -32,6 +32,10 @@ def cases():
 
 
 def main():
+    chosen = sys.argv[1:]
+    unknown = set(chosen) - set(cases())
+    if unknown:
+        fail(f"no case named {', '.join(sorted(unknown))}")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
@@ -65,7 +69,8 @@ def main():
     sys.path.insert(0, str(ROOT))
     try:
         runner.test(hdl_toplevel="pll_logic", test_module=TEST_MODULE, build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(results), seed=1)
+                    test_dir=folder, results_xml=str(results), seed=1,
+                    test_filter=r"(^|\.)(" + "|".join(chosen) + ")$" if chosen else None)
     except Exception as error:
         progress(f"the simulation reported: {error}")
 
@@ -78,7 +83,7 @@ def main():
     except (ElementTree.ParseError, json.JSONDecodeError) as error:
         fail(f"results cannot be parsed: {error}")
     failures = 0
-    for name in cases():
+    for name in chosen or cases():
         own = [row for row in rows if row.get("test") == name]
         failed = sum(1 for row in own if "check" in row and not row["passed"])
         finished = any(row.get("finished") for row in own)

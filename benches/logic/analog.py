@@ -17,6 +17,14 @@ TAPS = model.TAPS
 # Comparator offset, 20 mV for one fin over the 1-fin input pair of the sspd
 COMPARATOR_SIGMA = 20e-3 * np.sqrt(2)
 
+# Ring jitter over one reference cycle, sqrt(c T) with c = L(1 MHz) (1 MHz / f)^2
+# L(1 MHz) is -90.8 dBc/Hz at 4.8 GHz, the ring's 1/f^2 noise that the model
+# bench estimates at tt (figure of merit -163.6 dBc/Hz at 1.17 mW). Without it
+# the helper loop holds the divider edge still against the reference, which no
+# ring does.
+RING_DIFFUSION_S = 10 ** (-9.08) * (1e6 / 4.8e9) ** 2
+SEED = 1
+
 
 def load(path=PARAMETERS):
     """Parameters written by fit_parameters.py; raises ValueError when a field is missing."""
@@ -119,6 +127,7 @@ class Injection:
     forced_escapes: set = field(default_factory=set)
     escape_every: int = 0
     vctrl_kick: dict = field(default_factory=dict)
+    jitter: bool = True
 
 
 class Analog:
@@ -163,6 +172,7 @@ class Analog:
         self.late = False
         self.pulses = []
         self.records = []
+        self.noise = np.random.default_rng(SEED)
 
     @property
     def vctrl(self):
@@ -258,6 +268,8 @@ class Analog:
         if outputs.preset_en:
             self.state[:] = self.preset
         filter_state, phase_gain = self.loop.advance(self.state, charge / self.detector.pulse_width)
+        if injection.jitter:
+            phase_gain += frequency * np.sqrt(RING_DIFFUSION_S * T_REF) * self.noise.standard_normal()
         if outputs.preset_en:
             filter_state[:] = self.preset
         start, phase_start = self.time, self.phase
