@@ -32,7 +32,8 @@ def cases():
 
 
 def main():
-    chosen = sys.argv[1:]
+    strict = "--strict" in sys.argv[1:]
+    chosen = [argument for argument in sys.argv[1:] if argument != "--strict"]
     unknown = set(chosen) - set(cases())
     if unknown:
         fail(f"no case named {', '.join(sorted(unknown))}")
@@ -96,6 +97,10 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     print(f"failures = {failures}", flush=True)
+
+    # Fail the command itself only when asked, as a fault's own test does
+    if strict and failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
