@@ -43,7 +43,7 @@ def main():
     dtc = np.asarray(pidtc.dtc_delays(settings, settings.folder), dtype=float)
 
     parameters = {
-        "generated": (f"by benches/logic/fit_parameters.py under `signoff sim` at {settings.corner}, "
+        "generated": (f"by benches/logic/fit_parameters.py (signoff sim benches/logic/parameters.toml logic_parameters) at {settings.corner}, "
                       f"{settings.temp:g} C, vdd {settings.vdd:g} V, on commit {commit()} (schematic block runs); "
                       "do not edit by hand"),
         "vdd": settings.vdd,
