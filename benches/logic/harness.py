@@ -249,6 +249,11 @@ class Case:
         after = records[rise:] if rise is not None else []
         self.check(f"{what}: helper pump off while the sampling loop runs",
                    not any(record.outputs.fll_en for record in records[since:] if record.outputs.loop_en))
+        steady = [(records[index - 1].outputs.chop, records[index].outputs.chop) for index in range(since + 1, len(records))
+                  if records[index - 1].outputs.loop_en and records[index].outputs.loop_en]
+        self.check(f"{what}: chop toggles every cycle while the sampling loop runs",
+                   steady and all(before != after for before, after in steady),
+                   f"{sum(before == after for before, after in steady)} of {len(steady)} cycles without a toggle")
         error = self.lock_error(20)
         self.check(f"{what}: lock error over the last 20 cycles within 5 ps", error <= LOCK_ERROR_S, f"{error * 1e12:.2f} ps")
         self.check(f"{what}: no escape once locked", not any(record.escape for record in after),

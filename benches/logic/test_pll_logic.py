@@ -238,6 +238,8 @@ async def channel_change(dut):
     gains = await gain_trace(case, 3000)
     case.check("G held for 3000 cycles on the frozen residue", np.all(gains == gains[0]), f"G from {gains.min()} to {gains.max()}")
     case.check("lock kept through the change", case.locked())
+    drift = case.frequency_error(200)
+    case.check("ring on the new channel", abs(drift) < 1e-4, f"{drift * 1e6:+.1f} ppm from N = 19.1875")
 
     case.finish()
 
