@@ -4,14 +4,14 @@
 
 The logic bench (`benches/logic_bench.py`, the RTL in Icarus around the loop model's typical fit, model) holds the sequencer to the rule that it hands over only when the divider drift is inside the sampling loop's lock-in range of about 0.05 %. The bench measures that drift as the ring's mean frequency over the 16 cycles before `loop_en` rises, against N times the reference.
 
-In its first runs the ring had no jitter. On N = 10 + 2^-12 and N = 19 + 2^-16 the sequencer then never left the FLL in 1500 cycles. Its drift test counts late PFD signs in windows of 16 cycles and passes only when two windows running both hold late and early edges and differ by at most 2. With the dead zone bypassed the helper loop holds the divider edge on the reference edge, and these channels move it by less than 0.1 ps a cycle, so the sign stayed late or early for some 200 cycles at a time.
+In its first runs (the bench of commit f951e27 on the RTL of commit 3e2db10) the ring had no jitter. On N = 10 + 2^-12 and N = 19 + 2^-16 the sequencer then never left the FLL in 1500 cycles. Its drift test counts late PFD signs in windows of 16 cycles and passes only when two windows running both hold late and early edges and differ by at most 2. With the dead zone bypassed the helper loop holds the divider edge on the reference edge, and these channels move it by less than 0.1 ps a cycle, so the sign stayed late or early for some 200 cycles at a time.
 
-With the ring's jitter in place, the bench still finds three misses of the RTL as merged from its own branch:
+With the ring's jitter in place, the bench finds these misses of the RTL (`python3 benches/logic_bench.py` on commit 0830801, model with its typical parameters, 6 failed checks):
 
 | Case | Result | Rule |
 |---|---|---|
-| cold start, N = 10.0625 | hand-over at cycle 491 with the ring 0.112 % slow | at most 0.05 % |
-| band search one band off, N = 13.111 | one band step at cycle 565, hand-over at cycle 1496 with the ring 0.111 % fast, lock at 6.39 us with 49.5 ps of lock error | 0.05 %, lock within 5 ps in 3 us |
+| cold start, N = 10.0625 | hand-over at cycle 491 with the ring 0.11 % slow | at most 0.05 % |
+| band search one band off, N = 13.111 | one band step at cycle 565, hand-over at cycle 1496 with the ring 0.11 % fast, lock at 6.39 us with 49.5 ps of lock error | 0.05 %, lock within 5 ps in 3 us |
 | long run, N = 10 + 2^-12 | lock at 4.60 us | 3 us |
 | F = 1 from reset, N = 19 + 2^-16 | lock at 3.59 us | 3 us |
 
