@@ -126,7 +126,6 @@ class Injection:
     escape_window_s: float | None = None
     forced_escapes: set = field(default_factory=set)
     escape_every: int = 0
-    vctrl_kick: dict = field(default_factory=dict)
     jitter: bool = True
 
 
@@ -316,9 +315,6 @@ class Analog:
         # Move vctrl by the helper pump while it is enabled
         if outputs.fll_en and outputs.bias_en and not outputs.preset_en:
             filter_state[0] += self.injection.fll_scale * fll_charge / self.filter.c2
-        kick = self.injection.vctrl_kick.get(self.cycle)
-        if kick:
-            filter_state[0] += kick
         self.state = filter_state
         self.phase = phase_stop
         self.time = stop

@@ -8,7 +8,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from benches.logic.analog import T_REF, Analog, Injection, Outputs, load
+from benches.logic.analog import T_REF, Analog, Outputs, load
 from wachi import cycle_measure, model
 
 PERIOD_PS = round(T_REF * 1e12)

@@ -5,7 +5,7 @@ import numpy as np
 
 from benches.logic.analog import COMPARATOR_SIGMA, T_REF, TAPS, Injection, Tuning, load
 from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DTC_GAIN, ENABLE, FCW_FRAC, FCW_INT,
-                                   GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOCK_IN_RANGE, LOSS_COUNT, STATUS, Case, value)
+                                   GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, STATUS, Case, value)
 from wachi import model, nonlinearity
 
 GAIN_RESET = model.GAIN_RESET
