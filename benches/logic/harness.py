@@ -210,6 +210,30 @@ class Case:
 
     # Checks shared by the cases
 
+    def codes_follow_accumulator(self, records, gain):
+        """Whether ratio, tap and DTC code of every record follow frac_acc's equations from one residue.
+
+        The residue is not visible, so every 16-bit start is carried through
+        the records and those that every record fits are kept.
+        """
+        n_int, fraction = model.fraction_word(self.channel_n)
+        size = 1 << model.FRACTION_BITS
+        starts = np.arange(size)
+        for index, record in enumerate(records):
+            before = (starts + (index - 1) * fraction) % size
+            residues = (before + fraction) % size
+            fine = residues & ((1 << model.FINE_BITS) - 1)
+            taps = ((residues >> model.FINE_BITS) + (fine != 0)) % model.TAPS
+            codes = np.where(fine != 0, (gain * ((1 << model.FINE_BITS) - fine)) >> model.FINE_BITS, 0)
+            fits = (taps == record.outputs.tap) & (codes == record.outputs.dtc_code)
+            if index:
+                fits &= n_int + (before + fraction >= size) == record.outputs.ratio
+            starts = starts[fits]
+            if starts.size == 0:
+                return False, f"no residue fits cycles 0 to {index} (cycle {index}: ratio {record.outputs.ratio}, " \
+                              f"tap {record.outputs.tap}, DTC {record.outputs.dtc_code})"
+        return True, f"{len(records)} cycles fit from {starts.size} start residues, 0x{int(starts[0]):04x} the first"
+
     async def cold_start(self, channel_n, control=ENABLE, what="cold start"):
         """Enable on a channel and hold the start-up to the cold-start rules; returns the cycles to lock."""
         await self.channel(channel_n)

@@ -102,6 +102,12 @@ async def cold_start_dtc(dut):
     await case.start()
     await case.cold_start(channel)
 
+    # Follow the codes over more than four sweeps of the fine bits, every tap boundary included
+    start = case.analog.cycle
+    await case.cycles(600)
+    passed, detail = case.codes_follow_accumulator(case.analog.records[start:], GAIN_RESET)
+    case.check("ratio, tap and DTC code follow the accumulator's equations at G 14", passed, detail)
+
     # Calibrate G and compare with where sign-LMS settles on the model's DTC
     frequency = channel / T_REF
     taps = np.arange(TAPS) / (TAPS * frequency)
