@@ -6,7 +6,7 @@ The logic bench (`benches/logic_bench.py`, the RTL in Icarus around the loop mod
 
 In its first runs (the bench of commit f951e27 on the RTL of commit 3e2db10) the ring had no jitter. On N = 10 + 2^-12 and N = 19 + 2^-16 the sequencer then never left the FLL in 1500 cycles. Its drift test counts late PFD signs in windows of 16 cycles and passes only when two windows running both hold late and early edges and differ by at most 2. With the dead zone bypassed the helper loop holds the divider edge on the reference edge, and these channels move it by less than 0.1 ps a cycle, so the sign stayed late or early for some 200 cycles at a time.
 
-With the ring's jitter in place, the bench finds these misses of the RTL (`python3 benches/logic_bench.py` on commit 0830801, model with its typical parameters, 6 failed checks):
+With the ring's jitter in place, the bench finds these misses of the RTL (`python3 benches/logic_bench.py` on commit 836fc6f, model with its typical parameters, 6 failed checks):
 
 | Case | Result | Rule |
 |---|---|---|
