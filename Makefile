@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
+FLOW_TOP ?= pll_logic
 
-.PHONY: setup cosim test test-python test-rtl signoff ring pump pidtc divider model lock clean
+.PHONY: setup cosim test test-python test-rtl signoff ring pump pidtc divider model lock flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,6 +44,9 @@ model: setup
 lock: setup cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+flow: setup
+	PYTHONPATH=. $(PYTHON) benches/flow.py --top $(FLOW_TOP)
 
 clean:
 	rm -rf build
