@@ -42,9 +42,13 @@ def copy_sources(source, top):
 
 
 def make(flow_home, variables, targets, log):
-    command = ["make", "-C", flow_home, *(f"{name}={value}" for name, value in variables.items()), *targets]
+    # Drop the calling make's job server, so that the flow runs one job at a time
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command = ["make", "-j1", "-C", flow_home,
+               *(f"{name}={value}" for name, value in variables.items()), *targets]
     with open(log, "w") as stream:
-        return subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+        return subprocess.run(command, env=environment, stdout=stream, stderr=subprocess.STDOUT).returncode
 
 
 def liberty_lists(flow_home, variables, log):
@@ -102,7 +106,6 @@ def main():
     copy_sources(source, top)
 
     # Run the stock flow
-    # Make runs one step at a time, and OpenROAD takes the two threads.
     variables = {
         "DESIGN_CONFIG": source / "flow" / "config.mk",
         "WORK_HOME": work,
