@@ -45,8 +45,7 @@ module sequencer_tb;
     int  ups = 0;
     int  downs = 0;
 
-    int passed = 0;
-    int failed = 0;
+    `include "report.svh"
 
     sequencer dut (.*);
 
@@ -78,14 +77,8 @@ module sequencer_tb;
     end
 
     task automatic check(string label, logic condition);
-        if (condition === 1'b1) begin
-            passed++;
-            $display("pass %s", label);
-        end else begin
-            failed++;
-            $display("FAIL %s: state=%0d bias=%b preset=%b fll=%b bypass=%b loop=%b run=%b",
-                     label, state, bias_en, preset_en, fll_en, fll_bypass, loop_en, divider_run);
-        end
+        report(label, condition, $sformatf("state=%0d bias=%b preset=%b fll=%b bypass=%b loop=%b run=%b",
+                                          state, bias_en, preset_en, fll_en, fll_bypass, loop_en, divider_run));
     endtask
 
     // Count the cycles spent in one state
@@ -144,7 +137,7 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
         #1 check("enable clear: stays idle", state == IDLE && !bias_en);
 
-        // Cold start: bias 25 cycles, preset 9, then the search
+        // Cold start: bias 25 cycles, preset 7, then the search
         enable = 1'b1;
         @(posedge clk);
         #1 check("enable: bias on, preset off", state == BIAS && bias_en && !preset_en);
@@ -152,7 +145,7 @@ module sequencer_tb;
         check($sformatf("bias for %0d cycles (expected 25)", cycles), cycles == 25);
         check("preset on after the bias", state == PRESET && bias_en && preset_en && !divider_run);
         time_state(PRESET, cycles);
-        check($sformatf("preset for %0d cycles (expected 9)", cycles), cycles == 9);
+        check($sformatf("preset for %0d cycles (expected 7)", cycles), cycles == 7);
         check("search with the preset held", state == SEARCH && preset_en && !fll_en && !divider_run);
         repeat (20) @(posedge clk);
         #1 check("one search start", starts == 1 && state == SEARCH);
@@ -283,23 +276,17 @@ module sequencer_tb;
         ups = 0;
         restart_sequence();
         wait_state(FLL, 100, cycles);
-        check($sformatf("band override: FLL after %0d cycles without a search (expected 35)", cycles),
-              state == FLL && starts == 0 && cycles == 35);
+        check($sformatf("band override: FLL after %0d cycles without a search (expected 33)", cycles),
+              state == FLL && starts == 0 && cycles == 33);
         vctrl_high = 1'b1;
         repeat (3) @(posedge clk);
         #1 vctrl_high = 1'b0;
         check("band override: Vctrl high ignored", state == FLL && ups == 0);
         band_override = 1'b0;
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish_and_return(failed != 0);
+        finish();
     end
 
-    initial begin
-        #1ms;
-        $display("FAIL timeout");
-        $display("%0d passed, %0d failed", passed, failed + 1);
-        $finish_and_return(1);
-    end
+    initial stop_after(1ms);
 
 endmodule
