@@ -2,13 +2,13 @@
 
 ## What was seen
 
-Three faults stopped or spoiled the first runs of `benches/flow.py` on the accumulator (top frac_acc):
+Three faults stopped or spoiled the first runs of the stock flow on the accumulator (top frac_acc), made by hand with the configuration in `flow/` as it stood before commit 7261d84:
 
 | Run | What was seen |
 |---|---|
 | make -j2 | The flow stopped at once with "No rule to make target .../2_1_floorplan.sdc". |
 | SDC period | The flow wrote the literal text `$ref_period` as the ABC clock period. |
-| Input budget | After routing, the setup slack was -0.47 ns at the slow corner and the flow logged RSZ-0062 (unable to repair all setup violations) at every repair step. |
+| Input budget | After routing, the flow's own report gave a setup slack of -0.47 ns and the flow logged RSZ-0062 (unable to repair all setup violations) at every repair step. |
 
 ## Cause
 
@@ -26,4 +26,4 @@ In the full logic, n_int, frac and the DTC gain come from rising-edge registers,
 
 ## Run
 
-`make flow FLOW_TOP=frac_acc` from the repository root.
+`make flow FLOW_TOP=frac_acc` from the repository root runs the accumulator alone, and `make flow` the full logic.
