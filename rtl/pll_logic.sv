@@ -152,6 +152,7 @@ module pll_logic (
         .search_done(band_done),
         .lost(lost),
         .adjust_taken(adjust_taken),
+        .frac_high(frac[15:6]),
         .state(state),
         .bias_en(bias_en),
         .preset_en(preset_en),

@@ -14,6 +14,7 @@ module sequencer (
     input  logic       search_done,
     input  logic       lost,
     input  logic       adjust_taken,
+    input  logic [9:0] frac_high,
     output logic [3:0] state,
     output logic       bias_en,
     output logic       preset_en,
@@ -49,18 +50,28 @@ module sequencer (
     // Preset after a band step, while the filter's zero node settles (100 ns)
     localparam int RESET_CYCLES = 25;
 
-    // Drift windows of 16 cycles
-    // The fractional wander spreads the divider edge over one ring period T,
-    // so while the edge straddles the reference edge the PFD sign's late
-    // count moves by 16*16*d/T between two windows for a drift of d a cycle.
-    // Both windows must hold late and early edges, and a change of at most 2
-    // holds the drift below 0.04% at N = 19.19 and 0.08% at N = 10, about the
-    // sampling loop's lock-in range of 0.05%.
-    localparam int WINDOW_CYCLES = 16;
-    localparam int DRIFT_COUNTS = 2;
+    // Drift windows of 32 cycles, two whole patterns of every channel whose
+    // fraction is a multiple of 2^-4, so each residue counts equally. The
+    // fractional wander spreads the divider edge over one VCO period, and a
+    // drift eps moves the late count by N*32*32*eps between two windows, 10.2
+    // counts at 0.1% on N = 10. A change of at most 3, with one count of
+    // quantisation, holds eps below 0.04% at N = 10 and 0.02% at N = 20.
+    localparam int WINDOW_CYCLES = 32;
+    localparam int DRIFT_COUNTS = 3;
 
-    // Centring windows skip the 2 cycles that a divider shift takes to reach
-    // the PFD sign, and stop after 8 shifts, the short first count at ss
+    // Helper loop settling before a still edge is trusted, 1.28 us
+    // Where the fraction is within 2^-10 of an integer the edge wanders by
+    // less than 1/32 period in a window and straddles the reference only by
+    // jitter, so the late count says where the edge is, not how it moves. The
+    // FLL brings the drift inside 0.05% some 270 cycles after its start at tt
+    // (N = 10 + 2^-12 and 19 + 2^-16), and after 320 cycles two windows on the
+    // same side, or two that both straddle, are taken as settled.
+    localparam int SETTLE_CYCLES = 320;
+
+    // Centring windows of 16 cycles skip the 2 cycles that a divider shift
+    // takes to reach the PFD sign, and stop after 8 shifts, the short first
+    // count at ss
+    localparam int CENTRE_CYCLES = 16;
     localparam int CENTRE_SKIP = 2;
     localparam int CENTRE_SHIFTS = 8;
 
@@ -68,13 +79,20 @@ module sequencer (
     logic [4:0] timer;
     logic       band_decided;
     logic       window_end;
-    logic [4:0] late_count;
-    logic [4:0] late_total;
-    logic [4:0] late_before;
+    logic [5:0] late_count;
+    logic [5:0] late_total;
+    logic [5:0] late_before;
+    logic [8:0] fll_cycles;
+    logic       settled;
+    logic       wander_low;
+    logic       straddle;
+    logic       straddle_before;
+    logic       dither_still;
+    logic       edge_still;
     logic       escape_seen;
     logic       escape_before;
     logic       before_valid;
-    logic [4:0] late_change;
+    logic [5:0] late_change;
     logic       drift_small;
     logic       pending;
     logic [3:0] shifts;
@@ -85,22 +103,31 @@ module sequencer (
     logic       vctrl_out;
 
     // Late count of the window, this cycle included
-    assign late_total  = late_count + {4'd0, div_late};
-    assign late_change = late_total > late_before ? late_total - late_before : late_before - late_total;
-    assign drift_small = before_valid && !escape_seen && !escape && !escape_before &&
-                         late_total != 5'd0 && late_total != 5'(WINDOW_CYCLES) &&
-                         late_before != 5'd0 && late_before != 5'(WINDOW_CYCLES) &&
-                         late_change <= 5'(DRIFT_COUNTS);
+    assign late_total      = late_count + {5'd0, div_late};
+    assign late_change     = late_total > late_before ? late_total - late_before : late_before - late_total;
+    assign straddle        = late_total != 6'd0 && late_total != 6'(WINDOW_CYCLES);
+    assign straddle_before = late_before != 6'd0 && late_before != 6'(WINDOW_CYCLES);
+
+    // Judge the drift from the change of the late count while the edge
+    // straddles, or after the settling time from a still edge on a channel
+    // near an integer
+    assign wander_low   = frac_high == 10'd0 || frac_high == 10'h3ff;
+    assign settled      = fll_cycles >= 9'(SETTLE_CYCLES - 1);
+    assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS);
+    assign edge_still   = settled && wander_low &&
+                          (straddle ? straddle_before : late_total == late_before);
+    assign drift_small  = before_valid && !escape_seen && !escape && !escape_before &&
+                          (dither_still || edge_still);
     assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
 
-    assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + WINDOW_CYCLES - 1)
+    assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + CENTRE_CYCLES - 1)
                                         : timer == 5'(WINDOW_CYCLES - 1);
 
     // Shift the divider edge by one ring period toward the reference edge
     // while every edge of the window lies on one side, and never back
-    assign shift_early = !pending && window_end && late_total == 5'(WINDOW_CYCLES) &&
+    assign shift_early = !pending && window_end && late_total == 6'(CENTRE_CYCLES) &&
                          !shifted_late && shifts != 4'(CENTRE_SHIFTS);
-    assign shift_late  = !pending && window_end && late_total == 5'd0 &&
+    assign shift_late  = !pending && window_end && late_total == 6'd0 &&
                          !shifted_early && shifts != 4'(CENTRE_SHIFTS);
 
     always_comb begin
@@ -132,8 +159,9 @@ module sequencer (
             state         <= IDLE;
             timer         <= 5'd0;
             band_decided  <= 1'b0;
-            late_count    <= 5'd0;
-            late_before   <= 5'd0;
+            late_count    <= 6'd0;
+            late_before   <= 6'd0;
+            fll_cycles    <= 9'd0;
             escape_seen   <= 1'b0;
             escape_before <= 1'b0;
             before_valid  <= 1'b0;
@@ -177,7 +205,8 @@ module sequencer (
             // Restart the timer and the windows on every change of state
             if (state_next != state) begin
                 timer         <= 5'd0;
-                late_count    <= 5'd0;
+                late_count    <= 6'd0;
+                fll_cycles    <= 9'd0;
                 escape_seen   <= 1'b0;
                 before_valid  <= 1'b0;
                 pending       <= 1'b0;
@@ -187,10 +216,13 @@ module sequencer (
                 shorten       <= 1'b0;
                 lengthen      <= 1'b0;
             end else if (state == FLL) begin
+                if (!settled)
+                    fll_cycles <= fll_cycles + 9'd1;
+
                 // Compare each window's late count with the one before
                 if (window_end) begin
                     timer         <= 5'd0;
-                    late_count    <= 5'd0;
+                    late_count    <= 6'd0;
                     escape_seen   <= 1'b0;
                     late_before   <= late_total;
                     escape_before <= escape_seen || escape;
@@ -205,7 +237,7 @@ module sequencer (
                     // Hold the shift until a ratio in range has carried it
                     // The divider has no ratio below 10 or above 20, so a
                     // shift that never fits is dropped after 16 cycles.
-                    if (adjust_taken || timer == 5'(WINDOW_CYCLES - 1)) begin
+                    if (adjust_taken || timer == 5'(CENTRE_CYCLES - 1)) begin
                         pending  <= 1'b0;
                         shorten  <= 1'b0;
                         lengthen <= 1'b0;
@@ -215,7 +247,7 @@ module sequencer (
                     end
                 end else if (window_end) begin
                     timer      <= 5'd0;
-                    late_count <= 5'd0;
+                    late_count <= 6'd0;
                     if (shift_early || shift_late) begin
                         pending       <= 1'b1;
                         shorten       <= shift_early;
