@@ -50,13 +50,15 @@ module sequencer (
     // Preset after a band step, while the filter's zero node settles (100 ns)
     localparam int RESET_CYCLES = 25;
 
-    // Drift windows of 32 cycles, two whole patterns of every channel whose
-    // fraction is a multiple of 2^-4, so each residue counts equally. The
+    // Drift windows of 32 cycles, judged every 16 cycles. A window holds two
+    // whole patterns of every channel whose fraction is a multiple of 2^-4,
+    // so each residue counts equally. The
     // fractional wander spreads the divider edge over one VCO period, and a
     // drift eps moves the late count by N*32*32*eps between two windows, 10.2
     // counts at 0.1% on N = 10. A change of at most 3, with one count of
     // quantisation, holds eps below 0.04% at N = 10 and 0.02% at N = 20.
-    localparam int WINDOW_CYCLES = 32;
+    localparam int HALF_CYCLES = 16;
+    localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
     localparam int DRIFT_COUNTS = 3;
 
     // Helper loop settling before a still edge is trusted, 1.28 us
@@ -79,9 +81,14 @@ module sequencer (
     logic [4:0] timer;
     logic       band_decided;
     logic       window_end;
-    logic [5:0] late_count;
-    logic [5:0] late_total;
+    logic [4:0] late_count;
+    logic [4:0] late_total;
+    logic [4:0] late_half1;
+    logic [4:0] late_half2;
+    logic [4:0] late_half3;
+    logic [5:0] late_window;
     logic [5:0] late_before;
+    logic [1:0] halves;
     logic [8:0] fll_cycles;
     logic       settled;
     logic       wander_low;
@@ -90,8 +97,7 @@ module sequencer (
     logic       dither_still;
     logic       edge_still;
     logic       escape_seen;
-    logic       escape_before;
-    logic       before_valid;
+    logic [2:0] escape_halves;
     logic [5:0] late_change;
     logic       drift_small;
     logic       pending;
@@ -103,9 +109,11 @@ module sequencer (
     logic       vctrl_out;
 
     // Late count of the window, this cycle included
-    assign late_total      = late_count + {5'd0, div_late};
-    assign late_change     = late_total > late_before ? late_total - late_before : late_before - late_total;
-    assign straddle        = late_total != 6'd0 && late_total != 6'(WINDOW_CYCLES);
+    assign late_total      = late_count + {4'd0, div_late};
+    assign late_window     = {1'b0, late_total} + {1'b0, late_half1};
+    assign late_before     = {1'b0, late_half2} + {1'b0, late_half3};
+    assign late_change     = late_window > late_before ? late_window - late_before : late_before - late_window;
+    assign straddle        = late_window != 6'd0 && late_window != 6'(WINDOW_CYCLES);
     assign straddle_before = late_before != 6'd0 && late_before != 6'(WINDOW_CYCLES);
 
     // Judge the drift from the change of the late count while the edge
@@ -115,19 +123,19 @@ module sequencer (
     assign settled      = fll_cycles >= 9'(SETTLE_CYCLES - 1);
     assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS);
     assign edge_still   = settled && wander_low &&
-                          (straddle ? straddle_before : late_total == late_before);
-    assign drift_small  = before_valid && !escape_seen && !escape && !escape_before &&
+                          (straddle ? straddle_before : late_window == late_before);
+    assign drift_small  = halves == 2'd3 && !escape_seen && !escape && escape_halves == 3'd0 &&
                           (dither_still || edge_still);
     assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
 
     assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + CENTRE_CYCLES - 1)
-                                        : timer == 5'(WINDOW_CYCLES - 1);
+                                        : timer == 5'(HALF_CYCLES - 1);
 
     // Shift the divider edge by one ring period toward the reference edge
     // while every edge of the window lies on one side, and never back
-    assign shift_early = !pending && window_end && late_total == 6'(CENTRE_CYCLES) &&
+    assign shift_early = !pending && window_end && late_total == 5'(CENTRE_CYCLES) &&
                          !shifted_late && shifts != 4'(CENTRE_SHIFTS);
-    assign shift_late  = !pending && window_end && late_total == 6'd0 &&
+    assign shift_late  = !pending && window_end && late_total == 5'd0 &&
                          !shifted_early && shifts != 4'(CENTRE_SHIFTS);
 
     always_comb begin
@@ -146,7 +154,12 @@ module sequencer (
                 else if (window_end && drift_small)
                     state_next = CENTRE;
             end
-            CENTRE: if (!pending && window_end && !shift_early && !shift_late) state_next = RUN;
+            CENTRE: begin
+                if (!pending && window_end && !shift_early && !shift_late)
+                    state_next = RUN;
+                else if (pending && !adjust_taken && timer == 5'(CENTRE_CYCLES - 1))
+                    state_next = RUN;
+            end
             RUN:    if (lost) state_next = FLL;
             default: state_next = IDLE;
         endcase
@@ -159,12 +172,14 @@ module sequencer (
             state         <= IDLE;
             timer         <= 5'd0;
             band_decided  <= 1'b0;
-            late_count    <= 6'd0;
-            late_before   <= 6'd0;
+            late_count    <= 5'd0;
+            late_half1    <= 5'd0;
+            late_half2    <= 5'd0;
+            late_half3    <= 5'd0;
+            halves        <= 2'd0;
             fll_cycles    <= 9'd0;
             escape_seen   <= 1'b0;
-            escape_before <= 1'b0;
-            before_valid  <= 1'b0;
+            escape_halves <= 3'd0;
             pending       <= 1'b0;
             shifts        <= 4'd0;
             shifted_early <= 1'b0;
@@ -205,10 +220,10 @@ module sequencer (
             // Restart the timer and the windows on every change of state
             if (state_next != state) begin
                 timer         <= 5'd0;
-                late_count    <= 6'd0;
+                late_count    <= 5'd0;
                 fll_cycles    <= 9'd0;
                 escape_seen   <= 1'b0;
-                before_valid  <= 1'b0;
+                halves        <= 2'd0;
                 pending       <= 1'b0;
                 shifts        <= 4'd0;
                 shifted_early <= 1'b0;
@@ -219,14 +234,17 @@ module sequencer (
                 if (!settled)
                     fll_cycles <= fll_cycles + 9'd1;
 
-                // Compare each window's late count with the one before
+                // Keep the late counts and escapes of the last three halves
                 if (window_end) begin
                     timer         <= 5'd0;
-                    late_count    <= 6'd0;
+                    late_count    <= 5'd0;
                     escape_seen   <= 1'b0;
-                    late_before   <= late_total;
-                    escape_before <= escape_seen || escape;
-                    before_valid  <= 1'b1;
+                    late_half1    <= late_total;
+                    late_half2    <= late_half1;
+                    late_half3    <= late_half2;
+                    escape_halves <= {escape_halves[1:0], escape_seen || escape};
+                    if (halves != 2'd3)
+                        halves <= halves + 2'd1;
                 end else begin
                     timer       <= timer + 5'd1;
                     late_count  <= late_total;
@@ -236,7 +254,9 @@ module sequencer (
                 if (pending) begin
                     // Hold the shift until a ratio in range has carried it
                     // The divider has no ratio below 10 or above 20, so a
-                    // shift that never fits is dropped after 16 cycles.
+                    // shift that does not fit within 16 cycles is dropped and
+                    // centring ends, because the next window would ask for it
+                    // again (N = 10 + 2^-12 carries once in 4096 cycles).
                     if (adjust_taken || timer == 5'(CENTRE_CYCLES - 1)) begin
                         pending  <= 1'b0;
                         shorten  <= 1'b0;
@@ -247,7 +267,7 @@ module sequencer (
                     end
                 end else if (window_end) begin
                     timer      <= 5'd0;
-                    late_count <= 6'd0;
+                    late_count <= 5'd0;
                     if (shift_early || shift_late) begin
                         pending       <= 1'b1;
                         shorten       <= shift_early;
