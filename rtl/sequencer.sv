@@ -59,7 +59,7 @@ module sequencer (
     // quantisation, holds eps below 0.04% at N = 10 and 0.02% at N = 20.
     localparam int HALF_CYCLES = 16;
     localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
-    localparam int DRIFT_COUNTS = 3;
+    localparam int DRIFT_COUNTS = 4;
 
     // Helper loop settling before a still edge is trusted, 1.28 us
     // Where the fraction is within 2^-10 of an integer the edge wanders by

@@ -17,6 +17,7 @@ module sequencer_tb;
     logic       search_done = 1'b0;
     logic       lost = 1'b0;
     logic       adjust_taken = 1'b0;
+    logic [9:0] frac_high;
     logic [3:0] state;
     logic       bias_en;
     logic       preset_en;
@@ -46,6 +47,8 @@ module sequencer_tb;
     int  downs = 0;
 
     `include "report.svh"
+
+    assign frac_high = 10'(frac >> 6);
 
     sequencer dut (.*);
 
@@ -172,10 +175,10 @@ module sequencer_tb;
         #1 check("Vctrl low: one band step down", ups == 1 && downs == 1 && state == PRESET);
         time_state(PRESET, cycles);
 
-        // No drift on N = 19.1875: hand over after two windows
+        // No drift on N = 19.1875: hand over after two windows of 32
         fll_model(0.0, 0.0, 16'h3000);
         wait_state(CENTRE, 200, cycles);
-        check($sformatf("no drift: hand-over after %0d cycles (expected 32)", cycles), cycles == 32);
+        check($sformatf("no drift: hand-over after %0d cycles (expected 64)", cycles), cycles == 64);
         check("hand-over: FLL off, sampling loop on", !fll_en && !fll_bypass && loop_en && divider_run);
 
         // A drift of 0.5% is refused (R10)
@@ -186,7 +189,7 @@ module sequencer_tb;
         drift = 0.0;
         offset = 0.0;
         wait_state(CENTRE, 200, cycles);
-        check($sformatf("drift removed: hand-over %0d cycles later", cycles), state == CENTRE && cycles <= 48);
+        check($sformatf("drift removed: hand-over %0d cycles later", cycles), state == CENTRE && cycles <= 80);
 
         // A drift of 0.1% is refused, 0.01% is taken
         reach_fll();
@@ -196,7 +199,39 @@ module sequencer_tb;
         reach_fll();
         fll_model(-0.3, 0.0001 * 19.1875, 16'h3000);
         wait_state(CENTRE, 200, cycles);
-        check($sformatf("0.01%% drift: hand-over after %0d cycles", cycles), state == CENTRE && cycles <= 48);
+        check($sformatf("0.01%% drift: hand-over after %0d cycles", cycles), state == CENTRE && cycles <= 80);
+
+        // On N = 10.0625 a drift of 0.06% moves the late count by 6 and is
+        // refused, 0.02% moves it by 2 and is taken
+        reach_fll();
+        fll_model(-0.5, 0.0006 * 10.0625, 16'h1000);
+        wait_state(CENTRE, 480, cycles);
+        check("N = 10.0625, 0.06% drift: no hand-over in 480 cycles", state == FLL);
+        reach_fll();
+        fll_model(-0.3, 0.0002 * 10.0625, 16'h1000);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("N = 10.0625, 0.02%% drift: hand-over after %0d cycles", cycles),
+              state == CENTRE && cycles <= 80);
+
+        // Near an integer a still edge on one side is taken after 320 cycles
+        reach_fll();
+        fll_model(0.3, 0.0, 16);
+        wait_state(CENTRE, 480, cycles);
+        check($sformatf("N = 10 + 2^-12, every edge late: hand-over after %0d cycles (expected 320)", cycles),
+              state == CENTRE && cycles == 320);
+        reach_fll();
+        fll_model(-0.3, 0.0, 0);
+        wait_state(CENTRE, 480, cycles);
+        check($sformatf("integer channel, every edge early: hand-over after %0d cycles (expected 320)", cycles),
+              state == CENTRE && cycles == 320);
+
+        // Near an integer an edge that crosses the reference in cycle 307 at
+        // 0.1% drift is refused until two windows lie on its late side
+        reach_fll();
+        fll_model(-3.5, 0.01, 16);
+        wait_state(CENTRE, 480, cycles);
+        check($sformatf("N = 10 + 2^-12, crossing in cycle 307: hand-over after %0d cycles (expected 384)", cycles),
+              state == CENTRE && cycles == 384);
 
         // Edges all on one side are refused
         reach_fll();
@@ -215,7 +250,7 @@ module sequencer_tb;
         end
         check("an escape every 16 cycles: no hand-over", state == FLL);
         wait_state(CENTRE, 200, cycles);
-        check($sformatf("escapes stopped: hand-over %0d cycles later (expected 32)", cycles), cycles == 32);
+        check($sformatf("escapes stopped: hand-over %0d cycles later (expected 64)", cycles), cycles == 64);
 
         // Centre the divider edge from 2.3 periods late: two shifts (R11)
         shifts_early = 0;
@@ -247,15 +282,15 @@ module sequencer_tb;
         check($sformatf("20 periods early: %0d shifts later (expected 8)", shifts_late),
               shifts_late == 8 && state == RUN);
 
-        // A shift that never fits is dropped after 16 cycles
+        // A shift that never fits is dropped after 16 cycles and ends centring
         reach_fll();
         fll_model(0.0, 0.0, 16'h3000);
         wait_state(CENTRE, 200, cycles);
         adjust_allowed = 1'b0;
         offset = 5.0;
         wait_state(RUN, 400, cycles);
-        check($sformatf("shifts refused: RUN after %0d cycles (expected 8*34 + 18 = 290)", cycles),
-              state == RUN && cycles == 290);
+        check($sformatf("shift refused: RUN after %0d cycles (expected 18 + 16 = 34)", cycles),
+              state == RUN && cycles == 34);
         adjust_allowed = 1'b1;
 
         // Loss of lock relocks through the FLL
