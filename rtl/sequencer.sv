@@ -50,13 +50,13 @@ module sequencer (
     // Preset after a band step, while the filter's zero node settles (100 ns)
     localparam int RESET_CYCLES = 25;
 
-    // Drift windows of 32 cycles, judged every 16 cycles. A window holds two
-    // whole patterns of every channel whose fraction is a multiple of 2^-4,
-    // so each residue counts equally. The
-    // fractional wander spreads the divider edge over one VCO period, and a
-    // drift eps moves the late count by N*32*32*eps between two windows, 10.2
-    // counts at 0.1% on N = 10. A change of at most 3, with one count of
-    // quantisation, holds eps below 0.04% at N = 10 and 0.02% at N = 20.
+    // Drift windows of 32 cycles, judged every 16 cycles
+    // A window holds two whole patterns of every channel whose fraction is a
+    // multiple of 2^-4, so each residue counts equally. The fractional wander
+    // spreads the divider edge over one VCO period, so a drift eps moves the
+    // late count by N*32*32*eps between two windows, 10.2 counts at 0.1% on
+    // N = 10. A change of at most 4, with one count of quantisation, holds
+    // eps below 0.049% at N = 10 and 0.024% at N = 20.
     localparam int HALF_CYCLES = 16;
     localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
     localparam int DRIFT_COUNTS = 4;
@@ -108,7 +108,7 @@ module sequencer (
     logic       shift_late;
     logic       vctrl_out;
 
-    // Late count of the window, this cycle included
+    // Late counts of this window and the one before, this cycle included
     assign late_total      = late_count + {4'd0, div_late};
     assign late_window     = {1'b0, late_total} + {1'b0, late_half1};
     assign late_before     = {1'b0, late_half2} + {1'b0, late_half3};

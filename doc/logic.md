@@ -24,7 +24,7 @@ Nothing runs until you set CTRL.enable. The sequencer then steps through the sta
 | 1 | BIAS | bias_en | 25 (0.1 µs) |
 | 2 | PRESET | bias_en, preset_en | 7 before the search, 25 after a band step |
 | 3 | SEARCH | bias_en, preset_en | 218 (six steps of 36, one cycle to start and one to finish) |
-| 4 | FLL | bias_en, fll_en, fll_bypass, divider | until the drift test passes, at least 32 |
+| 4 | FLL | bias_en, fll_en, fll_bypass, divider | until the drift test passes, at least 64 |
 | 5 | CENTRE | bias_en, loop_en, chop, divider | 18 a window, plus up to 16 for each shift |
 | 6 | RUN | bias_en, loop_en, chop, divider | until loss of lock or enable is cleared |
 
@@ -42,17 +42,22 @@ In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles th
 
 ### Hand-over
 
-The sequencer hands the loop to the sampler only when the divider's drift lies inside the sampling loop's lock-in range (R10). It measures the drift from the PFD sign in windows of 16 cycles. The fractional wander spreads the divider edge over one VCO period T, so while the edge straddles the reference edge, the number of late edges in a window moves by 16·16·d/T between two windows for a drift of d a cycle. The hand-over takes place at the end of a window when:
+The sequencer hands the loop to the sampler only when the divider's drift lies inside the sampling loop's lock-in range of about 0.05% (R10). It counts late PFD signs in half windows of 16 cycles and, at the end of each half, compares the late count of the last 32 cycles with that of the 32 cycles before. A window of 32 cycles holds two whole fractional patterns of every channel whose fraction is a multiple of 2^-4, so every residue counts equally. The fractional wander spreads the divider edge over one VCO period, so while the edge straddles the reference edge a drift ε moves the late count by N·32·32·ε between the two windows (10.2 counts at 0.1% on N = 10).
 
-- neither this window nor the one before saw an escape,
-- both windows hold late and early edges,
-- the late counts of the two differ by at most 2.
+Where the fraction lies within 2^-10 of an integer (F below 64 or above 65471, and F = 0), the edge moves by less than 1/32 of a period in a window. It then straddles the reference edge only through the ring's jitter, and a late count tells where the edge is, not how fast it moves. For these channels the sequencer trusts a still edge once the FLL has run for 320 cycles (1.28 µs). The FLL brings the drift inside 0.05% some 270 cycles after its start at tt on N = 10 + 2^-12 and N = 19 + 2^-16.
 
-That holds the drift below about 0.04% at N = 19.19 and 0.08% at N = 10, near the lock-in range of 0.05%. At the hand-over the FLL pump is switched off, the sampling pump is enabled and chop starts toggling.
+The hand-over takes place at the end of a half window when neither window saw an escape and either of these holds:
+
+| Test | Channels | Condition | Bound |
+|---|---|---|---|
+| Drift | every channel | both windows hold late and early edges, and their late counts differ by at most 4 | ε below 0.049% at N = 10 and 0.024% at N = 20, with one count of quantisation |
+| Still edge | F within 2^-10 of an integer | at least 320 FLL cycles, and both windows straddle or both lie wholly on the same side | the FLL's settling at tt |
+
+The FLL therefore lasts at least 64 cycles. An edge that crosses the reference edge is refused until two windows lie on one side of it. At the hand-over the FLL pump is switched off, the sampling pump is enabled and chop starts toggling.
 
 ### Centring
 
-In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It counts late edges over 16 cycles, after 2 cycles that let a shift reach the PFD sign. If every edge is late it shortens one count by one VCO period (ratio − 1), and if every edge is early it lengthens one (ratio + 1). A shift is applied only where the ratio stays within 10 to 20, and one that cannot be applied within 16 cycles is dropped. Centring ends when a window holds both late and early edges, when the edges change sides (it never shifts back), or after 8 shifts, the divider's short first count at ss. The edge then lies within one VCO period of the reference edge.
+In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It counts late edges over 16 cycles, after 2 cycles that let a shift reach the PFD sign. If every edge is late it shortens one count by one VCO period (ratio − 1), and if every edge is early it lengthens one (ratio + 1). A shift is applied only where the ratio stays within 10 to 20. One that cannot be applied within 16 cycles is dropped and ends centring, because the next window would ask for the same shift (N = 10 + 2^-12 carries once in 4096 cycles). Centring also ends when a window holds both late and early edges, when the edges change sides (it never shifts back), or after 8 shifts, the divider's short first count at ss. The edge then lies within one VCO period of the reference edge.
 
 ### Lock and relock
 
@@ -120,7 +125,8 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN 
 
 ## Limits
 
-- The hand-over needs the PFD sign to change within each window. On an integer channel (F = 0) the divider edge does not wander, so a loop that holds a static phase offset on one side never hands over. The noise of a real loop moves the sign, but a noiseless bench on an integer channel will stay in FLL.
+- On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles. An edge that still drifts on one side of the reference edge after that time is handed over, so a helper loop that settles more slowly (a lower K' at a corner) needs a longer settling count.
+- On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 2048 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
 - cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
 
@@ -136,7 +142,7 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
-| sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift and with escapes, centring, relock, band override | 32 | 0 |
+| sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
 
 The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 8f409aa. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.

@@ -25,4 +25,39 @@ The RTL's drift test is loose and slow. A change of 2 in 16 lets through 0.08 % 
 
 The bench's ring now carries a random walk of its phase with a fixed seed, sqrt(c T) = 0.38 ps a reference cycle, where c follows from L(1 MHz) = -90.8 dBc/Hz at 4.8 GHz, the ring's 1/f^2 noise that the model bench estimates at tt.
 
-The RTL is not changed here. Its drift test needs a bound that holds 0.05 % at N = 10 and an end that does not depend on the ring's jitter, for example windows a whole fractional period long or a limit on the FLL's time after which the late count's trend is judged. The misses stay listed under `pll:spec:logic_bench` until the sequencer is mended and the bench passes.
+The sequencer's drift test was then redesigned so that its bound holds 0.05 % at N = 10 and its end does not depend on the ring's jitter.
+
+- The late counts are compared over windows of 32 cycles, two whole fractional patterns of the 16-cycle channels, at the end of every 16 cycles. A drift ε moves the late count by N·32·32·ε between two windows, so a change of at most 4 holds ε below 0.049 % at N = 10 with one count of quantisation. The old windows of 16 cycles moved by only 1.3 counts at 0.05 % on N = 10.
+- On a channel within 2^-10 of an integer (N = 10 + 2^-12, N = 19 + 2^-16, F = 0) the edge does not wander, so a late count gives its side but not its speed. There the sequencer trusts a still edge (two windows on one side, or two that both straddle) once the FLL has run for 320 cycles. The FLL of these two channels is inside 0.05 % some 265 to 270 cycles after its start at tt.
+- A centring shift that cannot fit within 16 cycles now ends centring. On N = 10 + 2^-12 every edge was late after the hand-over, a shorter count (ratio 9) never fits, and the eight dropped shifts had taken 290 cycles.
+
+`doc/logic.md` gives the rule and its counts.
+
+## Result
+
+`PYTHONPATH=. python3 benches/logic_bench.py` on commit 64bf350 (model with its typical parameters) ends with `failures = 3`, where the RTL of commit 836fc6f gave 6. Every hand-over is now inside the lock-in range.
+
+| Case | Checks | Failed | Hand-over (cycle, drift) | Lock |
+|---|---|---|---|---|
+| registers | 33 | 0 | | |
+| cold start N = 10.0625 | 10 | 1 | 555, -0.0225 % | 2.55 us, lock error 9.27 ps |
+| cold start N = 19.1875 | 10 | 0 | 571, -0.0010 % | 2.62 us |
+| cold start N = 19.9375 | 10 | 0 | 635, -0.0185 % | 2.87 us |
+| cold start N = 19.1875 + 2^-12 | 11 | 0 | 571, +0.0008 % | 2.62 us |
+| band one off | 10 | 2 | 1896, -0.0454 % | 7.92 us, lock error 16.0 ps |
+| hand-over at 0.5 % drift | 10 | 0 | 313 after the release, +0.0063 % | |
+| long run N = 10 + 2^-12 | 11 | 0 | 571, +0.0049 % | 2.68 us |
+| offset on N = 19.1875 | 11 | 0 | 571, -0.0010 % | 2.62 us |
+| channel change | 12 | 0 | 491, -0.0106 % | 2.30 us |
+| F = 1 from reset | 9 | 0 | 619, +0.0048 % | 2.88 us |
+| calibration that cannot succeed | 12 | 0 | 475, -0.0240 % | 2.23 us |
+| loss of lock recovered | 21 | 0 | 571, -0.0010 %, relock 111 after the loss, +0.0020 % | 2.62 us, relock 29 cycles after the escapes stop |
+| out-of-range FCW | 24 | 0 | 571, -0.0010 % | 2.62 us |
+
+## Misses that remain
+
+Band one off. The search ends in band 40, vctrl reaches the top of its window 309 cycles into the FLL, and the band steps at cycle 559 after enable. The FLL starts again at cycle 583 with the ring 0.53 % fast in band 41. The helper loop on this narrowed band rings with a period of about 800 cycles, so the ring's mean frequency over 16 cycles (from the record's frequency of each cycle) first passes inside 0.05 % at cycle 818 and changes sign again at 828, 1226 and 1623 (`LOGIC_TRACE` record of the same run). A hand-over at cycle 818 would still declare lock no earlier than cycle 900, past the 750 cycles of 3 us, so no hand-over rule can meet the cold-start time on this case. The lock error of 16.0 ps is read 104 cycles after the hand-over at 1896, while the sampling loop is still pulling in. The trace also shows that the FLL first drives the ring from +0.53 % to +0.91 % after the band step. The first divider edge after the release arrives just before the next reference edge, so the PFD pairs it with the release edge and reads it almost a whole reference period late, until the edge slips back. That start, or the helper loop's damping on a narrowed band, has to change before this case can lock in 3 us.
+
+Cold start N = 10.0625. The FLL holds the mean divider edge on the reference edge, so the sampler starts from about a third of a VCO period off its null (-143 ps, with T = 397 ps) and 0.02 % of frequency error. The sampling loop crosses its null 60 cycles after the hand-over, overshoots to +37 ps and is back at 3.5 ps after 200 cycles, so the lock error read at cycle 771 after enable is 9.27 ps. The hand-over cannot move much earlier, because the ring's drift is outside 0.05 % until about cycle 520. The RTL of commit 836fc6f met the lock error only by handing over at cycle 491 with 0.11 % of drift.
+
+Both misses stay listed under `pll:spec:logic_bench`.
