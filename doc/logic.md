@@ -44,7 +44,7 @@ In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles th
 
 The sequencer hands the loop to the sampler only when the divider's drift lies inside the sampling loop's lock-in range of about 0.05% (R10). It counts late PFD signs in half windows of 16 cycles and, at the end of each half, compares the late count of the last 32 cycles with that of the 32 cycles before. A window of 32 cycles holds two whole fractional patterns of every channel whose fraction is a multiple of 2^-4, so every residue counts equally. The fractional wander spreads the divider edge over one VCO period, so while the edge straddles the reference edge a drift ε moves the late count by N·32·32·ε between the two windows (10.2 counts at 0.1% on N = 10).
 
-Where the fraction lies within 2^-10 of an integer (F below 64 or above 65471, and F = 0), the edge moves by less than 1/32 of a period in a window. It then straddles the reference edge only through the ring's jitter, and a late count tells where the edge is, not how fast it moves. For these channels the sequencer trusts a still edge once the FLL has run for 320 cycles (1.28 µs). The FLL brings the drift inside 0.05% some 270 cycles after its start at tt on N = 10 + 2^-12 and N = 19 + 2^-16.
+Where the fraction lies within 2^-10 of an integer (F below 64 or above 65471, and F = 0), the edge moves by less than 1/32 of a period in a window. It then straddles the reference edge only through the ring's jitter, and a late count tells where the edge is, not how fast it moves. For these channels the sequencer trusts a still edge once the FLL has run for 320 cycles (1.28 µs). In the logic bench (`PYTHONPATH=. python3 benches/logic_bench.py` on commit e33e1c5, model at tt) the FLL brings the drift inside 0.05% some 265 to 270 cycles after its start on N = 10 + 2^-12 and N = 19 + 2^-16.
 
 The hand-over takes place at the end of a half window when neither window saw an escape and either of these holds:
 
@@ -57,7 +57,7 @@ The FLL therefore lasts at least 64 cycles. An edge that crosses the reference e
 
 ### Centring
 
-In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It counts late edges over 16 cycles, after 2 cycles that let a shift reach the PFD sign. If every edge is late it shortens one count by one VCO period (ratio − 1), and if every edge is early it lengthens one (ratio + 1). A shift is applied only where the ratio stays within 10 to 20. One that cannot be applied within 16 cycles is dropped and ends centring, because the next window would ask for the same shift (N = 10 + 2^-12 carries once in 4096 cycles). Centring also ends when a window holds both late and early edges, when the edges change sides (it never shifts back), or after 8 shifts, the divider's short first count at ss. The edge then lies within one VCO period of the reference edge.
+In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It counts late edges over 16 cycles, after 2 cycles that let a shift reach the PFD sign. If every edge is late it shortens one count by one VCO period (ratio − 1), and if every edge is early it lengthens one (ratio + 1). A shift is applied only where the ratio stays within 10 to 20. One that cannot be applied within 16 cycles is dropped and ends centring, because the next window would ask for the same shift (N = 10 + 2^-12 carries once in 4096 cycles). Centring also ends when a window holds both late and early edges, when the edges change sides (it never shifts back), or after 8 shifts, the divider's short first count at ss. Unless a shift was dropped, the edge then lies within one VCO period of the reference edge.
 
 ### Lock and relock
 
@@ -126,13 +126,13 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN 
 ## Limits
 
 - On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles. An edge that still drifts on one side of the reference edge after that time is handed over, so a helper loop that settles more slowly (a lower K' at a corner) needs a longer settling count.
-- On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 2048 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
+- On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 1024 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
 - cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 8f409aa (Icarus Verilog 13.0, RTL simulation).
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 7a821fe (Icarus Verilog 13.0, RTL simulation).
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
@@ -145,6 +145,6 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
 
-The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 8f409aa. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
+The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 7a821fe. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 8f409aa. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2030 generic cells, of which 289 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
+`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 7a821fe. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2155 generic cells, of which 311 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
