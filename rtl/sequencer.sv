@@ -14,6 +14,7 @@ module sequencer (
     input  logic       search_done,
     input  logic       lost,
     input  logic       adjust_taken,
+    input  logic [9:0] frac_high,
     output logic [3:0] state,
     output logic       bias_en,
     output logic       preset_en,
@@ -49,18 +50,30 @@ module sequencer (
     // Preset after a band step, while the filter's zero node settles (100 ns)
     localparam int RESET_CYCLES = 25;
 
-    // Drift windows of 16 cycles
-    // The fractional wander spreads the divider edge over one ring period T,
-    // so while the edge straddles the reference edge the PFD sign's late
-    // count moves by 16*16*d/T between two windows for a drift of d a cycle.
-    // Both windows must hold late and early edges, and a change of at most 2
-    // holds the drift below 0.04% at N = 19.19 and 0.08% at N = 10, about the
-    // sampling loop's lock-in range of 0.05%.
-    localparam int WINDOW_CYCLES = 16;
-    localparam int DRIFT_COUNTS = 2;
+    // Drift windows of 32 cycles, judged every 16 cycles
+    // A window holds two whole patterns of every channel whose fraction is a
+    // multiple of 2^-4, so each residue counts equally. The fractional wander
+    // spreads the divider edge over one VCO period, so a drift eps moves the
+    // late count by N*32*32*eps between two windows, 10.2 counts at 0.1% on
+    // N = 10. A change of at most 4, with one count of quantisation, holds
+    // eps below 0.049% at N = 10 and 0.024% at N = 20.
+    localparam int HALF_CYCLES = 16;
+    localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
+    localparam int DRIFT_COUNTS = 4;
 
-    // Centring windows skip the 2 cycles that a divider shift takes to reach
-    // the PFD sign, and stop after 8 shifts, the short first count at ss
+    // Helper loop settling before a still edge is trusted, 1.28 us
+    // Where the fraction is within 2^-10 of an integer the edge wanders by
+    // less than 1/32 period in a window and straddles the reference only by
+    // jitter, so the late count says where the edge is, not how it moves. The
+    // FLL brings the drift inside 0.05% some 270 cycles after its start at tt
+    // (N = 10 + 2^-12 and 19 + 2^-16), and after 320 cycles two windows on the
+    // same side, or two that both straddle, are taken as settled.
+    localparam int SETTLE_CYCLES = 320;
+
+    // Centring windows of 16 cycles skip the 2 cycles that a divider shift
+    // takes to reach the PFD sign, and stop after 8 shifts, the short first
+    // count at ss
+    localparam int CENTRE_CYCLES = 16;
     localparam int CENTRE_SKIP = 2;
     localparam int CENTRE_SHIFTS = 8;
 
@@ -70,11 +83,22 @@ module sequencer (
     logic       window_end;
     logic [4:0] late_count;
     logic [4:0] late_total;
-    logic [4:0] late_before;
+    logic [4:0] late_half1;
+    logic [4:0] late_half2;
+    logic [4:0] late_half3;
+    logic [5:0] late_window;
+    logic [5:0] late_before;
+    logic [1:0] halves;
+    logic [8:0] fll_cycles;
+    logic       settled;
+    logic       wander_low;
+    logic       straddle;
+    logic       straddle_before;
+    logic       dither_still;
+    logic       edge_still;
     logic       escape_seen;
-    logic       escape_before;
-    logic       before_valid;
-    logic [4:0] late_change;
+    logic [2:0] escape_halves;
+    logic [5:0] late_change;
     logic       drift_small;
     logic       pending;
     logic [3:0] shifts;
@@ -84,21 +108,32 @@ module sequencer (
     logic       shift_late;
     logic       vctrl_out;
 
-    // Late count of the window, this cycle included
-    assign late_total  = late_count + {4'd0, div_late};
-    assign late_change = late_total > late_before ? late_total - late_before : late_before - late_total;
-    assign drift_small = before_valid && !escape_seen && !escape && !escape_before &&
-                         late_total != 5'd0 && late_total != 5'(WINDOW_CYCLES) &&
-                         late_before != 5'd0 && late_before != 5'(WINDOW_CYCLES) &&
-                         late_change <= 5'(DRIFT_COUNTS);
+    // Late counts of this window and the one before, this cycle included
+    assign late_total      = late_count + {4'd0, div_late};
+    assign late_window     = {1'b0, late_total} + {1'b0, late_half1};
+    assign late_before     = {1'b0, late_half2} + {1'b0, late_half3};
+    assign late_change     = late_window > late_before ? late_window - late_before : late_before - late_window;
+    assign straddle        = late_window != 6'd0 && late_window != 6'(WINDOW_CYCLES);
+    assign straddle_before = late_before != 6'd0 && late_before != 6'(WINDOW_CYCLES);
+
+    // Judge the drift from the change of the late count while the edge
+    // straddles, or after the settling time from a still edge on a channel
+    // near an integer
+    assign wander_low   = frac_high == 10'd0 || frac_high == 10'h3ff;
+    assign settled      = fll_cycles >= 9'(SETTLE_CYCLES - 1);
+    assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS);
+    assign edge_still   = settled && wander_low &&
+                          (straddle ? straddle_before : late_window == late_before);
+    assign drift_small  = halves == 2'd3 && !escape_seen && !escape && escape_halves == 3'd0 &&
+                          (dither_still || edge_still);
     assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
 
-    assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + WINDOW_CYCLES - 1)
-                                        : timer == 5'(WINDOW_CYCLES - 1);
+    assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + CENTRE_CYCLES - 1)
+                                        : timer == 5'(HALF_CYCLES - 1);
 
     // Shift the divider edge by one ring period toward the reference edge
     // while every edge of the window lies on one side, and never back
-    assign shift_early = !pending && window_end && late_total == 5'(WINDOW_CYCLES) &&
+    assign shift_early = !pending && window_end && late_total == 5'(CENTRE_CYCLES) &&
                          !shifted_late && shifts != 4'(CENTRE_SHIFTS);
     assign shift_late  = !pending && window_end && late_total == 5'd0 &&
                          !shifted_early && shifts != 4'(CENTRE_SHIFTS);
@@ -119,7 +154,12 @@ module sequencer (
                 else if (window_end && drift_small)
                     state_next = CENTRE;
             end
-            CENTRE: if (!pending && window_end && !shift_early && !shift_late) state_next = RUN;
+            CENTRE: begin
+                if (!pending && window_end && !shift_early && !shift_late)
+                    state_next = RUN;
+                else if (pending && !adjust_taken && timer == 5'(CENTRE_CYCLES - 1))
+                    state_next = RUN;
+            end
             RUN:    if (lost) state_next = FLL;
             default: state_next = IDLE;
         endcase
@@ -133,10 +173,13 @@ module sequencer (
             timer         <= 5'd0;
             band_decided  <= 1'b0;
             late_count    <= 5'd0;
-            late_before   <= 5'd0;
+            late_half1    <= 5'd0;
+            late_half2    <= 5'd0;
+            late_half3    <= 5'd0;
+            halves        <= 2'd0;
+            fll_cycles    <= 9'd0;
             escape_seen   <= 1'b0;
-            escape_before <= 1'b0;
-            before_valid  <= 1'b0;
+            escape_halves <= 3'd0;
             pending       <= 1'b0;
             shifts        <= 4'd0;
             shifted_early <= 1'b0;
@@ -178,8 +221,9 @@ module sequencer (
             if (state_next != state) begin
                 timer         <= 5'd0;
                 late_count    <= 5'd0;
+                fll_cycles    <= 9'd0;
                 escape_seen   <= 1'b0;
-                before_valid  <= 1'b0;
+                halves        <= 2'd0;
                 pending       <= 1'b0;
                 shifts        <= 4'd0;
                 shifted_early <= 1'b0;
@@ -187,14 +231,20 @@ module sequencer (
                 shorten       <= 1'b0;
                 lengthen      <= 1'b0;
             end else if (state == FLL) begin
-                // Compare each window's late count with the one before
+                if (!settled)
+                    fll_cycles <= fll_cycles + 9'd1;
+
+                // Keep the late counts and escapes of the last three halves
                 if (window_end) begin
                     timer         <= 5'd0;
                     late_count    <= 5'd0;
                     escape_seen   <= 1'b0;
-                    late_before   <= late_total;
-                    escape_before <= escape_seen || escape;
-                    before_valid  <= 1'b1;
+                    late_half1    <= late_total;
+                    late_half2    <= late_half1;
+                    late_half3    <= late_half2;
+                    escape_halves <= {escape_halves[1:0], escape_seen || escape};
+                    if (halves != 2'd3)
+                        halves <= halves + 2'd1;
                 end else begin
                     timer       <= timer + 5'd1;
                     late_count  <= late_total;
@@ -204,8 +254,10 @@ module sequencer (
                 if (pending) begin
                     // Hold the shift until a ratio in range has carried it
                     // The divider has no ratio below 10 or above 20, so a
-                    // shift that never fits is dropped after 16 cycles.
-                    if (adjust_taken || timer == 5'(WINDOW_CYCLES - 1)) begin
+                    // shift that does not fit within 16 cycles is dropped and
+                    // centring ends, because the next window would ask for it
+                    // again (N = 10 + 2^-12 carries once in 4096 cycles).
+                    if (adjust_taken || timer == 5'(CENTRE_CYCLES - 1)) begin
                         pending  <= 1'b0;
                         shorten  <= 1'b0;
                         lengthen <= 1'b0;
