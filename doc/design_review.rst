@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - On N = 19.1875 the residue is always a multiple of T/16, the regressor is constant, and a comparator offset walks G to a rail while the loop is locked.
      - serious
      - Update G only when ``f`` is not zero and ``|(1 - f) - 1/2| > 1/8``, otherwise hold it.
-     - Not yet built (``dtc_lms``).
+     - ``rtl/dtc_lms.sv`` holds G unless the fine residue lies outside 768 to 1280. The logic bench's case of a three-sigma comparator offset on N = 19.1875 for 10,000 cycles holds G at 14 (``benches/logic_bench.py`` on commit 64bf350, RTL around the model), and ``tests/rtl/dtc_lms_tb.sv``.
    * - R3
      - A crossover of 8 MHz with the zero at a quarter of it gives 2.1 to 2.2 dB of peaking at ff, because R*C1 falls to 0.64 of nominal while the bias holds gm*R.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - A 5-bit bank cannot cover the ss to ff speed spread with a top band step below 7 %, and a rounded count can end the band search one band off with no way out.
      - serious
      - A 6-bit bank with its top step at most 5.7 % at ss. The search compares 10 times the count with 32*N exactly, and ``vctrl_mon`` lets the sequencer step one band when Vctrl leaves its window.
-     - The ring bench (range and overlap rows at -40 and 125 C). The band search and sequencer are not yet built.
+     - The ring bench (range and overlap rows at -40 and 125 C), ``tests/rtl/band_search_tb.sv``, and the logic bench's case of a search that ends one band off, in which the sequencer steps one band (``benches/logic_bench.py`` on commit 64bf350). That case still locks late, at 7.92 us, because the helper loop rings after the band step (``pll:spec:logic_bench`` in ``signoff/pending``).
    * - R6
      - A 5-bit duty code at 0.4 % a step spans only +-6.2 %.
      - serious
@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - The FLL hands over after 16 cycles without a pump pulse, which passes a frequency error up to 1.5 %. At 0.5 % the saturated sampling pump (0.18 uA on average) moves the ring by only 0.06 % through R and 0.2 %/us through C1, so the divider edge drifts out of the escape window and the sequence repeats.
      - serious
      - Bypass the dead zone while acquiring, so that the PFD loop settles the frequency, and hand over only when the measured divider drift is inside the sampling loop's lock-in range (about 0.05 %).
-     - Not yet built (sequencer). The transistor lock run starts from preset codes and does not exercise the hand-over.
+     - ``rtl/sequencer.sv`` compares late-sign counts of two 32-cycle windows, which holds the drift below 0.049 % at N = 10. The logic bench's case of a hand-over offered at 0.5 % drift is refused until the drift is inside the range, and every cold start hands over inside 0.05 % (``benches/logic_bench.py`` on commit 64bf350, RTL around the model). The transistor lock run still starts from preset codes and does not exercise the hand-over.
    * - R11
      - At ff (escape window 0.7 ns) on N = 10 + 2^-12 (T = 0.4 ns) the divider edge starts 0.4 ns early after the hand-over and wanders a further period with the residue, so every cycle past r = 0.75 is an escape and a locked loop relocks.
      - serious
      - At the hand-over, shift the divider by whole VCO periods to centre its edge, and size the escape window for a full VCO period of wander plus the PFD-to-sampler skew.
-     - Partly built. The co-simulated logic releases the divider only after a ratio has been launched and lengthens the counts after the first by a skew of whole VCO periods, which the loop bench measures in its first alignment run, and the loop bench counts escapes over its lock window (note on centring the divider). The sequencer, ``lock_detect`` and a long model run at N = 10 + 2^-12 are not yet built.
+     - Partly built. The co-simulated logic releases the divider only after a ratio has been launched and lengthens the counts after the first by a skew of whole VCO periods, which the loop bench measures in its first alignment run, and the loop bench counts escapes over its lock window (note on centring the divider). The sequencer centres the edge at the hand-over from the PFD's sign, and the logic bench's long run at N = 10 + 2^-12 with a 0.7 ns escape window shows no escape and no loss of lock in 5000 cycles (``benches/logic_bench.py`` on commit 64bf350, RTL around the model). The escape window itself is not resized (``cell:escape_window``).
    * - R12
      - A channel written without a reset can freeze ``r[10:0]`` at a value such as 0x200, so ``x`` stays at 3/4, both hold conditions pass, and a comparator offset walks G to a rail. From reset, F = 1 keeps ``x`` on one side for 768 cycles.
      - serious
      - Update G only from pairs of cycles on opposite sides of 1/2 that lie within a few reference cycles of each other.
-     - Not yet built (``dtc_lms``). Its bench must include a channel change without reset and F = 1.
+     - ``rtl/dtc_lms.sv`` updates G only from pairs of opposite-side cycles at most 4 apart and in the same chop state. The logic bench's cases of a channel change without reset and of F = 1 from reset hold G (``benches/logic_bench.py`` on commit 64bf350, RTL around the model).
    * - R13
      - A 6-bit duty code at 0.4 % a step at ss spans +-12.6 % there, but the capacitor spread and faster drivers shrink it to about +-6.7 % at ff, so a 40 % input ends near 47 %.
      - serious
@@ -113,7 +113,7 @@ The first transistor loop was reviewed against the specification and the plan, w
      - The pump's null moved by 112 mV rms with mismatch, and the comparator's offset fixed the sign against vmid, so the gain calibration was blind.
      - serious
      - The pump's mirrors and sources run on degeneration out of weak inversion, its 16-fin input pair is swapped after every pulse so that the loop averages its offset away, its outputs park at the middle of the vctrl window, and the comparator compares the new sample with vhold before the hold, chopped from the logic.
-     - The pump bench's ``pump_null``, ``pump_gm`` and ``sign_offset`` rows over eight seeds at every corner, figures in the README.
+     - The pump bench's ``pump_null``, ``pump_gm`` and ``sign_offset`` rows over eight seeds at every corner, figures in the README. ``rtl/dtc_lms.sv`` pairs cycles of the same chop state, so the offset cancels in each pair, and the logic bench's calibration on N = 19.1875 + 2^-12 trims G from 14 to 17 against the model's balance of 16 (``benches/logic_bench.py`` on commit 836fc6f).
    * - R19
      - The whole-loop run took 5408 CPU-seconds at tt, most of CI's time, with no other corner run.
      - serious
