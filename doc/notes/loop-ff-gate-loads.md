@@ -5,9 +5,9 @@
 The mux's odd-phase dummies (cells/phase_mux.sp) and the interpolator's y gate loads (cells/pi.sp) are MOS capacitors with drain, source and bulk on one rail. At ff (-40 C, 0.735 V) the runs that stop with trap at 3 ps mostly name the inner node of one of them:
 
 - The loop bench's second alignment run stopped at 7.585 ns after six singular-matrix warnings on `n.xpll.xmux.npodd7#di` (`signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, and the `.ci/run` on commit 45b6ff8).
-- In the `.ci/run` on commit 45b6ff8 the 5.0 GHz tap sweep of the pidtc bench stopped at 3 ps with every one of the eight ff seeds, between 0.096 and 3.12 ns. Seven of them named the inner node of a gate load (the stage-1, stage-2 or stage-3 y load, or `xmux.npodd3`), and seed 1 named the ramp of the stage-2 end-y cell. All eight then ran through with trap at 2 ps in 176 to 230 CPU-seconds.
+- In the `.ci/run` on commit 45b6ff8 the 5.0 GHz tap sweep of the pidtc bench stopped at 3 ps with every one of the eight ff seeds, between 0.096 and 3.12 ns. Seven of them named the inner node of a gate load (the stage-1, stage-2 or stage-3 y load, or `xmux.npodd3`), and seed 1 named the ramp of the stage-2 end-y cell. All eight then ran through with trap at 2 ps, in 176 to 230 CPU-seconds for the sweep with its stopped attempt.
 
-Each stop has the same course. The run takes full 3 ps steps up to the stop, and after the first singular solve it accepts no further time point, while the step falls to 3.75e-24 s. The trouble node that ngspice then reports is the first free node of the deck (`ref` in the loop deck, `vctrl` in the tap sweep) whatever the circuit does there, so it marks the failed solve rather than a node.
+Each stop has the same course. The last steps before the stop are full 3 ps steps, and after the first singular solve it accepts no further time point, while the step falls to 3.75e-24 s. The trouble node that ngspice then reports is the first free node of the deck (`ref` in the loop deck, `vctrl` in the tap sweep) whatever the circuit does there, so it marks the failed solve rather than a node.
 
 ## Cause
 
