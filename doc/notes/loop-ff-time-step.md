@@ -20,3 +20,7 @@ This is the cold-start trap of the note on the MMD and PFD operating point. At -
 ## Result
 
 Open. With gear at 2 ps the lock run alone (10 ns of hold and 36 reference cycles) would take about 62 CPU-minutes, and the fit and alignment about 25 more, three times the 30-minute budget of a corner and more than the bench's time-out. The two runs that the specification allows do not save enough, because the settling run keeps the bias, sampler and pump on transistors, which need the same step, and the ten-cycle run on transistors still needs its alignment. lock_every_corner, ref_spur, escapes and model_agreement stay listed at ff, and the loop bench at ff is left as it runs at the other corners. In the `.ci/run` on commit 36540f7 the model's fit at ff completed (its detector and helper decks found no operating point and ran again from rest), and the first alignment run stopped with a time step too small at 9.8 ns, after singular-matrix warnings on an internal node of an interpolator device.
+
+## Later runs
+
+With the pipelined interpolator and every stack node held, the align1 deck at ff (`signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, schematic) stops with trap at 3 ps at 7.585 ns and runs through its 16 ns with trap at 2.5 or 2 ps. The stops at 3 ps are named on the gate loads of the mux and the interpolator, which are not their cause (note on the stops at ff named on the gate loads).
