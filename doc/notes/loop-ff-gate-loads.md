@@ -25,6 +25,8 @@ Part of the trouble lies in the kit's gate-current branch at -40 C, as in the no
 
 The gate loads stay as they are. The loop bench at ff needs a largest step of 2 ps, or 2.5 ps at the least, as the pidtc bench's tap sweeps already take after a stop at 3 ps. The deck at tt, ss and ss_wire2x keeps its 3 ps, at which it runs through there.
 
+With trap at 2 ps the lock run at ff also runs through its 138 ns, without a warning, in 2803 CPU-seconds (about 20 a simulated nanosecond). It was built by hand from the align1 run at 2 ps, with the bench's own trim of the preset (-374 ppm to 0.37345 V) and of the reference (to 880.9 ps), from K' and the null as the bench's log prints them (0.700 /V, -4.41 ps), and with vmid and vhold started where align1 started them rather than where it ended. Read by the bench's own report, it gives a phase error of 4.95 ps, a reference spur of -65.4 dBc, no escape, a final sampled error of 5.59 ps and a drift of 0.235 ps a cycle (not settled), near the figures at tt. With the fit and the two alignment runs the bench at ff would take about 15 + 12 + 47 CPU-minutes at 2 ps, inside its 90 minutes.
+
 ## Runs
 
 Every run is a hand run of a deck that the benches wrote, on the schematic. The loop deck is the align1 deck of `signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, whose cells and deck text are those of commit d2636db. The tap decks are the 5.0 GHz sweeps of the `.ci/run` on commit 45b6ff8, with trap at 3 ps and the 1 TOhm shunt of the bench's first attempt. A held gate load is the same device with its drain on a node held at the rail by an always-on device of one sixteenth of its fins in the mux (2 fins for 32) and a quarter in the interpolator (48, 12 and 3 fins), with a wire capacitance on that node. The hold devices of the tap decks carry no threshold draw.
