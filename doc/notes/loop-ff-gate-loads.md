@@ -4,7 +4,7 @@
 
 The mux's odd-phase dummies (cells/phase_mux.sp) and the interpolator's y gate loads (cells/pi.sp) are MOS capacitors with drain, source and bulk on one rail. At ff (-40 C, 0.735 V) the runs that stop with trap at 3 ps mostly name the inner node of one of them:
 
-- The loop bench's second alignment run stopped at 7.585 ns after six singular-matrix warnings on `n.xpll.xmux.npodd7#di` (`signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, and the `.ci/run` on commit 45b6ff8).
+- The loop bench's second alignment run stopped at 7.585 ns after six singular-matrix warnings on `n.xpll.xmux.npodd7#di`, from the same deck in the `.ci/run` on commit 45b6ff8 and in `signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0.
 - In the `.ci/run` on commit 45b6ff8 the 5.0 GHz tap sweep of the pidtc bench stopped at 3 ps with every one of the eight ff seeds, between 0.096 and 3.12 ns. Seven of them named the inner node of a gate load (the stage-1, stage-2 or stage-3 y load, or `xmux.npodd3`), and seed 1 named the ramp of the stage-2 end-y cell. All eight then ran through with trap at 2 ps, in 176 to 230 CPU-seconds for the sweep with its stopped attempt.
 
 Each stop has the same course. The last steps before the stop are full 3 ps steps, and after the first singular solve it accepts no further time point, while the step falls to 3.75e-24 s. The trouble node that ngspice then reports is the first free node of the deck (`ref` in the loop deck, `vctrl` in the tap sweep) whatever the circuit does there, so it marks the failed solve rather than a node.
@@ -19,7 +19,7 @@ The gate loads are not the cause. Built as the input devices of a deselected gat
 
 The stops follow the integration, as the notes on the whole loop at ff and on the pidtc bench's CPU time found. With trap at 2.5 or 2 ps the loop's align1 deck runs through its 16 ns, while gear at 3 ps still stops (tap sweep, seed 8, 0.914 ns, stage-2 y load). The first failure is a singular solve, not a slow Newton iteration, because 100 iterations a time point in place of 10 give the same stops (seeds 4 and 8).
 
-Part of the trouble lies in the kit's gate-current branch at -40 C, as in the note on the MMD and PFD operating point. With `igcmod = 0` in copies of every card the first stops go away, but the decks still stop later (loop align1 at 9.045 ns, tap sweep seed 8 at 8.90 ns), and with `gidlmod = 0` as well the tap sweep stops at 8.60 ns. These copies are diagnosis only. The stops therefore come from the 3 ps step on a circuit whose nodes are driven beyond the rails by design (the band plates of the ring and the interpolator up to 0.28 V above vdd, the stack nodes of the stage-1 cells down to -0.15 V below ground), and no single cell can be mended for them.
+Part of the trouble lies in the kit's gate-current branch at -40 C, as in the note on the MMD and PFD operating point. With `igcmod = 0` in copies of every card the first stops go away, but the decks still stop later (loop align1 at 9.045 ns, tap sweep seed 8 at 8.90 ns), and with `gidlmod = 0` as well the tap sweep stops at 8.60 ns. These copies are diagnosis only. The stops thus belong to the 3 ps step at -40 C on a circuit whose nodes are driven beyond the rails by design (the band plates of the ring and the interpolator up to 0.28 V above vdd, the stack nodes of the stage-1 cells down to 0.15 V below ground), and no single cell can be mended for them.
 
 ## Remedy
 
@@ -29,7 +29,7 @@ With trap at 2 ps the lock run at ff also runs through its 138 ns, without a war
 
 ## Runs
 
-Every run is a hand run of a deck that the benches wrote, on the schematic. The loop deck is the align1 deck of `signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, whose cells and deck text are those of commit d2636db. The tap decks are the 5.0 GHz sweeps of the `.ci/run` on commit 45b6ff8, with trap at 3 ps and the 1 TOhm shunt of the bench's first attempt. A held gate load is the same device with its drain on a node held at the rail by an always-on device of one sixteenth of its fins in the mux (2 fins for 32) and a quarter in the interpolator (48, 12 and 3 fins), with a wire capacitance on that node. The hold devices of the tap decks carry no threshold draw.
+Every run is a hand run of a deck that the benches wrote, on the schematic. The loop deck is the align1 deck of `signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, the same to the letter as that of the `.ci/run` on commit 45b6ff8, and its cells and deck text are those of commit d2636db. The tap decks are the 5.0 GHz sweeps of the `.ci/run` on commit 45b6ff8, with trap at 3 ps and the 1 TOhm shunt of the bench's first attempt. A held gate load is the same device with its drain on a node held at the rail by an always-on device of one sixteenth of its fins in the mux (2 fins for 32) and a quarter in the interpolator (48, 12 and 3 fins), with a wire capacitance on that node. The hold devices of the tap decks carry no threshold draw.
 
 | Deck | Change | Reached | CPU-seconds | Warnings before the stop |
 |---|---|---|---|---|
@@ -38,6 +38,7 @@ Every run is a hand run of a deck that the benches wrote, on the schematic. The 
 | loop align1 | `igcmod = 0` | 9.045 ns | 160 | none |
 | loop align1 | trap at 2.5 ps | 16 ns, through | 293 | none |
 | loop align1 | trap at 2 ps | 16 ns, through | 363 | none |
+| loop lock, built from align1 at 2 ps | trap at 2 ps | 138 ns, through | 2803 | none |
 | taps, seed 8 | none | 0.096 ns | 1.5 | stage-2 y load |
 | taps, seed 8 | held gate loads | 2.92 ns | 34 | none |
 | taps, seed 8 | `igcmod = 0` | 8.90 ns | 73 | none |
