@@ -140,7 +140,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious
      - Every stack node has a DC path in every state: deselected mux gates hold their inner nodes through 1-fin devices on their own enable, the PFD's flip-flops and the code drivers are cells of the project's own, the divider, helper pump, monitor and sample timing hold their static stack nodes, and every switched-out plate is held through a resistor (note on the loop's floating stack nodes). The shunt retry is gone, and the loop runs at 3 ps, because the deck stopped at 4 ps within its first 0.3 ns with any of the clocked cells.
-     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). In the sign-off run named in the README the lock runs at tt, ss and ss_wire2x ran their 138 ns at 3 ps without a stop, and ``lock_typical`` (4.70 ps) and ``power`` (4.20 mW) are met at tt. At ff the second alignment run stops on its time step after singular-matrix warnings on the inner drain node of an odd-phase dummy in the mux (``cell:gate_load_dummies``).
+     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). In the sign-off run named in the README the lock runs at tt, ss and ss_wire2x ran their 138 ns at 3 ps without a stop, and ``lock_typical`` (4.70 ps) and ``power`` (4.20 mW) are met at tt. At ff the second alignment run stops on its time step after singular-matrix warnings on the inner drain node of an odd-phase dummy in the mux. Held on their own drain nodes, the dummies appear in no warning and the deck still stops, while at 2 ps it runs through, so the stop belongs to trap at 3 ps on the kit's cards at -40 C (``bench:loop_ff_step``, note on the stops at ff named on the gate loads).
    * - R22
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
