@@ -91,12 +91,43 @@ def test_bad_instances_fail():
 # Tap sweep timing
 
 def test_short_periods_hold_each_tap_longer():
-    assert pidtc.cycles_per_tap(1 / 5.0e9) == 2.5
-    assert pidtc.cycles_per_tap(1 / 3.5e9) == 2.5
+    assert pidtc.cycles_per_tap(1 / 5.0e9) == 2.25
+    assert pidtc.cycles_per_tap(1 / 3.5e9) == 2.25
     assert pidtc.cycles_per_tap(1 / 2.5e9) == 2
     # the window less one period must cover the latency at ss
     assert pidtc.cycles_per_tap(200e-12) * 200e-12 - 200e-12 >= 190e-12 + 50e-12
     assert pidtc.cycles_per_tap(400e-12) * 400e-12 - 400e-12 >= 340e-12 + 50e-12
+
+
+def test_a_quadrant_change_holds_until_the_fourth_edge():
+    for period, latency in ((200e-12, 190e-12), (400e-12, 340e-12)):
+        hold = pidtc.cycles_per_tap(period, quadrant_change=True)
+        print(f"period {period * 1e12:.0f} ps: {hold} cycles after a quadrant change")
+        # the last edge before the next change is at least three periods after the change
+        assert hold * period - period >= 2.5 * period
+        assert hold > pidtc.cycles_per_tap(period)
+
+
+def test_holds_follow_the_quadrant_of_the_tap_before():
+    period = 200e-12
+    holds = pidtc.tap_holds(period, np.arange(32))
+    longer = np.flatnonzero(holds > pidtc.cycles_per_tap(period))
+    print(f"longer holds at taps {list(longer)}, {holds.sum()} cycles in all")
+    assert list(longer) == [8, 16, 24]
+    # the sweep at 5.0 GHz takes no longer than the former even hold of 2.5 cycles
+    assert holds.sum() <= 32 * 2.5
+    # a jump back into an earlier quadrant counts as well, and the first tap never does
+    model = pidtc.tap_holds(period, [0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24])
+    assert list(np.flatnonzero(model > 2.25)) == [8, 9, 10]
+    assert list(np.flatnonzero(pidtc.tap_holds(period, [9, 2, 3]) > 2.25)) == [1]
+    with pytest.raises(ValueError):
+        pidtc.tap_holds(period, [])
+
+
+def test_schedule_adds_the_holds():
+    starts = pidtc._tap_schedule(200e-12, np.array([2.25, 4.5, 2.25]))
+    print(f"code changes at {starts * 1e9} ns")
+    assert starts == pytest.approx(pidtc.LEAD + np.array([0, 450, 1350, 1800]) * 1e-12, abs=1e-18)
 
 
 # Tap unwrapping
@@ -163,7 +194,8 @@ def test_model_taps_repeat_the_first_quadrant(monkeypatch):
     starts = 30e-12 + period / 4 * np.arange(4) + np.array([0, 1, -2, 2]) * 1e-12
     asked = {}
 
-    def sweep(settings, folder, band, vctrl, period_guess, name, taps, loop_like):
+    def sweep(settings, folder, band, vctrl, period_guess, name, cycles, taps, loop_like):
+        asked["cycles"] = cycles
         asked["taps"] = list(taps)
         asked["band"] = band
         asked["loop_like"] = loop_like
@@ -175,6 +207,7 @@ def test_model_taps_repeat_the_first_quadrant(monkeypatch):
     print(f"taps asked {asked['taps']}")
     assert asked["taps"] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24]
     assert asked["band"] == 53 and asked["loop_like"]
+    assert asked["cycles"] == 2.5
     assert measured_period == period
     expected = (starts[:, None] + np.append(0, np.cumsum(steps[:7]))).ravel()
     assert delays == pytest.approx(expected, abs=1e-16)

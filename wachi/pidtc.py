@@ -552,41 +552,57 @@ def find_setting(settings, folder, targets, seed=None, vt_sigma=0.0, log=print):
 
 # Tap sweep
 
-def _tap_schedule(period, cycles):
-    """Code change times and the window of every tap."""
-    window = cycles * period
-    return LEAD + window * np.arange(TAPS + 1)
+def _tap_schedule(period, holds):
+    """Code change times, from the cycles each tap holds."""
+    return LEAD + period * np.concatenate([[0.0], np.cumsum(holds)])
 
 
-def cycles_per_tap(period):
-    """Cycles each tap holds, so that the measured edge entered the mux after the code changed.
+def cycles_per_tap(period, quadrant_change=False):
+    """Cycles a tap holds, so that the measured edge passed a settled mux and interpolator.
 
     The measured edge is the last before the next code change, so it
     entered the mux at least the window less one period less the latency
     after the change. The latency from the mux input to the output reaches
     about 190 ps at ss and 5.0 GHz, and about 340 ps at ss and 2.5 GHz,
-    where the loads are larger. Half a cycle more than two leaves at least
-    50 ps at the short periods.
+    where the loads are larger. A quarter of a cycle more than two leaves
+    at least 50 ps at the short periods, and the edge then lands within
+    0.15 ps of the tap's settled delay.
+
+    A quadrant change moves both mux outputs by a quarter period. At
+    ss_wire2x the first two output edges after it miss by up to 50 ps at
+    5.0 GHz, the third by up to 0.6 ps, and at 2.5 GHz the second by up to
+    1.4 ps, so such a tap holds until its fourth edge.
     """
-    return 2.5 if period < PIPELINE else 2
+    if quadrant_change:
+        return 4.5 if period < PIPELINE else 3.5
+    return 2.25 if period < PIPELINE else 2
+
+
+def tap_holds(period, taps):
+    """Cycles each tap of a sweep holds, longer where its quadrant differs from the tap before."""
+    quadrants = np.asarray(taps) // QUADRANT
+    if quadrants.size == 0:
+        raise ValueError("a tap sweep needs at least one tap")
+    changed = np.append(False, np.diff(quadrants) != 0)
+    return np.array([cycles_per_tap(period, change) for change in changed])
 
 
 def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0.0,
               name="taps", cycles=None, count=TAPS, taps=None, max_step=None, loop_like=False):
     """Delay from the ring to the interpolator output for every tap, and the ring's period.
 
-    Each tap holds for two or two and a half cycles, and its delay is taken from
-    the last rising crossing at the output before the next code change to the
-    rising crossing of p1 before it. Every phase drives the inputs of the same
+    Each tap holds as cycles_per_tap gives, or for cycles where that is
+    given, and its delay is taken from the last rising crossing at the output
+    before the next code change to the rising crossing of p1 before it. Every phase drives the inputs of the same
     two mux gates or their dummy, so p1 keeps its timing whichever quadrant the mux picks.
     """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]
     flattener = Flattener(text, seed, vt_sigma)
-    cycles = cycles or cycles_per_tap(period_guess)
     taps = np.arange(count) if taps is None else np.asarray(taps)
     count = taps.size
-    starts = _tap_schedule(period_guess, cycles)[:count + 1]
+    holds = np.full(count, float(cycles)) if cycles else tap_holds(period_guess, taps)
+    starts = _tap_schedule(period_guess, holds)
     stop = float(starts[-1])
     lines = _head(settings, f"tap sweep near {1 / period_guess / 1e9:.2f} GHz")
     lines += _ring_lines(flattener, sspd_ports, band, vctrl)
@@ -609,7 +625,7 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
     reference = measure.edge_times(wave["time"], wave["p1"], vdd / 2)
     output = measure.edge_times(wave["time"], wave["out"], vdd / 2)
     reference = reference[reference > LEAD / 2]
-    if reference.size < count * cycles:
+    if reference.size < holds.sum():
         raise spice.SimulationError(f"{name}: only {reference.size} ring edges")
     period = float(np.mean(np.diff(reference)))
     delays = np.empty(count)
@@ -617,7 +633,7 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
         inside = output[(output > starts[index]) & (output <= starts[index + 1])]
         # A code change at ss_wire2x can swallow the edge it lands on, so half a
         # cycle counts for no edge.
-        if inside.size < int(cycles) - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
+        if inside.size < int(holds[index]) - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
             raise spice.SimulationError(f"{name}: {inside.size} output edges while tap {tap} holds")
         before = reference[reference < inside[-1]]
         if before.size == 0:
@@ -714,8 +730,10 @@ def tap_delays(settings, folder, frequency_hz, setting=None, log=print):
         (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
     quadrant = np.arange(QUADRANT)
     taps = np.concatenate([quadrant, QUADRANT * np.arange(1, TAPS // QUADRANT)])
+    # The model's deck keeps the even hold that its tables were fitted with.
+    even_hold = 2.5 if 1 / frequency_hz < PIPELINE else 2
     measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz,
-                                 name="model_taps", taps=taps, loop_like=True)
+                                 name="model_taps", cycles=even_hold, taps=taps, loop_like=True)
     starts = np.concatenate([measured[:1], measured[QUADRANT:]])
     delays = (starts[:, None] + measured[:QUADRANT] - measured[0]).ravel()
     return unwrap_taps(delays, period), period
