@@ -591,10 +591,11 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
               name="taps", cycles=None, count=TAPS, taps=None, max_step=None, loop_like=False):
     """Delay from the ring to the interpolator output for every tap, and the ring's period.
 
-    Each tap holds as cycles_per_tap gives, or for cycles where that is
-    given, and its delay is taken from the last rising crossing at the output
-    before the next code change to the rising crossing of p1 before it. Every phase drives the inputs of the same
-    two mux gates or their dummy, so p1 keeps its timing whichever quadrant the mux picks.
+    Each tap holds as tap_holds gives, or for cycles where that is given,
+    and its delay is taken from the last rising crossing at the output
+    before the next code change to the rising crossing of p1 before it.
+    Every phase drives the inputs of the same two mux gates or their dummy,
+    so p1 keeps its timing whichever quadrant the mux picks.
     """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]

@@ -1,0 +1,60 @@
+# Tap sweep measured before the interpolator settled
+
+## Design
+
+The pidtc bench steps the codes through the 32 taps in order, and takes each tap's delay from the last rising output edge before the next code change. How long a tap holds depends on whether its quadrant differs from the tap before:
+
+| Tap | Cycles at 5.0 GHz | Cycles at 2.5 GHz | Last edge after the change, at least |
+|---|---|---|---|
+| first tap of a quadrant (8, 16 and 24) | 4.5 | 3.5 | three periods |
+| every other tap | 2.25 | 2 | one period and a quarter, or one period |
+
+The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) keeps that even hold, because its tables were fitted with it.
+
+## What was seen
+
+In the sign-off run on commit 45b6ff8 (`.ci/run`, schematic) inl missed 3 ps in 8 of 32 runs, with 5.67 ps at ss_wire2x and seed 6, and the same run with the bench's former plate levels gave 3.07 ps. The plates were suspected, because they settle behind their holds with a time constant of 4 ns and the first tap is measured 1.5 ns into the run.
+
+## Cause
+
+The plates settle within the first few nanoseconds and move the delays by less than 0.05 ps. What the sweep missed is the settling of the mux and the first stage after a quadrant change.
+
+The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6` on a copy of commit d2636db with the lead set to 20 ns (schematic, band 62, 4.935 GHz). The peak of each plate is taken over one period:
+
+| Plate (bit 5) | 0.5 ns | 3 ns | 6 ns | 19.5 ns |
+|---|---|---|---|---|
+| ring, stage a1 | 0.810 V | 0.792 V | 0.789 V | 0.789 V |
+| stage 1, end x | 0.855 V | 0.868 V | 0.870 V | 0.870 V |
+| stage 1, mid x | 0.791 V | 0.839 V | 0.856 V | 0.860 V |
+| stage 2, end x | 0.873 V | 0.853 V | 0.851 V | 0.852 V |
+| stage 3, end x | 0.793 V | 0.771 V | 0.771 V | 0.771 V |
+
+The ring's period reaches 201.7 ps by 1.4 ns and 202.5 ps by 4.6 ns. With the 1.5 ns lead, tap 0's delay stays within 0.05 ps of its value at 2.6 ns from 1.2 ns on, and no tap's delay drifts by more than 0.02 ps while the tap holds.
+
+A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6:
+
+| Change | Output edges after the change: time and error |
+|---|---|
+| quadrant, 5.0 GHz (taps 8, 16, 24) | 161 to 190 ps: -49 to -52 ps; 390 to 443 ps: -0.41 to -0.59 ps; 593 ps: -0.13 ps; 619 ps and later: within 0.03 ps |
+| quadrant, 2.5 GHz (taps 8, 16) | 431 and 539 ps: +1.02 and +1.38 ps; 830 and 938 ps: +0.19 and +0.35 ps; 1231 and 1339 ps: +0.05 and +0.12 ps |
+| other codes, 5.0 GHz | up to 154 ps: up to 22.7 ps; 210 ps and later: within 0.15 ps |
+
+A quadrant change moves both mux outputs by a quarter period, and the output takes about three periods at 5.0 GHz to settle. With 2.5 cycles a tap the measured edge of taps 8, 16 and 24 lands between about 300 and 500 ps after the change, so these three taps carried errors of 0.5 to 5 ps. Their size depends on where in the ring's cycle the change falls, which is why the start levels moved the result. The search decks start from the same levels, so with the former levels the search set vctrl to 0.299 V in place of 0.269 V, and the ring ran at 5.013 GHz in place of 4.938 GHz. Tap 8's last edge then came 326 ps after its change and was off by +1.6 ps. With the loop's rule it came 367 ps after the change, and was off by -5.2 ps. At 2.5 GHz the last edge of a quadrant's first tap was its second, 1 to 1.4 ps late.
+
+## Attempts
+
+| Attempt | Change | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct | ngspice CPU |
+|---|---|---|---|---|---|---|
+| before (sign-off run on 45b6ff8) | | 5.671 | 3.653 | 42.133 | 91.87 | 438 s |
+| 1 | interpolator plates started at vdd with their ramps at vdd/2, which is where a plate settles while its switch does not conduct | 5.726 | 3.644 | 42.133 | 91.59 | 323 s |
+| reference | lead of 20 ns, so that every plate has settled | 3.460 | 3.657 | 42.133 | 61.83 | 547 s |
+| reference | six cycles a tap at 5.0 GHz | 1.831 | 3.653 | 42.133 | 37.32 | 527 s |
+| 2 | the holds of the design above (commit 2a8dd1c) | 1.970 | 3.662 | 42.133 | 36.05 | 407 s |
+
+All rows are ss_wire2x with seed 6, schematic, from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6`. Attempt 1 and the reference rows ran on copies of commit d2636db with the change named. Attempt 1 left inl where it was, so the interpolator's plate levels do not set it. The long lead settled the plates but still missed, and only longer holds brought inl within 3 ps. Attempt 2 gives the quadrant's first tap the time the six-cycle reference gave every tap, and pays for it with a quarter cycle less on the other taps at 5.0 GHz.
+
+The CPU figures depend on the load of the machine, so the time points are a steadier measure. The 5.0 GHz sweep now takes 5952 points in place of 6046 and the 2.5 GHz sweep 9846 in place of 9246, which is 3.3 % more points over both sweeps and about 2 % more CPU a run.
+
+## Result
+
+RESULT_TABLE
