@@ -93,18 +93,18 @@ def test_bad_instances_fail():
 def test_short_periods_hold_each_tap_longer():
     assert pidtc.cycles_per_tap(1 / 5.0e9) == 2.25
     assert pidtc.cycles_per_tap(1 / 3.5e9) == 2.25
-    assert pidtc.cycles_per_tap(1 / 2.5e9) == 2
-    # the window less one period must cover the latency at ss
-    assert pidtc.cycles_per_tap(200e-12) * 200e-12 - 200e-12 >= 190e-12 + 50e-12
-    assert pidtc.cycles_per_tap(400e-12) * 400e-12 - 400e-12 >= 340e-12 + 50e-12
+    assert pidtc.cycles_per_tap(1 / 2.5e9) == 1.75
+    # the window less one period must cover the interpolator's settling at ss_wire2x
+    for period in (200e-12, 400e-12):
+        assert pidtc.cycles_per_tap(period) * period - period >= 250e-12 - 1e-15
 
 
 def test_a_quadrant_change_holds_until_the_fourth_edge():
-    for period, latency in ((200e-12, 190e-12), (400e-12, 340e-12)):
+    for period in (200e-12, 400e-12):
         hold = pidtc.cycles_per_tap(period, quadrant_change=True)
         print(f"period {period * 1e12:.0f} ps: {hold} cycles after a quadrant change")
-        # the last edge before the next change is at least three periods after the change
-        assert hold * period - period >= 2.5 * period
+        # the last edge before the next change comes at least two and a half periods after the change
+        assert hold * period - period >= 2.5 * period - 1e-15
         assert hold > pidtc.cycles_per_tap(period)
 
 
@@ -114,8 +114,9 @@ def test_holds_follow_the_quadrant_of_the_tap_before():
     longer = np.flatnonzero(holds > pidtc.cycles_per_tap(period))
     print(f"longer holds at taps {list(longer)}, {holds.sum()} cycles in all")
     assert list(longer) == [8, 16, 24]
-    # the sweep at 5.0 GHz takes no longer than the former even hold of 2.5 cycles
+    # neither sweep takes longer than with the former even holds
     assert holds.sum() <= 32 * 2.5
+    assert pidtc.tap_holds(2 * period, np.arange(32)).sum() <= 32 * 2
     # a jump back into an earlier quadrant counts as well, and the first tap never does
     model = pidtc.tap_holds(period, [0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24])
     assert list(np.flatnonzero(model > 2.25)) == [8, 9, 10]

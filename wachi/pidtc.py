@@ -560,22 +560,22 @@ def _tap_schedule(period, holds):
 def cycles_per_tap(period, quadrant_change=False):
     """Cycles a tap holds, so that the measured edge passed a settled mux and interpolator.
 
-    The measured edge is the last before the next code change, so it
-    entered the mux at least the window less one period less the latency
-    after the change. The latency from the mux input to the output reaches
-    about 190 ps at ss and 5.0 GHz, and about 340 ps at ss and 2.5 GHz,
-    where the loads are larger. A quarter of a cycle more than two leaves
-    at least 50 ps at the short periods, and the edge then lands within
-    0.15 ps of the tap's settled delay.
+    The measured edge is the last before the next code change, so it comes
+    at least the window less one period after the change. Where only the
+    interpolator's code changes, an output edge 250 ps or more after the
+    change lands within 0.16 ps of the tap's settled delay at ss_wire2x,
+    at 2.5 GHz as at 5.0 GHz.
 
-    A quadrant change moves both mux outputs by a quarter period. At
-    ss_wire2x the first two output edges after it miss by up to 50 ps at
-    5.0 GHz, the third by up to 0.6 ps, and at 2.5 GHz the second by up to
-    1.4 ps, so such a tap holds until its fourth edge.
+    A quadrant change moves both mux outputs by a quarter period, and the
+    latency from the mux input to the output reaches about 190 ps at ss and
+    5.0 GHz and about 340 ps at 2.5 GHz. At ss_wire2x the first two output
+    edges after the change miss by up to 50 ps at 5.0 GHz, the third by up
+    to 0.6 ps, and at 2.5 GHz the second by up to 1.4 ps, so such a tap
+    holds until its fourth edge.
     """
     if quadrant_change:
         return 4.5 if period < PIPELINE else 3.5
-    return 2.25 if period < PIPELINE else 2
+    return 2.25 if period < PIPELINE else 1.75
 
 
 def tap_holds(period, taps):
@@ -634,7 +634,7 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
         inside = output[(output > starts[index]) & (output <= starts[index + 1])]
         # A code change at ss_wire2x can swallow the edge it lands on, so half a
         # cycle counts for no edge.
-        if inside.size < int(holds[index]) - 1 or inside[-1] < starts[index + 1] - 1.5 * period:
+        if inside.size < max(int(holds[index]) - 1, 1) or inside[-1] < starts[index + 1] - 1.5 * period:
             raise spice.SimulationError(f"{name}: {inside.size} output edges while tap {tap} holds")
         before = reference[reference < inside[-1]]
         if before.size == 0:
