@@ -563,8 +563,8 @@ def cycles_per_tap(period, quadrant_change=False):
     The measured edge is the last before the next code change, so it comes
     at least the window less one period after the change. Where only the
     interpolator's code changes, an output edge 250 ps or more after the
-    change lands within 0.16 ps of the tap's settled delay at ss_wire2x,
-    at 2.5 GHz as at 5.0 GHz.
+    change lands within about 0.2 ps of the tap's settled delay at
+    ss_wire2x, at 2.5 GHz as at 5.0 GHz.
 
     A quadrant change moves both mux outputs by a quarter period, and the
     latency from the mux input to the output reaches about 190 ps at ss and
