@@ -1,5 +1,7 @@
 """Interpolator and DTC bench helper tests"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -123,6 +125,75 @@ def test_holds_follow_the_quadrant_of_the_tap_before():
     assert list(np.flatnonzero(pidtc.tap_holds(period, [9, 2, 3]) > 2.25)) == [1]
     with pytest.raises(ValueError):
         pidtc.tap_holds(period, [])
+
+
+def synthetic_taps(monkeypatch, period, settled, quadrant_error):
+    """Stand-in for the tap deck, from the codes it applies.
+
+    The code in force 100 ps after a ring edge sets the output edge, which
+    follows at the tap's settled delay, less quadrant_error where that time
+    is within 400 ps of a quadrant change.
+    """
+    ports = ("quad1", "quad0", "code2", "code1", "code0")
+
+    def run_sweep(lines, step, stop, name, saved, folder, loop_like, finer=()):
+        levels = {}
+        for line in lines:
+            found = re.match(r"V(\w+) \S+ 0 pwl\((.*)\)", line)
+            if found and found.group(1) in ports:
+                levels[found.group(1)] = np.array(found.group(2).split(), dtype=float).reshape(-1, 2)
+        grid = np.arange(0.0, stop + period, 1e-12)
+        bits = [np.interp(grid, levels[port][:, 0], levels[port][:, 1]) > 0.35 for port in ports]
+        taps = sum(weight * bit for weight, bit in zip((16, 8, 4, 2, 1), bits))
+        changes = grid[1:][np.diff(taps // 8) != 0]
+        ring = 10e-12 + period * np.arange(int(stop / period) + 1)
+        output = []
+        for edge in ring:
+            entry = edge + 100e-12
+            delay = settled[taps[min(int(round(entry / 1e-12)), taps.size - 1)]]
+            earlier = changes[changes <= entry]
+            if earlier.size and entry - earlier[-1] < 400e-12:
+                delay -= quadrant_error
+            output.append(edge + delay)
+
+        def square(rises):
+            wave = np.zeros_like(grid)
+            for rise in rises:
+                wave += np.clip((grid - rise) / 10e-12 + 0.5, 0, 1) - np.clip((grid - rise - period / 2) / 10e-12 + 0.5, 0, 1)
+            return 0.7 * np.clip(wave, 0, 1)
+
+        np.savetxt(folder / f"{name}.txt", np.column_stack([grid, square(ring), square(output)]))
+        return "ok"
+
+    monkeypatch.setattr(pidtc, "_context", lambda settings: ("", []))
+    monkeypatch.setattr(pidtc, "Flattener", lambda *args: None)
+    monkeypatch.setattr(pidtc, "_ring_lines", lambda *args: [])
+    monkeypatch.setattr(pidtc, "_ring_ic", lambda *args: "")
+    monkeypatch.setattr(pidtc, "_run_sweep", run_sweep)
+
+
+def test_sweep_reads_each_tap_after_its_quadrant_settles(monkeypatch, tmp_path):
+    period = 200e-12
+    settled = 150e-12 + period / 32 * np.arange(32)
+    synthetic_taps(monkeypatch, period, settled, 5e-12)
+    settings = {"vdd": 0.7, "netlist": "", "header": ""}
+    delays, measured = pidtc.tap_sweep(settings, tmp_path, 60, 0.35, period)
+    print(f"period {measured * 1e12:.2f} ps, worst error {np.max(np.abs(delays - settled)) * 1e12:.3f} ps")
+    assert measured == pytest.approx(period, rel=1e-4)
+    assert delays == pytest.approx(settled, abs=0.05e-12)
+    # held evenly for 2.5 cycles, the first tap of a quadrant still carries the change
+    delays, _ = pidtc.tap_sweep(settings, tmp_path, 60, 0.35, period, cycles=2.5)
+    early = np.flatnonzero(np.abs(delays - settled) > 1e-12)
+    print(f"even hold: taps {list(early)} off")
+    assert 8 in early and delays[8] == pytest.approx(settled[8] - 5e-12, abs=0.05e-12)
+
+
+def test_sweep_without_output_edges_fails(monkeypatch, tmp_path):
+    period = 200e-12
+    synthetic_taps(monkeypatch, period, np.full(32, 150e-12), 0.0)
+    monkeypatch.setattr(pidtc.measure, "edge_times", lambda time, volts, level: np.array([]))
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc.tap_sweep({"vdd": 0.7, "netlist": "", "header": ""}, tmp_path, 60, 0.35, period)
 
 
 def test_schedule_adds_the_holds():

@@ -4,10 +4,10 @@
 
 The pidtc bench steps the codes through the 32 taps in order, and takes each tap's delay from the last rising output edge before the next code change. How long a tap holds depends on whether its quadrant differs from the tap before:
 
-| Tap | Cycles at 5.0 GHz | Cycles at 2.5 GHz | Last edge after the change, at least |
+| Tap | Cycles at 5.0 GHz | Cycles at 2.5 GHz | Measured edge after the change, at least |
 |---|---|---|---|
-| first tap of a quadrant (8, 16 and 24) | 4.5 | 3.5 | three periods |
-| every other tap | 2.25 | 2 | one period and a quarter, or one period |
+| first tap of a quadrant (8, 16 and 24) | 4.5 | 3.5 | 700 ps at 5.0 GHz, 1000 ps at 2.5 GHz |
+| every other tap | 2.25 | 1.75 | 250 ps at 5.0 GHz, 300 ps at 2.5 GHz |
 
 The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) keeps that even hold, because its tables were fitted with it.
 
@@ -31,17 +31,20 @@ The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner s
 
 The ring's period reaches 201.7 ps by 1.4 ns and 202.5 ps by 4.6 ns. With the 1.5 ns lead, tap 0's delay stays within 0.05 ps of its value at 2.6 ns from 1.2 ns on, and no tap's delay drifts by more than 0.02 ps while the tap holds.
 
-A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6:
+A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6. The last row compares the first and last edges of every tap inside a quadrant in the runs of attempt 2 below (ss_wire2x, seeds 2, 3, 5, 6, 7 and 8).
 
 | Change | Output edges after the change: time and error |
 |---|---|
 | quadrant, 5.0 GHz (taps 8, 16, 24) | 161 to 190 ps: -49 to -52 ps; 390 to 443 ps: -0.41 to -0.59 ps; 593 ps: -0.13 ps; 619 ps and later: within 0.03 ps |
 | quadrant, 2.5 GHz (taps 8, 16) | 431 and 539 ps: +1.02 and +1.38 ps; 830 and 938 ps: +0.19 and +0.35 ps; 1231 and 1339 ps: +0.05 and +0.12 ps |
-| other codes, 5.0 GHz | up to 154 ps: up to 22.7 ps; 210 ps and later: within 0.15 ps |
+| code inside a quadrant, 5.0 GHz | up to 100 ps: up to 20.8 ps; 100 ps and later: within 0.26 ps |
+| code inside a quadrant, 2.5 GHz | up to 200 ps: up to 24 ps; 200 to 250 ps: within 0.73 ps; 250 ps and later: within 0.19 ps |
 
 A quadrant change moves both mux outputs by a quarter period, and the output takes about three periods at 5.0 GHz to settle. With 2.5 cycles a tap the measured edge of taps 8, 16 and 24 lands between about 300 and 500 ps after the change, so these three taps carried errors of 0.5 to 5 ps. Their size depends on where in the ring's cycle the change falls, which is why the start levels moved the result. The search decks start from the same levels, so with the former levels the search set vctrl to 0.299 V in place of 0.269 V, and the ring ran at 5.013 GHz in place of 4.938 GHz. Tap 8's last edge then came 326 ps after its change and was off by +1.6 ps. With the loop's rule it came 367 ps after the change, and was off by -5.2 ps. At 2.5 GHz the last edge of a quadrant's first tap was its second, 1 to 1.4 ps late.
 
 ## Attempts
+
+All rows are ss_wire2x with seed 6, schematic, from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6`. Attempt 1 and the two reference runs ran on copies of commit d2636db with the change named.
 
 | Attempt | Change | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct | ngspice CPU |
 |---|---|---|---|---|---|---|
@@ -49,12 +52,26 @@ A quadrant change moves both mux outputs by a quarter period, and the output tak
 | 1 | interpolator plates started at vdd with their ramps at vdd/2, which is where a plate settles while its switch does not conduct | 5.726 | 3.644 | 42.133 | 91.59 | 323 s |
 | reference | lead of 20 ns, so that every plate has settled | 3.460 | 3.657 | 42.133 | 61.83 | 547 s |
 | reference | six cycles a tap at 5.0 GHz | 1.831 | 3.653 | 42.133 | 37.32 | 527 s |
-| 2 | the holds of the design above (commit 2a8dd1c) | 1.970 | 3.662 | 42.133 | 36.05 | 407 s |
+| 2 | quadrant's first tap held 4.5 and 3.5 cycles, the other taps 2.25 and 2 (commit 2a8dd1c) | 1.970 | 3.662 | 42.133 | 36.05 | 407 s |
+| 3 | as attempt 2, with the other taps at 2.5 GHz held 1.75 cycles (commit 971d340) | A3_INL | A3_INL2 | A3_DTC | A3_STEP | A3_CPU |
 
-All rows are ss_wire2x with seed 6, schematic, from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6`. Attempt 1 and the reference rows ran on copies of commit d2636db with the change named. Attempt 1 left inl where it was, so the interpolator's plate levels do not set it. The long lead settled the plates but still missed, and only longer holds brought inl within 3 ps. Attempt 2 gives the quadrant's first tap the time the six-cycle reference gave every tap, and pays for it with a quarter cycle less on the other taps at 5.0 GHz.
+Attempt 1 left inl where it was, so the interpolator's plate levels do not set it. The long lead settled the plates but still missed, and only longer holds brought inl within 3 ps. Attempt 2 gives the quadrant's first tap the time that the six-cycle reference gave every tap. It pays at 5.0 GHz with a quarter cycle less on the other taps, but at 2.5 GHz it added 6.5 % to the sweep's time points (9846 in place of 9246), about 2 % of a run. Attempt 3 takes a quarter cycle off the other taps at 2.5 GHz as well, which the last row of the table above allows.
 
-The CPU figures depend on the load of the machine, so the time points are a steadier measure. The 5.0 GHz sweep now takes 5952 points in place of 6046 and the 2.5 GHz sweep 9846 in place of 9246, which is 3.3 % more points over both sweeps and about 2 % more CPU a run.
+The CPU figures depend on the load of the machine, which other runs shared, so the time points are the steadier measure:
+
+| Sweep | Time points before | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| 5.0 GHz | 6046 | 5952 | A3_P5 |
+| 2.5 GHz | 9246 | 9846 | A3_P25 |
 
 ## Result
 
+Every run is `signoff sim signoff/pll.toml pidtc --corner CORNER --at mc_seed=SEED`, schematic, at 125 C except tt (25 C) and ff (-40 C). "Before" is the sign-off run on commit 45b6ff8 (`.ci/run`), whose CPU was taken on another machine.
+
 RESULT_TABLE
+
+The eight runs that missed inl now meet it, and ss_wire2x is no longer the worst corner. At tt and ff inl moved by 0.15 ps, because the measured edges of the quadrant's first taps now come later after their changes and every other edge lands at another point of the 3 ps time grid.
+
+## What still misses
+
+pi_step still misses in every run but ff with seed 2. The worst step is now nearly always one of the four that cross a quadrant boundary (7 to 8, 15 to 16, 23 to 24 and 31 to 0). At 5.0 GHz these run from 3.2 to 8.6 ps against 6.33 ps, and at 2.5 GHz from 11.4 to 16.8 ps against 12.52 ps, 14 to 16.8 ps at ss_wire2x with seeds 3, 5 and 6. A quadrant boundary step is set by the ring's quadrature spacing and by the skew between the mux's a and b paths, where b leaves the mux after a at ss_wire2x (note on the pipelined interpolator's sizing). The change proposed there, the y input's load as scaled cells that track the corner and 32-fin mux gates, is the one that bears on it.
