@@ -135,7 +135,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
      - serious
      - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
-     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` is met in 24 of 32 runs, ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in two, so ``inl`` and ``pi_step`` stay open with their attempts. Of the six misses more than in the ``.ci/run`` on commit 5cf4ced, at least the worst comes from the bench's tap sweep starting before the band plates settle (``bench:pidtc_plate_settling``), and the power row is met at 4.20 mW.
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` is met in 24 of 32 runs, ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in two, so ``inl`` and ``pi_step`` stay open with their attempts. All eight misses came from the bench's tap sweep, which read the first tap of each quadrant before the mux had settled from the quadrant change. With the tap held longer there, the same eight runs meet ``inl`` at 1.78 to 2.58 ps (note on the tap sweep measured before the interpolator settled), and the power row is met at 4.20 mW.
    * - R21
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious

@@ -29,18 +29,18 @@ The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner s
 | stage 2, end x | 0.873 V | 0.853 V | 0.851 V | 0.852 V |
 | stage 3, end x | 0.793 V | 0.771 V | 0.771 V | 0.771 V |
 
-The ring's period reaches 201.7 ps by 1.4 ns and 202.5 ps by 4.6 ns. With the 1.5 ns lead, tap 0's delay stays within 0.05 ps of its value at 2.6 ns from 1.2 ns on, and no tap's delay drifts by more than 0.02 ps while the tap holds.
+The ring's period reaches 201.7 ps by 1.4 ns and 202.5 ps by 4.6 ns. With the 1.5 ns lead, tap 0's delay stays within 0.05 ps of its value at 2.6 ns from 1.2 ns on, and once a tap has settled its delay drifts by no more than 0.06 ps while it holds.
 
 A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6. The last row compares the first and last edges of every tap inside a quadrant in the runs of attempt 2 below (ss_wire2x, seeds 2, 3, 5, 6, 7 and 8).
 
 | Change | Output edges after the change: time and error |
 |---|---|
-| quadrant, 5.0 GHz (taps 8, 16, 24) | 161 to 190 ps: -49 to -52 ps; 390 to 443 ps: -0.41 to -0.59 ps; 593 ps: -0.13 ps; 619 ps and later: within 0.03 ps |
+| quadrant, 5.0 GHz (taps 8, 16, 24) | 139 to 190 ps: -49 to -52 ps; 390 to 443 ps: -0.41 to -0.59 ps; 593 ps: -0.13 ps; 619 ps and later: within 0.03 ps |
 | quadrant, 2.5 GHz (taps 8, 16) | 431 and 539 ps: +1.02 and +1.38 ps; 830 and 938 ps: +0.19 and +0.35 ps; 1231 and 1339 ps: +0.05 and +0.12 ps |
 | code inside a quadrant, 5.0 GHz | up to 100 ps: up to 20.8 ps; 100 ps and later: within 0.26 ps |
 | code inside a quadrant, 2.5 GHz | up to 200 ps: up to 24 ps; 200 to 250 ps: within 0.73 ps; 250 ps and later: within 0.19 ps |
 
-A quadrant change moves both mux outputs by a quarter period, and the output takes about three periods at 5.0 GHz to settle. With 2.5 cycles a tap the measured edge of taps 8, 16 and 24 lands between about 300 and 500 ps after the change, so these three taps carried errors of 0.5 to 5 ps. Their size depends on where in the ring's cycle the change falls, which is why the start levels moved the result. The search decks start from the same levels, so with the former levels the search set vctrl to 0.299 V in place of 0.269 V, and the ring ran at 5.013 GHz in place of 4.938 GHz. Tap 8's last edge then came 326 ps after its change and was off by +1.6 ps. With the loop's rule it came 367 ps after the change, and was off by -5.2 ps. At 2.5 GHz the last edge of a quadrant's first tap was its second, 1 to 1.4 ps late.
+A quadrant change moves both mux outputs by a quarter period, and the output takes about three periods at 5.0 GHz to settle. With 2.5 cycles a tap the measured edge of taps 8, 16 and 24 lands between about 300 and 500 ps after the change, so these three taps carried errors of 0.5 to 5 ps. Their size depends on where in the ring's cycle the change falls, which is why the start levels moved the result. The search decks start from the same levels, so with the former levels the search set vctrl to 0.299 V in place of 0.269 V, and the ring ran at 5.013 GHz in place of 4.938 GHz. Tap 8's last edge then came 326 ps after its change, and its delay sat 1.6 ps above the line through the taps. With the loop's rule it came 367 ps after the change, 5.2 ps below the line (the copy of 45b6ff8 with the former levels, and the sign-off run). At 2.5 GHz the last edge of a quadrant's first tap was its second, 1 to 1.4 ps late.
 
 ## Attempts
 
@@ -53,25 +53,54 @@ All rows are ss_wire2x with seed 6, schematic, from `signoff sim signoff/pll.tom
 | reference | lead of 20 ns, so that every plate has settled | 3.460 | 3.657 | 42.133 | 61.83 | 547 s |
 | reference | six cycles a tap at 5.0 GHz | 1.831 | 3.653 | 42.133 | 37.32 | 527 s |
 | 2 | quadrant's first tap held 4.5 and 3.5 cycles, the other taps 2.25 and 2 (commit 2a8dd1c) | 1.970 | 3.662 | 42.133 | 36.05 | 407 s |
-| 3 | as attempt 2, with the other taps at 2.5 GHz held 1.75 cycles (commit 971d340) | A3_INL | A3_INL2 | A3_DTC | A3_STEP | A3_CPU |
+| 3 | as attempt 2, with the other taps at 2.5 GHz held 1.75 cycles (commit 971d340) | 1.970 | 3.634 | 42.133 | 36.05 | 357 s |
 
-Attempt 1 left inl where it was, so the interpolator's plate levels do not set it. The long lead settled the plates but still missed, and only longer holds brought inl within 3 ps. Attempt 2 gives the quadrant's first tap the time that the six-cycle reference gave every tap. It pays at 5.0 GHz with a quarter cycle less on the other taps, but at 2.5 GHz it added 6.5 % to the sweep's time points (9846 in place of 9246), about 2 % of a run. Attempt 3 takes a quarter cycle off the other taps at 2.5 GHz as well, which the last row of the table above allows.
+Attempt 1 left inl where it was, so the interpolator's plate levels do not set it. The long lead settled the plates but still missed, and only longer holds brought inl within 3 ps. Attempt 2 gives the quadrant's first tap the time that the six-cycle reference gave every tap, and it met inl in all ten runs of the result below (at commit 2a8dd1c):
 
-The CPU figures depend on the load of the machine, which other runs shared, so the time points are the steadier measure:
+| Corner | Seed | inl_ps | inl_2g5_ps | dtc_range_ps | pi_step_pct | ngspice CPU |
+|---|---|---|---|---|---|---|
+| ss_wire2x | 2 | 2.271 | 2.620 | 44.335 | 49.58 | 409 s |
+| ss_wire2x | 3 | 2.580 | 3.269 | 48.411 | 42.98 | 414 s |
+| ss_wire2x | 5 | 2.476 | 3.161 | 45.935 | 30.05 | 385 s |
+| ss_wire2x | 6 | 1.970 | 3.662 | 42.133 | 36.05 | 407 s |
+| ss_wire2x | 7 | 2.284 | 2.498 | 43.078 | 55.16 | 344 s |
+| ss_wire2x | 8 | 1.777 | 2.790 | 43.928 | 38.00 | 363 s |
+| ss | 5 | 2.451 | 3.114 | 49.212 | 26.88 | 349 s |
+| ss | 6 | 2.436 | 3.453 | 45.135 | 40.44 | 343 s |
+| tt | 1 | 2.039 | 3.129 | 27.687 | 28.62 | 421 s |
+| ff | 2 | 1.256 | 2.278 | 15.738 | 14.42 | 499 s |
+
+It paid at 5.0 GHz with a quarter cycle less on the other taps, but the 2 cycles it kept at 2.5 GHz added 6.5 % to that sweep's time points. Attempt 3 takes a quarter cycle off the other taps at 2.5 GHz as well, which the last row of the settling table allows, and leaves the 5.0 GHz sweep and with it inl_ps as they were.
+
+The CPU figures depend on the load of the machine, which other runs shared, so the time points are the steadier measure. The counts before and in attempt 2 are those of ss_wire2x with seed 6 and of tt with seed 1, which agree within one point, and those of attempt 3 come from tt with seed 1:
 
 | Sweep | Time points before | Attempt 2 | Attempt 3 |
 |---|---|---|---|
-| 5.0 GHz | 6046 | 5952 | A3_P5 |
-| 2.5 GHz | 9246 | 9846 | A3_P25 |
+| 5.0 GHz | 6046 | 5952 | 5953 |
+| 2.5 GHz | 9246 | 9846 | 8889 |
+| both | 15292 | 15798 | 14842 |
+
+At ff the 5.0 GHz sweep stops with trap at 3 ps and runs at 2 ps, as before, in 8828 points in place of 8953.
 
 ## Result
 
-Every run is `signoff sim signoff/pll.toml pidtc --corner CORNER --at mc_seed=SEED`, schematic, at 125 C except tt (25 C) and ff (-40 C). "Before" is the sign-off run on commit 45b6ff8 (`.ci/run`), whose CPU was taken on another machine.
+The runs are `signoff sim signoff/pll.toml pidtc --corner CORNER --at mc_seed=SEED` on commit 971d340 (attempt 3), schematic, at 125 C except tt (25 C) and ff (-40 C). "Before" is the sign-off run on commit 45b6ff8 (`.ci/run`), and dtc_range_ps is the same in both, because the DTC sweep did not change. The CPU is that of the run on 971d340.
 
-RESULT_TABLE
+| Corner | Seed | inl_ps before | inl_ps | inl_2g5_ps before | inl_2g5_ps | dtc_range_ps | pi_step_pct before | pi_step_pct | ngspice CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_wire2x | 2 | 3.939 | 2.271 | 2.761 | 2.608 | 44.335 | 85.87 | 49.58 | 393 s |
+| ss_wire2x | 3 | 4.793 | 2.580 | 3.408 | 3.249 | 48.411 | 80.25 | 42.98 | 371 s |
+| ss_wire2x | 5 | 4.185 | 2.476 | 3.241 | 3.199 | 45.935 | 69.81 | 30.05 | 350 s |
+| ss_wire2x | 6 | 5.671 | 1.970 | 3.653 | 3.634 | 42.133 | 91.87 | 36.05 | 357 s |
+| ss_wire2x | 7 | 4.260 | 2.284 | 2.570 | 2.648 | 43.078 | 88.27 | 55.16 | 357 s |
+| ss_wire2x | 8 | 4.494 | 1.777 | 3.045 | 2.841 | 43.928 | 82.98 | 38.00 | 375 s |
+| ss | 5 | 3.017 | 2.451 | 3.125 | 3.214 | 49.212 | 52.15 | 26.88 | 343 s |
+| ss | 6 | 3.624 | 2.436 | 3.716 | 3.535 | 45.135 | 61.58 | 40.44 | 309 s |
+| tt | 1 | 1.893 | 2.039 | 3.247 | 3.131 | 27.687 | 30.35 | 28.62 | 325 s |
+| ff | 2 | 1.117 | 1.256 | 2.078 | 2.138 | 15.738 | 14.42 | 13.88 | 413 s |
 
-The eight runs that missed inl now meet it, and ss_wire2x is no longer the worst corner. At tt and ff inl moved by 0.15 ps, because the measured edges of the quadrant's first taps now come later after their changes and every other edge lands at another point of the 3 ps time grid.
+The eight runs that missed inl now meet it, the worst being 2.580 ps at ss_wire2x with seed 3. At tt and ff inl rose by 0.15 and 0.14 ps. The tap delays at 5.0 GHz moved there by up to 0.3 ps each without a pattern, because every edge now lands at another point of the integration's time grid (trap at 3 ps at tt, at 2 ps at ff). At tt and 2.5 GHz the first taps of quadrants 2 and 3 also moved by -0.5 and -0.8 ps, which is their own settling. The ten runs were not repeated on the later commits of this note, which change only comments, documents and tests.
 
 ## What still misses
 
-pi_step still misses in every run but ff with seed 2. The worst step is now nearly always one of the four that cross a quadrant boundary (7 to 8, 15 to 16, 23 to 24 and 31 to 0). At 5.0 GHz these run from 3.2 to 8.6 ps against 6.33 ps, and at 2.5 GHz from 11.4 to 16.8 ps against 12.52 ps, 14 to 16.8 ps at ss_wire2x with seeds 3, 5 and 6. A quadrant boundary step is set by the ring's quadrature spacing and by the skew between the mux's a and b paths, where b leaves the mux after a at ss_wire2x (note on the pipelined interpolator's sizing). The change proposed there, the y input's load as scaled cells that track the corner and 32-fin mux gates, is the one that bears on it.
+pi_step still misses in every run but ff with seed 2, and the 5.0 GHz sweep sets it in all of them. In seven runs the worst step is one of the four that cross a quadrant boundary (7 to 8, 15 to 16, 23 to 24 and 31 to 0), and in the two runs with seed 5 the steps 5 to 6 and 13 to 14, inside a quadrant, are as long or longer (27 to 31 % over T/32). At 5.0 GHz the boundary steps run from 2.9 to 8.8 ps against 6.3 ps, and the step from tap 7 to tap 8 is short at ss_wire2x in every seed (2.9 to 5.8 ps). At 2.5 GHz they run from 11.9 to 17.2 ps against 12.5 ps. A boundary step carries the ring's quadrature spacing and the skew between the mux's a and b paths, and b leaves the mux after a at ss_wire2x (note on the pipelined interpolator's sizing). The change proposed there, the y input's load as scaled cells that track the corner and 32-fin mux gates, is the one that bears on it.
