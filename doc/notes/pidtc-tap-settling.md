@@ -17,9 +17,9 @@ In the sign-off run on commit 45b6ff8 (`.ci/run`, schematic) inl missed 3 ps in 
 
 ## Cause
 
-The plates settle within the first few nanoseconds and move the delays by less than 0.05 ps. What the sweep missed is the settling of the mux and the first stage after a quadrant change.
+The plates settle within the first few nanoseconds, and while they do, a held tap's delay drifts by less than 0.06 ps. What the sweep missed is the settling of the mux and the first stage after a quadrant change.
 
-The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6` on a copy of commit d2636db with the lead set to 20 ns (schematic, band 62, 4.935 GHz). The peak of each plate is taken over one period:
+The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner ss_wire2x --at mc_seed=6` on a copy of commit d2636db with the lead set to 20 ns and the plates saved (schematic, band 62, 4.935 GHz). The peak of each plate is taken over one period:
 
 | Plate (bit 5) | 0.5 ns | 3 ns | 6 ns | 19.5 ns |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The following waveforms come from `signoff sim signoff/pll.toml pidtc --corner s
 
 The ring's period reaches 201.7 ps by 1.4 ns and 202.5 ps by 4.6 ns. With the 1.5 ns lead, tap 0's delay stays within 0.05 ps of its value at 2.6 ns from 1.2 ns on, and once a tap has settled its delay drifts by no more than 0.06 ps while it holds.
 
-A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6. The last row compares the first and last edges of every tap inside a quadrant in the runs of attempt 2 below (ss_wire2x, seeds 2, 3, 5, 6, 7 and 8).
+A code change is different. With every tap held six cycles at 5.0 GHz, each output edge after a change was compared with the tap's last edge (same command on a copy of d2636db, schematic). At 2.5 GHz taps 6 to 9 and 15 to 17 were held five cycles each, in a deck built by `wachi.pidtc.tap_sweep` of attempt 1 below from a script outside the repository, with band 46 at 0.342 V as the bench had found. Both runs are at ss_wire2x with seed 6. The last row compares the first and last edges of every tap inside a quadrant in the runs of attempt 2 below (ss_wire2x, seeds 2, 3, 5, 6, 7 and 8).
 
 | Change | Output edges after the change: time and error |
 |---|---|
@@ -81,6 +81,8 @@ The CPU figures depend on the load of the machine, which other runs shared, so t
 | both | 15292 | 15798 | 14842 |
 
 At ff the 5.0 GHz sweep stops with trap at 3 ps and runs at 2 ps, as before, in 8828 points in place of 8953.
+
+Run again on commit d2636db on the same machine, ss_wire2x with seed 6 and tt with seed 1 gave the sign-off run's figures in 306 and 334 s of ngspice CPU, against 357 and 325 s on commit 971d340, which ran while the machine was more heavily loaded.
 
 ## Result
 
