@@ -15,14 +15,26 @@ N_INT = 19
 FRAC = 0x3000
 RATIO = N_INT + FRAC / 2**16
 F_TARGET = RATIO * F_REF
-# The detector is linear over about +-17 ps, so the step starts well inside it
-PHASE_ERROR = 10e-12
+# The whole deck's sampler sits several ps from the model's (about +4 ps at
+# tt and +8 ps at ss), and its range ends about 5 ps to the positive side of
+# the lock point and 11 ps to its negative side. The alignment runs measure
+# the offset, and the step is placed on the negative side.
+PHASE_ERROR = -5e-12
+# A sample this far from the nearest rising crossing may lie on a falling
+# edge, and one this close to either rail on the sampler's floor or ceiling
+NEAR_CROSSING = 40e-12
+RAIL_MARGIN = 0.1
+# The sampling gate has opened fully this long after clk_s falls
+SAMPLE_SETTLE = 20e-12
 # The logic leaves reset before the first reference edge, so that the codes
 # already step when the alignment measures the held frequency, because their
 # first step moves the ring's frequency by up to 2e-4.
 RESET_RELEASE = 0.5e-9
-LOOP_RELEASE = 10e-9
-# Two reference cycles average the codes' pull on the ring's frequency
+# The ring's frequency settles from its start for about 8 ns, and a hold
+# window inside that read it 300 to 500 ppm fast at tt and ss, so the hold
+# runs 18 ns and is read over its last two reference cycles, which also
+# average the codes' pull on the ring's frequency.
+LOOP_RELEASE = 18e-9
 HOLD_WINDOW = 8e-9
 # The second trim goes into the lock run unconfirmed, because the lock run's
 # own hold measures what it leaves, and the model starts from that (at ss a
@@ -52,7 +64,7 @@ BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "
 CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1", "pi0", "pi1", "pi2",
               "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "chop"]
 SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean", "ref",
-         "quad0", "quad1", "pi0", "pi1", "pi2"]
+         "quad0", "quad1", "pi0", "pi1", "pi2", "vhold", "vmid", "sampled"]
 OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
@@ -184,7 +196,8 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
     lines += instance
     levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
     saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) "
-             "v(xpll.xfilter.zero) v(div) v(xpll.ref_clean) v(ref) v(quad0) v(quad1) v(pi0) v(pi1) v(pi2)"]
+             "v(xpll.xfilter.zero) v(div) v(xpll.ref_clean) v(ref) v(quad0) v(quad1) v(pi0) v(pi1) v(pi2) v(xpll.vhold) v(xpll.vmid) "
+             f"v(xpll.xsspd.{settings['sampling_node']})"]
     if carry:
         saves.append(f"wrdata {name}_carry.txt v(xpll.vmid)")
     lines += ["Cload clk_out 0 100f",
@@ -204,6 +217,44 @@ def sampled_error(wave, vdd, after):
         raise spice.SimulationError("no sampling instants or no interpolator edges")
     nearest = crossings[np.abs(crossings[None, :] - samples[:, None]).argmin(axis=1)]
     return samples, nearest - samples
+
+
+def detector_offset(wave, vdd, detector, null):
+    """Offset of the whole deck's sampler from the model's, or None where no sample lies on its slope.
+
+    Each sample near a rising crossing and clear of the rails gives the
+    error at which the model samples the same voltage, read on the model's
+    slope through its null, and the offset is the median of the measured
+    less the modelled errors.
+    """
+    grid = np.linspace(detector.error[0], detector.error[-1], 2001)
+    curve = detector.sample(grid)
+    slope = np.sign(np.diff(curve))
+    centre = int(np.clip(np.searchsorted(grid, null), 1, grid.size - 2))
+    direction = slope[centre]
+    if direction == 0:
+        raise spice.SimulationError("the model's sampler has no slope at its null")
+    low, high = centre, centre
+    while low > 0 and slope[low - 1] == direction:
+        low -= 1
+    while high < slope.size - 1 and slope[high + 1] == direction:
+        high += 1
+    branch_error, branch_voltage = grid[low:high + 2], curve[low:high + 2]
+    if direction < 0:
+        branch_error, branch_voltage = branch_error[::-1], branch_voltage[::-1]
+    samples, error = sampled_error(wave, vdd, 0.0)
+    sampled = np.interp(samples + SAMPLE_SETTLE, wave["time"], wave["sampled"])
+    offsets = []
+    for time, measured, voltage in zip(samples, error, sampled):
+        usable = (abs(measured) < NEAR_CROSSING and RAIL_MARGIN < voltage < vdd - RAIL_MARGIN
+                  and branch_voltage[0] <= voltage <= branch_voltage[-1])
+        line = f"t {time * 1e9:6.2f} ns  sampled error {measured * 1e12:7.2f} ps  sampled {voltage:.4f} V"
+        if usable:
+            modelled = float(np.interp(voltage, branch_voltage, branch_error))
+            offsets.append(measured - modelled)
+            line += f"  model error {modelled * 1e12:7.2f} ps"
+        say(line)
+    return float(np.median(offsets)) if offsets else None
 
 
 def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=False):
@@ -281,7 +332,7 @@ def divider_skew(wave, vdd):
     return skew
 
 
-def align(settings, stand_ins, band, vpreset, gain, null, start):
+def align(settings, stand_ins, band, vpreset, gain, detector, start):
     """Trim the preset on the whole deck and place the reference so the first sample after release is PHASE_ERROR from the null.
 
     Each run holds the preset, measures the frequency that the loop will meet
@@ -295,6 +346,8 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
     stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
     skew = 0
+    null = detector.lock_error
+    offset = 0.0
     for attempt in range(ALIGN_RUNS):
         wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=True)
         if attempt == 0:
@@ -303,12 +356,21 @@ def align(settings, stand_ins, band, vpreset, gain, null, start):
         step = F_TARGET / frequency - 1
         vpreset += step / gain
         say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz ({step * 1e6:+.0f} ppm to go); preset trimmed to {vpreset:.5f} V")
+        found = detector_offset(wave, vdd, detector, null)
+        if found is None:
+            say(f"no sample lies on the sampler's slope; the offset from the model stays {offset * 1e12:+.2f} ps")
+        else:
+            offset = found
+            say(f"the whole deck samples {offset * 1e12:+.2f} ps from the model")
         samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
         expected = error[0] - step * samples[0]
-        ref_delay += expected - null - PHASE_ERROR
+        # The error is known only modulo a VCO period, so the reference moves
+        # by the nearest equivalent and stays centred on the divider's edge.
+        move = expected - null - offset - PHASE_ERROR
+        ref_delay += move - round(move * F_TARGET) / F_TARGET
         say(f"first sample after release is {error[0] * 1e12:.1f} ps from its crossing, {expected * 1e12:.1f} ps after the trim; "
             f"reference moved to {ref_delay * 1e12:.1f} ps")
-    return vpreset, ref_delay, start, skew
+    return vpreset, ref_delay, start, skew, offset
 
 
 def report(settings, wave, cpu):
@@ -320,8 +382,9 @@ def report(settings, wave, cpu):
     drift = measure.drift_per_cycle(error[samples > start], PATTERN)
     verdict = "settled" if abs(drift) < DRIFT_LIMIT else "not settled"
     say(f"the sampled error drifts {drift * 1e12:+.4f} ps a cycle over the lock window ({verdict})")
-    for time, value in zip(samples[::4], error[::4]):
-        say(f"t {time * 1e9:7.2f} ns  sampled error {value * 1e12:7.2f} ps  vctrl {np.interp(time, wave['time'], wave['vctrl']):.4f} V")
+    for time, value in zip(samples, error):
+        say(f"t {time * 1e9:7.2f} ns  sampled error {value * 1e12:7.2f} ps  vctrl {np.interp(time, wave['time'], wave['vctrl']):.5f} V  "
+            f"vhold {np.interp(time + T_REF / 2, wave['time'], wave['vhold']):.4f} V")
     figures = {
         "phase_error_ps": measure.lock_error_ps(edges, F_REF, RATIO, cycles=WINDOW),
         "power_mw": measure.average_power_mw(wave["time"], -wave["supply"], vdd, start, end),
@@ -362,7 +425,8 @@ def main():
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V; the model's null is {null * 1e12:.2f} ps "
         f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step in {settle} cycles")
     start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])), band)
-    vpreset, ref_delay, start, skew = align(settings, stand_ins, band, vpreset, gain, null, start)
+    settings["sampling_node"] = characterise.sampling_node(characterise.as_settings(settings, settings["folder"]))
+    vpreset, ref_delay, start, skew, offset = align(settings, stand_ins, band, vpreset, gain, fitted.detector, start)
 
     # Run the whole loop
     cycles = settle + WINDOW
@@ -394,6 +458,7 @@ def main():
     figures["agree_pct"] = measure.agreement_pct(measured_response, modelled_response)
     figures["step_ps"] = float(measured_response[0] * 1e12)
     figures["frequency_error_ppm"] = frequency_error * 1e6
+    figures["detector_offset_ps"] = offset * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

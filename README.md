@@ -70,9 +70,11 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 |---|---|
 | `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. It takes about an hour (58.1 CPU-minutes at tt in the run named under Results), against its budget of 30 (note on the loop's CPU time). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
-| `make test` | The test command: pytest on the measurement code and the model, the RTL tests in Icarus (the accumulator, and the divider release and skew of the co-simulation top), and `signoff run signoff/pll.toml`. |
+| `make test` | The test command: pytest on the measurement code and the model, the RTL testbenches in Icarus (every logic unit, the logic top and the co-simulation top), and `signoff run signoff/pll.toml`. |
 
-Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`.
+| `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. It takes about 13 minutes (20 CPU-minutes). `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
+
+Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
 ## Blocks
 
@@ -116,7 +118,22 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The DTC gain G stays at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC, until the calibration logic is built.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The co-simulation top holds the DTC gain G at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC.
+
+`rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector and the sign-LMS calibration of G, and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck does not run this top yet (`logic:loop_cosim` in `signoff/pending`). Its host bus is synchronous to the reference, and a write is taken on the rising edge.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x0 | FCW_FRAC | rw | [15:0] fraction F, staged until FCW_INT is written |
+| 0x1 | FCW_INT | rw | [4:0] integer N; a write commits N with the staged F, and N outside 10 to 20 (or 20 with F not zero) is refused with fcw_error set and the lock kept |
+| 0x2 | CTRL | rw | [0] enable, [1] lms_en, [2] band_override, [3] gain_override |
+| 0x3 | BAND | rw | [5:0] band used under band_override; reads the band in use |
+| 0x4 | DTC_GAIN | rw | [5:0] G used under gain_override; reads the G in use |
+| 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift |
+| 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
+| 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+
+At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0 and G = 14.
 
 ## Benches
 
@@ -127,7 +144,10 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc |
-| loop | the model's fit at the corner, two alignment runs on the whole deck that trim the preset and measure the divider's skew, then the whole transistor loop with the co-simulated logic from a 10 ps step for the settling that the model predicts (8 to 12 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct |
+| logic | `pll_logic` in Icarus through cocotb around a reference-cycle model of the ring, divider, PFD and helper pump, sampler and pump, filter and vctrl monitor, built from the loop model's typical fit in `benches/logic/parameters.json`; 14 cases, each check printed as it is made | failures |
+| reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |
+| flow | the logic through the stock OpenROAD flow on LVT cells of ASAP7, then OpenSTA on the routed database at the slow and fast Liberty corners one at a time, and at typical for area and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_area_um2, power_mw |
+| loop | the model's fit at the corner, two alignment runs on the whole deck with an 18 ns hold that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 12 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 

@@ -59,4 +59,20 @@ The detector's linear range ends about 11 ps from its null on the positive side 
 
 ## Fix
 
-None yet. The figures of lock_typical and power at tt are within their limits, but that run is not a settled lock, because its pump sits at its saturated charge, as the drift row shows. The change proposed is to find what sets the floor of vhold (the interpolator's output level at the sampling instant or the sampling gate), to widen the range or take the step inside it, to fit the model's saturated charge from the whole deck, to save vhold in the lock deck, and to run the pump bench from the interpolator's own output stage. The rows that need a settled lock stay open in `signoff/pending` (`cell:sspd_range`).
+The lock deck now saves vhold, vmid and the sampler's capacitor node. In every alignment run the bench reads the sampled voltage 20 ps after each sampling instant that lies within 40 ps of a rising crossing and 0.1 V clear of the rails, finds the error at which the model's sampler gives the same voltage, and takes the median difference as the offset of the whole deck's sampler from the model's. The first sample of the lock run is placed 5 ps to the negative side of the model's lock point plus that offset, where the sampler's range is widest.
+
+The offsets came out at +0.56 ps at tt, +0.06 ps at ss and +0.01 ps at ss_wire2x (second alignment runs of `signoff sim signoff/pll.toml loop --corner X` on commit d2636db with this change, schematic). The whole deck's sampler therefore agrees with the model's, and the floor seen above belongs to vhold behind the hold's charge sharing, not to the sample. The loop settles where the pump's charge is zero, which in the whole deck lies at vhold near 0.24 V, about 0.1 V below vmid, and 4 ps to the positive side of the model's lock point at tt.
+
+With the step placed inside the range the loop corrects in proportion:
+
+| Figure | tt | ss | ss_wire2x |
+|---|---|---|---|
+| First sample after release (ps) | -12.89 | -19.85 | -18.56 |
+| phase_error_ps | 1.35 | 12.03 | 11.27 |
+| drift_ps_per_cycle | 0.055 | 0.786 | 0.702 |
+| agree_pct | 47.1 | 36.7 | 35.4 |
+| ref_spur_dbc | -58.3 | -43.1 | -43.8 |
+| power_mw | 4.20 | 3.05 | 3.09 |
+
+At tt the error fell from -12.9 ps to about -4 ps in 12 cycles and held within 1.8 ps over the window. At ss it followed the model for 20 cycles and then ran to +12 ps with vhold on its floor, because the ring ran about 280 ppm slow over the whole lock run while the alignment had read it 40 ppm slow. The hold window of 2 to 10 ns lay inside the ring's start-up, whose frequency fell from +1270 ppm to -410 ppm over 2 to 8 ns (lock run at ss on commit a1f19b0), so the trim left a frequency step that the pump, on its floor, could not take out. The hold now runs 18 ns and is read from 10 to 18 ns.
+
