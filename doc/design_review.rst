@@ -135,7 +135,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
      - serious
      - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
-     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. In the sign-off run named in the README, ``inl`` is met in 24 of 32 runs, ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in two, so ``inl`` and ``pi_step`` stay open with their attempts. All eight misses came from the bench's tap sweep, which read the first tap of each quadrant before the mux had settled from the quadrant change. With the tap held longer there, the same eight runs meet ``inl`` at 1.78 to 2.58 ps (note on the tap sweep measured before the interpolator settled), and the power row is met at 4.20 mW.
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. The eight ``inl`` misses of the ``.ci/run`` on commit 45b6ff8 came from the bench's tap sweep, which read the first tap of each quadrant before the mux had settled from the quadrant change (note on the tap sweep measured before the interpolator settled). With that tap held longer, the sign-off run named in the README meets ``inl`` (worst 2.58 ps), ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in four, so ``pi_step`` stays open with its attempts. The power row is met at 4.20 mW.
    * - R21
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious
@@ -145,7 +145,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
      - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
-     - The ``model_agreement`` row at every corner where the loop runs. The model started from residue 0x9000, which the code nets confirmed, and the agreement was 77.1 % at tt, 41.3 % at ss and 34.3 % at ss_wire2x in the sign-off run named in the README, because the transistor loop started on the floor of the sampler's range and slewed at the pump's saturated charge (note on the loop correcting its phase step more slowly than the model). Open.
+     - The ``model_agreement`` row at every corner where the loop runs. In the sign-off run named in the README the model started from residue 0xf000, which the code nets confirmed, and the agreement was 95.7 % at tt, 905 % at ss and 739 % at ss_wire2x. The whole deck's sampler agrees with the model's within 0.6 ps, but the whole loop barely corrects its step, so the measured step against its own settled value is under 2 ps and the model's faster response dwarfs it (note on the loop correcting its phase step more slowly than the model, ``cell:pump_charge``).
    * - R23
      - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
      - serious
@@ -155,9 +155,9 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
      - serious
      - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
-     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt again and are not listed. The loop bench runs to its end in about an hour a corner, and the ring and pidtc benches were shortened to make room for it; CI took 101 minutes in the run named in the README, with the verdict SIGNOFF OPEN.
+     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. The loop bench runs to its end in about an hour a corner; CI took 111 minutes in the run named in the README, with the verdict SIGNOFF OPEN, so the 90-minute budget is not met (``bench:cpu_budgets``).
    * - R25
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed: with the plates started where they settle, the held preset lies within 12 ppm of the channel at tt, but the sampled error drifts 0.256 ps at tt and about 1.05 ps at ss and ss_wire2x a cycle, because the loop starts on the floor of the sampler's range and slews at the pump's saturated charge (notes on the hold measuring the frequency too early and on the loop correcting its phase step more slowly than the model).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed. The hold now runs 18 ns and is read after the ring's start-up, which had read the ring 300 to 500 ppm fast, and the release lies within 40 ppm of the channel at tt, ss and ss_wire2x. The sampled error still drifts 0.089, 0.103 and 0.122 ps a cycle there, because the whole loop barely corrects its step (``cell:pump_charge``).

@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 45b6ff8 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5904230 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -27,32 +27,37 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | range_high | at least 5.0 GHz | 5.763 GHz (ss_wire2x, 125 C) | ring | schematic | met |
 | band_overlap | at least 20 % | 38.0 % (ss_wire2x, -40 C) | ring | schematic | met |
 | kprime_ratio (own) | at most 2 | 1.77 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 5.67 ps (ss_wire2x, seed 6); 1.12 ps at best (ff, seed 2) | pidtc | schematic | open, 8 of 32 runs outside |
+| inl | at most 3 ps | 2.58 ps (ss_wire2x, seed 3); 1.21 ps at best (ff, seed 4) | pidtc | schematic | met |
 | dtc_range | at least 12.5 ps | 15.27 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 4.00 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
-| pi_step (own) | at most 15 % | 91.9 % (ss_wire2x, seed 6); 14.4 % at best (ff, seed 2) | pidtc | schematic | open, 30 of 32 runs outside |
+| inl_2g5 (own) | at most 6 ps | 4.01 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
+| pi_step (own) | at most 15 % | 55.2 % (ss_wire2x, seed 7); 13.9 % at best (ff, seed 2) | pidtc | schematic | open, 28 of 32 runs outside |
 | pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
 | pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 (ss, seed 2) | pump | schematic | met |
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 4.70 ps (tt), slewing at the pump's saturated charge (see below) | loop | schematic | met |
-| lock_every_corner | at most 5 ps | 11.27 ps (ss), 10.78 ps (ss_wire2x); no figure at ff, where the second alignment run stops on its time step | loop | schematic | open |
-| power | at most 32 mW | 4.20 mW (tt), without the logic and the duty corrector | loop | schematic | met |
-| ref_spur | at most -35 dBc | -43.2 dBc (ss); no figure at ff | loop | schematic | open at ff |
+| lock_typical | at most 5 ps | 1.24 ps (tt), not a settled lock (see below) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 1.79 ps (ss_wire2x), 1.66 ps (ss), 1.24 ps (tt); no figure at ff, where the first alignment run stops on its time step | loop | schematic | open |
+| power | at most 32 mW | 4.20 mW (tt), without the logic (1.30 mW from the flow's estimate) and the duty corrector | loop | schematic | met |
+| ref_spur | at most -35 dBc | -53.0 dBc (ss_wire2x); no figure at ff | loop | schematic | open at ff |
 | escapes (own) | 0 | 0 at tt, ss and ss_wire2x; no figure at ff | loop | schematic | open at ff |
-| drift (own) | at most 0.02 ps a cycle | 1.057 ps a cycle (ss), 0.256 at tt | loop | schematic | open |
-| model_agreement | at most 20 % | 77.1 % (tt), 41.3 % (ss), 34.3 % (ss_wire2x) | loop | model and schematic | open |
+| drift (own) | at most 0.02 ps a cycle | 0.122 ps a cycle (ss_wire2x), 0.103 at ss, 0.089 at tt | loop | schematic | open |
+| model_agreement | at most 20 % | 95.7 % (tt), 905 % (ss), 739 % (ss_wire2x) | loop | model and schematic | open |
 | bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
 | jitter | at most 5 ps | 1.17 ps (tt) | model | model, random parts estimated | met |
 | jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
 | jitter_stretch | at most 4 ps | 1.17 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.8 dBc (ss_wire2x), -36.9 dBc (ss), -51.3 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| duty, cold_start, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | none | | | open, not built |
+| logic_bench | 0 failures | 3 failures: the band-step case locks at 7.92 us with 16.0 ps of lock error, and N = 10.0625 shows 9.27 ps at 3 us | logic | RTL around the model | open |
+| logic_reset | 0 | 0 of 287 output bits unknown after reset | reset | RTL in Icarus | met |
+| flow_violations | 0 | 0 after detailed routing and repair | flow | routed logic | met |
+| flow_setup | at least 0 ns | 0.521 ns (divider-clock counter) | flow | routed logic, slow and fast Liberty corners | met |
+| flow_hold | at least 0 ns | 0.018 ns | flow | routed logic, slow and fast Liberty corners | met |
+| duty, cold_start | | none | | | open, not built |
 
-The whole loop runs to the end of its lock run at tt, ss and ss_wire2x, and meets lock_typical and power at tt. That run is not a settled lock, though. In the whole deck the held sample stops at a floor of about 0.08 V once the error is about 11 ps to the positive side of the detector's null, against the +-17 ps the loop was sized for. The bench's 10 ps step starts the loop on that floor, so the pump gives only its saturated charge and the loop slews towards its null. At tt the preset was trimmed to 12 ppm, so the error stayed within 5 ps over the window, while at ss and ss_wire2x it did not (note on the loop correcting its phase step more slowly than the model). The drift and agreement rows show this, and the change proposed is in that note.
+The whole loop runs to the end of its lock run at tt, ss and ss_wire2x and meets the lock error there, but none of these runs is a settled lock. The alignment runs now read the sampler's voltage and find that the whole deck samples within 0.6 ps of the model, so the lock run starts 5 ps to the negative side of the lock point, inside the sampler's range. They also read the held frequency after the ring's start-up, which leaves the release within 40 ppm of the channel. From there the loop barely corrects its step. At tt the first sample at -13.1 ps crept only to about -11 ps over 32 cycles while vctrl moved by less than 0.15 mV, so the drift and agreement rows stay open. The whole deck's pump gives far less charge per cycle than the detector deck from which the model is fitted, and the change proposed is to measure that charge in the whole deck (note on the loop correcting its phase step more slowly than the model, `cell:pump_charge`). At ff the first alignment run stops on its time step with trap at 3 ps, which at 2 ps runs through but would take CI past its 120 minutes (`bench:loop_ff_step`).
 
-The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL now misses 3 ps in 8 of 32 runs, against 2 in the `.ci/run` on commit 5cf4ced, because the pidtc bench now starts its band plates by the loop's rule and its tap sweep begins before they settle. The same run with the bench's former start levels gives 3.07 ps at ss_wire2x with seed 6, against 5.67 ps (`bench:pidtc_plate_settling` in `signoff/pending`). The steps still miss T/32 by more than 15 % in most runs, because a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The pidtc bench's tap sweep used to read the first tap of each quadrant before the mux had settled from the quadrant change, which gave the eight misses of the earlier runs (note on the tap sweep measured before the interpolator settled). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, from `signoff sim signoff/pll.toml loop --corner tt` on commit a1f19b0, schematic](doc/plots/lock_tt.png)
 
@@ -161,18 +166,43 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 45b6ff8 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 101 minutes of wall time (6036 s, of which 6001 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit 5904230 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 111 minutes of wall time (6656 s, of which 6604 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. A hand run of the loop bench at tt shared the machine for its first 52 minutes. The budgets are those of each bench a run.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 8.4 to 9.9 min | 8.3 to 9.1 min | 6.5 to 8.1 min | 10.2 to 11.6 min |
-| pidtc | 5 min | 8 seeds | 7.5 to 7.9 min | 7.4 to 8.0 min | 7.1 to 7.5 min | 8.7 to 11.7 min |
-| pump | 1.5 min | 8 seeds | 2.1 to 2.8 min | 2.3 to 3.0 min | 2.1 to 2.7 min | 2.4 to 6.2 min |
-| divider | 5 min | 1 | 7.2 min | 7.6 min | 7.2 min | 10.4 min |
-| model | 12 min | 1 | 19.4 min, with the jitter estimate | 13.2 min | 13.2 min | 18.6 min |
-| loop | 30 min | 1 | 58.1 min | 53.1 min | 53.4 min | stopped in its second alignment run after 19 minutes of wall time |
+| ring | 6 min | 2 (-40 and 125 C) | 6.6 to 7.6 min | 6.6 to 6.8 min | 4.9 to 6.3 min | 7.7 to 8.9 min |
+| pidtc | 5 min | 8 seeds | 6.7 to 7.9 min | 6.4 to 7.4 min | 5.8 to 6.5 min | 9.5 to 11.1 min |
+| pump | 1.5 min | 8 seeds | 2.2 to 2.9 min | 2.4 to 2.6 min | 2.3 to 2.6 min | 2.9 to 5.8 min |
+| divider | 5 min | 1 | 6.6 min | 6.9 min | 6.6 min | 9.0 min |
+| model | 12 min | 1 | 18.5 min, with the jitter estimate | 12.4 min | 12.3 min | 17.9 min |
+| loop | 30 min | 1 | 60.9 min | 57.0 min | 57.1 min | stopped in its first alignment run |
+| logic | 5 min | 1, no corner | 1.8 min | | | |
+| reset | | 1, no corner | under a minute | | | |
+| flow | 15 min | 1, no corner | 16.4 minutes of wall time to route, with two OpenROAD threads | | | |
 
-Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring and pidtc runs are done, 41 minutes into the spec check, and its run at tt ended after 100 minutes. The lock run at tt took 2605 CPU-seconds for its 10 ns hold and 32 reference cycles, about 19 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
+Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring and pidtc runs are done, about 50 minutes into the spec check, and its run at tt ended after 110 minutes. The lock run at tt took 2320 CPU-seconds for its 18 ns hold and 32 reference cycles, about 16 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
+
+## Doubled wire loads
+
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 5904230 (schematic, and model for bandwidth, peaking and frac_spur). The loop rows have no values there, because their run at ff failed. The loop bench itself gave 1.66 ps at ss and 1.79 ps at ss_wire2x of lock error, -53.3 and -53.0 dBc of reference spur, and 3.04 and 3.09 mW. Every row met at ss is also met at ss_wire2x.
+
+| Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
+|---|---|---|---|---|---|---|
+| range_low | at most 2.5 GHz | 1.019 | 1.481 | 1.018 | 1.482 | -0.0006 |
+| range_high | at least 5 GHz | 5.91 | 0.9098 | 5.763 | 0.7629 | 0.1469 |
+| band_overlap | at least 20 % | 38.69 | 18.69 | 38 | 18 | 0.69 |
+| inl | at most 3 ps | 2.451 | 0.549 | 2.58 | 0.42 | 0.129 |
+| dtc_range | at least 12.5 ps | 45.13 | 32.63 | 42.13 | 29.63 | 3.002 |
+| bandwidth | at least 4 and at most 16 MHz | 6.998 | 2.998 | 6.69 | 2.69 | 0.3084 |
+| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7372 | 1.263 | 0.0188 |
+| frac_spur (stretch) | at most -40 dBc | -36.9 | -3.103 | -34.81 | -5.19 | 2.087 |
+| kprime_ratio | at most 2 | 1.455 | 0.545 | 1.454 | 0.546 | -0.001 |
+| pump_null | at most 30 mV | 14.51 | 15.49 | 16.72 | 13.28 | 2.213 |
+| pump_gm | at least 0.7 and at most 1.3 | 0.9428 | 0.2428 | 0.9458 | 0.2458 | -0.003 |
+| sign_offset | at least 0 mV | 4.7 | 4.7 | 4.771 | 4.771 | -0.071 |
+| inl_2g5 | at most 6 ps | 3.977 | 2.023 | 4.005 | 1.995 | 0.028 |
+| pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
+| divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Documents
 
