@@ -206,4 +206,4 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 
 ## Documents
 
-`doc/design_review.rst` holds the design review, and `doc/notes/` holds one note for every design failure met so far, with its cause and fix. `signoff/pending` lists every row that is not met and every part of the specification that is not built yet.
+`doc/logic.md` is the guide to the logic, with its start-up sequence, ports and registers. `doc/design_review.rst` holds the design review, and `doc/notes/` holds one note for every design failure met so far, with its cause and fix. `signoff/pending` lists every row that is not met and every part of the specification that is not built yet.
