@@ -59,7 +59,7 @@ The whole loop runs to the end of its lock run at tt, ss and ss_wire2x and meets
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The pidtc bench's tap sweep used to read the first tap of each quadrant before the mux had settled from the quadrant change, which gave the eight misses of the earlier runs (note on the tap sweep measured before the interpolator settled). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
-![Lock transient at tt, from `signoff sim signoff/pll.toml loop --corner tt` on commit a1f19b0, schematic](doc/plots/lock_tt.png)
+![Lock transient at tt, from the `.ci/run` on commit 5904230, schematic](doc/plots/lock_tt.png)
 
 The plots are written by the scripts in `tools/` from the runs that the captions name. The ring plot comes from `signoff sim signoff/pll.toml ring --corner tt` on commit ff468f9, and the phase-noise plot from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116.
 
