@@ -145,7 +145,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
      - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
-     - The ``model_agreement`` row at every corner where the loop runs. In the sign-off run named in the README the model started from residue 0xf000, which the code nets confirmed, and the agreement was 95.7 % at tt, 905 % at ss and 739 % at ss_wire2x. The whole deck's sampler agrees with the model's within 0.6 ps, but the whole loop barely corrects its step, so the measured step against its own settled value is under 2 ps and the model's faster response dwarfs it (note on the loop correcting its phase step more slowly than the model, ``cell:pump_charge``).
+     - The ``model_agreement`` row at every corner where the loop runs. In the sign-off run named in the README the model started from residue 0xf000, which the code nets confirmed, and the agreement was 95.7 % at tt, 905 % at ss and 739 % at ss_wire2x. The whole deck's sampler agrees with the model's within 0.6 ps, but the lock run holds a frequency step of about 100 ppm that the alignment did not see and the model is not given, so the measured step against its own settled value is under 2 ps and the model's response dwarfs it (note on the loop correcting its phase step more slowly than the model, ``bench:held_frequency``).
    * - R23
      - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
      - serious
@@ -160,4 +160,4 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed. The hold now runs 18 ns and is read after the ring's start-up, which had read the ring 300 to 500 ppm fast, and the release lies within 40 ppm of the channel at tt, ss and ss_wire2x. The sampled error still drifts 0.089, 0.103 and 0.122 ps a cycle there, because the whole loop barely corrects its step (``cell:pump_charge``).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed. The hold now runs 18 ns and is read after the ring's start-up, which had read the ring 300 to 500 ppm fast, and the release lies within 40 ppm of the channel at tt, ss and ss_wire2x. The sampled error still drifts 0.089, 0.103 and 0.122 ps a cycle there, because the lock run meets a frequency step of about 100 ppm that a hold window of two reference cycles, half of the codes' four-cycle pattern, does not see, and the loop takes it out with the zero's time constant of 290 ns (``bench:held_frequency``).

@@ -76,5 +76,8 @@ With the step placed inside the range the loop corrects in proportion:
 
 At tt the error fell from -12.9 ps to about -4 ps in 12 cycles and held within 1.8 ps over the window. At ss it followed the model for 20 cycles and then ran to +12 ps with vhold on its floor, because the ring ran about 280 ppm slow over the whole lock run while the alignment had read it 40 ppm slow. The hold window of 2 to 10 ns lay inside the ring's start-up, whose frequency fell from +1270 ppm to -410 ppm over 2 to 8 ns (lock run at ss on commit a1f19b0), so the trim left a frequency step that the pump, on its floor, could not take out. The hold now runs 18 ns and is read from 10 to 18 ns.
 
-The same tt lock run with the 18 ns hold (`signoff sim signoff/pll.toml loop --corner tt` on commit d2636db with the change of commit 5904230, schematic) held the ring within 3 ppm of the channel at the release. It met lock_typical at 1.24 ps and power at 4.20 mW, with a reference spur of -54.7 dBc and no escapes. The first sample lay at -13.07 ps with vhold at 0.373 V, and the error crept only to about -11 ps over 32 cycles (drift +0.089 ps a cycle). Meanwhile vctrl moved by less than 0.15 mV, and the agreement with the model was 95.7 %. The correction seen in the run with the 10 ns hold was therefore mostly a frequency step of about -280 ppm pulling the phase, which the loop took up. The loop gain of the whole deck is far below the model's, which fits the pump's charge against vhold from the detector deck. That deck is clocked, biased and chopped on its own. Closing the rows that need a settled lock (drift, model_agreement, lock_every_corner at ss) needs the pump's charge per cycle measured in the whole deck and compared with the detector deck's. The items stay open in `signoff/pending` (`cell:pump_charge`).
+The same tt lock run with the 18 ns hold (`signoff sim signoff/pll.toml loop --corner tt` on commit d2636db with the change of commit 5904230, schematic, and the `.ci/run` on commit 5904230, which gave the same figures) met lock_typical at 1.24 ps and power at 4.20 mW, with a reference spur of -54.7 dBc and no escapes. The alignment put the release 3 ppm from the channel. The first sample lay at -13.07 ps with vhold at 0.373 V, and the error crept only to about -11 ps over 32 cycles (drift +0.089 ps a cycle), with an agreement of 95.7 %.
 
+The pump does correct with its design gain there. From 34 ns on, vctrl sat 0.15 to 0.21 mV below the filter's zero node, and the zero node fell by about 3 µV a cycle, close to gm·Δv·T_p/C1 = 3.6 µV for 50 mV of vhold above vmid. Over 16 ns windows the ring ran 19 to 47 ppm slow, so at the zero node's voltage it would have run about 100 ppm fast (0.15 to 0.2 mV at 0.666 /V). The loop therefore holds a frequency step of about 100 ppm that the alignment did not see, on its proportional path, and takes it out on its integral path with the zero's time constant R·C1 of 290 ns, about 72 reference cycles. The ss and ss_wire2x runs show the same picture. The hold window of two reference cycles covers half of the four-cycle pattern in which the codes pull the ring by up to 200 ppm from cycle to cycle (lock run at tt on commit a1f19b0), which is the likely source of that step.
+
+The change proposed is to read the held frequency over a whole pattern of the codes' pull (four reference cycles, 8 ns more in every run, about 6 CPU-minutes a corner) or to take the pattern out of a shorter window, and to start the model with the frequency step that the lock run then meets. The items stay open in `signoff/pending` (`bench:held_frequency`).
