@@ -55,7 +55,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | flow_hold | at least 0 ns | 0.018 ns | flow | routed logic, slow and fast Liberty corners | met |
 | duty, cold_start | | none | | | open, not built |
 
-The whole loop runs to the end of its lock run at tt, ss and ss_wire2x and meets the lock error there, but none of these runs is a settled lock. The alignment runs now read the sampler's voltage and find that the whole deck samples within 0.6 ps of the model, so the lock run starts 5 ps to the negative side of the lock point, inside the sampler's range. They also read the held frequency after the ring's start-up, which leaves the release within 40 ppm of the channel. From there the error creeps by only about 2 ps over 32 cycles, so the drift and agreement rows stay open. The pump corrects with its design gain, but the lock run meets a frequency step of about 100 ppm that the alignment does not see. The loop holds it on its proportional path and takes it out with the zero's time constant of 290 ns. The hold window of two reference cycles covers half of the four-cycle pattern of the codes' pull on the ring, and the change proposed is to read it over the whole pattern (note on the loop correcting its phase step more slowly than the model, `bench:held_frequency`). At ff the first alignment run stops on its time step with trap at 3 ps, which at 2 ps runs through but would take CI past its 120 minutes (`bench:loop_ff_step`).
+The whole loop runs to the end of its lock run at tt, ss and ss_wire2x and meets the lock error there, but none of these runs is a settled lock. The alignment runs now read the sampler's voltage and find that the whole deck samples within 0.6 ps of the model, so the lock run starts 5 ps to the negative side of the lock point, inside the sampler's range. They also read the held frequency after the ring's start-up, which by that reading leaves the release within 40 ppm of the channel. From there the error creeps by only about 2 ps over 32 cycles, so the drift and agreement rows stay open. The pump corrects with its design gain, but the lock run meets a frequency step of about 100 ppm that the alignment does not see. The loop holds it on its proportional path and takes it out with the zero's time constant of 290 ns. The hold window of two reference cycles covers half of the four-cycle pattern of the codes' pull on the ring, and the change proposed is to read it over the whole pattern (note on the loop correcting its phase step more slowly than the model, `bench:held_frequency`). At ff the first alignment run stops on its time step with trap at 3 ps, which at 2 ps runs through but would take CI past its 120 minutes (`bench:loop_ff_step`).
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The pidtc bench's tap sweep used to read the first tap of each quadrant before the mux had settled from the quadrant change, which gave the eight misses of the earlier runs (note on the tap sweep measured before the interpolator settled). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
