@@ -80,4 +80,6 @@ The same tt lock run with the 18 ns hold (`signoff sim signoff/pll.toml loop --c
 
 The pump does correct with its design gain there. From 34 ns on, vctrl sat 0.15 to 0.21 mV below the filter's zero node, and the zero node fell by about 3 µV a cycle, close to gm·Δv·T_p/C1 = 3.6 µV for 50 mV of vhold above vmid. Over 16 ns windows the ring ran 19 to 47 ppm slow, so at the zero node's voltage it would have run about 100 ppm fast (0.15 to 0.2 mV at 0.666 /V). The loop therefore holds a frequency step of about 100 ppm that the alignment did not see, on its proportional path, and takes it out on its integral path with the zero's time constant R·C1 of 290 ns, about 72 reference cycles. The ss and ss_wire2x runs show the same picture. The hold window of two reference cycles covers half of the four-cycle pattern in which the codes pull the ring by up to 200 ppm from cycle to cycle (lock run at tt on commit a1f19b0), which is the likely source of that step.
 
+The same run shows that pattern directly. Referred to the zero node through K', the ring's frequency over the last 16 cycles repeats every four cycles as about +240, +130, +10 and -90 ppm, with a mean of +83 ppm at tt and +98 ppm at ss. The last two cycles of the hold, which the alignment reads, gave +50 and -86 ppm at tt, a mean of -18 ppm, so the alignment read the ring about 100 ppm slow. The first two cycles of the hold (+807 and +265 ppm) still carry the ring's start-up, so a window of four clean cycles needs the hold to run to about 26 ns.
+
 The change proposed is to read the held frequency over a whole pattern of the codes' pull (four reference cycles, 8 ns more in every run, about 6 CPU-minutes a corner) or to take the pattern out of a shorter window, and to start the model with the frequency step that the lock run then meets. The items stay open in `signoff/pending` (`bench:held_frequency`).
