@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - With the tap truncated and the DTC adding ``G*f``, the sampling error ramps from 0 to 13 ps at 1.95 MHz on N = 19.1875 + 2^-12 at tt, the LMS correlation is positive for every G, and G runs to a rail.
      - serious
      - Round the tap up when ``r[10:0]`` is not zero and let the DTC add the rest of the step, ``G*(2^11 - r[10:0])/2^11``. The LMS regressor becomes ``1 - f``.
-     - ``tests/rtl/frac_acc_tb.sv`` (every tap boundary and the values beside it). The pidtc bench and the model's cold start are not yet built.
+     - ``tests/rtl/frac_acc_tb.sv`` (every tap boundary and the values beside it), the pidtc bench (``inl`` over every tap and DTC code after the trim), and the logic bench's cold start on N = 19.1875 + 2^-12, whose codes follow the accumulator's equations and whose G calibrates from 14 to 17 against the model's balance of 16 (``benches/logic_bench.py`` on commit 836fc6f, RTL around the model). The model bench's cold start is not yet built.
    * - R2
      - On N = 19.1875 the residue is always a multiple of T/16, the regressor is constant, and a comparator offset walks G to a rail while the loop is locked.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - One dead zone served release and escape. After the hand-over the sampling loop moves the ring up to 104 ps to its nearest crossing, a quarter of the divider positions leave the zone, the FLL pump fights the sampling loop, and lock is never declared.
      - serious
      - The FLL pump is switched off when the sampling loop runs. Lock is judged on a separate escape window of twice the dead zone, built of the same delay cells.
-     - ``cells/fll_pump.sp`` flags escapes whether or not the pump is enabled, and the loop bench counts them over its last 20 reference cycles. The sequencer is not yet built.
+     - ``cells/fll_pump.sp`` flags escapes whether or not the pump is enabled, and the loop bench counts them over its last 20 reference cycles. ``rtl/sequencer.sv`` turns the FLL pump off at the hand-over, and the logic bench's loss-of-lock case (3 escapes keep the lock, 4 lose it, then relock) runs around the model (``benches/logic_bench.py`` on commit 64bf350).
    * - R5
      - A 5-bit bank cannot cover the ss to ff speed spread with a top band step below 7 %, and a rounded count can end the band search one band off with no way out.
      - serious
