@@ -15,10 +15,10 @@ N_INT = 19
 FRAC = 0x3000
 RATIO = N_INT + FRAC / 2**16
 F_TARGET = RATIO * F_REF
-# The whole deck's sampler sits several ps from the model's (about +4 ps at
-# tt and +8 ps at ss), and its range ends about 5 ps to the positive side of
-# the lock point and 11 ps to its negative side. The alignment runs measure
-# the offset, and the step is placed on the negative side.
+# The sampler's range ends about 5 ps to the positive side of the lock point
+# and 11 ps to its negative side, so the step is placed on the negative side.
+# The alignment runs measure the whole deck's sampler against the model's
+# (within 0.6 ps at tt, ss and ss_wire2x), and the step counts from there.
 PHASE_ERROR = -5e-12
 # A sample this far from the nearest rising crossing may lie on a falling
 # edge, and one this close to either rail on the sampler's floor or ceiling
@@ -32,8 +32,9 @@ SAMPLE_SETTLE = 20e-12
 RESET_RELEASE = 0.5e-9
 # The ring's frequency settles from its start for about 8 ns, and a hold
 # window inside that read it 300 to 500 ppm fast at tt and ss, so the hold
-# runs 18 ns and is read over its last two reference cycles, which also
-# average the codes' pull on the ring's frequency.
+# runs 18 ns and is read over its last two reference cycles. Those cover only
+# half of the four-cycle pattern in which the codes pull the ring, which
+# leaves the lock run about 100 ppm off at tt and ss.
 LOOP_RELEASE = 18e-9
 HOLD_WINDOW = 8e-9
 # The second trim goes into the lock run unconfirmed, because the lock run's
@@ -333,14 +334,16 @@ def divider_skew(wave, vdd):
 
 
 def align(settings, stand_ins, band, vpreset, gain, detector, start):
-    """Trim the preset on the whole deck and place the reference so the first sample after release is PHASE_ERROR from the null.
+    """Trim the preset on the whole deck and place the reference so the first sample after release is PHASE_ERROR from the deck's null.
 
     Each run holds the preset, measures the frequency that the loop will meet
     and the first sampling error after the release, and trims the preset by
     the model's K'. The trim changes the ring's phase at the release by the
     frequency step times the release time, which is added to the measured
-    error. Each run starts with vmid where the one before it ended. The
-    first run also finds the divider's skew, which the second applies.
+    error. Each run starts with vmid where the one before it ended, and
+    moves the model's null by the offset of the deck's sampler that it
+    measures. The first run also finds the divider's skew, which the second
+    applies.
     """
     vdd = settings["vdd"]
     stop = LOOP_RELEASE + 1.5 * T_REF
