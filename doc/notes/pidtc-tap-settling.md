@@ -9,7 +9,7 @@ The pidtc bench steps the codes through the 32 taps in order, and takes each tap
 | first tap of the second, third and fourth quadrant (8, 16 and 24) | 4.5 | 3.5 | 700 ps at 5.0 GHz, 1000 ps at 2.5 GHz |
 | every other tap | 2.25 | 1.75 | 250 ps at 5.0 GHz, 300 ps at 2.5 GHz |
 
-The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) keeps that even hold, because its tables were fitted with it.
+The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) keeps that even hold, because its tables were fitted with it, so its taps 8, 16 and 24 are still read early (`model:tap_settling` in `signoff/pending`).
 
 ## What was seen
 
