@@ -31,18 +31,16 @@ SAMPLE_SETTLE = 20e-12
 # first step moves the ring's frequency by up to 2e-4.
 RESET_RELEASE = 0.5e-9
 # The ring's frequency settles from its start for about 8 ns, and a hold
-# window inside that read it 300 to 500 ppm fast at tt and ss, so the hold
-# runs 18 ns and is read over its last two reference cycles. Those cover only
-# half of the four-cycle pattern in which the codes pull the ring, which
-# leaves the lock run about 100 ppm off at tt and ss.
-LOOP_RELEASE = 18e-9
-HOLD_WINDOW = 8e-9
+# window inside that read it 300 to 500 ppm fast at tt and ss. The codes then
+# pull the ring in a pattern of four reference cycles (about +240, +130, +10
+# and -90 ppm at tt), and a window of two cycles read its mean about 100 ppm
+# off, so the hold runs 26 ns and is read over its last four cycles.
+LOOP_RELEASE = 26e-9
+HOLD_WINDOW = 4 * T_REF
 # The second trim goes into the lock run unconfirmed, because the lock run's
 # own hold measures what it leaves, and the model starts from that (at ss a
 # third run only confirmed +32 ppm after a trim of -729 ppm)
 ALIGN_RUNS = 2
-# The first change of the mux codes kicks one ring period by about 2.5 ps
-KICK = 0.5e-12
 WINDOW = 20
 SPUR_CYCLES = 16
 # Cycles in which the residue of N = 19.1875 repeats
@@ -288,15 +286,15 @@ def first_residue(wave, vdd, fitted, sample):
 def release_frequency(wave, vdd, gain):
     """Ring frequency that the loop meets at the release.
 
-    The p0 edges of the last HOLD_WINDOW of the hold give the held frequency,
-    less any period kicked by the logic's first code change, at vctrl's mean
+    The p0 edges of the last HOLD_WINDOW of the hold, a whole pattern of the
+    codes' pull, give the held frequency, every period kept, at vctrl's mean
     over those edges. After the release vctrl settles onto the filter's zero
     node, which the pump's current through the preset switches leaves a
     little apart from it, so the frequency is moved by K' times that
     difference.
     """
     edges = measure.window(measure.edge_times(wave["time"], wave["p0"], vdd / 2), LOOP_RELEASE - HOLD_WINDOW, LOOP_RELEASE)
-    held = measure.steady_frequency_hz(edges, KICK)
+    held = measure.mean_frequency_hz(edges)
     vctrl = measure.time_average(wave["time"], wave["vctrl"], edges[0], edges[-1])
     return held * (1 + gain * (np.interp(LOOP_RELEASE, wave["time"], wave["zero"]) - vctrl))
 

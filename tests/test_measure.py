@@ -237,36 +237,35 @@ def test_agreement_rejects_bad_input():
         measure.agreement_pct([10.0, np.inf], [10.0, 1.0])
 
 
-def test_steady_frequency_of_clean_edges():
+def test_mean_frequency_of_clean_edges():
     edges = 1e-9 + np.arange(20) / 4.8e9
-    assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(4.8e9, rel=1e-9)
+    assert measure.mean_frequency_hz(edges) == pytest.approx(4.8e9, rel=1e-9)
 
 
-def test_steady_frequency_leaves_out_one_kicked_period():
+def test_mean_frequency_keeps_a_kicked_period():
     periods = np.full(19, 1 / 4.8e9)
-    periods[[4, 5]] += [-2.5e-12, 0.1e-12]
+    periods[4] -= 2.5e-12
     edges = np.concatenate([[0.0], np.cumsum(periods)])
-    plain = (edges.size - 1) / (edges[-1] - edges[0])
-    assert plain > 4.8e9 * (1 + 5e-4)
-    assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(4.8e9, rel=3e-5)
+    expected = 19 / (19 / 4.8e9 - 2.5e-12)
+    assert measure.mean_frequency_hz(edges) == pytest.approx(expected, rel=1e-9)
+    assert measure.mean_frequency_hz(edges) > 4.8e9 * (1 + 5e-4)
 
 
-def test_steady_frequency_sees_slow_and_fast_alike():
+def test_mean_frequency_sees_slow_and_fast_alike():
     for frequency in (4.7e9, 4.9e9):
         edges = np.arange(12) / frequency
-        assert measure.steady_frequency_hz(edges, 0.5e-12) == pytest.approx(frequency, rel=1e-9)
+        assert measure.mean_frequency_hz(edges) == pytest.approx(frequency, rel=1e-9)
 
 
-def test_steady_frequency_rejects_bad_edges():
+def test_mean_frequency_rejects_bad_edges():
     with pytest.raises(ValueError):
-        measure.steady_frequency_hz(np.arange(3) * 1e-10, 0.5e-12)
+        measure.mean_frequency_hz(np.arange(2) * 1e-10)
     with pytest.raises(ValueError):
-        measure.steady_frequency_hz(np.array([0, 1, 2, 1.5, 4, 5]) * 1e-10, 0.5e-12)
+        measure.mean_frequency_hz(np.array([0, 1, 2, 1.5, 4, 5]) * 1e-10)
     with pytest.raises(ValueError):
-        measure.steady_frequency_hz(np.array([0, 1, 2, 3, np.nan, 5]) * 1e-10, 0.5e-12)
-    scattered = np.cumsum(np.tile([1e-10, 1.2e-10], 6))
+        measure.mean_frequency_hz(np.array([0, 1, 2, 3, np.nan, 5]) * 1e-10)
     with pytest.raises(ValueError):
-        measure.steady_frequency_hz(scattered, 0.5e-12)
+        measure.mean_frequency_hz(np.ones((3, 3)))
 
 
 def test_settling_of_a_known_decay_under_a_ripple():

@@ -58,25 +58,18 @@ def last_period_frequency_hz(time, volts, level, after, rising=True):
     return 1.0 / (edges[-1] - edges[-2])
 
 
-def steady_frequency_hz(edges, tolerance):
-    """Mean frequency of a run of edges, leaving out periods more than tolerance (s) from the median period.
+def mean_frequency_hz(edges):
+    """Mean frequency of a run of rising edges, every period kept.
 
-    A single disturbed period, such as a kick from a load that switches once,
-    would otherwise bias a short window. At most a quarter of the periods may
-    be left out.
+    A loop meets the mean of the periods, kicked ones included, so none is
+    left out.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 5 or not np.all(np.isfinite(edges)):
-        raise ValueError("need five or more finite edge times")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError("need three or more finite edge times")
+    if np.any(np.diff(edges) <= 0):
         raise ValueError("edge times must rise")
-    if not tolerance > 0:
-        raise ValueError("tolerance must be positive")
-    kept = periods[np.abs(periods - np.median(periods)) <= tolerance]
-    if kept.size < 0.75 * periods.size:
-        raise ValueError(f"{periods.size - kept.size} of {periods.size} periods lie off the median")
-    return float(1.0 / kept.mean())
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
 def edge_offsets(edges, references):
