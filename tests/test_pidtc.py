@@ -266,7 +266,7 @@ def test_model_taps_repeat_the_first_quadrant(monkeypatch):
     starts = 30e-12 + period / 4 * np.arange(4) + np.array([0, 1, -2, 2]) * 1e-12
     asked = {}
 
-    def sweep(settings, folder, band, vctrl, period_guess, name, cycles, taps, loop_like):
+    def sweep(settings, folder, band, vctrl, period_guess, name, taps, loop_like, cycles=None):
         asked["cycles"] = cycles
         asked["taps"] = list(taps)
         asked["band"] = band
@@ -279,7 +279,8 @@ def test_model_taps_repeat_the_first_quadrant(monkeypatch):
     print(f"taps asked {asked['taps']}")
     assert asked["taps"] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24]
     assert asked["band"] == 53 and asked["loop_like"]
-    assert asked["cycles"] == 2.5
+    # every tap holds as the pidtc bench's sweep, longer after a quadrant change
+    assert asked["cycles"] is None
     assert measured_period == period
     expected = (starts[:, None] + np.append(0, np.cumsum(steps[:7]))).ravel()
     assert delays == pytest.approx(expected, abs=1e-16)

@@ -731,10 +731,8 @@ def tap_delays(settings, folder, frequency_hz, setting=None, log=print):
         (setting,), _ = find_setting(settings, folder, [frequency_hz], log=log)
     quadrant = np.arange(QUADRANT)
     taps = np.concatenate([quadrant, QUADRANT * np.arange(1, TAPS // QUADRANT)])
-    # The model's deck keeps the even hold that its tables were fitted with.
-    even_hold = 2.5 if 1 / frequency_hz < PIPELINE else 2
     measured, period = tap_sweep(settings, folder, setting[0], setting[1], 1 / frequency_hz,
-                                 name="model_taps", cycles=even_hold, taps=taps, loop_like=True)
+                                 name="model_taps", taps=taps, loop_like=True)
     starts = np.concatenate([measured[:1], measured[QUADRANT:]])
     delays = (starts[:, None] + measured[:QUADRANT] - measured[0]).ravel()
     return unwrap_taps(delays, period), period

@@ -9,7 +9,7 @@ The pidtc bench steps the codes through the 32 taps in order, and takes each tap
 | first tap of the second, third and fourth quadrant (8, 16 and 24) | 4.5 | 3.5 | 700 ps at 5.0 GHz, 1000 ps at 2.5 GHz |
 | every other tap | 2.25 | 1.75 | 250 ps at 5.0 GHz, 300 ps at 2.5 GHz |
 
-The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) keeps that even hold, because its tables were fitted with it, so its taps 8, 16 and 24 are still read early (`model:tap_settling` in `signoff/pending`).
+The sweep starts from the ring's initial conditions with a lead of 1.5 ns, and the band plates start from the loop's rule, as before. Before this change every tap held 2.5 cycles at 5.0 GHz and 2 at 2.5 GHz. The model's tap table (`model_taps`) kept that even hold at first, so its taps 8, 16 and 24 were read early, and it now holds its taps as the bench's sweep does (see the last section).
 
 ## What was seen
 
@@ -106,3 +106,14 @@ The eight runs that missed inl now meet it, the worst being 2.580 ps at ss_wire2
 ## What still misses
 
 pi_step still misses in every run but ff with seed 2, and the 5.0 GHz sweep sets it in all of them. In seven runs the worst step is one of the four that cross a quadrant boundary (7 to 8, 15 to 16, 23 to 24 and 31 to 0), and in the two runs with seed 5 the steps 5 to 6 and 13 to 14, inside a quadrant, are as long or longer (27 to 31 % over T/32). At 5.0 GHz the boundary steps run from 2.9 to 8.8 ps against 6.3 ps, and the step from tap 7 to tap 8 is short at ss_wire2x in every seed (2.9 to 5.8 ps). At 2.5 GHz they run from 11.9 to 17.2 ps against 12.5 ps. A boundary step carries the ring's quadrature spacing and the skew between the mux's a and b paths, and b leaves the mux after a at ss_wire2x (note on the pipelined interpolator's sizing). The change proposed there, the y input's load as scaled cells that track the corner and 32-fin mux gates, is the one that bears on it.
+
+## The model's tap table
+
+The model's deck sweeps taps 0 to 7 and the first tap of each other quadrant without mismatch, integrated as the whole loop is. It now takes the same holds as the bench's sweep, so taps 8, 16 and 24 hold 4.5 cycles at 5.0 GHz. Both holds were run on the same setting at ss_wire2x near 4.797 GHz (band 61 at 0.314 V) from one scratch deck of `wachi.pidtc.tap_sweep` under `signoff sim` on commit b065896, schematic:
+
+| Tap | 7 | 8 | 16 | 24 |
+|---|---|---|---|---|
+| Even hold of 2.5 cycles (ps) | 211.71 | 216.25 | 270.30 | 325.25 |
+| Bench's holds (ps) | 211.78 | 216.74 | 270.42 | 323.37 |
+
+Taps 0 to 6 agree within 0.03 ps. Tap 8 read 0.49 ps early and tap 24 1.88 ps late with the even hold, and the sweep took 28 CPU-seconds against 25.
