@@ -10,8 +10,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
-SOURCES = ["frac_acc.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv", "dtc_lms.sv", "pll_logic.sv"]
-TEST_MODULE = "benches.logic.test_pll_logic"
+SOURCES = ["frac_acc.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv", "dtc_lms.sv", "spread.sv", "pll_logic.sv"]
+CASE_FILES = ROOT / "benches" / "logic"
 
 
 def progress(text):
@@ -23,18 +23,26 @@ def fail(text):
     sys.exit(1)
 
 
-def cases():
+def cases(module):
     """Names of the cocotb tests in the test module, in file order."""
     import ast
-    tree = ast.parse((ROOT / "benches" / "logic" / "test_pll_logic.py").read_text())
+    tree = ast.parse((CASE_FILES / f"test_{module}.py").read_text())
     return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
             and any(getattr(getattr(decorator, "func", decorator), "attr", None) == "test" for decorator in node.decorator_list)]
 
 
 def main():
-    strict = "--strict" in sys.argv[1:]
-    chosen = [argument for argument in sys.argv[1:] if argument != "--strict"]
-    unknown = set(chosen) - set(cases())
+    arguments = sys.argv[1:]
+    strict = "--strict" in arguments
+    module = "pll_logic"
+    if "--module" in arguments:
+        at = arguments.index("--module")
+        if at + 1 >= len(arguments) or not (CASE_FILES / f"test_{arguments[at + 1]}.py").is_file():
+            fail("--module needs the name of a case file benches/logic/test_NAME.py")
+        module = arguments[at + 1]
+        del arguments[at:at + 2]
+    chosen = [argument for argument in arguments if argument != "--strict"]
+    unknown = set(chosen) - set(cases(module))
     if unknown:
         fail(f"no case named {', '.join(sorted(unknown))}")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -69,7 +77,7 @@ def main():
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     sys.path.insert(0, str(ROOT))
     try:
-        runner.test(hdl_toplevel="pll_logic", test_module=TEST_MODULE, build_dir=folder / "sim_build",
+        runner.test(hdl_toplevel="pll_logic", test_module=f"benches.logic.test_{module}", build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), seed=1,
                     test_filter=r"(^|\.)(" + "|".join(chosen) + ")$" if chosen else None)
     except Exception as error:
@@ -84,7 +92,7 @@ def main():
     except (ElementTree.ParseError, json.JSONDecodeError) as error:
         fail(f"results cannot be parsed: {error}")
     failures = 0
-    for name in chosen or cases():
+    for name in chosen or cases(module):
         own = [row for row in rows if row.get("test") == name]
         failed = sum(1 for row in own if "check" in row and not row["passed"])
         finished = any(row.get("finished") for row in own)
@@ -93,6 +101,11 @@ def main():
         failures += failed + missed
         state = "did not run" if not ran else ("stopped before its end" if not finished else "")
         progress(f"case {name}: {sum('check' in row for row in own)} checks, {failed} failed{', ' + state if state else ''}")
+
+    # Print the figures that the cases measured
+    for row in rows:
+        if "figure" in row:
+            print(f"{row['figure']} = {row['value']:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")

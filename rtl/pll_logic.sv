@@ -54,6 +54,12 @@ module pll_logic (
     logic [5:0]  gain_set;
     logic [2:0]  lms_step;
     logic        loss_clear;
+    logic        spread_en;
+    logic [7:0]  spread_depth;
+    logic [9:0]  spread_rate;
+    logic        spread_active;
+    logic [4:0]  spread_n_int;
+    logic [15:0] spread_frac;
 
     logic [3:0]  state;
     logic        running;
@@ -126,6 +132,7 @@ module pll_logic (
         .band_in_use(band),
         .gain_in_use(gain),
         .loss_count(loss_count),
+        .spread_active(spread_active),
         .n_int(n_int),
         .frac(frac),
         .fcw_commit(fcw_commit),
@@ -137,7 +144,26 @@ module pll_logic (
         .gain_set(gain_set),
         .lms_step(lms_step),
         .cal_fail(cal_fail),
-        .loss_clear(loss_clear)
+        .loss_clear(loss_clear),
+        .spread_en(spread_en),
+        .spread_depth(spread_depth),
+        .spread_rate(spread_rate)
+    );
+
+    // Lower the word in use by the down-spread triangle
+    // The band search and the sequencer keep the channel itself, so the
+    // search aims at the peak of the spread.
+    spread modulation (
+        .clk(ref_clk),
+        .rst_n(reset_n),
+        .enable(spread_en),
+        .depth(spread_depth),
+        .rate(spread_rate),
+        .n_int(n_int),
+        .frac(frac),
+        .active(spread_active),
+        .spread_n_int(spread_n_int),
+        .spread_frac(spread_frac)
     );
 
     sequencer start_up (
@@ -199,7 +225,7 @@ module pll_logic (
         .rst_n(reset_n),
         .enable(lms_en && !gain_override && loop_en),
         .restart(fcw_commit),
-        .frac(frac),
+        .frac(spread_frac),
         .sign(sign),
         .chop(chop),
         .step(lms_step),
@@ -213,8 +239,8 @@ module pll_logic (
     frac_acc accumulator (
         .clk(ref_clk),
         .rst_n(reset_n),
-        .n_int(n_int),
-        .frac(frac),
+        .n_int(spread_n_int),
+        .frac(spread_frac),
         .dtc_gain(gain),
         .ratio(ratio_channel),
         .quad(quad),

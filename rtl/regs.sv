@@ -17,6 +17,7 @@ module regs (
     input  logic [5:0]  band_in_use,
     input  logic [5:0]  gain_in_use,
     input  logic [7:0]  loss_count,
+    input  logic        spread_active,
     output logic [4:0]  n_int,
     output logic [15:0] frac,
     output logic        fcw_commit,
@@ -28,7 +29,10 @@ module regs (
     output logic [5:0]  gain_set,
     output logic [2:0]  lms_step,
     output logic        cal_fail,
-    output logic        loss_clear
+    output logic        loss_clear,
+    output logic        spread_en,
+    output logic [7:0]  spread_depth,
+    output logic [9:0]  spread_rate
 );
 
     localparam logic [3:0] FCW_FRAC   = 4'h0;
@@ -39,10 +43,17 @@ module regs (
     localparam logic [3:0] LMS_STEP   = 4'h5;
     localparam logic [3:0] STATUS     = 4'h6;
     localparam logic [3:0] LOSS_COUNT = 4'h7;
+    localparam logic [3:0] SPREAD_CTRL  = 4'hc;
+    localparam logic [3:0] SPREAD_DEPTH = 4'hd;
+    localparam logic [3:0] SPREAD_RATE  = 4'he;
 
     localparam logic [4:0]  N_RESET = 5'd19;
     localparam logic [15:0] F_RESET = 16'h3000;
     localparam logic [5:0]  GAIN_RESET = 6'd14;
+
+    // Spread of 82 * 2^-14 (0.50 %) at 132 * 250 MHz / 2^20 (31.5 kHz)
+    localparam logic [7:0]  DEPTH_RESET = 8'd82;
+    localparam logic [9:0]  RATE_RESET = 10'd132;
 
     logic [15:0] frac_staged;
     logic [4:0]  n_written;
@@ -71,6 +82,9 @@ module regs (
             lms_step      <= 3'd0;
             cal_fail      <= 1'b0;
             fcw_error     <= 1'b0;
+            spread_en     <= 1'b0;
+            spread_depth  <= DEPTH_RESET;
+            spread_rate   <= RATE_RESET;
         end else begin
             // Write the addressed register
             if (bus_we) begin
@@ -91,6 +105,9 @@ module regs (
                     BAND:     band_set <= bus_wdata[5:0];
                     DTC_GAIN: gain_set <= bus_wdata[5:0];
                     LMS_STEP: lms_step <= bus_wdata[2:0];
+                    SPREAD_CTRL:  spread_en    <= bus_wdata[0];
+                    SPREAD_DEPTH: spread_depth <= bus_wdata[7:0];
+                    SPREAD_RATE:  spread_rate  <= bus_wdata[9:0];
                     default: ;
                 endcase
             end
@@ -120,6 +137,9 @@ module regs (
             LMS_STEP:   bus_rdata = {13'd0, lms_step};
             STATUS:     bus_rdata = {4'd0, state, 3'd0, fcw_error, cal_fail, cal_done, band_done, locked};
             LOSS_COUNT: bus_rdata = {8'd0, loss_count};
+            SPREAD_CTRL:  bus_rdata = {14'd0, spread_active, spread_en};
+            SPREAD_DEPTH: bus_rdata = {8'd0, spread_depth};
+            SPREAD_RATE:  bus_rdata = {6'd0, spread_rate};
             default:    bus_rdata = 16'd0;
         endcase
     end

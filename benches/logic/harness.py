@@ -16,6 +16,7 @@ LEVELS_AT_PS = 1500
 
 # Registers
 FCW_FRAC, FCW_INT, CTRL, BAND, DTC_GAIN, LMS_STEP, STATUS, LOSS_COUNT = range(8)
+SPREAD_CTRL, SPREAD_DEPTH, SPREAD_RATE = 0xc, 0xd, 0xe
 ENABLE, LMS_EN, BAND_OVERRIDE, GAIN_OVERRIDE = 1, 2, 4, 8
 
 # Rules that the checks hold the logic to
@@ -56,6 +57,14 @@ class Case:
             with open(path, "a") as out:
                 out.write(json.dumps({"test": self.test, "case": self.name, "check": what, "passed": passed, "detail": detail}) + "\n")
         return passed
+
+    def figure(self, name, number):
+        """Keep a figure of the case for the bench to print."""
+        self.log(f"figure {name} = {number:.6g}")
+        path = os.environ.get("LOGIC_CHECKS")
+        if path:
+            with open(path, "a") as out:
+                out.write(json.dumps({"test": self.test, "case": self.name, "figure": name, "value": float(number)}) + "\n")
 
     def trace(self):
         """Write the analog record of the case to the trace folder, when one is given."""

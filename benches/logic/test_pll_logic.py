@@ -5,7 +5,8 @@ import numpy as np
 
 from benches.logic.analog import COMPARATOR_SIGMA, T_REF, TAPS, Injection, Tuning, load
 from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DTC_GAIN, ENABLE, FCW_FRAC, FCW_INT,
-                                   GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, STATUS, Case, value)
+                                   GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, SPREAD_CTRL, SPREAD_DEPTH, SPREAD_RATE, STATUS,
+                                   Case, value)
 from wachi import model, nonlinearity
 
 GAIN_RESET = model.GAIN_RESET
@@ -35,7 +36,8 @@ async def registers(dut):
     """Every register written and read back, with enable clear."""
     case = Case(dut, "registers", "registers")
     await case.start()
-    expected_reset = {FCW_FRAC: 0x3000, FCW_INT: 19, CTRL: 0, DTC_GAIN: GAIN_RESET, STATUS: None, LOSS_COUNT: 0}
+    expected_reset = {FCW_FRAC: 0x3000, FCW_INT: 19, CTRL: 0, DTC_GAIN: GAIN_RESET, STATUS: None, LOSS_COUNT: 0,
+                      SPREAD_CTRL: 0, SPREAD_DEPTH: 82, SPREAD_RATE: 132}
     for address, expected in expected_reset.items():
         if expected is not None:
             got = await case.read(address)
@@ -43,8 +45,9 @@ async def registers(dut):
 
     # Read-write fields, unused bits read 0
     patterns = {FCW_FRAC: (0xffff, 0xa5a5, 0x0000), FCW_INT: (0x000a, 0xffd3, 0x0014),
-                BAND: (0xffff, 0x0015), DTC_GAIN: (0xffff, 0x0021), LMS_STEP: (0xffff, 0x0005)}
-    masks = {FCW_FRAC: 0xffff, FCW_INT: 0x1f, BAND: 0x3f, DTC_GAIN: 0x3f, LMS_STEP: 0x7}
+                BAND: (0xffff, 0x0015), DTC_GAIN: (0xffff, 0x0021), LMS_STEP: (0xffff, 0x0005),
+                SPREAD_DEPTH: (0xffff, 0x0052), SPREAD_RATE: (0xffff, 0x0084)}
+    masks = {FCW_FRAC: 0xffff, FCW_INT: 0x1f, BAND: 0x3f, DTC_GAIN: 0x3f, LMS_STEP: 0x7, SPREAD_DEPTH: 0xff, SPREAD_RATE: 0x3ff}
     await case.write(CTRL, BAND_OVERRIDE | GAIN_OVERRIDE)
     for address, values in patterns.items():
         for data in values:
@@ -68,7 +71,7 @@ async def registers(dut):
     case.check("STATUS reads 0 in unused bits", got & 0xf0e0 == 0, f"0x{got:04x}")
     await case.write(LOSS_COUNT, 0x00ff)
     case.check("LOSS_COUNT is read-only", await case.read(LOSS_COUNT) == 0)
-    for address in range(8, 16):
+    for address in sorted(set(range(8, 16)) - {SPREAD_CTRL, SPREAD_DEPTH, SPREAD_RATE}):
         await case.write(address, 0xffff)
         got = await case.read(address)
         case.check(f"unlisted address {address} reads 0", got == 0, f"read 0x{got:04x}")

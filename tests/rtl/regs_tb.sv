@@ -30,6 +30,10 @@ module regs_tb;
     logic [2:0]  lms_step;
     logic        cal_fail;
     logic        loss_clear;
+    logic        spread_active = 1'b0;
+    logic        spread_en;
+    logic [7:0]  spread_depth;
+    logic [9:0]  spread_rate;
 
     `include "report.svh"
     int commits = 0;
@@ -103,6 +107,10 @@ module regs_tb;
         expect_read("reset CTRL", 4'h2, 16'h0000);
         expect_read("reset LMS_STEP", 4'h5, 16'h0000);
         expect_read("reset STATUS", 4'h6, 16'h0000);
+        expect_read("reset SPREAD_CTRL", 4'hc, 16'h0000);
+        expect_read("reset SPREAD_DEPTH 82", 4'hd, 16'd82);
+        expect_read("reset SPREAD_RATE 132", 4'he, 16'd132);
+        check("reset spread off", spread_en == 1'b0 && spread_depth == 8'd82 && spread_rate == 10'd132);
         check("reset channel word N = 19.1875", n_int == 5'd19 && frac == 16'h3000);
         check("reset gain override value 14", gain_set == 6'd14);
 
@@ -189,14 +197,35 @@ module regs_tb;
         write(4'h7, 16'h0000);
         check("LOSS_COUNT write gives one clear", clears == 1);
 
+        // Spread fields and the active flag
+        write(4'hc, 16'hffff);
+        expect_read("SPREAD_CTRL keeps bit 0", 4'hc, 16'h0001);
+        check("spread enabled", spread_en == 1'b1);
+        spread_active = 1'b1;
+        expect_read("SPREAD_CTRL reads active in bit 1", 4'hc, 16'h0003);
+        write(4'hc, 16'hfffe);
+        expect_read("SPREAD_CTRL enable cleared while active", 4'hc, 16'h0002);
+        spread_active = 1'b0;
+        write(4'hd, 16'hff5a);
+        expect_read("SPREAD_DEPTH keeps bits 7:0", 4'hd, 16'h005a);
+        write(4'he, 16'hffff);
+        expect_read("SPREAD_RATE keeps bits 9:0", 4'he, 16'h03ff);
+        check("spread values", !spread_en && spread_depth == 8'h5a && spread_rate == 10'h3ff);
+        write(4'hd, 16'd82);
+        write(4'he, 16'd132);
+        check("spread writes leave the channel word", n_int == 5'd19 && frac == 16'd0);
+
         // Unlisted addresses read 0 and take no writes
         for (int address = 8; address < 16; address++) begin
+            if (address >= 12 && address <= 14)
+                continue;
             write(address[3:0], 16'hffff);
             expect_read($sformatf("address 0x%0h reads 0", address), address[3:0], 16'h0000);
         end
         check("unlisted writes leave the registers",
               n_int == 5'd19 && frac == 16'd0 && !enable && lms_en && band_set == 6'h2a &&
-              gain_set == 6'h15 && lms_step == 3'd5);
+              gain_set == 6'h15 && lms_step == 3'd5 && !spread_en && spread_depth == 8'd82 &&
+              spread_rate == 10'd132);
 
         finish();
     end

@@ -22,11 +22,12 @@ run_bench() {
     fi
 }
 
-units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv"
+units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv rtl/spread.sv"
 
 run_bench frac_acc_tb rtl/frac_acc.sv
 run_bench pll_logic_cosim_tb rtl/frac_acc.sv rtl/pll_logic_cosim.sv
 run_bench regs_tb rtl/regs.sv
+run_bench spread_tb rtl/spread.sv
 run_bench lock_detect_tb rtl/lock_detect.sv
 run_bench band_search_tb rtl/band_search.sv
 run_bench dtc_lms_tb rtl/dtc_lms.sv

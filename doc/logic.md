@@ -10,6 +10,7 @@ The logic of wachi-sampler is synthesisable SystemVerilog in `rtl/`, one unit a 
 | band_search | `rtl/band_search.sv` | six-step binary search of the band by counting the divider |
 | lock_detect | `rtl/lock_detect.sv` | lock, loss of lock and the loss counter |
 | dtc_lms | `rtl/dtc_lms.sv` | sign-LMS calibration of the DTC gain G |
+| spread | `rtl/spread.sv` | down-spread triangle on the channel word |
 | pll_logic | `rtl/pll_logic.sv` | the top, which wires the units together |
 
 `rtl/pll_logic_cosim.sv` is a separate top for the transistor loop deck and is described in the note on the co-simulated logic.
@@ -73,6 +74,24 @@ G is the top 6 bits of a 13-bit accumulator that starts in the middle of code 14
 
 Pairs occur only where the residue crosses from the low side to the high side within 4 cycles. On N = 19.1875 + 2^-12 that happens at each wrap of the fine residue, twice in 128 cycles. On N = 19.1875 the fine residue is always zero, and on a channel whose fine residue is frozen by a channel change (for example at 0x200) no pair exists, so G holds. With F = 1 one pair occurs every 2048 cycles.
 
+## Spread spectrum
+
+With SPREAD_CTRL.enable set, spread lowers the channel word W = N_int·2^16 + F by a triangle before it reaches frac_acc and dtc_lms. The triangle starts at the channel, falls to its depth and comes back, so the output frequency peaks at the channel and its mean lies half the depth below it. The band search and the sequencer keep the channel itself, so the search aims at the peak of the spread.
+
+| Quantity | Rule | At reset |
+|---|---|---|
+| peak offset P (LSBs of W) | floor(floor(W/2^12)·SPREAD_DEPTH/4), at most W − 10·2^16 | 6293 on N = 19.1875 (0.50%) |
+| depth | SPREAD_DEPTH·2^-14 of the channel | 82, 0.50% |
+| phase | a 20-bit accumulator that adds SPREAD_RATE each rising edge, 0 counting as 1 | |
+| offset | floor(P·fold/2^12), fold being the top 12 bits of the phase folded about its middle | |
+| modulation frequency | SPREAD_RATE·250 MHz/2^20 | 132, 31.47 kHz (7944 cycles) |
+
+The offset is registered on the rising edge and subtracted from W without a further register, so the word in use still changes on the rising edge and is taken by frac_acc on the falling edge, as without spread. The depth is taken at the start of each period. When you clear the enable the triangle finishes its period, ending within 0.1% of the depth from the channel, and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
+
+The word never falls below N = 10, because P is limited to the room above 10·2^16 and the lowered word is held at 10·2^16 in the one cycle after a channel change that leaves the old offset larger than the new room. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow, and the 12-bit fold at most 1/4096. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
+
+dtc_lms shadows the lowered word, so its copy of the accumulator stays in step and it keeps calibrating while the spread runs, now with the fine residue sweeping every value.
+
 ## Ports
 
 | Port | Dir | Width | Meaning |
@@ -120,8 +139,11 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+| 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the triangle runs, and stays set until the period in which the enable was cleared ends) |
+| 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
+| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1 |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
 
 ## Limits
 
@@ -129,6 +151,8 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN 
 - On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 1024 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
 - cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
+- The band search aims at the channel, the peak of the spread, and no band step is taken in RUN. A band whose reach ends less than the depth below the channel lets Vctrl leave its window at the bottom of each period.
+- A loss of lock while the spread runs sends the sequencer back to FLL with the triangle still running. The ratio then moves by about 0.004% between the hand-over's two windows at the reset settings, inside its bound, but no run has relocked under spread.
 
 ## Verification
 
@@ -142,8 +166,13 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
+| spread_tb | pass-through with the spread off, whole periods at four settings (depth, position of the deepest word, mean, ends), the shape, a stop at the end of a period, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 32 | 0 |
 | sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
+
+The spread_tb row and the regs_tb row, which now counts 61 cases with the spread registers, come from `bash tests/rtl/run.sh` on commit SPREAD_COMMIT.
+
+The down-spread run (`PYTHONPATH=. python3 benches/logic_bench.py --module spread`) locks on N = 19.1875 around the model, enables the spread at its reset settings and measures it from the ring's phase at each reference edge (`wachi/spread.py`), and the note on the spread-spectrum mode gives its figures.
 
 The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 7a821fe. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
