@@ -36,6 +36,7 @@ module spread (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [14:0] offset;
     logic [20:0] lowered;
+    logic        lowered_valid;
 
     // Peak offset from the top 9 bits of the word
     // Dropping the low 12 bits makes the depth at most 1/160 of itself shallow
@@ -52,6 +53,7 @@ module spread (
     assign wrap      = phase_sum[20];
     assign fold      = phase[19] ? ~phase[18:0] : phase[18:0];
     assign offset_product = peak * fold[18:7];
+    assign offset         = active ? offset_product[26:12] : 15'd0;
 
     // Run whole periods from the peak of the channel
     // The depth is taken at the start of each period and a cleared enable
@@ -62,7 +64,6 @@ module spread (
             active     <= 1'b0;
             phase      <= 20'd0;
             depth_held <= 8'd0;
-            offset     <= 15'd0;
         end else begin
             if (!active) begin
                 active     <= enable;
@@ -77,14 +78,25 @@ module spread (
                         phase <= 20'd0;
                 end
             end
-            offset <= active ? offset_product[26:12] : 15'd0;
         end
     end
 
-    // Lower the word, never below N = 10
-    // The offset was formed from last cycle's word, so a channel change can
-    // leave it above the new headroom for one cycle.
-    assign lowered = word - {6'd0, offset};
-    assign {spread_n_int, spread_frac} = lowered < WORD_FLOOR ? WORD_FLOOR : lowered;
+    // Lower the word a cycle ahead
+    // The lowered word is registered so that only a multiplexer is added to
+    // frac_acc's half-cycle path, and the word passes straight through while
+    // the spread is off. The offset never exceeds the headroom of the word it
+    // is taken from, so the word never falls below N = 10. A channel change
+    // while the spread runs reaches frac_acc one cycle later than without it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lowered       <= WORD_FLOOR;
+            lowered_valid <= 1'b0;
+        end else begin
+            lowered       <= word - {6'd0, offset};
+            lowered_valid <= active;
+        end
+    end
+
+    assign {spread_n_int, spread_frac} = lowered_valid ? lowered : word;
 
 endmodule

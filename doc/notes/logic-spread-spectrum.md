@@ -10,7 +10,7 @@ The spread mode lowers the channel word by a triangle in its own unit, `rtl/spre
 | 0xD | SPREAD_DEPTH | rw | [7:0] | 82 | depth in units of 2^-14 of the channel (0.50% at reset), taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] | 132 | modulation frequency in units of 250 MHz/2^20 (31.47 kHz at reset), 0 counting as 1 |
 
-The rules of the peak offset, the fold and the clamp at N = 10 are in the logic guide under Spread spectrum. The band search and the sequencer still see the channel, and dtc_lms sees the lowered word, so its copy of the accumulator stays in step with frac_acc.
+The rules of the peak offset, the fold and the limit at N = 10 are in the logic guide under Spread spectrum. The band search and the sequencer still see the channel, and dtc_lms sees the lowered word, so its copy of the accumulator stays in step with frac_acc.
 
 A cleared enable does not stop the triangle at once. A step of the whole 0.5% depth in one cycle is about 24 MHz at 4.8 GHz, which the sampling loop cannot follow without an escape, so the unit finishes the period and stops where its offset is at most SPREAD_RATE/2^19 of the depth (0.03% at reset).
 
