@@ -170,7 +170,7 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
 
-The spread_tb row and the regs_tb row, which now counts 61 cases with the spread registers, come from `bash tests/rtl/run.sh` on commit 488ed9e.
+The spread_tb row and the regs_tb row, which now counts 61 cases with the spread registers, come from `bash tests/rtl/run.sh` on commit 0e7b238.
 
 The down-spread run (`PYTHONPATH=. python3 benches/logic_bench.py --module spread`) locks on N = 19.1875 around the model, enables the spread at its reset settings and measures it from the ring's phase at each reference edge (`wachi/spread.py`), and the note on the spread-spectrum mode gives its figures.
 

@@ -18,7 +18,7 @@ A cleared enable does not stop the triangle at once. A step of the whole 0.5% de
 
 The case `spread_19_1875` in `benches/logic/test_spread.py` locks from cold on N = 19.1875 around the model's typical fit, reads the spread registers at reset and sets SPREAD_CTRL.enable. It then runs 24,000 reference cycles, three modulation periods, and measures the spread from the ring's phase at every reference edge. It next writes two channel words outside N = 10 to 20 and clears the enable. The expected results follow from the register rules, not from the RTL: a depth of 82·2^-14 = 0.5005% of the channel, a modulation frequency of 132·250 MHz/2^20 = 31.471 kHz, the peak at the channel and the mean 0.2502% below it. Each must hold within 10% of its setting (the peak within 10% of the depth).
 
-These figures come from `signoff sim CONFIG spread --corner tt`, with a development configuration that adds the bench `spread` (command `PYTHONPATH=. python3 benches/logic_bench.py --module spread`), on commit 488ed9e (RTL in Icarus around the model, tt fit). The bench takes 36.4 CPU-seconds, almost all of it in Icarus and the model's cycles.
+These figures come from `signoff sim CONFIG spread --corner tt`, with a development configuration that adds the bench `spread` (command `PYTHONPATH=. python3 benches/logic_bench.py --module spread`), on commit 0e7b238 (RTL in Icarus around the model, tt fit). The bench takes 37.4 CPU-seconds, almost all of it in Icarus and the model's cycles.
 
 | Figure | Result | Expected |
 |---|---|---|
@@ -41,13 +41,13 @@ The sampled error follows the frequency ramp. In a trace of the same run it aver
 
 | Command | Result |
 |---|---|
-| `PYTHONPATH=. python3 benches/logic_bench.py` | failures = 3, the same three checks as before (N = 10.0625 lock error, band one off lock time and lock error), 57.9 CPU-seconds |
+| `PYTHONPATH=. python3 benches/logic_bench.py` | failures = 3, the same three checks as before (N = 10.0625 lock error, band one off lock time and lock error), 54.7 CPU-seconds |
 | `PYTHONPATH=. python3 benches/logic_reset.py` | unknown_outputs = 0 |
 | `make test-rtl` | every testbench passes, spread_tb with 32 cases and regs_tb with 61 |
 | `python3 -m pytest -q tests` | 267 passed |
 | `verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` | no warning |
 
-All ran on the code of commit 488ed9e. The registers case of the logic bench and regs_tb no longer write 0xC to 0xE as unlisted addresses and check the spread registers' reset values and fields.
+All ran on the code of commit 0e7b238. The registers case of the logic bench and regs_tb no longer write 0xC to 0xE as unlisted addresses and check the spread registers' reset values and fields.
 
 ## Problems met
 
@@ -56,6 +56,6 @@ All ran on the code of commit 488ed9e. The registers case of the logic bench and
 
 ## Limits
 
-- `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` maps the top to 4055 generic cells, against 2155 without the spread. Most of the 1831 cells of spread are its two multipliers (9 by 8 bits for the peak, 15 by 12 bits for the offset). A serial multiplier would save most of them, at the cost of a triangle that moves in steps every few cycles. The OpenROAD flow has not been run with the spread.
+- `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` maps the top to 4049 generic cells, against 2155 without the spread. Most of the 1824 cells of spread are its two multipliers (9 by 8 bits for the peak, 15 by 12 bits for the offset). A serial multiplier would save most of them, at the cost of a triangle that moves in steps every few cycles. The OpenROAD flow has not been run with the spread.
 - The band search aims at the channel, the peak of the spread. A band whose reach ends less than the depth below the channel lets Vctrl leave its window at the bottom of each period, and no band step is taken in RUN.
 - Relock while the spread runs, calibration under spread, other channels and other settings have been run only in spread_tb, not around the model.
