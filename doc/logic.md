@@ -86,11 +86,11 @@ With SPREAD_CTRL.enable set, spread lowers the channel word W = N_int·2^16 + F 
 | offset | floor(P·fold/2^12), fold being the top 12 bits of the phase folded about its middle | |
 | modulation frequency | SPREAD_RATE·250 MHz/2^20 | 132, 31.47 kHz (7944 cycles) |
 
-The lowered word is registered on the rising edge, and W passes straight through while the spread is off, so frac_acc's half-cycle path from the registers gains only a multiplexer. A channel change while the spread runs therefore reaches frac_acc one cycle later than without spread. The depth is taken at the start of each period. When you clear the enable the triangle finishes its period, ending within 0.1% of the depth from the channel, and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
+The lowered word is registered on the rising edge, and W passes straight through while the spread is off, so frac_acc's half-cycle path from the registers gains only a multiplexer. A channel change while the spread runs therefore reaches frac_acc one cycle later than without spread. The depth is taken at the start of each period. When you clear the enable the triangle finishes its period, ending within SPREAD_RATE/2^19 of the depth from the channel (0.03% at reset), and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
 
 The word never falls below N = 10, because P is limited to the room above 10·2^16 of the word that it is taken from. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow, and the 12-bit fold at most 1/4096. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
 
-dtc_lms shadows the lowered word, so its copy of the accumulator stays in step and it keeps calibrating while the spread runs, now with the fine residue sweeping every value.
+dtc_lms shadows the lowered word, so its copy of the accumulator stays in step with frac_acc's while the spread runs. The fine residue then sweeps every value, so pairs for the calibration occur on any channel, though no run has calibrated G under spread yet.
 
 ## Ports
 
