@@ -137,8 +137,11 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+| 0xC | SPREAD_CTRL | rw [0], ro [1] | [0] enable, [1] active; a cleared enable stops the spread at the end of its period |
+| 0xD | SPREAD_DEPTH | rw | [7:0] down-spread depth in units of 2^-14 of the channel, taken at the start of each period |
+| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20; 0 counts as 1 |
 
-At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0 and G = 14.
+At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz).
 
 ## Benches
 
@@ -150,6 +153,7 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0 and G = 14.
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc |
 | logic | `pll_logic` in Icarus through cocotb around a reference-cycle model of the ring, divider, PFD and helper pump, sampler and pump, filter and vctrl monitor, built from the loop model's typical fit in `benches/logic/parameters.json`; 14 cases, each check printed as it is made | failures |
+| spread | `pll_logic` around the same model, the down-spread enabled after lock on N = 19.1875 and measured from the model's output frequency over two modulation periods | spread_depth_pct, spread_error_pct, spread_rate_khz, spread_peak_ppm, spread_mean_below_pct, spread_losses, failures |
 | reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |
 | flow | the logic through the stock OpenROAD flow on LVT cells of ASAP7, then OpenSTA on the routed database at the slow and fast Liberty corners one at a time, and at typical for area and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_area_um2, power_mw |
 | loop | the model's fit at the corner, two alignment runs on the whole deck with an 18 ns hold that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 12 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
