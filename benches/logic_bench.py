@@ -23,33 +23,34 @@ def fail(text):
     sys.exit(1)
 
 
-def cases():
-    """Names of the cocotb tests in the test module, in file order."""
+def cases(module=TEST_MODULE):
+    """Names of the cocotb tests in a test module, in file order."""
     import ast
-    tree = ast.parse((ROOT / "benches" / "logic" / "test_pll_logic.py").read_text())
+    tree = ast.parse((ROOT / (module.replace(".", "/") + ".py")).read_text())
     return [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
             and any(getattr(getattr(decorator, "func", decorator), "attr", None) == "test" for decorator in node.decorator_list)]
 
 
-def main():
-    strict = "--strict" in sys.argv[1:]
-    chosen = [argument for argument in sys.argv[1:] if argument != "--strict"]
-    unknown = set(chosen) - set(cases())
-    if unknown:
-        fail(f"no case named {', '.join(sorted(unknown))}")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+def simulate(folder, test_module, chosen=()):
+    """Compile pll_logic in Icarus into folder and run the cocotb cases of test_module.
+
+    Returns the cases that ran (name to JUnit element) and the rows that the
+    cases wrote; raises RuntimeError when the tools, the RTL or the results
+    are missing.
+    """
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            fail(f"{tool} is not installed")
+            raise RuntimeError(f"{tool} is not installed")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
-        fail(f"cocotb is not installed ({error})")
+        raise RuntimeError(f"cocotb is not installed ({error})") from error
     sources = [ROOT / "rtl" / name for name in SOURCES]
     missing = [str(source) for source in sources if not source.is_file()]
     if missing:
-        fail(f"missing RTL: {', '.join(missing)}")
+        raise RuntimeError(f"missing RTL: {', '.join(missing)}")
 
     # Compile
     progress(f"compiling {len(sources)} files in Icarus into {folder}")
@@ -58,7 +59,7 @@ def main():
         runner.build(sources=sources, hdl_toplevel="pll_logic", build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), build_args=["-g2012"], always=True)
     except Exception as error:
-        fail(f"compile failed: {error}")
+        raise RuntimeError(f"compile failed: {error}") from error
 
     # Run every case
     checks = folder / "checks.jsonl"
@@ -69,20 +70,36 @@ def main():
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     sys.path.insert(0, str(ROOT))
     try:
-        runner.test(hdl_toplevel="pll_logic", test_module=TEST_MODULE, build_dir=folder / "sim_build",
+        runner.test(hdl_toplevel="pll_logic", test_module=test_module, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), seed=1,
                     test_filter=r"(^|\.)(" + "|".join(chosen) + ")$" if chosen else None)
     except Exception as error:
         progress(f"the simulation reported: {error}")
 
-    # Count failed checks, and a case that stopped or never ran as one more
+    # Read what every case wrote
     if not results.is_file() or not checks.is_file():
-        fail("no results were written")
+        raise RuntimeError("no results were written")
     try:
         tests = {case.get("name"): case for case in ElementTree.parse(results).getroot().iter("testcase")}
         rows = [json.loads(line) for line in checks.read_text().splitlines() if line.strip()]
     except (ElementTree.ParseError, json.JSONDecodeError) as error:
-        fail(f"results cannot be parsed: {error}")
+        raise RuntimeError(f"results cannot be parsed: {error}") from error
+    return tests, rows
+
+
+def main():
+    strict = "--strict" in sys.argv[1:]
+    chosen = [argument for argument in sys.argv[1:] if argument != "--strict"]
+    unknown = set(chosen) - set(cases())
+    if unknown:
+        fail(f"no case named {', '.join(sorted(unknown))}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    try:
+        tests, rows = simulate(folder, TEST_MODULE, chosen)
+    except RuntimeError as error:
+        fail(str(error))
+
+    # Count failed checks, and a case that stopped or never ran as one more
     failures = 0
     for name in chosen or cases():
         own = [row for row in rows if row.get("test") == name]

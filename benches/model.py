@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop model bench: bandwidth, peaking, jitter and fractional spur"""
+"""Loop model bench: bandwidth, peaking, jitter, fractional spur and cold start"""
 
+import os
 import resource
 import sys
 
@@ -13,6 +14,8 @@ CHANNELS = [19.1875, 10.0625, 19.9375]
 SPUR_CHANNEL = 19 + 2 ** -6
 JITTER_CHANNEL = 19.1875 + 2 ** -12
 JITTER_CORNERS = ["tt"]
+COLD_START_CHANNELS = [10.0625, 19.1875, 19.9375, 19.1875 + 2 ** -12]
+COLD_START_MODULE = "benches.logic.test_cold_start"
 SETTLE_CYCLES = 1500
 BAND_LOW, BAND_HIGH = 1e4, 1e8
 
@@ -185,15 +188,43 @@ def jitter(settings, shared):
     return (float(np.sqrt(random_part ** 2 + pattern_rms ** 2)), float(np.sqrt(raised_part ** 2 + pattern_rms ** 2)), fom)
 
 
+def cold_start(settings, shared):
+    """coldstart_us of each channel: the logic in Icarus around the model fitted at this corner, from reset with G at its reset code."""
+    from benches import logic_bench
+    from benches.logic import fit_parameters
+
+    # Write the analog side's parameters from this run's own block runs
+    progress("cold start: the logic in Icarus around the model fitted at this corner")
+    fits = {channel: model.fit(settings, settings.folder, channel, shared) for channel in COLD_START_CHANNELS}
+    parameters = fit_parameters.collect(settings, shared, fits, "benches/model.py", window_ends=False)
+    path = settings.folder / "logic_parameters.json"
+    fit_parameters.write(parameters, path)
+    os.environ["LOGIC_PARAMETERS"] = str(path)
+
+    # Run every channel and read its figure
+    before = spice.cpu_seconds()
+    tests, rows = logic_bench.simulate(settings.folder / "cold_start", COLD_START_MODULE)
+    progress(f"  cold starts in Icarus: {spice.cpu_seconds() - before:.1f} CPU-s")
+    figures, failures = [], []
+    for name in logic_bench.cases(COLD_START_MODULE):
+        own = {row["figure"]: row for row in rows if row.get("test") == name and "figure" in row}
+        if name not in tests or "coldstart_us" not in own:
+            failures.append(f"cold start case {name} gave no figure")
+            continue
+        row = own["coldstart_us"]
+        progress(f"  N = {own['channel']['value']:.6f}: cold start {row['value']:.3f} us ({row['detail']}) (model and RTL)")
+        figures.append(row["value"])
+    return figures, failures
+
+
 def main():
     settings = characterise.settings_from_environment()
     progress(f"corner {settings.corner}, {settings.temp:g} C, vdd {settings.vdd:.3f} V, rscale {settings.rscale}, "
              f"cscale {settings.cscale}, wire {settings.wire:.3g} F")
     failures = []
 
-    # No figure here depends on the helper pump, so its sweep is left out.
-    # The cold start will need it back in this bench.
-    shared = {"fll": None}
+    # The first channel's fit also fits the helper pump, which the cold start needs
+    shared = {}
 
     # Bandwidth and peaking, linearised about lock
     for channel in CHANNELS:
@@ -222,6 +253,17 @@ def main():
         except (RuntimeError, ImportError, ValueError) as error:
             failures.append(str(error))
             progress(f"FAILED: {error}")
+
+    # Cold start at every channel of the range and on the DTC's channel
+    try:
+        figures, missing = cold_start(settings, shared)
+    except (RuntimeError, ValueError) as error:
+        figures, missing = [], [f"cold start not run: {error}"]
+    for figure in figures:
+        print(f"coldstart_us = {figure:.4f}", flush=True)
+    for text in missing:
+        failures.append(text)
+        progress(f"FAILED: {text}")
 
     for name, seconds in settings.runs:
         progress(f"  run {name}: {seconds:.1f} CPU-s")

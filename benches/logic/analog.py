@@ -1,6 +1,7 @@
 """Analog side of the logic bench, one reference cycle at a time"""
 
 import json
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
@@ -26,8 +27,9 @@ RING_DIFFUSION_S = 10 ** (-9.08) * (1e6 / 4.8e9) ** 2
 SEED = 1
 
 
-def load(path=PARAMETERS):
-    """Parameters written by fit_parameters.py; raises ValueError when a field is missing."""
+def load(path=None):
+    """Parameters written by fit_parameters.py, from LOGIC_PARAMETERS when it is set; raises ValueError when a field is missing."""
+    path = path or os.environ.get("LOGIC_PARAMETERS") or PARAMETERS
     data = json.loads(Path(path).read_text())
     for key in ("vdd", "ring_points", "fitted_bands", "detector", "fll", "filter", "dtc_delays_s"):
         if key not in data:
@@ -35,6 +37,24 @@ def load(path=PARAMETERS):
     if len(data["dtc_delays_s"]) != model.DTC_CODES:
         raise ValueError(f"{path} holds {len(data['dtc_delays_s'])} DTC delays, not {model.DTC_CODES}")
     return data
+
+
+def straight_ends(curve, low, high):
+    """The curve between low and high, continued along its end slopes beyond them.
+
+    A band measured only near its lock point would otherwise be carried to
+    the window's ends on the end cubic of the interpolation.
+    """
+    slope = curve.derivative()
+    ends = (float(curve(low)), float(curve(high)))
+    slopes = (float(slope(low)), float(slope(high)))
+
+    def shape(vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = curve(np.clip(vctrl, low, high))
+        return np.where(vctrl < low, ends[0] + slopes[0] * (vctrl - low),
+                        np.where(vctrl > high, ends[1] + slopes[1] * (vctrl - high), inside))
+    return shape
 
 
 class Tuning:
@@ -59,7 +79,7 @@ class Tuning:
             own = [(p["vctrl"], p["frequency_hz"]) for p in points if p["band"] == band]
             vctrl, frequency = characterise._curve([v for v, _ in own], [f for _, f in own], characterise.RING_MERGE)
             curve = PchipInterpolator(vctrl, frequency, extrapolate=True)
-            self.shapes[band] = PchipInterpolator(vctrl, frequency / float(curve(self.middle)), extrapolate=True)
+            self.shapes[band] = straight_ends(PchipInterpolator(vctrl, frequency / float(curve(self.middle))), vctrl[0], vctrl[-1])
         if not self.shapes:
             raise ValueError("no fitted band gives the tuning's shape")
         self.span = span

@@ -20,30 +20,35 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def main():
-    settings = characterise.settings_from_environment()
-    low, high = settings.window
-    shared = {}
-    bands = {}
+def collect(settings, shared, channels, where, window_ends=True):
+    """Parameters of the analog side from the block runs that model.fit has kept in shared.
 
-    # Fit the model at both ends of the range, with the helper pump
-    for channel in CHANNELS:
-        fitted = model.fit(settings, settings.folder, channel, shared)
+    channels maps each fitted channel to its model; window_ends adds a ring
+    point at both ends of the vctrl window in each of their bands. where
+    names the run for the record.
+    """
+    low, high = settings.window
+    bands = {}
+    for channel, fitted in channels.items():
         band = fitted.ring.band
-        for vctrl in (low, high):
-            shared["ring"].frequency(band, round(vctrl, 5), int(channel), channel * model.F_REF)
+        if window_ends:
+            for vctrl in (low, high):
+                shared["ring"].frequency(band, round(vctrl, 5), int(channel), channel * model.F_REF)
         progress(f"N = {channel}: band {band}, lock vctrl {fitted.lock_vctrl():.4f} V")
         bands[band] = channel
 
     # Collect every ring point, the detector, the helper pump and the filter
     points = sorted((band, vctrl, frequency) for (band, vctrl), frequency in shared["ring"].points.items())
     detector, fll = shared["detector"], shared["fll"]
+    if fll is None:
+        raise ValueError("the helper pump was not fitted")
     loop_filter = model.loop_filter_from(settings)
-    progress("DTC delays")
-    dtc = np.asarray(pidtc.dtc_delays(settings, settings.folder), dtype=float)
+    if "dtc" not in shared:
+        progress("DTC delays")
+        shared["dtc"] = np.asarray(pidtc.dtc_delays(settings, settings.folder), dtype=float)
 
-    parameters = {
-        "generated": (f"by benches/logic/fit_parameters.py (signoff sim benches/logic/parameters.toml logic_parameters) at {settings.corner}, "
+    return {
+        "generated": (f"by benches/logic/fit_parameters.py ({where}) at {settings.corner}, "
                       f"{settings.temp:g} C, vdd {settings.vdd:g} V, on commit {commit()} (schematic block runs); "
                       "do not edit by hand"),
         "vdd": settings.vdd,
@@ -55,11 +60,25 @@ def main():
         "fll": {"offset_s": fll.offset.tolist(), "charge_c": fll.charge.tolist(),
                 "escape_lead_s": fll.escape_lead, "escape_lag_s": fll.escape_lag},
         "filter": {"r1": loop_filter.r1, "c1": loop_filter.c1, "c2": loop_filter.c2},
-        "dtc_delays_s": dtc.tolist(),
+        "dtc_delays_s": np.asarray(shared["dtc"], dtype=float).tolist(),
     }
-    OUTPUT.write_text(json.dumps(parameters, indent=1) + "\n")
-    (settings.folder / OUTPUT.name).write_text(OUTPUT.read_text())
-    progress(f"wrote {OUTPUT}")
+
+
+def write(parameters, path):
+    Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
+    progress(f"wrote {path}")
+
+
+def main():
+    settings = characterise.settings_from_environment()
+    shared = {}
+
+    # Fit the model at both ends of the range, with the helper pump
+    channels = {channel: model.fit(settings, settings.folder, channel, shared) for channel in CHANNELS}
+    parameters = collect(settings, shared, channels,
+                         "signoff sim benches/logic/parameters.toml logic_parameters")
+    write(parameters, OUTPUT)
+    write(parameters, settings.folder / OUTPUT.name)
     print("parameters = 1")
 
 

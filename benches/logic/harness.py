@@ -57,6 +57,14 @@ class Case:
                 out.write(json.dumps({"test": self.test, "case": self.name, "check": what, "passed": passed, "detail": detail}) + "\n")
         return passed
 
+    def figure(self, name, amount, detail=""):
+        """Keep a figure of the case for the bench that runs it."""
+        self.log(f"{name} = {amount}{f' ({detail})' if detail else ''}")
+        path = os.environ.get("LOGIC_CHECKS")
+        if path:
+            with open(path, "a") as out:
+                out.write(json.dumps({"test": self.test, "case": self.name, "figure": name, "value": amount, "detail": detail}) + "\n")
+
     def trace(self):
         """Write the analog record of the case to the trace folder, when one is given."""
         folder = os.environ.get("LOGIC_TRACE")
@@ -201,6 +209,22 @@ class Case:
     def frequency_error(self, cycles=16, end=None):
         _, phases, _ = self.window(cycles + 1, end)
         return cycle_measure.frequency_error(phases, self.channel_n)
+
+    def held_lock(self, since, cycles=20):
+        """First cycle after since from which lock stays declared and every later lock error is within 5 ps.
+
+        Counted in cycles after since; None when that never holds with at
+        least cycles more cycles of the run to show it.
+        """
+        records = self.analog.records
+        held = None
+        for end in range(len(records), since + cycles, -1):
+            if not records[end - 1].outputs.locked or self.lock_error(cycles, end) > LOCK_ERROR_S:
+                break
+            held = end
+        if held is None or len(records) - held < cycles:
+            return None
+        return held - since
 
     def handovers(self, since=0):
         """Cycles at which loop_en rose."""
