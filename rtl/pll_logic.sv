@@ -153,6 +153,7 @@ module pll_logic (
         .lost(lost),
         .adjust_taken(adjust_taken),
         .frac_high(frac[15:6]),
+        .long_counts(n_int >= 5'd19),
         .state(state),
         .bias_en(bias_en),
         .preset_en(preset_en),

@@ -15,6 +15,7 @@ module sequencer (
     input  logic       lost,
     input  logic       adjust_taken,
     input  logic [9:0] frac_high,
+    input  logic       long_counts,
     output logic [3:0] state,
     output logic       bias_en,
     output logic       preset_en,
@@ -37,6 +38,7 @@ module sequencer (
     localparam logic [3:0] FLL    = 4'd4;
     localparam logic [3:0] CENTRE = 4'd5;
     localparam logic [3:0] RUN    = 4'd6;
+    localparam logic [3:0] ALIGN  = 4'd7;
 
     // Bias start-up, 0.1 us
     localparam int BIAS_CYCLES = 25;
@@ -69,6 +71,24 @@ module sequencer (
     // (N = 10 + 2^-12 and 19 + 2^-16), and after 320 cycles two windows on the
     // same side, or two that both straddle, are taken as settled.
     localparam int SETTLE_CYCLES = 320;
+
+    // Divider alignment before the FLL, at most 32 cycles
+    // The PFD is not cleared while the divider is held, so it waits in its UP
+    // state and pairs every divider edge with the reference edge before it.
+    // The first count ends just before a reference edge, so a fast ring reads
+    // almost a whole period late and the bypassed FLL pumps the wrong way
+    // until the edge has slipped back. The sequencer therefore releases the
+    // divider with Vctrl still at its preset and the FLL pump off, and moves
+    // the edge by one ring period while an escape shows it far from the
+    // reference edge. Lengthened counts take a late edge over the next
+    // reference edge within a few shifts. They wait out the 3 cycles that a
+    // shift takes to reach the escape flag, because at N = 10 two shifts in
+    // flight carry the edge out of the window again. Where counts of 19 and
+    // 20 leave no room (N from 19), shortened counts bring the edge back
+    // inside the window, one a cycle, and the two in flight stay inside it.
+    localparam int ALIGN_CYCLES = 32;
+    localparam int ALIGN_QUIET = 2;
+    localparam int ALIGN_SKIP = 2;
 
     // Centring windows of 16 cycles skip the 2 cycles that a divider shift
     // takes to reach the PFD sign, and stop after 8 shifts, the short first
@@ -107,6 +127,9 @@ module sequencer (
     logic       shift_early;
     logic       shift_late;
     logic       vctrl_out;
+    logic [1:0] quiet;
+    logic [1:0] skip;
+    logic       aligned;
 
     // Late counts of this window and the one before, this cycle included
     assign late_total      = late_count + {4'd0, div_late};
@@ -128,6 +151,9 @@ module sequencer (
                           (dither_still || edge_still);
     assign vctrl_out   = !band_override && (vctrl_low || vctrl_high);
 
+    // Aligned once the edge has stayed inside the escape window for two cycles
+    assign aligned = (quiet == 2'(ALIGN_QUIET) && !escape && skip == 2'd0) || timer == 5'(ALIGN_CYCLES - 1);
+
     assign window_end = state == CENTRE ? timer == 5'(CENTRE_SKIP + CENTRE_CYCLES - 1)
                                         : timer == 5'(HALF_CYCLES - 1);
 
@@ -145,9 +171,10 @@ module sequencer (
             BIAS:   if (timer == 5'(BIAS_CYCLES - 1)) state_next = PRESET;
             PRESET: begin
                 if (band_decided ? timer == 5'(RESET_CYCLES - 1) : timer == 5'(PRESET_CYCLES - 1))
-                    state_next = band_decided || band_override ? FLL : SEARCH;
+                    state_next = band_decided || band_override ? ALIGN : SEARCH;
             end
-            SEARCH: if (!search_start && search_done) state_next = FLL;
+            SEARCH: if (!search_start && search_done) state_next = ALIGN;
+            ALIGN:  if (aligned) state_next = FLL;
             FLL: begin
                 if (vctrl_out)
                     state_next = PRESET;
@@ -184,6 +211,8 @@ module sequencer (
             shifts        <= 4'd0;
             shifted_early <= 1'b0;
             shifted_late  <= 1'b0;
+            quiet         <= 2'd0;
+            skip          <= 2'd0;
             bias_en       <= 1'b0;
             preset_en     <= 1'b0;
             fll_en        <= 1'b0;
@@ -201,12 +230,12 @@ module sequencer (
 
             // Launch the controls of the next state
             bias_en      <= state_next != IDLE;
-            preset_en    <= state_next == PRESET || state_next == SEARCH;
+            preset_en    <= state_next == PRESET || state_next == SEARCH || state_next == ALIGN;
             fll_en       <= state_next == FLL;
             fll_bypass   <= state_next == FLL;
             loop_en      <= state_next == CENTRE || state_next == RUN;
             running      <= state_next == RUN;
-            divider_run  <= state_next == FLL || state_next == CENTRE || state_next == RUN;
+            divider_run  <= state_next == ALIGN || state_next == FLL || state_next == CENTRE || state_next == RUN;
             search_start <= state == PRESET && state_next == SEARCH;
             band_up      <= state == FLL && state_next == PRESET && vctrl_high;
             band_down    <= state == FLL && state_next == PRESET && !vctrl_high;
@@ -228,8 +257,20 @@ module sequencer (
                 shifts        <= 4'd0;
                 shifted_early <= 1'b0;
                 shifted_late  <= 1'b0;
+                quiet         <= 2'd0;
+                skip          <= 2'd0;
                 shorten       <= 1'b0;
                 lengthen      <= 1'b0;
+            end else if (state == ALIGN) begin
+                // Shift one ring period while an escape shows the edge far off
+                timer    <= timer + 5'd1;
+                quiet    <= escape ? 2'd0 : quiet + {1'b0, quiet != 2'(ALIGN_QUIET)};
+                shorten  <= escape && long_counts;
+                lengthen <= escape && !long_counts && skip == 2'd0;
+                if (escape && !long_counts && skip == 2'd0)
+                    skip <= 2'(ALIGN_SKIP);
+                else if (skip != 2'd0)
+                    skip <= skip - 2'd1;
             end else if (state == FLL) begin
                 if (!settled)
                     fll_cycles <= fll_cycles + 9'd1;

@@ -277,7 +277,7 @@ class Case:
         """Hand-over drift, lock declared after 64 clean cycles, helper pump off and lock error within 5 ps."""
         records = self.analog.records
         handovers = self.handovers(since)
-        if not self.check(f"{what}: hand-over made", handovers, "loop_en never rose"):
+        if not self.check(f"{what}: hand-over made", handovers, "" if handovers else "loop_en never rose"):
             return
         for index in handovers:
             drift = self.frequency_error(16, index)
