@@ -129,9 +129,12 @@ module pll_logic_tb;
         #1 check("enable: bias on", bias_en);
         wait_state(3, 100, cycles);
         check("search reached", dut.state == 4'd3 && preset_en);
-        wait_state(4, 300, cycles);
+        wait_state(7, 300, cycles);
         // One cycle to start the search, 216 of steps, one to see it done
         check($sformatf("search done in %0d cycles (expected 218)", cycles), cycles == 218);
+        check("alignment: divider released with the preset held, FLL pump off", preset_en && !fll_en);
+        wait_state(4, 40, cycles);
+        check($sformatf("alignment without escapes for %0d cycles (expected 3)", cycles), cycles == 3);
         check("search counted at ratio 10", search_ratio_errors == 0);
         read(4'h6, value);
         check("STATUS band_done", value[1] == 1'b1);

@@ -4,7 +4,7 @@
 
 module sequencer_tb;
 
-    localparam int IDLE = 0, BIAS = 1, PRESET = 2, SEARCH = 3, FLL = 4, CENTRE = 5, RUN = 6;
+    localparam int IDLE = 0, BIAS = 1, PRESET = 2, SEARCH = 3, FLL = 4, CENTRE = 5, RUN = 6, ALIGN = 7;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -18,6 +18,7 @@ module sequencer_tb;
     logic       lost = 1'b0;
     logic       adjust_taken = 1'b0;
     logic [9:0] frac_high;
+    logic       long_counts = 1'b0;
     logic [3:0] state;
     logic       bias_en;
     logic       preset_en;
@@ -45,6 +46,8 @@ module sequencer_tb;
     int  starts = 0;
     int  ups = 0;
     int  downs = 0;
+    int  requests_early = 0;
+    int  requests_late = 0;
 
     `include "report.svh"
 
@@ -60,6 +63,8 @@ module sequencer_tb;
         if (search_start === 1'b1) starts++;
         if (band_up === 1'b1) ups++;
         if (band_down === 1'b1) downs++;
+        if (shorten === 1'b1) requests_early++;
+        if (lengthen === 1'b1) requests_late++;
         adjust_taken <= 1'b0;
         if (adjust_allowed && (shorten === 1'b1 || lengthen === 1'b1) && !adjust_taken) begin
             adjust_taken <= 1'b1;
@@ -119,6 +124,17 @@ module sequencer_tb;
         search_done = 1'b0;
     endtask
 
+    // Bring the sequence to the divider alignment
+    task automatic reach_align();
+        int cycles;
+        restart_sequence();
+        wait_state(SEARCH, 100, cycles);
+        @(posedge clk);
+        #1 search_done = 1'b1;
+        wait_state(ALIGN, 10, cycles);
+        search_done = 1'b0;
+    endtask
+
     // Start the divider model in the FLL
     task automatic fll_model(real start, real per_cycle, int fraction);
         offset = start;
@@ -155,7 +171,11 @@ module sequencer_tb;
         search_done = 1'b1;
         @(posedge clk);
         #1 search_done = 1'b0;
-        check("FLL after the search: pump on, dead zone bypassed, divider running",
+        check("alignment after the search: divider running, preset held, FLL pump off",
+              state == ALIGN && divider_run && preset_en && !fll_en && !loop_en);
+        time_state(ALIGN, cycles);
+        check($sformatf("alignment without escapes for %0d cycles (expected 3)", cycles), cycles == 3);
+        check("FLL after the alignment: pump on, dead zone bypassed, divider running",
               state == FLL && fll_en && fll_bypass && !preset_en && divider_run && !loop_en);
 
         // Vctrl above its window steps the band up and presets again
@@ -167,13 +187,47 @@ module sequencer_tb;
         check("Vctrl high: preset again, FLL pump off", state == PRESET && preset_en && !fll_en);
         time_state(PRESET, cycles);
         check($sformatf("preset after a band step for %0d cycles (expected 24 more)", cycles), cycles == 24);
-        check("FLL again without a search", state == FLL && starts == 1);
+        check("alignment again without a search", state == ALIGN && starts == 1);
+        time_state(ALIGN, cycles);
+        check("FLL after the alignment", state == FLL);
         vctrl_low = 1'b1;
         @(posedge clk);
         #1 vctrl_low = 1'b0;
         @(posedge clk);
         #1 check("Vctrl low: one band step down", ups == 1 && downs == 1 && state == PRESET);
         time_state(PRESET, cycles);
+        time_state(ALIGN, cycles);
+
+        // Escapes in the alignment lengthen one count every third cycle below N = 19
+        reach_align();
+        requests_late = 0;
+        requests_early = 0;
+        escape = 1'b1;
+        repeat (10) @(posedge clk);
+        #1 check($sformatf("alignment, escapes for 10 cycles: %0d lengthened, %0d shortened counts before the last (expected 3, 0)",
+                           requests_late, requests_early), requests_late == 3 && requests_early == 0 && state == ALIGN);
+        escape = 1'b0;
+        time_state(ALIGN, cycles);
+        check($sformatf("escapes stopped: FLL %0d cycles later (expected 3)", cycles), cycles == 3 && state == FLL);
+
+        // From N = 19 they shorten one count every cycle
+        long_counts = 1'b1;
+        reach_align();
+        requests_late = 0;
+        requests_early = 0;
+        escape = 1'b1;
+        repeat (10) @(posedge clk);
+        #1 check($sformatf("N from 19, escapes for 10 cycles: %0d shortened, %0d lengthened counts before the last (expected 9, 0)",
+                           requests_early, requests_late), requests_early == 9 && requests_late == 0 && state == ALIGN);
+
+        // Escapes that never stop end the alignment after 32 cycles
+        time_state(ALIGN, cycles);
+        check($sformatf("escapes throughout: FLL after %0d more cycles (expected 22)", cycles), cycles == 22 && state == FLL);
+        escape = 1'b0;
+        long_counts = 1'b0;
+        shifts_early = 0;
+        shifts_late = 0;
+        reach_fll();
 
         // No drift on N = 19.1875: hand over after two windows of 32
         fll_model(0.0, 0.0, 16'h3000);
@@ -311,8 +365,8 @@ module sequencer_tb;
         ups = 0;
         restart_sequence();
         wait_state(FLL, 100, cycles);
-        check($sformatf("band override: FLL after %0d cycles without a search (expected 33)", cycles),
-              state == FLL && starts == 0 && cycles == 33);
+        check($sformatf("band override: FLL after %0d cycles without a search (expected 36)", cycles),
+              state == FLL && starts == 0 && cycles == 36);
         vctrl_high = 1'b1;
         repeat (3) @(posedge clk);
         #1 vctrl_high = 1'b0;
