@@ -67,3 +67,27 @@ def test_mismatched_lengths_are_refused():
     times, phases, frequencies = ring(19.1875, 30)
     with pytest.raises(ValueError):
         cycle_measure.lock_error_s(times[:-1], phases, frequencies, 19.1875)
+
+
+# Cycle from which a condition holds to the end
+
+def test_held_from_gives_the_index_after_the_last_miss():
+    passing = np.array([False, True, False, True, True, True])
+    assert cycle_measure.held_from(passing, 2) == 3
+    assert cycle_measure.held_from(passing[::-1], 1) is None
+
+
+def test_held_from_needs_the_tail_to_last():
+    passing = np.array([False] * 4 + [True] * 6)
+    assert cycle_measure.held_from(passing, 6) == 4
+    assert cycle_measure.held_from(passing, 7) is None
+
+
+def test_held_from_a_run_that_always_holds_is_zero():
+    assert cycle_measure.held_from(np.ones(8, dtype=bool), 8) == 0
+
+
+@pytest.mark.parametrize("passing", [np.array([1, 0, 1]), np.ones((2, 2), dtype=bool), np.array([])])
+def test_held_from_garbled_or_missing_input_is_refused(passing):
+    with pytest.raises(ValueError):
+        cycle_measure.held_from(passing, 1)

@@ -43,3 +43,15 @@ def frequency_error(phases, channel_n):
     phases = _series(phases, channel_n)
     slope = np.polyfit(np.arange(phases.size), phases, 1)[0]
     return float(slope / channel_n - 1)
+
+
+def held_from(passing, tail):
+    """First index from which every entry of passing holds, with at least tail entries from it on; None when there is none."""
+    passing = np.asarray(passing)
+    if passing.ndim != 1 or passing.dtype != bool:
+        raise ValueError("passing must be a one-dimensional array of booleans")
+    failed = np.flatnonzero(~passing)
+    first = int(failed[-1]) + 1 if failed.size else 0
+    if passing.size - first < tail:
+        return None
+    return first

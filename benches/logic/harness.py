@@ -211,20 +211,17 @@ class Case:
         return cycle_measure.frequency_error(phases, self.channel_n)
 
     def held_lock(self, since, cycles=20):
-        """First cycle after since from which lock stays declared and every later lock error is within 5 ps.
+        """Cycles after since until lock is declared and every later lock error is within 5 ps.
 
-        Counted in cycles after since; None when that never holds with at
-        least cycles more cycles of the run to show it.
+        Each cycle is judged on the window of the cycles before it, and the
+        hold must last the window's length to the end of the run; None when
+        it never does.
         """
         records = self.analog.records
-        held = None
-        for end in range(len(records), since + cycles, -1):
-            if not records[end - 1].outputs.locked or self.lock_error(cycles, end) > LOCK_ERROR_S:
-                break
-            held = end
-        if held is None or len(records) - held < cycles:
-            return None
-        return held - since
+        ends = range(since + cycles + 1, len(records) + 1)
+        passing = [records[end - 1].outputs.locked and self.lock_error(cycles, end) <= LOCK_ERROR_S for end in ends]
+        held = cycle_measure.held_from(np.array(passing, dtype=bool), cycles)
+        return None if held is None else ends[held] - since
 
     def handovers(self, since=0):
         """Cycles at which loop_en rose."""
