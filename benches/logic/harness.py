@@ -211,17 +211,18 @@ class Case:
         return cycle_measure.frequency_error(phases, self.channel_n)
 
     def held_lock(self, since, cycles=20):
-        """Cycles after since until lock is declared and every later lock error is within 5 ps.
+        """Cycles after since until lock is declared and the output edges stay within 5 ps of the grid.
 
-        Each cycle is judged on the window of the cycles before it, and the
-        hold must last the window's length to the end of the run; None when
+        Each cycle is judged on the window of cycles that it starts, and the
+        hold must last a window's length before the end of the run; None when
         it never does.
         """
         records = self.analog.records
-        ends = range(since + cycles + 1, len(records) + 1)
-        passing = [records[end - 1].outputs.locked and self.lock_error(cycles, end) <= LOCK_ERROR_S for end in ends]
+        starts = range(since, len(records) - cycles)
+        passing = [records[start].outputs.locked and self.lock_error(cycles, start + cycles + 1) <= LOCK_ERROR_S
+                   for start in starts]
         held = cycle_measure.held_from(np.array(passing, dtype=bool), cycles)
-        return None if held is None else ends[held] - since
+        return None if held is None else starts[held] - since
 
     def handovers(self, since=0):
         """Cycles at which loop_en rose."""
