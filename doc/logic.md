@@ -27,8 +27,9 @@ Nothing runs until you set CTRL.enable. The sequencer then steps through the sta
 | 4 | FLL | bias_en, fll_en, fll_bypass, divider | until the drift test passes, at least 64 |
 | 5 | CENTRE | bias_en, loop_en, chop, divider | 18 a window, plus up to 16 for each shift |
 | 6 | RUN | bias_en, loop_en, chop, divider | until loss of lock or enable is cleared |
+| 7 | ALIGN | bias_en, preset_en, divider | 3 without an escape, at most 32 |
 
-BIAS, PRESET and SEARCH take 250 cycles, which is the 1.0 µs that the cold-start budget gives to the bias and the band search. The preset before the search is short because Vctrl follows its 2-fin switch within a few ns, and the filter's zero node finishes settling while the search holds the preset. After a band step the preset lasts 25 cycles, the 100 ns that the 4-fin switch takes to settle the zero node.
+The sequence runs IDLE, BIAS, PRESET, SEARCH, ALIGN, FLL, CENTRE and RUN. After a band step it returns from FLL to PRESET and then to ALIGN. BIAS, PRESET and SEARCH take 250 cycles, which is the 1.0 µs that the cold-start budget gives to the bias and the band search. The preset before the search is short because Vctrl follows its 2-fin switch within a few ns, and the filter's zero node finishes settling while the search holds the preset. After a band step the preset lasts 25 cycles, the 100 ns that the 4-fin switch takes to settle the zero node.
 
 ### Band search
 
@@ -36,9 +37,15 @@ The search sets one band bit at a time from the top. In each step of 36 cycles t
 
 The counter is clocked by div_clk and counts in Gray code. It is cleared only while no search runs and never between steps, and each step's count is the difference of two totals read while the divider is held in reset. The total crosses into the reference domain through two flops, and it is read two cycles after the count window closes, so the sampled value no longer moves. For a timing tool, the path from the Gray register to the first synchroniser flop is an asynchronous crossing (a false path, or a maximum delay of one reference period). The counter's asynchronous clear is released only while the divider is held in reset, so it has no recovery or removal check against div_clk. The search needs the divider held for the two cycles before its start, which the preset state gives.
 
+### Divider alignment
+
+The PFD is not cleared while the divider is held in reset, so it waits in its UP state, and the first divider edge after the release closes that stale pulse. From then on the PFD pairs every divider edge with the reference edge before it. The first count ends about one reference period after the release, just before the next reference edge, so a ring that runs fast reads almost a whole period late, and the FLL with its dead zone bypassed would drive it faster still until the edge slips back past the reference edge.
+
+In ALIGN the divider runs with Vctrl held at the preset and the FLL pump off. While the escape flag shows the edge outside the escape window, the sequencer moves it by one VCO period. Below N = 19 it lengthens one count (ratio + 1), which carries a late edge over the next reference edge within a few shifts, and it waits 2 cycles after each shift because the shift takes 3 cycles to reach the escape flag. From N = 19, where counts of 19 and 20 leave no room to lengthen, it shortens one count (ratio − 1) in every cycle with an escape. ALIGN ends once 2 cycles in a row have passed without an escape and the last shift has been seen, or after 32 cycles. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign.
+
 ### FLL and band steps
 
-In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles the frequency and holds the divider edge on the reference edge. If vctrl_high or vctrl_low is seen, the sequencer steps the band one code up or down and returns to PRESET for 25 cycles. Band steps stop at codes 0 and 63, and with CTRL.band_override set the Vctrl monitor is ignored.
+In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles the frequency and holds the divider edge on the reference edge. If vctrl_high or vctrl_low is seen, the sequencer steps the band one code up or down and returns to PRESET for 25 cycles and then to ALIGN. Band steps stop at codes 0 and 63, and with CTRL.band_override set the Vctrl monitor is ignored.
 
 ### Hand-over
 
@@ -128,11 +135,13 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN 
 - On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles. An edge that still drifts on one side of the reference edge after that time is handed over, so a helper loop that settles more slowly (a lower K' at a corner) needs a longer settling count.
 - On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 1024 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
+- The FLL centres the mean of the divider edges on the reference edge, and the fractional residue spreads them over one VCO period, so at the hand-over the sampler lies near the mean residue (about half a period) from its null, where the detector gives little charge. The sampling loop then pulls in on the frequency error that the FLL leaves, which took up to 170 cycles in the model bench at ss on N = 10.0625.
+- ALIGN relies on the escape flag to place the first divider edges. A channel whose edge stays outside the escape window for 32 cycles starts the FLL with the edge where it is.
 - cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 7a821fe (Icarus Verilog 13.0, RTL simulation).
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 3c68193 (Icarus Verilog 13.0, RTL simulation).
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
@@ -142,9 +151,11 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
-| sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
-| pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
+| sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 44 | 0 |
+| pll_logic_tb | reset, cold start on a ring model with the divider alignment, lock, refused channel word, gain override, loss and relock | 30 | 0 |
 
-The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 7a821fe. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
+The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 3c68193. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 7a821fe. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2155 generic cells, of which 311 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
+`verilator --lint-only -Wall --top-module pll_logic` on the seven units of the logic bench (Verilator 5.046) reports nothing on commit 3c68193. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on that commit, of which 315 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
+
+The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late).

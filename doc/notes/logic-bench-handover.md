@@ -60,4 +60,4 @@ Band one off. The search ends in band 40, vctrl reaches the top of its window 30
 
 Cold start N = 10.0625. The FLL holds the mean divider edge on the reference edge, so the sampler starts from about a third of a VCO period off its null (-143 ps, with T = 397 ps) and 0.02 % of frequency error. The sampling loop crosses its null 60 cycles after the hand-over, overshoots to +37 ps and is back at 3.5 ps after 200 cycles, so the lock error read at cycle 771 after enable is 9.27 ps. The hand-over cannot move much earlier, because the ring's drift is outside 0.05 % until about cycle 520. The RTL of commit 836fc6f met the lock error only by handing over at cycle 491 with 0.11 % of drift.
 
-Both misses stay listed under `pll:spec:logic_bench`.
+Both misses stay listed under `pll:spec:logic_bench`. The note on the FLL start reading a fast ring as late mends the first and the start of the second, and the note on the band step and the helper loop's damping gives what is left of the second.
