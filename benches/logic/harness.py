@@ -58,13 +58,13 @@ class Case:
                 out.write(json.dumps({"test": self.test, "case": self.name, "check": what, "passed": passed, "detail": detail}) + "\n")
         return passed
 
-    def figure(self, name, number):
-        """Keep a figure of the case for the bench to print."""
-        self.log(f"figure {name} = {number:.6g}")
+    def figure(self, name, amount, detail=""):
+        """Keep a figure of the case for the bench that runs it."""
+        self.log(f"figure {name} = {amount:.6g}{f' ({detail})' if detail else ''}")
         path = os.environ.get("LOGIC_CHECKS")
         if path:
             with open(path, "a") as out:
-                out.write(json.dumps({"test": self.test, "case": self.name, "figure": name, "value": float(number)}) + "\n")
+                out.write(json.dumps({"test": self.test, "case": self.name, "figure": name, "value": float(amount), "detail": detail}) + "\n")
 
     def trace(self):
         """Write the analog record of the case to the trace folder, when one is given."""
@@ -211,6 +211,20 @@ class Case:
         _, phases, _ = self.window(cycles + 1, end)
         return cycle_measure.frequency_error(phases, self.channel_n)
 
+    def held_lock(self, since, cycles=20):
+        """Cycles after since until lock is declared and the output edges stay within 5 ps of the grid.
+
+        Each cycle is judged on the window of cycles that it starts, and the
+        hold must last a window's length before the end of the run; None when
+        it never does.
+        """
+        records = self.analog.records
+        starts = range(since, len(records) - cycles)
+        passing = [records[start].outputs.locked and self.lock_error(cycles, start + cycles + 1) <= LOCK_ERROR_S
+                   for start in starts]
+        held = cycle_measure.held_from(np.array(passing, dtype=bool), cycles)
+        return None if held is None else starts[held] - since
+
     def handovers(self, since=0):
         """Cycles at which loop_en rose."""
         records = self.analog.records
@@ -262,7 +276,7 @@ class Case:
         """Hand-over drift, lock declared after 64 clean cycles, helper pump off and lock error within 5 ps."""
         records = self.analog.records
         handovers = self.handovers(since)
-        if not self.check(f"{what}: hand-over made", handovers, "loop_en never rose"):
+        if not self.check(f"{what}: hand-over made", handovers, "" if handovers else "loop_en never rose"):
             return
         for index in handovers:
             drift = self.frequency_error(16, index)
