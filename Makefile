@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 FLOW_TOP ?= pll_logic
+RING_CORNERS := tt ss ss_wire2x ff
 
-.PHONY: setup cosim test test-python test-rtl signoff ring pump pidtc divider model lock flow clean
+.PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider model lock flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +28,20 @@ test: test-python test-rtl signoff
 ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	$(PYTHON) tools/plot_ring.py doc/plots/ring_tt.png build/signoff/pll.sim.ring/spec/ring/tt_temp_-40 build/signoff/pll.sim.ring/spec/ring/tt_temp_125
+
+# The corners run one after another on one core, about an hour in all.
+ring-corners: setup
+	for corner in $(RING_CORNERS); do \
+		$(SIGNOFF) sim -j 1 --out build/signoff/ring.$$corner $(CONFIG) ring --corner $$corner || exit 1; \
+	done
+	$(MAKE) ring-corners-plot
+
+ring-corners-plot: setup
+	$(PYTHON) tools/plot_ring.py --by-corner doc/plots/ring_corners.png \
+		$(foreach corner,$(RING_CORNERS),build/signoff/ring.$(corner)/spec/ring/$(corner)_temp_-40 build/signoff/ring.$(corner)/spec/ring/$(corner)_temp_125)
+
+area:
+	$(PYTHON) tools/area.py cells/*.sp
 
 pump: setup
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt

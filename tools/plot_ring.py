@@ -54,7 +54,53 @@ def main(output, folders):
     print(f"plot_ring: wrote {output}")
 
 
+def corner_of(folder):
+    """Corner of a run folder named CORNER_temp_T."""
+    name = folder.name
+    if "_temp_" not in name:
+        raise SystemExit(f"{folder}: run folder not named CORNER_temp_T")
+    return name.split("_temp_")[0], name.split("_temp_")[1]
+
+
+def main_by_corner(output, folders):
+    runs = {}
+    for folder in map(Path, folders):
+        corner, temperature = corner_of(folder)
+        runs.setdefault(corner, []).append((temperature, folder))
+    columns = 2
+    rows = (len(runs) + columns - 1) // columns
+    figure, axes = plt.subplots(rows, columns, figsize=(9.0, 3.2 * rows), dpi=80, sharex=True, sharey=True, squeeze=False)
+
+    # Plot both window ends of each temperature, one panel a corner
+    for axis, (corner, temperatures) in zip(axes.flat, runs.items()):
+        for temperature, folder in temperatures:
+            vctrl, frequency, _ = read_table(folder)
+            band = np.arange(64)
+            line, = axis.plot(band, frequency[:, 0], linewidth=1, label=f"{temperature} °C, vctrl {vctrl[0]:.2f} V")
+            axis.plot(band, frequency[:, -1], linewidth=1, linestyle="--", color=line.get_color(),
+                      label=f"{temperature} °C, vctrl {vctrl[-1]:.3f} V")
+        axis.axhspan(2.5, 5.0, color="grey", alpha=0.15)
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6)
+    for axis in axes.flat[len(runs):]:
+        axis.set_visible(False)
+    for axis in axes[-1]:
+        axis.set_xlabel("band code")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("frequency (GHz)")
+    figure.suptitle("Ring tuning at both ends of the vctrl window by corner, schematic", fontsize=10)
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"plot_ring: wrote {output} with {len(runs)} corners")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: plot_ring.py OUTPUT_PNG RUN_FOLDER...")
-    main(sys.argv[1], sys.argv[2:])
+    arguments = sys.argv[1:]
+    by_corner = arguments[:1] == ["--by-corner"]
+    if by_corner:
+        arguments = arguments[1:]
+    if len(arguments) < 2:
+        raise SystemExit("usage: plot_ring.py [--by-corner] OUTPUT_PNG RUN_FOLDER...")
+    (main_by_corner if by_corner else main)(arguments[0], arguments[1:])
