@@ -1,0 +1,324 @@
+# wachi-sampler datasheet
+
+wachi-sampler is a fractional-N sub-sampling PLL macro that clocks the PHY of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V ±5%, from -40 to 125 °C, and it is designed at transistor level. The output frequency is N times the reference, with N from 10 to 20 in steps of 2^-16 (3.8 kHz).
+
+A four-stage pseudo-differential current-starved ring with a 6-bit capacitor band bank is phase-locked by sampling one of its interpolated phases at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing. A quadrant is picked among the ring's quadrature phases, a three-stage pipelined interpolator moves the phase in eighths of a quadrant, and a switched-load DTC delays the reference by what is left, which is at most one interpolator step (T/32, 12.5 ps at 2.5 GHz). The sampled voltage drives a transconductance pump into an RC filter. A frequency-locked loop (FLL) of a tri-state PFD, a dead-zone pump and a TSPC multi-modulus divider of 10 to 20, together with a count-based band search, bring the ring close enough for the sampling loop to take over. A logic block clocked by the reference starts the loop, calibrates the DTC gain and watches for loss of lock.
+
+Every figure in this datasheet says whether it comes from the schematic (transistor-level simulation of the hand-written cells with estimated wire loads, no layout) or from the model (the edge-by-edge loop model in `wachi/`, fitted to schematic block runs at the same corner), and names the run that made it.
+
+## Block diagram
+
+```
+ ref ─► refbuf ─┬──────────────► dtc ─► sample_timing ─┐ clk_s, clk_h, clk_c, pulse
+                │                 ▲ dtc0..5            ▼
+                │          ┌──────┴──────┐       sspd (sample, hold, sign) ─► sign
+                │          │  pll_logic  │             │ vhold
+                │          │code_drivers │             ▼
+                ▼          └─┬────┬──────┘        gm_pump ─► loop_filter ─► vctrl
+      pfd ◄── mmd ◄─ ratio ──┘    │ quad, pi                     ▲          │
+       │       ▲ p0               ▼                   preset, vpreset       ▼
+       ▼       └──────── phase_mux ─► pi ─► (sspd input)        ring (band0..5)
+   fll_pump (dead zone) ─► vctrl, escape                                    │ p0..p7
+   vctrl_mon (window) ─► low, high                outbuf ◄── p4 ────────────┘
+   bias (en)                                        └─► clk_out (100 fF PHY load)
+```
+
+The logic takes sign, escape, low, high and the divider output div from the analog top, and the host bus from you. The macro has three parts that you instantiate side by side:
+
+| Part | Source | Contents |
+|---|---|---|
+| analog top | `cells/pll.sp`, subcircuit `pll` | every analog block of the diagram, wired together |
+| code drivers | `cells/code_drivers.sp`, subcircuit `code_drivers` | one inverter for each of the 18 timed logic outputs (ratio, quad, pi_code, dtc_code, div_rst and chop), so that they reach the blocks with full-swing edges |
+| logic | `rtl/pll_logic.sv` and the units it instantiates | registers, start-up sequencer, band search, lock detection, DTC gain calibration and the fractional accumulator |
+
+The logic is synthesisable SystemVerilog for the kit's LVT standard cells, and `make flow` runs it through the kit's stock OpenROAD flow. `doc/logic.md` is its full guide, with every state, cycle count and limit.
+
+## Ports of the analog top
+
+Every digital port is a full-swing level between vss and vdd. The reference domain means that the logic changes the port on a reference edge (the codes on the falling edge, the enables and the band on the rising edge, as `doc/logic.md` gives).
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd | supply | | 0.7 V ±5% |
+| vss | supply | | ground |
+| ref | in | reference | 250 MHz reference clock. The benches drive it through 200 Ω with 25 ps edges. |
+| clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the tapered output buffer, rated into 100 fF |
+| en | in | static | bias enable (logic bias_en). Low holds the bias off. |
+| fll_en | in | static | FLL pump enable (logic fll_en) |
+| preset | in | reference | high connects vctrl and the filter's zero node to vpreset (logic preset_en) |
+| vpreset | in | analog | preset voltage for vctrl. It must lie inside the vctrl window, 0.2 V to vdd - 0.2 V. The benches drive it through 1 kΩ. |
+| band0..band5 | in | reference | band code of the ring and of the interpolator's loads, band5 the most significant. A higher code gives a higher frequency. |
+| ratio0..ratio4 | in | reference, falling edge | divider ratio of the next count, 10 to 20, through code_drivers |
+| quad0, quad1 | in | reference, falling edge | phase_mux quadrant q = 2 quad1 + quad0, through code_drivers |
+| pi0..pi2 | in | reference, falling edge | interpolator code, pi2 steering the first stage, through code_drivers |
+| dtc0..dtc5 | in | reference, falling edge | DTC code, through code_drivers |
+| div_rst | in | reference | high holds the divider in reset, through code_drivers |
+| chop | in | reference, falling edge | comparator and pump chop, through code_drivers. It must change only between decisions. |
+| sign | out | reference, sampled on the falling edge | comparator decision, high when the new sample lies above vhold (a late sample on the loop's rising crossing) |
+| escape | out | reference, sampled on the falling edge | the divider edge fell outside the escape window of the reference edge |
+| low, high | out | reference, sampled on the falling edge | vctrl below 0.2 V or above vdd - 0.2 V, clocked by the reference (logic vctrl_low, vctrl_high) |
+| div | out | divider | divider output, which clocks the logic's band-search counter (logic div_clk) |
+| vctrl | analog | | the ring's control voltage, brought out for observation. Any load you add here adds to the filter's 1 pF C2. |
+
+code_drivers takes the complement of each code (for example ratio0_n) and drives the true level into the top, so you connect the logic's outputs inverted, as the transistor loop deck does.
+
+### Connecting the logic
+
+| Logic port | Analog top | Note |
+|---|---|---|
+| ref_clk | ref | the same reference clock |
+| div_clk | div | |
+| sign | sign | |
+| escape | escape | |
+| vctrl_low, vctrl_high | low, high | |
+| ratio, quad, pi_code, dtc_code, div_rst, chop | through code_drivers | |
+| band | band0..band5 | |
+| bias_en | en | |
+| preset_en | preset | |
+| fll_en | fll_en | |
+| div_late | no pin yet | the PFD's up and dn stay inside the top, so the PFD sign that the hand-over and centring read is not brought out |
+| fll_bypass | no pin yet | the FLL pump has no dead-zone bypass input |
+| loop_en | no pin yet | the sampling pump runs whenever the bias runs |
+| locked, cal_fail | your status logic | also in STATUS |
+| bus_addr, bus_wdata, bus_we, bus_rdata | your host | synchronous to the reference, a write is taken on the rising edge |
+| rst_n | your reset | asynchronous, active low, released through two flops inside |
+
+Note that the whole transistor loop has so far been run only with the accumulator top `rtl/pll_logic_cosim.sv`, which holds G at its reset code and takes the channel from the deck. The logic top with its sequencer, registers and calibration has been run around the model in Icarus (the logic bench) but not in the transistor loop, and three of its pins have no counterpart in the analog top yet (the last three rows above). Until they are added, you cannot close the whole macro from the logic top alone.
+
+## Registers
+
+The registers are 16 bits wide, and the host bus is synchronous to the reference. Unused bits read 0, and unlisted addresses read 0 and ignore writes.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x0 | FCW_FRAC | rw | [15:0] fraction F, staged until FCW_INT is written; reads the staged value |
+| 0x1 | FCW_INT | rw | [4:0] integer N. A write commits N with the staged F. N below 10, above 20, or 20 with F not zero is refused: the channel in use and the lock are kept and fcw_error is set. |
+| 0x2 | CTRL | rw | [0] enable, [1] lms_en, [2] band_override, [3] gain_override |
+| 0x3 | BAND | rw | [5:0] band used when band_override is set; reads the band in use |
+| 0x4 | DTC_GAIN | rw | [5:0] G used when gain_override is set; reads the G in use |
+| 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
+| 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
+| 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating at 255 |
+
+At reset N = 19 and F = 0x3000 (N = 19.1875, 4.797 GHz), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The output frequency is (N + F/2^16) × 250 MHz. Pump gain, spread-spectrum and duty-code registers are not in the map yet.
+
+## Operation
+
+### Reset and cold start
+
+After rst_n is released the logic sits in IDLE with every control off and the divider held in reset. To start the PLL, you write the channel (FCW_FRAC, then FCW_INT) and set CTRL.enable, usually together with CTRL.lms_en. The sequencer then runs these states, and STATUS[11:8] shows the one in use:
+
+| Code | State | What runs | Length (reference cycles) |
+|---|---|---|---|
+| 0 | IDLE | nothing | until enable is set |
+| 1 | BIAS | bias | 25 (0.1 µs) |
+| 2 | PRESET | bias, vctrl held at vpreset | 7 before the search, 25 after a band step |
+| 3 | SEARCH | bias, preset, divider at ratio 10 | 218 (six steps of 36) |
+| 4 | FLL | bias, FLL pump with its dead zone bypassed, divider | until the divider's drift is inside the sampling loop's lock-in range (about 0.05%), at least 64 |
+| 5 | CENTRE | bias, sampling loop, chop, divider | 18 a window, plus up to 16 for each shift of one VCO period |
+| 6 | RUN | bias, sampling loop, chop, divider | until loss of lock or enable is cleared |
+
+The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. If vctrl then leaves its window during the FLL, the sequencer steps one band and presets vctrl again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
+
+The specification's cold-start row (lock to within 5 ps in 3 µs, every corner, model) is open, because the model bench does not yet run the logic around the model fitted at each corner. The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit. Its cold starts hand over inside the lock-in range, but two of its cases still miss (see Results).
+
+### Calibration
+
+The DTC gain G sets the DTC's delay for each fine residue, `G*(2^11 - r[10:0])/2^11` codes. While CTRL.lms_en is set, CTRL.gain_override is clear and the sampling loop runs, the logic trims G by sign-LMS on the comparator's sign. It uses only pairs of cycles whose fine residues lie on opposite sides of one half, at most 4 cycles apart and in the same chop state, so the comparator's offset cancels. LMS_STEP sets the step, from one G code a pair (0) to 1/128 of a code (7).
+
+STATUS.cal_done is set once G has turned back twice, or after 16 balanced pairs in a row. A G that reaches 0 or 63 sets STATUS.cal_fail, and the lock is kept. Pairs exist only on channels whose fine residue crosses one half within a few cycles. On a channel whose fine residue is always zero (N = 19.1875, for example) G holds its value, which is the intended behaviour. A new channel word clears cal_done.
+
+### Locked operation
+
+In RUN the sampling loop alone holds the ring, and the FLL pump is off. The loop is type II. The filter is R = 10 kΩ, C1 = 29 pF and C2 = 1 pF, which puts the zero's time constant near 290 ns. The closed-loop bandwidth and peaking by corner are in Results.
+
+A channel word written while the loop runs is taken by the accumulator at once, and the sequencer does not restart. To move to a channel that the sampling loop cannot pull in, clear and set CTRL.enable, which runs the whole start-up again.
+
+### Loss of lock and relock
+
+Four escapes within any 16 reference cycles drop STATUS.locked, add one to LOSS_COUNT and return the sequencer to FLL, from where it hands over and centres again. Four escapes in RUN before lock was declared also return it to FLL, without counting a loss. A write to LOSS_COUNT clears it.
+
+### Band override
+
+With CTRL.band_override set, the sequencer skips the search and uses BAND, band_done is set when it leaves PRESET, and the vctrl monitor is ignored, so no band steps are taken. You can use it to hold a band found earlier, or to step bands by hand during bring-up. Because the sequencer cannot step the band under the override, you must choose a band whose vctrl window reaches the channel at your corner.
+
+### G override
+
+With CTRL.gain_override set, G is taken from DTC_GAIN and the LMS is stopped. Reading DTC_GAIN always returns the G in use, so you can read a calibrated G, store it, and later write it back under the override.
+
+### Spread spectrum (not yet available)
+
+A down-spread spread-spectrum mode, made by modulating the fractional word, is planned. It is not built yet, and its registers are not in the map. This section will be completed when the mode is added.
+
+### Duty-cycle corrector (not yet available)
+
+The output buffer will gain a duty-cycle corrector: switched edge loads on a 7-bit code, steered by a chopped clocked duty detector and a correction loop in the logic, for 50 ±1.5% at 5.0 GHz with input duty of 40 to 60%. It is not built yet, so clk_out carries the ring's own duty. This section, its registers and its duty-correction plot will be completed when the corrector is added.
+
+## Results
+
+Unless a table names another run, every figure below comes from one run of `.ci/run` (`signoff run signoff/pll.toml`) on a clean clone of commit 5904230. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. A row marked open is not met, and its figure is the best that run gave. Mismatch rows take seeds 1 to 8, and the ring's rows run at -40 and 125 °C at every corner.
+
+| Corner | Process | vdd | Temperature | R and C | Wire load on every net |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 °C | ×1.0 | 0.15 fF |
+| ss | ss | 0.665 V | 125 °C | ×1.2 | 0.15 fF |
+| ss_wire2x | ss | 0.665 V | 125 °C | ×1.2 | 0.30 fF |
+| ff | ff | 0.735 V | -40 °C | ×0.8 | 0.15 fF |
+
+Mismatch is a threshold offset of 20 mV sigma for one fin, scaled by one over the root of the fin count. No block is drawn, so ss_wire2x, with every wire load doubled, stands in for the layout's extra wiring.
+
+The run's record keeps the worst value of each row and, at ss and ss_wire2x, each row's value nearest its limit. In the tables below, "met" in a corner's column means that the row held there in the run without its value being kept.
+
+### Range (ring bench, schematic)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 2.5 GHz | met | 1.019 GHz | 1.018 GHz | 2.389 GHz (-40 °C), the worst | met |
+| range_high | at least 5.0 GHz | met | 5.910 GHz | 5.763 GHz (125 °C), the worst | met | met |
+| band_overlap | at least 20% | met | 38.7% | 38.0% (-40 °C), the worst | met | met |
+| kprime_ratio (own row) | at most 2 | met | 1.455 | 1.454 | 1.77 (125 °C), the worst | met |
+
+The table below gives the ring bench at every corner and temperature. Schematic, from the commands that `make ring-corners` runs (`signoff sim -j 1 --out build/signoff/ring.CORNER signoff/pll.toml ring --corner CORNER` for tt, ss, ss_wire2x and ff, one at a time) on commit b065896, whose ring and ring bench are those of commit 5904230. Every value that the run above kept for these rows is repeated exactly here. The K' ratio is the largest over the smallest relative gain inside one band over the vctrl window, in the worst band that serves 2.5 to 5.0 GHz. Ring power is the ring's own supply power in the band and at the vctrl that give 4.797 GHz. CPU is ngspice's CPU time for the run, one thread.
+
+| Corner | Temperature | Lowest (band 0, 0.2 V) | Highest (band 63, vdd - 0.2 V) | Overlap | Top band step | K' ratio | Band at 4.797 GHz (vctrl) | Ring power | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 °C | 1.565 GHz | 8.842 GHz | 56.5% | 3.52% | 1.395 | 51 (0.341 V) | 1.138 mW | 270 s |
+| tt | 125 °C | 1.378 GHz | 7.156 GHz | 57.5% | 2.45% | 1.477 | 55 (0.374 V) | 1.154 mW | 235 s |
+| ss | -40 °C | 1.019 GHz | 7.244 GHz | 38.7% | 5.09% | 1.455 | 57 (0.379 V) | 0.785 mW | 242 s |
+| ss | 125 °C | 0.904 GHz | 5.910 GHz | 43.3% | 3.75% | 1.353 | 60 (0.343 V) | 0.754 mW | 227 s |
+| ss_wire2x | -40 °C | 1.018 GHz | 7.049 GHz | 38.0% | 4.55% | 1.454 | 58 (0.299 V) | 0.755 mW | 213 s |
+| ss_wire2x | 125 °C | 0.904 GHz | 5.763 GHz | 42.5% | 3.74% | 1.353 | 61 (0.310 V) | 0.747 mW | 181 s |
+| ff | -40 °C | 2.389 GHz | 10.364 GHz | 69.5% | 2.50% | 1.724 | 38 (0.371 V) | 1.687 mW | 278 s |
+| ff | 125 °C | 2.083 GHz | 8.385 GHz | 69.5% | 1.54% | 1.773 | 46 (0.357 V) | 1.681 mW | 304 s |
+
+### Phase path (pidtc bench, schematic, 8 seeds)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| inl | at most 3 ps | met | 2.45 ps | 2.58 ps (seed 3), the worst | met, 1.21 ps at best (seed 4) | met |
+| dtc_range | at least 12.5 ps | met | 45.13 ps | 42.13 ps | 15.27 ps (seed 6), the worst | met |
+| inl_2g5 (own row) | at most 6 ps | met | 3.98 ps | 4.01 ps (seed 1), the worst | met | met |
+| pi_step (own row) | at most 15% | 6 of 8 seeds miss, 13.88 to 14.23% in seeds 2 and 4 | 44.11%, 8 of 8 miss | 55.16% (seed 7), 8 of 8 miss | 6 of 8 seeds miss, 13.9% at best (seed 2) | open |
+
+The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths.
+
+### Detector and pump (pump bench, schematic, 8 seeds), divider (divider bench, schematic)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| pump_null (own row) | at most 30 mV | met | 14.5 mV | 16.7 mV (seed 4), the worst | met | met |
+| pump_gm (own row) | 0.7 to 1.3 | met | 0.943 (seed 4) to 1.038 (seed 2), the extremes | 0.946 | met | met |
+| sign_offset (own row) | at least 0 mV | met | 4.70 mV (seed 2), the worst | 4.77 mV | met | met |
+| divider_counts (own row) | 0 | 0 | 0 | 0 | 0 | met |
+
+### Closed loop on transistors (loop bench, schematic)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| lock_typical | at most 5 ps | 1.24 ps | | | | met, not a settled lock |
+| lock_every_corner | at most 5 ps | 1.24 ps | 1.66 ps | 1.79 ps | no figure | open |
+| power | at most 32 mW at tt | 4.20 mW | 3.04 mW | 3.09 mW | no figure | met at tt |
+| ref_spur | at most -35 dBc | -54.7 dBc | -53.3 dBc | -53.0 dBc | no figure | open at ff |
+| escapes (own row) | 0 | 0 | 0 | 0 | no figure | open at ff |
+| drift (own row) | at most 0.02 ps a cycle | 0.089 | 0.103 | 0.122 | no figure | open |
+| model_agreement | at most 20% | 95.7% | 905% | 739% | no figure | open |
+
+Power includes the output buffer and its 100 fF load. It leaves out the logic (1.30 mW from the flow's estimate at typical) and the duty corrector, which is not built. The lock runs start 5 ps to the negative side of the lock point and reach the end of their window within the lock error, but none of them is a settled lock. The lock run meets a frequency step of about 100 ppm that the alignment runs do not see, and the loop takes it out with the zero's time constant, so the drift and agreement rows stay open. At ff the first alignment run stops on its time step, so no loop row has a figure there.
+
+### Loop model (model bench, model fitted to schematic block runs)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| bandwidth | 4 to 16 MHz | met | 7.00 MHz | 6.69 MHz, the lowest | 12.62 MHz, the highest | met |
+| peaking | at most 2 dB | met | 0.72 dB | 0.74 dB | 0.91 dB, the worst | met |
+| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.17 ps | | | | met, random parts estimated |
+| jitter_5db (own row) | at most 5 ps | 1.77 ps | | | | met, random parts estimated |
+| jitter_stretch | at most 4 ps | 1.17 ps | | | | met, estimate |
+| frac_spur (stretch) | at most -40 dBc | -51.3 dBc | -36.9 dBc | -34.8 dBc | met | missed at ss and ss_wire2x, gates nothing |
+| cold_start | 3 µs to within 5 ps | | | | | open, not built |
+
+Bandwidth and peaking are taken on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks.
+
+### Logic (logic, reset and flow benches)
+
+| Row | Limit | Value | Source | Status |
+|---|---|---|---|---|
+| logic_bench | 0 failures | 3 failures: the case whose search ends one band off locks at 7.92 µs with 16.0 ps of lock error, and N = 10.0625 shows 9.27 ps at 3 µs | RTL in Icarus around the model | open |
+| logic_reset | 0 unknown | 0 of 287 output bits unknown after reset | RTL in Icarus | met |
+| flow_violations | 0 | 0 after detailed routing and repair | routed logic | met |
+| flow_setup | at least 0 ns | 0.521 ns (divider-clock counter) | routed logic, slow and fast Liberty corners | met |
+| flow_hold | at least 0 ns | 0.018 ns | routed logic, slow and fast Liberty corners | met |
+
+### Duty cycle
+
+The duty row (50 ±1.5% after correction, every corner, with mismatch) is open, because the corrector and its bench are not built.
+
+### Doubled wire loads
+
+Every row met at ss is also met at ss_wire2x. The largest losses of margin are on range_high (0.147 GHz), dtc_range (3.0 ps) and pump_null (2.2 mV), and pi_step, already open, moves from 44.1% to 55.2%. The README's table of doubled wire loads gives each row's margin at both corners.
+
+## Random jitter and phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the run above), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.17 ps as estimated and 1.77 ps raised, at tt on N = 19.1875 + 2^-12.
+
+The reference is assumed to be a clean crystal oscillator at 250 MHz with this single-sideband phase noise, interpolated on log f and flat beyond the last point. It is not raised with the device noise.
+
+| Offset | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 250 MHz and above |
+|---|---|---|---|---|---|
+| L(f) | -125 dBc/Hz | -140 dBc/Hz | -150 dBc/Hz | -155 dBc/Hz | -160 dBc/Hz |
+
+If your reference is noisier than this within the loop's bandwidth (6.7 to 12.6 MHz over the corners), the jitter will rise above these figures.
+
+## Area
+
+The area below is an estimate from the schematic netlists, since no block is drawn. It is given without gating, so no row judges it. `make area` (`python3 tools/area.py cells/*.sp`) sums it by these rules:
+
+| Element | Rule |
+|---|---|
+| FinFET | fins × fin pitch × gate pitch, 27 nm × 54 nm (FIN.S.1 and GATE.S.1 of the kit's design rules), 0.00146 µm² a fin |
+| capacitor | 2 fF/µm², an assumed density for a metal finger capacitor, because the kit has no capacitor device |
+| resistor | value over 1 kΩ/sq in squares 0.1 µm wide at a 0.2 µm pitch, 0.02 µm² a kΩ, an assumed strip because the kit has no resistor device |
+| wire load (`{wire}`) | left out, because it stands for wiring, not a drawn capacitor |
+
+Every corner scale is taken at 1. Each row is one instance of the top subcircuit `pll`, flattened, and code_drivers, which sits outside that subcircuit, is added as a row of its own. The table was computed by `make area` on commit cf5b160, whose cells are those of the run in Results (commit 5904230).
+
+| Block | FinFETs | Fins | FinFET area (um^2) | Capacitor area (um^2) | Resistor area (um^2) | Total (um^2) |
+|---|---|---|---|---|---|---|
+| refbuf | 4 | 16 | 0.02 | 0.00 | 0.00 | 0.02 |
+| dtc | 10 | 27 | 0.04 | 3.21 | 1078.19 | 1081.44 |
+| sample_timing | 40 | 50 | 0.07 | 30.50 | 0.64 | 31.21 |
+| ring | 120 | 8052 | 11.74 | 1217.76 | 669.10 | 1898.60 |
+| phase_mux | 88 | 1128 | 1.64 | 0.00 | 0.00 | 1.64 |
+| pi | 214 | 7683 | 11.20 | 1312.40 | 4235.44 | 5559.04 |
+| sspd | 47 | 68 | 0.10 | 4.75 | 0.00 | 4.85 |
+| gm_pump | 72 | 206 | 0.30 | 10.00 | 56.40 | 66.70 |
+| loop_filter | 6 | 14 | 0.02 | 15000.00 | 0.20 | 15000.22 |
+| bias | 13 | 310 | 0.45 | 1500.00 | 65.26 | 1565.71 |
+| mmd | 135 | 153 | 0.22 | 0.00 | 0.00 | 0.22 |
+| pfd | 63 | 79 | 0.12 | 2.00 | 0.40 | 2.52 |
+| fll_pump | 46 | 59 | 0.09 | 16.00 | 5.80 | 21.89 |
+| vctrl_mon | 42 | 48 | 0.07 | 0.00 | 0.00 | 0.07 |
+| outbuf | 10 | 292 | 0.43 | 0.00 | 0.00 | 0.43 |
+| pll (top-level devices) | 12 | 12 | 0.02 | 0.00 | 0.00 | 0.02 |
+| code_drivers (outside the top subcircuit) | 36 | 108 | 0.16 | 0.00 | 0.00 | 0.16 |
+| total | 958 | 18305 | 26.69 | 19096.62 | 6111.43 | 25234.74 |
+
+The total is about 0.025 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 59% of the total. Of the 6111 µm² of resistors, 5983 µm² are the holds of the switched-out band and DTC plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, and the run in Results kept no such figure.
+
+## Plots
+
+The plots are written by the scripts in `tools/` from the runs that their captions name.
+
+![Ring tuning at both ends of the vctrl window, every corner at -40 and 125 °C](plots/ring_corners.png)
+
+Ring tuning at both ends of the vctrl window (0.2 V solid, vdd - 0.2 V dashed) for every band, at every corner and at -40 and 125 °C, with the 2.5 to 5.0 GHz range shaded. Schematic, from `make ring-corners`, which runs `signoff sim -j 1 --out build/signoff/ring.CORNER signoff/pll.toml ring --corner CORNER` for tt, ss, ss_wire2x and ff in turn, on commit b065896.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+Lock transient at tt: the sampled error (the time from each sampling instant to the nearest rising crossing of the interpolator output) and vctrl over the lock run, which is released 5 ps to the negative side of the lock point. The error creeps by about 2 ps over the run rather than settling, which is why the drift row is open. Schematic, from the loop bench in the `.ci/run` on commit 5904230.
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+Single-sideband phase noise by source at tt on N = 19.1875 + 2^-12, each source shaped by the closed loop. Model, with the random parts estimated from the ring's impulse sensitivity and `.noise` with BSIM-CMG's default noise parameters, from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116. That run is older than the run in Results, so its sources may differ slightly from the 1.17 ps given there.
+
+The plot of duty correction will be added with the corrector.
