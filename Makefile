@@ -29,7 +29,7 @@ ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	$(PYTHON) tools/plot_ring.py doc/plots/ring_tt.png build/signoff/pll.sim.ring/spec/ring/tt_temp_-40 build/signoff/pll.sim.ring/spec/ring/tt_temp_125
 
-# The corners run one after another on one core, about an hour in all.
+# Run the corners one after another on one core, 30 to 60 minutes in all
 ring-corners: setup
 	for corner in $(RING_CORNERS); do \
 		$(SIGNOFF) sim -j 1 --out build/signoff/ring.$$corner $(CONFIG) ring --corner $$corner || exit 1; \

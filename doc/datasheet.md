@@ -42,7 +42,7 @@ Every digital port is a full-swing level between vss and vdd. The reference doma
 | vdd | supply | | 0.7 V ±5% |
 | vss | supply | | ground |
 | ref | in | reference | 250 MHz reference clock. The benches drive it through 200 Ω with 25 ps edges. |
-| clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the tapered output buffer, rated into 100 fF |
+| clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the tapered output buffer, loaded with 100 fF (the PHY clock load) in every bench |
 | en | in | static | bias enable (logic bias_en). Low holds the bias off. |
 | fll_en | in | static | FLL pump enable (logic fll_en) |
 | preset | in | reference | high connects vctrl and the filter's zero node to vpreset (logic preset_en) |
