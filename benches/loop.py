@@ -43,13 +43,15 @@ HOLD_WINDOW = 4 * T_REF
 ALIGN_RUNS = 2
 WINDOW = 20
 SPUR_CYCLES = 16
+# Model runs that place its start against its own settled pattern
+MODEL_PASSES = 2
 # Cycles in which the residue of N = 19.1875 repeats
 PATTERN = 2**16 // np.gcd(FRAC, 2**16)
 SETTLE_MIN = 8
-# The whole loop costs about 19 CPU-seconds a simulated nanosecond, so the
-# settling is held to 12 cycles, which keeps the bench near an hour a corner.
-# The drift row shows whether the window has settled.
-SETTLE_MAX = 12
+# A -5 ps step still decays by about 0.04 ps a cycle after 12 cycles at
+# ss_wire2x, where its tail falls with a time constant of about 7.5 cycles,
+# so the lock window may start up to 20 cycles after the release.
+SETTLE_MAX = 20
 # The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
 # are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
@@ -441,20 +443,27 @@ def main():
     # Compare with the model on the same phase and frequency step
     # The model starts from the residue that the logic holds at the first
     # sample and from the frequency that the lock run held before its
-    # release. The two settle onto lock points a few ps apart, so the model
-    # starts the measured step away from its own lock point.
+    # release. Each response is its sampled error less its own settled
+    # fractional pattern, because the transistors' pattern and the model's
+    # differ by the interpolator's and DTC's nonlinearity, which is no part
+    # of the step. The two settle onto lock points a few ps apart, so the
+    # model starts the measured step away from the pattern that its own run
+    # settles onto, which a frequency step moves, and a second pass takes
+    # the pattern of the first.
     vdd = settings["vdd"]
     residue = first_residue(wave, vdd, fitted, samples[0])
     frequency_error = release_frequency(wave, vdd, gain) / F_TARGET - 1
     start_vctrl = fitted.vctrl_at(F_TARGET * (1 + frequency_error))
     say(f"the first sample after release holds residue {residue:#06x}, and the held preset ran the ring "
         f"{frequency_error * 1e6:+.0f} ppm off the channel")
-    measured_response = measure.step_response(error, SPUR_CYCLES)
-    settled = fitted.phase_step(band, fitted.lock_vctrl(), null, error.size, residue)[-SPUR_CYCLES:].mean()
-    modelled = fitted.phase_step(band, start_vctrl, settled + measured_response[0], error.size, residue)
-    modelled_response = measure.step_response(modelled, SPUR_CYCLES)
+    measured_response = measure.pattern_response(error, PATTERN)
+    modelled = fitted.phase_step(band, start_vctrl, null, error.size, residue)
+    for _ in range(MODEL_PASSES):
+        settled = measure.settled_pattern(modelled, PATTERN)[0]
+        modelled = fitted.phase_step(band, start_vctrl, settled + measured_response[0], error.size, residue)
+    modelled_response = measure.pattern_response(modelled, PATTERN)
     np.savetxt(settings["folder"] / "agreement.txt", np.column_stack([error, modelled]), header="transistor_error_s model_error_s")
-    for cycle in range(0, error.size, 4):
+    for cycle in range(0, error.size, 2):
         say(f"cycle {cycle:3d}  transistors {measured_response[cycle] * 1e12:7.2f} ps  model {modelled_response[cycle] * 1e12:7.2f} ps")
     figures["agree_pct"] = measure.agreement_pct(measured_response, modelled_response)
     figures["step_ps"] = float(measured_response[0] * 1e12)

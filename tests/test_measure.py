@@ -199,17 +199,34 @@ def test_count_pulses_in_window():
 
 # Step response and agreement
 
-def test_step_response_removes_settled_value():
-    errors = np.array([12.0, 6.0, 3.0, 2.0, 2.0, 2.0])
-    assert measure.step_response(errors, 3) == pytest.approx([10.0, 4.0, 1.0, 0.0, 0.0, 0.0])
-    assert measure.step_response(-errors, 3) == pytest.approx([-10.0, -4.0, -1.0, 0.0, 0.0, 0.0])
+def test_pattern_response_removes_a_repeating_pattern():
+    cycles = np.arange(24)
+    pattern = np.array([1.5, -0.5, 0.25, -1.25])[cycles % 4]
+    decay = np.where(cycles < 16, 8.0 * 0.7 ** cycles, 0.0)
+    errors = -9.0 + pattern + decay
+    assert measure.settled_pattern(errors, 4) == pytest.approx(-9.0 + pattern)
+    assert measure.pattern_response(errors, 4) == pytest.approx(decay, abs=1e-12)
+    assert measure.pattern_response(-errors, 4) == pytest.approx(-decay, abs=1e-12)
+    # a pattern read a cycle out of step leaves it in the response
+    assert np.max(np.abs(measure.pattern_response(errors, 3) - decay)) > 1.0
 
 
-def test_step_response_needs_a_tail():
+def test_pattern_response_of_a_length_not_a_multiple_of_the_period():
+    cycles = np.arange(31)
+    pattern = np.sin(2 * np.pi * cycles * 3 / 16)
+    decay = np.where(cycles < 15, -4.0 * 0.8 ** cycles, 0.0)
+    assert measure.pattern_response(pattern + decay, 16) == pytest.approx(decay, abs=1e-12)
+
+
+def test_pattern_response_needs_a_longer_series():
     with pytest.raises(ValueError):
-        measure.step_response([1.0, 2.0], 2)
+        measure.pattern_response([1.0, 2.0], 2)
     with pytest.raises(ValueError):
-        measure.step_response([1.0, np.nan, 0.0], 1)
+        measure.pattern_response([1.0, np.nan, 0.0], 1)
+    with pytest.raises(ValueError):
+        measure.pattern_response([1.0, 2.0, 3.0], 1.5)
+    with pytest.raises(ValueError):
+        measure.pattern_response(np.ones((3, 3)), 1)
 
 
 def test_agreement_of_known_responses():

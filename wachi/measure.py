@@ -201,14 +201,26 @@ def count_pulses(time, volts, level, t_start, t_stop):
     return int(window(edges, t_start, t_stop).size)
 
 
-def step_response(errors, tail):
-    """Sampled phase errors less their settled value, the mean of the last tail samples."""
+def settled_pattern(errors, period):
+    """The last period samples of a series, repeated back over the whole series.
+
+    A loop settled on a fractional channel repeats its sampled error every
+    pattern period, so this is the series that the same cycles would have
+    held without the step.
+    """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise ValueError("errors must be a finite one-dimensional series")
-    if not 1 <= tail < errors.size:
-        raise ValueError(f"a tail of {tail} needs a longer series than {errors.size} samples")
-    return errors - errors[-tail:].mean()
+    if int(period) != period or not 1 <= period < errors.size:
+        raise ValueError(f"a pattern period of {period} needs a whole number below the series' {errors.size} samples")
+    period = int(period)
+    first = errors.size - period
+    return errors[first + (np.arange(errors.size) - first) % period]
+
+
+def pattern_response(errors, period):
+    """Sampled errors less their settled pattern: the response to a step alone."""
+    return np.asarray(errors, dtype=float) - settled_pattern(errors, period)
 
 
 def settling_cycles(stepped, steady, step, fraction=0.1):
