@@ -31,3 +31,21 @@ In the `.ci/run` on commit 842d3f5 (octant interpolator, schematic) the agreemen
 ## Later change
 
 The cause of most of the table's difference was found in the design review: the whole loop's first sample after its release uses the residue 3F (tap 18), while the model's step started at residue 0, so the two compared fractional patterns three cycles out of step. The loop bench now counts the falling reference edges between the logic's reset and the first sample, starts the model from that residue, and checks the tap against the code nets of the deck at that sample. The model also starts with the frequency that the lock run's held preset gave the ring, and its tap and DTC tables are integrated as the whole loop is (trap, 3 ps, no shunt).
+
+## Responses less their own settled patterns
+
+With the hold read over a whole pattern of the codes' pull (note on the hold reading two cycles of a four-cycle pull), the lock runs at tt, ss and ss_wire2x settled, yet the agreement came out at 36.6, 81.1 and 84.4 % (`signoff sim signoff/pll.toml loop --corner X` on commit b065896, schematic). The measured step, taken against the mean of the last 16 cycles, was only -4.1 to -4.7 ps, while both series still carried their fractional patterns of about ±1.5 ps (transistors) and ±3 ps (model). Those patterns differ by the interpolator's and DTC's nonlinearity in the whole deck, which the model's mismatch-free tables do not hold and which the inl and frac_spur rows judge, so they swamped the comparison of the two step responses. The model was also started against the pattern of a run without a frequency step, while the frequency step that it is given moves the pattern that its own run settles onto by about 1.8 ps at ss.
+
+The loop bench now takes each response as its sampled error less its own settled pattern, the last 16 cycles (one pattern period on N = 19.1875) repeated back over the run (`wachi.measure.pattern_response`). The model starts the measured step away from the pattern that its own run settles onto, found by a first run and used by a second. The last 16 cycles of both responses are zero by this rule, so the agreement is decided by the settling cycles.
+
+The new comparison was applied to the sampled errors of the same three lock runs by a scratch bench that fits the model as the loop bench does, under `signoff sim` at each corner with the loop bench and measurement code of commit a7c8623 (schematic block runs, model):
+
+| Figure | tt | ss | ss_wire2x |
+|---|---|---|---|
+| Step against the settled pattern (ps) | -4.58 | -3.08 | -3.23 |
+| Frequency error of the lock run's hold (ppm) | -1 | -50 | -18 |
+| agree_pct, former comparison | 36.6 | 81.1 | 84.4 |
+| agree_pct, responses less their patterns | 4.6 | 11.7 | 6.4 |
+| the same, model given no frequency step | 4.9 | 18.6 | 13.7 |
+
+The agreement is better with the frequency step than without it, so the model's response to the step that the lock run's hold measured matches the transistors'. At ss the ring's frequency over 16 ns windows of the lock run went from -71 ppm just after the release to within 3 ppm from 106 ns on, while the filter's zero node stayed within 0.01 mV, so the loop held the step on its proportional path as the model does.
