@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 FLOW_TOP ?= pll_logic
+CROSSINGS := ss_cold,ff_hot_low,ss_passive_low,ff_passive_high
 RING_CORNERS := tt ss ss_wire2x ff
 
 .PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider model lock flow clean
@@ -62,6 +63,10 @@ lock: setup cosim
 
 flow: setup
 	PYTHONPATH=. $(PYTHON) benches/flow.py --top $(FLOW_TOP)
+
+crossings: setup
+	$(SIGNOFF) sim signoff/crossings.toml ring pump pidtc divider --corner $(CROSSINGS) --at mc_seed=1 --out build/signoff/crossings
+	$(PYTHON) tools/crossings_table.py build/signoff/crossings/spec/values.csv > build/signoff/crossings/table.md
 
 clean:
 	rm -rf build
