@@ -7,7 +7,7 @@ FLOW_TOP ?= pll_logic
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_low,ff_passive_high
 RING_CORNERS := tt ss ss_wire2x ff
 
-.PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider model lock flow clean
+.PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider model lock flow crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
