@@ -79,7 +79,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. It takes about 13 minutes (20 CPU-minutes). `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
 
-Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
+Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
 ## Blocks
 
@@ -98,8 +98,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`. Every local net car
 | loop_filter | vdd vss vctrl preset vpreset | 6 |
 | bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi | 13 |
 | pfd | vdd vss ref div up dn | 63 |
-| fll_pump | vdd vss up dn en ibias vctrl escape | 39 |
-| vctrl_mon | vdd vss vctrl clk vlo vhi low high | 38 |
+| fll_pump | vdd vss up dn en ibias vctrl escape | 46 |
+| vctrl_mon | vdd vss vctrl clk vlo vhi low high | 42 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
 | outbuf | vdd vss in out | 10 |
 | code_drivers | the logic's 18 outputs, inverted in and true out | 36 |
@@ -151,16 +151,16 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is o
 | pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer, the pump in both chop states | null_offset_mv (of both chop states together, as the loop sees it), gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv, chop_ripple_mv, chop_ripple_ps |
 | pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
-| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, and at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc |
+| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB, and the cold start of `pll_logic` in Icarus around the model fitted at the corner, from reset on N = 10.0625, 19.1875, 19.9375 and 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc, coldstart_us |
 | logic | `pll_logic` in Icarus through cocotb around a reference-cycle model of the ring, divider, PFD and helper pump, sampler and pump, filter and vctrl monitor, built from the loop model's typical fit in `benches/logic/parameters.json`; 14 cases, each check printed as it is made | failures |
 | spread | `pll_logic` around the same model, the down-spread enabled after lock on N = 19.1875 and measured from the model's output frequency over two modulation periods | spread_depth_pct, spread_error_pct, spread_rate_khz, spread_peak_ppm, spread_mean_below_pct, spread_losses, failures |
 | reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |
 | flow | the logic through the stock OpenROAD flow on LVT cells of ASAP7, then OpenSTA on the routed database at the slow and fast Liberty corners one at a time, and at typical for area and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_area_um2, power_mw |
-| loop | the model's fit at the corner, two alignment runs on the whole deck with an 18 ns hold that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 12 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
+| loop | the model's fit at the corner, two alignment runs on the whole deck with a 26 ns hold, read over its last four reference cycles, that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 20 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
-The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles, and divider_offset_ns the largest distance of a divider edge from its reference edge at the PFD in those cycles. The drift is the mean change of the sampled error per cycle over the lock window, from pairs of samples one fractional pattern period (16 cycles) apart, so that the pattern cancels, and a window drifting by more than 0.02 ps a cycle is not settled. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its settled value over the last 16 cycles, as a share of the measured step. The model starts from the residue and codes that the logic holds at the first sample of the lock run, checked against the code nets of the deck, and from the frequency that the lock run's held preset gave the ring before the release, so both see the same phase and frequency step. The two settle onto lock points a few ps apart, so the model starts the measured step away from its own lock point.
+The lock error is the largest deviation of the output's rising edges from an ideal grid at N times 250 MHz over the last 20 reference cycles. The reference spur is taken from the same edges over the last 16 reference cycles, which hold a whole number of output periods on N = 19.1875, so the fractional tones fall on bins of their own. Power is the mean supply power over the last 20 cycles and includes the output buffer and its 100 fF load. It leaves out the logic, which runs as RTL. Escapes are escape-window pulses in the last 20 cycles, and divider_offset_ns the largest distance of a divider edge from its reference edge at the PFD in those cycles. The drift is the mean change of the sampled error per cycle over the lock window, from pairs of samples one fractional pattern period (16 cycles) apart, so that the pattern cancels, and a window drifting by more than 0.02 ps a cycle is not settled. The agreement is the largest difference between the transistors' and the model's sampled phase error, each less its own settled pattern (the last 16 cycles repeated back over the run), as a share of the measured step. The fractional patterns of the two differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge, so they are kept out of the step's response. The model starts from the residue and codes that the logic holds at the first sample of the lock run, checked against the code nets of the deck, and from the frequency that the lock run's held preset gave the ring before the release, so both see the same phase and frequency step. The model starts the measured step away from the pattern that its own run settles onto.
 
 ## Model
 
@@ -210,4 +210,4 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 
 ## Documents
 
-`doc/logic.md` is the guide to the logic, with its start-up sequence, ports and registers. `doc/design_review.rst` holds the design review, and `doc/notes/` holds one note for every design failure met so far, with its cause and fix. `signoff/pending` lists every row that is not met and every part of the specification that is not built yet.
+`doc/datasheet.md` is the user guide to the macro, with its ports, registers, operation, results by corner, area and plots. `doc/logic.md` is the guide to the logic, with its start-up sequence, ports and registers. `doc/crossings.md` gives each block's shortest bench at the crossing corners. `doc/design_review.rst` holds the design review, and `doc/notes/` holds one note for every design failure met so far, with its cause and fix. `signoff/pending` lists every row that is not met and every part of the specification that is not built yet.
