@@ -56,6 +56,11 @@ SETTLE_MAX = 20
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
 # are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
 MAX_STEP = "3p"
+# At -40 C singular solves of the kit's cards stopped the deck with trap at
+# 3 ps, and it ran through at 2 ps (note on the stops at ff named on the
+# gate loads)
+COLD_MAX_STEP = "2p"
+COLD = 0.0
 OPTIONS = "klu bypass=1"
 # A lock window counts as settled below this drift of the sampled error
 DRIFT_LIMIT = 0.02e-12
@@ -204,7 +209,7 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
     lines += ["Cload clk_out 0 100f",
               ".ic " + " ".join(f"v({node})={level:.5g}" for node, level in levels.items()),
               f".options {OPTIONS}",
-              f".tran 1p {stop:.6g} 0 {MAX_STEP} uic",
+              f".tran 1p {stop:.6g} 0 {COLD_MAX_STEP if settings['temp'] < COLD else MAX_STEP} uic",
               ".control", "set wr_singlescale", "run", *saves,
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
