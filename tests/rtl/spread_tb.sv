@@ -16,6 +16,8 @@ module spread_tb;
     logic [15:0] spread_frac;
 
     localparam int FLOOR = 10 * 65536;
+    // Cycles from the enable to the start of the first period, spent on the setup
+    localparam int SETUP = 32;
 
     int words[$];
 
@@ -37,6 +39,12 @@ module spread_tb;
     function automatic int lowest_of();
         int low = words[0];
         foreach (words[index]) if (words[index] < low) low = words[index];
+        return low;
+    endfunction
+
+    function automatic int lowest_of_range(int first, int last);
+        int low = words[first];
+        for (int index = first; index <= last; index++) if (words[index] < low) low = words[index];
         return low;
     endfunction
 
@@ -79,8 +87,8 @@ module spread_tb;
         reset_dut();
         @(negedge clk);
         enable = 1'b1;
-        period = (1 << 20) / step;
-        record(period + 4);
+        period = ((1 << 20) + step - 1) / step;
+        record(SETUP + period + 4);
         word = word_in();
         peak = peak_of(word, code);
 
@@ -91,9 +99,9 @@ module spread_tb;
         foreach (words[index]) begin
             if (words[index] < low) begin
                 low = words[index];
-                low_at = index;
+                low_at = index - SETUP;
             end
-            if (index < period) sum += word - words[index];
+            if (index >= SETUP && index < SETUP + period) sum += word - words[index];
         end
         mean = real'(sum) / period;
         // The phase passes the middle of the period within half a step, and the
@@ -105,9 +113,11 @@ module spread_tb;
                low_at > period / 2 - period / 50 && low_at < period / 2 + period / 50, "");
         report($sformatf("N = %0d + 0x%04h: mean offset %0.1f is half the peak", n, f[15:0], mean),
                mean > 0.49 * peak - 1 && mean < 0.51 * peak + 1, "");
-        ends_ok = words[0] == word && words[1] == word && word - words[period + 1] <= peak * step / 524288 + 2;
-        report($sformatf("N = %0d + 0x%04h: the word starts and ends a period at the channel", n, f[15:0]), ends_ok,
-               $sformatf("words 0x%06h 0x%06h, end 0x%06h", words[0], words[1], words[period + 1]));
+        ends_ok = lowest_of_range(0, SETUP + 1) == word && word - words[SETUP + period + 1] <= peak * step / 524288 + 2;
+        report($sformatf("N = %0d + 0x%04h: the word holds the channel through the setup and ends a period there", n,
+                         f[15:0]), ends_ok,
+               $sformatf("lowest 0x%06h in the setup, end 0x%06h", lowest_of_range(0, SETUP + 1),
+                         words[SETUP + period + 1]));
         report($sformatf("N = %0d + 0x%04h: never above the channel nor below N = 10", n, f[15:0]),
                highest() <= word && low >= FLOOR, "");
     endtask
@@ -140,6 +150,7 @@ module spread_tb;
         rate = 10'd132;
         @(negedge clk);
         enable = 1'b1;
+        record(SETUP);
         record((1 << 20) / 132);
         rises = 0;
         falls = 0;
@@ -209,7 +220,7 @@ module spread_tb;
         reset_dut();
         @(negedge clk);
         enable = 1'b1;
-        record((1 << 19) / 132);
+        record(SETUP + (1 << 19) / 132);
         lowest = word_out();
         n_int = 5'd10;
         frac = 16'h0000;
