@@ -189,6 +189,17 @@ module spread_tb;
         report("new depth taken at the next period", word_in() - lowest_of() > peak - peak / 1000 - 2,
                $sformatf("deepest offset %0d, peak %0d", word_in() - lowest_of(), peak));
 
+        // A cleared enable during the first setup stops without a period
+        reset_dut();
+        depth = 8'd82;
+        @(negedge clk);
+        enable = 1'b1;
+        record(4);
+        enable = 1'b0;
+        record(SETUP + 4);
+        report("a cleared enable during the setup stops at its end with the channel held",
+               !active && lowest_of() == word_in() && highest() == word_in(), $sformatf("active %b", active));
+
         // Rate 0 counts as 1
         reset_dut();
         rate = 10'd0;
