@@ -82,13 +82,16 @@ With SPREAD_CTRL.enable set, spread lowers the channel word W = N_int·2^16 + F 
 |---|---|---|
 | peak offset P (LSBs of W) | floor(floor(W/2^12)·SPREAD_DEPTH/4), at most W − 10·2^16 | 6293 on N = 19.1875 (0.50%) |
 | depth | SPREAD_DEPTH·2^-14 of the channel | 82, 0.50% |
-| phase | a 20-bit accumulator that adds SPREAD_RATE each rising edge, 0 counting as 1 | |
-| offset | floor(P·fold/2^12), fold being the top 12 bits of the phase folded about its middle | |
-| modulation frequency | SPREAD_RATE·250 MHz/2^20 | 132, 31.47 kHz (7944 cycles) |
+| phase | a 20-bit accumulator that starts each period at 0 and adds SPREAD_RATE each rising edge, 0 counting as 1 | |
+| period | the edges until the phase would reach 2^20, ceil(2^20/SPREAD_RATE) | 7944 cycles |
+| offset | floor(P·fold/2^19), fold being the phase in the first half of the period and 2^20 less the phase in the second | |
+| modulation frequency | 250 MHz divided by the period, within 0.1% of SPREAD_RATE·250 MHz/2^20 | 132, 31.47 kHz |
 
-The lowered word is registered on the rising edge, and W passes straight through while the spread is off, so frac_acc's half-cycle path from the registers gains only a multiplexer. A channel change while the spread runs therefore reaches frac_acc one cycle later than without spread. The depth is taken at the start of each period. When you clear the enable the triangle finishes its period, ending within SPREAD_RATE/2^19 of the depth from the channel (0.03% at reset), and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
+The spread unit holds no multiplier. A setup of 32 cycles forms P and the slope P·SPREAD_RATE by shift and add from W, SPREAD_DEPTH and SPREAD_RATE as they stand at the start of each period, and an adder then builds the triangle from the slope. The first period waits for its setup, so it starts 32 cycles after the edge that sees the enable, with the word held at the channel and SPREAD_CTRL.active already set. Every later period runs its first 32 cycles on the slope of the period before and then switches to its own, so a new depth or rate changes the offset by at most 32 cycles of the difference in slope (0.8% of the change at the reset rate).
 
-The word never falls below N = 10, because P is limited to the room above 10·2^16 of the word that it is taken from. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow, and the 12-bit fold at most 1/4096. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
+The lowered word is registered on the rising edge, and W passes straight through while the spread is off, so frac_acc's half-cycle path from the registers gains only a multiplexer. A channel change while the spread runs therefore reaches frac_acc one cycle later than without spread. When you clear the enable the triangle finishes its period, ending within SPREAD_RATE/2^19 of the depth from the channel (0.03% at reset), and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
+
+The word never falls below N = 10. P is limited to the room above 10·2^16 of the word at the start of the period, and each cycle the offset is limited again to the room of the word in use, which holds the floor when the channel changes within a period. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. A new channel within a period keeps the P of the old one until the next period. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
 
 dtc_lms shadows the lowered word, so its copy of the accumulator stays in step with frac_acc's while the spread runs. The fine residue then sweeps every value, so pairs for the calibration occur on any channel, though no run has calibrated G under spread yet.
 
@@ -139,9 +142,9 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
-| 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the triangle runs, and stays set until the period in which the enable was cleared ends) |
+| 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the setup or the triangle runs, and stays set until the period in which the enable was cleared ends) |
 | 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
-| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1 |
+| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |
 
 At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
 
@@ -166,14 +169,14 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
-| spread_tb | pass-through with the spread off, whole periods at four settings (depth, position of the deepest word, mean, ends), the shape, a stop at the end of a period, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 32 | 0 |
+| spread_tb | pass-through with the spread off, whole periods at four settings after the setup (depth, position of the deepest word, mean, the channel held through the setup and reached at the end), the shape, a stop at the end of a period, a stop during the first setup, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 33 | 0 |
 | sequencer_tb | state lengths, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 37 | 0 |
 | pll_logic_tb | reset, cold start on a ring model, lock, refused channel word, gain override, loss and relock | 28 | 0 |
 
-The spread_tb row and the regs_tb row, which now counts 61 cases with the spread registers, come from `bash tests/rtl/run.sh` on commit 0e7b238.
+The regs_tb row, which now counts 61 cases with the spread registers, comes from `bash tests/rtl/run.sh` on commit 0e7b238, and the spread_tb row from the same command on commit 443da95.
 
 The down-spread run (`PYTHONPATH=. python3 benches/logic_bench.py --module spread`) locks on N = 19.1875 around the model, enables the spread at its reset settings and measures it from the ring's phase at each reference edge (`wachi/spread.py`), and the note on the spread-spectrum mode gives its figures.
 
 The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commit 7a821fe. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 7a821fe. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2155 generic cells, of which 311 are flip-flops. The kit's OpenROAD flow has not been run on the logic.
+`verilator --lint-only -Wall --top-module pll_logic rtl/*.sv` (Verilator 5.046) reports nothing on commit 7a821fe. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2155 generic cells, of which 311 are flip-flops. On commit 2798b7a, with the spread unit, the count is 3519. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers.
