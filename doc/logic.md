@@ -91,7 +91,7 @@ The spread unit holds no multiplier. A setup of 32 cycles forms P and the slope 
 
 The lowered word is registered on the rising edge, and W passes straight through while the spread is off, so frac_acc's half-cycle path from the registers gains only a multiplexer. A channel change while the spread runs therefore reaches frac_acc one cycle later than without spread. When you clear the enable the triangle finishes its period, ending within SPREAD_RATE/2^19 of the depth from the channel (0.03% at reset), and SPREAD_CTRL.active falls. A step of the whole depth would otherwise move the ring by 0.5% in one cycle, far beyond the sampling loop's lock-in range.
 
-The word never falls below N = 10. P is limited to the room above 10·2^16 of the word at the start of the period, and each cycle the offset is limited again to the room of the word in use, which holds the floor when the channel changes within a period. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. A new channel within a period keeps the P of the old one until the next period. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
+The word never falls below N = 10. P is limited to the room above 10·2^16 of the word in use during the setup, and each cycle the offset is limited again to the room of the word in use, which holds the floor when the channel changes within a period. On N = 10 the spread therefore does nothing, and just above 10 it is shallower than its setting. A new channel within a period keeps the P of the old one until the next period. Dropping the low 12 bits of W in P makes the depth at most 1/160 of itself shallow. The FCW range check is unchanged and refuses words outside N = 10 to 20 while the spread runs.
 
 dtc_lms shadows the lowered word, so its copy of the accumulator stays in step with frac_acc's while the spread runs. The fine residue then sweeps every value, so pairs for the calibration occur on any channel, though no run has calibrated G under spread yet.
 
