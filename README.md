@@ -139,9 +139,9 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
 | 0xC | SPREAD_CTRL | rw [0], ro [1] | [0] enable, [1] active; a cleared enable stops the spread at the end of its period |
 | 0xD | SPREAD_DEPTH | rw | [7:0] down-spread depth in units of 2^-14 of the channel, taken at the start of each period |
-| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20; 0 counts as 1 |
+| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20, taken at the start of each period; 0 counts as 1 |
 
-At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz).
+At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz). The first period starts 32 reference cycles after the enable, while the spread unit works out its peak and slope, and a period lasts 2^20/SPREAD_RATE cycles rounded up.
 
 ## Benches
 
