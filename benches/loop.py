@@ -343,7 +343,10 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
 
     Each run holds the preset, measures the frequency that the loop will meet
     and the first sampling error after the release, and trims the preset by
-    the model's K'. The trim changes the ring's phase at the release by the
+    the model's K', or from the second run on by the K' that the two last
+    holds measured where it lies within a factor of 2 of the model's, because
+    at ss the model's K' left the second trim 50 ppm short. The trim changes
+    the ring's phase at the release by the
     frequency step times the release time, which is added to the measured
     error. Each run starts with vmid where the one before it ended, and
     moves the model's null by the offset of the deck's sampler that it
@@ -356,13 +359,21 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
     skew = 0
     null = detector.lock_error
     offset = 0.0
+    previous = None
     for attempt in range(ALIGN_RUNS):
         wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=True)
         if attempt == 0:
             skew = divider_skew(wave, vdd)
         frequency = release_frequency(wave, vdd, gain)
         step = F_TARGET / frequency - 1
-        vpreset += step / gain
+        trim_gain = gain
+        if previous is not None and vpreset != previous[0]:
+            measured_gain = (frequency / previous[1] - 1) / (vpreset - previous[0])
+            if 0.5 * gain < measured_gain < 2 * gain:
+                trim_gain = measured_gain
+            say(f"the last two holds give K' {measured_gain:.3f} /V against the model's {gain:.3f} /V; the trim takes {trim_gain:.3f} /V")
+        previous = (vpreset, frequency)
+        vpreset += step / trim_gain
         say(f"held preset runs the ring at {frequency / 1e9:.5f} GHz ({step * 1e6:+.0f} ppm to go); preset trimmed to {vpreset:.5f} V")
         found = detector_offset(wave, vdd, detector, null)
         if found is None:
