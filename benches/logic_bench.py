@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
-SOURCES = ["frac_acc.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv", "dtc_lms.sv", "pll_logic.sv"]
+SOURCES = ["frac_acc.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv", "dtc_lms.sv", "dcc_loop.sv", "pll_logic.sv"]
 TEST_MODULE = "benches.logic.test_pll_logic"
 
 

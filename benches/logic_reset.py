@@ -10,7 +10,7 @@ from pathlib import Path
 from wachi.reset_log import count_unknown
 
 ROOT = Path(__file__).resolve().parents[1]
-UNITS = ["frac_acc", "regs", "sequencer", "band_search", "lock_detect", "dtc_lms", "pll_logic"]
+UNITS = ["frac_acc", "regs", "sequencer", "band_search", "lock_detect", "dtc_lms", "dcc_loop", "pll_logic"]
 TESTBENCH = ROOT / "benches" / "logic_reset_tb.sv"
 
 

@@ -12,6 +12,7 @@ module logic_reset_tb;
     logic        div_late = 1'b0;
     logic        vctrl_low = 1'b0;
     logic        vctrl_high = 1'b0;
+    logic        duty_sign = 1'b0;
     logic [3:0]  bus_addr = 4'd0;
     logic [15:0] bus_wdata = 16'd0;
     logic        bus_we = 1'b0;
@@ -30,6 +31,8 @@ module logic_reset_tb;
     logic        loop_en;
     logic        locked;
     logic        cal_fail;
+    logic [6:0]  dcc_code;
+    logic        duty_chop;
 
     pll_logic dut (.*);
 
@@ -62,6 +65,8 @@ module logic_reset_tb;
         $display("output loop_en 1 %b", loop_en);
         $display("output locked 1 %b", locked);
         $display("output cal_fail 1 %b", cal_fail);
+        $display("output dcc_code 7 %b", dcc_code);
+        $display("output duty_chop 1 %b", duty_chop);
 
         // Read every address
         for (int address = 0; address < 16; address++) begin

@@ -4,6 +4,7 @@
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
 + sign escape low high div vctrl
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6
 
 * reference path and sampling clocks
 xrefbuf vdd vss ref ref_clean refbuf
@@ -28,7 +29,7 @@ xfll vdd vss up dn fll_en ibias_fll vctrl escape fll_pump
 xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 
 * output
-xout vdd vss p4 clk_out outbuf
+xout vdd vss p4 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_out outbuf
 
 * load balance
 * The even phases drive the mux and the odd ones its dummy loads, and p0

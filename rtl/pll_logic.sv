@@ -11,6 +11,7 @@ module pll_logic (
     input  logic        div_late,
     input  logic        vctrl_low,
     input  logic        vctrl_high,
+    input  logic        duty_sign,
     input  logic [3:0]  bus_addr,
     input  logic [15:0] bus_wdata,
     input  logic        bus_we,
@@ -28,7 +29,9 @@ module pll_logic (
     output logic        fll_bypass,
     output logic        loop_en,
     output logic        locked,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic [6:0]  dcc_code,
+    output logic        duty_chop
 );
 
     localparam logic [4:0] SEARCH_RATIO = 5'd10;
@@ -85,6 +88,9 @@ module pll_logic (
     logic        shift_fits_late;
     logic        adjust_taken;
 
+    logic        dcc_enable;
+    logic        dcc_done;
+
     // Release the reset on a rising edge
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -137,7 +143,10 @@ module pll_logic (
         .gain_set(gain_set),
         .lms_step(lms_step),
         .cal_fail(cal_fail),
-        .loss_clear(loss_clear)
+        .loss_clear(loss_clear),
+        .dcc_code(dcc_code),
+        .dcc_done(dcc_done),
+        .dcc_enable(dcc_enable)
     );
 
     sequencer start_up (
@@ -263,5 +272,18 @@ module pll_logic (
 
     // Use the override band or the searched one
     assign band = band_override ? band_set : band_found;
+
+    // Correct the output duty
+    // The detector compares the averages on the rising edge and holds its
+    // sign, which the loop reads on the falling edge.
+    dcc_loop duty (
+        .clk(ref_clk),
+        .rst_n(reset_n),
+        .enable(dcc_enable),
+        .sign(duty_sign),
+        .code(dcc_code),
+        .chop(duty_chop),
+        .done(dcc_done)
+    );
 
 endmodule

@@ -17,6 +17,8 @@ module regs (
     input  logic [5:0]  band_in_use,
     input  logic [5:0]  gain_in_use,
     input  logic [7:0]  loss_count,
+    input  logic [6:0]  dcc_code,
+    input  logic        dcc_done,
     output logic [4:0]  n_int,
     output logic [15:0] frac,
     output logic        fcw_commit,
@@ -28,7 +30,8 @@ module regs (
     output logic [5:0]  gain_set,
     output logic [2:0]  lms_step,
     output logic        cal_fail,
-    output logic        loss_clear
+    output logic        loss_clear,
+    output logic        dcc_enable
 );
 
     localparam logic [3:0] FCW_FRAC   = 4'h0;
@@ -39,6 +42,7 @@ module regs (
     localparam logic [3:0] LMS_STEP   = 4'h5;
     localparam logic [3:0] STATUS     = 4'h6;
     localparam logic [3:0] LOSS_COUNT = 4'h7;
+    localparam logic [3:0] DCC        = 4'h8;
 
     localparam logic [4:0]  N_RESET = 5'd19;
     localparam logic [15:0] F_RESET = 16'h3000;
@@ -71,6 +75,7 @@ module regs (
             lms_step      <= 3'd0;
             cal_fail      <= 1'b0;
             fcw_error     <= 1'b0;
+            dcc_enable    <= 1'b0;
         end else begin
             // Write the addressed register
             if (bus_we) begin
@@ -91,6 +96,7 @@ module regs (
                     BAND:     band_set <= bus_wdata[5:0];
                     DTC_GAIN: gain_set <= bus_wdata[5:0];
                     LMS_STEP: lms_step <= bus_wdata[2:0];
+                    DCC:      dcc_enable <= bus_wdata[8];
                     default: ;
                 endcase
             end
@@ -120,6 +126,7 @@ module regs (
             LMS_STEP:   bus_rdata = {13'd0, lms_step};
             STATUS:     bus_rdata = {4'd0, state, 3'd0, fcw_error, cal_fail, cal_done, band_done, locked};
             LOSS_COUNT: bus_rdata = {8'd0, loss_count};
+            DCC:        bus_rdata = {6'd0, dcc_done, dcc_enable, 1'b0, dcc_code};
             default:    bus_rdata = 16'd0;
         endcase
     end

@@ -15,7 +15,7 @@ PERIOD_PS = round(T_REF * 1e12)
 LEVELS_AT_PS = 1500
 
 # Registers
-FCW_FRAC, FCW_INT, CTRL, BAND, DTC_GAIN, LMS_STEP, STATUS, LOSS_COUNT = range(8)
+FCW_FRAC, FCW_INT, CTRL, BAND, DTC_GAIN, LMS_STEP, STATUS, LOSS_COUNT, DCC = range(9)
 ENABLE, LMS_EN, BAND_OVERRIDE, GAIN_OVERRIDE = 1, 2, 4, 8
 
 # Rules that the checks hold the logic to
@@ -88,7 +88,8 @@ class Case:
     async def start(self):
         dut = self.dut
         for name, level in (("rst_n", 0), ("div_clk", 0), ("sign", 0), ("escape", 0), ("div_late", 0),
-                            ("vctrl_low", 0), ("vctrl_high", 0), ("bus_addr", 0), ("bus_wdata", 0), ("bus_we", 0)):
+                            ("vctrl_low", 0), ("vctrl_high", 0), ("duty_sign", 0), ("bus_addr", 0), ("bus_wdata", 0),
+                            ("bus_we", 0)):
             getattr(dut, name).value = level
         Clock(dut.ref_clk, PERIOD_PS, unit="ps").start()
         await Timer(3 * PERIOD_PS + 700, unit="ps")

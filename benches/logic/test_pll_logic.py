@@ -4,8 +4,8 @@ import cocotb
 import numpy as np
 
 from benches.logic.analog import COMPARATOR_SIGMA, T_REF, TAPS, Injection, Tuning, load
-from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DTC_GAIN, ENABLE, FCW_FRAC, FCW_INT,
-                                   GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, STATUS, Case, value)
+from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DCC, DTC_GAIN, ENABLE, FCW_FRAC,
+                                   FCW_INT, GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, STATUS, Case, value)
 from wachi import model, nonlinearity
 
 GAIN_RESET = model.GAIN_RESET
@@ -68,7 +68,20 @@ async def registers(dut):
     case.check("STATUS reads 0 in unused bits", got & 0xf0e0 == 0, f"0x{got:04x}")
     await case.write(LOSS_COUNT, 0x00ff)
     case.check("LOSS_COUNT is read-only", await case.read(LOSS_COUNT) == 0)
-    for address in range(8, 16):
+    # Duty loop: enable in bit 8, the code and done read back
+    got = await case.read(DCC)
+    case.check("DCC reads the middle code, disabled", got == 0x0040, f"read 0x{got:04x}")
+    await case.write(DCC, 0x00ff)
+    got = await case.read(DCC)
+    case.check("DCC ignores writes outside bit 8", got == 0x0040, f"read 0x{got:04x}")
+    await case.write(DCC, 0x0100)
+    got = await case.read(DCC)
+    case.check("DCC enable reads back", got & 0x0380 == 0x0100, f"read 0x{got:04x}")
+    await case.write(DCC, 0x0000)
+    got = await case.read(DCC)
+    case.check("DCC enable clears", got & 0x0300 == 0, f"read 0x{got:04x}")
+
+    for address in range(9, 16):
         await case.write(address, 0xffff)
         got = await case.read(address)
         case.check(f"unlisted address {address} reads 0", got == 0, f"read 0x{got:04x}")

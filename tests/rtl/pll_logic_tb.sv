@@ -12,6 +12,7 @@ module pll_logic_tb;
     logic        div_late = 1'b0;
     logic        vctrl_low = 1'b0;
     logic        vctrl_high = 1'b0;
+    logic        duty_sign = 1'b0;
     logic [3:0]  bus_addr = 4'd0;
     logic [15:0] bus_wdata = 16'd0;
     logic        bus_we = 1'b0;
@@ -30,6 +31,8 @@ module pll_logic_tb;
     logic        loop_en;
     logic        locked;
     logic        cal_fail;
+    logic [6:0]  dcc_code;
+    logic        duty_chop;
 
     // Ring of 2.403 + 0.1*band GHz
     real base = 2.403;

@@ -18,6 +18,8 @@ module regs_tb;
     logic [5:0]  band_in_use = 6'd0;
     logic [5:0]  gain_in_use = 6'd0;
     logic [7:0]  loss_count = 8'd0;
+    logic [6:0]  dcc_code = 7'd0;
+    logic        dcc_done = 1'b0;
     logic [4:0]  n_int;
     logic [15:0] frac;
     logic        fcw_commit;
@@ -30,6 +32,7 @@ module regs_tb;
     logic [2:0]  lms_step;
     logic        cal_fail;
     logic        loss_clear;
+    logic        dcc_enable;
 
     `include "report.svh"
     int commits = 0;
@@ -189,8 +192,20 @@ module regs_tb;
         write(4'h7, 16'h0000);
         check("LOSS_COUNT write gives one clear", clears == 1);
 
+        // DCC enable writes and reads back with the loop's code and done
+        check("DCC enable low after reset", dcc_enable == 1'b0);
+        dcc_code = 7'd93;
+        dcc_done = 1'b1;
+        write(4'h8, 16'h0100);
+        check("DCC enable set by bit 8", dcc_enable == 1'b1);
+        expect_read("DCC reads code, enable and done", 4'h8, 16'h035d);
+        write(4'h8, 16'h00ff);
+        check("DCC enable cleared, low bits ignored", dcc_enable == 1'b0);
+        dcc_done = 1'b0;
+        expect_read("DCC reads the code with enable and done low", 4'h8, 16'h005d);
+
         // Unlisted addresses read 0 and take no writes
-        for (int address = 8; address < 16; address++) begin
+        for (int address = 9; address < 16; address++) begin
             write(address[3:0], 16'hffff);
             expect_read($sformatf("address 0x%0h reads 0", address), address[3:0], 16'h0000);
         end

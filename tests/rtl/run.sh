@@ -22,7 +22,7 @@ run_bench() {
     fi
 }
 
-units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv"
+units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv rtl/dcc_loop.sv"
 
 run_bench frac_acc_tb rtl/frac_acc.sv
 run_bench pll_logic_cosim_tb rtl/frac_acc.sv rtl/pll_logic_cosim.sv
@@ -31,5 +31,6 @@ run_bench lock_detect_tb rtl/lock_detect.sv
 run_bench band_search_tb rtl/band_search.sv
 run_bench dtc_lms_tb rtl/dtc_lms.sv
 run_bench sequencer_tb rtl/sequencer.sv
+run_bench dcc_loop_tb rtl/dcc_loop.sv
 # shellcheck disable=SC2086
 run_bench pll_logic_tb $units rtl/pll_logic.sv
