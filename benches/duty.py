@@ -107,8 +107,11 @@ def deck(settings, duty_in, seed, vt_sigma, offset_sigma):
     flattener = pidtc.Flattener(text, seed, vt_sigma)
     devices = flattener.expand([
         "xout vdd 0 in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_out outbuf",
-        # complement for the detector, sized to drive its 40 kOhm input
-        "Ncomplementp clk_outb clk_out vdd vdd pmos_lvt nfin=4",
+        # Complement the output for the detector
+        # Its threshold sets half of its skew into the corrected duty, so the
+        # pMOS has 5 fins to the nMOS's 4, which puts the threshold within
+        # 10 mV of vdd/2 at every corner (13 to 18 mV low with 4 and 4).
+        "Ncomplementp clk_outb clk_out vdd vdd pmos_lvt nfin=5",
         "Ncomplementn clk_outb clk_out 0 0 nmos_lvt nfin=4",
         "xdet vdd 0 clk_out clk_outb ref chop sign duty_det",
     ])

@@ -73,6 +73,14 @@ G is the top 6 bits of a 13-bit accumulator that starts in the middle of code 14
 
 Pairs occur only where the residue crosses from the low side to the high side within 4 cycles. On N = 19.1875 + 2^-12 that happens at each wrap of the fine residue, twice in 128 cycles. On N = 19.1875 the fine residue is always zero, and on a channel whose fine residue is frozen by a channel change (for example at 0x200) no pair exists, so G holds. With F = 1 one pair occurs every 2048 cycles.
 
+## Duty correction
+
+dcc_loop sets the 7-bit code of the output buffer's edge loads while DCC.enable is set. A higher code gives a higher output duty. The duty detector compares the averages of the output and its complement on the rising edge of the reference and holds its sign, and the loop reads it on the falling edge, where it also launches the code and the detector's chop. sign is high when the detector's plus input lies above its minus input, and chop swaps the two averages, so the output duty reads high when sign and duty_chop differ.
+
+Each decision waits two reference cycles, so the averages settle for 6 ns after a code change. The loop first runs a binary search from code 64 with chop low, in seven decisions, keeping each trial bit while the duty reads low. The last code that reads low is the flipping code of that chop state. The search then runs again with chop high. The comparator's offset moves the two flipping codes apart by the same amount either way, so their mean is free of it (R14). The balance lies on average half a code above a flipping code, so the loop applies the mean plus one half, rounded down, and raises done. Both searches take 14 decisions, 112 ns.
+
+After that the loop tracks. It toggles chop at every decision and takes the decisions in pairs. It steps the code by one when both decisions of a pair agree and holds it when they differ. Inside the comparator's offset the two chop states disagree, so tracking follows only a drift larger than the offset and otherwise keeps the mean of the search. Clearing DCC.enable stops the loop with chop low and done clear and keeps the code. Setting it again starts a new search.
+
 ## Ports
 
 | Port | Dir | Width | Meaning |
@@ -85,6 +93,7 @@ Pairs occur only where the residue crosses from the low side to the high side wi
 | div_late | in | 1 | PFD sign: the divider edge lags the reference edge |
 | vctrl_low | in | 1 | Vctrl below 0.2 V (vctrl_mon) |
 | vctrl_high | in | 1 | Vctrl above vdd - 0.2 V (vctrl_mon) |
+| duty_sign | in | 1 | duty detector decision, held from the last rising edge |
 | bus_addr | in | 4 | host register address |
 | bus_wdata | in | 16 | host write data |
 | bus_we | in | 1 | host write strobe, taken on the rising edge of ref_clk |
@@ -103,6 +112,8 @@ Pairs occur only where the residue crosses from the low side to the high side wi
 | loop_en | out | 1 | sampling pump enabled |
 | locked | out | 1 | lock detected |
 | cal_fail | out | 1 | DTC gain calibration saturated |
+| dcc_code | out | 7 | edge-load code of the output buffer, 64 at reset |
+| duty_chop | out | 1 | duty detector chop |
 
 ratio is 10 throughout the band search. div_rst is released on the rising edge after the ratio of the next count has been launched, and chop is launched on the falling edge.
 
@@ -120,8 +131,9 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+| 0x8 | DCC | rw in bit 8 | [6:0] duty code in use (ro), [8] enable of the duty loop, [9] done (ro) |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14, the DTC_GAIN override value is 14 and the duty loop is disabled with code 64. cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
 
 ## Limits
 
