@@ -34,12 +34,13 @@ LOAD = "100f"
 STEP = "1p"
 MAX_STEP = "2p"
 # The loop launches its first trial on the first falling edge after reset
-# (2.5 ns) and decides every two reference cycles, seven decisions in each
-# chop state, so the mean is applied at 114.5 ns. Tracking is left to the
-# RTL testbench, because a pair of tracking decisions costs 16 ns here.
-SETTLE_CYCLES = 2
-DECISIONS = 2 * 7
-LAST_DECISION = REF_DELAY + T_REF / 2 + DECISIONS * SETTLE_CYCLES * T_REF
+# (2.5 ns) and decides after four reference cycles on the first two trials
+# of each search and after two on the other five, so the mean is applied at
+# 146.5 ns. Tracking is left to the RTL testbench, because a pair of
+# tracking decisions costs 16 ns here.
+WAITS = (4, 4, 2, 2, 2, 2, 2) * 2
+DECISION_TIMES = [REF_DELAY + T_REF / 2 + T_REF * sum(WAITS[:index + 1]) for index in range(len(WAITS))]
+LAST_DECISION = DECISION_TIMES[-1]
 MEASURE = 4e-9
 STOP = LAST_DECISION + 0.5e-9 + MEASURE
 DUTY_INPUTS = (40, 60)
@@ -109,10 +110,10 @@ def deck(settings, duty_in, seed, vt_sigma, offset_sigma):
         "xout vdd 0 in dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_out outbuf",
         # Complement the output for the detector
         # Its threshold sets half of its skew into the corrected duty, so the
-        # pMOS has 5 fins to the nMOS's 4, which puts the threshold within
-        # 10 mV of vdd/2 at every corner (13 to 18 mV low with 4 and 4).
-        "Ncomplementp clk_outb clk_out vdd vdd pmos_lvt nfin=5",
-        "Ncomplementn clk_outb clk_out 0 0 nmos_lvt nfin=4",
+        # pMOS has 10 fins to the nMOS's 8, which puts the threshold within
+        # 10 mV of vdd/2 at every corner (13 to 18 mV low with equal fins).
+        "Ncomplementp clk_outb clk_out vdd vdd pmos_lvt nfin=10",
+        "Ncomplementn clk_outb clk_out 0 0 nmos_lvt nfin=8",
         "xdet vdd 0 clk_out clk_outb ref chop sign duty_det",
     ])
     if offset_sigma is not None:
@@ -213,8 +214,7 @@ def main():
             raise spice.SimulationError(f"the code moved inside the measuring window ({sorted(held)})")
         applied = held.pop()
         done_at = wave["time"][(wave["done"] > vdd / 2).argmax()]
-        trials = [int(code[wave["time"] <= REF_DELAY + T_REF / 2 + (index + 1) * SETTLE_CYCLES * T_REF - 0.2e-9][-1])
-                  for index in range(DECISIONS)]
+        trials = [int(code[wave["time"] <= moment - 0.2e-9][-1]) for moment in DECISION_TIMES]
         say(f"trial codes: {' '.join(map(str, trials[:7]))} straight, {' '.join(map(str, trials[7:]))} swapped")
         say(f"done at {done_at * 1e9:.2f} ns, code {applied} applied")
         if applied in (0, 127):

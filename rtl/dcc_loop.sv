@@ -15,11 +15,15 @@ module dcc_loop #(
 );
 
     localparam logic [6:0] MIDDLE = 7'd64;
+    localparam int COUNT_BITS = $clog2(2 * SETTLE + 1);
+    localparam logic [COUNT_BITS-1:0] SHORT_LAST = COUNT_BITS'(SETTLE - 1);
+    localparam logic [COUNT_BITS-1:0] LONG_LAST  = COUNT_BITS'(2 * SETTLE - 1);
 
     typedef enum logic [1:0] {IDLE, SEARCH, TRACK} state_t;
 
     state_t      state;
-    logic [$clog2(SETTLE + 1)-1:0] wait_count;
+    logic [COUNT_BITS-1:0] wait_count;
+    logic        long_wait;
     logic [2:0]  bit_index;
     logic [6:0]  kept;
     logic [6:0]  found_straight;
@@ -35,7 +39,12 @@ module dcc_loop #(
     // and chop swaps the two averages, so the output duty is high when sign
     // and chop differ.
     assign duty_high = sign ^ chop;
-    assign decide    = wait_count == SETTLE[$bits(wait_count)-1:0] - 1'b1;
+    // Wait twice as long for the first two trials of a search
+    // They follow steps of up to 64 and 32 codes, whose averages still lag
+    // by a fifth of the step after two cycles at ss, which is enough to keep
+    // a wrong upper bit.
+    assign long_wait = state == SEARCH && bit_index >= 3'd5;
+    assign decide    = wait_count == (long_wait ? LONG_LAST : SHORT_LAST);
     assign flip_sum  = {1'b0, found_straight} + {1'b0, kept} + {7'd0, !duty_high};
 
     // Take the balance half a code above the mean of the two flipping codes
