@@ -4,17 +4,18 @@
 
 * two-pole averages
 * The first pole takes the 5 GHz ripple down to tens of mV and the second
-* to a few mV, which the comparator sees at a fixed phase of the ripple
-* because the output runs at exactly 20 times the clock. The first
-* resistor is large so that the complement's inverter swings to its rails.
-Rout1 out avg_out1 {100k*rscale} $ 100 kOhm: a light load on out and outb
-Cout1 avg_out1 vss {5f*cscale} $ 0.5 ns
-Rout2 avg_out1 avg_out {20k*rscale}
-Cout2 avg_out vss {50f*cscale} $ 1 ns: 50 fF against the comparator's kickback
-Routb1 outb avg_outb1 {100k*rscale} $ 100 kOhm: a light load on out and outb
-Coutb1 avg_outb1 vss {5f*cscale} $ 0.5 ns
-Routb2 avg_outb1 avg_outb {20k*rscale}
-Coutb2 avg_outb vss {50f*cscale} $ 1 ns: 50 fF against the comparator's kickback
+* to about a mV, which the comparator sees at a fixed phase of the ripple
+* because the output runs at exactly 20 times the clock. The second stage
+* has the higher impedance, so that it does not load the first and the
+* slower pole stays near its own 1 ns.
+Rout1 out avg_out1 {40k*rscale} $ 40 kOhm: the complement still swings to its rails
+Cout1 avg_out1 vss {12.5f*cscale} $ 0.5 ns
+Rout2 avg_out1 avg_out {100k*rscale}
+Cout2 avg_out vss {10f*cscale} $ 1 ns
+Routb1 outb avg_outb1 {40k*rscale} $ 40 kOhm: the complement still swings to its rails
+Coutb1 avg_outb1 vss {12.5f*cscale} $ 0.5 ns
+Routb2 avg_outb1 avg_outb {100k*rscale}
+Coutb2 avg_outb vss {10f*cscale} $ 1 ns
 
 * chopper
 Nchopp chop_n chop vdd vdd pmos_lvt nfin=1 $ 1 fin: static
