@@ -77,7 +77,7 @@ Pairs occur only where the residue crosses from the low side to the high side wi
 
 dcc_loop sets the 7-bit code of the output buffer's edge loads while DCC.enable is set. A higher code gives a higher output duty. The duty detector compares the averages of the output and its complement on the rising edge of the reference and holds its sign, and the loop reads it on the falling edge, where it also launches the code and the detector's chop. sign is high when the detector's plus input lies above its minus input, and chop swaps the two averages, so the output duty reads high when sign and duty_chop differ.
 
-Each decision waits two reference cycles, so the averages settle for 6 ns after a code change. The loop first runs a binary search from code 64 with chop low, in seven decisions, keeping each trial bit while the duty reads low. The last code that reads low is the flipping code of that chop state. The search then runs again with chop high. The comparator's offset moves the two flipping codes apart by the same amount either way, so their mean is free of it (R14). The balance lies on average half a code above a flipping code, so the loop applies the mean plus one half, rounded down, and raises done. Both searches take 14 decisions, 112 ns.
+Each decision waits two reference cycles, so the averages settle for 6 ns after a code change. The first two trials of each search follow steps of up to 64 and 32 codes and wait four cycles. The loop first runs a binary search from code 64 with chop low, in seven decisions, keeping each trial bit while the duty reads low. The last code that reads low is the flipping code of that chop state. The search then runs again with chop high. The comparator's offset moves the two flipping codes apart by the same amount either way, so their mean is free of it (R14). The balance lies on average half a code above a flipping code, so the loop applies the mean plus one half, rounded up, and raises done. Both searches take 14 decisions, 144 ns.
 
 After that the loop tracks. It toggles chop at every decision and takes the decisions in pairs. It steps the code by one when both decisions of a pair agree and holds it when they differ. Inside the comparator's offset the two chop states disagree, so tracking follows only a drift larger than the offset and otherwise keeps the mean of the search. Clearing DCC.enable stops the loop with chop low and done clear and keeps the code. Setting it again starts a new search.
 

@@ -10,7 +10,7 @@ Run from the repository root:
 bash tools/build_cosim.sh
 ```
 
-The script verilates the sources with `ngspice vlnggen`, compiles them without `-march=native`, and leaves `build/cosim/pll_logic_cosim.so`. It also writes `build/cosim/asap7sc7p5t_28_L.sp`, the kit cell library converted for the OSDI devices. It clears `build/cosim` first and stops with an error if a tool, a source or the library is missing, or if Verilator reports a warning.
+The script verilates the sources with `ngspice vlnggen`, compiles them without `-march=native`, and leaves `build/cosim/pll_logic_cosim.so` and `build/cosim/dcc_loop_cosim.so`, each built in a folder of its own. It also writes `build/cosim/asap7sc7p5t_28_L.sp`, the kit cell library converted for the OSDI devices. It clears `build/cosim` first and stops with an error if a tool, a source or the library is missing, or if Verilator reports a warning.
 
 ## Vectors
 
@@ -56,3 +56,20 @@ The smoke deck gives these figures on N = 19.1875 (schematic, `benches/dev/cosim
 | code launch after the ref rising edge | 2032 to 2033 ps |
 | tap sequence from reset | 0, 6, 12, 18, 24, 30, 4, ... |
 | ratio | 20 in 3 of 16 cycles, 19 otherwise |
+
+## The duty loop
+
+`rtl/dcc_loop_cosim.sv` wraps `dcc_loop` for the duty bench, with the same one-vector rule.
+
+| Bits | Input | Meaning |
+|---|---|---|
+| in[3] | sign | duty detector decision |
+| in[2] | enable | runs the loop while high |
+| in[1] | rst_n | active-low reset |
+| in[0] | ref | 250 MHz reference |
+
+| Bits | Output | Launched on |
+|---|---|---|
+| out[8] | done | falling edge |
+| out[7] | chop | falling edge |
+| out[6:0] | code[6:0] | falling edge |
