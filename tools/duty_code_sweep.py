@@ -71,7 +71,7 @@ def main():
     for code in range(CODES):
         try:
             duties[code] = duty.duty_pct(wave["time"], wave["out"], vdd / 2, code * HOLD + SETTLE,
-                                         (code + 1) * HOLD - 20e-12, minimum=3)
+                                         (code + 1) * HOLD - 20e-12, minimum=2)
         except ValueError as error:
             print(f"[sweep] code {code}: {error}", flush=True)
     np.savetxt(arguments.out, np.column_stack([np.arange(CODES), duties]), fmt=["%d", "%.3f"],

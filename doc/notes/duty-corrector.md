@@ -18,31 +18,54 @@ The pll top passes dcc0 to dcc6 to the buffer. The detector and the complement's
 
 ## Code range
 
-With the code tied low, as the loop bench ties every unlisted input, the buffer still switches, and a 50 % input gives DUTY_CODE0_TT % at tt.
+With the code tied low, as the loop bench ties every unlisted input, the buffer still switches, and a 50 % input gives 35.2 % at tt.
 
-| Corner | Input duty | Code 0 | Code 64 | Code 127 | Largest step between 35 and 65 % | Largest step anywhere |
+The sweep steps the buffer alone through the codes in one transient, 1.2 ns a code, with a 50 % input and no mismatch (`tools/duty_code_sweep.py` on the header and netlist of the duty bench's seed-1 runs at each corner, on commit 0639e3f, schematic).
+
+| Corner | Code 0 | Code 64 | Code 127 | Mean step | Largest step | Largest step away from codes 31, 63 and 95, output between 35 and 65 % |
 |---|---|---|---|---|---|---|
-SWEEP_ROWS
+| tt | 35.21 % | 53.96 % | 69.52 % | 0.270 % | 2.05 % (63 to 64) | 0.59 % |
+| ss | 32.64 % | 53.65 % | 73.81 % | 0.324 % | 0.98 % (31 to 32) | 0.49 % |
+| ff | 37.05 % | 54.28 % | 67.45 % | 0.239 % | 2.51 % (63 to 64) | 0.64 % |
 
-These come from `tools/duty_code_sweep.py` on the header and netlist of the duty bench's runs at each corner (commit COMMIT_SWEEP, schematic, no mismatch). The step at ss stays within 0.4 % while the output lies between 35 and 65 %. Beyond that the loaded nodes begin to swallow the narrow half of the clock, and single steps grow larger (R13 is met only over that middle part).
+The range reaches 37.1 and 67.5 % at ff, so it spans ±12 % about 50 % there. The step at ss is 0.32 % on average, but single steps reach 0.98 %, and the carries into bits 5 and 6 step by up to 2.5 % at ff, so the 0.4 % step of R13 is not met (note on the duty code's large steps). Hand runs of the same buffer held at one code for 3 ns gave 51.5, 51.3 and 51.5 % at code 64 at ss, tt and ff, 2 to 3 % below the sweep's figures there, so part of the large steps may be the sweep's own history of the plates rather than the buffer.
 
 ## Results
 
-Each run is `signoff sim CONFIG duty --corner CORNER --at duty_in=D --at mc_seed=S -j 1`, where CONFIG includes `signoff/pll.toml` and adds the duty_det cell and the duty bench (the entries are in the open list's reason for the duty row), on commit 0639e3f, schematic. Every device carries its seed's threshold offset. The flipping codes are the last trials of each search, and the applied code is the mean plus one half.
+Seed 1 was run at every corner and input duty, seeds 2 to 4 at ss_wire2x, the corner farthest from 50 % with seed 1, and at ff with duty_in 40, where the flipping codes of seed 1 lay lowest in the range. Seeds 2 to 4 at tt and ss and at ff with duty_in 60 were not run. Each run is `signoff sim CONFIG duty --corner CORNER --at duty_in=D --at mc_seed=S -j 1`, where CONFIG includes `signoff/pll.toml` and adds the duty_det cell and the duty bench (the entries are in the open list's reason for the duty row), on commit 0639e3f, schematic. Every device carries its seed's threshold offset. The trials of each search are listed in order. The last code that read low in each is its flipping code, and the applied code is their mean plus one half, rounded up.
 
 | Corner | duty_in | Seed | Trials, chop low | Trials, chop high | duty_pct | CPU-s |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| tt | 40 | 1 | 64 32 16 8 12 14 15 | 64 32 16 8 12 14 15 | 50.11 | 155 |
+| tt | 60 | 1 | 64 96 80 88 92 94 93 | 64 96 80 88 92 94 93 | 50.17 | 164 |
+| ss | 40 | 1 | 64 32 16 8 12 14 15 | 64 32 16 8 12 14 15 | 49.77 | 160 |
+| ss | 60 | 1 | 64 96 80 88 92 90 89 | 64 96 80 88 92 94 93 | 50.44 | 150 |
+| ss_wire2x | 40 | 1 | 64 32 16 8 12 14 15 | 64 32 16 8 12 14 15 | 49.67 | 128 |
+| ss_wire2x | 60 | 1 | 64 96 80 88 92 94 93 | 64 96 80 88 92 94 93 | 50.70 | 133 |
+| ss_wire2x | 40 | 2 | 64 32 16 24 20 18 19 | 64 32 16 8 12 14 15 | 50.26 | 134 |
+| ss_wire2x | 60 | 2 | 64 96 112 104 100 98 97 | 64 96 80 88 92 94 93 | 50.73 | 129 |
+| ss_wire2x | 40 | 3 | 64 32 16 24 28 26 25 | 64 32 16 24 28 26 25 | 51.07 | 133 |
+| ss_wire2x | 60 | 3 | 64 96 112 104 100 98 99 | 64 96 112 104 100 102 101 | 50.35 | 144 |
+| ss_wire2x | 40 | 4 | 64 32 16 24 28 26 25 | 64 32 16 24 28 26 25 | 50.64 | 132 |
+| ss_wire2x | 60 | 4 | 64 96 112 104 100 98 99 | 64 96 112 104 100 102 101 | 50.40 | 137 |
+| ff | 40 | 1 | 64 32 16 8 4 6 7 | 64 32 16 8 12 10 9 | 49.53 | 154 |
+| ff | 60 | 1 | 64 96 80 88 92 94 93 | 64 96 80 88 92 94 95 | 49.81 | 160 |
+| ff | 40 | 2 | 64 32 16 8 12 14 13 | 64 32 16 8 4 6 7 | 50.02 | 159 |
+| ff | 40 | 3 | 64 32 16 8 12 14 13 | 64 32 16 8 12 14 13 | 50.03 | 157 |
+| ff | 40 | 4 | 64 32 16 8 12 14 15 | 64 32 16 8 12 14 15 | 50.14 | 159 |
 
 The detector offset case forces the plus input device of the comparator to three sigma of the input pair's offset (3 x 20 mV x sqrt(2)/sqrt(8) = 21.2 mV) either way, with no other mismatch, and prints duty_offset_pct (`signoff sim CONFIG duty_offset --corner tt --at duty_in=D --at offset_sigma=K -j 1`, commit 0639e3f, schematic).
 
 | duty_in | offset_sigma | Trials, chop low | Trials, chop high | duty_offset_pct | CPU-s |
 |---|---|---|---|---|---|
-OFFSET_ROWS
+| 40 | -3 | 64 32 16 24 28 26 25 | 64 32 16 8 12 10 9 | 50.41 | 144 |
+| 40 | 3 | 64 32 16 8 4 6 7 | 64 32 16 24 28 26 25 | 50.13 | 142 |
+| 60 | -3 | 64 96 112 104 100 102 103 | 64 96 80 88 84 86 87 | 49.84 | 147 |
+| 60 | 3 | 64 96 80 88 84 86 87 | 64 96 112 104 100 102 103 | 49.84 | 148 |
 
 ## CPU time
 
-A run simulates 151 ns of the buffer (88 devices), the complement and the detector (35 devices) with the loop through d_cosim, and took CPU_RANGE CPU-seconds in the runs above, within the 3 CPU-minutes of R7. The deck runs trap with a current tolerance of 0.1 nA, because the default tolerances stopped it on its time step (note on the duty deck's time step).
+A run simulates 151 ns of the buffer (88 devices), the complement and the detector (35 devices) with the loop through d_cosim, and took 128 to 164 CPU-seconds in the runs above, within the 3 CPU-minutes of R7. The deck runs trap with a current tolerance of 0.1 nA, because the default tolerances stopped it on its time step (note on the duty deck's time step).
 
 ## Limits
 
