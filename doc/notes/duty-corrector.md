@@ -63,12 +63,16 @@ The detector offset case forces the plus input device of the comparator to three
 | 60 | -3 | 64 96 112 104 100 102 103 | 64 96 80 88 84 86 87 | 49.84 | 147 |
 | 60 | 3 | 64 96 80 88 84 86 87 | 64 96 112 104 100 102 103 | 49.84 | 148 |
 
+## Power
+
+At tt and 5.0 GHz with a 50 % input and the 100 fF load the buffer draws 0.74, 0.80 and 0.84 mA at codes 0, 64 and 127, against 0.51 mA for the former five-stage buffer (hand runs of the buffer alone, 3 ns, schematic), so the edge loads and the longer chain cost 0.16 to 0.23 mW, within the corrector's 0.5 mW. The detector's power was not measured. Its resistors carry a few µA and its comparator switches at 250 MHz.
+
 ## CPU time
 
 A run simulates 151 ns of the buffer (88 devices), the complement and the detector (35 devices) with the loop through d_cosim, and took 128 to 164 CPU-seconds in the runs above, within the 3 CPU-minutes of R7. The deck runs trap with a current tolerance of 0.1 nA, because the default tolerances stopped it on its time step (note on the duty deck's time step).
 
 ## Limits
 
-- The detector reads areas, not crossings. The output's own edges make its time average about 0.7 % lower than its duty at vdd/2, and the complement's area falls short of the output's by a few tenths of a percent. These set most of the remaining error.
+- The detector reads areas, not crossings. The output's own edges make its time average 0.4 to 0.7 % lower than its duty at vdd/2 (the bench's waveforms at tt, ss and ss_wire2x on commit 74afd44), and in a hand run at ss_wire2x with the code held at 96 the time averages of the output and its complement added up to 99.3 % of vdd. These set most of the remaining error, which reached +1.07 % at ss_wire2x.
 - Tracking holds the code while the two chop states disagree, so it follows only a drift larger than the comparator's offset.
 - The loop bench now carries the buffer's 88 devices in place of 10 (about 8 % more devices in the whole deck).
