@@ -18,6 +18,8 @@ module regs (
     input  logic [5:0]  gain_in_use,
     input  logic [7:0]  loss_count,
     input  logic        spread_active,
+    input  logic [6:0]  dcc_code,
+    input  logic        dcc_done,
     output logic [4:0]  n_int,
     output logic [15:0] frac,
     output logic        fcw_commit,
@@ -32,7 +34,8 @@ module regs (
     output logic        loss_clear,
     output logic        spread_en,
     output logic [7:0]  spread_depth,
-    output logic [9:0]  spread_rate
+    output logic [9:0]  spread_rate,
+    output logic        dcc_enable
 );
 
     localparam logic [3:0] FCW_FRAC   = 4'h0;
@@ -43,6 +46,7 @@ module regs (
     localparam logic [3:0] LMS_STEP   = 4'h5;
     localparam logic [3:0] STATUS     = 4'h6;
     localparam logic [3:0] LOSS_COUNT = 4'h7;
+    localparam logic [3:0] DCC        = 4'h8;
     localparam logic [3:0] SPREAD_CTRL  = 4'hc;
     localparam logic [3:0] SPREAD_DEPTH = 4'hd;
     localparam logic [3:0] SPREAD_RATE  = 4'he;
@@ -85,6 +89,7 @@ module regs (
             spread_en     <= 1'b0;
             spread_depth  <= DEPTH_RESET;
             spread_rate   <= RATE_RESET;
+            dcc_enable    <= 1'b0;
         end else begin
             // Write the addressed register
             if (bus_we) begin
@@ -108,6 +113,7 @@ module regs (
                     SPREAD_CTRL:  spread_en    <= bus_wdata[0];
                     SPREAD_DEPTH: spread_depth <= bus_wdata[7:0];
                     SPREAD_RATE:  spread_rate  <= bus_wdata[9:0];
+                    DCC:      dcc_enable <= bus_wdata[8];
                     default: ;
                 endcase
             end
@@ -140,6 +146,7 @@ module regs (
             SPREAD_CTRL:  bus_rdata = {14'd0, spread_active, spread_en};
             SPREAD_DEPTH: bus_rdata = {8'd0, spread_depth};
             SPREAD_RATE:  bus_rdata = {6'd0, spread_rate};
+            DCC:        bus_rdata = {6'd0, dcc_done, dcc_enable, 1'b0, dcc_code};
             default:    bus_rdata = 16'd0;
         endcase
     end

@@ -18,6 +18,8 @@ module regs_tb;
     logic [5:0]  band_in_use = 6'd0;
     logic [5:0]  gain_in_use = 6'd0;
     logic [7:0]  loss_count = 8'd0;
+    logic [6:0]  dcc_code = 7'd0;
+    logic        dcc_done = 1'b0;
     logic [4:0]  n_int;
     logic [15:0] frac;
     logic        fcw_commit;
@@ -34,6 +36,7 @@ module regs_tb;
     logic        spread_en;
     logic [7:0]  spread_depth;
     logic [9:0]  spread_rate;
+    logic        dcc_enable;
 
     `include "report.svh"
     int commits = 0;
@@ -215,8 +218,20 @@ module regs_tb;
         write(4'he, 16'd132);
         check("spread writes leave the channel word", n_int == 5'd19 && frac == 16'd0);
 
+        // DCC enable writes and reads back with the loop's code and done
+        check("DCC enable low after reset", dcc_enable == 1'b0);
+        dcc_code = 7'd93;
+        dcc_done = 1'b1;
+        write(4'h8, 16'h0100);
+        check("DCC enable set by bit 8", dcc_enable == 1'b1);
+        expect_read("DCC reads code, enable and done", 4'h8, 16'h035d);
+        write(4'h8, 16'h00ff);
+        check("DCC enable cleared, low bits ignored", dcc_enable == 1'b0);
+        dcc_done = 1'b0;
+        expect_read("DCC reads the code with enable and done low", 4'h8, 16'h005d);
+
         // Unlisted addresses read 0 and take no writes
-        for (int address = 8; address < 16; address++) begin
+        for (int address = 9; address < 16; address++) begin
             if (address >= 12 && address <= 14)
                 continue;
             write(address[3:0], 16'hffff);

@@ -102,6 +102,14 @@ The word never falls below N = 10. P is limited to the room above 10·2^16 of th
 
 dtc_lms shadows the lowered word, so its copy of the accumulator stays in step with frac_acc's while the spread runs. The fine residue then sweeps every value, so pairs for the calibration occur on any channel, though no run has calibrated G under spread yet.
 
+## Duty correction
+
+dcc_loop sets the 7-bit code of the output buffer's edge loads while DCC.enable is set. A higher code gives a higher output duty. The duty detector compares the averages of the output and its complement on the rising edge of the reference and holds its sign, and the loop reads it on the falling edge, where it also launches the code and the detector's chop. sign is high when the detector's plus input lies above its minus input, and chop swaps the two averages, so the output duty reads high when sign and duty_chop differ.
+
+Each decision waits two reference cycles, so the averages settle for 6 ns after a code change. The first two trials of each search follow steps of up to 64 and 32 codes and wait four cycles. The loop first runs a binary search from code 64 with chop low, in seven decisions, keeping each trial bit while the duty reads low. The last code that reads low is the flipping code of that chop state. The search then runs again with chop high. The comparator's offset moves the two flipping codes apart by the same amount either way, so their mean is free of it (R14). The balance lies on average half a code above a flipping code, so the loop applies the mean plus one half, rounded up, and raises done. Both searches take 14 decisions, 144 ns.
+
+After that the loop tracks. It toggles chop at every decision and takes the decisions in pairs. It steps the code by one when both decisions of a pair agree and holds it when they differ. Inside the comparator's offset the two chop states disagree, so tracking follows only a drift larger than the offset and otherwise keeps the mean of the search. Clearing DCC.enable stops the loop with chop low and done clear and keeps the code. Setting it again starts a new search.
+
 ## Ports
 
 | Port | Dir | Width | Meaning |
@@ -114,6 +122,7 @@ dtc_lms shadows the lowered word, so its copy of the accumulator stays in step w
 | div_late | in | 1 | PFD sign: the divider edge lags the reference edge |
 | vctrl_low | in | 1 | Vctrl below 0.2 V (vctrl_mon) |
 | vctrl_high | in | 1 | Vctrl above vdd - 0.2 V (vctrl_mon) |
+| duty_sign | in | 1 | duty detector decision, held from the last rising edge |
 | bus_addr | in | 4 | host register address |
 | bus_wdata | in | 16 | host write data |
 | bus_we | in | 1 | host write strobe, taken on the rising edge of ref_clk |
@@ -132,6 +141,8 @@ dtc_lms shadows the lowered word, so its copy of the accumulator stays in step w
 | loop_en | out | 1 | sampling pump enabled |
 | locked | out | 1 | lock detected |
 | cal_fail | out | 1 | DTC gain calibration saturated |
+| dcc_code | out | 7 | edge-load code of the output buffer, 64 at reset |
+| duty_chop | out | 1 | duty detector chop |
 
 ratio is 10 throughout the band search. div_rst is released on the rising edge after the ratio of the next count has been launched, and chop is launched on the falling edge.
 
@@ -149,11 +160,12 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+| 0x8 | DCC | rw in bit 8 | [6:0] duty code in use (ro), [8] enable of the duty loop, [9] done (ro) |
 | 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the setup or the triangle runs, and stays set until the period in which the enable was cleared ends) |
 | 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14, the DTC_GAIN override value is 14 and the duty loop is disabled with code 64. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
 
 ## Limits
 
