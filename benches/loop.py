@@ -71,6 +71,7 @@ CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1"
               "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "chop"]
 SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean", "ref",
          "quad0", "quad1", "pi0", "pi1", "pi2", "vhold", "vmid", "sampled"]
+DUTY_CODE = 64
 OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
@@ -185,6 +186,8 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
     nets |= {port: port for port in CODE_PORTS}
     for index in range(6):
         nets[f"band{index}"] = f"band{index}"
+    for index in range(7):
+        nets[f"dcc{index}"] = f"dcc{index}"
     instance, _ = top_instance(settings, nets)
     lines = head(settings, stand_ins)
     lines += [f"Vdd vdd 0 {vdd}",
@@ -198,6 +201,9 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
               "Ren en vdd 1k", "Rfll_en fll_en 0 1k"]
     for index, bit in enumerate(bits(band, 6)):
         lines.append(f"Rband{index} band{index} {'vdd' if bit else '0'} 1k")
+    # Hold the duty code at its middle, where the corrector starts its search
+    for index, bit in enumerate(bits(DUTY_CODE, 7)):
+        lines.append(f"Rdcc{index} dcc{index} {'vdd' if bit else '0'} 1k")
     lines += logic_lines(vdd, skew)
     lines += instance
     levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
