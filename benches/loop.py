@@ -48,10 +48,10 @@ MODEL_PASSES = 2
 # Cycles in which the residue of N = 19.1875 repeats
 PATTERN = 2**16 // np.gcd(FRAC, 2**16)
 SETTLE_MIN = 8
-# A -5 ps step still decays by about 0.04 ps a cycle after 12 cycles at
-# ss_wire2x, where its tail falls with a time constant of about 7.5 cycles,
-# so the lock window may start up to 20 cycles after the release.
-SETTLE_MAX = 20
+# The step's fast part decays with a time constant of about 7.5 cycles at
+# ss_wire2x and the zero's slow tail follows, so the lock window starts at
+# most 16 cycles after the release, past twice that time constant.
+SETTLE_MAX = 16
 # The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
 # are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
