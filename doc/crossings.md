@@ -32,4 +32,4 @@ The table gives each row's worst value at each crossing corner from `make crossi
 
 Missed: pi_step at ss_cold, pi_step at ff_hot_low, pi_step at ss_passive_low, pi_step at ff_passive_high.
 
-Every block keeps working at the crossings. Every row that is met at the locked corners is met there too, with the least margin in inl at ff_hot_low (2.48 ps against 3 ps) and range_low at ff_hot_low (2.099 GHz against 2.5 GHz). pi_step misses at the crossings as it does at the locked corners (`pll:spec:pi_step` in `signoff/pending`). The run took about 50 minutes of wall time on two cores.
+Every block keeps working at the crossings. Every row that is met at the locked corners is met there too, with the least margin in inl at ff_hot_low (2.48 ps against 3 ps) and range_low at ff_hot_low (2.099 GHz against 2.5 GHz). pi_step misses at the crossings as it does at the locked corners (`pll:spec:pi_step` in `signoff/pending`). The run took 38 minutes of wall time on two cores.
