@@ -47,8 +47,8 @@ The drift changed sign at tt and ss. Less its settled pattern, the response ther
 | Window starts at cycle | 12 | 14 | 16 | 20 |
 |---|---|---|---|---|
 | tt | +0.0047 | -0.0088 | -0.0163 | -0.0227 |
-| ss | +0.0187 | +0.0004 | -0.0103 | -0.0209 |
-| ss_wire2x | +0.0405 | +0.0234 | +0.0141 | +0.0036 |
+| ss | +0.0149 | +0.0004 | -0.0103 | -0.0209 |
+| ss_wire2x | +0.0371 | +0.0234 | +0.0141 | +0.0036 |
 
 The fast part of the response has a time constant of about 7.5 cycles at ss_wire2x, so the lock window now starts at most 16 cycles after the release, past twice that time, where the drift stays within 0.02 ps a cycle at the three corners with the least margin at tt. The ss run held a frequency step of -50 ppm, because the model's K' left the second trim 6 % short, and the alignment now trims from the second run on by the K' that its last two holds measured.
 
