@@ -156,7 +156,7 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is o
 | spread | `pll_logic` around the same model, the down-spread enabled after lock on N = 19.1875 and measured from the model's output frequency over two modulation periods | spread_depth_pct, spread_error_pct, spread_rate_khz, spread_peak_ppm, spread_mean_below_pct, spread_losses, failures |
 | reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |
 | flow | the logic through the stock OpenROAD flow on LVT cells of ASAP7, then OpenSTA on the routed database at the slow and fast Liberty corners one at a time, and at typical for area and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_area_um2, power_mw |
-| loop | the model's fit at the corner, two alignment runs on the whole deck with a 26 ns hold, read over its last four reference cycles, that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 20 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
+| loop | the model's fit at the corner, two alignment runs on the whole deck with a 26 ns hold, read over its last four reference cycles, that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 16 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
