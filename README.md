@@ -83,7 +83,7 @@ Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (eac
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. Every local net carries a capacitor of `{wire}`, and every resistor and capacitor is scaled by `{rscale}` or `{cscale}`, so the corner parameters reach them. Device counts are of the flattened subcircuit.
+Each block is one hand-written SPICE subcircuit in `cells/`. No block is drawn on ASAP7, so every figure is of the schematic, the ss_wire2x corner stands in for the layout's wiring, and a layout fault has no layout to be planted in. Every local net carries a capacitor of `{wire}`, and every resistor and capacitor is scaled by `{rscale}` or `{cscale}`, so the corner parameters reach them. Device counts are of the flattened subcircuit.
 
 | Block | Ports | Devices |
 |---|---|---|
