@@ -52,3 +52,5 @@ The drift changed sign at tt and ss. Less its settled pattern, the response ther
 
 The fast part of the response has a time constant of about 7.5 cycles at ss_wire2x, so the lock window now starts at most 16 cycles after the release, past twice that time, where the drift stays within 0.02 ps a cycle at the three corners with the least margin at tt. The ss run held a frequency step of -50 ppm, because the model's K' left the second trim 6 % short, and the alignment now trims from the second run on by the K' that its last two holds measured.
 
+
+With the trim from the measured K', the ss run of the same bench on commit 68a6edd (`signoff sim signoff/pll.toml loop --corner ss`, schematic, lock window still at 20 cycles) measured K' at 0.634 /V against the model's 0.598 /V, and its lock run's hold lay -0.7 ppm from the channel, against -50 ppm before. The response then decayed without the hump, with a drift of +0.0030 ps a cycle, a lock error of 1.03 ps and an agreement of 7.2 %. Taken from its samples, a window starting at cycle 16 gives +0.0116 ps a cycle.
