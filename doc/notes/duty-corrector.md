@@ -32,7 +32,7 @@ The range reaches 37.1 and 67.5 % at ff, so it spans ±12 % about 50 % there. Th
 
 ## Results
 
-Seed 1 was run at every corner and input duty, seeds 2 to 4 at ss_wire2x, the corner farthest from 50 % with seed 1, and at ff with duty_in 40, where the flipping codes of seed 1 lay lowest in the range. Seeds 2 to 4 at tt and ss and at ff with duty_in 60 were not run. Each run is `signoff sim CONFIG duty --corner CORNER --at duty_in=D --at mc_seed=S -j 1`, where CONFIG includes `signoff/pll.toml` and adds the duty_det cell and the duty bench (the entries are in the open list's reason for the duty row), on commit 0639e3f, schematic. Every device carries its seed's threshold offset. The trials of each search are listed in order. The last code that read low in each is its flipping code, and the applied code is their mean plus one half, rounded up.
+Seed 1 was run at every corner and input duty, seeds 2 to 4 at ss_wire2x, the corner farthest from 50 % with seed 1, and at ff with duty_in 40, where the flipping codes of seed 1 lay lowest in the range. Each run is `signoff sim CONFIG duty --corner CORNER --at duty_in=D --at mc_seed=S -j 1`, where CONFIG includes `signoff/pll.toml` and adds the duty_det cell and the duty bench as `signoff/pll.toml` now holds them, on commit 0639e3f, schematic. The other twelve runs of the row follow the table. Every device carries its seed's threshold offset. The trials of each search are listed in order. The last code that read low in each is its flipping code, and the applied code is their mean plus one half, rounded up.
 
 | Corner | duty_in | Seed | Trials, chop low | Trials, chop high | duty_pct | CPU-s |
 |---|---|---|---|---|---|---|
@@ -76,3 +76,15 @@ A run simulates 151 ns of the buffer (88 devices), the complement and the detect
 - The detector reads areas, not crossings. The output's own edges make its time average 0.4 to 0.7 % lower than its duty at vdd/2 (the bench's waveforms at tt, ss and ss_wire2x on commit 74afd44), and in a hand run at ss_wire2x with the code held at 96 the time averages of the output and its complement added up to 99.3 % of vdd. These set most of the remaining error, which reached +1.07 % at ss_wire2x.
 - Tracking holds the code while the two chop states disagree, so it follows only a drift larger than the comparator's offset.
 - The loop bench now carries the buffer's 88 devices in place of 10 (about 8 % more devices in the whole deck).
+
+## The remaining runs of the row
+
+Seeds 2 to 4 at tt and ss, both input duties, and at ff with duty_in 60 ran with `signoff sim signoff/pll.toml duty --corner tt,ss --at mc_seed=2,3,4` and `signoff sim signoff/pll.toml duty --corner ff --at mc_seed=2,3,4 --at duty_in=60` on commit cebb578 (schematic), so every run of the duty row has been made by hand:
+
+| Corner | duty_in | Seed 2 | Seed 3 | Seed 4 | CPU-s |
+|---|---|---|---|---|---|
+| tt | 40 | 50.11 % | 49.72 % | 50.13 % | 158 to 169 |
+| tt | 60 | 50.01 % | 50.35 % | 50.34 % | 147 to 158 |
+| ss | 40 | 50.31 % | 50.83 % | 50.77 % | 145 to 171 |
+| ss | 60 | 50.59 % | 50.59 % | 50.59 % | 136 to 140 |
+| ff | 60 | 49.71 % | 49.98 % | 50.07 % | 164 to 179 |
