@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - A 5-bit duty code at 0.4 % a step spans only +-6.2 %.
      - serious
      - A wider code, see R13.
-     - Not yet built.
+     - The duty row at input duties of 40 and 60 % with four seeds at every corner, met in every one of its 32 runs by hand (49.53 to 51.07 %, notes on the duty corrector) and in the sign-off run named in the README. The code spans 37.1 to 67.5 % at ff.
    * - R7
      - An up/down duty walk takes 1.5 to 2.3 CPU-hours a corner.
      - serious
      - A binary search in seven steps, one seed and one input duty a run.
-     - Not yet built.
+     - The duty bench's own time: 128 to 179 CPU-seconds a run in the hand runs (notes on the duty corrector), within the 3 CPU-minutes, and the CPU table of the README from the sign-off run named there.
    * - R8
      - The whole transistor loop might take 39 minutes a corner.
      - minor
@@ -76,12 +76,12 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - A 6-bit duty code at 0.4 % a step at ss spans +-12.6 % there, but the capacitor spread and faster drivers shrink it to about +-6.7 % at ff, so a 40 % input ends near 47 %.
      - serious
      - A 7-bit duty code in ``outbuf``, ``dcc_loop`` and the registers, keeping the 0.4 % step at ss.
-     - Not yet built.
+     - Built: ``cells/outbuf.sp`` moves its edge loads under a 7-bit code, ``rtl/dcc_loop.sv`` and the DCC register drive it, and the duty row holds. ``tools/duty_code_sweep.py`` gives a span of 37.1 to 67.5 % at ff, which meets +-12 %, and a mean step of 0.32 % at ss, but the carries into bits 5 and 6 step by up to 0.98 % at ss and 2.5 % at ff, so the 0.4 % step is not met (``cell:outbuf_dcc``, note on the duty code's large steps).
    * - R14
      - A chopped one-bit comparator with offset Vos gives contradicting signs for every duty error inside +-Vos. A 3-sigma offset of 21 mV is 1.5 % of duty.
      - serious
      - Search the flipping code in each chop state separately and apply the mean of the two codes. Add a duty case with a forced 3-sigma comparator offset.
-     - Not yet built (``duty_det``, ``dcc_loop``).
+     - ``cells/duty_det.sp`` chops its comparator, ``rtl/dcc_loop.sv`` searches each chop state in seven decisions and applies the mean of the two flipping codes plus one half (``tests/rtl/dcc_loop_tb.sv``), and the ``duty_offset`` row of the project's own forces the detector's input offset to three sigma either way at tt: 50.41 and 50.13 % at duty_in 40, 49.84 and 49.84 % at duty_in 60 by hand (note on the duty corrector), and in the sign-off run named in the README.
 
 The first transistor loop was reviewed against the specification and the plan, with three single-block decks run at tt, which added cases R15 to R19.
 
