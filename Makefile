@@ -7,7 +7,7 @@ FLOW_TOP ?= pll_logic
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_low,ff_passive_high
 RING_CORNERS := tt ss ss_wire2x ff
 
-.PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider model lock flow crossings clean
+.PHONY: setup cosim test test-python test-rtl signoff ring ring-corners ring-corners-plot area pump pidtc divider duty model lock flow crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,6 +49,10 @@ pump: setup
 
 pidtc: setup
 	$(SIGNOFF) sim $(CONFIG) pidtc --corner tt
+
+duty: setup cosim
+	$(SIGNOFF) sim $(CONFIG) duty --corner tt --at mc_seed=1 --out build/signoff/duty
+	$(PYTHON) tools/plot_duty.py doc/plots/duty_tt.png build/signoff/duty/spec/duty/tt_duty_in_40_mc_seed_1.0 build/signoff/duty/spec/duty/tt_duty_in_60_mc_seed_1.0
 
 divider: setup
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
