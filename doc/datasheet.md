@@ -2,9 +2,9 @@
 
 wachi-sampler is a fractional-N sub-sampling PLL macro that clocks the PHY of a wide stacked-memory interface. It makes 2.5 to 5.0 GHz from a 250 MHz reference on ASAP7 low-threshold FinFETs at 0.7 V ±5%, from -40 to 125 °C, and it is designed at transistor level. The output frequency is N times the reference, with N from 10 to 20 in steps of 2^-16 (3.8 kHz).
 
-A four-stage pseudo-differential current-starved ring with a 6-bit capacitor band bank is phase-locked by sampling one of its interpolated phases at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing. A quadrant is picked among the ring's quadrature phases, a three-stage pipelined interpolator moves the phase in eighths of a quadrant, and a switched-load DTC delays the reference by what is left, which is at most one interpolator step (T/32, 12.5 ps at 2.5 GHz). The sampled voltage drives a transconductance pump into an RC filter. A frequency-locked loop (FLL) of a tri-state PFD, a dead-zone pump and a TSPC multi-modulus divider of 10 to 20, together with a count-based band search, bring the ring close enough for the sampling loop to take over. A logic block clocked by the reference starts the loop, calibrates the DTC gain and watches for loss of lock.
+A four-stage pseudo-differential current-starved ring with a 6-bit capacitor band bank is phase-locked by sampling one of its interpolated phases at the reference edge. The fractional residue of each reference cycle is taken out in three steps, so that the sampler always lands on a zero crossing. A quadrant is picked among the ring's quadrature phases, a three-stage pipelined interpolator moves the phase in eighths of a quadrant, and a switched-load DTC delays the reference by what is left, which is at most one interpolator step (T/32, 12.5 ps at 2.5 GHz). The sampled voltage drives a transconductance pump into an RC filter. A frequency-locked loop (FLL) of a tri-state PFD, a dead-zone pump and a TSPC multi-modulus divider of 10 to 20, together with a count-based band search, bring the ring close enough for the sampling loop to take over. The output buffer carries switched edge loads under a 7-bit code, which a chopped duty detector and a search in the logic set for a 50% output duty. A logic block clocked by the reference starts the loop, calibrates the DTC gain, watches for loss of lock, spreads the output frequency on request and runs the duty correction.
 
-Every figure in this datasheet says whether it comes from the schematic (transistor-level simulation of the hand-written cells with estimated wire loads, no layout) or from the model (the edge-by-edge loop model in `wachi/`, fitted to schematic block runs at the same corner), and names the run that made it.
+Every figure in this datasheet says whether it comes from the schematic (transistor-level simulation of the hand-written cells with estimated wire loads, no layout) or from the model (the edge-by-edge loop model in `wachi/`, fitted to schematic block runs at the same corner), and names the run that made it. The four corners of the runs are given under Results. The crossings that the supply, temperature and passive ranges also allow are run for each block's shortest bench only, and the document Crossing corners gives those results.
 
 ## Block diagram
 
@@ -19,30 +19,32 @@ Every figure in this datasheet says whether it comes from the schematic (transis
        │       ▲ p0               ▼                   preset, vpreset       ▼
        ▼       └──────── phase_mux ─► pi ─► (sspd input)        ring (band0..5)
    fll_pump (dead zone) ─► vctrl, escape                                    │ p0..p7
-   vctrl_mon (window) ─► low, high                outbuf ◄── p4 ────────────┘
-   bias (en)                                        └─► clk_out (100 fF PHY load)
+   vctrl_mon (window) ─► low, high     dcc0..6 ─► outbuf ◄── p4 ────────────┘
+   bias (en)                                        ├─► clk_out (100 fF PHY load)
+                                                    └─► duty_det (outside the top) ─► duty_sign
 ```
 
-The logic takes sign, escape, low, high and the divider output div from the analog top, and the host bus from you. The macro has three parts that you instantiate side by side:
+The logic takes sign, escape, low, high and the divider output div from the analog top, the duty detector's sign, and the host bus from you. The macro has four parts that you instantiate side by side:
 
 | Part | Source | Contents |
 |---|---|---|
 | analog top | `cells/pll.sp`, subcircuit `pll` | every analog block of the diagram, wired together |
 | code drivers | `cells/code_drivers.sp`, subcircuit `code_drivers` | one inverter for each of the 18 timed logic outputs (ratio, quad, pi_code, dtc_code, div_rst and chop), so that they reach the blocks with full-swing edges |
-| logic | `rtl/pll_logic.sv` and the units it instantiates | registers, start-up sequencer, band search, lock detection, DTC gain calibration and the fractional accumulator |
+| logic | `rtl/pll_logic.sv` and the units it instantiates | registers, start-up sequencer, band search, lock detection, DTC gain calibration, the fractional accumulator, the spread-spectrum unit and the duty-correction loop |
+| duty detector | `cells/duty_det.sp`, subcircuit `duty_det`, and an inverter that forms the complement of clk_out | the chopped comparator of the duty corrector, which is not placed in the analog top yet |
 
-The logic is synthesisable SystemVerilog for the kit's LVT standard cells, and `make flow` runs it through the kit's stock OpenROAD flow. `doc/logic.md` is its full guide, with every state, cycle count and limit.
+The logic is synthesisable SystemVerilog for the kit's LVT standard cells, and `make flow` runs it through the kit's stock OpenROAD flow. The logic guide (Logic) gives every state, cycle count and limit.
 
 ## Ports of the analog top
 
-Every digital port is a full-swing level between vss and vdd. The reference domain means that the logic changes the port on a reference edge (the codes on the falling edge, the enables and the band on the rising edge, as `doc/logic.md` gives).
+Every digital port is a full-swing level between vss and vdd. The reference domain means that the logic changes the port on a reference edge (the codes on the falling edge, the enables and the band on the rising edge, as the logic guide gives).
 
 | Port | Direction | Domain | Meaning |
 |---|---|---|---|
 | vdd | supply | | 0.7 V ±5% |
 | vss | supply | | ground |
 | ref | in | reference | 250 MHz reference clock. The benches drive it through 200 Ω with 25 ps edges. |
-| clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the tapered output buffer, loaded with 100 fF (the PHY clock load) in every bench |
+| clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the nine-stage output buffer, which inverts, loaded with 100 fF (the PHY clock load) in every bench |
 | en | in | static | bias enable (logic bias_en). Low holds the bias off. |
 | fll_en | in | static | FLL pump enable (logic fll_en) |
 | preset | in | reference | high connects vctrl and the filter's zero node to vpreset (logic preset_en) |
@@ -59,8 +61,9 @@ Every digital port is a full-swing level between vss and vdd. The reference doma
 | low, high | out | reference, sampled on the falling edge | vctrl below 0.2 V or above vdd - 0.2 V, clocked by the reference (logic vctrl_low, vctrl_high) |
 | div | out | divider | divider output, which clocks the logic's band-search counter (logic div_clk) |
 | vctrl | analog | | the ring's control voltage, brought out for observation. Any load you add here adds to the filter's 1 pF C2. |
+| dcc0..dcc6 | in | reference, falling edge | edge-load code of the output buffer (logic dcc_code), dcc6 the most significant, driven directly and not through code_drivers. A higher code gives a higher duty on clk_out. |
 
-code_drivers takes the complement of each code (for example ratio0_n) and drives the true level into the top, so you connect the logic's outputs inverted, as the transistor loop deck does.
+code_drivers takes the complement of each code (for example ratio0_n) and drives the true level into the top, so you connect the logic's outputs inverted, as the transistor loop deck does. The duty code has no driver there and goes to dcc0..dcc6 at its true level.
 
 ### Connecting the logic
 
@@ -76,6 +79,9 @@ code_drivers takes the complement of each code (for example ratio0_n) and drives
 | bias_en | en | |
 | preset_en | preset | |
 | fll_en | fll_en | |
+| dcc_code | dcc0..dcc6 | bit i to dcci, at the true level |
+| duty_sign | duty_det sign | the detector sits outside the top for now |
+| duty_chop | duty_det chop | |
 | div_late | no pin yet | the PFD's up and dn stay inside the top, so the PFD sign that the hand-over and centring read is not brought out |
 | fll_bypass | no pin yet | the FLL pump has no dead-zone bypass input |
 | loop_en | no pin yet | the sampling pump runs whenever the bias runs |
@@ -83,7 +89,7 @@ code_drivers takes the complement of each code (for example ratio0_n) and drives
 | bus_addr, bus_wdata, bus_we, bus_rdata | your host | synchronous to the reference, a write is taken on the rising edge |
 | rst_n | your reset | asynchronous, active low, released through two flops inside |
 
-Note that the whole transistor loop has so far been run only with the accumulator top `rtl/pll_logic_cosim.sv`, which holds G at its reset code and takes the channel from the deck. The logic top with its sequencer, registers and calibration has been run around the model in Icarus (the logic bench) but not in the transistor loop, and three of its pins have no counterpart in the analog top yet (the last three rows above). Until they are added, you cannot close the whole macro from the logic top alone.
+Note that the whole transistor loop has so far been run only with the accumulator top `rtl/pll_logic_cosim.sv`, which holds G at its reset code and takes the channel from the deck. The logic top with its sequencer, registers and calibration has been run around the model in Icarus (the logic bench) but not in the transistor loop, and three of its pins have no counterpart in the analog top yet (div_late, fll_bypass and loop_en). Until they are added, you cannot close the whole macro from the logic top alone. The transistor loop deck holds the duty code at 64 and carries no detector. The duty loop has been run on transistors only in the duty bench, with the buffer, the complement's inverter and the detector around dcc_loop.
 
 ## Registers
 
@@ -99,14 +105,18 @@ The registers are 16 bits wide, and the host bus is synchronous to the reference
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating at 255 |
+| 0x8 | DCC | rw bit 8 | [6:0] duty code in use (ro), [8] enable of the duty loop, [9] done (ro) |
+| 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the setup or the triangle runs, and stays set until the period in which the enable was cleared ends) |
+| 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
+| 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875, 4.797 GHz), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The output frequency is (N + F/2^16) × 250 MHz. Pump gain, spread-spectrum and duty-code registers are not in the map yet.
+At reset N = 19 and F = 0x3000 (N = 19.1875, 4.797 GHz), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The duty loop is disabled with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). The output frequency is (N + F/2^16) × 250 MHz. Pump gain registers are not in the map yet.
 
 ## Operation
 
 ### Reset and cold start
 
-After rst_n is released the logic sits in IDLE with every control off and the divider held in reset. To start the PLL, you write the channel (FCW_FRAC, then FCW_INT) and set CTRL.enable, usually together with CTRL.lms_en. The sequencer then runs these states, and STATUS[11:8] shows the one in use:
+After rst_n is released the logic sits in IDLE with every control off and the divider held in reset. To start the PLL, you write the channel (FCW_FRAC, then FCW_INT) and set CTRL.enable, usually together with CTRL.lms_en. The sequencer then runs these states in this order, and STATUS[11:8] shows the one in use:
 
 | Code | State | What runs | Length (reference cycles) |
 |---|---|---|---|
@@ -114,13 +124,25 @@ After rst_n is released the logic sits in IDLE with every control off and the di
 | 1 | BIAS | bias | 25 (0.1 µs) |
 | 2 | PRESET | bias, vctrl held at vpreset | 7 before the search, 25 after a band step |
 | 3 | SEARCH | bias, preset, divider at ratio 10 | 218 (six steps of 36) |
+| 7 | ALIGN | bias, preset, divider | until 3 cycles pass without an escape, at most 32 |
 | 4 | FLL | bias, FLL pump with its dead zone bypassed, divider | until the divider's drift is inside the sampling loop's lock-in range (about 0.05%), at least 64 |
 | 5 | CENTRE | bias, sampling loop, chop, divider | 18 a window, plus up to 16 for each shift of one VCO period |
 | 6 | RUN | bias, sampling loop, chop, divider | until loss of lock or enable is cleared |
 
-The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. If vctrl then leaves its window during the FLL, the sequencer steps one band and presets vctrl again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
+The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
 
-The specification's cold-start row (lock to within 5 ps in 3 µs, every corner, model) is open, because the model bench does not yet run the logic around the model fitted at each corner. The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit. Its cold starts hand over inside the lock-in range, but two of its cases still miss (see Results).
+The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset on four channels with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The figures below come from `signoff sim signoff/pll.toml model` on commit 3c68193 (model, with the RTL in Icarus).
+
+| Channel | tt | ss | ss_wire2x | ff |
+|---|---|---|---|---|
+| N = 10.0625 | 2.732 µs | 3.064 µs, missed | 2.744 µs | never within 5 ps in 4 µs, missed |
+| N = 19.1875 | 2.492 µs | 2.432 µs | 2.832 µs | 2.616 µs |
+| N = 19.9375 | 2.576 µs | 2.572 µs | 2.932 µs | 3.012 µs, missed |
+| N = 19.1875 + 2^-12 | 2.428 µs | 2.432 µs | 2.832 µs | 2.332 µs |
+
+The row is met at tt and ss_wire2x and open at ss and ff. In the cases that miss, the FLL takes 230 to 430 cycles to settle from a start error of up to 6%, against 150 in the cold-start budget. The hand-over also leaves the sampler 0.2 to 0.47 of a VCO period from its null, where the detector gives little charge and the sampling loop pulls in slowly. At ff on N = 10.0625 the channel lies below the middle of band 0, so the search leaves the ring 5.8% fast and ALIGN runs to its limit of 32 cycles.
+
+The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 2 (`python3 benches/logic_bench.py` on commit 3c68193, RTL in Icarus around the model). Both failures come from the case whose search ends one band off, which locks at 7.40 µs with 13.3 ps of lock error. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, so the FLL takes 293 cycles to carry vctrl to the top of its window before the band step and rings with a period of about 800 cycles after it. No rule of the logic can shorten it, and it needs a stronger FLL pump.
 
 ### Calibration
 
@@ -146,13 +168,63 @@ With CTRL.band_override set, the sequencer skips the search and uses BAND, band_
 
 With CTRL.gain_override set, G is taken from DTC_GAIN and the LMS is stopped. Reading DTC_GAIN always returns the G in use, so you can read a calibrated G, store it, and later write it back under the override.
 
-### Spread spectrum (not yet available)
+### Spread spectrum
 
-A down-spread spread-spectrum mode, made by modulating the fractional word, is planned. It is not built yet, and its registers are not in the map. This section will be completed when the mode is added.
+The spread mode lowers the channel word by a triangle, so the output frequency peaks at the channel and falls to the depth below it. Its mean lies half the depth below the channel. You set the depth in SPREAD_DEPTH and the modulation frequency in SPREAD_RATE, then set SPREAD_CTRL.enable, usually once STATUS.locked is set. At the reset values the depth is 82 × 2^-14 of the channel (0.50%) and the modulation frequency is 132 × 250 MHz/2^20 (31.47 kHz).
 
-### Duty-cycle corrector (not yet available)
+| Quantity | Rule |
+|---|---|
+| depth | SPREAD_DEPTH × 2^-14 of the channel, up to 1/160 of itself shallower because the unit drops the low 12 bits of the channel word |
+| modulation frequency | 250 MHz over the period, within 0.1% of SPREAD_RATE × 250 MHz/2^20 |
+| period | ceil(2^20/SPREAD_RATE) reference cycles, 7944 at reset |
+| start | 32 reference cycles after the edge that sees the enable, with the output held at the channel and SPREAD_CTRL.active already set |
+| stop | at the end of the period in which you clear the enable, within SPREAD_RATE/2^19 of the depth from the channel (0.03% at reset), after which SPREAD_CTRL.active falls |
 
-The output buffer will gain a duty-cycle corrector: switched edge loads on a 7-bit code, steered by a chopped clocked duty detector and a correction loop in the logic, for 50 ±1.5% at 5.0 GHz with input duty of 40 to 60%. It is not built yet, so clk_out carries the ring's own duty. This section, its registers and its duty-correction plot will be completed when the corrector is added.
+The unit takes SPREAD_DEPTH, SPREAD_RATE and the channel at the start of each period, so a change that you write takes effect in the next period. It does not stop at once when you clear the enable, because a step of the whole depth in one cycle (about 24 MHz at 4.8 GHz) is more than the sampling loop can follow without escapes. A channel word written while the spread runs reaches the accumulator one cycle later than without it, and the range check of FCW_INT is unchanged. The word never falls below N = 10, so on N = 10 the spread does nothing, and just above it the spread is shallower than its setting.
+
+The band search aims at the channel, the peak of the spread, and no band step is taken in RUN. At your corner the band in use must therefore reach the depth below the channel, or vctrl will leave its window at the bottom of each period. The DTC gain calibration sees the lowered word, and its pairs then occur on any channel, but no run has yet calibrated G or relocked under spread.
+
+The spread run locks from cold on N = 19.1875 around the model's typical fit, enables the spread at its reset values and measures it from the ring's phase at every reference edge over 24,000 reference cycles, three modulation periods. The figures below come from `signoff sim signoff/pll.toml spread` on commit 2798b7a (RTL in Icarus around the model). Lock held in every cycle of the spread with no escape, and the run ended with failures = 0.
+
+| Figure | Measured | Expected |
+|---|---|---|
+| depth (spread_depth_pct) | 0.50268% | 0.5005% |
+| depth error (spread_error_pct) | +0.44% | within ±10% |
+| modulation frequency (spread_rate_khz) | 31.470 kHz | 31.471 kHz |
+| peak from the channel (spread_peak_ppm) | +18.3 ppm | within ±500 ppm |
+| mean below the channel (spread_mean_below_pct) | 0.2502% | 0.2502% |
+| losses of lock (spread_losses) | 0 | 0 |
+
+The sampled error follows the frequency ramp with a constant offset, as a type II loop does. It averaged -8.66 ps over the spread (-15.34 to -2.51 ps), against -7.29 ps before it. After the enable was cleared the triangle stopped 7796 cycles later, and the ring then sat 2.2 ppm from the channel.
+
+### Duty-cycle corrector
+
+The output buffer is a nine-stage inverter chain from ring phase p4 into clk_out. Its 7-bit code dcc0..dcc6 moves switched edge loads between four nodes of the chain, and a higher code gives a higher output duty. The total load does not change with the code, and the middle code, 64, loads both sides alike. The duty detector averages clk_out and its complement in two RC stages each and compares the averages at the rising reference edge, and the logic's duty loop sets the code from its decisions. The corrector is specified for 50 ±1.5% on clk_out at 5.0 GHz with an input duty of 40 to 60% at every corner, with mismatch.
+
+To correct the duty, you set DCC.enable, usually once STATUS.locked is set, because the loop has only been run on a steady 5.0 GHz output. The loop first searches the code in seven binary decisions from code 64 with the detector's chop low, and then again with chop high. The last code that read a low duty in each search is that chop state's flipping code. The comparator's offset moves the two flipping codes apart by the same amount either way, so the loop applies their mean plus one half, rounded up, and sets DCC.done. Each decision waits two reference cycles for the averages to settle, and the first two trials of each search wait four, so the two searches take 14 decisions, 144 ns. The loop then tracks, with chop toggled at every decision. It steps the code by one when both decisions of a pair agree and holds it when they differ, so it follows only a drift larger than the comparator's offset. DCC[6:0] always reads the code in use. Clearing DCC.enable stops the loop with chop low and done clear and keeps the code, and setting it again starts a new search. The loop starts at code 64 after reset. If you leave dcc0..dcc6 low, the buffer still switches, but a 50% input gives 35.2% at tt.
+
+The detector is not placed in the analog top yet, because the transistor loop deck ties every top port that it does not list as an output to vss through 1 kΩ, which would load the sign. Until it is, you place it beside the top with the inverter that forms the complement of clk_out. Half of that inverter's skew goes into the corrected duty, so it has 10 fins on its pMOS and 8 on its nMOS, which puts its threshold within 10 mV of vdd/2 at every corner.
+
+| duty_det port | Connect to |
+|---|---|
+| vdd, vss | the supplies |
+| out | clk_out |
+| outb | the complement of clk_out, from the inverter of 10 and 8 fins |
+| clk | ref, the reference clock |
+| chop | logic duty_chop |
+| sign | logic duty_sign, held from the rising reference edge until the next |
+
+The detector reads areas, not crossings. The output's own edges make its time average 0.4 to 0.7% lower than its duty at vdd/2, which sets most of the error that is left after correction.
+
+The code steps below come from `tools/duty_code_sweep.py`, which steps the buffer alone through every code in one transient, 1.2 ns a code, with a 50% input and no mismatch, on the header and netlist of the duty bench's seed-1 runs at each corner on commit 0639e3f (schematic).
+
+| Corner | Code 0 | Code 64 | Code 127 | Mean step | Largest step | Largest step away from codes 31, 63 and 95, output between 35 and 65% |
+|---|---|---|---|---|---|---|
+| tt | 35.21% | 53.96% | 69.52% | 0.270% | 2.05% (63 to 64) | 0.59% |
+| ss | 32.64% | 53.65% | 73.81% | 0.324% | 0.98% (31 to 32) | 0.49% |
+| ff | 37.05% | 54.28% | 67.45% | 0.239% | 2.51% (63 to 64) | 0.64% |
+
+The code spans 37.1 to 67.5% at ff, its narrowest corner, which is ±12% about 50%. The mean step at ss is within the 0.4% a step that the specification asks there, but the carries into bits 5 and 6 step by up to 0.98% at ss and 2.51% at ff, so the step is not met. Hand runs of the buffer held at code 64 for 3 ns (schematic) read 2 to 3% lower than the sweep, so part of the large steps may come from the sweep's short hold rather than from the buffer. The large steps do not spoil the correction, because the mean of the two flipping codes lands within one step of the balance. In the runs of the duty row made by hand, at every corner with input duties of 40 and 60% and seeds 1 to 4 (`signoff sim` of the duty bench on commits 0639e3f and cebb578, schematic), the corrected duty lay between 49.53 and 51.07%, against 50 ±1.5%.
 
 ## Results
 
@@ -305,6 +377,8 @@ Every corner scale is taken at 1. Each row is one instance of the top subcircuit
 
 The total is about 0.025 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 59% of the total. Of the 6111 µm² of resistors, 5983 µm² are the holds of the switched-out band and DTC plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, and the run in Results kept no such figure.
 
+The table predates the duty corrector, so its outbuf row is the former five-stage buffer and it has no row for the duty detector. `make area` now counts the nine-stage buffer with its edge loads inside the top and adds the detector as a row outside it. On commit 4b1f354 (`python3 tools/area.py cells/*.sp`) the buffer comes to 88 FinFETs and 15597 µm², of which 15591 µm² are the resistors that hold its switched-out plates and that the strip rule charges by their value, and the detector to 31 FinFETs and 28 µm². The total is then about 0.041 mm². The inverter that forms the detector's complement is not in any cell, so it is not counted.
+
 ## Plots
 
 The plots are written by the scripts in `tools/` from the runs that their captions name.
@@ -320,5 +394,3 @@ Lock transient at tt: the sampled error (the time from each sampling instant to 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 Single-sideband phase noise by source at tt on N = 19.1875 + 2^-12, each source shaped by the closed loop. Model, with the random parts estimated from the ring's impulse sensitivity and `.noise` with BSIM-CMG's default noise parameters, from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116. That run is older than the run in Results, so its sources may differ slightly from the 1.17 ps given there.
-
-The plot of duty correction will be added with the corrector.
