@@ -101,7 +101,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`. No block is drawn o
 | fll_pump | vdd vss up dn en ibias vctrl escape | 46 |
 | vctrl_mon | vdd vss vctrl clk vlo vhi low high | 42 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
-| outbuf | vdd vss in out | 10 |
+| outbuf | vdd vss in dcc0..dcc6 out | 88 |
+| duty_det | vdd vss out outb clk chop sign | 31 |
 | code_drivers | the logic's 18 outputs, inverted in and true out | 36 |
 | pll | the top level that wires the blocks | 12 balance devices |
 
@@ -125,7 +126,7 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 
 `rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The co-simulation top holds the DTC gain G at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC.
 
-`rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector and the sign-LMS calibration of G, and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck does not run this top yet (`logic:loop_cosim` in `signoff/pending`). Its host bus is synchronous to the reference, and a write is taken on the rising edge.
+`rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector, the sign-LMS calibration of G, the down-spread modulation of the channel word (`rtl/spread.sv`) and the duty loop (`rtl/dcc_loop.sv`), and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck does not run this top yet (`logic:loop_cosim` in `signoff/pending`). Its host bus is synchronous to the reference, and a write is taken on the rising edge.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
@@ -137,11 +138,12 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
+| 0x8 | DCC | rw bit 8, ro bits 6:0 and 9 | [6:0] duty code in use, [8] enable of the duty loop, [9] done |
 | 0xC | SPREAD_CTRL | rw [0], ro [1] | [0] enable, [1] active; a cleared enable stops the spread at the end of its period |
 | 0xD | SPREAD_DEPTH | rw | [7:0] down-spread depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20, taken at the start of each period; 0 counts as 1 |
 
-At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz). The first period starts 32 reference cycles after the enable, while the spread unit works out its peak and slope, and a period lasts 2^20/SPREAD_RATE cycles rounded up.
+At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, the duty loop is off with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz). The first period starts 32 reference cycles after the enable, while the spread unit works out its peak and slope, and a period lasts 2^20/SPREAD_RATE cycles rounded up.
 
 ## Benches
 
