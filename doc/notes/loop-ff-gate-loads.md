@@ -55,3 +55,7 @@ Every run is a hand run of a deck that the benches wrote, on the schematic. The 
 | taps, seed 5 | held gate loads | 0.450 ns | 2.6 | stage-1 end-y lagging device |
 
 The align1 deck costs about 14 CPU-seconds a simulated nanosecond with trap at 3 ps up to its stop, 18 at 2.5 ps and 23 at 2 ps.
+
+## The loop bench at 2 ps below 0 C
+
+The loop bench now integrates its decks with trap at 2 ps when the corner's temperature lies below 0 C, and at 3 ps otherwise, so ff runs at 2 ps and the other corners are unchanged. The model's tap and DTC tables stay at 3 ps, which moved the ff tap delays by at most about 0.07 ps in the interpolator bench (note on the pidtc bench's CPU time). The whole bench at ff then ran through its model fit, both alignment runs and a lock run of 40 cycles (`signoff sim signoff/pll.toml loop --corner ff` on commit 69d541a, schematic): lock error 0.64 ps, reference spur -58.0 dBc, no escapes, power 5.89 mW, drift -0.0070 ps a cycle over a window 20 cycles after the release (-0.0058 from cycle 16), agreement 6.9 %, and 3266 CPU-seconds for the bench, of which 2165 went to the lock run.
