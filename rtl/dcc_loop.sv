@@ -31,7 +31,12 @@ module dcc_loop #(
     logic        pair_second;
     logic        duty_high;
     logic        decide;
-    logic [7:0]  flip_sum;
+    logic [7:0]  sum_high;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [7:0]  sum_low;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [6:0]  mean_high;
+    logic [6:0]  mean_low;
     logic [6:0]  flip_mean;
 
     // Read the comparator through the chopper
@@ -45,13 +50,18 @@ module dcc_loop #(
     // a wrong upper bit.
     assign long_wait = state == SEARCH && bit_index >= 3'd5;
     assign decide    = wait_count == (long_wait ? LONG_LAST : SHORT_LAST);
-    assign flip_sum  = {1'b0, found_straight} + {1'b0, kept} + {7'd0, !duty_high};
 
     // Take the balance half a code above the mean of the two flipping codes
     // Each flipping code is the last one below the balance, so the balance
     // lies half a code above it on average.
     // A sum of zero means the duty read high at every code, so code 0 stays.
-    assign flip_mean = flip_sum == 8'd0 ? 7'd0 : flip_sum[7:1] == 7'd127 ? 7'd127 : flip_sum[7:1] + 7'd1;
+    // Both outcomes of the last decision are formed ahead and the sign only
+    // picks one, because it settles 500 ps before the falling edge.
+    assign sum_high  = {1'b0, found_straight} + {1'b0, kept};
+    assign sum_low   = sum_high + 8'd1;
+    assign mean_high = sum_high == 8'd0 ? 7'd0 : sum_high[7:1] == 7'd127 ? 7'd127 : sum_high[7:1] + 7'd1;
+    assign mean_low  = sum_low[7:1] == 7'd127 ? 7'd127 : sum_low[7:1] + 7'd1;
+    assign flip_mean = duty_high ? mean_high : mean_low;
 
     // Launch the code and chop on the falling edge
     // The comparator decides on the rising edge and holds its sign, so the
