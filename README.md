@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5904230 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. Mismatch rows take seeds 1 to 8, and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit a75bd53 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF FAIL. Besides the rows listed in `signoff/pending`, it missed flow_violations and flow_setup, by a setup miss of 2.4 ps on the duty sign's half-cycle path, which commit 64144a1 mends (the flow bench alone meets both rows there, note on the duty sign's setup miss), and the drift row at ss_wire2x, which is listed open again. No complete `.ci/run` has been made on a commit after a75bd53. Mismatch rows take seeds 1 to 8 (the duty row 1 to 4), and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. `doc/datasheet.md` gives the results by corner.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -31,39 +31,44 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | dtc_range | at least 12.5 ps | 15.27 ps (ff, seed 6) | pidtc | schematic | met |
 | inl_2g5 (own) | at most 6 ps | 4.01 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
 | pi_step (own) | at most 15 % | 55.2 % (ss_wire2x, seed 7); 13.9 % at best (ff, seed 2) | pidtc | schematic | open, 28 of 32 runs outside |
+| duty | 48.5 to 51.5 % | 51.07 % (ss_wire2x, duty_in 40, seed 3) to 49.53 % (ff, duty_in 40, seed 1) | duty | schematic | met |
+| duty_offset (own) | 48.5 to 51.5 % | 50.41 % (duty_in 40, -3 sigma) to 49.84 % (duty_in 60) at tt | duty_offset | schematic | met |
 | pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
-| pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 (ss, seed 2) | pump | schematic | met |
+| pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 | pump | schematic | met |
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 1.24 ps (tt), not a settled lock (see below) | loop | schematic | met |
-| lock_every_corner | at most 5 ps | 1.79 ps (ss_wire2x), 1.66 ps (ss), 1.24 ps (tt); no figure at ff, where the first alignment run stops on its time step | loop | schematic | open |
-| power | at most 32 mW | 4.20 mW (tt), without the logic (1.30 mW from the flow's estimate) and the duty corrector | loop | schematic | met |
-| ref_spur | at most -35 dBc | -53.0 dBc (ss_wire2x); no figure at ff | loop | schematic | open at ff |
-| escapes (own) | 0 | 0 at tt, ss and ss_wire2x; no figure at ff | loop | schematic | open at ff |
-| drift (own) | at most 0.02 ps a cycle | 0.122 ps a cycle (ss_wire2x), 0.103 at ss, 0.089 at tt | loop | schematic | open |
-| model_agreement | at most 20 % | 95.7 % (tt), 905 % (ss), 739 % (ss_wire2x) | loop | model and schematic | open |
-| bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
+| lock_typical | at most 5 ps | 0.914 ps (tt) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 1.087 ps (ss), 1.052 ps (ss_wire2x), 0.914 ps (tt), 0.655 ps (ff) | loop | schematic | met |
+| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (1.93 mW from the flow's estimate on commit 64144a1) | loop | schematic | met |
+| ref_spur | at most -35 dBc | -54.9 dBc (ss) | loop | schematic | met |
+| escapes (own) | 0 | 0 at every corner | loop | schematic | met |
+| drift (own) | at most 0.02 ps a cycle | 0.0211 (ss_wire2x), 0.0134 (ss), 0.0090 (tt), 0.0071 (ff) | loop | schematic | open at ss_wire2x |
+| model_agreement | at most 20 % | 8.34 % (tt), 8.33 % (ss_wire2x), 8.14 % (ff), 5.45 % (ss) | loop | model and schematic | met |
+| bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.59 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.17 ps (tt) | model | model, random parts estimated | met |
-| jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.17 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -34.8 dBc (ss_wire2x), -36.9 dBc (ss), -51.3 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| logic_bench | 0 failures | 3 failures: the band-step case locks at 7.92 us with 16.0 ps of lock error, and N = 10.0625 shows 9.27 ps at 3 us | logic | RTL around the model | open |
-| logic_reset | 0 | 0 of 287 output bits unknown after reset | reset | RTL in Icarus | met |
-| flow_violations | 0 | 0 after detailed routing and repair | flow | routed logic | met |
-| flow_setup | at least 0 ns | 0.521 ns (divider-clock counter) | flow | routed logic, slow and fast Liberty corners | met |
-| flow_hold | at least 0 ns | 0.018 ns | flow | routed logic, slow and fast Liberty corners | met |
-| duty, cold_start | | none | | | open, not built |
+| jitter | at most 5 ps | 1.18 ps (tt) | model | model, random parts estimated | met |
+| jitter_5db (own) | at most 5 ps | 1.78 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.18 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.1 dBc (ss), -51.2 dBc (ff), -62.2 dBc (tt) | model | model | missed at ss and ss_wire2x |
+| cold_start | at most 3 us | 4.0 (ff, N = 10.0625, never within 5 ps), 3.064 us (ss, N = 10.0625), 3.024 us (ff, N = 19.9375); 2.43 to 2.94 us on every channel at tt and ss_wire2x | model | model with the RTL in Icarus | open at ss and ff |
+| logic_bench | 0 failures | 2 failures, both in the band-one-off case (7.40 us, 13.3 ps) | logic | RTL around the model | open |
+| logic_reset | 0 | 0 of 295 output bits unknown after reset | reset | RTL in Icarus | met |
+| spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.43 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
+| flow_violations | 0 | 1 in the run named above; 0 on commit 64144a1 (flow bench alone) | flow | routed logic | missed in the run, mended |
+| flow_setup | at least 0 ns | -0.0024 ns in the run named above; 0.192 ns on commit 64144a1 | flow | routed logic, slow and fast Liberty corners | missed in the run, mended |
+| flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
 
-The whole loop runs to the end of its lock run at tt, ss and ss_wire2x and meets the lock error there, but none of these runs is a settled lock. The alignment runs now read the sampler's voltage and find that the whole deck samples within 0.6 ps of the model, so the lock run starts 5 ps to the negative side of the lock point, inside the sampler's range. They also read the held frequency after the ring's start-up, which by that reading leaves the release within 40 ppm of the channel. From there the error creeps by only about 2 ps over 32 cycles, so the drift and agreement rows stay open. The pump corrects with its design gain, but the lock run meets a frequency step of about 100 ppm that the alignment does not see. The loop holds it on its proportional path and takes it out with the zero's time constant of 290 ns. The hold window of two reference cycles covers half of the four-cycle pattern of the codes' pull on the ring, and the change proposed is to read it over the whole pattern (note on the loop correcting its phase step more slowly than the model, `bench:held_frequency`). At ff the first alignment run stops on its time step with trap at 3 ps, which at 2 ps runs through but would take CI past its 120 minutes (`bench:loop_ff_step`).
+The whole loop now locks at every corner and settles. The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs meet a frequency step of 0 to 4 ppm (note on the hold reading two cycles of a four-cycle pull). At ff the loop runs with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement). The lock window starts 16 cycles after the release, and at ss_wire2x the tail of the -3.5 ps step still fell by 0.021 ps a cycle there.
 
-The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The pidtc bench's tap sweep used to read the first tap of each quadrant before the mux had settled from the quadrant change, which gave the eight misses of the earlier runs (note on the tap sweep measured before the interpolator settled). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
-![Lock transient at tt, from the `.ci/run` on commit 5904230, schematic](doc/plots/lock_tt.png)
+![Lock transient at tt, from the `.ci/run` on commit a75bd53, schematic](doc/plots/lock_tt.png)
 
-The plots are written by the scripts in `tools/` from the runs that the captions name. The ring plot comes from `signoff sim signoff/pll.toml ring --corner tt` on commit ff468f9, and the phase-noise plot from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116.
+![Duty correction at tt with seed 1, duty_in 40 and 60, from the `.ci/run` on commit a75bd53, schematic](doc/plots/duty_tt.png)
 
-![Ring tuning at tt](doc/plots/ring_tt.png)
+The plots are written by the scripts in `tools/` from the runs that the captions name. The ring plot at every corner comes from `signoff sim signoff/pll.toml ring --corner X` on commit b065896 (`make ring-corners`), and the phase-noise plot from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116.
+
+![Ring tuning at every corner](doc/plots/ring_corners.png)
 
 ![Phase noise by source at tt (model, random parts estimated)](doc/plots/phase_noise_tt.png)
 
@@ -73,13 +78,13 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. It takes about an hour (58.1 CPU-minutes at tt in the run named under Results), against its budget of 30 (note on the loop's CPU time). |
+| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. It takes about 45 minutes (43.1 CPU-minutes at tt in the run named under Results), against its budget of 30 (note on the loop's CPU time). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL testbenches in Icarus (every logic unit, the logic top and the co-simulation top), and `signoff run signoff/pll.toml`. |
 
 | `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. It takes about 13 minutes (20 CPU-minutes). `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
 
-Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
+Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make duty` (the duty bench at tt with seed 1 and the plot `doc/plots/duty_tt.png`), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
 ## Blocks
 
@@ -172,25 +177,28 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 5904230 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 111 minutes of wall time (6656 s, of which 6604 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. A hand run of the loop bench at tt shared the machine for its first 52 minutes. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit a75bd53 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 95 minutes of wall time (5696 s, of which 5651 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 6.6 to 7.6 min | 6.6 to 6.8 min | 4.9 to 6.3 min | 7.7 to 8.9 min |
-| pidtc | 5 min | 8 seeds | 6.7 to 7.9 min | 6.4 to 7.4 min | 5.8 to 6.5 min | 9.5 to 11.1 min |
-| pump | 1.5 min | 8 seeds | 2.2 to 2.9 min | 2.4 to 2.6 min | 2.3 to 2.6 min | 2.9 to 5.8 min |
-| divider | 5 min | 1 | 6.6 min | 6.9 min | 6.6 min | 9.0 min |
-| model | 12 min | 1 | 18.5 min, with the jitter estimate | 12.4 min | 12.3 min | 17.9 min |
-| loop | 30 min | 1 | 60.9 min | 57.0 min | 57.1 min | stopped in its first alignment run |
-| logic | 5 min | 1, no corner | 1.8 min | | | |
+| ring | 6 min | 2 (-40 and 125 C) | 4.5 to 5.3 min | 4.6 to 5.0 min | 3.6 to 4.5 min | 5.5 to 6.5 min |
+| pidtc | 5 min | 8 seeds | 3.9 to 4.3 min | 3.1 to 3.8 min | 3.2 to 4.0 min | 3.9 to 4.6 min |
+| duty | 3 min (R7) | 2 duties times 4 seeds | 2.7 to 3.1 min | 2.5 to 3.0 min | 2.2 to 2.6 min | 2.7 to 3.1 min |
+| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.6 min | | | |
+| pump | 1.5 min | 8 seeds | 1.1 to 1.3 min | 1.2 to 1.4 min | 1.1 to 1.3 min | 1.4 to 3.2 min |
+| divider | 5 min | 1 | 3.0 min | 3.1 min | 3.0 min | 4.3 min |
+| model | 12 min | 1 | 11.0 min, with the jitter estimate | 7.1 min | 7.1 min | 12.3 min |
+| loop | 30 min | 1 | 43.1 min | 38.7 min | 38.4 min | 60.6 min, trap at 2 ps |
+| logic | 5 min | 1, no corner | 0.8 min | | | |
+| spread | | 1, no corner | 0.6 min | | | |
 | reset | | 1, no corner | under a minute | | | |
-| flow | 15 min | 1, no corner | 16.4 minutes of wall time to route, with two OpenROAD threads | | | |
+| flow | 15 min | 1, no corner | 17.0 CPU-minutes, 11.3 minutes of wall time with two OpenROAD threads | | | |
 
-Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring and pidtc runs are done, about 50 minutes into the spec check, and its run at tt ended after 110 minutes. The lock run at tt took 2320 CPU-seconds for its 18 ns hold and 32 reference cycles, about 16 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
+Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring, pidtc and duty runs are done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
 
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 5904230 (schematic, and model for bandwidth, peaking and frac_spur). The loop rows have no values there, because their run at ff failed. The loop bench itself gave 1.66 ps at ss and 1.79 ps at ss_wire2x of lock error, -53.3 and -53.0 dBc of reference spur, and 3.04 and 3.09 mW. Every row met at ss is also met at ss_wire2x.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit a75bd53 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x but drift, which misses there by 0.001 ps a cycle, and cold_start moves the other way, missed at ss and met at ss_wire2x.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|
@@ -199,9 +207,14 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | band_overlap | at least 20 % | 38.69 | 18.69 | 38 | 18 | 0.69 |
 | inl | at most 3 ps | 2.451 | 0.549 | 2.58 | 0.42 | 0.129 |
 | dtc_range | at least 12.5 ps | 45.13 | 32.63 | 42.13 | 29.63 | 3.002 |
-| bandwidth | at least 4 and at most 16 MHz | 6.998 | 2.998 | 6.69 | 2.69 | 0.3084 |
-| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7372 | 1.263 | 0.0188 |
-| frac_spur (stretch) | at most -40 dBc | -36.9 | -3.103 | -34.81 | -5.19 | 2.087 |
+| duty | at least 48.5 and at most 51.5 % | 50.83 | 0.673 | 51.07 | 0.427 | 0.246 |
+| lock_every_corner | at most 5 ps | 1.087 | 3.913 | 1.052 | 3.948 | -0.03448 |
+| ref_spur | at most -35 dBc | -54.9 | 19.9 | -55.49 | 20.49 | -0.5897 |
+| model_agreement | at most 20 % | 5.447 | 14.55 | 8.332 | 11.67 | 2.885 |
+| cold_start | at most 3 us | 3.064 | -0.064 | 2.936 | 0.064 | -0.128 |
+| bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.692 | 2.692 | 0.3064 |
+| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7371 | 1.263 | 0.0187 |
+| frac_spur (stretch) | at most -40 dBc | -36.15 | -3.851 | -34.27 | -5.73 | 1.879 |
 | kprime_ratio | at most 2 | 1.455 | 0.545 | 1.454 | 0.546 | -0.001 |
 | pump_null | at most 30 mV | 14.51 | 15.49 | 16.72 | 13.28 | 2.213 |
 | pump_gm | at least 0.7 and at most 1.3 | 0.9428 | 0.2428 | 0.9458 | 0.2458 | -0.003 |
@@ -209,6 +222,8 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | inl_2g5 | at most 6 ps | 3.977 | 2.023 | 4.005 | 1.995 | 0.028 |
 | pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
 | divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| escapes | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| drift | at most 0.02 ps | 0.01343 | 0.006568 | 0.02108 | -0.001076 | 0.007644 |
 
 ## Documents
 
