@@ -140,12 +140,12 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious
      - Every stack node has a DC path in every state: deselected mux gates hold their inner nodes through 1-fin devices on their own enable, the PFD's flip-flops and the code drivers are cells of the project's own, the divider, helper pump, monitor and sample timing hold their static stack nodes, and every switched-out plate is held through a resistor (note on the loop's floating stack nodes). The shunt retry is gone, and the loop runs at 3 ps, because the deck stopped at 4 ps within its first 0.3 ns with any of the clocked cells.
-     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). In the sign-off run named in the README the lock runs at tt, ss and ss_wire2x ran their 138 ns at 3 ps without a stop, and ``lock_typical`` (4.70 ps) and ``power`` (4.20 mW) are met at tt. At ff the second alignment run stops on its time step after singular-matrix warnings on the inner drain node of an odd-phase dummy in the mux. Held on their own drain nodes, the dummies appear in no warning and the deck still stops, while at 2 ps it runs through, so the stop belongs to trap at 3 ps on the kit's cards at -40 C (``bench:loop_ff_step``, note on the stops at ff named on the gate loads).
+     - The lock run at tt (``lock_typical``, ``power``, ``ref_spur``). In the sign-off run named in the README the lock runs at tt, ss and ss_wire2x ran their 138 ns at 3 ps without a stop, and ``lock_typical`` (4.70 ps) and ``power`` (4.20 mW) are met at tt. At ff the deck stopped with trap at 3 ps after singular-matrix warnings on the inner drain node of an odd-phase dummy in the mux, and with the dummies held on their own drain nodes it still stopped, while at 2 ps it runs through, so the stop belongs to trap at 3 ps on the kit's cards at -40 C (note on the stops at ff named on the gate loads). The loop bench now runs at 2 ps below 0 C, and the ff lock run of the sign-off run named in the README ran through with 0.655 ps of lock error.
    * - R22
      - The model's agreement compared fractional patterns three cycles out of step, because the model started at residue 0 and the transistor run's first sample uses residue 3F.
      - serious
      - The model starts from the residue that the logic holds at the first sample, counted from the falling reference edges and checked against the code nets, and its tap and DTC tables are integrated as the loop is (trap, 3 ps, no shunt).
-     - The ``model_agreement`` row at every corner where the loop runs. In the sign-off run named in the README the model started from residue 0xf000, which the code nets confirmed, and the agreement was 95.7 % at tt, 905 % at ss and 739 % at ss_wire2x. The whole deck's sampler agrees with the model's within 0.6 ps, but the lock run holds a frequency step of about 100 ppm that the alignment did not see and the model is not given, so the measured step against its own settled value is under 2 ps and the model's response dwarfs it (note on the loop correcting its phase step more slowly than the model, ``bench:held_frequency``).
+     - The ``model_agreement`` row at every corner. The model starts from the residue that the code nets confirm at the first sample, from the frequency that the lock run's hold measured, and the measured step away from the pattern that its own run settles onto, and each response is compared less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity (note on the model's agreement). In the sign-off run named in the README the agreement was 8.34 % at tt, 5.45 % at ss, 8.33 % at ss_wire2x and 8.14 % at ff.
    * - R23
      - The ring's noise estimate sits at the physical bound (a figure of merit of -162.9 dBc/Hz at tt), because BSIM-CMG runs its default noise model, so the jitter of 1.22 ps is optimistic.
      - serious
@@ -155,9 +155,9 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
      - serious
      - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
-     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. The loop bench runs to its end in about an hour a corner; CI took 111 minutes in the run named in the README, with the verdict SIGNOFF OPEN, so the 90-minute budget is not met (``bench:cpu_budgets``).
+     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. In the sign-off run named in the README CI took 95 minutes, so the 90-minute budget is not met, and the loop bench took 38 to 61 CPU-minutes a corner against 30 (``bench:cpu_budgets``, ``bench:loop_two_runs``).
    * - R25
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner where the loop runs. Not closed. The hold now runs 18 ns and is read after the ring's start-up, which had read the ring 300 to 500 ppm fast, and the release lies within 40 ppm of the channel at tt, ss and ss_wire2x. The sampled error still drifts 0.089, 0.103 and 0.122 ps a cycle there, because the lock run meets a frequency step of about 100 ppm that a hold window of two reference cycles, half of the codes' four-cycle pattern, does not see, and the loop takes it out with the zero's time constant of 290 ns (``bench:held_frequency``).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 0 to 4 ppm (note on the hold reading two cycles of a four-cycle pull). In the sign-off run named in the README the drift was 0.0090 ps a cycle at tt, 0.0134 at ss, 0.0071 at ff and 0.0211 at ss_wire2x, where the tail of the step itself still falls 16 cycles after the release, so the row stays open there (``pll:spec:drift``).
