@@ -160,4 +160,4 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 0 to 4 ppm (note on the hold reading two cycles of a four-cycle pull). In the sign-off run named in the README the drift was 0.0090 ps a cycle at tt, 0.0134 at ss, 0.0071 at ff and 0.0211 at ss_wire2x, where the tail of the step itself still falls 16 cycles after the release, so the row stays open there (``pll:spec:drift``).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the sign-off run named in the README the drift was 0.0090 ps a cycle at tt, 0.0134 at ss, 0.0071 at ff and 0.0211 at ss_wire2x, where the tail of the step itself still falls 16 cycles after the release, so the row stays open there (``pll:spec:drift``).

@@ -58,7 +58,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | flow_setup | at least 0 ns | -0.0024 ns in the run named above; 0.192 ns on commit 64144a1 | flow | routed logic, slow and fast Liberty corners | missed in the run, mended |
 | flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
 
-The whole loop now locks at every corner and settles. The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs meet a frequency step of 0 to 4 ppm (note on the hold reading two cycles of a four-cycle pull). At ff the loop runs with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement). The lock window starts 16 cycles after the release, and at ss_wire2x the tail of the -3.5 ps step still fell by 0.021 ps a cycle there.
+The whole loop now locks at every corner and settles. The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs meet a frequency step of 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). At ff the loop runs with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement). The lock window starts 16 cycles after the release, and at ss_wire2x the tail of the -3.5 ps step still fell by 0.021 ps a cycle there.
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
