@@ -228,7 +228,7 @@ The code spans 37.1 to 67.5% at ff, its narrowest corner, which is ±12% about 5
 
 ## Results
 
-Unless a table names another run, every figure below comes from one run of `.ci/run` (`signoff run signoff/pll.toml`) on a clean clone of commit 5904230. Its verdict was SIGNOFF OPEN, with every failure listed in `signoff/pending`. A row marked open is not met, and its figure is the best that run gave. Mismatch rows take seeds 1 to 8, and the ring's rows run at -40 and 125 °C at every corner.
+Unless a table names another run, every figure below comes from the `.ci/run` on commit a75bd53 (`signoff run signoff/pll.toml` on a clean clone, 5696 s of wall time). Its verdict was SIGNOFF FAIL. The rows listed in `signoff/pending` are open, and the two flow rows that the run missed were mended on a later commit, as the logic table shows. A row marked open is not met, and its figure is the one the run gave. The pidtc and pump benches take mismatch seeds 1 to 8, the duty bench takes seeds 1 to 4, and the ring's rows run at -40 and 125 °C at every corner.
 
 | Corner | Process | vdd | Temperature | R and C | Wire load on every net |
 |---|---|---|---|---|---|
@@ -239,18 +239,18 @@ Unless a table names another run, every figure below comes from one run of `.ci/
 
 Mismatch is a threshold offset of 20 mV sigma for one fin, scaled by one over the root of the fin count. No block is drawn, so ss_wire2x, with every wire load doubled, stands in for the layout's extra wiring.
 
-The run's record keeps the worst value of each row and, at ss and ss_wire2x, each row's value nearest its limit. In the tables below, "met" in a corner's column means that the row held there in the run without its value being kept.
+The run's record keeps every value of every row. In the tables below, a corner's column gives the worst value over its seeds or temperatures, and the Status column says whether the row is met over all of them.
 
 ### Range (ring bench, schematic)
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | met | 1.019 GHz | 1.018 GHz | 2.389 GHz (-40 °C), the worst | met |
-| range_high | at least 5.0 GHz | met | 5.910 GHz | 5.763 GHz (125 °C), the worst | met | met |
-| band_overlap | at least 20% | met | 38.7% | 38.0% (-40 °C), the worst | met | met |
-| kprime_ratio (own row) | at most 2 | met | 1.455 | 1.454 | 1.77 (125 °C), the worst | met |
+| range_low | at most 2.5 GHz | 1.565 GHz | 1.019 GHz | 1.018 GHz | 2.389 GHz (-40 °C), the worst | met |
+| range_high | at least 5.0 GHz | 7.156 GHz | 5.910 GHz | 5.763 GHz (125 °C), the worst | 8.385 GHz | met |
+| band_overlap | at least 20% | 56.5% | 38.7% | 38.0% (-40 °C), the worst | 69.5% | met |
+| kprime_ratio (own row) | at most 2 | 1.477 | 1.455 | 1.454 | 1.773 (125 °C), the worst | met |
 
-The table below gives the ring bench at every corner and temperature. Schematic, from the commands that `make ring-corners` runs (`signoff sim -j 1 --out build/signoff/ring.CORNER signoff/pll.toml ring --corner CORNER` for tt, ss, ss_wire2x and ff, one at a time) on commit b065896, whose ring and ring bench are those of commit 5904230. Every value that the run above kept for these rows is repeated exactly here. The K' ratio is the largest over the smallest relative gain inside one band over the vctrl window, in the worst band that serves 2.5 to 5.0 GHz. Ring power is the ring's own supply power in the band and at the vctrl that give 4.797 GHz. CPU is ngspice's CPU time for the run, one thread.
+The table below gives the ring bench at every corner and temperature. Schematic, from the commands that `make ring-corners` runs (`signoff sim -j 1 --out build/signoff/ring.CORNER signoff/pll.toml ring --corner CORNER` for tt, ss, ss_wire2x and ff, one at a time) on commit b065896. Its range, overlap and K' figures are the same as those of the `.ci/run` on commit a75bd53 to the digits shown. The K' ratio is the largest over the smallest relative gain inside one band over the vctrl window, in the worst band that serves 2.5 to 5.0 GHz. Ring power is the ring's own supply power in the band and at the vctrl that give 4.797 GHz. CPU is ngspice's CPU time for the run, one thread.
 
 | Corner | Temperature | Lowest (band 0, 0.2 V) | Highest (band 63, vdd - 0.2 V) | Overlap | Top band step | K' ratio | Band at 4.797 GHz (vctrl) | Ring power | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -267,71 +267,112 @@ The table below gives the ring bench at every corner and temperature. Schematic,
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| inl | at most 3 ps | met | 2.45 ps | 2.58 ps (seed 3), the worst | met, 1.21 ps at best (seed 4) | met |
-| dtc_range | at least 12.5 ps | met | 45.13 ps | 42.13 ps | 15.27 ps (seed 6), the worst | met |
-| inl_2g5 (own row) | at most 6 ps | met | 3.98 ps | 4.01 ps (seed 1), the worst | met | met |
-| pi_step (own row) | at most 15% | 6 of 8 seeds miss, 13.88 to 14.23% in seeds 2 and 4 | 44.11%, 8 of 8 miss | 55.16% (seed 7), 8 of 8 miss | 6 of 8 seeds miss, 13.9% at best (seed 2) | open |
+| inl | at most 3 ps | 2.04 ps | 2.45 ps | 2.58 ps (seed 3), the worst | 1.82 ps | met |
+| dtc_range | at least 12.5 ps | 26.93 ps | 45.14 ps | 42.13 ps | 15.27 ps (seed 6), the least | met |
+| inl_2g5 (own row) | at most 6 ps | 3.13 ps | 3.98 ps | 4.005 ps (seed 1), the worst | 3.00 ps | met |
+| pi_step (own row) | at most 15% | 30.28%, 6 of 8 seeds miss | 44.11%, 8 of 8 miss | 55.16% (seed 7), 8 of 8 miss | 31.90%, 6 of 8 miss | open |
 
-The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths.
+The pi_step row is met only at tt with seeds 2 and 4 (14.23 and 14.08%) and at ff with seeds 2 and 7 (13.88 and 14.02%). The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths.
 
 ### Detector and pump (pump bench, schematic, 8 seeds), divider (divider bench, schematic)
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| pump_null (own row) | at most 30 mV | met | 14.5 mV | 16.7 mV (seed 4), the worst | met | met |
-| pump_gm (own row) | 0.7 to 1.3 | met | 0.943 (seed 4) to 1.038 (seed 2), the extremes | 0.946 | met | met |
-| sign_offset (own row) | at least 0 mV | met | 4.70 mV (seed 2), the worst | 4.77 mV | met | met |
+| pump_null (own row) | at most 30 mV | 12.2 mV | 14.5 mV | 16.7 mV (seed 4), the worst | 11.5 mV | met |
+| pump_gm (own row) | 0.7 to 1.3 | 0.946 to 1.033 | 0.943 (seed 4) to 1.038 (seed 2), the extremes | 0.946 to 1.036 | 0.944 to 1.025 | met |
+| sign_offset (own row) | at least 0 mV | 9.87 mV | 4.70 mV (seed 2), the least | 4.77 mV | 16.05 mV | met |
 | divider_counts (own row) | 0 | 0 | 0 | 0 | 0 | met |
 
 ### Closed loop on transistors (loop bench, schematic)
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 5 ps | 1.24 ps | | | | met, not a settled lock |
-| lock_every_corner | at most 5 ps | 1.24 ps | 1.66 ps | 1.79 ps | no figure | open |
-| power | at most 32 mW at tt | 4.20 mW | 3.04 mW | 3.09 mW | no figure | met at tt |
-| ref_spur | at most -35 dBc | -54.7 dBc | -53.3 dBc | -53.0 dBc | no figure | open at ff |
-| escapes (own row) | 0 | 0 | 0 | 0 | no figure | open at ff |
-| drift (own row) | at most 0.02 ps a cycle | 0.089 | 0.103 | 0.122 | no figure | open |
-| model_agreement | at most 20% | 95.7% | 905% | 739% | no figure | open |
+| lock_typical | at most 5 ps | 0.914 ps | | | | met |
+| lock_every_corner | at most 5 ps | 0.914 ps | 1.087 ps, the worst | 1.052 ps | 0.655 ps | met |
+| power | at most 32 mW at tt | 4.437 mW | 3.241 mW | 3.294 mW | 6.203 mW | met |
+| ref_spur | at most -35 dBc | -56.8 dBc | -54.9 dBc, the worst | -55.5 dBc | -58.0 dBc | met |
+| escapes (own row) | 0 | 0 | 0 | 0 | 0 | met |
+| drift (own row) | at most 0.02 ps a cycle | 0.0090 | 0.0134 | 0.0211, missed | 0.0071 | open |
+| model_agreement | at most 20% | 8.34%, the worst | 5.45% | 8.33% | 8.14% | met |
+| CPU time (no limit) | | 2588 s | 2323 s | 2303 s | 3635 s | |
 
-Power includes the output buffer and its 100 fF load. It leaves out the logic (1.30 mW from the flow's estimate at typical) and the duty corrector, which is not built. The lock runs start 5 ps to the negative side of the lock point and reach the end of their window within the lock error, but none of them is a settled lock. The lock run meets a frequency step of about 100 ppm that the alignment runs do not see, and the loop takes it out with the zero's time constant, so the drift and agreement rows stay open. At ff the first alignment run stops on its time step, so no loop row has a figure there.
+The lock error is the largest deviation of the output edges from an ideal grid at 19.1875 × 250 MHz over the last 20 reference cycles. Each lock run is released with its first sample 3.2 to 4.3 ps to the negative side of where the sampled error settles (step_ps), and with the held preset running the ring within 4.1 ppm of the channel. The lock window starts at most 16 cycles after the release. The step's fast part decays with a time constant of about 7.5 cycles, and at ss_wire2x its tail still moves the sampled error by 0.021 ps a cycle in the window, so the drift row is open there.
+
+Power is the supply power of the lock run at 4.797 GHz and includes the output buffer with its 100 fF load, with the duty code held at 64. It leaves out the duty detector, which is not in the top, and the logic, whose estimate from the flow is 1.93 mW at typical.
 
 ### Loop model (model bench, model fitted to schematic block runs)
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| bandwidth | 4 to 16 MHz | met | 7.00 MHz | 6.69 MHz, the lowest | 12.62 MHz, the highest | met |
-| peaking | at most 2 dB | met | 0.72 dB | 0.74 dB | 0.91 dB, the worst | met |
-| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.17 ps | | | | met, random parts estimated |
-| jitter_5db (own row) | at most 5 ps | 1.77 ps | | | | met, random parts estimated |
-| jitter_stretch | at most 4 ps | 1.17 ps | | | | met, estimate |
-| frac_spur (stretch) | at most -40 dBc | -51.3 dBc | -36.9 dBc | -34.8 dBc | met | missed at ss and ss_wire2x, gates nothing |
-| cold_start | 3 µs to within 5 ps | | | | | open, not built |
+| bandwidth | 4 to 16 MHz | 9.79 to 10.47 MHz | 7.00 to 7.91 MHz | 6.69 to 7.56 MHz, the lowest | 11.58 to 12.59 MHz, the highest | met |
+| peaking | at most 2 dB | 0.753 dB | 0.718 dB | 0.737 dB | 0.908 dB, the worst | met |
+| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.181 ps | | | | met, random parts estimated |
+| jitter_5db (own row) | at most 5 ps | 1.783 ps | | | | met, random parts estimated |
+| jitter_stretch | at most 4 ps | 1.181 ps | | | | met, estimate |
+| frac_spur (stretch) | at most -40 dBc | -62.2 dBc | -36.1 dBc | -34.3 dBc | -51.2 dBc | missed at ss and ss_wire2x, gates nothing |
+| cold_start | 3 µs to within 5 ps | 2.748 µs | 3.064 µs, missed | 2.936 µs | never within 5 ps in 4 µs, missed | open |
 
-Bandwidth and peaking are taken on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks.
+Bandwidth and peaking are taken on N = 19.1875, 10.0625 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks. The cold start runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off and G at its reset code, and a channel that never locks within 5 ps prints the run's length of 4 µs. The table below gives every channel.
+
+| Channel | Figure | tt | ss | ss_wire2x | ff |
+|---|---|---|---|---|---|
+| N = 19.1875 | bandwidth | 9.84 MHz | 7.15 MHz | 6.73 MHz | 12.59 MHz |
+| N = 19.1875 | peaking | 0.752 dB | 0.713 dB | 0.735 dB | 0.872 dB |
+| N = 10.0625 | bandwidth | 10.47 MHz | 7.91 MHz | 7.56 MHz | 11.58 MHz |
+| N = 10.0625 | peaking | 0.742 dB | 0.709 dB | 0.713 dB | 0.908 dB |
+| N = 19.9375 | bandwidth | 9.79 MHz | 7.00 MHz | 6.69 MHz | 12.53 MHz |
+| N = 19.9375 | peaking | 0.753 dB | 0.718 dB | 0.737 dB | 0.874 dB |
+| N = 10.0625 | cold start | 2.748 µs | 3.064 µs, missed | 2.744 µs | never within 5 ps in 4 µs, missed |
+| N = 19.1875 | cold start | 2.492 µs | 2.432 µs | 2.832 µs | 2.300 µs |
+| N = 19.9375 | cold start | 2.576 µs | 2.572 µs | 2.936 µs | 3.024 µs, missed |
+| N = 19.1875 + 2^-12 | cold start | 2.428 µs | 2.432 µs | 2.832 µs | 2.428 µs |
+
+The cold start meets 3 µs on every channel at tt and ss_wire2x, and it misses in three runs, one at ss and two at ff. At ff on N = 10.0625 the sampling loop takes over in cycle 715 and the output does not come within 5 ps in the 1000 cycles of the run. The causes are given under Reset and cold start.
 
 ### Logic (logic, reset and flow benches)
 
 | Row | Limit | Value | Source | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 3 failures: the case whose search ends one band off locks at 7.92 µs with 16.0 ps of lock error, and N = 10.0625 shows 9.27 ps at 3 µs | RTL in Icarus around the model | open |
-| logic_reset | 0 unknown | 0 of 287 output bits unknown after reset | RTL in Icarus | met |
-| flow_violations | 0 | 0 after detailed routing and repair | routed logic | met |
-| flow_setup | at least 0 ns | 0.521 ns (divider-clock counter) | routed logic, slow and fast Liberty corners | met |
-| flow_hold | at least 0 ns | 0.018 ns | routed logic, slow and fast Liberty corners | met |
+| logic_bench | 0 failures | 2 failures: the case whose search ends one band off locks at 7.40 µs with 13.33 ps of lock error | RTL in Icarus around the model | open |
+| logic_reset | 0 unknown | 0 of 295 output bits unknown after reset | RTL in Icarus | met |
+| flow_violations | 0 | 0 after detailed routing and repair, on commit 64144a1 (1 in the `.ci/run` on commit a75bd53) | routed logic | met on commit 64144a1 |
+| flow_setup | at least 0 ns | 0.192 ns (duty_sign into the duty code register), on commit 64144a1 (-0.0024 ns in the `.ci/run` on commit a75bd53) | routed logic, slow and fast Liberty corners | met on commit 64144a1 |
+| flow_hold | at least 0 ns | 0.019 ns, on commit 64144a1 (0.0189 ns in the `.ci/run` on commit a75bd53) | routed logic, slow and fast Liberty corners | met |
 
-### Duty cycle
+In the `.ci/run` on commit a75bd53 the flow left one setup violation of -2.4 ps at the slow Liberty corner, on the half-cycle path from duty_sign through the duty loop's adder into the falling-edge register of the duty code. On commit 64144a1 the sign only selects between the two sums that are formed from registered values for both outcomes of the last decision, and the function is unchanged. The flow figures in the table come from `signoff sim signoff/pll.toml flow` on that commit, which also gave 1552.4 µm² of die, 617.7 µm² of cells and 1.93 mW at typical. The note Duty sign on the falling edge's half-cycle budget gives the path in full.
 
-The duty row (50 ±1.5% after correction, every corner, with mismatch) is open, because the corrector and its bench are not built.
+### Duty cycle (duty bench, schematic, 4 seeds)
+
+| Row | Limit | tt | ss | ss_wire2x | ff | Status |
+|---|---|---|---|---|---|---|
+| duty | 48.5 to 51.5% | 49.72 to 50.35% | 49.77 to 50.83% | 49.67 to 51.07% (duty_in 40%, seed 3), the highest | 49.53 to 50.14% (duty_in 40%, seed 1), the lowest | met |
+| duty_offset (own row) | 48.5 to 51.5% | 49.84 to 50.41% | | | | met |
+
+In the duty bench the buffer, its edge loads and the detector are transistors, the duty loop is the RTL run through ngspice's d_cosim, and the input is an ideal 5.0 GHz clock of 40 or 60% duty (duty_in) with 15 ps edges. The output duty is read over the last 4 ns of each run, after the two searches have applied their code, and every corner runs both input duties with seeds 1 to 4. The duty_offset runs force the detector's input offset to three sigma either way (offset_sigma) with no other mismatch, at tt, because chopping takes the offset out the same way at every corner.
+
+### Spread (spread run, RTL in Icarus around the model)
+
+| Row | Limit | Value | Status |
+|---|---|---|---|
+| spread_depth | within ±10% of the setting | +0.43% (0.5026% against 0.5005%) | met |
+| spread_lock | 0 losses of lock | 0 | met |
+| spread_bench | 0 failures | 0 (rate 31.470 kHz, peak +17.8 ppm from the channel, mean 0.2502% below it) | met |
 
 ### Doubled wire loads
 
-Every row met at ss is also met at ss_wire2x. The largest losses of margin are on range_high (0.147 GHz), dtc_range (3.0 ps) and pump_null (2.2 mV), and pi_step, already open, moves from 44.1% to 55.2%. The README's table of doubled wire loads gives each row's margin at both corners.
+Every row met at ss is also met at ss_wire2x except drift, which rises from 0.0134 to 0.0211 ps a cycle against 0.02. The largest other losses of margin are on range_high (0.147 GHz), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25%), and pi_step, already open, moves from 44.1% to 55.2%. The cold start is slower at ss_wire2x on three channels, but its miss at ss on N = 10.0625 is not repeated there.
 
 ## Random jitter and phase noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the run above), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.17 ps as estimated and 1.77 ps raised, at tt on N = 19.1875 + 2^-12.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the `.ci/run` on commit a75bd53, model), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.181 ps as estimated and 1.783 ps raised, at tt on N = 19.1875 + 2^-12 (model, from the same run).
+
+| Figure at tt (model, estimate) | Value |
+|---|---|
+| ring L(f) at 1 MHz | -89.59 dBc/Hz |
+| ring flicker corner | 335 kHz |
+| ring figure of merit at 10 MHz | -163.60 dBc/Hz |
+| integrated jitter, 10 kHz to 100 MHz | 1.181 ps |
+| integrated jitter, every transistor's noise raised by 5 dB | 1.783 ps |
 
 The reference is assumed to be a clean crystal oscillator at 250 MHz with this single-sideband phase noise, interpolated on log f and flat beyond the last point. It is not raised with the device noise.
 
@@ -352,7 +393,7 @@ The area below is an estimate from the schematic netlists, since no block is dra
 | resistor | value over 1 kΩ/sq in squares 0.1 µm wide at a 0.2 µm pitch, 0.02 µm² a kΩ, an assumed strip because the kit has no resistor device |
 | wire load (`{wire}`) | left out, because it stands for wiring, not a drawn capacitor |
 
-Every corner scale is taken at 1. Each row is one instance of the top subcircuit `pll`, flattened, and code_drivers, which sits outside that subcircuit, is added as a row of its own. The table was computed by `make area` on commit cf5b160, whose cells are those of the run in Results (commit 5904230).
+Every corner scale is taken at 1. Each row is one instance of the top subcircuit `pll`, flattened, and code_drivers, which sits outside that subcircuit, is added as a row of its own. The table was computed by `make area` on commit cf5b160, whose cells are those of the `.ci/run` on commit 5904230.
 
 | Block | FinFETs | Fins | FinFET area (um^2) | Capacitor area (um^2) | Resistor area (um^2) | Total (um^2) |
 |---|---|---|---|---|---|---|
@@ -375,7 +416,7 @@ Every corner scale is taken at 1. Each row is one instance of the top subcircuit
 | code_drivers (outside the top subcircuit) | 36 | 108 | 0.16 | 0.00 | 0.00 | 0.16 |
 | total | 958 | 18305 | 26.69 | 19096.62 | 6111.43 | 25234.74 |
 
-The total is about 0.025 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 59% of the total. Of the 6111 µm² of resistors, 5983 µm² are the holds of the switched-out band and DTC plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, and the run in Results kept no such figure.
+The total is about 0.025 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 59% of the total. Of the 6111 µm² of resistors, 5983 µm² are the holds of the switched-out band and DTC plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, 1552.4 µm² and 617.7 µm² on commit 64144a1.
 
 The table predates the duty corrector, so its outbuf row is the former five-stage buffer and it has no row for the duty detector. `make area` now counts the nine-stage buffer with its edge loads inside the top and adds the detector as a row outside it. On commit 4b1f354 (`python3 tools/area.py cells/*.sp`) the buffer comes to 88 FinFETs and 15597 µm², of which 15591 µm² are the resistors that hold its switched-out plates and that the strip rule charges by their value, and the detector to 31 FinFETs and 28 µm². The total is then about 0.041 mm². The inverter that forms the detector's complement is not in any cell, so it is not counted.
 
@@ -389,8 +430,12 @@ Ring tuning at both ends of the vctrl window (0.2 V solid, vdd - 0.2 V dashed) f
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-Lock transient at tt: the sampled error (the time from each sampling instant to the nearest rising crossing of the interpolator output) and vctrl over the lock run, which is released 5 ps to the negative side of the lock point. The error creeps by about 2 ps over the run rather than settling, which is why the drift row is open. Schematic, from the loop bench in the `.ci/run` on commit 5904230.
+Lock transient at tt: the sampled error (the time from each sampling instant to the nearest rising crossing of the interpolator output) and vctrl over the lock run. The loop is released at 26 ns with its first sample 4.0 ps to the negative side of the lock point. The sampled error settles within about 45 ns to the lock point, near -8.6 ps on this measure, and then varies within about 1.8 ps from cycle to cycle, while vctrl stays at 381.6 mV. Schematic, from the loop bench's tt run in the `.ci/run` on commit a75bd53, plotted by `tools/plot_lock.py`.
+
+![Duty correction at tt](plots/duty_tt.png)
+
+Duty correction at tt with input duties of 40 and 60%: the duty code in use (top) and the output duty as a mean over 20 cycles (bottom), with the 48.5 to 51.5% band shaded. Each run searches seven decisions from code 64 with chop low and seven with chop high, and then applies the code formed from the two flipping codes at 146.5 ns, code 15 for the 40% input and code 93 for the 60% input. The output ends at 50.11% and 50.18%. Schematic, seed 1, from the duty bench's tt runs in the `.ci/run` on commit a75bd53, plotted by `tools/plot_duty.py`.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-Single-sideband phase noise by source at tt on N = 19.1875 + 2^-12, each source shaped by the closed loop. Model, with the random parts estimated from the ring's impulse sensitivity and `.noise` with BSIM-CMG's default noise parameters, from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116. That run is older than the run in Results, so its sources may differ slightly from the 1.17 ps given there.
+Single-sideband phase noise by source at tt on N = 19.1875 + 2^-12, each source shaped by the closed loop. Model, with the random parts estimated from the ring's impulse sensitivity and `.noise` with BSIM-CMG's default noise parameters, from `signoff sim signoff/pll.toml model --corner tt` on commit 5bc7116. That run is older than the `.ci/run` on commit a75bd53, so its sources may differ slightly from the 1.181 ps given under Results.
