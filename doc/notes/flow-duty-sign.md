@@ -15,3 +15,5 @@ The loop forms the applied code as the mean of the two flipping codes, and the s
 ## Result
 
 `signoff sim signoff/pll.toml flow` on commit 64144a1 gave no violations, a setup slack of 0.192 ns and a hold slack of 0.019 ns, with 1552.4 um2 of die, 617.7 um2 of cells and 1.93 mW at typical. The duty sign's path to the code register is still the worst setup path of the logic, at 0.192 ns.
+
+The duty bench at tt with seed 1 on commit c1d0e20 (`signoff sim signoff/pll.toml duty --corner tt --at mc_seed=1`, schematic, the loop co-simulated from the changed RTL) gave 50.112 and 50.175 % at duty_in 40 and 60, the same figures as the `.ci/run` on commit a75bd53.
