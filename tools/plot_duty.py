@@ -10,9 +10,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.duty import SAVED  # noqa: E402
 from wachi import measure, spice  # noqa: E402
 
-SAVED = ["clk_out", "done", "chop", "sign"] + [f"dcc{bit}" for bit in range(7)]
 AVERAGED = 20
 
 
