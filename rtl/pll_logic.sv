@@ -31,12 +31,15 @@ module pll_logic (
     output logic        locked,
     output logic        cal_fail,
     output logic [6:0]  dcc_code,
-    output logic        duty_chop
+    output logic        duty_chop,
+    output logic [3:0]  state
 );
 
     localparam logic [4:0] SEARCH_RATIO = 5'd10;
     localparam logic [4:0] RATIO_MIN = 5'd10;
     localparam logic [4:0] RATIO_MAX = 5'd20;
+    localparam logic [3:0] STATE_RUN = 4'd6;
+    localparam logic [3:0] STATE_HOLD = 4'd8;
 
     logic        reset_meta;
     logic        reset_n;
@@ -50,6 +53,7 @@ module pll_logic (
     logic [15:0] frac;
     logic        fcw_commit;
     logic        enable;
+    logic        manual;
     logic        lms_en;
     logic        band_override;
     logic        gain_override;
@@ -64,7 +68,6 @@ module pll_logic (
     logic [4:0]  spread_n_int;
     logic [15:0] spread_frac;
 
-    logic [3:0]  state;
     logic        running;
     logic        divider_run;
     logic        search_start;
@@ -93,6 +96,11 @@ module pll_logic (
     logic        shift_fits_early;
     logic        shift_fits_late;
     logic        adjust_taken;
+    logic [3:0]  div_shifts;
+    logic        div_shift_early;
+    logic        host_shifting;
+    logic        launch_host;
+    logic        div_shift_taken;
 
     logic        dcc_enable;
     logic        dcc_done;
@@ -143,6 +151,7 @@ module pll_logic (
         .frac(frac),
         .fcw_commit(fcw_commit),
         .enable(enable),
+        .manual(manual),
         .lms_en(lms_en),
         .band_override(band_override),
         .gain_override(gain_override),
@@ -156,7 +165,10 @@ module pll_logic (
         .spread_rate(spread_rate),
         .dcc_code(dcc_code),
         .dcc_done(dcc_done),
-        .dcc_enable(dcc_enable)
+        .dcc_enable(dcc_enable),
+        .div_shift_taken(div_shift_taken),
+        .div_shifts(div_shifts),
+        .div_shift_early(div_shift_early)
     );
 
     // Lower the word in use by the down-spread triangle
@@ -179,6 +191,7 @@ module pll_logic (
         .clk(ref_clk),
         .rst_n(reset_n),
         .enable(enable),
+        .manual(manual),
         .band_override(band_override),
         .escape(escape_sampled),
         .div_late(div_late_sampled),
@@ -258,17 +271,23 @@ module pll_logic (
         .dtc_code(dtc_code)
     );
 
+    // Offer the host's divider shifts in HOLD and RUN, one a cycle
+    assign host_shifting = div_shifts != 4'd0 && (state == STATE_HOLD || state == STATE_RUN) &&
+                           !shorten && !lengthen;
+
     // Launch the ratio source, the divider shifts and the chop
     always_ff @(negedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             search_ratio <= 1'b0;
             launch_early <= 1'b0;
             launch_late  <= 1'b0;
+            launch_host  <= 1'b0;
             chop         <= 1'b0;
         end else begin
             search_ratio <= search_busy;
-            launch_early <= shorten;
-            launch_late  <= lengthen;
+            launch_early <= shorten || (host_shifting && div_shift_early);
+            launch_late  <= lengthen || (host_shifting && !div_shift_early);
+            launch_host  <= host_shifting;
             chop         <= loop_en ? !chop : 1'b0;
         end
     end
@@ -277,6 +296,7 @@ module pll_logic (
     assign shift_fits_early = launch_early && ratio_channel > RATIO_MIN;
     assign shift_fits_late  = launch_late && ratio_channel < RATIO_MAX;
     assign adjust_taken     = !search_ratio && (shift_fits_early || shift_fits_late);
+    assign div_shift_taken  = launch_host && adjust_taken;
 
     always_comb begin
         if (search_ratio)

@@ -20,10 +20,12 @@ module regs (
     input  logic        spread_active,
     input  logic [6:0]  dcc_code,
     input  logic        dcc_done,
+    input  logic        div_shift_taken,
     output logic [4:0]  n_int,
     output logic [15:0] frac,
     output logic        fcw_commit,
     output logic        enable,
+    output logic        manual,
     output logic        lms_en,
     output logic        band_override,
     output logic        gain_override,
@@ -35,7 +37,9 @@ module regs (
     output logic        spread_en,
     output logic [7:0]  spread_depth,
     output logic [9:0]  spread_rate,
-    output logic        dcc_enable
+    output logic        dcc_enable,
+    output logic [3:0]  div_shifts,
+    output logic        div_shift_early
 );
 
     localparam logic [3:0] FCW_FRAC   = 4'h0;
@@ -47,6 +51,7 @@ module regs (
     localparam logic [3:0] STATUS     = 4'h6;
     localparam logic [3:0] LOSS_COUNT = 4'h7;
     localparam logic [3:0] DCC        = 4'h8;
+    localparam logic [3:0] DIV_SHIFT  = 4'h9;
     localparam logic [3:0] SPREAD_CTRL  = 4'hc;
     localparam logic [3:0] SPREAD_DEPTH = 4'hd;
     localparam logic [3:0] SPREAD_RATE  = 4'he;
@@ -78,6 +83,7 @@ module regs (
             frac          <= F_RESET;
             n_int         <= N_RESET;
             enable        <= 1'b0;
+            manual        <= 1'b0;
             lms_en        <= 1'b0;
             band_override <= 1'b0;
             gain_override <= 1'b0;
@@ -90,6 +96,8 @@ module regs (
             spread_depth  <= DEPTH_RESET;
             spread_rate   <= RATE_RESET;
             dcc_enable    <= 1'b0;
+            div_shifts      <= 4'd0;
+            div_shift_early <= 1'b0;
         end else begin
             // Write the addressed register
             if (bus_we) begin
@@ -106,6 +114,7 @@ module regs (
                         lms_en        <= bus_wdata[1];
                         band_override <= bus_wdata[2];
                         gain_override <= bus_wdata[3];
+                        manual        <= bus_wdata[4];
                     end
                     BAND:     band_set <= bus_wdata[5:0];
                     DTC_GAIN: gain_set <= bus_wdata[5:0];
@@ -116,6 +125,14 @@ module regs (
                     DCC:      dcc_enable <= bus_wdata[8];
                     default: ;
                 endcase
+            end
+
+            // Count down the divider shifts as the launch path takes them
+            if (bus_we && bus_addr == DIV_SHIFT) begin
+                div_shifts      <= bus_wdata[3:0];
+                div_shift_early <= bus_wdata[4];
+            end else if (div_shift_taken && div_shifts != 4'd0) begin
+                div_shifts <= div_shifts - 4'd1;
             end
 
             // Set the sticky flags, which a write of 1 to STATUS clears
@@ -137,7 +154,7 @@ module regs (
         case (bus_addr)
             FCW_FRAC:   bus_rdata = frac_staged;
             FCW_INT:    bus_rdata = {11'd0, n_int};
-            CTRL:       bus_rdata = {12'd0, gain_override, band_override, lms_en, enable};
+            CTRL:       bus_rdata = {11'd0, manual, gain_override, band_override, lms_en, enable};
             BAND:       bus_rdata = {10'd0, band_in_use};
             DTC_GAIN:   bus_rdata = {10'd0, gain_in_use};
             LMS_STEP:   bus_rdata = {13'd0, lms_step};
@@ -147,6 +164,7 @@ module regs (
             SPREAD_DEPTH: bus_rdata = {8'd0, spread_depth};
             SPREAD_RATE:  bus_rdata = {6'd0, spread_rate};
             DCC:        bus_rdata = {6'd0, dcc_done, dcc_enable, 1'b0, dcc_code};
+            DIV_SHIFT:  bus_rdata = {11'd0, div_shift_early, div_shifts};
             default:    bus_rdata = 16'd0;
         endcase
     end

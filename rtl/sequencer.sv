@@ -6,6 +6,7 @@ module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       manual,
     input  logic       band_override,
     input  logic       escape,
     input  logic       div_late,
@@ -39,6 +40,7 @@ module sequencer (
     localparam logic [3:0] CENTRE = 4'd5;
     localparam logic [3:0] RUN    = 4'd6;
     localparam logic [3:0] ALIGN  = 4'd7;
+    localparam logic [3:0] HOLD   = 4'd8;
 
     // Bias start-up, 0.1 us
     localparam int BIAS_CYCLES = 25;
@@ -167,7 +169,8 @@ module sequencer (
     always_comb begin
         state_next = state;
         case (state)
-            IDLE:   state_next = BIAS;
+            IDLE:   state_next = manual ? HOLD : BIAS;
+            HOLD:   if (!manual) state_next = RUN;
             BIAS:   if (timer == 5'(BIAS_CYCLES - 1)) state_next = PRESET;
             PRESET: begin
                 if (band_decided ? timer == 5'(RESET_CYCLES - 1) : timer == 5'(PRESET_CYCLES - 1))
@@ -235,7 +238,8 @@ module sequencer (
             fll_bypass   <= state_next == FLL;
             loop_en      <= state_next == CENTRE || state_next == RUN;
             running      <= state_next == RUN;
-            divider_run  <= state_next == ALIGN || state_next == FLL || state_next == CENTRE || state_next == RUN;
+            divider_run  <= state_next == ALIGN || state_next == FLL || state_next == CENTRE || state_next == RUN ||
+                            state_next == HOLD;
             search_start <= state == PRESET && state_next == SEARCH;
             band_up      <= state == FLL && state_next == PRESET && vctrl_high;
             band_down    <= state == FLL && state_next == PRESET && !vctrl_high;
