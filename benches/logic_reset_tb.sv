@@ -33,6 +33,7 @@ module logic_reset_tb;
     logic        cal_fail;
     logic [6:0]  dcc_code;
     logic        duty_chop;
+    logic [3:0]  state;
 
     pll_logic dut (.*);
 
@@ -67,6 +68,7 @@ module logic_reset_tb;
         $display("output cal_fail 1 %b", cal_fail);
         $display("output dcc_code 7 %b", dcc_code);
         $display("output duty_chop 1 %b", duty_chop);
+        $display("output state 4 %b", state);
 
         // Read every address
         for (int address = 0; address < 16; address++) begin

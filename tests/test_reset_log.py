@@ -7,7 +7,7 @@ import pytest
 from wachi.reset_log import count_unknown
 
 CASES = Path(__file__).parent / "cases"
-BITS = 39 + 16 * 16
+BITS = 43 + 16 * 16
 
 
 def read(name):

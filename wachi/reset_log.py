@@ -6,7 +6,7 @@ import re
 PORTS = {
     "ratio": 5, "quad": 2, "pi_code": 3, "dtc_code": 6, "div_rst": 1, "chop": 1, "band": 6,
     "bias_en": 1, "preset_en": 1, "fll_en": 1, "fll_bypass": 1, "loop_en": 1, "locked": 1, "cal_fail": 1,
-    "dcc_code": 7, "duty_chop": 1,
+    "dcc_code": 7, "duty_chop": 1, "state": 4,
 }
 ADDRESSES = 16
 READ_WIDTH = 16

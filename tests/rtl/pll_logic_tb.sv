@@ -33,6 +33,7 @@ module pll_logic_tb;
     logic        cal_fail;
     logic [6:0]  dcc_code;
     logic        duty_chop;
+    logic [3:0]  state;
 
     // Ring of 2.403 + 0.1*band GHz
     real base = 2.403;
@@ -89,6 +90,42 @@ module pll_logic_tb;
     task automatic read(logic [3:0] address, output logic [15:0] value);
         bus_addr = address;
         #0.1 value = bus_rdata;
+    endtask
+
+    // Shift the divider by k VCO periods and check the ratios launched
+    // A shift is due on each count whose ratio stays within 10 to 20 while
+    // shifts wait, and the count waits otherwise.
+    task automatic shift_case(string label, int k, logic earlier, int launches);
+        int remaining = k;
+        int waited = 0;
+        int wrong = 0;
+        int moved = 0;
+        int channel;
+        int expected;
+        string launched = "";
+        string direction = earlier ? "earlier" : "later";
+        logic [15:0] value;
+        write(4'h9, {11'd0, earlier, k[3:0]});
+        for (int c = 0; c < launches; c++) begin
+            @(negedge ref_clk);
+            #0.5 channel = dut.ratio_channel;
+            expected = channel;
+            if (remaining > 0 && (earlier ? channel > 10 : channel < 20)) begin
+                expected = earlier ? channel - 1 : channel + 1;
+                remaining--;
+            end else if (remaining > 0) begin
+                waited++;
+            end
+            if (ratio !== expected[4:0]) wrong++;
+            moved += int'(ratio) - channel;
+            launched = $sformatf("%s %0d", launched, ratio);
+        end
+        $display("%s: ratios launched%s", label, launched);
+        read(4'h9, value);
+        check($sformatf("%s: %0d %s, moved by %0d periods, %0d launches waited, %0d wrong", label, k,
+                        direction, moved, waited, wrong),
+              moved == (earlier ? -k + remaining : k - remaining) && wrong == 0 &&
+              value == {11'd0, earlier, 4'(remaining)});
     endtask
 
     task automatic wait_state(int which, int limit, output int cycles);
@@ -202,6 +239,59 @@ module pll_logic_tb;
         write(4'h2, 16'h0000);
         repeat (2) @(posedge ref_clk);
         #1 check("disabled two cycles later: idle and unlocked", !bias_en && !loop_en && !locked && div_rst);
+
+        // Manual start on the written band
+        write(4'h3, 16'd30);
+        write(4'h2, 16'h0015);
+        @(posedge ref_clk);
+        #1 check("manual start: HOLD with the bias on and both pumps off",
+                 state == 4'd8 && bias_en && !preset_en && !fll_en && !fll_bypass && !loop_en && !chop);
+        check("manual start: band 30 from BAND", band == 6'd30);
+        read(4'h6, value);
+        check("manual start: STATUS shows state 8", value[11:8] == 4'd8);
+        @(posedge ref_clk);
+        #1 check("manual start: divider released a cycle later", !div_rst);
+        repeat (10) @(posedge ref_clk);
+
+        // Host shifts of the divider in HOLD on N = 19.1875
+        shift_case("HOLD, N = 19.1875", 4, 1'b0, 12);
+        shift_case("HOLD, N = 19.1875", 15, 1'b0, 24);
+        shift_case("HOLD, N = 19.1875", 6, 1'b1, 12);
+        shift_case("HOLD, N = 19.1875", 15, 1'b1, 20);
+        check("HOLD kept through the shifts", state == 4'd8 && !loop_en && !fll_en);
+
+        // On N = 10 no count can be shortened, so the shifts wait
+        write(4'h0, 16'h0000);
+        write(4'h1, 16'd10);
+        repeat (2) @(posedge ref_clk);
+        shift_case("HOLD, N = 10", 2, 1'b1, 20);
+        write(4'h9, 16'h0000);
+        read(4'h9, value);
+        check("waiting shifts cancelled by a write of 0", value == 16'd0);
+        shift_case("HOLD, N = 10", 3, 1'b0, 8);
+
+        // Clearing manual hands over to the sampling loop
+        write(4'h0, 16'h3000);
+        write(4'h1, 16'd19);
+        write(4'h2, 16'h0005);
+        @(posedge ref_clk);
+        #1 check("manual cleared: RUN with the sampling loop on", state == 4'd6 && loop_en && !fll_en && !preset_en);
+        shift_case("RUN, N = 19.1875", 3, 1'b1, 8);
+        shift_case("RUN, N = 19.1875", 2, 1'b0, 8);
+        repeat (70) @(posedge ref_clk);
+        #1 check("manual start: locked after 64 clean cycles in RUN", locked && state == 4'd6);
+
+        // Shifts wait outside HOLD and RUN
+        write(4'h2, 16'h0004);
+        repeat (2) @(posedge ref_clk);
+        write(4'h9, 16'd3);
+        for (int c = 0; c < 10; c++) begin
+            @(negedge ref_clk);
+            #0.5 if (ratio !== dut.ratio_channel) toggles = -1;
+        end
+        read(4'h9, value);
+        check("IDLE: no shift taken in 10 cycles", value == 16'd3 && toggles != -1);
+        write(4'h9, 16'h0000);
 
         finish();
     end

@@ -37,6 +37,10 @@ module regs_tb;
     logic [7:0]  spread_depth;
     logic [9:0]  spread_rate;
     logic        dcc_enable;
+    logic        div_shift_taken = 1'b0;
+    logic        manual;
+    logic [3:0]  div_shifts;
+    logic        div_shift_early;
 
     `include "report.svh"
     int commits = 0;
@@ -111,6 +115,8 @@ module regs_tb;
         expect_read("reset LMS_STEP", 4'h5, 16'h0000);
         expect_read("reset STATUS", 4'h6, 16'h0000);
         expect_read("reset SPREAD_CTRL", 4'hc, 16'h0000);
+        expect_read("reset DIV_SHIFT", 4'h9, 16'h0000);
+        check("reset no divider shift, manual clear", div_shifts == 4'd0 && !div_shift_early && !manual);
         expect_read("reset SPREAD_DEPTH 82", 4'hd, 16'd82);
         expect_read("reset SPREAD_RATE 132", 4'he, 16'd132);
         check("reset spread off", spread_en == 1'b0 && spread_depth == 8'd82 && spread_rate == 10'd132);
@@ -148,10 +154,45 @@ module regs_tb;
 
         // Control fields
         write(4'h2, 16'hfff5);
-        expect_read("CTRL keeps bits 3:0 only", 4'h2, 16'h0005);
-        check("CTRL fields", enable && !lms_en && band_override && !gain_override);
+        expect_read("CTRL keeps bits 4:0 only", 4'h2, 16'h0015);
+        check("CTRL fields", enable && !lms_en && band_override && !gain_override && manual);
         write(4'h2, 16'h000a);
-        check("CTRL fields swapped", !enable && lms_en && !band_override && gain_override);
+        expect_read("CTRL fields swapped read back", 4'h2, 16'h000a);
+        check("CTRL fields swapped", !enable && lms_en && !band_override && gain_override && !manual);
+        write(4'h2, 16'h0010);
+        expect_read("CTRL manual alone", 4'h2, 16'h0010);
+        check("CTRL manual alone", !enable && !lms_en && !band_override && !gain_override && manual);
+        write(4'h2, 16'h000a);
+
+        // Divider shifts count down as they are taken
+        write(4'h9, 16'hffe7);
+        expect_read("DIV_SHIFT keeps bits 4:0, 7 later", 4'h9, 16'h0007);
+        check("DIV_SHIFT 7 later", div_shifts == 4'd7 && !div_shift_early);
+        repeat (3) @(posedge clk);
+        expect_read("DIV_SHIFT held while none is taken", 4'h9, 16'h0007);
+        div_shift_taken = 1'b1;
+        repeat (3) @(posedge clk);
+        #1 div_shift_taken = 1'b0;
+        expect_read("DIV_SHIFT after 3 taken", 4'h9, 16'h0004);
+        write(4'h9, 16'h0012);
+        expect_read("DIV_SHIFT 2 earlier", 4'h9, 16'h0012);
+        check("DIV_SHIFT 2 earlier", div_shifts == 4'd2 && div_shift_early);
+        div_shift_taken = 1'b1;
+        repeat (4) @(posedge clk);
+        #1 div_shift_taken = 1'b0;
+        expect_read("DIV_SHIFT stops at 0 and keeps the direction", 4'h9, 16'h0010);
+        write(4'h9, 16'h001f);
+        expect_read("DIV_SHIFT 15 earlier", 4'h9, 16'h001f);
+        bus_addr = 4'h9;
+        bus_wdata = 16'h0003;
+        bus_we = 1'b1;
+        div_shift_taken = 1'b1;
+        @(posedge clk);
+        #1 bus_we = 1'b0;
+        div_shift_taken = 1'b0;
+        expect_read("DIV_SHIFT write wins over a shift taken in its cycle", 4'h9, 16'h0003);
+        write(4'h9, 16'h0000);
+        expect_read("DIV_SHIFT cleared", 4'h9, 16'h0000);
 
         // Band, gain and step registers
         write(4'h3, 16'hffea);
@@ -231,14 +272,14 @@ module regs_tb;
         expect_read("DCC reads the code with enable and done low", 4'h8, 16'h005d);
 
         // Unlisted addresses read 0 and take no writes
-        for (int address = 9; address < 16; address++) begin
+        for (int address = 10; address < 16; address++) begin
             if (address >= 12 && address <= 14)
                 continue;
             write(address[3:0], 16'hffff);
             expect_read($sformatf("address 0x%0h reads 0", address), address[3:0], 16'h0000);
         end
         check("unlisted writes leave the registers",
-              n_int == 5'd19 && frac == 16'd0 && !enable && lms_en && band_set == 6'h2a &&
+              n_int == 5'd19 && frac == 16'd0 && !enable && lms_en && !manual && band_set == 6'h2a &&
               gain_set == 6'h15 && lms_step == 3'd5 && !spread_en && spread_depth == 8'd82 &&
               spread_rate == 10'd132);
 

@@ -25,7 +25,8 @@ run_bench() {
 units="rtl/frac_acc.sv rtl/regs.sv rtl/sequencer.sv rtl/band_search.sv rtl/lock_detect.sv rtl/dtc_lms.sv rtl/spread.sv rtl/dcc_loop.sv"
 
 run_bench frac_acc_tb rtl/frac_acc.sv
-run_bench pll_logic_cosim_tb rtl/frac_acc.sv rtl/pll_logic_cosim.sv
+# shellcheck disable=SC2086
+run_bench pll_logic_cosim_tb $units rtl/pll_logic.sv rtl/pll_logic_cosim.sv
 run_bench regs_tb rtl/regs.sv
 run_bench spread_tb rtl/spread.sv
 run_bench lock_detect_tb rtl/lock_detect.sv

@@ -4,11 +4,12 @@
 
 module sequencer_tb;
 
-    localparam int IDLE = 0, BIAS = 1, PRESET = 2, SEARCH = 3, FLL = 4, CENTRE = 5, RUN = 6, ALIGN = 7;
+    localparam int IDLE = 0, BIAS = 1, PRESET = 2, SEARCH = 3, FLL = 4, CENTRE = 5, RUN = 6, ALIGN = 7, HOLD = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       enable = 1'b0;
+    logic       manual = 1'b0;
     logic       band_override = 1'b0;
     logic       escape = 1'b0;
     logic       div_late = 1'b0;
@@ -372,6 +373,92 @@ module sequencer_tb;
         #1 vctrl_high = 1'b0;
         check("band override: Vctrl high ignored", state == FLL && ups == 0);
         band_override = 1'b0;
+
+        // Manual start: HOLD straight from IDLE with the pumps off
+        enable = 1'b0;
+        @(posedge clk);
+        #1 enable = 1'b1;
+        manual = 1'b1;
+        starts = 0;
+        ups = 0;
+        downs = 0;
+        requests_early = 0;
+        requests_late = 0;
+        @(posedge clk);
+        #1 check("manual: HOLD one edge after the enable",
+                 state == HOLD && bias_en && !preset_en && !fll_en && !fll_bypass && !loop_en && !running && divider_run);
+        escape = 1'b1;
+        vctrl_high = 1'b1;
+        lost = 1'b1;
+        repeat (100) @(posedge clk);
+        #1 escape = 1'b0;
+        vctrl_high = 1'b0;
+        lost = 1'b0;
+        check("manual: HOLD kept for 100 cycles through escapes, Vctrl high and losses",
+              state == HOLD && bias_en && !preset_en && !fll_en && !loop_en && !running && divider_run);
+        check("manual: no search, band step or divider shift in HOLD",
+              starts == 0 && ups == 0 && downs == 0 && requests_early == 0 && requests_late == 0);
+
+        // Clearing manual hands the loop to the sampler at the next edge
+        manual = 1'b0;
+        @(posedge clk);
+        #1 check("manual cleared: RUN at the next edge, sampling loop on",
+                 state == RUN && bias_en && !preset_en && !fll_en && !fll_bypass && loop_en && running && divider_run);
+        repeat (50) @(posedge clk);
+        #1 check("manual start: RUN kept", state == RUN && loop_en && running);
+        lost = 1'b1;
+        @(posedge clk);
+        #1 lost = 1'b0;
+        check("manual start: loss of lock goes to the FLL", state == FLL && fll_en && fll_bypass && !loop_en);
+
+        // Clearing enable in HOLD returns to IDLE
+        enable = 1'b0;
+        manual = 1'b1;
+        @(posedge clk);
+        #1 enable = 1'b1;
+        @(posedge clk);
+        #1 check("manual again: HOLD", state == HOLD);
+        enable = 1'b0;
+        @(posedge clk);
+        #1 check("enable cleared in HOLD: IDLE, every control off",
+                 state == IDLE && !bias_en && !preset_en && !fll_en && !loop_en && !running && !divider_run);
+        repeat (3) @(posedge clk);
+        #1 check("manual without enable: IDLE kept", state == IDLE);
+        manual = 1'b0;
+
+        // manual is ignored outside IDLE and HOLD
+        starts = 0;
+        restart_sequence();
+        @(posedge clk);
+        #1 manual = 1'b1;
+        check("manual set in BIAS: BIAS kept", state == BIAS);
+        time_state(BIAS, cycles);
+        check($sformatf("manual set in BIAS: bias for %0d cycles (expected 25)", cycles), cycles == 25 && state == PRESET);
+        time_state(PRESET, cycles);
+        check($sformatf("manual set: preset for %0d cycles (expected 7), then the search", cycles),
+              cycles == 7 && state == SEARCH);
+        repeat (5) @(posedge clk);
+        #1 check("manual set: one search start", starts == 1 && state == SEARCH);
+        search_done = 1'b1;
+        @(posedge clk);
+        #1 search_done = 1'b0;
+        check("manual set: alignment after the search", state == ALIGN);
+        time_state(ALIGN, cycles);
+        check("manual set: FLL after the alignment", state == FLL);
+        fll_model(0.0, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("manual set: hand-over after %0d cycles (expected 64)", cycles), state == CENTRE && cycles == 64);
+        wait_state(RUN, 200, cycles);
+        check("manual set: RUN reached through centring", state == RUN);
+        repeat (20) @(posedge clk);
+        #1 check("manual set in RUN: RUN kept", state == RUN && loop_en && running);
+        manual = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 check("manual cleared in RUN: RUN kept", state == RUN && loop_en && running);
+        enable = 1'b0;
+        model_on = 1'b0;
+        @(posedge clk);
+        #1 check("enable cleared: IDLE", state == IDLE);
 
         finish();
     end
