@@ -4,7 +4,7 @@ import cocotb
 import numpy as np
 
 from benches.logic.analog import COMPARATOR_SIGMA, T_REF, TAPS, Injection, Tuning, load
-from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DCC, DTC_GAIN, ENABLE, FCW_FRAC,
+from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DCC, DIV_SHIFT, DTC_GAIN, ENABLE, FCW_FRAC,
                                    FCW_INT, GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, SPREAD_CTRL, SPREAD_DEPTH,
                                    SPREAD_RATE, STATUS, Case, value)
 from wachi import model, nonlinearity
@@ -37,7 +37,7 @@ async def registers(dut):
     case = Case(dut, "registers", "registers")
     await case.start()
     expected_reset = {FCW_FRAC: 0x3000, FCW_INT: 19, CTRL: 0, DTC_GAIN: GAIN_RESET, STATUS: None, LOSS_COUNT: 0,
-                      SPREAD_CTRL: 0, SPREAD_DEPTH: 82, SPREAD_RATE: 132}
+                      SPREAD_CTRL: 0, SPREAD_DEPTH: 82, SPREAD_RATE: 132, DIV_SHIFT: 0}
     for address, expected in expected_reset.items():
         if expected is not None:
             got = await case.read(address)
@@ -46,8 +46,9 @@ async def registers(dut):
     # Read-write fields, unused bits read 0
     patterns = {FCW_FRAC: (0xffff, 0xa5a5, 0x0000), FCW_INT: (0x000a, 0xffd3, 0x0014),
                 BAND: (0xffff, 0x0015), DTC_GAIN: (0xffff, 0x0021), LMS_STEP: (0xffff, 0x0005),
-                SPREAD_DEPTH: (0xffff, 0x0052), SPREAD_RATE: (0xffff, 0x0084)}
-    masks = {FCW_FRAC: 0xffff, FCW_INT: 0x1f, BAND: 0x3f, DTC_GAIN: 0x3f, LMS_STEP: 0x7, SPREAD_DEPTH: 0xff, SPREAD_RATE: 0x3ff}
+                SPREAD_DEPTH: (0xffff, 0x0052), SPREAD_RATE: (0xffff, 0x0084), DIV_SHIFT: (0xffff, 0x0013, 0x0000)}
+    masks = {FCW_FRAC: 0xffff, FCW_INT: 0x1f, BAND: 0x3f, DTC_GAIN: 0x3f, LMS_STEP: 0x7, SPREAD_DEPTH: 0xff, SPREAD_RATE: 0x3ff,
+             DIV_SHIFT: 0x1f}
     await case.write(CTRL, BAND_OVERRIDE | GAIN_OVERRIDE)
     for address, values in patterns.items():
         for data in values:
@@ -58,10 +59,10 @@ async def registers(dut):
     await case.write(BAND, 0x2a)
     await case.cycles(2)
     case.check("band override drives the band output", value(dut.band) == 0x2a, f"band {value(dut.band)}")
-    for data in (0xffff, 0x0000, 0x000f):
-        await case.write(CTRL, data & 0xe)
+    for data in (0xffff, 0x0000, 0x001f):
+        await case.write(CTRL, data & 0x1e)
         got = await case.read(CTRL)
-        case.check(f"CTRL reads back 0x{data & 0xe:04x}", got == data & 0xe, f"read 0x{got:04x}")
+        case.check(f"CTRL reads back 0x{data & 0x1e:04x}", got == data & 0x1e, f"read 0x{got:04x}")
 
     # Read-only and unlisted addresses
     before = await case.read(STATUS)
@@ -84,7 +85,7 @@ async def registers(dut):
     got = await case.read(DCC)
     case.check("DCC enable clears", got & 0x0300 == 0, f"read 0x{got:04x}")
 
-    for address in sorted(set(range(9, 16)) - {SPREAD_CTRL, SPREAD_DEPTH, SPREAD_RATE}):
+    for address in sorted(set(range(10, 16)) - {SPREAD_CTRL, SPREAD_DEPTH, SPREAD_RATE}):
         await case.write(address, 0xffff)
         got = await case.read(address)
         case.check(f"unlisted address {address} reads 0", got == 0, f"read 0x{got:04x}")
