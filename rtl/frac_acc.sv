@@ -26,6 +26,11 @@ module frac_acc (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [5:0]  dtc_next;
 
+    // Half a period of taps added to every code
+    // With it the helper loop, which centres the mean divider edge on the
+    // reference edge, hands over with the sampler near its null.
+    localparam logic [4:0] TAP_OFFSET = 5'd16;
+
     // Next residue and carry
     assign sum     = {1'b0, acc} + {1'b0, frac};
     assign residue = sum[15:0];
@@ -33,7 +38,7 @@ module frac_acc (
     // Round the tap up so that the DTC only has to add delay
     assign fine         = residue[10:0];
     assign fine_nonzero = |fine;
-    assign tap          = residue[15:11] + {4'b0, fine_nonzero};
+    assign tap          = residue[15:11] + {4'b0, fine_nonzero} + TAP_OFFSET;
 
     // DTC delay for the rest of the interpolator step
     // The product is at most 63 * 2047, so it fits in 17 bits and the code
@@ -46,8 +51,8 @@ module frac_acc (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc      <= 16'd0;
-            quad     <= 2'd0;
-            pi_code  <= 3'd0;
+            quad     <= TAP_OFFSET[4:3];
+            pi_code  <= TAP_OFFSET[2:0];
             dtc_code <= 6'd0;
         end else begin
             acc      <= residue;

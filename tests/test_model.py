@@ -12,13 +12,28 @@ T_REF = 1 / F_REF
 # Accumulator
 
 def test_phase_codes_round_the_tap_up():
-    print("tap and DTC code against the residue, at tap boundaries")
-    assert model.phase_codes(0x3000, 26) == (6, 0)
-    assert model.phase_codes(0x3001, 26) == (7, (26 * 2047) >> 11)
-    assert model.phase_codes(0x37FF, 26) == (7, (26 * 1) >> 11)
-    assert model.phase_codes(0x3400, 32) == (7, 16)
-    assert model.phase_codes(0xFFFF, 63) == (0, 0)
-    assert model.phase_codes(0xF801, 63) == (0, (63 * 2047) >> 11)
+    print("tap and DTC code against the residue, at tap boundaries, taps offset by half a period")
+    assert model.phase_codes(0x0000, 26) == (16, 0)
+    assert model.phase_codes(0x3000, 26) == (22, 0)
+    assert model.phase_codes(0x3001, 26) == (23, (26 * 2047) >> 11)
+    assert model.phase_codes(0x37FF, 26) == (23, (26 * 1) >> 11)
+    assert model.phase_codes(0x3400, 32) == (23, 16)
+    assert model.phase_codes(0x7FFF, 63) == (0, 0)
+    assert model.phase_codes(0x8000, 63) == (0, 0)
+    assert model.phase_codes(0x8001, 63) == (1, (63 * 2047) >> 11)
+    assert model.phase_codes(0xFFFF, 63) == (16, 0)
+    assert model.phase_codes(0xF801, 63) == (16, (63 * 2047) >> 11)
+
+
+def test_code_offset_is_the_same_on_either_side_of_the_tap_wrap():
+    print("with ideal tables the codes' timing offset stays within a DTC step across the tap wrap")
+    loop = synthetic(channel=19.1875, pulse_width=0.5e-9)
+    frequency = loop.channel_n * F_REF
+    loop.taps, loop.dtc = ideal_tables(frequency)
+    loop.gain = 26
+    offsets = [loop.code_offset(residue, frequency)[0] for residue in (0x0000, 0x7801, 0x7FFF, 0x8000, 0x8001, 0xF801)]
+    assert max(offsets) - min(offsets) < 1 / frequency / 32 / 26 + 1e-15
+    assert loop.code_offset(0x8000, frequency)[1] == 0
 
 
 def test_accumulator_carry_sets_the_ratio():
@@ -124,15 +139,15 @@ def test_phase_step_starts_on_the_given_residue_and_frequency():
     frequency = loop.channel_n * F_REF
     taps, dtc = ideal_tables(frequency)
     taps = taps.copy()
-    taps[18] += 2e-12
+    taps[2] += 2e-12
     loop.taps, loop.dtc = taps, dtc
     residue = 3 * loop.fraction % 65536
-    assert model.phase_codes(residue, loop.gain)[0] == 18
+    assert model.phase_codes(residue, loop.gain)[0] == 2
     at_zero = loop.phase_step(50, loop.lock_vctrl(), 10e-12, 40)
     at_three = loop.phase_step(50, loop.lock_vctrl(), 10e-12, 40, residue)
     assert at_zero[0] == pytest.approx(10e-12, abs=1e-15)
     assert at_three[0] == pytest.approx(10e-12, abs=1e-15)
-    # tap 18 comes round again 16 cycles later only in the run that started on it
+    # tap 2 comes round again 16 cycles later only in the run that started on it
     assert at_three[16] - at_zero[16] == pytest.approx(2e-12 * np.sign(at_three[16] - at_zero[16]), rel=0.2)
     fast = loop.phase_step(50, loop.vctrl_at(frequency * (1 + 2e-4)), 10e-12, 40, residue)
     slow = loop.phase_step(50, loop.vctrl_at(frequency * (1 - 2e-4)), 10e-12, 40, residue)

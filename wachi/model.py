@@ -16,6 +16,7 @@ FINE_BITS = 11
 TAPS = 32
 DTC_CODES = 64
 GAIN_RESET = 14
+TAP_OFFSET = 16
 QUADRATURE = 8
 
 
@@ -31,10 +32,11 @@ def phase_codes(residue, gain):
     """Tap (quadrant times 8 plus interpolator code) and DTC code from the residue, as frac_acc computes them.
 
     The tap is rounded up when the fine bits are not zero, and the DTC then adds
-    the rest of the step, G (2^11 - fine) / 2^11, truncated.
+    the rest of the step, G (2^11 - fine) / 2^11, truncated. Every tap carries
+    the offset of half a period (TAP_OFFSET).
     """
     fine = residue & ((1 << FINE_BITS) - 1)
-    tap = ((residue >> FINE_BITS) + (1 if fine else 0)) % TAPS
+    tap = ((residue >> FINE_BITS) + (1 if fine else 0) + TAP_OFFSET) % TAPS
     dtc = (gain * ((1 << FINE_BITS) - fine)) >> FINE_BITS if fine else 0
     return tap, dtc
 
@@ -181,13 +183,17 @@ class LoopModel:
         return np.array([filter_state[0], filter_state[1], vhold, theta + phase - self.channel_n]), error, charge
 
     def code_offset(self, residue, frequency):
-        """Timing offset of the codes in force (s): DTC delay of the sample less the tap's delay past the residue."""
+        """Timing offset of the codes in force (s): DTC delay of the sample less the tap's delay past the offset tap and the residue."""
         if self.taps is None or self.dtc is None:
             if self.table_source is None:
                 raise RuntimeError("the interpolator and DTC tables are not fitted, so the fractional pattern cannot be run")
             self.taps, self.dtc = self.table_source()
         tap, code = phase_codes(residue, self.gain)
-        return self.dtc[code] - (self.taps[tap] - self.taps[0]) + residue / (1 << FRACTION_BITS) / frequency, tap, code
+
+        # Count a tap that has wrapped past 31 as one period later
+        wraps = ((residue >> FINE_BITS) + (1 if residue & ((1 << FINE_BITS) - 1) else 0) + TAP_OFFSET) // TAPS
+        past = self.taps[tap] - self.taps[TAP_OFFSET] + wraps / frequency
+        return self.dtc[code] - past + residue / (1 << FRACTION_BITS) / frequency, tap, code
 
     # Lock
 

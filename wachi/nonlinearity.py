@@ -31,6 +31,12 @@ def phase_codes(residues, gain):
     and the DTC adds gain*(2^11 - fine)/2^11 codes, truncated. The tap is
     returned before the modulo, 0 to 32, so that tap 32 reads as tap 0 one
     period later.
+
+    The residues here are the phase that the codes select. frac_acc adds
+    half a period of taps to every code, so accumulator residue r selects the
+    codes of r + 2^15 with the same DTC code, and its sampling error differs
+    by a constant half period, which is the loop's own. The figures are
+    therefore taken over the codes' phase and do not move with the offset.
     """
     residues = np.asarray(residues, dtype=np.int64)
     if np.any(residues < 0) or np.any(residues >= 2 ** RESIDUE_BITS):

@@ -247,7 +247,7 @@ class Case:
             before = (starts + (index - 1) * fraction) % size
             residues = (before + fraction) % size
             fine = residues & ((1 << model.FINE_BITS) - 1)
-            taps = ((residues >> model.FINE_BITS) + (fine != 0)) % model.TAPS
+            taps = ((residues >> model.FINE_BITS) + (fine != 0) + model.TAP_OFFSET) % model.TAPS
             codes = np.where(fine != 0, (gain * ((1 << model.FINE_BITS) - fine)) >> model.FINE_BITS, 0)
             fits = (taps == record.outputs.tap) & (codes == record.outputs.dtc_code)
             if index:

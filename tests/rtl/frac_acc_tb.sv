@@ -37,7 +37,7 @@ module frac_acc_tb;
     // Reference model of the codes
     function automatic int model_tap(int residue);
         int fine = residue % 2048;
-        return (residue / 2048 + (fine != 0 ? 1 : 0)) % 32;
+        return (residue / 2048 + (fine != 0 ? 1 : 0) + 16) % 32;
     endfunction
 
     function automatic int model_dtc(int residue, int gain);
@@ -113,7 +113,7 @@ module frac_acc_tb;
         #0.5 rst_n = 1'b1;
 
         // Check every tap boundary and its neighbours
-        $display("tap boundaries: r = k*2^11 - 1, k*2^11, k*2^11 + 1 for k = 0..31");
+        $display("tap boundaries: r = k*2^11 - 1, k*2^11, k*2^11 + 1 for k = 0..31, taps offset by 16");
         dtc_gain = 6'd26;
         for (int k = 0; k < 32; k++) begin
             boundary = k * 2048;
@@ -123,7 +123,7 @@ module frac_acc_tb;
         end
         $display("tap boundaries: %0d passed, %0d failed so far", passed, failed);
 
-        // Walk one tap a cycle through the wrap from tap 31 to 0
+        // Walk one tap a cycle through the residue's wrap and the tap's wrap
         run_channel("wrap, F = 0x0800", 19, 16'h0800, 26, 40, carries);
         if (carries != 1) begin
             failed++;
@@ -164,8 +164,8 @@ module frac_acc_tb;
         repeat (5) @(posedge clk);
         #1 rst_n = 1'b0;
         #0.1;
-        // Codes must clear at once, without waiting for an edge
-        if ({quad, pi_code, dtc_code} !== 11'd0) begin
+        // Codes must return to residue 0 at once, without waiting for an edge
+        if ({quad, pi_code, dtc_code} !== {5'd16, 6'd0}) begin
             failed++;
             $display("FAIL asynchronous reset: quad=%b pi_code=%b dtc_code=%b",
                      quad, pi_code, dtc_code);
