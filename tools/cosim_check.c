@@ -96,9 +96,16 @@ int main(int argc, char **argv)
     }
     printf("cosim_check: %u inputs, %u outputs\n", info.in_count, info.out_count);
 
+    /* Hold the divider from the first rising edge in reset */
+    printf("cosim_check: rst_n low, first rising edge of ref_clk\n");
+    drive(0);
+    drive(REF_CLK);
+    expect("div_rst", 16, 1, 1);
+
     /* Reset, then a manual start on band 42 */
     printf("cosim_check: reset for 4 cycles, then BAND = 42 and CTRL = enable, band_override, manual\n");
-    cycles(4, 0);
+    drive(0);
+    cycles(3, 0);
     cycles(4, RST_N);
     cycles(1, RST_N | BUS_WE | BUS_ADDR(0x3) | BUS_WDATA(42));
     cycles(1, RST_N | BUS_WE | BUS_ADDR(0x2) | BUS_WDATA(0x15));

@@ -99,13 +99,14 @@ The registers are 16 bits wide, and the host bus is synchronous to the reference
 |---|---|---|---|
 | 0x0 | FCW_FRAC | rw | [15:0] fraction F, staged until FCW_INT is written; reads the staged value |
 | 0x1 | FCW_INT | rw | [4:0] integer N. A write commits N with the staged F. N below 10, above 20, or 20 with F not zero is refused: the channel in use and the lock are kept and fcw_error is set. |
-| 0x2 | CTRL | rw | [0] enable, [1] lms_en, [2] band_override, [3] gain_override |
+| 0x2 | CTRL | rw | [0] enable, [1] lms_en, [2] band_override, [3] gain_override, [4] manual (with enable, the sequencer goes from IDLE to HOLD with the bias on, both pumps off and the divider running, and to RUN when manual is cleared) |
 | 0x3 | BAND | rw | [5:0] band used when band_override is set; reads the band in use |
 | 0x4 | DTC_GAIN | rw | [5:0] G used when gain_override is set; reads the G in use |
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating at 255 |
 | 0x8 | DCC | rw bit 8 | [6:0] duty code in use (ro), [8] enable of the duty loop, [9] done (ro) |
+| 0x9 | DIV_SHIFT | rw | [3:0] shifts of the divider edge by one VCO period, applied one a reference cycle in HOLD and RUN on counts whose ratio stays within 10 to 20; reads the shifts still waiting. [4] direction, 0 later (ratio + 1), 1 earlier (ratio − 1). 0 at reset |
 | 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the setup or the triangle runs, and stays set until the period in which the enable was cleared ends) |
 | 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |

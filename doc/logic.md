@@ -13,11 +13,11 @@ The logic of wachi-sampler is synthesisable SystemVerilog in `rtl/`, one unit a 
 | spread | `rtl/spread.sv` | down-spread triangle on the channel word |
 | pll_logic | `rtl/pll_logic.sv` | the top, which wires the units together |
 
-`rtl/pll_logic_cosim.sv` is a separate top for the transistor loop deck and is described in the note on the co-simulated logic.
+`rtl/pll_logic_cosim.sv` wraps `pll_logic` for the transistor loop deck, as described under Co-simulation top.
 
 ## Start-up
 
-Nothing runs until you set CTRL.enable. The sequencer then steps through the states below, and STATUS[11:8] shows the state in use. Clearing enable returns it to IDLE at the next rising edge, with every control off and the divider held in reset.
+Nothing runs until you set CTRL.enable. The sequencer then steps through the states below, and STATUS[11:8] and the `state` port show the state in use. Clearing enable returns it to IDLE at the next rising edge, with every control off and the divider held in reset.
 
 | Code | State | Controls on | Length (reference cycles) |
 |---|---|---|---|
@@ -29,6 +29,7 @@ Nothing runs until you set CTRL.enable. The sequencer then steps through the sta
 | 5 | CENTRE | bias_en, loop_en, chop, divider | 18 a window, plus up to 16 for each shift |
 | 6 | RUN | bias_en, loop_en, chop, divider | until loss of lock or enable is cleared |
 | 7 | ALIGN | bias_en, preset_en, divider | 3 without an escape, at most 32 |
+| 8 | HOLD | bias_en, divider | until CTRL.manual is cleared (manual start only) |
 
 The sequence runs IDLE, BIAS, PRESET, SEARCH, ALIGN, FLL, CENTRE and RUN. After a band step it returns from FLL to PRESET and then to ALIGN. BIAS, PRESET and SEARCH take 250 cycles, which is the 1.0 µs that the cold-start budget gives to the bias and the band search. The preset before the search is short because Vctrl follows its 2-fin switch within a few ns, and the filter's zero node finishes settling while the search holds the preset. After a band step the preset lasts 25 cycles, the 100 ns that the 4-fin switch takes to settle the zero node.
 
@@ -70,6 +71,18 @@ In CENTRE the sequencer centres the divider edge by whole VCO periods (R11). It 
 ### Lock and relock
 
 In RUN, lock_detect declares lock after 64 consecutive cycles without an escape. Four escapes within any 16 cycles drop the lock, add one to LOSS_COUNT (saturating at 255) and send the sequencer back to FLL. Four escapes in RUN before lock was declared also return the sequencer to FLL, without counting a loss.
+
+### Manual start
+
+The manual start hands a loop whose band and Vctrl are already set straight to the sampler, for bring-up, for test and for the transistor lock run, which cannot afford the 300 or more cycles of the normal start-up. Write the band to BAND, then write CTRL with enable, band_override and manual set (0x15). Without band_override the band is that of the last search, 0 after reset.
+
+With CTRL.manual set, the sequencer leaves IDLE for HOLD instead of BIAS. In HOLD the bias is on, preset_en, the FLL pump and the sampling pump are off, and the divider runs. Vctrl therefore stays where it was, and the divider is released on the rising edge after HOLD is entered, once a falling edge has launched its ratio. When you clear CTRL.manual with enable still set (0x05), HOLD moves to RUN at the next rising edge. The sampling pump is enabled, chop toggles, dtc_lms runs if CTRL.lms_en is set, and the lock detector runs as described under Lock and relock, so a loss of lock sends the sequencer to FLL. CTRL.manual is ignored in every state except IDLE and HOLD, and clearing enable returns the sequencer to IDLE from HOLD as from any other state.
+
+### Divider shifts from the host
+
+A write to DIV_SHIFT sets a number of one-VCO-period shifts of the divider edge, 0 to 15, and their direction. A later shift lengthens one count (ratio + 1), and an earlier shift shortens one (ratio − 1). While the sequencer is in HOLD or RUN and is not shifting the divider itself, the logic applies the shifts one a reference cycle through the launch path of the alignment and centring shifts. The first one is launched on the falling edge after the write. A shift is applied only on a count whose ratio stays within 10 to 20, and otherwise it waits for the next count that fits. A later shift on N = 19.1875 skips the counts of 20, and on N = 10 no count can be shortened, so earlier shifts wait there for good. Shifts written in any other state wait until HOLD or RUN.
+
+DIV_SHIFT reads the shifts still waiting and the direction. A new write replaces the waiting shifts, and a write of 0 cancels them. A shift taken in the cycle of a write is not counted against the new value, so write again only once DIV_SHIFT reads 0, unless you mean to cancel. In pll_logic_tb (`bash tests/rtl/run.sh` on commit 6073660, RTL in Icarus) 15 later shifts on N = 19.1875 take 19 cycles, 4 counts of 20 having waited, and 15 earlier shifts take 15.
 
 ## DTC gain calibration
 
@@ -143,6 +156,7 @@ After that the loop tracks. It toggles chop at every decision and takes the deci
 | cal_fail | out | 1 | DTC gain calibration saturated |
 | dcc_code | out | 7 | edge-load code of the output buffer, 64 at reset |
 | duty_chop | out | 1 | duty detector chop |
+| state | out | 4 | sequencer state, as in STATUS[11:8] |
 
 ratio is 10 throughout the band search. div_rst is released on the rising edge after the ratio of the next count has been launched, and chop is launched on the falling edge.
 
@@ -154,18 +168,58 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 |---|---|---|---|
 | 0x0 | FCW_FRAC | rw | [15:0] fraction F, staged until FCW_INT is written; reads the staged value |
 | 0x1 | FCW_INT | rw | [4:0] integer N. A write commits N with the staged F. N below 10, above 20, or 20 with F not zero is refused: the FCW in use and the lock are kept and fcw_error is set |
-| 0x2 | CTRL | rw | [0] enable (start-up sequence runs while set), [1] lms_en, [2] band_override, [3] gain_override |
+| 0x2 | CTRL | rw | [0] enable (start-up sequence runs while set), [1] lms_en, [2] band_override, [3] gain_override, [4] manual (from IDLE, HOLD instead of the start-up sequence, and RUN once cleared) |
 | 0x3 | BAND | rw | [5:0] band used when band_override is set; reads the band in use |
 | 0x4 | DTC_GAIN | rw | [5:0] G used when gain_override is set; reads the G in use |
 | 0x5 | LMS_STEP | rw | [2:0] LMS step as a right shift of the G accumulator's increment |
 | 0x6 | STATUS | ro, write 1 to clear bits 3 and 4 | [0] locked, [1] band_done, [2] cal_done, [3] cal_fail, [4] fcw_error, [11:8] sequencer state |
 | 0x7 | LOSS_COUNT | ro, any write clears | [7:0] losses of lock, saturating |
 | 0x8 | DCC | rw in bit 8 | [6:0] duty code in use (ro), [8] enable of the duty loop, [9] done (ro) |
+| 0x9 | DIV_SHIFT | rw | [3:0] one-VCO-period shifts of the divider edge, applied one a cycle in HOLD and RUN; reads the shifts still waiting. [4] direction, 0 later (ratio + 1), 1 earlier (ratio − 1) |
 | 0xC | SPREAD_CTRL | rw bit 0, ro bit 1 | [0] enable, [1] active (the setup or the triangle runs, and stays set until the period in which the enable was cleared ends) |
 | 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14, the DTC_GAIN override value is 14 and the duty loop is disabled with code 64. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, the DTC_GAIN override value is 14 and the duty loop is disabled with code 64. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
+
+## Co-simulation top
+
+`pll_logic_cosim` holds `pll_logic` and nothing else, with its inputs in one vector and its outputs in another, because Verilator reorders scalar ports. bus_rdata is not brought out, so the deck writes the registers and reads the sequencer through the outputs. The note on the co-simulated logic describes the build and the bridging.
+
+| Bits | Input |
+|---|---|
+| in[0] | ref_clk |
+| in[1] | rst_n |
+| in[2] | div_clk |
+| in[3] | sign |
+| in[4] | escape |
+| in[5] | div_late |
+| in[6] | vctrl_low |
+| in[7] | vctrl_high |
+| in[8] | duty_sign |
+| in[9] | bus_we |
+| in[13:10] | bus_addr |
+| in[29:14] | bus_wdata |
+
+| Bits | Output |
+|---|---|
+| out[4:0] | ratio |
+| out[6:5] | quad |
+| out[9:7] | pi_code |
+| out[15:10] | dtc_code |
+| out[16] | div_rst |
+| out[17] | chop |
+| out[23:18] | band |
+| out[24] | bias_en |
+| out[25] | preset_en |
+| out[26] | fll_en |
+| out[27] | fll_bypass |
+| out[28] | loop_en |
+| out[29] | locked |
+| out[30] | cal_fail |
+| out[37:31] | dcc_code |
+| out[38] | duty_chop |
+| out[42:39] | state |
 
 ## Limits
 
@@ -180,26 +234,25 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14, the DTC_GAIN ove
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 3c68193 (Icarus Verilog 13.0, RTL simulation).
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation).
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
 | frac_acc_tb | every tap boundary, channels across the range, reset | 2407 | 0 |
-| pll_logic_cosim_tb | divider release and skew of the co-simulation top | 124 | 0 |
-| regs_tb | reset values, read-back, channel words at and beyond the range, clearing writes, unlisted addresses | 52 | 0 |
+| pll_logic_cosim_tb | a one walked through every bit of the co-simulation top's input and output vectors, a manual start through the vectors | 75 | 0 |
+| regs_tb | reset values, read-back, channel words at and beyond the range, clearing writes, CTRL.manual, DIV_SHIFT counting down, stopping at 0 and replaced by a write, unlisted addresses | 79 | 0 |
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
 | spread_tb | pass-through with the spread off, whole periods at four settings after the setup (depth, position of the deepest word, mean, the channel held through the setup and reached at the end), the shape, a stop at the end of a period, a stop during the first setup, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 33 | 0 |
-| sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override | 44 | 0 |
-| pll_logic_tb | reset, cold start on a ring model with the divider alignment, lock, refused channel word, gain override, loss and relock | 30 | 0 |
-
-The regs_tb row, which now counts 61 cases with the spread registers, comes from `bash tests/rtl/run.sh` on commit 0e7b238, the spread_tb row from the same command on commit 443da95, and the sequencer_tb and pll_logic_tb rows from it on commit 3c68193.
+| sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override, HOLD entered from IDLE and kept through escapes, Vctrl flags and losses, RUN at the edge after manual is cleared, enable cleared in HOLD, manual ignored in every other state | 64 | 0 |
+| pll_logic_tb | reset, cold start on a ring model with the divider alignment, lock, refused channel word, gain override, loss and relock, manual start on an override band, host shifts later and earlier in HOLD and RUN checked against the ratios launched, shifts that wait on N = 10 and outside HOLD and RUN, lock after a manual start | 47 | 0 |
+| dcc_loop_tb | searches with and without comparator offsets, both ends of the code range, tracking a drift, holding inside the offset, disable | 16 | 0 |
 
 The down-spread run (`PYTHONPATH=. python3 benches/logic_bench.py --module spread`) locks on N = 19.1875 around the model, enables the spread at its reset settings and measures it from the ring's phase at each reference edge (`wachi/spread.py`), and the note on the spread-spectrum mode gives its figures.
 
-The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 287 bits in all. It prints `unknown_outputs = 0` on commits 7a821fe and 3c68193. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
+The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 299 bits in all with the `state` port. It prints `unknown_outputs = 0` on commits 7a821fe, 3c68193 and 6073660. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic` on the units of the logic bench (Verilator 5.046) reports nothing on commits 3c68193 and 2798b7a. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on commit 3c68193, of which 315 are flip-flops, and to 3519 on commit 2798b7a with the spread unit. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers.
+`verilator --lint-only -Wall --top-module pll_logic` on the units of the logic bench (Verilator 5.046) reports nothing on commits 3c68193, 2798b7a and 6073660. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on commit 3c68193, of which 315 are flip-flops, and to 3519 on commit 2798b7a with the spread unit. Yosys 0.69 maps it to 3893 cells on commit dddbfb3, of which 539 are flip-flops, and to 3950 cells with 548 flip-flops on commit 6073660 with the manual start and DIV_SHIFT. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers.
 
-The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late).
+The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late). On commit 2acc8c9 (`PYTHONPATH=. python3 benches/logic_bench.py`, RTL in Icarus around the model at tt) it runs 14 cases and prints `failures = 2`, both in the case whose search ends one band off (lock at 1850 cycles, 13.33 ps of lock error), as on the commits before the manual start. Its register case checks CTRL.manual and DIV_SHIFT with enable clear.
