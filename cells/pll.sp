@@ -1,5 +1,5 @@
 * wachi-sampler top level
-.subckt pll vdd vss ref clk_out en fll_en preset vpreset
+.subckt pll vdd vss ref clk_out en fll_en fll_bypass preset vpreset
 + band0 band1 band2 band3 band4 band5
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
@@ -25,7 +25,7 @@ xbias vdd vss en ibias_pump ibias_fll vmid vlo vhi bias
 * frequency-locked helper
 xmmd vdd vss p0 div_rst ratio0 ratio1 ratio2 ratio3 ratio4 div mmd
 xpfd vdd vss ref_clean div up dn pfd
-xfll vdd vss up dn fll_en ibias_fll vctrl escape fll_pump
+xfll vdd vss up dn fll_en fll_bypass band0 band1 band2 band3 band4 band5 ibias_fll vctrl escape fll_pump
 xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 
 * output

@@ -299,7 +299,7 @@ def pll_ring_deck(settings, band, vctrl, n_int, stop, step, name):
     """The ring with the top level's loads, vctrl held through the filter's preset."""
     ports, _ = subckt(settings.netlist, "pll")
     codes = {"band": band, "ratio": n_int, "quad": 0, "pi": 0, "dtc": 0}
-    statics = {"en": 1, "fll_en": 0, "preset": 1, "div_rst": 0, "ref": 0, "acquire": 0, "chop": 0}
+    statics = {"en": 1, "fll_en": 0, "fll_bypass": 0, "preset": 1, "div_rst": 0, "ref": 0, "acquire": 0, "chop": 0}
     outputs = {"sign", "escape", "low", "high", "div", "clk_out"}
     cell, _ = ring_load_cell(settings)
     lines = deck_head(settings, f"{name}: ring under its top-level loads") + cell + [""]
@@ -618,7 +618,7 @@ def detector_deck(settings, n_int, frequency_hz, vctrl, errors, name, delay_gues
     nets, ties = port_nets(settings, "bias", known, {"en": 1})
     lines += ties + [f"Xbias {' '.join(nets)} bias"]
     known = {"vdd": "vdd", "vss": "0", "ibias": "ibias_fll", "vctrl": "fll_out", "escape": "escape"}
-    nets, ties = port_nets(settings, "fll_pump", known, {"up": 0, "dn": 0, "en": 0, "acquire": 0})
+    nets, ties = port_nets(settings, "fll_pump", known, {"up": 0, "dn": 0, "en": 0, "acquire": 0} | band_ties(0))
     lines += ties + [f"Xfll {' '.join(nets)} fll_pump", f"Vfll_out fll_out 0 {vctrl:.6g}"]
 
     # Interpolator output stage, copied from the cell, driven by bursts around each sample
@@ -664,7 +664,7 @@ def bias_vmid(settings):
     known = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}
     nets, ties = port_nets(settings, "bias", known, {"en": 1})
     lines += ties + [f"Xbias {' '.join(nets)} bias"]
-    lines += ["Nloadp ibias_pump ibias_pump vdd vdd pmos_lvt nfin=2", "Nloadf ibias_fll ibias_fll vdd vdd pmos_lvt nfin=2",
+    lines += ["Nloadp ibias_pump ibias_pump vdd vdd pmos_lvt nfin=2", "Nloadf ibias_fll ibias_fll vdd vdd pmos_lvt nfin=4",
               ".control", "op", "print v(vmid)", "quit", ".endc", ".end"]
     log = run_deck(settings, lines, name)
     found = re.findall(r"^\s*v\(vmid\)\s*=\s*(\S+)", log, re.M | re.I)
@@ -872,6 +872,11 @@ def characterise_detector(settings, n_int, frequency_hz, vctrl):
 # Divider phase detector and helper pump
 
 FLL_OFFSETS = [0.3, 0.5, 0.7, 1.0, 1.4]
+
+# Band codes of the helper pump's weighted bits, band4 and band5; the lower bits carry no weight
+FLL_BAND_STEPS = (0, 16, 32, 48)
+FLL_BAND_MASK = 48
+
 # The settling offsets are not zero: a divider edge on a reference breakpoint stalls the time step.
 FLL_REST = 0.05
 
@@ -885,7 +890,12 @@ def fll_offsets():
     return [FLL_REST] + [-value for value in FLL_OFFSETS] + [FLL_REST] + list(FLL_OFFSETS)
 
 
-def fll_deck(settings, vctrl, offsets, name, step, rest=False):
+def band_ties(band):
+    """Tie levels of the band code's ports."""
+    return {f"band{bit}": value for bit, value in enumerate(bits(band, 6))}
+
+
+def fll_deck(settings, vctrl, offsets, name, step, rest=False, band=0):
     """Reference buffer into the PFD, divider edges from a source through an inverter pair, helper pump enabled into a held vctrl."""
     vdd = settings.vdd
     lines = deck_head(settings, f"{name}: PFD and helper pump against divider offset")
@@ -911,7 +921,7 @@ def fll_deck(settings, vctrl, offsets, name, step, rest=False):
     nets, ties = port_nets(settings, "gm_pump", known, {"pulse": 0})
     lines += ties + [f"Xpump {' '.join(nets)} gm_pump", f"Vpump_out pump_out 0 {vctrl:.6g}"]
     known = {"vdd": "vdd", "vss": "0", "up": "up", "dn": "dn", "ibias": "ibias_fll", "vctrl": "vctrl", "escape": "escape"}
-    nets, ties = port_nets(settings, "fll_pump", known, {"en": 1, "acquire": 0})
+    nets, ties = port_nets(settings, "fll_pump", known, {"en": 1, "acquire": 0} | band_ties(band))
     lines += ties + [f"Xfll {' '.join(nets)} fll_pump", f"Vctrl vctrl 0 {vctrl:.6g}"] + inverter("escapeload", "escape", "escapeload", 1)
 
     stop = 1e-9 + (len(offsets) - 0.5) * T_REF
@@ -923,13 +933,79 @@ def fll_deck(settings, vctrl, offsets, name, step, rest=False):
     return lines, stop
 
 
+def fll_current_deck(settings, vctrl, name):
+    """One bias and helper pump for each weighted band step and direction, held up or down with the dead zone bypassed."""
+    lines = deck_head(settings, f"{name}: helper pump current by band")
+    prints = []
+    for band in FLL_BAND_STEPS:
+        for direction in ("up", "dn"):
+            tag = f"{direction}{band}"
+            known = {"vdd": "vdd", "vss": "0", "en": f"en_{tag}", "ibias_pump": f"ibias_pump_{tag}", "ibias_fll": f"ibias_fll_{tag}",
+                     "vmid": f"vmid_{tag}", "vlo": f"vlo_{tag}", "vhi": f"vhi_{tag}"}
+            nets, ties = port_nets(settings, "bias", known, {})
+            lines += ties + [f"Xbias_{tag} {' '.join(nets)} bias"] + tied(settings, f"en_{tag}", settings.vdd)
+            lines += [f"Nload_{tag} ibias_pump_{tag} ibias_pump_{tag} vdd vdd pmos_lvt nfin=2"]
+            known = {"vdd": "vdd", "vss": "0", "ibias": f"ibias_fll_{tag}", "vctrl": f"vctrl_{tag}", "escape": f"escape_{tag}"}
+            levels = {"up": int(direction == "up"), "dn": int(direction == "dn"), "en": 1, "acquire": 1} | band_ties(band)
+            nets, ties = [], []
+            ports, _ = subckt(settings.netlist, "fll_pump")
+            for port in ports:
+                lower = port.lower()
+                if lower in known:
+                    nets.append(known[lower])
+                elif lower in levels:
+                    ties += tied(settings, f"fll_{lower}_{tag}", level(settings, levels[lower]))
+                    nets.append(f"fll_{lower}_{tag}")
+                else:
+                    raise spice.SimulationError(f"port {port} of fll_pump has no connection in this testbench")
+            lines += ties + [f"Xfll_{tag} {' '.join(nets)} fll_pump", f"Vctrl_{tag} vctrl_{tag} 0 {vctrl:.6g}",
+                             f"Rescape_{tag} escape_{tag} 0 1meg"]
+            prints.append(f"i(vctrl_{tag})")
+    lines += [".control", "op", "print " + " ".join(prints), "quit", ".endc", ".end"]
+    return lines
+
+
+def fll_band_currents(settings, vctrl):
+    """Helper pump current (A) for every band code, the mean of up and down, from one operating point."""
+    name = "fll_current"
+    log = run_deck(settings, fll_current_deck(settings, vctrl, name), name)
+    steps = []
+    for band in FLL_BAND_STEPS:
+        values = []
+        for direction in ("up", "dn"):
+            found = re.findall(rf"^\s*i\(vctrl_{direction}{band}\)\s*=\s*(\S+)", log, re.M | re.I)
+            if not found:
+                raise spice.SimulationError(f"{name}: no current for {direction} in band {band}")
+            values.append(abs(float(found[-1])))
+        if min(values) <= 0 or max(values) > 1.5 * min(values):
+            raise spice.SimulationError(f"{name}: up and down differ in band {band} ({values[0]:.3g} and {values[1]:.3g} A)")
+        steps.append(float(np.mean(values)))
+    return np.array([steps[FLL_BAND_STEPS.index(band & FLL_BAND_MASK)] for band in range(64)])
+
+
 @dataclass
 class FllFit:
-    """Helper pump charge against divider offset (divider minus reference), and where escapes begin."""
+    """Helper pump charge against divider offset (divider minus reference), and where escapes begin.
+
+    The charge is measured in band; band_current holds the pump's current
+    for every band code, so that the fit can be carried to another band.
+    """
     offset: np.ndarray
     charge: np.ndarray
     escape_lead: float
     escape_lag: float
+    band: int = 0
+    band_current: np.ndarray | None = None
+
+    def scale(self, band):
+        """Current in band over the current in the fitted band."""
+        if self.band_current is None:
+            raise ValueError("the helper pump's current by band was not measured")
+        return float(self.band_current[band] / self.band_current[self.band])
+
+    def for_band(self, band):
+        """The fit carried to another band by the ratio of the currents."""
+        return FllFit(self.offset, self.charge * self.scale(band), self.escape_lead, self.escape_lag, band, self.band_current)
 
     def pump(self, offset):
         return np.interp(offset, self.offset, self.charge)
@@ -965,11 +1041,11 @@ def escape_threshold(offsets, flags, sign):
     return float((hits.min() + (below.max() if below.size else 0.0)) / 2)
 
 
-def characterise_fll(settings, vctrl):
-    """One run over leads and lags of the divider edge (schematic)."""
+def characterise_fll(settings, vctrl, band):
+    """One run over leads and lags of the divider edge in band, and the current of every band (schematic)."""
     name = "fll_sweep"
     offsets = fll_offsets()
-    stop = run_or_rest(settings, lambda step, rest: fll_deck(settings, vctrl, offsets, name, step, rest is not None),
+    stop = run_or_rest(settings, lambda step, rest: fll_deck(settings, vctrl, offsets, name, step, rest is not None, band),
                        [4e-12, 3e-12, 3.5e-12], name)
     wave = spice.read_columns(settings.folder / f"{name}.txt", ["ictrl", "escape", "up", "dn"], stop)
     time = wave["time"]
@@ -985,5 +1061,6 @@ def characterise_fll(settings, vctrl):
         rows.append((offset * 1e-9, charge, flagged))
     rows = np.array(rows)
     offset, charge = _curve(rows[:, 0], rows[:, 1], 1e-12)
-    fit = FllFit(offset, charge, escape_threshold(rows[:, 0], rows[:, 2], -1), escape_threshold(rows[:, 0], rows[:, 2], 1))
+    fit = FllFit(offset, charge, escape_threshold(rows[:, 0], rows[:, 2], -1), escape_threshold(rows[:, 0], rows[:, 2], 1),
+                 band, fll_band_currents(settings, vctrl))
     return fit, rows

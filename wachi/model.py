@@ -355,7 +355,8 @@ def fit(settings, folder, channel_n, shared=None):
     if "detector" not in shared:
         shared["detector"], _ = characterise.characterise_detector(settings, n_int, frequency, ring.lock_vctrl)
     if "fll" not in shared:
-        shared["fll"], _ = characterise.characterise_fll(settings, ring.lock_vctrl)
-    model = LoopModel(ring, shared["detector"], loop_filter_from(settings), channel_n, fll=shared["fll"])
+        shared["fll"], _ = characterise.characterise_fll(settings, ring.lock_vctrl, ring.band)
+    fll = None if shared["fll"] is None else shared["fll"].for_band(ring.band)
+    model = LoopModel(ring, shared["detector"], loop_filter_from(settings), channel_n, fll=fll)
     model.table_source = lambda: code_tables(settings, frequency, shared, (ring.band, round(model.lock_vctrl(), 4)))
     return model

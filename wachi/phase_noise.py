@@ -1146,8 +1146,8 @@ def pump_noise(settings, folder, frequency=NOISE_FREQUENCY):
                {"vdd": "vdd", "vss": "0", "en": "en", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll",
                 "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}, lines)
     lines += ["* the frequency helper's input diode on its bias",
-              "Nflldiode1 ibias_fll ibias_fll flldiode vdd pmos_lvt nfin=2",
-              "Nflldiode2 flldiode ibias_fll vdd vdd pmos_lvt nfin=2"]
+              "Nflldiode1 ibias_fll ibias_fll flldiode vdd pmos_lvt nfin=8",
+              "Nflldiode2 flldiode ibias_fll vdd vdd pmos_lvt nfin=8"]
     _cell_line("xpump", "gm_pump", subckt_ports(netlist, "gm_pump"),
                {"vdd": "vdd", "vss": "0", "vhold": "vhold", "vmid": "vmid", "pulse": "pulse",
                 "ibias": "ibias_pump", "vctrl": "vctrl"}, lines)

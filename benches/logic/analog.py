@@ -162,8 +162,11 @@ class Analog:
             np.array(detector["vhold_v"]), np.array(detector["charge_c"]), detector["vmid"],
             detector["pulse_start_s"], detector["pulse_width_s"], detector["vctrl"])
         fll = parameters["fll"]
+        for key in ("band", "band_current_a"):
+            if key not in fll:
+                raise ValueError(f"the helper pump's parameters have no {key}")
         self.fll = characterise.FllFit(np.array(fll["offset_s"]), np.array(fll["charge_c"]),
-                                       fll["escape_lead_s"], fll["escape_lag_s"])
+                                       fll["escape_lead_s"], fll["escape_lag_s"], fll["band"], np.array(fll["band_current_a"]))
         self.fll_current = self.fll.current()
         self.filter = model.LoopFilter(**parameters["filter"])
         self.dtc = np.array(parameters["dtc_delays_s"])
@@ -202,15 +205,16 @@ class Analog:
 
     # Helper pump
 
-    def pump_charge(self, width, bypass):
-        """Charge for an UP (positive width) or DN pulse, the dead zone bypassed while acquiring."""
+    def pump_charge(self, width, bypass, band):
+        """Charge for an UP (positive width) or DN pulse in a band, the dead zone bypassed while acquiring."""
+        scale = self.fll.scale(band)
         if bypass:
-            return self.fll_current * width
+            return scale * self.fll_current * width
         ends = self.fll.offset[[0, -1]]
         if ends[0] <= width <= ends[1]:
-            return float(self.fll.pump(width))
+            return scale * float(self.fll.pump(width))
         end = ends[1] if width > 0 else ends[0]
-        return float(self.fll.pump(end)) + self.fll_current * (width - end)
+        return scale * (float(self.fll.pump(end)) + self.fll_current * (width - end))
 
     def escape_window(self):
         window = self.injection.escape_window_s
@@ -224,7 +228,7 @@ class Analog:
         if (self.pfd == 1) == reference:
             return 0.0
         width = self.pfd * (time - self.pfd_start)
-        charge = self.pump_charge(width, outputs.fll_bypass) - self.pfd_delivered
+        charge = self.pump_charge(width, outputs.fll_bypass, outputs.band) - self.pfd_delivered
         self.pulses.append(width)
         self.late = self.pfd == 1
         self.pfd = 0
@@ -235,7 +239,7 @@ class Analog:
         if self.pfd == 0:
             return 0.0
         width = self.pfd * (time - self.pfd_start)
-        charge = self.pump_charge(width, outputs.fll_bypass) - self.pfd_delivered
+        charge = self.pump_charge(width, outputs.fll_bypass, outputs.band) - self.pfd_delivered
         self.pfd_delivered += charge
         return charge
 

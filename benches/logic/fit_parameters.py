@@ -58,7 +58,8 @@ def collect(settings, shared, channels, where, window_ends=True):
                      "vhold_v": detector.vhold.tolist(), "charge_c": detector.charge.tolist(), "vmid": detector.vmid,
                      "pulse_start_s": detector.pulse_start, "pulse_width_s": detector.pulse_width, "vctrl": detector.vctrl},
         "fll": {"offset_s": fll.offset.tolist(), "charge_c": fll.charge.tolist(),
-                "escape_lead_s": fll.escape_lead, "escape_lag_s": fll.escape_lag},
+                "escape_lead_s": fll.escape_lead, "escape_lag_s": fll.escape_lag,
+                "band": fll.band, "band_current_a": np.asarray(fll.band_current, dtype=float).tolist()},
         "filter": {"r1": loop_filter.r1, "c1": loop_filter.c1, "c2": loop_filter.c2},
         "dtc_delays_s": np.asarray(shared["dtc"], dtype=float).tolist(),
     }
