@@ -1,5 +1,5 @@
 * wachi-sampler top level
-.subckt pll vdd vss ref clk_out en fll_en loop_en preset
+.subckt pll vdd vss ref clk_out en fll_en fll_bypass loop_en preset
 + band0 band1 band2 band3 band4 band5
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
@@ -33,7 +33,7 @@ xpulsegate vdd vss pulse_n loop_en_n pump_pulse sample_timing_nor
 xmmd vdd vss p0 div_rst ratio0 ratio1 ratio2 ratio3 ratio4 div mmd
 xpfd vdd vss ref_clean div up dn pfd
 xsign vdd vss up div div_late pfd_sign
-xfll vdd vss up dn fll_en ibias_fll vctrl escape fll_pump
+xfll vdd vss up dn fll_en fll_bypass band0 band1 band2 band3 band4 band5 ibias_fll vctrl escape fll_pump
 xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 
 * output
