@@ -31,6 +31,10 @@ SAMPLE_SETTLE = 20e-12
 # when the alignment measures the held frequency, because their first step
 # moves the ring's frequency by up to 2e-4.
 RESET_RELEASE = 0.5e-9
+# Verilator starts every flip-flop at 0 and sees no reset without a falling
+# edge of rst_n, so rst_n starts high and falls at once, which holds the
+# divider in reset until the logic releases it.
+RESET_PULSE = 20e-12
 # Host writes, each held from a falling edge over the next rising edge, by the
 # rising edge that takes it (counted from the first after the reset release):
 # the band, then the manual start with the band override and the LMS on, then
@@ -164,7 +168,10 @@ def bus_stimulus(path, ref_delay, writes):
     for edge in sorted(writes):
         address, data = writes[edge]
         taken = ref_delay + (first + edge) * T_REF
-        lines += [row(taken - T_REF / 2, address, data, 1), row(taken + T_REF / 2, 0, 0, 0)]
+        lines.append(row(taken - T_REF / 2, address, data, 1))
+        # Release the bus unless the next write follows at once
+        if edge + 1 not in writes:
+            lines.append(row(taken + T_REF / 2, 0, 0, 0))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -198,6 +205,38 @@ def logic_lines(vdd, folder, name, ref_delay, writes):
     return lines
 
 
+def start_levels(settings, vmid, band):
+    """Initial levels of the nodes that no operating point gives: the ring's stages, the ring's and the interpolator's band plates, vmid, vhold, the window references and the duty detector's averages.
+
+    The window references sit on a resistor ladder with 0.5 pF on its taps,
+    and the monitor's input node is pushed past vdd while they charge from 0 V.
+    """
+    fitted = characterise.as_settings(settings, settings["folder"])
+    ring = characterise.ring_start(fitted, "xpll.xring")
+    ring |= characterise.plate_start(fitted, "pll", "xpll", band, ring)
+    top, upper, lower, bottom = (characterise.element_value(fitted.netlist, "bias", name) for name in ("Rtop", "Rmidhi", "Rmidlo", "Rbot"))
+    total = top + upper + lower + bottom
+    vdd = settings["vdd"]
+    ladder = {"xpll.vlo": vdd * bottom / total, "xpll.vpreset": vdd * (bottom + lower) / total,
+              "xpll.vhi": vdd * (bottom + lower + upper) / total}
+    averages = {f"xpll.xdet.{node}": vdd / 2 for node in ("avg_out1", "avg_out", "avg_outb1", "avg_outb")}
+    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ladder | averages | ring
+
+
+def carried_levels(start, path):
+    """Start levels for the next run, with vmid and vhold at vmid's mean over the last nanosecond of this one.
+
+    vmid sits on 2 pF and settles over more than a run. The band plates are
+    held through their weak devices and settle within a run, so none is
+    carried.
+    """
+    data = spice.read_columns(path, ["xpll.vmid"], 0)
+    late = data["time"] >= data["time"][-1] - 1e-9
+    levels = dict(start)
+    levels["xpll.vmid"] = levels["xpll.vhold"] = float(data["xpll.vmid"][late].mean())
+    return levels
+
+
 def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=False):
     """The whole loop with pll_logic, started from rest with the ring, the filter and the detector's references set.
 
@@ -220,7 +259,8 @@ def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, 
     lines += [f"Vdd vdd 0 {vdd}",
               f"Vref_source ref_source 0 pulse(0 {vdd} {ref_delay:.6g} 25p 25p {T_REF / 2 - 25e-12:.6g} {T_REF:.6g})",
               "Rref ref_source ref 200",
-              f"Vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 25e-12:.4g} {vdd})",
+              f"Vrst rst_source 0 pwl(0 {vdd} {RESET_PULSE:.4g} {vdd} {RESET_PULSE + 25e-12:.4g} 0 "
+              f"{RESET_RELEASE:.4g} 0 {RESET_RELEASE + 25e-12:.4g} {vdd})",
               "Rrst rst_source rst_n 200",
               "Ren en vdd 1k"]
     lines += logic_lines(vdd, settings["folder"], name, ref_delay, host_writes(band, skew))
