@@ -116,11 +116,12 @@ The pi_step row (15 %) is missed. Without mismatch the worst step at 5.0 GHz is 
 | 1. Design 1 (commit 854b8b1) | pidtc bench, tt seed 3, ss_wire2x seed 3, ff seed 1 | 22.04, 28.56, 44.19 % |
 | 2. Design 3 (commit b8ba2ea): stage-1 stack 76 fins, whole y load in stage 3, stage-2 and stage-3 banks scaled with the cells' own capacitance | pidtc bench, the runs of design 3 above | 14.04 % (tt seed 2) to 52.14 % (ss_wire2x seed 1) |
 | 3. Design 3 with the mux output buffers at 32 and 128 fins in place of 16 and 64, so that a and b differ less where their loads differ | taps 0 to 8, no mismatch, tt and ss_wire2x at 5.0 GHz | 14.4 % (against 9.0 %) and 22.6 % (against 18.3 %), so dropped |
+| 4. Scaled end cells as the load on y, and 32-fin mux gates, run on a patched copy of commit dddbfb3 and not committed (note on the scaled cells as the y load) | pidtc bench, ss_wire2x seed 7, tt seed 1, each change alone and both | 71.05 and 36.07 % with both, against 55.16 and 28.62 % for commit dddbfb3, so dropped |
 
 In the tap sweep at ss_wire2x and 5.0 GHz without mismatch, the ring's phases lie within 0.1 ps of their T/8 places, but b leaves the mux 2.2 ps later after p2 than a after p0 (38.7 against 36.5 ps), and the delay already differs by 2.1 ps at the gate outputs. The gate load on y balances a and b at tt but not at ss_wire2x, where the doubled wire load changes the share of Miller charge. The stronger buffers of attempt 3 turned the skew round, so the load on y would have to be set again with them.
 
 ## Open
 
-- pi_step is missed in every run but tt with seed 2 (14.04 %), worst 52.14 % at ss_wire2x with seed 1. The sizing above aims each of the four contributors at about 0.45 ps, which suits the inl row, but a step is the difference of two taps, and 15 % of T/32 is 0.94 ps at 5.0 GHz. Over 64 steps the worst lies near 3 sigma, so the step sigma must stay near 0.3 ps, against up to about 1.3 ps from four contributors of 0.45 ps where two neighbouring taps share no cell (taps 3 and 4, and the quadrant boundaries). The row therefore needs about ten times the area of every timed device, or a trim of each quadrant's a and b. With seed 1 at ss_wire2x and 5.0 GHz, the steps alternate between 0.75 to 0.91 and 1.16 to 1.35 of T/32 in every quadrant, so there the stage-3 mid cell sits about 1.1 ps early against stage 3's end cell, near 2 sigma of the 6-fin cells. The change proposed in its place: give y its extra load as real cells at a fraction of the stage's size, each with its own ramp load, so that the Miller charge on y tracks the corner as the mid cells' does, and grow the mux gates to 32 fins for the quadrant boundaries.
+- pi_step is missed in every run but tt with seed 2 (14.04 %), worst 52.14 % at ss_wire2x with seed 1. The sizing above aims each of the four contributors at about 0.45 ps, which suits the inl row, but a step is the difference of two taps, and 15 % of T/32 is 0.94 ps at 5.0 GHz. Over 64 steps the worst lies near 3 sigma, so the step sigma must stay near 0.3 ps, against up to about 1.3 ps from four contributors of 0.45 ps where two neighbouring taps share no cell (taps 3 and 4, and the quadrant boundaries). The row therefore needs about ten times the area of every timed device, or a trim of each quadrant's a and b. With seed 1 at ss_wire2x and 5.0 GHz, the steps alternate between 0.75 to 0.91 and 1.16 to 1.35 of T/32 in every quadrant, so there the stage-3 mid cell sits about 1.1 ps early against stage 3's end cell, near 2 sigma of the 6-fin cells. Scaled cells as the load on y with 32-fin mux gates (attempt 4) made the row worse. The changes proposed next are in the note on the scaled cells as the y load.
 - The CPU budget of 300 s a run is missed (note on the bench sweeps with trap).
 - Not run with design 3: tt seeds 4 to 7, ss seeds 2 and 4 to 7, ss_wire2x seeds 2, 4, 6 and 7, ff seeds 2 to 7, so 19 of the 32 sign-off runs. The ring bench was not run at tt or ss.
