@@ -66,10 +66,11 @@ module sequencer (
     // Helper loop settling before a still edge is trusted, 1.28 us
     // Where the fraction is within 2^-10 of an integer the edge wanders by
     // less than 1/32 period in a window and straddles the reference only by
-    // jitter, so the late count says where the edge is, not how it moves. The
-    // FLL brings the drift inside 0.05% some 270 cycles after its start at tt
-    // (N = 10 + 2^-12 and 19 + 2^-16), and after 320 cycles two windows on the
-    // same side, or two that both straddle, are taken as settled.
+    // jitter, so the late count says where the edge is, not how it moves. With
+    // the band-weighted helper pump the FLL brings the drift inside 0.05% about
+    // 290 cycles after its start at ss on N = 10 + 2^-12, the slowest case, and
+    // after 320 cycles two windows on the same side, or two that both
+    // straddle, are taken as settled.
     localparam int SETTLE_CYCLES = 320;
 
     // Divider alignment before the FLL, at most 32 cycles

@@ -52,16 +52,18 @@ In FLL the FLL pump runs with its dead zone bypassed, so the PFD loop settles th
 
 The sequencer hands the loop to the sampler only when the divider's drift lies inside the sampling loop's lock-in range of about 0.05% (R10). It counts late PFD signs in half windows of 16 cycles and, at the end of each half, compares the late count of the last 32 cycles with that of the 32 cycles before. A window of 32 cycles holds two whole fractional patterns of every channel whose fraction is a multiple of 2^-4, so every residue counts equally. The fractional wander spreads the divider edge over one VCO period, so while the edge straddles the reference edge a drift ε moves the late count by N·32·32·ε between the two windows (10.2 counts at 0.1% on N = 10).
 
-Where the fraction lies within 2^-10 of an integer (F below 64 or above 65471, and F = 0), the edge moves by less than 1/32 of a period in a window. It then straddles the reference edge only through the ring's jitter, and a late count tells where the edge is, not how fast it moves. For these channels the sequencer trusts a still edge once the FLL has run for 320 cycles (1.28 µs). In the logic bench (`PYTHONPATH=. python3 benches/logic_bench.py` on commit e33e1c5, model at tt) the FLL brings the drift inside 0.05% some 265 to 270 cycles after its start on N = 10 + 2^-12 and N = 19 + 2^-16.
+Where the fraction lies within 2^-10 of an integer (F below 64 or above 65471, and F = 0), the edge moves by less than 1/32 of a period in a window. It then straddles the reference edge only through the ring's jitter, and a late count tells where the edge is, not how fast it moves. For these channels the sequencer trusts a still edge once the FLL has run for 320 cycles (1.28 µs). The count comes from the slowest corner. With the band-weighted helper pump, the model fitted at ss (`signoff sim signoff/pll.toml model --corner ss` on commit c005a06, its cold start rerun with `LOGIC_TRACE`, model with the RTL in Icarus) brings the drift inside 0.05% for good 294 cycles after the FLL's start on N = 10 + 2^-12, against 254 on N = 10.0625 and 152 on N = 19.1875 + 2^-12.
 
 The hand-over takes place at the end of a half window when neither window saw an escape and either of these holds:
 
 | Test | Channels | Condition | Bound |
 |---|---|---|---|
 | Drift | every channel | both windows hold late and early edges, and their late counts differ by at most 4 | ε below 0.049% at N = 10 and 0.024% at N = 20, with one count of quantisation |
-| Still edge | F within 2^-10 of an integer | at least 320 FLL cycles, and both windows straddle or both lie wholly on the same side | the FLL's settling at tt |
+| Still edge | F within 2^-10 of an integer | at least 320 FLL cycles, and both windows straddle or both lie wholly on the same side | the FLL's settling at ss |
 
 The FLL therefore lasts at least 64 cycles. An edge that crosses the reference edge is refused until two windows lie on one side of it. At the hand-over the FLL pump is switched off, the sampling pump is enabled and chop starts toggling.
+
+frac_acc adds 16 taps (half a VCO period) to every tap it launches, and to its reset value, so residue 0 selects tap 16. The FLL centres the mean divider edge on the reference edge, and the residue spreads the edges over one period, so without the offset the sampler would start about half a period from its null. The divider's pattern lags the codes by one step of the fraction, so the start lies about (F − 1/32) of a period from the null, which is close on channels whose fraction lies near a whole number (note on the sampler's phase at the hand-over).
 
 ### Centring
 
@@ -169,10 +171,10 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, G = 14, the DTC_GAIN ove
 
 ## Limits
 
-- On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles. An edge that still drifts on one side of the reference edge after that time is handed over, so a helper loop that settles more slowly (a lower K' at a corner) needs a longer settling count.
+- On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles, 26 more than it took at ss. An edge that still drifts on one side of the reference edge after that time is handed over.
 - On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 1024 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
-- The FLL centres the mean of the divider edges on the reference edge, and the fractional residue spreads them over one VCO period, so at the hand-over the sampler lies near the mean residue (about half a period) from its null, where the detector gives little charge. The sampling loop then pulls in on the frequency error that the FLL leaves, which took up to 170 cycles in the model bench at ss on N = 10.0625.
+- The tap offset places the sampler near its null at the hand-over only where the fraction lies near a whole number. On N = 10.5 it starts about 0.27 of a period away, and on a channel within 2^-10 of an integer the start depends on the residue at the hand-over. Where the detector is saturated the sampling loop pulls in slowly.
 - ALIGN relies on the escape flag to place the first divider edges. A channel whose edge stays outside the escape window for 32 cycles starts the FLL with the edge where it is.
 - cal_done also sets when a comparator offset larger than the gain's signature makes every pair agree, with G still at its start.
 - The band search aims at the channel, the peak of the spread, and no band step is taken in RUN. A band whose reach ends less than the depth below the channel lets Vctrl leave its window at the bottom of each period.
