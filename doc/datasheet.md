@@ -131,18 +131,21 @@ After rst_n is released the logic sits in IDLE with every control off and the di
 
 The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
 
-The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset on four channels with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The figures below come from `signoff sim signoff/pll.toml model` on commit 3c68193 (model, with the RTL in Icarus).
+The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset on six channels with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The figures below come from `signoff sim signoff/pll.toml model --corner C -j 1` on commit c005a06 (model, with the RTL in Icarus), with the band-weighted helper pump and the half-period tap offset.
 
 | Channel | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|
-| N = 10.0625 | 2.732 µs | 3.064 µs, missed | 2.744 µs | never within 5 ps in 4 µs, missed |
-| N = 19.1875 | 2.492 µs | 2.432 µs | 2.832 µs | 2.616 µs |
-| N = 19.9375 | 2.576 µs | 2.572 µs | 2.932 µs | 3.012 µs, missed |
-| N = 19.1875 + 2^-12 | 2.428 µs | 2.432 µs | 2.832 µs | 2.332 µs |
+| N = 10.0625 | 2.132 µs | never within 5 ps in 4 µs, missed | 2.336 µs | 2.676 µs |
+| N = 19.1875 | 2.172 µs | 2.852 µs | never within 5 ps in 4 µs, missed | 1.996 µs |
+| N = 19.9375 | 2.444 µs | 2.404 µs | 3.456 µs, missed | 2.192 µs |
+| N = 19.1875 + 2^-12 | 2.172 µs | 3.204 µs, missed | 3.496 µs, missed | 2.060 µs |
+| N = 10 + 2^-12 | 3.592 µs, missed | 3.468 µs, missed | 2.732 µs | 3.612 µs, missed |
+| N = 19 + 65535/2^16 | 2.712 µs | 2.776 µs | never within 5 ps in 4 µs, missed | 2.768 µs |
+| Bench CPU | 1395 s | 846 s | 904 s | 1256 s |
 
-The row is met at tt and ss_wire2x and open at ss and ff. In the cases that miss, the FLL takes 230 to 430 cycles to settle from a start error of up to 6%, against 150 in the cold-start budget. The hand-over also leaves the sampler 0.2 to 0.47 of a VCO period from its null, where the detector gives little charge and the sampling loop pulls in slowly. At ff on N = 10.0625 the channel lies below the middle of band 0, so the search leaves the ring 5.8% fast and ALIGN runs to its limit of 32 cycles.
+The row is open at every corner. The FLL now settles in 150 to 300 cycles, but when it hands over, Vctrl differs from the filter's zero node by the helper pump's current times R1 times its mean pulse share, and Vctrl then steps to the zero node. At ss and ss_wire2x that step runs the ring about 0.1% off, beyond what the saturated sampler pulls in. On the channel within 2^-10 of an integer the hand-over waits for the 320-cycle settling count. The tap offset starts the sampler within about 0.06 of a period of its null on N = 10.0625 and 19.9375, and 0.2 of a period on N = 19.1875 (note on the sampler's phase at the hand-over). The notes on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
 
-The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 2 (`python3 benches/logic_bench.py` on commit 3c68193, RTL in Icarus around the model). Both failures come from the case whose search ends one band off, which locks at 7.40 µs with 13.3 ps of lock error. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, so the FLL takes 293 cycles to carry vctrl to the top of its window before the band step and rings with a period of about 800 cycles after it. No rule of the logic can shorten it, and it needs a stronger FLL pump.
+The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 2 (`python3 benches/logic_bench.py` on commit c37cac8, RTL in Icarus around the model). Both failures come from the case whose search ends one band off, which locks at 4.40 µs with 14.7 ps of lock error. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, so K' falls to about 0.12 /V and the helper loop, with 1.75 times ibias in that band, still rings after the band step.
 
 ### Calibration
 

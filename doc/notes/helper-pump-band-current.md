@@ -29,7 +29,7 @@ The model bench's cold start (`signoff sim signoff/pll.toml model --corner C` on
 | N = 10 + 2^-12 | 3.468 µs | 3.612 µs |
 | N = 19 + 65535/2^16 | 2.776 µs | 2.768 µs |
 
-At ss on N = 10.0625 the FLL settles within 0.05 % 254 cycles after its start, but the hand-over at cycle 527 leaves the sampler 89 ps from its null, and Vctrl then rises by about 3 mV within 20 cycles. Vctrl sits above the filter's zero node by the pump current times R1 times the mean pulse share, and the stronger pump makes that step larger. The ring then runs about 0.1 % fast, beyond what the saturated sampler can pull in, and the escapes send the sequencer back to FLL at cycle 780. The near-integer channel is slow because the helper loop, now overdamped at ss, creeps towards the channel on the filter's zero (R1·C1 of about 0.42 µs at ss), so the hand-over waits for the 320-cycle count.
+At ss on N = 10.0625 the FLL settles within 0.05 % 254 cycles after its start, but the hand-over at cycle 527 leaves the sampler 89 ps from its null, and Vctrl then rises by about 3 mV within 20 cycles. While the FLL runs, Vctrl differs from the filter's zero node by the pump current times R1 times the mean pulse share, it steps to the zero node once the pump stops, and the stronger pump makes that step larger. The ring then runs about 0.1 % fast, beyond what the saturated sampler can pull in, and the escapes send the sequencer back to FLL at cycle 780. The near-integer channel is slow because the helper loop, now overdamped at ss, creeps towards the channel on the filter's zero (R1·C1 of about 0.42 µs at ss), so the hand-over waits for the 320-cycle count.
 
 ## What is left
 
