@@ -161,3 +161,23 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
      - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the sign-off run named in the README the drift was 0.0090 ps a cycle at tt, 0.0134 at ss, 0.0071 at ff and 0.0211 at ss_wire2x, where the tail of the step itself still falls 16 cycles after the release, so the row stays open there (``pll:spec:drift``).
+   * - R26
+     - Sign-off started the benches in the order in which rows first name them, so the ring, pidtc and duty runs went first and the loop bench's ff run, the longest, ended the spec check at 77 minutes.
+     - serious
+     - The locked limits list the closed loop's rows first, then the model's, the logic and flow, then the block benches, and the project's copy follows the lock.
+     - CI's wall time, in the README.
+   * - R27
+     - The model bench's cold start took 3.06 us at ss and never locked within 4 us at ff on N = 10.0625, because the helper pump's fixed current gave the helper loop 0.35 to 0.8 MHz and 0.33 to 0.75 damping across the bands, and the hand-over left the sampler 0.2 to 0.47 of a period from its null.
+     - serious
+     - The helper pump's current follows the band (1.5 times ibias, with band5 and band4 adding a quarter and an eighth), it gains a dead-zone bypass input, and the code table carries a half-period tap offset in the logic, the model and the co-simulated top (notes on the helper pump's current by band and on the hand-over's tap offset). Two channels near an integer and at the top of the ratio range are added to the model bench's cold start.
+     - ``cold_start`` at every corner on six channels, and the logic bench. The stronger pump mends ff (1.996 to 2.768 us on five channels) but makes vctrl step further to the filter's zero node at the hand-over, so ss and ss_wire2x miss on some channels, and the near-integer channel N = 10 + 2^-12 takes 3.47 to 3.61 us at tt, ss and ff (model bench on commit c005a06). The row stays open with one recorded attempt (``pll:spec:cold_start``), and the band-one-off case of the logic bench still fails (``pll:spec:logic_bench``).
+   * - R28
+     - The transistor loop deck co-simulated the accumulator alone with G held at its reset code, the analog top brought out no PFD sign and had no enable for either pump, the vctrl preset was a pin, and the duty detector was not placed.
+     - serious
+     - The top brings out the PFD sign from a flip-flop that samples up on the divider's edge, gates the sampling pump's pulse with loop_en, passes fll_bypass and the band to the helper pump, takes the preset from a middle tap of the bias's window ladder (now 2 kOhm, so the tap presets the filter within 100 ns through a 16-fin switch), and places the duty detector with its complement inverter. The loop deck runs the whole ``pll_logic`` through ``d_cosim`` with Verilator, writes the band, a manual start and the divider's skew through the host bus, and releases the sampling loop by clearing the manual start (note on the whole logic in the loop deck).
+     - The loop bench at every corner (``lock_typical``, ``lock_every_corner``, ``power`` with the detector, ``ref_spur``, ``escapes``, ``drift``, ``model_agreement``), in the sign-off run named in the README.
+   * - R29
+     - The faults check held one fault, in the logic.
+     - serious
+     - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy).
+     - The faults check in the sign-off run named in the README.
