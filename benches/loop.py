@@ -26,29 +26,16 @@ NEAR_CROSSING = 40e-12
 RAIL_MARGIN = 0.1
 # The sampling gate has opened fully this long after clk_s falls
 SAMPLE_SETTLE = 20e-12
-# The logic leaves reset before the first reference edge, and its registers
-# are written from the third rising edge on, so that the codes already step
-# when the alignment measures the held frequency, because their first step
-# moves the ring's frequency by up to 2e-4.
+# The logic leaves reset before the first reference edge, so that the codes
+# already step when the alignment measures the held frequency, because their
+# first step moves the ring's frequency by up to 2e-4.
 RESET_RELEASE = 0.5e-9
-# Verilator starts every flip-flop at 0 and sees no reset without a falling
-# edge of rst_n, so rst_n starts high and falls at once, which holds the
-# divider in reset until the logic releases it.
-RESET_PULSE = 20e-12
-# Host writes, each held from a falling edge over the next rising edge, by the
-# rising edge that takes it (counted from the first after the reset release):
-# the band, then the manual start with the band override and the LMS on, then
-# the divider's skew. The logic asserts loop_en on the edge after the write
-# that clears the manual start.
-BAND_WRITE, START_WRITE, SHIFT_WRITE = 2, 3, 4
-RELEASE_EDGE = 9
-REGISTER = {"CTRL": 0x2, "BAND": 0x3, "DIV_SHIFT": 0x9}
-CTRL_ENABLE, CTRL_LMS, CTRL_BAND_OVERRIDE, CTRL_MANUAL = 0x1, 0x2, 0x4, 0x10
-# The band reaches the ring at the start write, and the ring's frequency then
-# settles for about 8 ns. The codes pull the ring in a pattern of four
-# reference cycles (about +240, +130, +10 and -90 ppm at tt), and a window of
-# two cycles read its mean about 100 ppm off, so the held frequency is read
-# over the last four cycles before the release.
+# The ring's frequency settles from its start for about 8 ns, and a hold
+# window inside that read it 300 to 500 ppm fast at tt and ss. The codes then
+# pull the ring in a pattern of four reference cycles (about +240, +130, +10
+# and -90 ppm at tt), and a window of two cycles read its mean about 100 ppm
+# off, so the hold runs 26 ns and is read over its last four cycles.
+LOOP_RELEASE = 26e-9
 HOLD_WINDOW = 4 * T_REF
 # The second trim goes into the lock run unconfirmed, because the lock run's
 # own hold measures what it leaves, and the model starts from that (at ss a
@@ -79,20 +66,13 @@ OPTIONS = "klu bypass=1"
 DRIFT_LIMIT = 0.02e-12
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["ring", "phase_mux", "pi", "dtc", "refbuf", "sample_timing", "sspd", "gm_pump",
-          "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf", "duty_det"]
+          "loop_filter", "pfd", "fll_pump", "vctrl_mon", "mmd", "bias", "outbuf"]
 CODE_PORTS = ["ratio0", "ratio1", "ratio2", "ratio3", "ratio4", "quad0", "quad1", "pi0", "pi1", "pi2",
               "dtc0", "dtc1", "dtc2", "dtc3", "dtc4", "dtc5", "div_rst", "chop"]
-CONTROL_PORTS = ["band0", "band1", "band2", "band3", "band4", "band5", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc5",
-                 "dcc6", "loop_en", "fll_en", "fll_bypass", "preset_en", "duty_chop"]
-# Outputs of the logic's vector, least significant first; the monitors reach
-# no block and are only saved
-LOGIC_MONITORS = ["bias_en", "locked", "cal_fail", "state0", "state1", "state2", "state3"]
-LOGIC_OUTPUTS = CODE_PORTS + ["band0", "band1", "band2", "band3", "band4", "band5", "bias_en", "preset_en", "fll_en",
-                              "fll_bypass", "loop_en", "locked", "cal_fail", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4",
-                              "dcc5", "dcc6", "duty_chop", "state0", "state1", "state2", "state3"]
 SAVED = ["clk_out", "escape", "vctrl", "supply", "phase_out", "clk_s", "p0", "zero", "div", "ref_clean", "ref",
-         "quad0", "quad1", "pi0", "pi1", "pi2", "vhold", "vmid", "sampled", "loop_en", "locked", "div_late"]
-OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "div_late", "vctrl", "duty_sign"]
+         "quad0", "quad1", "pi0", "pi1", "pi2", "vhold", "vmid", "sampled"]
+DUTY_CODE = 64
+OUTPUTS = ["clk_out", "sign", "escape", "low", "high", "div", "vctrl"]
 
 
 def say(text):
@@ -133,94 +113,47 @@ def top_instance(settings, nets):
 
 # Closed loop
 
-def first_edge(ref_delay):
-    """Index of the first rising reference edge after the reset release."""
-    return int(np.ceil((RESET_RELEASE - ref_delay) / T_REF + 1e-9))
+def logic_lines(vdd, skew):
+    """The accumulator through d_cosim, bridged with 10 ps edges into the inverters that drive the codes.
 
-
-def release_time(ref_delay):
-    """A quarter cycle before the rising edge on which the logic starts the sampling loop."""
-    return ref_delay + (first_edge(ref_delay) + RELEASE_EDGE) * T_REF - T_REF / 4
-
-
-def host_writes(band, skew):
-    """Register writes of the manual start, by the rising edge that takes each."""
-    start = CTRL_ENABLE | CTRL_LMS | CTRL_BAND_OVERRIDE
-    writes = {BAND_WRITE: (REGISTER["BAND"], band), START_WRITE: (REGISTER["CTRL"], start | CTRL_MANUAL),
-              RELEASE_EDGE - 1: (REGISTER["CTRL"], start)}
-    if skew:
-        writes[SHIFT_WRITE] = (REGISTER["DIV_SHIFT"], skew)
-    return writes
-
-
-def bus_stimulus(path, ref_delay, writes):
-    """A d_source file that holds each write's strobe, address and data from the falling edge before the taking edge to the one after it.
-
-    Its columns are bus_wdata[15:0], bus_addr[3:0] and bus_we, most
-    significant bit first, as the logic's input vector takes them.
-    """
-    def row(time, address, data, strobe):
-        levels = [(data >> bit) & 1 for bit in reversed(range(16))] + [(address >> bit) & 1 for bit in reversed(range(4))] + [strobe]
-        return f"{time:.6e} " + " ".join(f"{level}s" for level in levels)
-
-    first = first_edge(ref_delay)
-    lines = [row(0.0, 0, 0, 0)]
-    for edge in sorted(writes):
-        address, data = writes[edge]
-        taken = ref_delay + (first + edge) * T_REF
-        lines.append(row(taken - T_REF / 2, address, data, 1))
-        # Release the bus unless the next write follows at once
-        if edge + 1 not in writes:
-            lines.append(row(taken + T_REF / 2, 0, 0, 0))
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def logic_lines(vdd, folder, name, ref_delay, writes):
-    """pll_logic through d_cosim, its host bus from a stimulus file, bridged with 10 ps edges into the inverters that drive the top.
-
-    The second bank of drivers carries the band, the duty code, the enables
-    and the duty detector's chop, which need the same drive as the codes.
+    The divider's skew in whole VCO periods reaches the logic as a static
+    input, which it takes up over the counts after the divider's first.
     """
     library = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
     if not library.is_file():
         raise spice.SimulationError(f"{library} is missing: run make cosim")
-    stimulus = Path(folder) / f"{name}_bus.txt"
-    bus_stimulus(stimulus, ref_delay, writes)
-    bus = [f"bus_wdata{bit}" for bit in reversed(range(16))] + [f"bus_addr{bit}" for bit in reversed(range(4))] + ["bus_we"]
-    analog_in = ["duty_sign", "high", "low", "div_late", "escape", "sign", "div", "rst_n", "ref"]
+    fcw = bits((N_INT << 16) | FRAC, 21)
 
     # d_cosim fills its vectors from the most significant bit
-    outputs = [f"{port}_d" if port in LOGIC_MONITORS else f"~{port}_d" for port in reversed(LOGIC_OUTPUTS)]
+    inputs = ["one" if bit else "zero" for bit in reversed(fcw + bits(skew, 4))] + ["logic_rst_n", "logic_ref"]
+    outputs = [f"~{port}_d" for port in reversed(CODE_PORTS)]
     lines = [f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p)",
              f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise=10p t_fall=10p)",
-             f'.model logic_bus d_source(input_file="{stimulus}")',
+             ".model logic_one d_pullup", ".model logic_zero d_pulldown",
              f'.model logic_model d_cosim simulation="{library}" delay=20p',
-             f"Abus [{' '.join(bus)}] logic_bus",
-             f"Ainputs [{' '.join(analog_in)}] [{' '.join(f'{net}_d' for net in analog_in)}] logic_in",
-             f"Alogic [{' '.join(bus)} {' '.join(f'{net}_d' for net in analog_in)}] [{' '.join(outputs)}] logic_model"]
-    for port in LOGIC_OUTPUTS:
-        lines.append(f"A{port} [{port}_d] [{port if port in LOGIC_MONITORS else port + '_n'}] logic_out")
+             "Aone one logic_one", "Azero zero logic_zero",
+             "Ainputs [ref rst_n] [logic_ref logic_rst_n] logic_in",
+             f"Alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic_model"]
+    for port in CODE_PORTS:
+        lines.append(f"A{port} [{port}_d] [{port}_n] logic_out")
     lines.append("xdrivers vdd 0 " + " ".join(f"{port}_n" for port in CODE_PORTS) + " " + " ".join(CODE_PORTS) + " code_drivers")
-    lines.append("xcontrols vdd 0 " + " ".join(f"{port}_n" for port in CONTROL_PORTS) + " " + " ".join(CONTROL_PORTS) + " code_drivers")
     return lines
 
 
 def start_levels(settings, vmid, band):
-    """Initial levels of the nodes that no operating point gives: the ring's stages, the ring's and the interpolator's band plates, vmid, vhold, the window references and the duty detector's averages.
+    """Initial levels of the nodes that no operating point gives: the ring's stages, the ring's and the interpolator's band plates, vmid, vhold and the window references.
 
-    The window references sit on a resistor ladder with 0.5 pF on its taps,
-    and the monitor's input node is pushed past vdd while they charge from 0 V.
+    The window references sit on a resistor ladder with 0.5 pF on each tap,
+    which would take tens of ns to charge from 0 V while the monitor's input
+    node is pushed past vdd.
     """
     fitted = characterise.as_settings(settings, settings["folder"])
     ring = characterise.ring_start(fitted, "xpll.xring")
     ring |= characterise.plate_start(fitted, "pll", "xpll", band, ring)
-    top, upper, lower, bottom = (characterise.element_value(fitted.netlist, "bias", name) for name in ("Rtop", "Rmidhi", "Rmidlo", "Rbot"))
-    total = top + upper + lower + bottom
-    vdd = settings["vdd"]
-    ladder = {"xpll.vlo": vdd * bottom / total, "xpll.vpreset": vdd * (bottom + lower) / total,
-              "xpll.vhi": vdd * (bottom + lower + upper) / total}
-    averages = {f"xpll.xdet.{node}": vdd / 2 for node in ("avg_out1", "avg_out", "avg_outb1", "avg_outb")}
-    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ladder | averages | ring
+    top, middle, bottom = (characterise.element_value(fitted.netlist, "bias", name) for name in ("Rtop", "Rmid", "Rbot"))
+    total = top + middle + bottom
+    ladder = {"xpll.vlo": settings["vdd"] * bottom / total, "xpll.vhi": settings["vdd"] * (bottom + middle) / total}
+    return {"xpll.vmid": vmid, "xpll.vhold": vmid} | ladder | ring
 
 
 def carried_levels(start, path):
@@ -238,38 +171,45 @@ def carried_levels(start, path):
 
 
 def loop_deck(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, name, carry=False):
-    """The whole loop with pll_logic, started from rest with the ring, the filter and the detector's references set.
+    """The whole loop, started from rest with the ring, the filter and the detector's references set.
 
     The chopped comparator's latch gives the deck no operating point, so it
     starts from rest (uic). The slow nodes (the filter, vmid on its 2 pF,
     vhold and the ring's band plates) start at the levels in start, and the
-    rest settle well before the release. The filter starts at vpreset and
-    holds it while both pumps are off. With carry the run also writes the
+    rest settle well before the release. With carry the run also writes the
     levels that carried_levels reads.
     """
     vdd = settings["vdd"]
-    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "en": "en", "preset": "preset_en",
-            "sign": "sign", "escape": "escape", "low": "low", "high": "high", "div": "div", "div_late": "div_late",
-            "vctrl": "vctrl", "duty_sign": "duty_sign"}
-    nets |= {port: port for port in CODE_PORTS + CONTROL_PORTS}
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "en": "en", "fll_en": "fll_en",
+            "preset": "preset", "vpreset": "vpreset", "sign": "sign", "escape": "escape", "low": "low",
+            "high": "high", "div": "div", "vctrl": "vctrl"}
+    nets |= {port: port for port in CODE_PORTS}
+    for index in range(6):
+        nets[f"band{index}"] = f"band{index}"
+    for index in range(7):
+        nets[f"dcc{index}"] = f"dcc{index}"
     instance, _ = top_instance(settings, nets)
     lines = head(settings, stand_ins)
-    # Tie the bias on, because its disabled state still leaves stack nodes
-    # without a DC path; the logic asserts bias_en from the manual start on.
     lines += [f"Vdd vdd 0 {vdd}",
               f"Vref_source ref_source 0 pulse(0 {vdd} {ref_delay:.6g} 25p 25p {T_REF / 2 - 25e-12:.6g} {T_REF:.6g})",
               "Rref ref_source ref 200",
-              f"Vrst rst_source 0 pwl(0 {vdd} {RESET_PULSE:.4g} {vdd} {RESET_PULSE + 25e-12:.4g} 0 "
-              f"{RESET_RELEASE:.4g} 0 {RESET_RELEASE + 25e-12:.4g} {vdd})",
+              f"Vrst rst_source 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 25e-12:.4g} {vdd})",
               "Rrst rst_source rst_n 200",
-              "Ren en vdd 1k"]
-    lines += logic_lines(vdd, settings["folder"], name, ref_delay, host_writes(band, skew))
+              f"Vpreset_source preset_source 0 pwl(0 {vdd} {LOOP_RELEASE:.4g} {vdd} {LOOP_RELEASE + 25e-12:.4g} 0)",
+              "Rpreset preset_source preset 200",
+              f"Vpreset vpreset_source 0 {vpreset:.6g}", "Rvpreset vpreset_source vpreset 1k",
+              "Ren en vdd 1k", "Rfll_en fll_en 0 1k"]
+    for index, bit in enumerate(bits(band, 6)):
+        lines.append(f"Rband{index} band{index} {'vdd' if bit else '0'} 1k")
+    # Hold the duty code at its middle, where the corrector starts its search
+    for index, bit in enumerate(bits(DUTY_CODE, 7)):
+        lines.append(f"Rdcc{index} dcc{index} {'vdd' if bit else '0'} 1k")
+    lines += logic_lines(vdd, skew)
     lines += instance
-    lines += [f"Cwire_{net} {net} 0 {{wire}}" for net in LOGIC_MONITORS]
     levels = {"vctrl": vpreset, "xpll.xfilter.zero": vpreset} | start
     saves = [f"wrdata {name}_wave.txt v(clk_out) v(escape) v(vctrl) i(Vdd) v(xpll.phase_out) v(xpll.clk_s) v(xpll.p0) "
              "v(xpll.xfilter.zero) v(div) v(xpll.ref_clean) v(ref) v(quad0) v(quad1) v(pi0) v(pi1) v(pi2) v(xpll.vhold) v(xpll.vmid) "
-             f"v(xpll.xsspd.{settings['sampling_node']}) v(loop_en) v(locked) v(div_late)"]
+             f"v(xpll.xsspd.{settings['sampling_node']})"]
     if carry:
         saves.append(f"wrdata {name}_carry.txt v(xpll.vmid)")
     lines += ["Cload clk_out 0 100f",
@@ -338,16 +278,14 @@ def run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, n
     return wave
 
 
-def first_residue(wave, vdd, fitted, sample, ref_delay):
+def first_residue(wave, vdd, fitted, sample):
     """Accumulator residue at the first sample after the release, checked against the codes on the deck's nets.
 
-    The logic's reset is released through two flip-flops on the first two
-    rising edges after rst_n. The accumulator then leaves reset at zero and
-    adds the fraction on every falling reference edge, and the codes of the
-    new residue are launched on the same edge.
+    The accumulator leaves reset at zero and adds the fraction on every
+    falling reference edge, and the codes of the new residue are launched
+    on the same edge.
     """
-    released = ref_delay + (first_edge(ref_delay) + 1) * T_REF
-    falling = measure.window(measure.edge_times(wave["time"], wave["ref"], vdd / 2, rising=False), released, sample)
+    falling = measure.window(measure.edge_times(wave["time"], wave["ref"], vdd / 2, rising=False), RESET_RELEASE, sample)
     residue = falling.size * FRAC % (1 << model.FRACTION_BITS)
     level = {name: int(np.interp(sample, wave["time"], wave[name]) > vdd / 2) for name in ("quad1", "quad0", "pi2", "pi1", "pi0")}
     tap = 16 * level["quad1"] + 8 * level["quad0"] + 4 * level["pi2"] + 2 * level["pi1"] + level["pi0"]
@@ -358,19 +296,20 @@ def first_residue(wave, vdd, fitted, sample, ref_delay):
     return residue
 
 
-def release_frequency(wave, vdd, gain, release):
+def release_frequency(wave, vdd, gain):
     """Ring frequency that the loop meets at the release.
 
     The p0 edges of the last HOLD_WINDOW of the hold, a whole pattern of the
     codes' pull, give the held frequency, every period kept, at vctrl's mean
     over those edges. After the release vctrl settles onto the filter's zero
-    node, which leakage may leave a little apart from it while both pumps
-    are off, so the frequency is moved by K' times that difference.
+    node, which the pump's current through the preset switches leaves a
+    little apart from it, so the frequency is moved by K' times that
+    difference.
     """
-    edges = measure.window(measure.edge_times(wave["time"], wave["p0"], vdd / 2), release - HOLD_WINDOW, release)
+    edges = measure.window(measure.edge_times(wave["time"], wave["p0"], vdd / 2), LOOP_RELEASE - HOLD_WINDOW, LOOP_RELEASE)
     held = measure.mean_frequency_hz(edges)
     vctrl = measure.time_average(wave["time"], wave["vctrl"], edges[0], edges[-1])
-    return held * (1 + gain * (np.interp(release, wave["time"], wave["zero"]) - vctrl))
+    return held * (1 + gain * (np.interp(LOOP_RELEASE, wave["time"], wave["zero"]) - vctrl))
 
 
 def divider_offsets(wave, vdd, after):
@@ -421,18 +360,17 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
     applies.
     """
     vdd = settings["vdd"]
+    stop = LOOP_RELEASE + 1.5 * T_REF
     ref_delay = 1e-9
     skew = 0
     null = detector.lock_error
     offset = 0.0
     previous = None
     for attempt in range(ALIGN_RUNS):
-        release = release_time(ref_delay)
-        wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, release + 1.5 * T_REF, start,
-                               f"align{attempt}", carry=True)
+        wave, start = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, f"align{attempt}", carry=True)
         if attempt == 0:
             skew = divider_skew(wave, vdd)
-        frequency = release_frequency(wave, vdd, gain, release)
+        frequency = release_frequency(wave, vdd, gain)
         step = F_TARGET / frequency - 1
         trim_gain = gain
         if previous is not None and vpreset != previous[0]:
@@ -449,7 +387,7 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
         else:
             offset = found
             say(f"the whole deck samples {offset * 1e12:+.2f} ps from the model")
-        samples, error = sampled_error(wave, vdd, release)
+        samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
         expected = error[0] - step * samples[0]
         # The error is known only modulo a VCO period, so the reference moves
         # by the nearest equivalent and stays centred on the divider's edge.
@@ -460,12 +398,12 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
     return vpreset, ref_delay, start, skew, offset
 
 
-def report(settings, wave, cpu, release):
+def report(settings, wave, cpu):
     vdd = settings["vdd"]
     edges = measure.edge_times(wave["time"], wave["clk_out"], vdd / 2)
     end = wave["time"][-1]
     start = end - WINDOW * T_REF
-    samples, error = sampled_error(wave, vdd, release)
+    samples, error = sampled_error(wave, vdd, LOOP_RELEASE)
     drift = measure.drift_per_cycle(error[samples > start], PATTERN)
     verdict = "settled" if abs(drift) < DRIFT_LIMIT else "not settled"
     say(f"the sampled error drifts {drift * 1e12:+.4f} ps a cycle over the lock window ({verdict})")
@@ -517,12 +455,11 @@ def main():
 
     # Run the whole loop
     cycles = settle + WINDOW
-    release = release_time(ref_delay)
-    stop = release + cycles * T_REF
+    stop = LOOP_RELEASE + cycles * T_REF
     say(f"closed loop for {cycles} reference cycles ({settle} to settle, {WINDOW} in the lock window)")
     before = spice.cpu_seconds()
     wave = run_loop(settings, stand_ins, band, skew, vpreset, ref_delay, stop, start, "lock")
-    figures, samples, error = report(settings, wave, spice.cpu_seconds(), release)
+    figures, samples, error = report(settings, wave, spice.cpu_seconds())
     say(f"the closed-loop run took {spice.cpu_seconds() - before:.0f} CPU-seconds")
 
     # Compare with the model on the same phase and frequency step
@@ -536,8 +473,8 @@ def main():
     # settles onto, which a frequency step moves, and a second pass takes
     # the pattern of the first.
     vdd = settings["vdd"]
-    residue = first_residue(wave, vdd, fitted, samples[0], ref_delay)
-    frequency_error = release_frequency(wave, vdd, gain, release) / F_TARGET - 1
+    residue = first_residue(wave, vdd, fitted, samples[0])
+    frequency_error = release_frequency(wave, vdd, gain) / F_TARGET - 1
     start_vctrl = fitted.vctrl_at(F_TARGET * (1 + frequency_error))
     say(f"the first sample after release holds residue {residue:#06x}, and the held preset ran the ring "
         f"{frequency_error * 1e6:+.0f} ppm off the channel")

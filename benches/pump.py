@@ -106,7 +106,7 @@ def chain(tag, seed, supplies, pump=True):
         lines += offsets.flatten(CELLS, "gm_pump", f"{tag}.pump",
                                  [supplies["pump"], "0", n("vhold"), n("vmid"), n("pulse"), n("ibias"), n("vpump")])
         lines += offsets.flatten(CELLS, "bias", f"{tag}.bias", [supplies["bias"], "0", "vdd", n("ibias"),
-                                                                n("ibias_fll"), n("vmid"), n("vlo"), n("vhi"), n("vpreset")])
+                                                                n("ibias_fll"), n("vmid"), n("vlo"), n("vhi")])
         lines += offsets.flatten(CELLS, "loop_filter", f"{tag}.filter", ["vdd", "0", n("vctrl"), "preset", "vpreset"])
         lines += [f"Vq{tag} {n('vpump')} {n('vctrl')} 0",
                   f"Nfll{tag} {n('ibias_fll')} {n('ibias_fll')} vdd vdd pmos_lvt nfin=14"]

@@ -1,5 +1,5 @@
 * Constant-gm bias and references
-.subckt bias vdd vss en ibias_pump ibias_fll vmid vlo vhi vpreset
+.subckt bias vdd vss en ibias_pump ibias_fll vmid vlo vhi
 
 * constant-gm core
 * R1 under Nn1 and its copies sets their ratios, so the outputs carry little of the
@@ -35,14 +35,10 @@ Nmidn vmid vmid vss vss nmos_lvt nfin=1 $ 1 fin: keeps the standing current near
 Nmidp vmid vmid vdd vdd pmos_lvt nfin=1 $ 1 fin: same ratio as the 6:6 output buffer
 Cmid vmid vss {2p*cscale}
 
-* window ladder and preset tap
-* The ladder runs at about 350 uA so that its middle tap, 0.5 kOhm behind, can
-* preset the filter's 29 pF zero node through the preset switch within the
-* 100 ns that the sequencer gives it after a band step.
-Rtop vdd vhi {571*rscale}
-Rmidhi vhi vpreset {429*rscale}
-Rmidlo vpreset vlo {429*rscale}
-Rbot vlo vss {571*rscale}
+* window ladder
+Rtop vdd vhi {100k*rscale}
+Rmid vhi vlo {150k*rscale}
+Rbot vlo vss {100k*rscale}
 Chi vhi vss {0.5p*cscale}
 Clo vlo vss {0.5p*cscale}
 
@@ -58,7 +54,6 @@ Cw8 ibias_fll vss {wire}
 Cw9 vmid vss {wire}
 Cw10 vlo vss {wire}
 Cw11 vhi vss {wire}
-Cw17 vpreset vss {wire}
 Cw12 r1 vss {wire}
 Cw13 q3 vss {wire}
 Cw14 q4 vss {wire}

@@ -13,8 +13,8 @@ Ninvn presetb preset vss vss nmos_lvt nfin=1
 Ninvp presetb preset vdd vdd pmos_lvt nfin=1
 Nctrln vctrl preset vpreset vss nmos_lvt nfin=2 $ 2 fins: settles 1 pF in a few ns
 Nctrlp vctrl presetb vpreset vdd pmos_lvt nfin=2 $ 2 fins: settles 1 pF in a few ns
-Nzeron zero preset vpreset vss nmos_lvt nfin=16 $ 16 fins: settles 29 pF from the ladder tap within 100 ns
-Nzerop zero presetb vpreset vdd pmos_lvt nfin=16 $ 16 fins: settles 29 pF from the ladder tap within 100 ns
+Nzeron zero preset vpreset vss nmos_lvt nfin=4 $ 4 fins: settles 29 pF within 100 ns
+Nzerop zero presetb vpreset vdd pmos_lvt nfin=4 $ 4 fins: settles 29 pF within 100 ns
 
 * wire loads
 Cw1 presetb vss {wire}

@@ -95,47 +95,3 @@ C8 late vss {wire}
 C9 lateb vss {wire}
 C10 rstn vss {wire}
 .ends pfd
-
-* PFD sign, high when the divider edge came after the reference edge
-* A static flip-flop clocked by the divider samples up, which is still high at
-* the divider's edge only when the reference edge came first. up falls no
-* sooner than the reset delay after that edge, far beyond the flip-flop's hold
-* time. Transmission-gate latches leave no stack node without a driver.
-.subckt pfd_sign vdd vss up div late
-
-* clock phases
-Nckbn ckb div vss vss nmos_lvt nfin=1
-Nckbp ckb div vdd vdd pmos_lvt nfin=1
-Nckn ck ckb vss vss nmos_lvt nfin=1
-Nckp ck ckb vdd vdd pmos_lvt nfin=1
-
-* master, open while div is low
-Nmtn m ckb up vss nmos_lvt nfin=1
-Nmtp m ck up vdd pmos_lvt nfin=1
-Nmbn mb m vss vss nmos_lvt nfin=1
-Nmbp mb m vdd vdd pmos_lvt nfin=1
-Nmfn mf mb vss vss nmos_lvt nfin=1
-Nmfp mf mb vdd vdd pmos_lvt nfin=1
-Nmkn m ck mf vss nmos_lvt nfin=1
-Nmkp m ckb mf vdd pmos_lvt nfin=1
-
-* slave, open while div is high
-Nstn s ck mb vss nmos_lvt nfin=1
-Nstp s ckb mb vdd pmos_lvt nfin=1
-Nqn late s vss vss nmos_lvt nfin=1
-Nqp late s vdd vdd pmos_lvt nfin=1
-Nsfn sf late vss vss nmos_lvt nfin=1
-Nsfp sf late vdd vdd pmos_lvt nfin=1
-Nskn s ckb sf vss nmos_lvt nfin=1
-Nskp s ck sf vdd pmos_lvt nfin=1
-
-* wire loads
-C1 ckb vss {wire}
-C2 ck vss {wire}
-C3 m vss {wire}
-C4 mb vss {wire}
-C5 mf vss {wire}
-C6 s vss {wire}
-C7 sf vss {wire}
-C8 late vss {wire}
-.ends pfd_sign

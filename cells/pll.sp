@@ -1,10 +1,10 @@
 * wachi-sampler top level
-.subckt pll vdd vss ref clk_out en fll_en fll_bypass loop_en preset
+.subckt pll vdd vss ref clk_out en fll_en fll_bypass preset vpreset
 + band0 band1 band2 band3 band4 band5
 + ratio0 ratio1 ratio2 ratio3 ratio4 quad0 quad1 pi0 pi1 pi2
 + dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 div_rst chop
-+ sign escape low high div div_late vctrl
-+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 duty_chop duty_sign
++ sign escape low high div vctrl
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6
 
 * reference path and sampling clocks
 xrefbuf vdd vss ref ref_clean refbuf
@@ -18,32 +18,18 @@ xpi vdd vss phase_a phase_b pi0 pi1 pi2 band0 band1 band2 band3 band4 band5 phas
 
 * sub-sampling loop
 xsspd vdd vss phase_out clk_s clk_h clk_c vhold vmid chop sign sspd
-xpump vdd vss vhold vmid pump_pulse ibias_pump vctrl gm_pump
+xpump vdd vss vhold vmid pulse ibias_pump vctrl gm_pump
 xfilter vdd vss vctrl preset vpreset loop_filter
-xbias vdd vss en ibias_pump ibias_fll vmid vlo vhi vpreset bias
-
-* pump pulse, passed only while the sampling loop runs
-* An inverter and a NOR of the sample timing's own cells, so the pump sees
-* the same edge as from the timing block.
-xpulseinv vdd vss pulse pulse_n sample_timing_inv
-xloopinv vdd vss loop_en loop_en_n sample_timing_inv
-xpulsegate vdd vss pulse_n loop_en_n pump_pulse sample_timing_nor
+xbias vdd vss en ibias_pump ibias_fll vmid vlo vhi bias
 
 * frequency-locked helper
 xmmd vdd vss p0 div_rst ratio0 ratio1 ratio2 ratio3 ratio4 div mmd
 xpfd vdd vss ref_clean div up dn pfd
-xsign vdd vss up div div_late pfd_sign
 xfll vdd vss up dn fll_en fll_bypass band0 band1 band2 band3 band4 band5 ibias_fll vctrl escape fll_pump
 xmonitor vdd vss vctrl ref_clean vlo vhi low high vctrl_mon
 
 * output
 xout vdd vss p4 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_out outbuf
-
-* duty detector on the output and its complement
-* The complement inverter is sized as the corrector was characterised.
-Ncomplementp clk_outb clk_out vdd vdd pmos_lvt nfin=10
-Ncomplementn clk_outb clk_out vss vss nmos_lvt nfin=8
-xdet vdd vss clk_out clk_outb ref_clean duty_chop duty_sign duty_det
 
 * load balance
 * The even phases drive the mux and the odd ones its dummy loads, and p0
@@ -67,9 +53,4 @@ Cbalance6 balance6 vss {wire}
 Nbalance7n balance7 p7 vss vss nmos_lvt nfin=1
 Nbalance7p balance7 p7 vdd vdd pmos_lvt nfin=1
 Cbalance7 balance7 vss {wire}
-
-* wire loads
-Cw1 pulse_n vss {wire}
-Cw2 loop_en_n vss {wire}
-Cw3 clk_outb vss {wire}
 .ends pll

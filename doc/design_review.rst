@@ -174,8 +174,8 @@ A review of the loop core after those repairs, with the mux and interpolator cel
    * - R28
      - The transistor loop deck co-simulated the accumulator alone with G held at its reset code, the analog top brought out no PFD sign and had no enable for either pump, the vctrl preset was a pin, and the duty detector was not placed.
      - serious
-     - The top brings out the PFD sign from a flip-flop that samples up on the divider's edge, gates the sampling pump's pulse with loop_en, passes fll_bypass and the band to the helper pump, takes the preset from a middle tap of the bias's window ladder (now 2 kOhm, so the tap presets the filter within 100 ns through a 16-fin switch), and places the duty detector with its complement inverter. The loop deck runs the whole ``pll_logic`` through ``d_cosim`` with Verilator, writes the band, a manual start and the divider's skew through the host bus, and releases the sampling loop by clearing the manual start (note on the whole logic in the loop deck).
-     - The loop bench at every corner (``lock_typical``, ``lock_every_corner``, ``power`` with the detector, ``ref_spur``, ``escapes``, ``drift``, ``model_agreement``), in the sign-off run named in the README.
+     - The logic gained a manual start (CTRL.manual, state HOLD) and host divider shifts (DIV_SHIFT), which the lock run needs to start from the registers' state. A first deck with the whole logic, the PFD sign, the pump's loop_en gate, the preset from the bias ladder and the detector in the top was built and run at tt, and taken out again: it cost about 16 CPU-seconds a simulated nanosecond against 9 to 11, and the band's late arrival misplaced the lock run's start, which missed lock_typical with 10.2 ps (note on the whole logic in the loop deck, first attempt).
+     - Open: ``logic:loop_cosim``, ``cell:pll_logic_pins`` and ``cell:duty_det_top`` in ``signoff/pending``. The logic's new states are covered by the RTL testbenches and the flow.
    * - R29
      - The faults check held one fault, in the logic.
      - serious

@@ -614,7 +614,7 @@ def detector_deck(settings, n_int, frequency_hz, vctrl, errors, name, delay_gues
     lines += inverter("pfdload", "ref_clean", "pfdload", 2)
 
     # Bias, with the helper pump as the load of its second output
-    known = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vpreset": "vpreset"}
+    known = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}
     nets, ties = port_nets(settings, "bias", known, {"en": 1})
     lines += ties + [f"Xbias {' '.join(nets)} bias"]
     known = {"vdd": "vdd", "vss": "0", "ibias": "ibias_fll", "vctrl": "fll_out", "escape": "escape"}
@@ -661,7 +661,7 @@ def bias_vmid(settings):
     """vmid of the bias cell alone at its operating point, loaded by the sampler's and pump's gates."""
     name = "bias_op"
     lines = deck_head(settings, f"{name}: bias operating point")
-    known = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vpreset": "vpreset"}
+    known = {"vdd": "vdd", "vss": "0", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}
     nets, ties = port_nets(settings, "bias", known, {"en": 1})
     lines += ties + [f"Xbias {' '.join(nets)} bias"]
     lines += ["Nloadp ibias_pump ibias_pump vdd vdd pmos_lvt nfin=2", "Nloadf ibias_fll ibias_fll vdd vdd pmos_lvt nfin=4",
@@ -914,7 +914,7 @@ def fll_deck(settings, vctrl, offsets, name, step, rest=False, band=0):
 
     nets, ties = port_nets(settings, "pfd", {"vdd": "vdd", "vss": "0", "ref": "ref_clean", "div": "div", "up": "up", "dn": "dn"}, {})
     lines += ties + [f"Xpfd {' '.join(nets)} pfd"]
-    known = {"vdd": "vdd", "vss": "0", "en": "en", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vpreset": "vpreset"}
+    known = {"vdd": "vdd", "vss": "0", "en": "en", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}
     nets, ties = port_nets(settings, "bias", known, {})
     lines += ties + [f"Xbias {' '.join(nets)} bias"] + tied(settings, "en", vdd)
     known = {"vdd": "vdd", "vss": "0", "vhold": "vmid", "vmid": "vmid", "ibias": "ibias_pump", "vctrl": "pump_out"}

@@ -1144,7 +1144,7 @@ def pump_noise(settings, folder, frequency=NOISE_FREQUENCY):
              f"Vdd vdd 0 {vdd}", "Ren en vdd 1k", "Rpulse pulse vdd 1k"]
     _cell_line("xbias", "bias", subckt_ports(netlist, "bias"),
                {"vdd": "vdd", "vss": "0", "en": "en", "ibias_pump": "ibias_pump", "ibias_fll": "ibias_fll",
-                "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vpreset": "vpreset"}, lines)
+                "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}, lines)
     lines += ["* the frequency helper's input diode on its bias",
               "Nflldiode1 ibias_fll ibias_fll flldiode vdd pmos_lvt nfin=8",
               "Nflldiode2 flldiode ibias_fll vdd vdd pmos_lvt nfin=8"]

@@ -101,16 +101,15 @@ Each block is one hand-written SPICE subcircuit in `cells/`. No block is drawn o
 | sspd | vdd vss vin clk_s clk_h clk_c vhold vmid chop sign | 47 |
 | gm_pump | vdd vss vhold vmid pulse ibias vctrl | 72 |
 | loop_filter | vdd vss vctrl preset vpreset | 6 |
-| bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi vpreset | 13 |
+| bias | vdd vss en ibias_pump ibias_fll vmid vlo vhi | 13 |
 | pfd | vdd vss ref div up dn | 63 |
-| pfd_sign (in the pfd file) | vdd vss up div late | 20 |
 | fll_pump | vdd vss up dn en acquire band0..band5 ibias vctrl escape | 69 |
 | vctrl_mon | vdd vss vctrl clk vlo vhi low high | 42 |
 | mmd | vdd vss clk rst ratio0..ratio4 out | 135 |
 | outbuf | vdd vss in dcc0..dcc6 out | 88 |
 | duty_det | vdd vss out outb clk chop sign | 31 |
 | code_drivers | the logic's 18 outputs, inverted in and true out | 36 |
-| pll | the top level that wires the blocks and the duty detector | 12 balance devices, 2 in the complement inverter, 8 in the pump pulse gate |
+| pll | the top level that wires the blocks | 12 balance devices |
 
 The band code, the ratio and the phase codes are full-swing logic levels. A higher band code gives a higher frequency, and a higher vctrl gives a higher frequency within a band. The ring's starved rail is set by a fixed footer, an nMOS stack on vctrl for the upper half of the window and a pMOS on vctrl feeding the rail for the lower half, so K' stays within a factor of 2 across every band. The tap is 8 times the quadrant plus the interpolator code, and the delay from the ring to the interpolator output grows with it. The mux picks a = p(2q) and b = p(2q+2), a quarter period later, by the quadrant code q = 2 quad1 + quad0, and the interpolator's code bits pi2, pi1 and pi0 each steer one of its three stages. The sampling loop locks on the rising crossing of the interpolator output, where a late sample pulls current out of vctrl. The sign comparator compares each new sample with vhold before the hold switch closes, and its output is high when the new sample lies above vhold, in both chop states. The pump swaps its input pair after every pulse, so that the loop averages the pair's offset away, and parks its outputs at the middle of the vctrl window between pulses. Its pulse is the delay of three loaded inverters, which follows the devices' drive as the sampled slope does, so the loop gain spreads 2.6 times from ss to ff rather than 4.7 times with an RC delay.
 
@@ -130,9 +129,9 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, plus 16, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. The half-period offset of 16 taps places the sampler at its null when the helper loop has centred the mean divider edge on the reference edge, so the hand-over starts the sampling loop there.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, plus 16, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. The offset of 16 taps, half a period, places the sampler near its null when the helper loop has centred the mean divider edge on the reference edge (note on the hand-over's tap offset). `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The co-simulation top holds the DTC gain G at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC.
 
-`rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector, the sign-LMS calibration of G, the down-spread modulation of the channel word (`rtl/spread.sv`) and the duty loop (`rtl/dcc_loop.sv`), and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck runs this whole top through `d_cosim` with Verilator, wrapped by `rtl/pll_logic_cosim.sv` in one 30-bit input vector and one 43-bit output vector (`doc/logic.md`, Co-simulation top). The deck writes the band and the manual start through the host bus, the divider's skew through DIV_SHIFT, and then clears the manual start, so the lock run starts from the state that the registers set, with G, the LMS and the lock detector acting. Its host bus is synchronous to the reference, and a write is taken on the rising edge.
+`rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector, the sign-LMS calibration of G, the down-spread modulation of the channel word (`rtl/spread.sv`) and the duty loop (`rtl/dcc_loop.sv`), and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck does not run this top yet (`logic:loop_cosim` in `signoff/pending`). Its host bus is synchronous to the reference, and a write is taken on the rising edge.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|

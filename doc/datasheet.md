@@ -16,21 +16,22 @@ Every figure in this datasheet says whether it comes from the schematic (transis
                 │          │code_drivers │             ▼
                 ▼          └─┬────┬──────┘        gm_pump ─► loop_filter ─► vctrl
       pfd ◄── mmd ◄─ ratio ──┘    │ quad, pi                     ▲          │
-       │       ▲ p0               ▼                   preset (bias tap)     ▼
+       │       ▲ p0               ▼                   preset, vpreset       ▼
        ▼       └──────── phase_mux ─► pi ─► (sspd input)        ring (band0..5)
    fll_pump (dead zone, bypass, band-weighted current) ─► vctrl, escape     │ p0..p7
    vctrl_mon (window) ─► low, high     dcc0..6 ─► outbuf ◄── p4 ────────────┘
-   pfd_sign ─► div_late                             ├─► clk_out (100 fF PHY load)
-   bias (en, window ladder)                         └─► duty_det ─► duty_sign
+   bias (en)                                        ├─► clk_out (100 fF PHY load)
+                                                    └─► duty_det (outside the top) ─► duty_sign
 ```
 
-The logic takes sign, escape, div_late, low, high, the divider output div and the duty detector's sign from the analog top, and the host bus from you. The sampling pump's pulse passes only while loop_en is high. The macro has three parts that you instantiate side by side:
+The logic takes sign, escape, low, high and the divider output div from the analog top, the duty detector's sign, and the host bus from you. The macro has four parts that you instantiate side by side:
 
 | Part | Source | Contents |
 |---|---|---|
 | analog top | `cells/pll.sp`, subcircuit `pll` | every analog block of the diagram, wired together |
-| code drivers | `cells/code_drivers.sp`, subcircuit `code_drivers`, two instances | one inverter for each of the 18 timed logic outputs (ratio, quad, pi_code, dtc_code, div_rst and chop) in the first instance, and for band, dcc_code, loop_en, fll_en, fll_bypass, preset_en and duty_chop in the second, so that they reach the blocks with full-swing edges |
+| code drivers | `cells/code_drivers.sp`, subcircuit `code_drivers` | one inverter for each of the 18 timed logic outputs (ratio, quad, pi_code, dtc_code, div_rst and chop), so that they reach the blocks with full-swing edges |
 | logic | `rtl/pll_logic.sv` and the units it instantiates | registers, start-up sequencer, band search, lock detection, DTC gain calibration, the fractional accumulator, the spread-spectrum unit and the duty-correction loop |
+| duty detector | `cells/duty_det.sp`, subcircuit `duty_det`, and an inverter that forms the complement of clk_out | the chopped comparator of the duty corrector, which is not placed in the analog top yet |
 
 The logic is synthesisable SystemVerilog for the kit's LVT standard cells, and `make flow` runs it through the kit's stock OpenROAD flow. The logic guide (Logic) gives every state, cycle count and limit.
 
@@ -47,8 +48,8 @@ Every digital port is a full-swing level between vss and vdd. The reference doma
 | en | in | static | bias enable (logic bias_en). Low holds the bias off. |
 | fll_en | in | static | FLL pump enable (logic fll_en) |
 | fll_bypass | in | static | dead-zone bypass of the FLL pump while acquiring (logic fll_bypass) |
-| loop_en | in | reference | high passes the sampling pump's pulse (logic loop_en) |
-| preset | in | reference | high connects vctrl and the filter's zero node to the middle tap of the bias's window ladder, vdd/2 (logic preset_en) |
+| preset | in | reference | high connects vctrl and the filter's zero node to vpreset (logic preset_en) |
+| vpreset | in | analog | preset voltage for vctrl. It must lie inside the vctrl window, 0.2 V to vdd - 0.2 V. The benches drive it through 1 kΩ. |
 | band0..band5 | in | reference | band code of the ring and of the interpolator's loads, band5 the most significant. A higher code gives a higher frequency. |
 | ratio0..ratio4 | in | reference, falling edge | divider ratio of the next count, 10 to 20, through code_drivers |
 | quad0, quad1 | in | reference, falling edge | phase_mux quadrant q = 2 quad1 + quad0, through code_drivers |
@@ -60,13 +61,10 @@ Every digital port is a full-swing level between vss and vdd. The reference doma
 | escape | out | reference, sampled on the falling edge | the divider edge fell outside the escape window of the reference edge |
 | low, high | out | reference, sampled on the falling edge | vctrl below 0.2 V or above vdd - 0.2 V, clocked by the reference (logic vctrl_low, vctrl_high) |
 | div | out | divider | divider output, which clocks the logic's band-search counter (logic div_clk) |
-| div_late | out | divider, sampled on the falling edge | PFD sign: up sampled on the divider's rising edge, high when the divider edge came after the reference edge |
 | vctrl | analog | | the ring's control voltage, brought out for observation. Any load you add here adds to the filter's 1 pF C2. |
-| dcc0..dcc6 | in | reference, falling edge | edge-load code of the output buffer (logic dcc_code), dcc6 the most significant, through code_drivers. A higher code gives a higher duty on clk_out. |
-| duty_chop | in | reference, falling edge | chop of the duty detector (logic duty_chop), through code_drivers |
-| duty_sign | out | reference, held from the rising edge | duty detector decision (logic duty_sign) |
+| dcc0..dcc6 | in | reference, falling edge | edge-load code of the output buffer (logic dcc_code), dcc6 the most significant, driven directly and not through code_drivers. A higher code gives a higher duty on clk_out. |
 
-code_drivers takes the complement of each output (for example ratio0_n) and drives the true level into the top, so you connect the logic's outputs inverted, as the transistor loop deck does.
+code_drivers takes the complement of each code (for example ratio0_n) and drives the true level into the top, so you connect the logic's outputs inverted, as the transistor loop deck does. The duty code has no driver there and goes to dcc0..dcc6 at its true level.
 
 ### Connecting the logic
 
@@ -78,17 +76,21 @@ code_drivers takes the complement of each output (for example ratio0_n) and driv
 | escape | escape | |
 | vctrl_low, vctrl_high | low, high | |
 | ratio, quad, pi_code, dtc_code, div_rst, chop | through code_drivers | |
-| band | band0..band5 | through code_drivers |
+| band | band0..band5 | |
 | bias_en | en | |
-| preset_en, fll_en, fll_bypass, loop_en | preset, fll_en, fll_bypass, loop_en | through code_drivers |
-| dcc_code, duty_chop | dcc0..dcc6, duty_chop | through code_drivers |
-| duty_sign | duty_sign | |
-| div_late | div_late | |
+| preset_en | preset | |
+| fll_en | fll_en | |
+| dcc_code | dcc0..dcc6 | bit i to dcci, at the true level |
+| duty_sign | duty_det sign | the detector sits outside the top for now |
+| duty_chop | duty_det chop | |
+| div_late | no pin yet | the PFD's up and dn stay inside the top, so the PFD sign that the hand-over and centring read is not brought out |
+| fll_bypass | fll_bypass | the FLL pump's acquire input, which bypasses its dead zone |
+| loop_en | no pin yet | the sampling pump runs whenever the bias runs |
 | locked, cal_fail | your status logic | also in STATUS |
 | bus_addr, bus_wdata, bus_we, bus_rdata | your host | synchronous to the reference, a write is taken on the rising edge |
 | rst_n | your reset | asynchronous, active low, released through two flops inside |
 
-The transistor loop deck runs this connection with the whole logic through `d_cosim`, except that it ties en high, because the bias's disabled state still leaves stack nodes without a DC path. It starts the loop through the manual start (CTRL.manual, the logic guide's Manual start) with the band and the divider's skew written through the host bus, keeps the duty loop off with its code at 64, and carries the duty detector, whose power is in the lock run's power.
+Note that the whole transistor loop has so far been run only with the accumulator top `rtl/pll_logic_cosim.sv`, which holds G at its reset code and takes the channel from the deck. The logic top with its sequencer, registers and calibration has been run around the model in Icarus (the logic bench) but not in the transistor loop, and two of its pins have no counterpart in the analog top yet (div_late and loop_en). Until they are added, you cannot close the whole macro from the logic top alone. The transistor loop deck holds the duty code at 64 and carries no detector. The duty loop has been run on transistors only in the duty bench, with the buffer, the complement's inverter and the detector around dcc_loop.
 
 ## Registers
 
@@ -122,14 +124,14 @@ After rst_n is released the logic sits in IDLE with every control off and the di
 |---|---|---|---|
 | 0 | IDLE | nothing | until enable is set |
 | 1 | BIAS | bias | 25 (0.1 µs) |
-| 2 | PRESET | bias, vctrl held at the preset tap (vdd/2) | 7 before the search, 25 after a band step |
+| 2 | PRESET | bias, vctrl held at vpreset | 7 before the search, 25 after a band step |
 | 3 | SEARCH | bias, preset, divider at ratio 10 | 218 (six steps of 36) |
 | 7 | ALIGN | bias, preset, divider | until 3 cycles pass without an escape, at most 32 |
 | 4 | FLL | bias, FLL pump with its dead zone bypassed, divider | until the divider's drift is inside the sampling loop's lock-in range (about 0.05%), at least 64 |
 | 5 | CENTRE | bias, sampling loop, chop, divider | 18 a window, plus up to 16 for each shift of one VCO period |
 | 6 | RUN | bias, sampling loop, chop, divider | until loss of lock or enable is cleared |
 
-The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at the preset tap and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
+The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
 
 The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset on six channels with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The figures below come from `signoff sim signoff/pll.toml model --corner C -j 1` on commit c005a06 (model, with the RTL in Icarus), with the band-weighted helper pump and the half-period tap offset.
 

@@ -13,7 +13,7 @@ The logic of wachi-sampler is synthesisable SystemVerilog in `rtl/`, one unit a 
 | spread | `rtl/spread.sv` | down-spread triangle on the channel word |
 | pll_logic | `rtl/pll_logic.sv` | the top, which wires the units together |
 
-`rtl/pll_logic_cosim.sv` wraps `pll_logic` for the transistor loop deck, as described under Co-simulation top.
+`rtl/pll_logic_cosim.sv` is a separate top for the transistor loop deck and is described in the note on the co-simulated logic.
 
 ## Start-up
 
@@ -76,7 +76,7 @@ In RUN, lock_detect declares lock after 64 consecutive cycles without an escape.
 
 ### Manual start
 
-The manual start hands a loop whose band and Vctrl are already set straight to the sampler, for bring-up, for test and for the transistor lock run, which cannot afford the 300 or more cycles of the normal start-up. Write the band to BAND, then write CTRL with enable, band_override and manual set (0x15). Without band_override the band is that of the last search, 0 after reset.
+The manual start hands a loop whose band and Vctrl are already set straight to the sampler, for bring-up and for test, where the 300 or more cycles of the normal start-up are not wanted. Write the band to BAND, then write CTRL with enable, band_override and manual set (0x15). Without band_override the band is that of the last search, 0 after reset.
 
 With CTRL.manual set, the sequencer leaves IDLE for HOLD instead of BIAS. In HOLD the bias is on, preset_en, the FLL pump and the sampling pump are off, and the divider runs. Vctrl therefore stays where it was, and the divider is released on the rising edge after HOLD is entered, once a falling edge has launched its ratio. When you clear CTRL.manual with enable still set (0x05), HOLD moves to RUN at the next rising edge. The sampling pump is enabled, chop toggles, dtc_lms runs if CTRL.lms_en is set, and the lock detector runs as described under Lock and relock, so a loss of lock sends the sequencer to FLL. CTRL.manual is ignored in every state except IDLE and HOLD, and clearing enable returns the sequencer to IDLE from HOLD as from any other state.
 
@@ -184,45 +184,6 @@ The registers are 16 bits wide. Unused bits read 0, and unlisted addresses read 
 
 At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, the DTC_GAIN override value is 14 and the duty loop is disabled with code 64. The spread is off at reset, with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). cal_fail stays set while G sits at a rail, even after a clearing write. With band_override set the search is skipped and band_done is set when the sequencer leaves PRESET.
 
-## Co-simulation top
-
-`pll_logic_cosim` holds `pll_logic` and nothing else, with its inputs in one vector and its outputs in another, because Verilator reorders scalar ports. bus_rdata is not brought out, so the deck writes the registers and reads the sequencer through the outputs. The note on the co-simulated logic describes the build and the bridging.
-
-| Bits | Input |
-|---|---|
-| in[0] | ref_clk |
-| in[1] | rst_n |
-| in[2] | div_clk |
-| in[3] | sign |
-| in[4] | escape |
-| in[5] | div_late |
-| in[6] | vctrl_low |
-| in[7] | vctrl_high |
-| in[8] | duty_sign |
-| in[9] | bus_we |
-| in[13:10] | bus_addr |
-| in[29:14] | bus_wdata |
-
-| Bits | Output |
-|---|---|
-| out[4:0] | ratio |
-| out[6:5] | quad |
-| out[9:7] | pi_code |
-| out[15:10] | dtc_code |
-| out[16] | div_rst |
-| out[17] | chop |
-| out[23:18] | band |
-| out[24] | bias_en |
-| out[25] | preset_en |
-| out[26] | fll_en |
-| out[27] | fll_bypass |
-| out[28] | loop_en |
-| out[29] | locked |
-| out[30] | cal_fail |
-| out[37:31] | dcc_code |
-| out[38] | duty_chop |
-| out[42:39] | state |
-
 ## Limits
 
 - On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles, 26 more than it took at ss. An edge that still drifts on one side of the reference edge after that time is handed over.
@@ -236,12 +197,12 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, t
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation).
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation), and the pll_logic_cosim_tb row from the same command on commit 3c68193.
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
 | frac_acc_tb | every tap boundary, channels across the range, reset | 2407 | 0 |
-| pll_logic_cosim_tb | a one walked through every bit of the co-simulation top's input and output vectors, a manual start through the vectors | 75 | 0 |
+| pll_logic_cosim_tb | divider release and skew of the co-simulation top | 124 | 0 |
 | regs_tb | reset values, read-back, channel words at and beyond the range, clearing writes, CTRL.manual, DIV_SHIFT counting down, stopping at 0 and replaced by a write, unlisted addresses | 79 | 0 |
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
