@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit a75bd53 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF FAIL. Besides the rows listed in `signoff/pending`, it missed flow_violations and flow_setup, by a setup miss of 2.4 ps on the duty sign's half-cycle path, which commit 64144a1 mends (the flow bench alone meets both rows there, note on the duty sign's setup miss), and the drift row at ss_wire2x, which is listed open again. No complete `.ci/run` has been made on a commit after a75bd53. Mismatch rows take seeds 1 to 8 (the duty row 1 to 4), and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. `doc/datasheet.md` gives the results by corner.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit a75bd53 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF FAIL. Besides the rows listed in `signoff/pending`, it missed flow_violations and flow_setup, by a setup miss of 2.4 ps on the duty sign's half-cycle path, which commit 64144a1 mends (the flow bench alone meets both rows there, note on the duty sign's setup miss), and the drift row at ss_wire2x, which is listed open again. No complete `.ci/run` has been made on a commit after a75bd53. Since then the helper pump's current follows the band and the code table carries a half-period tap offset, so the cold-start, logic-bench and model-bench figures below come from the runs that their rows name, and the loop rows from the hand runs named under Closed loop. Mismatch rows take seeds 1 to 8 (the duty row 1 to 4), and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. `doc/datasheet.md` gives the results by corner.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | jitter_5db (own) | at most 5 ps | 1.78 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
 | jitter_stretch | at most 4 ps | 1.18 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.1 dBc (ss), -51.2 dBc (ff), -62.2 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| cold_start | at most 3 us | 4.0 (ff, N = 10.0625, never within 5 ps), 3.064 us (ss, N = 10.0625), 3.024 us (ff, N = 19.9375); 2.43 to 2.94 us on every channel at tt and ss_wire2x | model | model with the RTL in Icarus | open at ss and ff |
-| logic_bench | 0 failures | 2 failures, both in the band-one-off case (7.40 us, 13.3 ps) | logic | RTL around the model | open |
+| cold_start | at most 3 us | never within 5 ps in 4 us (ss, N = 10.0625; ss_wire2x, N = 19.1875 and 19 + 65535/2^16), 3.20 to 3.61 us on N = 10 + 2^-12 at tt, ss and ff; 1.996 to 2.852 us on the other channels (`signoff sim signoff/pll.toml model` at each corner on commit c005a06) | model | model with the RTL in Icarus | open at every corner |
+| logic_bench | 0 failures | 2 failures, both in the band-one-off case (4.40 us, 14.7 ps; `python3 benches/logic_bench.py` on commit c37cac8) | logic | RTL around the model | open |
 | logic_reset | 0 | 0 of 295 output bits unknown after reset | reset | RTL in Icarus | met |
 | spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.43 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
 | flow_violations | 0 | 1 in the run named above; 0 on commit 64144a1 (flow bench alone) | flow | routed logic | missed in the run, mended |
@@ -188,14 +188,14 @@ The times below are the CPU times that each run of the `.ci/run` on commit a75bd
 | duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.6 min | | | |
 | pump | 1.5 min | 8 seeds | 1.1 to 1.3 min | 1.2 to 1.4 min | 1.1 to 1.3 min | 1.4 to 3.2 min |
 | divider | 5 min | 1 | 3.0 min | 3.1 min | 3.0 min | 4.3 min |
-| model | 12 min | 1 | 11.0 min, with the jitter estimate | 7.1 min | 7.1 min | 12.3 min |
+| model | 12 min | 1 | 11.0 min, with the jitter estimate; 23.2 min with six cold-start channels (commit c005a06) | 7.1 min; 14.1 min | 7.1 min; 15.1 min | 12.3 min; 20.9 min |
 | loop | 30 min | 1 | 43.1 min | 38.7 min | 38.4 min | 60.6 min, trap at 2 ps |
 | logic | 5 min | 1, no corner | 0.8 min | | | |
 | spread | | 1, no corner | 0.6 min | | | |
 | reset | | 1, no corner | under a minute | | | |
 | flow | 15 min | 1, no corner | 17.0 CPU-minutes, 11.3 minutes of wall time with two OpenROAD threads | | | |
 
-Sign-off starts the runs in the order of the rows, so the loop bench starts only when the ring, pidtc and duty runs are done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
+Sign-off starts the runs in the order in which rows first name them. In that run the loop bench started only when the ring, pidtc and duty runs were done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The locked limits now list the closed loop's rows first, so the loop bench starts at once. The faults check reruns the model bench at every corner for the filter fault and the divider bench for the divider fault after the spec check. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
 
 ## Doubled wire loads
 
