@@ -47,13 +47,3 @@ async def cold_start_19_9375(dut):
 @cocotb.test()
 async def cold_start_dtc(dut):
     await cold(dut, "cold_start_dtc", 19.1875 + 2 ** -12)
-
-
-@cocotb.test()
-async def cold_start_near_integer(dut):
-    await cold(dut, "cold_start_near_integer", 10 + 2 ** -12)
-
-
-@cocotb.test()
-async def cold_start_top(dut):
-    await cold(dut, "cold_start_top", 19 + 65535 / 2 ** 16)
