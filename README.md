@@ -58,7 +58,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | flow_setup | at least 0 ns | -0.0024 ns in the run named above; 0.192 ns on commit 64144a1 | flow | routed logic, slow and fast Liberty corners | missed in the run, mended |
 | flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
 
-With the band-weighted helper pump and the tap offset, the loop bench was run again by hand (`signoff sim signoff/pll.toml loop --corner C -j 1` on commit 1b64009, schematic, four corners side by side on the loaded machine). At tt it gave 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement. At ss it gave 1.247 ps, 3.24 mW, -55.0 dBc, no escape, 0.0162 and 10.2 %, and at ss_wire2x 1.307 ps, 3.29 mW, -55.4 dBc, no escape, 0.0345 (not settled, `pll:spec:drift`) and 9.0 %. The run at ff aligned to within 1 ppm and started its lock run 4.5 ps from its crossing, but the bench reached its 90-minute time-out about 55 CPU-minutes into the lock run at 2 ps, so it gives no figure here. The benches took 68 CPU-minutes at tt and 63 at ss and ss_wire2x, more than in the `.ci/run` named above on the same decks' predecessors, and the pump bench at tt with seed 1 took 2.2 CPU-minutes against 1.1 to 1.3 there, so part of the rise belongs to the machine.
+With the band-weighted helper pump and the tap offset, the loop bench was run again by hand (`signoff sim signoff/pll.toml loop --corner C -j 1` on commit 1b64009, schematic, four corners side by side on the loaded machine). At tt it gave 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement. At ss it gave 1.247 ps, 3.24 mW, -55.0 dBc, no escape, 0.0162 and 10.2 %, and at ss_wire2x 1.307 ps, 3.29 mW, -55.4 dBc, no escape, 0.0345 (not settled, `pll:spec:drift`) and 9.0 %. The run at ff aligned to within 1 ppm and started its lock run 4.5 ps from its crossing, but the bench reached its 90-minute time-out about 55 CPU-minutes into the lock run at 2 ps. That lock deck, run to its end by hand with ngspice on a lightly loaded machine and read with the bench's own report, gave 0.569 ps of lock error, 6.20 mW, -58.0 dBc, no escape and a drift of 0.0073 ps a cycle in 3296 CPU-seconds for its 170 ns (about 19 CPU-seconds a simulated nanosecond). The benches took 68 CPU-minutes at tt and 63 at ss and ss_wire2x, more than in the `.ci/run` named above on the same decks' predecessors, and the pump bench at tt with seed 1 took 2.2 CPU-minutes against 1.1 to 1.3 there, so part of the rise belongs to the machine.
 
 The whole loop now locks at every corner and settles. The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs meet a frequency step of 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). At ff the loop runs with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement). The lock window starts 16 cycles after the release, and at ss_wire2x the tail of the -3.5 ps step still fell by 0.021 ps a cycle there.
 

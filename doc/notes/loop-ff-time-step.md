@@ -24,3 +24,7 @@ Open. With gear at 2 ps the lock run alone (10 ns of hold and 36 reference cycle
 ## Later runs
 
 With the pipelined interpolator and every stack node held, the align1 deck at ff (`signoff sim signoff/pll.toml loop --corner ff` on commit a1f19b0, schematic) stops with trap at 3 ps at 7.585 ns and runs through its 16 ns with trap at 2.5 or 2 ps. The stops at 3 ps are named on the gate loads of the mux and the interpolator, which are not their cause (note on the stops at ff named on the gate loads).
+
+## Trap at 2.5 ps on the lock run
+
+The lock deck that `signoff sim signoff/pll.toml loop --corner ff` wrote on commit 1b64009 (schematic, a 26 ns hold and 36 cycles, 170 ns) was run by hand with ngspice at two largest steps. At 2.5 ps it stopped with a time step too small at 79.05 ns, after six singular-matrix warnings on the inner drain node of the interpolator's stage-1 y load, 21.5 CPU-minutes into the run. At 2 ps it ran through in 3296 CPU-seconds, and the bench's own report read 0.569 ps of lock error, 6.20 mW, -58.0 dBc, no escape and a drift of 0.0073 ps a cycle. A retry at 2 ps after a stop at 2.5 ps would cost more than it saves, so the bench stays at 2 ps below 0 C.
