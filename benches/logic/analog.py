@@ -129,6 +129,7 @@ class Record:
     phase: float
     frequency: float
     vctrl: float
+    zero: float
     error: float
     sign: bool
     escape: bool
@@ -321,7 +322,7 @@ class Analog:
         escape = escape or bool(injection.escape_every and outputs.loop_en and self.cycle % injection.escape_every == 0)
         div_late = self.pfd == 1 or (self.pfd == 0 and self.late)
         self.pending = (filter_state, fll_charge, outputs)
-        self.record = Record(start, phase_start, frequency, self.vctrl, error, sign, escape, div_late,
+        self.record = Record(start, phase_start, frequency, self.vctrl, float(self.state[1]), error, sign, escape, div_late,
                              widths[-1] if widths else open_width, outputs)
         levels = {"sign": sign, "escape": escape, "div_late": div_late,
                   "vctrl_low": active and self.vctrl < 0.2, "vctrl_high": active and self.vctrl > self.vdd - 0.2}

@@ -72,13 +72,13 @@ class Case:
         folder = os.environ.get("LOGIC_TRACE")
         if not folder:
             return
-        names = ["cycle", "vctrl", "frequency", "error_ps", "sign", "escape", "div_late", "pulse_ns", "band", "ratio", "tap",
+        names = ["cycle", "vctrl", "zero", "frequency", "error_ps", "sign", "escape", "div_late", "pulse_ns", "band", "ratio", "tap",
                  "dtc", "div_rst", "preset", "fll", "loop", "locked", "cal_fail"]
         with open(os.path.join(folder, f"{self.test}.txt"), "w") as out:
             out.write(" ".join(names) + "\n")
             for index, record in enumerate(self.analog.records):
                 o = record.outputs
-                row = [index, f"{record.vctrl:.5f}", f"{record.frequency / 1e9:.6f}", f"{record.error * 1e12:.2f}",
+                row = [index, f"{record.vctrl:.5f}", f"{record.zero:.5f}", f"{record.frequency / 1e9:.6f}", f"{record.error * 1e12:.2f}",
                        int(record.sign), int(record.escape), int(record.div_late), f"{record.pulse * 1e9:.3f}", o.band,
                        o.ratio, o.tap, o.dtc_code, int(o.div_rst), int(o.preset_en), int(o.fll_en), int(o.loop_en),
                        int(o.locked), int(o.cal_fail)]
