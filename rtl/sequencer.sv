@@ -65,6 +65,14 @@ module sequencer (
     localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
     localparam int DRIFT_COUNTS = 4;
 
+    // Late count of the last window within 16 +/- 2 before a hand-over
+    // While the helper loop still settles, its mean pulse holds Vctrl away
+    // from the filter's zero node by R1 times the mean current, and Vctrl
+    // falls to the zero node once the pump stops. The late fraction is 1/2
+    // plus the mean edge offset over one VCO period, so a count within 2 of
+    // 16 bounds that step to about 0.03% at N = 10 and half that at N = 20.
+    localparam int BALANCE_COUNTS = 2;
+
     // Helper loop settling before a still edge is trusted, 1.28 us
     // Where the fraction is within 2^-10 of an integer the edge wanders by
     // less than 1/32 period in a window and straddles the reference only by
@@ -117,6 +125,7 @@ module sequencer (
     logic       wander_low;
     logic       straddle;
     logic       straddle_before;
+    logic       balanced;
     logic       dither_still;
     logic       edge_still;
     logic       escape_seen;
@@ -143,11 +152,12 @@ module sequencer (
     assign straddle_before = late_before != 6'd0 && late_before != 6'(WINDOW_CYCLES);
 
     // Judge the drift from the change of the late count while the edge
-    // straddles, or after the settling time from a still edge on a channel
-    // near an integer
+    // straddles about its centre, or after the settling time from a still
+    // edge on a channel near an integer
     assign wander_low   = frac_high == 10'd0 || frac_high == 10'h3ff;
     assign settled      = fll_cycles >= 9'(SETTLE_CYCLES - 1);
-    assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS);
+    assign balanced     = late_window >= 6'(HALF_CYCLES - BALANCE_COUNTS) && late_window <= 6'(HALF_CYCLES + BALANCE_COUNTS);
+    assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS) && balanced;
     assign edge_still   = settled && wander_low &&
                           (straddle ? straddle_before : late_window == late_before);
     assign drift_small  = halves == 2'd3 && !escape_seen && !escape && escape_halves == 3'd0 &&

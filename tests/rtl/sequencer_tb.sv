@@ -252,9 +252,19 @@ module sequencer_tb;
         wait_state(CENTRE, 480, cycles);
         check("0.1% drift: no hand-over in 480 cycles", state == FLL);
         reach_fll();
-        fll_model(-0.3, 0.0001 * 19.1875, 16'h3000);
+        fll_model(-0.1, 0.0001 * 19.1875, 16'h3000);
         wait_state(CENTRE, 200, cycles);
         check($sformatf("0.01%% drift: hand-over after %0d cycles", cycles), state == CENTRE && cycles <= 80);
+
+        // A still edge 0.3 period early leaves the helper pump's mean current
+        // on the filter and is refused until it is centred
+        reach_fll();
+        fll_model(-0.3, 0.0, 16'h3000);
+        wait_state(CENTRE, 480, cycles);
+        check("still edge 0.3 period early: no hand-over in 480 cycles", state == FLL);
+        offset = 0.0;
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("edge centred: hand-over %0d cycles later", cycles), state == CENTRE && cycles <= 80);
 
         // On N = 10.0625 a drift of 0.06% moves the late count by 6 and is
         // refused, 0.02% moves it by 2 and is taken
@@ -263,7 +273,7 @@ module sequencer_tb;
         wait_state(CENTRE, 480, cycles);
         check("N = 10.0625, 0.06% drift: no hand-over in 480 cycles", state == FLL);
         reach_fll();
-        fll_model(-0.3, 0.0002 * 10.0625, 16'h1000);
+        fll_model(-0.1, 0.0002 * 10.0625, 16'h1000);
         wait_state(CENTRE, 200, cycles);
         check($sformatf("N = 10.0625, 0.02%% drift: hand-over after %0d cycles", cycles),
               state == CENTRE && cycles <= 80);
