@@ -65,12 +65,13 @@ module sequencer (
     localparam int WINDOW_CYCLES = 2 * HALF_CYCLES;
     localparam int DRIFT_COUNTS = 4;
 
-    // Late count of the last window within 16 +/- 2 before a hand-over
+    // Late count of the last window within 2 of 16 before a hand-over, 4 from N = 19
     // While the helper loop still settles, its mean pulse holds Vctrl away
     // from the filter's zero node by R1 times the mean current, and Vctrl
     // falls to the zero node once the pump stops. The late fraction is 1/2
-    // plus the mean edge offset over one VCO period, so a count within 2 of
-    // 16 bounds that step to about 0.03% at N = 10 and half that at N = 20.
+    // plus the mean edge offset over one VCO period of T_ref/N, so the step
+    // is K'*R1*I*(count - 16)/(32*N): about 0.03% at N = 10 with 2 counts and
+    // at N = 19 with 4.
     localparam int BALANCE_COUNTS = 2;
 
     // Helper loop settling before a still edge is trusted, 1.28 us
@@ -125,6 +126,7 @@ module sequencer (
     logic       wander_low;
     logic       straddle;
     logic       straddle_before;
+    logic [5:0] balance;
     logic       balanced;
     logic       dither_still;
     logic       edge_still;
@@ -156,7 +158,8 @@ module sequencer (
     // edge on a channel near an integer
     assign wander_low   = frac_high == 10'd0 || frac_high == 10'h3ff;
     assign settled      = fll_cycles >= 9'(SETTLE_CYCLES - 1);
-    assign balanced     = late_window >= 6'(HALF_CYCLES - BALANCE_COUNTS) && late_window <= 6'(HALF_CYCLES + BALANCE_COUNTS);
+    assign balance      = long_counts ? 6'(2 * BALANCE_COUNTS) : 6'(BALANCE_COUNTS);
+    assign balanced     = late_window + balance >= 6'(HALF_CYCLES) && late_window <= 6'(HALF_CYCLES) + balance;
     assign dither_still = straddle && straddle_before && late_change <= 6'(DRIFT_COUNTS) && balanced;
     assign edge_still   = settled && wander_low &&
                           (straddle ? straddle_before : late_window == late_before);

@@ -266,6 +266,20 @@ module sequencer_tb;
         wait_state(CENTRE, 200, cycles);
         check($sformatf("edge centred: hand-over %0d cycles later", cycles), state == CENTRE && cycles <= 80);
 
+        // A still edge 0.15 period early gives 12 late edges in 32, taken
+        // from N = 19 and refused below it
+        reach_fll();
+        long_counts = 1'b1;
+        fll_model(-0.15, 0.0, 16'h3000);
+        wait_state(CENTRE, 200, cycles);
+        check($sformatf("still edge 0.15 period early from N = 19: hand-over after %0d cycles (expected 64)", cycles),
+              state == CENTRE && cycles == 64);
+        reach_fll();
+        long_counts = 1'b0;
+        fll_model(-0.15, 0.0, 16'h3000);
+        wait_state(CENTRE, 480, cycles);
+        check("still edge 0.15 period early below N = 19: no hand-over in 480 cycles", state == FLL);
+
         // On N = 10.0625 a drift of 0.06% moves the late count by 6 and is
         // refused, 0.02% moves it by 2 and is taken
         reach_fll();
