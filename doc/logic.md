@@ -59,8 +59,10 @@ The hand-over takes place at the end of a half window when neither window saw an
 
 | Test | Channels | Condition | Bound |
 |---|---|---|---|
-| Drift | every channel | both windows hold late and early edges, and their late counts differ by at most 4 | ε below 0.049% at N = 10 and 0.024% at N = 20, with one count of quantisation |
+| Drift | every channel | both windows hold late and early edges, their late counts differ by at most 4, and the last window's late count lies within 2 of 16 (within 4 from N = 19) | ε below 0.049% at N = 10 and 0.024% at N = 20, with one count of quantisation, and a step of Vctrl to the zero node below about 0.03% |
 | Still edge | F within 2^-10 of an integer | at least 320 FLL cycles, and both windows straddle or both lie wholly on the same side | the FLL's settling at ss |
+
+The late count's balance matters because the helper loop's slow mode decays with about R1·C1. While it decays, the pump's mean current through R1 holds the ring near the channel with the charge on C1 still behind, and once the pump is switched off Vctrl falls to the zero node within a few R1·C2. The late fraction is one half plus the mean edge offset over one VCO period, and the mean current is the pump current times that offset over T_ref, so the step is K'·R1·I·(count − 16)/(32·N), about 0.03% at N = 10 with 2 counts and at N = 19 with 4 (K' = 0.6 /V, I = 8 µA). A drift test alone handed over at ss with the ring 0.04 to 0.08% off after the step, which the saturated sampler took 250 cycles or more to pull in (note on Vctrl stepping to the zero node at the hand-over).
 
 The FLL therefore lasts at least 64 cycles. An edge that crosses the reference edge is refused until two windows lie on one side of it. At the hand-over the FLL pump is switched off, the sampling pump is enabled and chop starts toggling.
 
@@ -186,7 +188,7 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, t
 
 ## Limits
 
-- On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles, 26 more than it took at ss. An edge that still drifts on one side of the reference edge after that time is handed over.
+- On a channel within 2^-10 of an integer the hand-over relies on the FLL having settled within 320 cycles, 26 more than it took at ss. An edge that still drifts on one side of the reference edge after that time is handed over. The balance of the late count does not apply there, so the pump's mean current can still leave a step of Vctrl to the zero node at the hand-over.
 - On other channels whose fraction moves the edge by much less than a period in 32 cycles (F between 64 and about 1024 from an integer) the drift test applies, and the hand-over waits until the ring's jitter or the wander makes the edge straddle in two windows running.
 - Centring can leave the edge up to one VCO period from the reference edge, because the PFD sign does not tell 0.3 T late from 0.7 T late.
 - The tap offset places the sampler near its null at the hand-over only where the fraction lies near a whole number. On N = 10.5 it starts about 0.27 of a period away, and on a channel within 2^-10 of an integer the start depends on the residue at the hand-over. Where the detector is saturated the sampling loop pulls in slowly.
@@ -197,7 +199,7 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, t
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation), and the pll_logic_cosim_tb row from the same command on commit 3c68193.
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation), the pll_logic_cosim_tb row from the same command on commit 3c68193, and the sequencer_tb row on commit 1dd8ee9.
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
@@ -208,7 +210,7 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
 | dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
 | spread_tb | pass-through with the spread off, whole periods at four settings after the setup (depth, position of the deepest word, mean, the channel held through the setup and reached at the end), the shape, a stop at the end of a period, a stop during the first setup, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 33 | 0 |
-| sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override, HOLD entered from IDLE and kept through escapes, Vctrl flags and losses, RUN at the edge after manual is cleared, enable cleared in HOLD, manual ignored in every other state | 64 | 0 |
+| sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, a still edge 0.3 of a period early refused until it is centred, one 0.15 of a period early taken from N = 19 only, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override, HOLD entered from IDLE and kept through escapes, Vctrl flags and losses, RUN at the edge after manual is cleared, enable cleared in HOLD, manual ignored in every other state | 68 | 0 |
 | pll_logic_tb | reset, cold start on a ring model with the divider alignment, lock, refused channel word, gain override, loss and relock, manual start on an override band, host shifts later and earlier in HOLD and RUN checked against the ratios launched, shifts that wait on N = 10 and outside HOLD and RUN, lock after a manual start | 47 | 0 |
 | dcc_loop_tb | searches with and without comparator offsets, both ends of the code range, tracking a drift, holding inside the offset, disable | 16 | 0 |
 
@@ -218,4 +220,4 @@ The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_log
 
 `verilator --lint-only -Wall --top-module pll_logic` on the units of the logic bench (Verilator 5.046) reports nothing on commits 3c68193, 2798b7a and 6073660. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on commit 3c68193, of which 315 are flip-flops, and to 3519 on commit 2798b7a with the spread unit. Yosys 0.69 maps it to 3893 cells on commit dddbfb3, of which 539 are flip-flops, and to 3950 cells with 548 flip-flops on commit 6073660 with the manual start and DIV_SHIFT. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers. On commit b54703a, with the manual start and DIV_SHIFT, `signoff sim signoff/pll.toml flow -j 1 --out build/signoff/flow` (routed logic, slow and fast Liberty corners) gives no violations, a setup slack of +0.119 ns on the path from duty_sign into the duty code register, which was the worst path before too, and a hold slack of +0.019 ns. It reports a die of 1581.4 µm², 627.4 µm² of cells and 1.81 mW, against 1552.4 µm² and 617.7 µm² on commit 64144a1.
 
-The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late). On commit 2acc8c9 (`PYTHONPATH=. python3 benches/logic_bench.py`, RTL in Icarus around the model at tt) it runs 14 cases and prints `failures = 2`, both in the case whose search ends one band off (lock at 1850 cycles, 13.33 ps of lock error), as on the commits before the manual start. Its register case checks CTRL.manual and DIV_SHIFT with enable clear.
+The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late). On commit 1dd8ee9 (`PYTHONPATH=. python3 benches/logic_bench.py`, RTL in Icarus around the model at tt) it runs 14 cases and prints `failures = 2`, both in the case whose search ends one band off (lock declared at 1164 cycles, 4.66 µs, with 10.76 ps of lock error), and its four cold starts declare lock at 2.24 to 2.45 µs. Its register case checks CTRL.manual and DIV_SHIFT with enable clear.

@@ -23,3 +23,7 @@ The case narrows every band to 1.25 band steps over the Vctrl window, the least 
 ## Fix
 
 None in the logic. The divider alignment took away the wrong-way start after the band step (the ring went from 0.53 % to 0.91 % fast before), which shortened the lock from 7.92 to 7.40 µs. The case needs a stronger FLL pump, about four times the current for twice the damping and bandwidth on the narrowest band, or a filter of its own for the FLL, and it stays listed as a miss until that is built.
+
+## With the balanced hand-over
+
+With the band-weighted helper pump the case locked at 4.40 µs with 14.7 ps of lock error (commit c37cac8). The hand-over that also waits for a balanced late count (note on Vctrl stepping to the zero node at the hand-over) gives lock at 4.66 µs with 10.76 ps (`python3 benches/logic_bench.py` on commit 1dd8ee9, model). Its `LOGIC_TRACE` record shows the cause unchanged. Counted in cycles after enable, the FLL in band 40 runs from cycle 257 to the band step at cycle 393, and in band 41 the helper loop starts at cycle 425 with the ring 0.53 % fast, crosses the channel near cycle 535, undershoots to -0.23 % near cycle 646 and overshoots to +0.07 % near cycle 958 (means over 16 cycles). The zero node passes the channel's Vctrl near cycle 617, but the divider edge is then about 0.93 ns early and the ring 0.21 % slow, so no test of the late count can see it. The hand-over comes at cycle 1081, and the case still needs the stronger pump or the FLL's own filter given above.
