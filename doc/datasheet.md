@@ -133,21 +133,23 @@ After rst_n is released the logic sits in IDLE with every control off and the di
 
 The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
 
-The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off, and prints coldstart_us. It runs four channels. The two last channels of the table below, near an integer and at the top of the ratio range, were run in it on commit c005a06 and taken out again to hold the bench's CPU time. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The figures below come from `signoff sim signoff/pll.toml model --corner C -j 1` on commit c005a06 (model, with the RTL in Icarus), with the band-weighted helper pump and the half-period tap offset.
+The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The bench runs the first four channels of the table below. The two last channels, near an integer and at the top of the ratio range, were run on the same parameters outside the bench to hold its CPU time.
+
+The figures come from the RTL of commit 1dd8ee9, with the band-weighted helper pump, the half-period tap offset and the hand-over that waits for a balanced late count (model, with the RTL in Icarus). At tt they are those of `signoff sim signoff/pll.toml model --corner tt -j 1` on that commit. At ss, ss_wire2x and ff the cold start was run with `benches/logic_bench.py --module cold_start` on the parameters that `signoff sim signoff/pll.toml model --corner C -j 1` wrote on commits 197fc0c (ss) and c6a0928 (ss_wire2x and ff), whose fits do not depend on the RTL.
 
 | Channel | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|
-| N = 10.0625 | 2.132 µs | never within 5 ps in 4 µs, missed | 2.336 µs | 2.676 µs |
-| N = 19.1875 | 2.172 µs | 2.852 µs | never within 5 ps in 4 µs, missed | 1.996 µs |
-| N = 19.9375 | 2.444 µs | 2.404 µs | 3.456 µs, missed | 2.192 µs |
-| N = 19.1875 + 2^-12 | 2.172 µs | 3.204 µs, missed | 3.496 µs, missed | 2.060 µs |
-| N = 10 + 2^-12 | 3.592 µs, missed | 3.468 µs, missed | 2.732 µs | 3.612 µs, missed |
-| N = 19 + 65535/2^16 | 2.712 µs | 2.776 µs | never within 5 ps in 4 µs, missed | 2.768 µs |
-| Bench CPU | 1395 s | 846 s | 904 s | 1256 s |
+| N = 10.0625 | 2.260 µs | 2.848 µs | 2.720 µs | 2.676 µs |
+| N = 19.1875 | 2.172 µs | 2.492 µs | 3.200 µs, missed | 2.172 µs |
+| N = 19.9375 | 2.512 µs | 2.508 µs | 2.960 µs | 2.316 µs |
+| N = 19.1875 + 2^-12 | 2.236 µs | 2.560 µs | 3.212 µs, missed | 2.172 µs |
+| N = 10 + 2^-12 | 3.592 µs, missed | 3.452 µs, missed | 2.732 µs | 3.612 µs, missed |
+| N = 19 + 65535/2^16 | 2.716 µs | 2.712 µs | never within 5 ps in 4 µs, missed | 2.700 µs |
+| Bench CPU | 1036 s | 728 s | 727 s | 1126 s |
 
-The row is open at every corner. The FLL now settles in 150 to 300 cycles, but when it hands over, Vctrl differs from the filter's zero node by the helper pump's current times R1 times its mean pulse share, and Vctrl then steps to the zero node. At ss and ss_wire2x that step runs the ring about 0.1% off, beyond what the saturated sampler pulls in. On the channel within 2^-10 of an integer the hand-over waits for the 320-cycle settling count. The tap offset starts the sampler within about 0.06 of a period of its null on N = 10.0625 and 19.9375, and 0.2 of a period on N = 19.1875 (note on the sampler's phase at the hand-over). The notes on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
+The bench's four channels meet the row at tt, ss and ff, and two miss at ss_wire2x. While the helper loop settles, its mean pulse holds Vctrl away from the filter's zero node by the pump's mean current times R1, and once the pump stops Vctrl falls to the zero node. The sequencer therefore hands over only when the late count of the last 32 cycles is balanced, within 2 of 16 (4 from N = 19), which bounds that step to about 0.03 %. At ss_wire2x the helper loop's slow mode puts that hand-over about 400 cycles after the FLL's start on the channels near N = 19, and the saturated sampler then pulls in from 40 to 60 ps in 142 cycles. On the channels near an integer the hand-over follows the still-edge test after 320 cycles, where the balance does not apply. The notes on Vctrl stepping to the zero node at the hand-over, on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
 
-The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 2 (`python3 benches/logic_bench.py` on commit c37cac8, RTL in Icarus around the model). Both failures come from the case whose search ends one band off, which locks at 4.40 µs with 14.7 ps of lock error. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, so K' falls to about 0.12 /V and the helper loop, with 1.75 times ibias in that band, still rings after the band step.
+The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 2 (`python3 benches/logic_bench.py` on commit 1dd8ee9, RTL in Icarus around the model). Both failures come from the case whose search ends one band off, which declares lock at 4.66 µs with 10.76 ps of lock error. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, so K' falls to about 0.12 /V and the helper loop, with 1.75 times ibias in that band, still rings after the band step.
 
 ### Calibration
 

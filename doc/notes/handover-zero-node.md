@@ -47,4 +47,4 @@ At ss_wire2x on N = 19.1875 and 19.1875 + 2^-12 the hand-over comes at cycle 658
 | within 4 of 16 from N = 19 | 3.200 µs | 3.212 µs |
 | within 2 of 16, and RUN straight after a balanced hand-over without CENTRE | 3.160 µs | 3.200 µs |
 
-The third saved the 18 cycles of centring at ss (2.776 µs on N = 10.0625) but nothing on these channels, where the sampler's pull-in and not the lock detector sets the time, and it was not kept because the centring cases of `sequencer_tb` reach CENTRE through that hand-over. Codes taken from the accumulator before its addition, with 17 taps of offset, would start the sampler near its null on every fraction, and are the next step. They change frac_acc, which the transistor loop deck co-simulates, the model's phase codes and dtc_lms's pairing together.
+The third saved the 18 cycles of centring at ss (2.776 µs on N = 10.0625) but nothing on these channels, where the sampler's pull-in and not the lock detector sets the time, and it was not kept because the centring cases of `sequencer_tb` reach CENTRE through that hand-over. Codes taken from the accumulator before its addition, with 17 taps of offset, were proposed to start the sampler near its null on every fraction (note on the sampler's phase at the hand-over). A copy of frac_acc patched that way, with the count within 2 or 4 and run on the same ss_wire2x parameters, gave 3.020 µs on N = 19.1875, 3.112 µs on N = 19.9375 and 3.040 µs on N = 19.1875 + 2^-12, so it gains 172 to 180 ns on two channels, loses 152 ns on the third and meets the row on none of them. It was not kept. It would also change frac_acc, which the transistor loop deck co-simulates, the model's phase codes and dtc_lms's pairing together. What is left at ss_wire2x is the helper loop's slow mode, which puts the balanced hand-over 400 cycles after the FLL's start, and the saturated sampler's pull-in from 40 to 60 ps.
