@@ -314,27 +314,30 @@ def test_bench_sweep_falls_back_to_gear(monkeypatch, tmp_path):
     assert ran == ["3p"]
 
 
-def test_model_deck_runs_as_the_loop_then_with_the_shunt_then_with_gear(monkeypatch, tmp_path):
+def test_model_deck_runs_as_the_loop_then_at_2ps_then_with_the_shunt_then_with_gear(monkeypatch, tmp_path):
     def deck(integration):
-        return integration[1] or "plain"
+        return integration[1] or f"plain {integration[0]}"
 
     ran = fake_runs(monkeypatch, tmp_path, {})
     pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
-    assert ran == ["plain"]
-    ran = fake_runs(monkeypatch, tmp_path, {"plain": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
+    assert ran == ["plain 3p"]
+    ran = fake_runs(monkeypatch, tmp_path, {"plain 3p": "doAnalyses: TRAN: Timestep too small; trouble with node band0"})
     pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
-    assert ran == ["plain", "rshunt=1e12"]
-    ran = fake_runs(monkeypatch, tmp_path, {step: "Timestep too small" for step in ("plain", "rshunt=1e12")})
+    assert ran == ["plain 3p", "plain 2p"]
+    ran = fake_runs(monkeypatch, tmp_path, {step: "Timestep too small" for step in ("plain 3p", "plain 2p")})
     pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
-    assert ran[:2] == ["plain", "rshunt=1e12"] and ran[-1] == "gear"
-    ran = fake_runs(monkeypatch, tmp_path, {"plain": "Error: no such model"})
+    assert ran == ["plain 3p", "plain 2p", "rshunt=1e12"]
+    ran = fake_runs(monkeypatch, tmp_path, {step: "Timestep too small" for step in ("plain 3p", "plain 2p", "rshunt=1e12")})
+    pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
+    assert ran[:3] == ["plain 3p", "plain 2p", "rshunt=1e12"] and ran[-1] == "gear"
+    ran = fake_runs(monkeypatch, tmp_path, {"plain 3p": "Error: no such model"})
     with pytest.raises(pidtc.spice.SimulationError):
         pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
-    assert ran == ["plain"]
-    ran = fake_runs(monkeypatch, tmp_path, {"plain": "Timestep too small", "rshunt=1e12": "Error: unknown subckt"})
+    assert ran == ["plain 3p"]
+    ran = fake_runs(monkeypatch, tmp_path, {"plain 3p": "Timestep too small", "plain 2p": "Error: unknown subckt"})
     with pytest.raises(pidtc.spice.SimulationError):
         pidtc._run_loop_like(deck, "gear", tmp_path, "model_taps")
-    assert ran == ["plain", "rshunt=1e12"]
+    assert ran == ["plain 3p", "plain 2p"]
 
 
 # Fallbacks of a run

@@ -29,6 +29,8 @@ DTC_MAX_STEP = "3p"
 # The whole-loop deck's integration (largest step, options), which the model's
 # tables must share, and the faster trap sweep of the bench's own runs
 LOOP_INTEGRATION = ("3p", "")
+# The whole-loop deck's integration below 0 C, where trap stops at 3 ps
+COLD_LOOP_INTEGRATION = ("2p", "")
 FAST_INTEGRATION = ("3p", "rshunt=1e12")
 # A tap sweep that stops at 3 ps runs trap again at 2 ps before it falls back
 # to gear. At ff and 5.0 GHz trap stops at 3 ps in every seed, and gear at
@@ -315,27 +317,36 @@ def _set_aside_stall(folder, name, suffix, error):
 
 
 def _run_loop_like(deck, careful, folder, name):
-    """Run a model deck as the whole loop is run, then with the bench's 1 TOhm shunt, then as the bench's careful deck.
+    """Run a model deck as the whole loop is run, at 3 ps and then at 2 ps, then with the bench's 1 TOhm shunt, then as the bench's careful deck.
 
     At ff and -40 C the tap deck stopped on the ramp of a stage-2 end cell
-    without the shunt, and on the ramp of the stage-3 mid cell with it, as
-    the bench's own trap sweeps do there, so each fallback is printed with
-    the table it gives.
+    at 3 ps, and ran through at 2 ps, as the loop deck does there. Without
+    that step it stopped with the shunt too, and gear took about twice the
+    CPU of trap at 2 ps. Each fallback is printed with the table it gives.
     """
     start = spice.cpu_seconds()
     try:
         log = spice.run(deck(LOOP_INTEGRATION), folder, name)
     except spice.SimulationError as error:
         _set_aside_stall(folder, name, "stopped", error)
-        print(f"[pidtc] {name}: time step too small as the loop integrates, running again with a 1 TOhm shunt", flush=True)
+        print(f"[pidtc] {name}: time step too small as the loop integrates, running again at {COLD_LOOP_INTEGRATION[0]}s", flush=True)
         try:
-            log = spice.run(deck(FAST_INTEGRATION), folder, name)
+            log = spice.run(deck(COLD_LOOP_INTEGRATION), folder, name)
         except spice.SimulationError as again:
-            _set_aside_stall(folder, name, "shunt", again)
-            print(f"[pidtc] {name}: time step too small with the shunt, running again with gear", flush=True)
-            log = _run(careful, folder, name)
+            _set_aside_stall(folder, name, "stopped_fine", again)
+            print(f"[pidtc] {name}: time step too small at {COLD_LOOP_INTEGRATION[0]}s, running again with a 1 TOhm shunt", flush=True)
+            log = _run_shunt_or_gear(deck, careful, folder, name)
     print(f"[pidtc] {name}: {spice.cpu_seconds() - start:.0f} s of CPU", flush=True)
     return log
+
+
+def _run_shunt_or_gear(deck, careful, folder, name):
+    try:
+        return spice.run(deck(FAST_INTEGRATION), folder, name)
+    except spice.SimulationError as error:
+        _set_aside_stall(folder, name, "shunt", error)
+        print(f"[pidtc] {name}: time step too small with the shunt, running again with gear", flush=True)
+        return _run(careful, folder, name)
 
 
 def _run_sweep(lines, step, stop, name, saved, folder, loop_like, finer=()):
