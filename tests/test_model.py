@@ -422,3 +422,26 @@ def test_run_or_rest_falls_back_only_without_an_operating_point(monkeypatch, tmp
     monkeypatch.setattr(characterise, "run_deck", broken)
     with pytest.raises(characterise.spice.SimulationError):
         characterise.run_or_rest(settings, lambda step, rest: ([rest], 3.0), [1e-12], "other")
+
+
+def test_tap_table_is_reused_in_its_band_scaled_to_the_period(monkeypatch, tmp_path):
+    print("a second channel in the same band takes the first table, scaled; another band runs its own")
+    from wachi import pidtc
+    asked = []
+
+    def fake_taps(settings, folder, frequency_hz, setting=None, log=print):
+        asked.append((setting, frequency_hz))
+        return np.arange(32) / 32 / frequency_hz + 50e-12, 1 / frequency_hz
+
+    monkeypatch.setattr(pidtc, "tap_delays", fake_taps)
+    monkeypatch.setattr(pidtc, "dtc_delays", lambda settings, folder: np.zeros(64))
+    settings = characterise.Settings("h", "n", tmp_path, 0.7, "tt", 25)
+    shared = {}
+    first, _ = model.code_tables(settings, 4.75e9, shared, (52, 0.364))
+    second, _ = model.code_tables(settings, 4.79e9, shared, (52, 0.3775))
+    assert len(asked) == 1
+    assert second == pytest.approx(first * 4.75 / 4.79, rel=1e-12)
+    assert second[1] - second[0] == pytest.approx(1 / 32 / 4.79e9, rel=1e-12)
+    model.code_tables(settings, 4.79e9, shared, (53, 0.35))
+    model.code_tables(settings, 4.9e9, shared, (52, 0.40))
+    assert [setting[0] for setting, _ in asked] == [52, 53, 52]

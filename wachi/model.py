@@ -18,6 +18,8 @@ DTC_CODES = 64
 GAIN_RESET = 14
 TAP_OFFSET = 16
 QUADRATURE = 8
+# The jitter channel lies 0.9 % above the spur channel, in the same band at tt
+TAP_REUSE = 0.015
 
 
 # Accumulator
@@ -315,7 +317,9 @@ def code_tables(settings, frequency_hz, shared, setting=None):
     """Tap delays at the channel and DTC delays from the interpolator and DTC runs; raises RuntimeError when those runs are not available.
 
     setting, the (band, vctrl) of the model's own ring fit, runs the taps
-    there without the interpolator bench's band search.
+    there without the interpolator bench's band search. A channel in a band
+    whose table was measured within TAP_REUSE of its frequency takes that
+    table, its delays scaled by the ratio of the periods.
     """
     try:
         from wachi import pidtc
@@ -328,9 +332,20 @@ def code_tables(settings, frequency_hz, shared, setting=None):
     def log(text):
         characterise.progress(f"pidtc: {text}")
 
-    where = f", band {setting[0]} at {setting[1]:.4f} V from the ring fit" if setting else ""
-    characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz{where}")
-    taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, setting=setting, log=log)
+    # Reuse a table of the same band, scaled to the channel's period
+    tables = shared.setdefault("taps", {})
+    band = setting[0] if setting else None
+    if band in tables and abs(tables[band][1] * frequency_hz - 1) < TAP_REUSE:
+        measured, period = tables[band]
+        characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz: the table of band {band} "
+                              f"at {1 / period / 1e9:.5f} GHz, scaled to the period")
+        taps, period = measured / (period * frequency_hz), 1 / frequency_hz
+    else:
+        where = f", band {setting[0]} at {setting[1]:.4f} V from the ring fit" if setting else ""
+        characterise.progress(f"interpolator taps at {frequency_hz / 1e9:.5f} GHz{where}")
+        taps, period = pidtc.tap_delays(settings, settings.folder, frequency_hz, setting=setting, log=log)
+        if band is not None:
+            tables[band] = (np.asarray(taps, dtype=float), period)
     if abs(period * frequency_hz - 1) > 0.02:
         raise ValueError(f"the tap delays were measured at {1 / period / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
     if "dtc" not in shared:
