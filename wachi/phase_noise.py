@@ -37,6 +37,10 @@ VSN_START = 0.12
 
 # Transient settings
 STEP = 1e-12
+# The free-running ring's pilot and kicked runs. At tt its noise moved by
+# 0.5 % at most from 1 ps to 2 ps (104 steps a period at 4.8 GHz), as both
+# kicked runs share one grid.
+RING_STEP = 2e-12
 PILOT_STOP = 2.4e-9
 BIAS_POINTS = 32
 KICKS_PER_NODE = 4
@@ -460,7 +464,7 @@ class Ring:
         return start
 
 
-def ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem, extra=(), phase_loads=True):
+def ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem, extra=(), phase_loads=True, step=STEP):
     """The ring with its top-level loads, driven from sources through real impedances.
 
     kicks maps a net to a list of (time, charge) pairs, each injected as a
@@ -511,7 +515,7 @@ def ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem, extra=(), p
     start = ring.start(vdd, vctrl)
     lines += [".ic " + " ".join(f"v({net})={value:.5g}" for net, value in start.items()),
               ".options method=trap klu bypass=1",
-              f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}",
+              f".tran {step:.3g} {stop:.6e} 0 {step:.3g}",
               ".control", "set wr_singlescale", "run",
               f"wrdata {stem}_wave.txt " + " ".join(f"v({net})" for net in saved) + " i(Vring)",
               ".endc", ".end"]
@@ -519,7 +523,7 @@ def ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem, extra=(), p
 
 
 def _run_ring(settings, ring, folder, band, vctrl, stop, kicks, saved, stem):
-    spice.run(ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem), folder, stem)
+    spice.run(ring_deck(settings, ring, band, vctrl, stop, kicks, saved, stem, step=RING_STEP), folder, stem)
     return spice.read_columns(Path(folder) / f"{stem}_wave.txt", saved + ["supply"], stop)
 
 
