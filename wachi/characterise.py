@@ -349,8 +349,9 @@ def ring_frequency(settings, band, vctrl, n_int, expected_hz=4e9):
     name = f"ring_b{band}_v{vctrl * 1e3:.1f}".replace(".", "p")
     stop = round(0.1e-9 + 7.5 / expected_hz, 12)
     for _ in range(2):
+        # Points of one band share their step, and a stall in another band leaves them at 2 ps
         run_stepped(settings, lambda step: (pll_ring_deck(settings, band, vctrl, n_int, stop, step, name), stop),
-                    [2e-12, 1.5e-12, 1e-12], name, settings.steps.setdefault("ring", {}))
+                    [2e-12, 1.5e-12, 1e-12], name, settings.steps.setdefault(("ring", band), {}))
         wave = spice.read_columns(settings.folder / f"{name}.txt", ["p0", "vctrl"], stop)
         edges = measure.edge_times(wave["time"], wave["p0"], settings.vdd / 2)[2:]
         if edges.size >= 4:
@@ -404,6 +405,10 @@ class RingFit:
         return float(self.curve.derivative()(self.lock_vctrl) / self.target_hz)
 
 
+# Band 16 runs at 0.22 to 0.34 of band 63's mid-window frequency (ss to ff)
+LOW_ANCHOR_SHARE = 0.25
+
+
 class RingTable:
     """Ring runs at one corner, kept so that channels share their points."""
 
@@ -426,8 +431,10 @@ class RingTable:
         """
         middle = round(self.settings.vdd / 2, 5)
         low, high = anchors
-        f_low = self.frequency(low, middle, n_int, 1.3e9)
+
+        # Size the low anchor's run from the high one rather than for the slowest corner
         f_high = self.frequency(high, middle, n_int, 6e9)
+        f_low = self.frequency(low, middle, n_int, LOW_ANCHOR_SHARE * f_high)
         share = (1 / target_hz - 1 / f_low) / (1 / f_high - 1 / f_low)
         band = int(np.clip(np.floor(low + share * (high - low)), 0, BANDS - 2))
         for _ in range(BANDS):
