@@ -405,10 +405,6 @@ class RingFit:
         return float(self.curve.derivative()(self.lock_vctrl) / self.target_hz)
 
 
-# Band 16 runs at 0.22 to 0.34 of band 63's mid-window frequency (ss to ff)
-LOW_ANCHOR_SHARE = 0.25
-
-
 class RingTable:
     """Ring runs at one corner, kept so that channels share their points."""
 
@@ -431,10 +427,8 @@ class RingTable:
         """
         middle = round(self.settings.vdd / 2, 5)
         low, high = anchors
-
-        # Size the low anchor's run from the high one rather than for the slowest corner
+        f_low = self.frequency(low, middle, n_int, 1.3e9)
         f_high = self.frequency(high, middle, n_int, 6e9)
-        f_low = self.frequency(low, middle, n_int, LOW_ANCHOR_SHARE * f_high)
         share = (1 / target_hz - 1 / f_low) / (1 / f_high - 1 / f_low)
         band = int(np.clip(np.floor(low + share * (high - low)), 0, BANDS - 2))
         for _ in range(BANDS):
