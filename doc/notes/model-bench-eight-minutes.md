@@ -43,23 +43,23 @@ The sampler and pump, the helper pump and the DTC table run at their largest ste
 
 Schematic block runs with the model, `signoff sim signoff/pll.toml model --corner CORNER -j 1`, three corners at a time, with other benches on the machine. Before is commit 197fc0c (ss and ss_wire2x from a clean export of it), after is commit 69a5c8a.
 
-| Figure | tt before | tt after | ss before | ss after | ss_wire2x before | ff before | ff after |
-|---|---|---|---|---|---|---|---|
-| bandwidth N = 19.1875 (MHz) | 9.9512 | 9.9512 | 7.1537 | 7.1537 | 6.7333 | 12.6947 | 12.6171 |
-| bandwidth N = 10.0625 (MHz) | 10.5866 | 10.5866 | 7.9075 | 7.9075 | 7.5606 | 11.6857 | 11.6389 |
-| bandwidth N = 19.9375 (MHz) | 9.9014 | 9.9014 | 6.9989 | 6.9989 | 6.6946 | 12.6406 | 12.4839 |
-| peaking N = 19.1875 (dB) | 0.7491 | 0.7491 | 0.7131 | 0.7131 | 0.7345 | 0.8689 | 0.8715 |
-| peaking N = 10.0625 (dB) | 0.7420 | 0.7420 | 0.7085 | 0.7085 | 0.7117 | 0.9042 | 0.9061 |
-| peaking N = 19.9375 (dB) | 0.7502 | 0.7502 | 0.7184 | 0.7184 | 0.7362 | 0.8706 | 0.8757 |
-| fractional spur (dBc) | -62.108 | -62.108 | -36.167 | -36.167 | -34.293 | -51.231 | -51.346 |
-| jitter (ps, estimate) | 1.1764 | 1.1639 | | | | | |
-| jitter, noise +5 dB (ps, estimate) | 1.7767 | 1.7672 | | | | | |
-| ring figure of merit (dBc/Hz, estimate) | -163.60 | -163.61 | | | | | |
-| cold start N = 10.0625 (us) | 2.132 | 2.132 | 3.316 | 3.316 | 2.336 | 2.676 | 2.676 |
-| cold start N = 19.1875 (us) | 2.160 | 2.160 | 2.700 | 2.700 | never (4.000) | 2.172 | 2.172 |
-| cold start N = 19.9375 (us) | 2.448 | 2.448 | 2.692 | 2.692 | 3.456 | 2.188 | 2.188 |
-| cold start N = 19.1875 + 2^-12 (us) | 2.236 | 2.236 | 3.296 | 3.296 | 3.496 | 2.172 | 2.172 |
-| CPU | 1089 s | 923 s | 703 s | 706 s | 708 s | 1177 s | 952 s |
+| Figure | tt before | tt after | ss before | ss after | ss_wire2x before | ss_wire2x after | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth N = 19.1875 (MHz) | 9.9512 | 9.9512 | 7.1537 | 7.1537 | 6.7333 | 6.7333 | 12.6947 | 12.6171 |
+| bandwidth N = 10.0625 (MHz) | 10.5866 | 10.5866 | 7.9075 | 7.9075 | 7.5606 | 7.5606 | 11.6857 | 11.6389 |
+| bandwidth N = 19.9375 (MHz) | 9.9014 | 9.9014 | 6.9989 | 6.9989 | 6.6946 | 6.6946 | 12.6406 | 12.4839 |
+| peaking N = 19.1875 (dB) | 0.7491 | 0.7491 | 0.7131 | 0.7131 | 0.7345 | 0.7345 | 0.8689 | 0.8715 |
+| peaking N = 10.0625 (dB) | 0.7420 | 0.7420 | 0.7085 | 0.7085 | 0.7117 | 0.7117 | 0.9042 | 0.9061 |
+| peaking N = 19.9375 (dB) | 0.7502 | 0.7502 | 0.7184 | 0.7184 | 0.7362 | 0.7362 | 0.8706 | 0.8757 |
+| fractional spur (dBc) | -62.108 | -62.108 | -36.167 | -36.167 | -34.293 | -34.293 | -51.231 | -51.346 |
+| jitter (ps, estimate) | 1.1764 | 1.1639 | | | | | | |
+| jitter, noise +5 dB (ps, estimate) | 1.7767 | 1.7672 | | | | | | |
+| ring figure of merit (dBc/Hz, estimate) | -163.60 | -163.61 | | | | | | |
+| cold start N = 10.0625 (us) | 2.132 | 2.132 | 3.316 | 3.316 | 2.336 | 2.336 | 2.676 | 2.676 |
+| cold start N = 19.1875 (us) | 2.160 | 2.160 | 2.700 | 2.700 | never (4.000) | never (4.000) | 2.172 | 2.172 |
+| cold start N = 19.9375 (us) | 2.448 | 2.448 | 2.692 | 2.692 | 3.456 | 3.456 | 2.188 | 2.188 |
+| cold start N = 19.1875 + 2^-12 (us) | 2.236 | 2.236 | 3.296 | 3.296 | 3.496 | 3.496 | 2.172 | 2.172 |
+| CPU | 1089 s | 923 s | 703 s | 706 s | 708 s | 581 s | 1177 s | 952 s |
 
 At tt, ss and ss_wire2x the ring points, the sampler and pump and the first tap table are the same decks as before, so their figures did not move. The jitter fell by 1.1 %. Its fractional pattern now uses the spur channel's table, which the tap deck measured at 4.74435 GHz, and gives 0.162 ps against 0.231 ps from the channel's own table. Note that both lie within the tables' own scatter at the loop's charge tolerance. At ff the ring points now run at 2 ps, which reads them about 1.5e-4 slower than 1.5 ps, and the bandwidth moved by 1.2 % at most and the spur by 0.1 dB. The tap table there comes from trap at 2 ps, as the loop deck integrates, in place of gear.
 
