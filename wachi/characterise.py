@@ -349,8 +349,9 @@ def ring_frequency(settings, band, vctrl, n_int, expected_hz=4e9):
     name = f"ring_b{band}_v{vctrl * 1e3:.1f}".replace(".", "p")
     stop = round(0.1e-9 + 7.5 / expected_hz, 12)
     for _ in range(2):
+        # Points of one band share their step, and a stall in another band leaves them at 2 ps
         run_stepped(settings, lambda step: (pll_ring_deck(settings, band, vctrl, n_int, stop, step, name), stop),
-                    [2e-12, 1.5e-12, 1e-12], name, settings.steps.setdefault("ring", {}))
+                    [2e-12, 1.5e-12, 1e-12], name, settings.steps.setdefault(("ring", band), {}))
         wave = spice.read_columns(settings.folder / f"{name}.txt", ["p0", "vctrl"], stop)
         edges = measure.edge_times(wave["time"], wave["p0"], settings.vdd / 2)[2:]
         if edges.size >= 4:
