@@ -190,7 +190,7 @@ The times below are the CPU times that each run of the `.ci/run` on commit a75bd
 | duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.6 min | | | |
 | pump | 1.5 min | 8 seeds | 1.1 to 1.3 min | 1.2 to 1.4 min | 1.1 to 1.3 min | 1.4 to 3.2 min |
 | divider | 5 min | 1 | 3.0 min | 3.1 min | 3.0 min | 4.3 min |
-| model | 12 min | 1 | 11.0 min, with the jitter estimate; 23.2 min with six cold-start channels (commit c005a06) | 7.1 min; 14.1 min | 7.1 min; 15.1 min | 12.3 min; 20.9 min |
+| model | 8 min (R29) | 1 | 11.0 min, with the jitter estimate; 15.4 min with four cold-start channels and the helper pump's band steps (commit 69a5c8a, `signoff sim`) | 7.1 min; 11.8 min | 7.1 min; 9.7 min | 12.3 min; 15.9 min |
 | loop | 30 min | 1 | 43.1 min | 38.7 min | 38.4 min | 60.6 min, trap at 2 ps |
 | logic | 5 min | 1, no corner | 0.8 min | | | |
 | spread | | 1, no corner | 0.6 min | | | |
