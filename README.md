@@ -50,8 +50,8 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | jitter_5db (own) | at most 5 ps | 1.78 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
 | jitter_stretch | at most 4 ps | 1.18 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.1 dBc (ss), -51.2 dBc (ff), -62.2 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| cold_start | at most 3 us | never within 5 ps in 4 us (ss, N = 10.0625; ss_wire2x, N = 19.1875 and 19 + 65535/2^16), 3.20 to 3.61 us on N = 10 + 2^-12 at tt, ss and ff; 1.996 to 2.852 us on the other channels (`signoff sim signoff/pll.toml model` at each corner on commit c005a06) | model | model with the RTL in Icarus | open at every corner; the last two channels are no longer in the bench (`bench:cold_start_channels`) |
-| logic_bench | 0 failures | 2 failures, both in the band-one-off case (4.40 us, 14.7 ps; `python3 benches/logic_bench.py` on commit c37cac8) | logic | RTL around the model | open |
+| cold_start | at most 3 us | 3.200 us (ss_wire2x, N = 19.1875) and 3.212 us (ss_wire2x, N = 19.1875 + 2^-12); 2.172 to 2.848 us on every other channel and corner (model bench in the `.ci/run` on commit b4c2c7b) | model | model with the RTL in Icarus | open at ss_wire2x; two more channels are run outside the bench (`bench:cold_start_channels`) |
+| logic_bench | 0 failures | 2 failures, both in the band-one-off case (4.66 us, 10.76 ps; `python3 benches/logic_bench.py` on commit 1dd8ee9) | logic | RTL around the model | open |
 | logic_reset | 0 | 0 of 295 output bits unknown after reset | reset | RTL in Icarus | met |
 | spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.43 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
 | flow_violations | 0 | 1 in the run named above; 0 on commit 64144a1 (flow bench alone) | flow | routed logic | missed in the run, mended |
