@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit a75bd53 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its verdict was SIGNOFF FAIL. Besides the rows listed in `signoff/pending`, it missed flow_violations and flow_setup, by a setup miss of 2.4 ps on the duty sign's half-cycle path, which commit 64144a1 mends (the flow bench alone meets both rows there, note on the duty sign's setup miss), and the drift row at ss_wire2x, which is listed open again. No complete `.ci/run` has been made on a commit after a75bd53. Since then the helper pump's current follows the band and the code table carries a half-period tap offset, so the cold-start, logic-bench and model-bench figures below come from the runs that their rows name, and the loop rows from the hand runs named under Closed loop. Mismatch rows take seeds 1 to 8 (the duty row 1 to 4), and the ring's rows -40 and 125 C at every corner. Random jitter is an estimate from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. `doc/datasheet.md` gives the results by corner.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit b4c2c7b with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its spec check gave SIGNOFF's OPEN for that check, with 30 of 34 items met and the four misses (cold_start, logic_bench, pi_step, drift) on the open list in `signoff/pending`. The faults check was still running when this was written, so the run's last line is not given here.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -37,26 +37,26 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 | pump | schematic | met |
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 0.914 ps (tt) | loop | schematic | met |
-| lock_every_corner | at most 5 ps | 1.087 ps (ss), 1.052 ps (ss_wire2x), 0.914 ps (tt), 0.655 ps (ff) | loop | schematic | met |
-| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (1.93 mW from the flow's estimate on commit 64144a1) | loop | schematic | met |
-| ref_spur | at most -35 dBc | -54.9 dBc (ss) | loop | schematic | met |
+| lock_typical | at most 5 ps | 0.949 ps (tt) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 1.307 ps (ss_wire2x), 1.247 ps (ss), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
+| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.00 mW from the flow's estimate on commit 1dd8ee9) | loop | schematic | met |
+| ref_spur | at most -35 dBc | -55.0 dBc (ss) | loop | schematic | met |
 | escapes (own) | 0 | 0 at every corner | loop | schematic | met |
-| drift (own) | at most 0.02 ps a cycle | 0.0211 (ss_wire2x), 0.0134 (ss), 0.0090 (tt), 0.0071 (ff) | loop | schematic | open at ss_wire2x |
-| model_agreement | at most 20 % | 8.34 % (tt), 8.33 % (ss_wire2x), 8.14 % (ff), 5.45 % (ss) | loop | model and schematic | met |
-| bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.59 MHz (ff) | model | model | met |
+| drift (own) | at most 0.02 ps a cycle | 0.0345 (ss_wire2x), 0.0162 (ss), 0.0103 (tt), 0.0063 (ff) | loop | schematic | open at ss_wire2x |
+| model_agreement | at most 20 % | 15.75 % (tt), 11.31 % (ff), 10.22 % (ss), 8.97 % (ss_wire2x) | loop | model and schematic | met |
+| bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.18 ps (tt) | model | model, random parts estimated | met |
-| jitter_5db (own) | at most 5 ps | 1.78 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.18 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.1 dBc (ss), -51.2 dBc (ff), -62.2 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| cold_start | at most 3 us | 3.200 us (ss_wire2x, N = 19.1875) and 3.212 us (ss_wire2x, N = 19.1875 + 2^-12); 2.172 to 2.848 us on every other channel and corner (model bench in the `.ci/run` on commit b4c2c7b) | model | model with the RTL in Icarus | open at ss_wire2x; two more channels are run outside the bench (`bench:cold_start_channels`) |
+| jitter | at most 5 ps | 1.16 ps (tt) | model | model, random parts estimated | met |
+| jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
+| jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.2 dBc (ss), -51.3 dBc (ff), -62.1 dBc (tt) | model | model | missed at ss and ss_wire2x |
+| cold_start | at most 3 us | 3.212 us (ss_wire2x, N = 19.1875 + 2^-12) and 3.200 us (ss_wire2x, N = 19.1875); 2.172 to 2.960 us on every other channel and corner | model | model with the RTL in Icarus | open at ss_wire2x; two more channels are run outside the bench (`bench:cold_start_channels`) |
 | logic_bench | 0 failures | 2 failures, both in the band-one-off case (4.66 us, 10.76 ps; `python3 benches/logic_bench.py` on commit 1dd8ee9) | logic | RTL around the model | open |
 | logic_reset | 0 | 0 of 295 output bits unknown after reset | reset | RTL in Icarus | met |
-| spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.43 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
-| flow_violations | 0 | 1 in the run named above; 0 on commit 64144a1 (flow bench alone) | flow | routed logic | missed in the run, mended |
-| flow_setup | at least 0 ns | -0.0024 ns in the run named above; 0.192 ns on commit 64144a1 | flow | routed logic, slow and fast Liberty corners | missed in the run, mended |
-| flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
+| spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.40 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
+| flow_violations | 0 | 0 | flow | routed logic | met |
+| flow_setup | at least 0 ns | 0.137 ns | flow | routed logic, slow and fast Liberty corners | met |
+| flow_hold | at least 0 ns | 0.020 ns | flow | routed logic, slow and fast Liberty corners | met |
 
 With the band-weighted helper pump and the tap offset, the loop bench was run again by hand (`signoff sim signoff/pll.toml loop --corner C -j 1` on commit 1b64009, schematic, four corners side by side on the loaded machine). At tt it gave 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement. At ss it gave 1.247 ps, 3.24 mW, -55.0 dBc, no escape, 0.0162 and 10.2 %, and at ss_wire2x 1.307 ps, 3.29 mW, -55.4 dBc, no escape, 0.0345 (not settled, `pll:spec:drift`) and 9.0 %. The run at ff aligned to within 1 ppm and started its lock run 4.5 ps from its crossing, but the bench reached its 90-minute time-out about 55 CPU-minutes into the lock run at 2 ps. That lock deck, run to its end by hand with ngspice on a lightly loaded machine and read with the bench's own report, gave 0.569 ps of lock error, 6.20 mW, -58.0 dBc, no escape and a drift of 0.0073 ps a cycle in 3296 CPU-seconds for its 170 ns (about 19 CPU-seconds a simulated nanosecond). The benches took 68 CPU-minutes at tt and 63 at ss and ss_wire2x, more than in the `.ci/run` named above on the same decks' predecessors, and the pump bench at tt with seed 1 took 2.2 CPU-minutes against 1.1 to 1.3 there, so part of the rise belongs to the machine.
 
@@ -199,25 +199,27 @@ The times below are the CPU times that each run of the `.ci/run` on commit a75bd
 
 Sign-off starts the runs in the order in which rows first name them. In that run the loop bench started only when the ring, pidtc and duty runs were done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The locked limits now list the closed loop's rows first, so the loop bench starts at once. The faults check reruns the model bench at every corner for the filter fault and the divider bench for the divider fault after the spec check. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
 
+The `.ci/run` on a clean clone of commit b4c2c7b (CI=true, empty HOME, this session's 8-core machine) spent 7071 s (118 minutes) in its spec check alone, against the 90 minutes that the whole run must fit. The loop bench started at once and printed 68 CPU-minutes at tt, 62 at ss and ss_wire2x and 96 at ff, where the lock run alone took 3765 CPU-seconds at 2 ps; the ff run ended about 96 minutes into the check, and the block benches, which ran beside it, ended it at 118. The other benches printed these CPU times a run: model 755 to 1100 s (tt 1046 s with the jitter estimate), pidtc 310 to 531 s, duty 220 to 336 s (against its 6-minute time-out), ring 333 to 511 s. The same benches ran 1.2 to 1.4 times slower here than in the `.ci/run` on commit a75bd53 (the pump bench at tt with seed 1 took 92 s with the machine otherwise idle, against 66 to 78 s there), and the faults check adds the model bench at four corners and the divider bench at four corners on two cores each after the spec check, so on this machine the whole run is well over CI's 120 minutes. The open row `bench:cpu_budgets` carries the budgets that are still missed.
+
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit a75bd53 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x but drift, which misses there by 0.001 ps a cycle, and cold_start moves the other way, missed at ss and met at ss_wire2x.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit b4c2c7b (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x but drift and cold_start, which miss only there.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 1.019 | 1.481 | 1.018 | 1.482 | -0.0006 |
-| range_high | at least 5 GHz | 5.91 | 0.9098 | 5.763 | 0.7629 | 0.1469 |
-| band_overlap | at least 20 % | 38.69 | 18.69 | 38 | 18 | 0.69 |
+| lock_every_corner | at most 5 ps | 1.247 | 3.753 | 1.307 | 3.693 | 0.05977 |
+| ref_spur | at most -35 dBc | -55.05 | 20.05 | -55.35 | 20.35 | -0.3062 |
+| model_agreement | at most 20 % | 10.22 | 9.785 | 8.967 | 11.03 | -1.248 |
+| cold_start | at most 3 us | 2.848 | 0.152 | 3.212 | -0.212 | 0.364 |
+| bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.695 | 2.695 | 0.3043 |
+| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7362 | 1.264 | 0.0178 |
+| frac_spur (stretch) | at most -40 dBc | -36.17 | -3.833 | -34.29 | -5.707 | 1.874 |
 | inl | at most 3 ps | 2.451 | 0.549 | 2.58 | 0.42 | 0.129 |
 | dtc_range | at least 12.5 ps | 45.13 | 32.63 | 42.13 | 29.63 | 3.002 |
 | duty | at least 48.5 and at most 51.5 % | 50.83 | 0.673 | 51.07 | 0.427 | 0.246 |
-| lock_every_corner | at most 5 ps | 1.087 | 3.913 | 1.052 | 3.948 | -0.03448 |
-| ref_spur | at most -35 dBc | -54.9 | 19.9 | -55.49 | 20.49 | -0.5897 |
-| model_agreement | at most 20 % | 5.447 | 14.55 | 8.332 | 11.67 | 2.885 |
-| cold_start | at most 3 us | 3.064 | -0.064 | 2.936 | 0.064 | -0.128 |
-| bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.692 | 2.692 | 0.3064 |
-| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7371 | 1.263 | 0.0187 |
-| frac_spur (stretch) | at most -40 dBc | -36.15 | -3.851 | -34.27 | -5.73 | 1.879 |
+| range_low | at most 2.5 GHz | 1.019 | 1.481 | 1.018 | 1.482 | -0.0006 |
+| range_high | at least 5 GHz | 5.91 | 0.9098 | 5.763 | 0.7629 | 0.1469 |
+| band_overlap | at least 20 % | 38.69 | 18.69 | 38 | 18 | 0.69 |
 | kprime_ratio | at most 2 | 1.455 | 0.545 | 1.454 | 0.546 | -0.001 |
 | pump_null | at most 30 mV | 14.51 | 15.49 | 16.72 | 13.28 | 2.213 |
 | pump_gm | at least 0.7 and at most 1.3 | 0.9428 | 0.2428 | 0.9458 | 0.2458 | -0.003 |
@@ -226,7 +228,7 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
 | divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | escapes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| drift | at most 0.02 ps | 0.01343 | 0.006568 | 0.02108 | -0.001076 | 0.007644 |
+| drift | at most 0.02 ps | 0.0162 | 0.003803 | 0.0345 | -0.0145 | 0.0183 |
 
 ## Documents
 
