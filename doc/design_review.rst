@@ -180,4 +180,4 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The faults check held one fault, in the logic.
      - serious
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
-     - The faults check in the sign-off run named in the README.
+     - The faults check in the sign-off run named in the README, which caught all three faults.

@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit b4c2c7b with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its spec check gave SIGNOFF's OPEN for that check, with 30 of 34 items met and the four misses (cold_start, logic_bench, pi_step, drift) on the open list in `signoff/pending`. The faults check was still running when this was written, so the run's last line is not given here.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit b4c2c7b with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its spec check was open, with 30 of 34 items met and the four misses (cold_start, logic_bench, pi_step, drift) on the open list in `signoff/pending`. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 1606 s, and the run ended SIGNOFF OPEN, exit 0, after 8714 s on this session's machine.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The times below are the CPU times that each run of the `.ci/run` on commit a75bd
 
 Sign-off starts the runs in the order in which rows first name them. In that run the loop bench started only when the ring, pidtc and duty runs were done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The locked limits now list the closed loop's rows first, so the loop bench starts at once. The faults check reruns the model bench at every corner for the filter fault and the divider bench for the divider fault after the spec check. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
 
-The `.ci/run` on a clean clone of commit b4c2c7b (CI=true, empty HOME, this session's 8-core machine) spent 7071 s (118 minutes) in its spec check alone, against the 90 minutes that the whole run must fit. The loop bench started at once and printed 68 CPU-minutes at tt, 62 at ss and ss_wire2x and 96 at ff, where the lock run alone took 3765 CPU-seconds at 2 ps; the ff run ended about 96 minutes into the check, and the block benches, which ran beside it, ended it at 118. The other benches printed these CPU times a run: model 755 to 1100 s (tt 1046 s with the jitter estimate), pidtc 310 to 531 s, duty 220 to 336 s (against its 6-minute time-out), ring 333 to 511 s. The same benches ran 1.2 to 1.4 times slower here than in the `.ci/run` on commit a75bd53 (the pump bench at tt with seed 1 took 92 s with the machine otherwise idle, against 66 to 78 s there), and the faults check adds the model bench at four corners and the divider bench at four corners on two cores each after the spec check, so on this machine the whole run is well over CI's 120 minutes. The open row `bench:cpu_budgets` carries the budgets that are still missed.
+The `.ci/run` on a clean clone of commit b4c2c7b (CI=true, empty HOME, this session's 8-core machine) spent 7071 s (118 minutes) in its spec check alone, against the 90 minutes that the whole run must fit. The loop bench started at once and printed 68 CPU-minutes at tt, 62 at ss and ss_wire2x and 96 at ff, where the lock run alone took 3765 CPU-seconds at 2 ps; the ff run ended about 96 minutes into the check, and the block benches, which ran beside it, ended it at 118. The other benches printed these CPU times a run: model 755 to 1100 s (tt 1046 s with the jitter estimate), pidtc 310 to 531 s, duty 220 to 336 s (against its 6-minute time-out), ring 333 to 511 s. The same benches ran 1.2 to 1.4 times slower here than in the `.ci/run` on commit a75bd53 (the pump bench at tt with seed 1 took 92 s with the machine otherwise idle, against 66 to 78 s there), and the faults check adds the model bench at four corners and the divider bench at four corners on two cores each after the spec check, which took 1606 s more, so on this machine the whole run took 8714 s (145 minutes), over CI's 120. The open row `bench:cpu_budgets` carries the budgets that are still missed.
 
 ## Doubled wire loads
 
