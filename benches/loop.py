@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wachi import characterise, measure, model, spice
+from wachi import characterise, measure, model, pidtc, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -54,12 +54,12 @@ SETTLE_MIN = 8
 SETTLE_MAX = 16
 # The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
-# are integrated the same way (wachi.pidtc.LOOP_INTEGRATION).
-MAX_STEP = "3p"
+# are integrated the same way, so the step is theirs.
+MAX_STEP = pidtc.LOOP_INTEGRATION[0]
 # At -40 C singular solves of the kit's cards stopped the deck with trap at
 # 3 ps, and it ran through at 2 ps (note on the stops at ff named on the
 # gate loads)
-COLD_MAX_STEP = "2p"
+COLD_MAX_STEP = pidtc.COLD_LOOP_INTEGRATION[0]
 COLD = 0.0
 OPTIONS = "klu bypass=1"
 # A lock window counts as settled below this drift of the sampled error
