@@ -50,8 +50,17 @@ PATTERN = 2**16 // np.gcd(FRAC, 2**16)
 SETTLE_MIN = 8
 # The step's fast part decays with a time constant of about 7.5 cycles at
 # ss_wire2x and the zero's slow tail follows, so the lock window starts at
-# most 16 cycles after the release, past twice that time constant.
+# most 16 cycles after the release, past twice that time constant, where the
+# model settles the step to a tenth.
 SETTLE_MAX = 16
+# Where the model's step response still drifts by DRIFT_SHARE of the drift
+# limit over a window from cycle 16, the window starts one cycle past the
+# first start from which it no longer does, up to SETTLE_LONGEST cycles after
+# the release. The transistors' tail is the slower at ss_wire2x, where a
+# window from cycle 16 drifted by 0.0345 ps a cycle against the model's 0.027
+# (note on the lock window's start).
+DRIFT_SHARE = 0.75
+SETTLE_LONGEST = 28
 # The deck stopped at 4 ps in its first 0.3 ns, at the same instant with any
 # of the clocked cells, and ran through at 3 ps. The model's tap and DTC tables
 # are integrated the same way, so the step is theirs.
@@ -398,6 +407,21 @@ def align(settings, stand_ins, band, vpreset, gain, detector, start):
     return vpreset, ref_delay, start, skew, offset
 
 
+def model_drift(predicted, start):
+    """The drift that the lock window would measure on the model's step response, for a window from cycle start."""
+    return measure.drift_per_cycle(predicted[start:start + WINDOW], PATTERN)
+
+
+def window_start(predicted, settle):
+    """The lock window's first cycle: settle, or one past the first later start where the model drifts by less than DRIFT_SHARE of the limit, up to SETTLE_LONGEST."""
+    if predicted.size < SETTLE_LONGEST + WINDOW:
+        raise ValueError(f"the model's response holds {predicted.size} cycles, fewer than {SETTLE_LONGEST + WINDOW}")
+    start = settle
+    while start < SETTLE_LONGEST and abs(model_drift(predicted, start)) >= DRIFT_SHARE * DRIFT_LIMIT:
+        start += 1
+    return settle if start == settle else min(start + 1, SETTLE_LONGEST)
+
+
 def report(settings, wave, cpu):
     vdd = settings["vdd"]
     edges = measure.edge_times(wave["time"], wave["clk_out"], vdd / 2)
@@ -444,11 +468,13 @@ def main():
     fitted = model.fit(settings, settings["folder"], RATIO, {"fll": None})
     band, vpreset, gain = fitted.ring.band, fitted.ring.lock_vctrl, fitted.ring.gain
     null = fitted.detector.lock_error
-    predicted = fitted.phase_step(band, vpreset, null + PHASE_ERROR, SETTLE_MAX + WINDOW)
+    predicted = fitted.phase_step(band, vpreset, null + PHASE_ERROR, SETTLE_LONGEST + WINDOW)
     steady = fitted.phase_step(band, vpreset, null, SETTLE_MAX + WINDOW)
-    settle = int(np.clip(measure.settling_cycles(predicted, steady, PHASE_ERROR), SETTLE_MIN, SETTLE_MAX))
+    settled = measure.settling_cycles(predicted[:SETTLE_MAX + WINDOW], steady, PHASE_ERROR)
+    settle = window_start(predicted, int(np.clip(settled, SETTLE_MIN, SETTLE_MAX)))
     say(f"preset band {band}, vctrl {vpreset:.5f} V, K' {gain:.3f} /V; the model's null is {null * 1e12:.2f} ps "
-        f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step in {settle} cycles")
+        f"and it settles a {PHASE_ERROR * 1e12:.0f} ps step to a tenth in {settled} cycles; the lock window starts "
+        f"{settle} cycles after the release, where the model drifts {model_drift(predicted, settle) * 1e12:+.4f} ps a cycle over it")
     start = start_levels(settings, characterise.bias_vmid(characterise.as_settings(settings, settings["folder"])), band)
     settings["sampling_node"] = characterise.sampling_node(characterise.as_settings(settings, settings["folder"]))
     vpreset, ref_delay, start, skew, offset = align(settings, stand_ins, band, vpreset, gain, fitted.detector, start)

@@ -116,3 +116,15 @@ def test_entry_without_its_file_runs_again(store):
     assert "run store" not in log
     assert (second / "rc.txt").read_text() == (first / "rc.txt").read_text()
     assert "read from the run store" in spice.run(deck(netlist), first, "rc")
+
+
+def test_key_reads_the_spiceinit_that_ngspice_reads(store, monkeypatch):
+    netlist, (folder, init) = cells_and_folders(store, "run", "init")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    base = spice.run_key(deck(netlist), folder)
+    (init / ".spiceinit").write_text("set num_threads=2\n")
+    assert spice.run_key(deck(netlist), folder) != base
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    assert spice.run_key(deck(netlist), folder) != base

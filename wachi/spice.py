@@ -36,7 +36,7 @@ def environment():
 # file that the run wrote. The key is the deck with every file that it
 # includes read in, its comments and the subcircuits that it does not
 # instantiate left out, every other file that it names (a d_cosim library,
-# an OSDI model) by its content, the .spiceinit that ngspice reads and the
+# an OSDI model) by its content, each .spiceinit that ngspice may read and the
 # ngspice binary. Two runs with one key simulate the same circuit with the
 # same options, and one thread of ngspice gives the same result each time,
 # so the second reads the first's. A run whose files add up to more than
@@ -126,8 +126,10 @@ def run_key(deck_text, folder):
         raise SimulationError("ngspice is not on the PATH")
     state = os.stat(binary)
     parts = [f"version {STORE_VERSION}", f"ngspice {binary} {state.st_size} {state.st_mtime_ns}"]
-    # ngspice reads the .spiceinit of the run folder, or else of HOME
-    for place, init in (("folder", folder / ".spiceinit"), ("HOME", Path(os.environ.get("HOME", "/nonexistent")) / ".spiceinit")):
+    # ngspice reads a .spiceinit from SPICE_USERINIT_DIR (which the sign-off
+    # tool sets), HOME or the run folder, so every one of them is in the key
+    places = (("folder", folder), ("SPICE_USERINIT_DIR", os.environ.get("SPICE_USERINIT_DIR")), ("HOME", os.environ.get("HOME")))
+    for place, init in ((place, Path(path) / ".spiceinit") for place, path in places if path):
         parts.append(_by_content(init.read_text(errors="replace"), folder) if init.is_file() else f"no .spiceinit in {place}")
     # Comment lines (a deck's title among them) and blank lines simulate nothing
     text = "\n".join(line for line in _expanded(deck_text, [folder, ROOT]).splitlines()

@@ -88,7 +88,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make duty` (the duty bench at tt with seed 1 and the plot `doc/plots/duty_tt.png`), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
-Every ngspice run of the loop, model and pidtc benches, and of the duty and divider benches, goes through `wachi/spice.py`, which keeps each finished run in `build/spice_store`: its log and the files it wrote, under a key made of the deck with its included files read in, its comments and the subcircuits that it does not instantiate left out, every other file that it names (the d_cosim library, the OSDI model) by its content, the `.spiceinit` that ngspice reads and the ngspice binary. A run whose key is already kept is read from the store, and its log ends with a line that says so. One ngspice thread gives the same result each time (the band search of the pidtc bench at tt with seed 1 gave the same output files, byte for byte, from the store, from a fresh run and from the sign-off run before it), so a kept run stands for the run. Two benches that need the same run, as the loop and model benches do for the model's fit at one corner, take turns: the first runs it, the second waits and reads it. The faults check plants each fault in a copy of the project and its build, so a fault reruns only the runs whose decks it changes: the divider fault reruns every divider deck, and the loop filter's C1, which the model reads from the netlist and no model deck instantiates, reruns none. `WACHI_SPICE_STORE=off` runs every deck, `WACHI_SPICE_STORE=DIR` keeps the store elsewhere, and `make clean` empties it.
+Every ngspice run of the loop, model and pidtc benches, and of the duty and divider benches, goes through `wachi/spice.py`, which keeps each finished run in `build/spice_store`: its log and the files it wrote, under a key made of the deck with its included files read in, its comments and the subcircuits that it does not instantiate left out, every other file that it names (the d_cosim library, the OSDI model) by its content, each `.spiceinit` that ngspice may read (from `SPICE_USERINIT_DIR`, which the sign-off tool sets, HOME or the run folder) and the ngspice binary. A run whose key is already kept is read from the store, and its log ends with a line that says so. One ngspice thread gives the same result each time (the band search of the pidtc bench at tt with seed 1 gave the same output files, byte for byte, from the store, from a fresh run and from the sign-off run before it), so a kept run stands for the run. Two benches that need the same run, as the loop and model benches do for the model's fit at one corner, take turns: the first runs it, the second waits and reads it. The faults check plants each fault in a copy of the project and its build, so a fault reruns only the runs whose decks it changes: the divider fault reruns every divider deck, and the loop filter's C1, which the model reads from the netlist and no model deck instantiates, reruns none. `WACHI_SPICE_STORE=off` runs every deck, `WACHI_SPICE_STORE=DIR` keeps the store elsewhere, and `make clean` empties it.
 
 ## Blocks
 
