@@ -77,7 +77,17 @@ module band_search_tb;
             if (count == 0 || 10.0 * count >= 32.0 * n_value)
                 code = code & ~(1 << b);
         end
+        // Then the nearer of the highest band found too slow and the one above
+        if (code != 0 && code != 63 && model_count(code + 1) != 0 &&
+            10.0 * (model_count(code) + model_count(code + 1)) < 64.0 * n_value)
+            code = code + 1;
         return code;
+    endfunction
+
+    // Distance of a band's count from the channel, 10*count against 32*N
+    function automatic real miss(int code, real n_value);
+        real d = 10.0 * model_count(code) - 32.0 * n_value;
+        return d < 0 ? -d : d;
     endfunction
 
     task automatic check(string label, logic condition);
@@ -100,6 +110,10 @@ module band_search_tb;
             #1 cycles++;
         end
         check($sformatf("%s: band %0d (expected %0d)", label, band, expected), band == expected[5:0]);
+        if (band != 6'd0 && band != 6'd63 && model_count(band + 1) != 0 && model_count(band - 1) != 0)
+            check($sformatf("%s: band %0d is nearer the channel than bands %0d and %0d", label, band, band - 1, band + 1),
+                  miss(band, n + f / 65536.0) <= miss(band - 1, n + f / 65536.0) &&
+                  miss(band, n + f / 65536.0) <= miss(band + 1, n + f / 65536.0));
         check($sformatf("%s: %0d cycles (expected 216), divider open %0d cycles (expected 192)",
                         label, cycles, window_cycles), cycles == 216 && window_cycles == 192);
     endtask
@@ -124,11 +138,14 @@ module band_search_tb;
         search("N = 10.0625", 10, 16'h1000);
         search("N = 19.9375", 19, 16'hf000);
         search("N = 19.1875 + 2^-12", 19, 16'h3010);
+        search("N = 14.5", 14, 16'h8000);
+        search("N = 12.25", 12, 16'h4000);
 
         // 10*count equal to 32*N reads as fast enough (band 26 counts 64 at N = 20)
         check("model: band 26 counts exactly 64", model_count(26) == 64);
+        // and the search keeps 25, then takes 26 as the nearer band
         search("N = 20, exact compare", 20, 0);
-        check("N = 20: band 25, not 26", band == 6'd25);
+        check("N = 20: band 26, whose count meets 32*N exactly", band == 6'd26);
 
         // A divider that stops above 0.6 GHz must not walk the search up
         divider_limit = 0.6;

@@ -131,7 +131,7 @@ After rst_n is released the logic sits in IDLE with every control off and the di
 | 5 | CENTRE | bias, sampling loop, chop, divider | 18 a window, plus up to 16 for each shift of one VCO period |
 | 6 | RUN | bias, sampling loop, chop, divider | until loss of lock or enable is cleared |
 
-The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles. It may end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
+The band search sets one band bit at a time from the top, counting the divider at ratio 10 over 32 reference cycles, and ends on whichever of the two bands that bracket the channel its counts place nearer. With one count worth 10/(32·N) of the frequency, 1.6 to 3.1 %, it may still end one band off. In ALIGN the divider runs with vctrl still held at vpreset and the FLL pump off, and the sequencer moves the divider edge by one VCO period at a time until it lies inside the escape window. Below N = 19 it lengthens counts, and from N = 19 it shortens them. The FLL then starts with the edge inside the escape window, where the PFD reads the ring's frequency error with the right sign. Without the alignment the PFD would read a fast ring almost a whole period late and the FLL would drive it faster still. If vctrl leaves its window during the FLL, the sequencer steps one band, presets vctrl again and aligns the divider again. STATUS.locked is set after 64 reference cycles in RUN without an escape. Clearing CTRL.enable returns the sequencer to IDLE at the next rising edge.
 
 The specification's cold-start row asks for lock to within 5 ps in 3 µs at every corner. The model bench runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off, and prints coldstart_us. That is the time from enable to the first cycle from which lock stays declared and the output edges stay within 5 ps of their ideal grid in every 20-cycle window. A channel that never gets there prints the run's length of 4 µs. The bench runs the first four channels of the table below. The two last channels, near an integer and at the top of the ratio range, were run on the same parameters outside the bench to hold its CPU time.
 

@@ -35,7 +35,7 @@ The sequence runs IDLE, BIAS, PRESET, SEARCH, ALIGN, FLL, CENTRE and RUN. After 
 
 ### Band search
 
-The search sets one band bit at a time from the top. In each step of 36 cycles the divider runs at ratio 10 for exactly 32 reference cycles, and the ring is too slow when 10 times the count is less than 32·N. The compare is exact (10·count·2^11 against N_int·2^16 + F), so equality counts as fast enough. A higher band code gives a higher frequency, so a bit is kept only when the ring is too slow. A count of zero reads as too fast, because a divider above its speed stops rather than counts low, and the search then moves down.
+The search sets one band bit at a time from the top. In each step of 36 cycles the divider runs at ratio 10 for exactly 32 reference cycles, and the ring is too slow when 10 times the count is less than 32·N. The compare is exact (10·count·2^11 against N_int·2^16 + F), so equality counts as fast enough. A higher band code gives a higher frequency, so a bit is kept only when the ring is too slow. A count of zero reads as too fast, because a divider above its speed stops rather than counts low, and the search then moves down. The six steps end on the highest band found too slow, and the last rejected step always tried the band above it, so both counts are in hand: the search then takes the band above when the mean of the two counts, times 10, is below 32·N (compared as 10·(c_low + c_high)·2^11 against 2·(N_int·2^16 + F)), that is, it ends on whichever of the two bracketing bands the counts place nearer the channel. A rejected step whose count is zero gives no count for that band, and the search then keeps the band below. The nearer band halves the largest frequency error at the preset from one band step to half a step, plus the count's resolution of one part in about 32·N/10, and the helper loop starts closer to the channel (note on the band search ending on the nearer band).
 
 The counter is clocked by div_clk and counts in Gray code. It is cleared only while no search runs and never between steps, and each step's count is the difference of two totals read while the divider is held in reset. The total crosses into the reference domain through two flops, and it is read two cycles after the count window closes, so the sampled value no longer moves. For a timing tool, the path from the Gray register to the first synchroniser flop is an asynchronous crossing (a false path, or a maximum delay of one reference period). The counter's asynchronous clear is released only while the divider is held in reset, so it has no recovery or removal check against div_clk. The search needs the divider held for the two cycles before its start, which the preset state gives.
 
