@@ -155,22 +155,22 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
      - serious
      - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
-     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. In the sign-off run named in the README CI took 95 minutes, so the 90-minute budget is not met, and the loop bench took 38 to 61 CPU-minutes a corner against 30 (``bench:cpu_budgets``, ``bench:loop_two_runs``).
+     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. In the ``.ci/run`` on commit a75bd53 CI took 95 minutes. In the sign-off run named in the README it took 60 minutes, within the 90, and the loop bench took 26.7 to 29.5 CPU-minutes at tt, ss and ss_wire2x and 41.9 at ff against 30 (``bench:cpu_budgets``, ``bench:loop_two_runs``).
    * - R25
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the sign-off run named in the README the drift was 0.0090 ps a cycle at tt, 0.0134 at ss, 0.0071 at ff and 0.0211 at ss_wire2x, where the tail of the step itself still falls 16 cycles after the release, so the row stays open there (``pll:spec:drift``).
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the ``.ci/run`` on commit a75bd53 the drift was 0.0211 ps a cycle at ss_wire2x, where the tail of the step itself still fell 16 cycles after the release. The lock window now starts one cycle past the first start where the model's own step response drifts by less than 0.75 of the limit, where it does not from cycle 16 (note on the lock window's start), and in the sign-off run named in the README the drift is 0.0103 ps a cycle at tt, 0.0038 at ss, 0.0158 at ss_wire2x and 0.0063 at ff, met at every corner.
    * - R26
      - Sign-off started the benches in the order in which rows first name them, so the ring, pidtc and duty runs went first and the loop bench's ff run, the longest, ended the spec check at 77 minutes.
      - serious
      - The locked limits list the closed loop's rows first, then the model's, the logic and flow, then the block benches, and the project's copy follows the lock.
-     - CI's wall time, in the README.
+     - CI's wall time, in the README. In the sign-off run named there the loop bench starts at once, its ff run ends the spec check at 3194 s, and the whole ``.ci/run`` takes 3589 s.
    * - R27
      - The model bench's cold start took 3.06 us at ss and never locked within 4 us at ff on N = 10.0625, because the helper pump's fixed current gave the helper loop 0.35 to 0.8 MHz and 0.33 to 0.75 damping across the bands, and the hand-over left the sampler 0.2 to 0.47 of a period from its null.
      - serious
-     - The helper pump's current follows the band (1.5 times ibias, with band5 and band4 adding a quarter and an eighth), it gains a dead-zone bypass input, and the code table carries a half-period tap offset in the logic, the model and the co-simulated top (notes on the helper pump's current by band and on the hand-over's tap offset). Two channels near an integer and at the top of the ratio range were run in the model bench's cold start and then outside it. The sequencer hands over on the drift test only when the late count of the last 32 cycles lies within 2 of 16 (4 from N = 19), so vctrl no longer steps to a distant zero node (note on vctrl stepping to the zero node at the hand-over).
-     - ``cold_start`` at every corner on six channels, and the logic bench. The stronger pump mends ff (1.996 to 2.768 us on five channels) but makes vctrl step further to the filter's zero node at the hand-over, so ss and ss_wire2x miss on some channels, and the near-integer channel N = 10 + 2^-12 takes 3.47 to 3.61 us at tt, ss and ff (model bench on commit c005a06). With the balanced hand-over the bench's four channels meet at tt, ss and ff (2.172 to 2.848 us) and two miss at ss_wire2x (3.200 and 3.212 us), in the model bench of the `.ci/run` on commit b4c2c7b. The row stays open at ss_wire2x after three recorded attempts (``pll:spec:cold_start``), and the band-one-off case of the logic bench still fails (``pll:spec:logic_bench``).
+     - The helper pump's current follows the band (1.5 times ibias, with band5 and band4 adding a quarter and an eighth), it gains a dead-zone bypass input, and the code table carries a half-period tap offset in the logic, the model and the co-simulated top (notes on the helper pump's current by band and on the hand-over's tap offset). Two channels near an integer and at the top of the ratio range were run in the model bench's cold start and then outside it. The sequencer hands over on the drift test only when the late count of the last 32 cycles lies within 2 of 16 (4 from N = 19), so vctrl no longer steps to a distant zero node (note on vctrl stepping to the zero node at the hand-over). The band search ends on whichever of the two bands that bracket the channel its counts place nearer, from the counts that its six steps already made, so the helper loop starts at most about half a band step away (note on the band search ending on the nearer band).
+     - ``cold_start`` at every corner on six channels, and the logic bench. The stronger pump mends ff (1.996 to 2.768 us on five channels) but makes vctrl step further to the filter's zero node at the hand-over, so ss and ss_wire2x miss on some channels, and the near-integer channel N = 10 + 2^-12 takes 3.47 to 3.61 us at tt, ss and ff (model bench on commit c005a06). With the balanced hand-over the bench's four channels met at tt, ss and ff (2.172 to 2.848 us) and two missed at ss_wire2x (3.200 and 3.212 us), in the model bench of the ``.ci/run`` on commit b4c2c7b, where the search had ended a whole band step below the channel. The band search now ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band), and in the sign-off run named in the README ``cold_start`` is met on the bench's four channels at every corner, worst 2.960 us at ss_wire2x on N = 19.9375. The channel near an integer and the top of the ratio range are run outside the bench and still miss at some corners (``bench:cold_start_channels``). The band-one-off case of the logic bench now ends its search in the nearer band and still misses lock within 3 us (``pll:spec:logic_bench``), and no case reaches the band step after the search (``logic:band_step_case``).
    * - R28
      - The transistor loop deck co-simulated the accumulator alone with G held at its reset code, the analog top brought out no PFD sign and had no enable for either pump, the vctrl preset was a pin, and the duty detector was not placed.
      - serious
@@ -180,4 +180,4 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The faults check held one fault, in the logic.
      - serious
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
-     - The faults check in the sign-off run named in the README, which caught all three faults.
+     - The faults check in the sign-off run named in the README, which caught all three faults in 371 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 6 to 9 CPU-seconds a corner, and in the spec check the model bench printed 265 to 356 CPU-seconds a corner, within R29's 8 CPU-minutes, with the fit's runs shared with the loop bench (note on CI past 7200 s with the circuit faults).

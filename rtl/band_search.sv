@@ -100,7 +100,7 @@ module band_search (
     assign high_now    = keep ? count_high : count;
     assign pair        = (keep || low_seen) && (keep ? high_seen : count != 8'd0);
     assign pair_scaled = (25'({1'b0, low_now} + {1'b0, high_now}) * 25'd10) << 11;
-    assign nearer_up   = pair && pair_scaled < {2'd0, n_int, frac, 1'b0};
+    assign nearer_up   = pair && pair_scaled < {3'd0, n_int, frac, 1'b0};
     assign band_kept   = keep ? band : band & ~(6'd1 << bit_index);
 
     // Open the divider for exactly 32 reference cycles of each step

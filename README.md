@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit b4c2c7b with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. Its spec check was open, with 30 of 34 items met and the four misses (cold_start, logic_bench, pi_step, drift) on the open list in `signoff/pending`. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 1606 s, and the run ended SIGNOFF OPEN, exit 0, after 8714 s on this session's machine.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5fe8dcf with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made under `env -i` with CI=true and an empty HOME on this session's 8-core machine. Its spec check was open, with 32 of 34 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 371 s, and the run ended SIGNOFF OPEN, exit 0, after 3589 s.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -38,33 +38,33 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
 | lock_typical | at most 5 ps | 0.949 ps (tt) | loop | schematic | met |
-| lock_every_corner | at most 5 ps | 1.307 ps (ss_wire2x), 1.247 ps (ss), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
-| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.00 mW from the flow's estimate on commit 1dd8ee9) | loop | schematic | met |
-| ref_spur | at most -35 dBc | -55.0 dBc (ss) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 1.101 ps (ss), 1.076 ps (ss_wire2x), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
+| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.72 mW from the flow's estimate in the same run) | loop | schematic | met |
+| ref_spur | at most -35 dBc | -55.2 dBc (ss) | loop | schematic | met |
 | escapes (own) | 0 | 0 at every corner | loop | schematic | met |
-| drift (own) | at most 0.02 ps a cycle | 0.0345 (ss_wire2x), 0.0162 (ss), 0.0103 (tt), 0.0063 (ff) | loop | schematic | open at ss_wire2x |
-| model_agreement | at most 20 % | 15.75 % (tt), 11.31 % (ff), 10.22 % (ss), 8.97 % (ss_wire2x) | loop | model and schematic | met |
+| drift (own) | at most 0.02 ps a cycle | 0.0158 (ss_wire2x), 0.0103 (tt), 0.0063 (ff), 0.0038 (ss) | loop | schematic | met |
+| model_agreement | at most 20 % | 15.75 % (tt), 11.31 % (ff), 10.22 % (ss), 8.04 % (ss_wire2x) | loop | model and schematic | met |
 | bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
 | jitter | at most 5 ps | 1.16 ps (tt) | model | model, random parts estimated | met |
 | jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
 | jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.2 dBc (ss), -51.3 dBc (ff), -62.1 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| cold_start | at most 3 us | 3.212 us (ss_wire2x, N = 19.1875 + 2^-12) and 3.200 us (ss_wire2x, N = 19.1875); 2.172 to 2.960 us on every other channel and corner | model | model with the RTL in Icarus | open at ss_wire2x; two more channels are run outside the bench (`bench:cold_start_channels`) |
-| logic_bench | 0 failures | 2 failures, both in the band-one-off case (4.66 us, 10.76 ps; `python3 benches/logic_bench.py` on commit 1dd8ee9) | logic | RTL around the model | open |
-| logic_reset | 0 | 0 of 295 output bits unknown after reset | reset | RTL in Icarus | met |
+| cold_start | at most 3 us | 2.960 us (ss_wire2x, N = 19.9375); 2.172 to 2.864 us on every other channel and corner of the bench | model | model with the RTL in Icarus | met on the bench's four channels; two more channels are run outside the bench and miss at some corners (`bench:cold_start_channels`) |
+| logic_bench | 0 failures | 3 failures, all in the band-one-off case, which now ends its search in the nearer band and locks at 3.93 us with 12.82 ps | logic | RTL around the model | open |
+| logic_reset | 0 | 0 of 299 output bits unknown after reset | reset | RTL in Icarus | met |
 | spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.40 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
 | flow_violations | 0 | 0 | flow | routed logic | met |
-| flow_setup | at least 0 ns | 0.137 ns | flow | routed logic, slow and fast Liberty corners | met |
+| flow_setup | at least 0 ns | 0.142 ns | flow | routed logic, slow and fast Liberty corners | met |
 | flow_hold | at least 0 ns | 0.020 ns | flow | routed logic, slow and fast Liberty corners | met |
 
-With the band-weighted helper pump and the tap offset, the loop bench was run again by hand (`signoff sim signoff/pll.toml loop --corner C -j 1` on commit 1b64009, schematic, four corners side by side on the loaded machine). At tt it gave 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement. At ss it gave 1.247 ps, 3.24 mW, -55.0 dBc, no escape, 0.0162 and 10.2 %, and at ss_wire2x 1.307 ps, 3.29 mW, -55.4 dBc, no escape, 0.0345 (not settled, `pll:spec:drift`) and 9.0 %. The run at ff aligned to within 1 ppm and started its lock run 4.5 ps from its crossing, but the bench reached its 90-minute time-out about 55 CPU-minutes into the lock run at 2 ps. That lock deck, run to its end by hand with ngspice on a lightly loaded machine and read with the bench's own report, gave 0.569 ps of lock error, 6.20 mW, -58.0 dBc, no escape and a drift of 0.0073 ps a cycle in 3296 CPU-seconds for its 170 ns (about 19 CPU-seconds a simulated nanosecond). The benches took 68 CPU-minutes at tt and 63 at ss and ss_wire2x, more than in the `.ci/run` named above on the same decks' predecessors, and the pump bench at tt with seed 1 took 2.2 CPU-minutes against 1.1 to 1.3 there, so part of the rise belongs to the machine.
+The whole loop locks at every corner and settles. At tt it gives 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement; at ss 1.101 ps, 3.24 mW, -55.2 dBc, 0.0038 and 10.2 %; at ss_wire2x 1.076 ps, 3.29 mW, -55.7 dBc, 0.0158 and 8.0 %; and at ff 0.567 ps, 6.20 mW, -57.9 dBc, 0.0063 and 11.3 %, with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs start within 1.1 to 8.4 ppm of the channel (note on the hold reading two cycles of a four-cycle pull). The lock window starts where the model's step has settled (8 to 16 cycles after the release), or one cycle past the first later start where the model's own step response drifts by less than 0.75 of the drift limit: 16 at tt and ff, 18 at ss and 19 at ss_wire2x (note on the lock window's start). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement).
 
-The whole loop now locks at every corner and settles. The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs meet a frequency step of 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). At ff the loop runs with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement). The lock window starts 16 cycles after the release, and at ss_wire2x the tail of the -3.5 ps step still fell by 0.021 ps a cycle there.
+The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate rose from 2.00 mW and 1578 µm² of die in a `.ci/run` on commit 5ee0a3b, stopped after its flow had ended, to 2.72 mW and 1661 µm² with the search's two count registers and their compare.
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
-![Lock transient at tt, from the `.ci/run` on commit a75bd53, schematic](doc/plots/lock_tt.png)
+![Lock transient at tt, from `make lock` on a clean clone of commit 5fe8dcf, schematic](doc/plots/lock_tt.png)
 
 ![Duty correction at tt with seed 1, duty_in 40 and 60, from the `.ci/run` on commit a75bd53, schematic](doc/plots/duty_tt.png)
 
@@ -80,11 +80,10 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the co-simulated logic, fits the model at tt, runs the closed transistor loop at tt through `signoff sim`, and plots the lock transient into `doc/plots/lock_tt.png`. It takes about 45 minutes (43.1 CPU-minutes at tt in the run named under Results), against its budget of 30 (note on the loop's CPU time). |
+| `make lock` | The main job: builds the co-simulated logic, runs the loop bench at tt through `signoff sim` (the model's fit at tt, the alignment runs and the closed transistor loop), and plots the lock transient into `doc/plots/lock_tt.png`. From a clean clone of commit 5fe8dcf, run as a new user would with nothing built, it took 2004 s (33 minutes) on this session's 8-core machine with nothing else running, and the loop bench printed 1984 CPU-seconds against its budget of 30 CPU-minutes (`bench:loop_two_runs`). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL testbenches in Icarus (every logic unit, the logic top and the co-simulation top), and `signoff run signoff/pll.toml`. |
-
-| `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. It takes about 13 minutes (20 CPU-minutes). `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
+| `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. The flow bench, which runs the same flow, took 9.5 minutes of wall time and 14.4 CPU-minutes in the `.ci/run` named under Results. `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
 
 Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make duty` (the duty bench at tt with seed 1 and the plot `doc/plots/duty_tt.png`), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
@@ -168,7 +167,7 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, the duty loop is of
 | spread | `pll_logic` around the same model, the down-spread enabled after lock on N = 19.1875 and measured from the model's output frequency over two modulation periods | spread_depth_pct, spread_error_pct, spread_rate_khz, spread_peak_ppm, spread_mean_below_pct, spread_losses, failures |
 | reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |
 | flow | the logic through the stock OpenROAD flow on LVT cells of ASAP7, then OpenSTA on the routed database at the slow and fast Liberty corners one at a time, and at typical for area and power | violations, setup_slack_ns, hold_slack_ns, area_um2, cell_area_um2, power_mw |
-| loop | the model's fit at the corner, two alignment runs on the whole deck with a 26 ns hold, read over its last four reference cycles, that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 16 cycles) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
+| loop | the model's fit at the corner, two alignment runs on the whole deck with a 26 ns hold, read over its last four reference cycles, that trim the preset, measure the divider's skew and the offset of the deck's sampler from the model's, then the whole transistor loop with the co-simulated logic from a step 5 ps to the negative side of the lock point, for the settling that the model predicts (8 to 16 cycles, later where the model's own step response still drifts by 0.75 of the drift limit there, at most 28) and a 20-cycle window, and the model on the same phase and frequency step | phase_error_ps, power_mw, ref_spur_dbc, escapes, drift_ps_per_cycle, divider_offset_ns, agree_pct, detector_offset_ps |
 
 Mismatch is a threshold offset on every device (`delvtrand`), drawn from the seed with a sigma of vt_sigma/sqrt(nfin), each instance of a subcircuit with its own draw.
 
@@ -182,37 +181,37 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit a75bd53 printed, one ngspice thread a run on the loaded 8-core machine. That `.ci/run` took 95 minutes of wall time (5696 s, of which 5651 s were the spec check), within CI's 120 minutes but past the 90 minutes that the whole specification must fit with every bench in. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit 5fe8dcf (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 3589 s (60 minutes) of wall time, of which the spec check took 3194 s and the faults check 371 s, within the 90 minutes that the whole specification must fit and the plan's 70. The budgets are those of each bench a run.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 4.5 to 5.3 min | 4.6 to 5.0 min | 3.6 to 4.5 min | 5.5 to 6.5 min |
-| pidtc | 5 min | 8 seeds | 3.9 to 4.3 min | 3.1 to 3.8 min | 3.2 to 4.0 min | 3.9 to 4.6 min |
-| duty | 3 min (R7) | 2 duties times 4 seeds | 2.7 to 3.1 min | 2.5 to 3.0 min | 2.2 to 2.6 min | 2.7 to 3.1 min |
-| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.6 min | | | |
-| pump | 1.5 min | 8 seeds | 1.1 to 1.3 min | 1.2 to 1.4 min | 1.1 to 1.3 min | 1.4 to 3.2 min |
-| divider | 5 min | 1 | 3.0 min | 3.1 min | 3.0 min | 4.3 min |
-| model | 8 min (R29) | 1 | 11.0 min, with the jitter estimate; 15.4 min with four cold-start channels and the helper pump's band steps (commit 69a5c8a, `signoff sim`) | 7.1 min; 11.8 min | 7.1 min; 9.7 min | 12.3 min; 15.9 min |
-| loop | 30 min | 1 | 43.1 min | 38.7 min | 38.4 min | 60.6 min, trap at 2 ps |
-| logic | 5 min | 1, no corner | 0.8 min | | | |
+| ring | 6 min | 2 (-40 and 125 C) | 3.3 to 3.8 min | 3.2 to 3.5 min | 2.4 to 3.1 min | 3.9 to 4.4 min |
+| pidtc | 5 min | 8 seeds | 2.7 to 2.8 min | 2.5 to 2.6 min | 2.4 to 2.5 min | 3.2 to 3.7 min |
+| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 2.2 min | 2.0 min | 2.0 to 2.1 min | 2.4 to 2.5 min |
+| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.3 min | | | |
+| pump | 1.5 min | 8 seeds | 1.0 min | 1.0 min | 1.0 min | 1.2 to 2.2 min |
+| divider | 5 min | 1 | 2.6 min | 2.8 min | 2.7 min | 3.8 min |
+| model | 8 min (R29) | 1 | 5.9 min, with the jitter estimate | 4.4 min | 4.8 min | 5.5 min |
+| loop | 30 min | 1 | 29.5 min | 27.2 min | 26.7 min | 41.9 min, trap at 2 ps |
+| logic | 5 min | 1, no corner | 0.7 min | | | |
 | spread | | 1, no corner | 0.6 min | | | |
 | reset | | 1, no corner | under a minute | | | |
-| flow | 15 min | 1, no corner | 17.0 CPU-minutes, 11.3 minutes of wall time with two OpenROAD threads | | | |
+| flow | 15 min | 1, no corner | 14.4 CPU-minutes, 9.5 minutes of wall time with two OpenROAD threads | | | |
 
-Sign-off starts the runs in the order in which rows first name them. In that run the loop bench started only when the ring, pidtc and duty runs were done, about 33 minutes into the spec check, and its run at ff, the longest, ended about 62 minutes later. The locked limits now list the closed loop's rows first, so the loop bench starts at once. The faults check reruns the model bench at every corner for the filter fault and the divider bench for the divider fault after the spec check. The lock run at tt took 1688 CPU-seconds for its 26 ns hold and 36 reference cycles, about 10 CPU-seconds a simulated nanosecond (note on the loop's CPU time).
+The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). The loop bench at ff is over its budget by the lock run at 2 ps, which took 1719 CPU-seconds of its 2515; the pump bench at ff is over its budget with some seeds, and the duty bench is over the plan's 2 minutes at every corner and within R7's 3 (`bench:cpu_budgets`, `bench:loop_two_runs`).
 
-The `.ci/run` on a clean clone of commit b4c2c7b (CI=true, empty HOME, this session's 8-core machine) spent 7071 s (118 minutes) in its spec check alone, against the 90 minutes that the whole run must fit. The loop bench started at once and printed 68 CPU-minutes at tt, 62 at ss and ss_wire2x and 96 at ff, where the lock run alone took 3765 CPU-seconds at 2 ps; the ff run ended about 96 minutes into the check, and the block benches, which ran beside it, ended it at 118. The other benches printed these CPU times a run: model 755 to 1100 s (tt 1046 s with the jitter estimate), pidtc 310 to 531 s, duty 220 to 336 s (against its 6-minute time-out), ring 333 to 511 s. The same benches ran 1.2 to 1.4 times slower here than in the `.ci/run` on commit a75bd53 (the pump bench at tt with seed 1 took 92 s with the machine otherwise idle, against 66 to 78 s there), and the faults check adds the model bench at four corners and the divider bench at four corners on two cores each after the spec check, which took 1606 s more, so on this machine the whole run took 8714 s (145 minutes), over CI's 120. The open row `bench:cpu_budgets` carries the budgets that are still missed.
+Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 6 to 9 CPU-seconds a corner from the store, the divider fault reran the divider's decks in 144 to 212 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 2 CPU-seconds (note on CI past 7200 s with the circuit faults).
 
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit b4c2c7b (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x but drift and cold_start, which miss only there.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 5fe8dcf (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|
-| lock_every_corner | at most 5 ps | 1.247 | 3.753 | 1.307 | 3.693 | 0.05977 |
-| ref_spur | at most -35 dBc | -55.05 | 20.05 | -55.35 | 20.35 | -0.3062 |
-| model_agreement | at most 20 % | 10.22 | 9.785 | 8.967 | 11.03 | -1.248 |
-| cold_start | at most 3 us | 2.848 | 0.152 | 3.212 | -0.212 | 0.364 |
+| lock_every_corner | at most 5 ps | 1.101 | 3.899 | 1.076 | 3.924 | -0.02558 |
+| ref_spur | at most -35 dBc | -55.22 | 20.22 | -55.67 | 20.67 | -0.4515 |
+| model_agreement | at most 20 % | 10.22 | 9.785 | 8.041 | 11.96 | -2.175 |
+| cold_start | at most 3 us | 2.848 | 0.152 | 2.96 | 0.04 | 0.112 |
 | bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.695 | 2.695 | 0.3043 |
 | peaking | at most 2 dB | 0.7184 | 1.282 | 0.7362 | 1.264 | 0.0178 |
 | frac_spur (stretch) | at most -40 dBc | -36.17 | -3.833 | -34.29 | -5.707 | 1.874 |
@@ -230,7 +229,7 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
 | divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | escapes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| drift | at most 0.02 ps | 0.0162 | 0.003803 | 0.0345 | -0.0145 | 0.0183 |
+| drift | at most 0.02 ps | 0.003751 | 0.01625 | 0.01579 | 0.004212 | 0.01204 |
 
 ## Documents
 

@@ -218,6 +218,6 @@ The down-spread run (`PYTHONPATH=. python3 benches/logic_bench.py --module sprea
 
 The reset test (`PYTHONPATH=. python3 benches/logic_reset.py`) compiles `pll_logic` in Icarus, holds rst_n low for four reference cycles with every input driven, runs four cycles and prints every output bit and bus_rdata at all 16 addresses, 299 bits in all with the `state` port. It prints `unknown_outputs = 0` on commits 7a821fe, 3c68193, 6073660 and 1dd8ee9. It fails when iverilog or vvp is missing, when the compile or the run fails, or when its log cannot be read.
 
-`verilator --lint-only -Wall --top-module pll_logic` on the units of the logic bench (Verilator 5.046) reports nothing on commits 3c68193, 2798b7a and 6073660. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on commit 3c68193, of which 315 are flip-flops, and to 3519 on commit 2798b7a with the spread unit. Yosys 0.69 maps it to 3893 cells on commit dddbfb3, of which 539 are flip-flops, and to 3950 cells with 548 flip-flops on commit 6073660 with the manual start and DIV_SHIFT. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers. On commit b54703a, with the manual start and DIV_SHIFT, `signoff sim signoff/pll.toml flow -j 1 --out build/signoff/flow` (routed logic, slow and fast Liberty corners) gives no violations, a setup slack of +0.119 ns on the path from duty_sign into the duty code register, which was the worst path before too, and a hold slack of +0.019 ns. It reports a die of 1581.4 µm², 627.4 µm² of cells and 1.81 mW, against 1552.4 µm² and 617.7 µm² on commit 64144a1. On commit 1dd8ee9, with the balanced hand-over, the same command gives no violations, a setup slack of +0.137 ns, a hold slack of +0.020 ns, a die of 1578.1 µm², 626.1 µm² of cells and 2.00 mW.
+`verilator --lint-only -Wall --top-module pll_logic` on the units of the logic bench (Verilator 5.046) reports nothing on commits 3c68193, 2798b7a and 6073660, and on the band search that ends on the nearer band once its compare was widened to 25 bits on both sides. `yosys -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic; stat"` (Yosys 0.69) maps the top to 2201 generic cells on commit 3c68193, of which 315 are flip-flops, and to 3519 on commit 2798b7a with the spread unit. Yosys 0.69 maps it to 3893 cells on commit dddbfb3, of which 539 are flip-flops, and to 3950 cells with 548 flip-flops on commit 6073660 with the manual start and DIV_SHIFT. `signoff sim signoff/pll.toml flow` routes the logic with the kit's OpenROAD flow, and the note on the spread-spectrum mode gives its area, slack and power before and after the spread unit lost its multipliers. On commit b54703a, with the manual start and DIV_SHIFT, `signoff sim signoff/pll.toml flow -j 1 --out build/signoff/flow` (routed logic, slow and fast Liberty corners) gives no violations, a setup slack of +0.119 ns on the path from duty_sign into the duty code register, which was the worst path before too, and a hold slack of +0.019 ns. It reports a die of 1581.4 µm², 627.4 µm² of cells and 1.81 mW, against 1552.4 µm² and 617.7 µm² on commit 64144a1. On commit 1dd8ee9, with the balanced hand-over, the same command gives no violations, a setup slack of +0.137 ns, a hold slack of +0.020 ns, a die of 1578.1 µm², 626.1 µm² of cells and 2.00 mW.
 
-The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late). On commit 1dd8ee9 (`PYTHONPATH=. python3 benches/logic_bench.py`, RTL in Icarus around the model at tt) it runs 14 cases and prints `failures = 2`, both in the case whose search ends one band off (lock declared at 1164 cycles, 4.66 µs, with 10.76 ps of lock error), and its four cold starts declare lock at 2.24 to 2.45 µs. Its register case checks CTRL.manual and DIV_SHIFT with enable clear.
+The logic bench (`python3 benches/logic_bench.py`) closes the loops around the model's typical fit, and the model bench runs the cold start around the model fitted at each corner (notes on the cold start in the model bench and on the FLL start reading a fast ring as late). On commit 1dd8ee9 (`PYTHONPATH=. python3 benches/logic_bench.py`, RTL in Icarus around the model at tt) it runs 14 cases and prints `failures = 2`, both in the case whose search ends one band off (lock declared at 1164 cycles, 4.66 µs, with 10.76 ps of lock error), and its four cold starts declare lock at 2.24 to 2.45 µs. In the `.ci/run` on commit 5fe8dcf, with the band search ending on the nearer band, it prints `failures = 3`, all in that case: its search now ends on band 41, the nearer, so its check that the search ends on band 40 fails, and it declares lock at 3.93 µs with 12.82 ps of lock error (note on the band search ending on the nearer band). Its register case checks CTRL.manual and DIV_SHIFT with enable clear.

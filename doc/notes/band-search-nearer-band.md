@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The cold start missed 3 µs at ss_wire2x on two of the model bench's channels: 3.200 µs on N = 19.1875 and 3.212 µs on N = 19.1875 + 2^-12, while every other corner and channel met it (`signoff sim signoff/pll.toml model` within the `.ci/run` on commit 5ee0a3b, model with the RTL in Icarus). The case's record (`LOGIC_TRACE` of `benches/logic_bench.py --module cold_start` on the parameters that this model bench wrote at ss_wire2x) shows, counted in reference cycles after enable:
+The cold start missed 3 µs at ss_wire2x on two of the model bench's channels: 3.200 µs on N = 19.1875 and 3.212 µs on N = 19.1875 + 2^-12, while every other corner and channel met it (the model bench within a `.ci/run` on commit 5ee0a3b, model with the RTL in Icarus; that run was stopped once its model bench and three of its four loop runs had ended, because this change was ready). The case's record (`LOGIC_TRACE` of `benches/logic_bench.py --module cold_start` on the parameters that this model bench wrote at ss_wire2x) shows, counted in reference cycles after enable:
 
 | Cycles | Event |
 |---|---|
@@ -23,7 +23,7 @@ The last rejected step of a binary search always tried the band above the one th
 
 ## Result
 
-`benches/logic_bench.py --module cold_start` on the parameters that the model bench wrote at each corner in the `.ci/run` on commit 5ee0a3b (model with the RTL in Icarus); the figures before the change equal those that this model bench printed.
+`benches/logic_bench.py --module cold_start` on the parameters that the model bench wrote at each corner in that run on commit 5ee0a3b (model with the RTL in Icarus); the figures before the change equal those that its model bench printed.
 
 | Channel | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|
