@@ -169,7 +169,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
    * - R27
      - The model bench's cold start took 3.06 us at ss and never locked within 4 us at ff on N = 10.0625, because the helper pump's fixed current gave the helper loop 0.35 to 0.8 MHz and 0.33 to 0.75 damping across the bands, and the hand-over left the sampler 0.2 to 0.47 of a period from its null.
      - serious
-     - The helper pump's current follows the band (1.5 times ibias, with band5 and band4 adding a quarter and an eighth), it gains a dead-zone bypass input, and the code table carries a half-period tap offset in the logic, the model and the co-simulated top (notes on the helper pump's current by band and on the hand-over's tap offset). Two channels near an integer and at the top of the ratio range were run in the model bench's cold start and then outside it. The sequencer hands over on the drift test only when the late count of the last 32 cycles lies within 2 of 16 (4 from N = 19), so vctrl no longer steps to a distant zero node (note on vctrl stepping to the zero node at the hand-over). The band search ends on whichever of the two bands that bracket the channel its counts place nearer, from the counts that its six steps already made, so the helper loop starts at most about half a band step away (note on the band search ending on the nearer band).
+     - The helper pump's current follows the band (1.5 times ibias, with band5 and band4 adding a quarter and an eighth), it gains a dead-zone bypass input, and the code table carries a half-period tap offset in the logic, the model and the co-simulated top (notes on the helper pump's current by band and on the hand-over's tap offset). Two channels near an integer and at the top of the ratio range were run in the model bench's cold start and then outside it. The sequencer hands over on the drift test only when the late count of the last 32 cycles lies within 2 of 16 (4 from N = 19), so vctrl no longer steps to a distant zero node (note on vctrl stepping to the zero node at the hand-over). The band search ends on whichever of the two bands that bracket the channel its counts place nearer, from the counts that its six steps already made, so the helper loop starts at most half a band step away, plus the count's resolution (note on the band search ending on the nearer band).
      - ``cold_start`` at every corner on six channels, and the logic bench. The stronger pump mends ff (1.996 to 2.768 us on five channels) but makes vctrl step further to the filter's zero node at the hand-over, so ss and ss_wire2x miss on some channels, and the near-integer channel N = 10 + 2^-12 takes 3.47 to 3.61 us at tt, ss and ff (model bench on commit c005a06). With the balanced hand-over the bench's four channels met at tt, ss and ff (2.172 to 2.848 us) and two missed at ss_wire2x (3.200 and 3.212 us), in the model bench of the ``.ci/run`` on commit b4c2c7b, where the search had ended a whole band step below the channel. The band search now ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band), and in the sign-off run named in the README ``cold_start`` is met on the bench's four channels at every corner, worst 2.960 us at ss_wire2x on N = 19.9375. The channel near an integer and the top of the ratio range are run outside the bench and still miss at some corners (``bench:cold_start_channels``). The band-one-off case of the logic bench now ends its search in the nearer band and still misses lock within 3 us (``pll:spec:logic_bench``), and no case reaches the band step after the search (``logic:band_step_case``).
    * - R28
      - The transistor loop deck co-simulated the accumulator alone with G held at its reset code, the analog top brought out no PFD sign and had no enable for either pump, the vctrl preset was a pin, and the duty detector was not placed.

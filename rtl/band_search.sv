@@ -43,14 +43,10 @@ module band_search (
     logic        keep;
     logic [7:0]  count_low;
     logic [7:0]  count_high;
-    logic        low_seen;
-    logic        high_seen;
     logic [7:0]  low_now;
     logic [7:0]  high_now;
-    logic        pair;
     logic [24:0] pair_scaled;
     logic        nearer_up;
-    logic [5:0]  band_kept;
 
     // Count divider edges in Gray code
     // The counter is cleared only while no search runs, and it is never
@@ -93,15 +89,15 @@ module band_search (
     // Nearer of the two bands that bracket the channel
     // The last kept band is the highest one found too slow, and the last
     // rejected one, tried at the lowest bit that ends clear, is always the
-    // band above it, so both counts are in hand when the search ends. The
-    // band above is taken when the two counts' mean is above 32*N/10, which
-    // halves the largest frequency step that the helper loop starts from.
+    // band above it, so both counts are in hand at the last step (this
+    // step's count and the one kept before). The band above is taken when
+    // the two counts' mean lies below 32*N/10, so the channel is nearer it.
+    // A count of zero stands for a band never kept, or one whose divider
+    // stopped, and leaves the band below.
     assign low_now     = keep ? count : count_low;
     assign high_now    = keep ? count_high : count;
-    assign pair        = (keep || low_seen) && (keep ? high_seen : count != 8'd0);
     assign pair_scaled = (25'({1'b0, low_now} + {1'b0, high_now}) * 25'd10) << 11;
-    assign nearer_up   = pair && pair_scaled < {3'd0, n_int, frac, 1'b0};
-    assign band_kept   = keep ? band : band & ~(6'd1 << bit_index);
+    assign nearer_up   = low_now != 8'd0 && high_now != 8'd0 && pair_scaled < {3'd0, n_int, frac, 1'b0};
 
     // Open the divider for exactly 32 reference cycles of each step
     assign window = busy && cycle < 6'(COUNT_CYCLES);
@@ -117,8 +113,6 @@ module band_search (
             count_clear  <= 1'b1;
             count_low    <= 8'd0;
             count_high   <= 8'd0;
-            low_seen     <= 1'b0;
-            high_seen    <= 1'b0;
         end else begin
             count_clear <= !busy && !start;
 
@@ -129,8 +123,8 @@ module band_search (
                 cycle        <= 6'd0;
                 bit_index    <= 3'd5;
                 band         <= 6'b100000;
-                low_seen     <= 1'b0;
-                high_seen    <= 1'b0;
+                count_low    <= 8'd0;
+                count_high   <= 8'd0;
             end else if (busy) begin
                 if (cycle == 6'd0)
                     total_before <= total;
@@ -143,21 +137,18 @@ module band_search (
                     // Keep the bit only when the ring is too slow
                     // A zero count means that the divider stopped, which
                     // happens only above its speed, so it reads as too fast.
-                    if (!keep)
-                        band[bit_index] <= 1'b0;
                     if (keep) begin
                         count_low <= count;
-                        low_seen  <= 1'b1;
                     end else begin
-                        count_high <= count;
-                        high_seen  <= count != 8'd0;
+                        band[bit_index] <= 1'b0;
+                        count_high      <= count;
                     end
 
                     // Try the next bit or finish on the nearer band
                     if (bit_index == 3'd0) begin
                         busy <= 1'b0;
                         done <= 1'b1;
-                        band <= band_kept + {5'd0, nearer_up};
+                        band <= {band[5:1], keep} + {5'd0, nearer_up};
                     end else begin
                         bit_index              <= bit_index - 3'd1;
                         band[bit_index - 3'd1] <= 1'b1;

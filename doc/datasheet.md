@@ -147,7 +147,7 @@ The figures of the bench's four channels come from the model bench of the `.ci/r
 | N = 19 + 65535/2^16, outside the bench | 2.880 µs | 2.712 µs | never within 5 ps in 4 µs, missed | 2.696 µs |
 | Bench CPU, with the fit | 356 s | 265 s | 265 sW | 327 s |
 
-The bench's four channels meet the row at every corner. The search ends on the highest band that its counts find too slow or on the band above, whichever they place nearer the channel, so the helper loop starts at most about half a band step from the channel. Before, it could start a whole band step slow, 2.3 % in band 60 at ss_wire2x on N = 19.1875, and that channel took 3.200 µs (note on the band search ending on the nearer band). While the helper loop settles, its mean pulse holds Vctrl away from the filter's zero node by the pump's mean current times R1, and once the pump stops Vctrl falls to the zero node. The sequencer therefore hands over only when the late count of the last 32 cycles is balanced, within 2 of 16 (4 from N = 19), which bounds that step to about 0.03 %. On the channels near an integer the hand-over follows the still-edge test after 320 cycles, where the balance does not apply, and these channels still take 3.45 to 3.61 µs at tt, ss and ff. At the top of the ratio range at ss_wire2x the hand-over comes at cycle 578, and the output never stays within 5 ps. The notes on Vctrl stepping to the zero node at the hand-over, on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
+The bench's four channels meet the row at every corner. The search ends on the highest band that its counts find too slow or on the band above, whichever they place nearer the channel, so the helper loop starts at most half a band step from the channel, plus the count's resolution of 10/(32·N). Before, it could start a whole band step slow, 2.3 % in band 60 at ss_wire2x on N = 19.1875, and that channel took 3.200 µs (note on the band search ending on the nearer band). While the helper loop settles, its mean pulse holds Vctrl away from the filter's zero node by the pump's mean current times R1, and once the pump stops Vctrl falls to the zero node. The sequencer therefore hands over only when the late count of the last 32 cycles is balanced, within 2 of 16 (4 from N = 19), which bounds that step to about 0.03 %. On the channels near an integer the hand-over follows the still-edge test after 320 cycles, where the balance does not apply, and these channels still take 3.45 to 3.61 µs at tt, ss and ff. At the top of the ratio range at ss_wire2x the hand-over comes at cycle 578, and the output never stays within 5 ps. The notes on Vctrl stepping to the zero node at the hand-over, on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
 
 The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 3 (the logic bench of the `.ci/run` on commit 5fe8dcf, RTL in Icarus around the model). All three come from the case whose search should end one band off. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, and places the channel 0.8 of a band step above the middle of band 40, beyond its reach. The search now ends on band 41, the nearer, so the check that it ends on band 40 fails, and in band 41 the case declares lock at 3.93 µs with 12.82 ps of lock error, because K' of about 0.12 /V slows the helper loop and the sampling loop alike.
 
