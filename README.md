@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 5fe8dcf with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made under `env -i` with CI=true and an empty HOME on this session's 8-core machine. Its spec check was open, with 32 of 34 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 371 s, and the run ended SIGNOFF OPEN, exit 0, after 3589 s.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 0dfa561 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 32 of 34 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 396 s, and the run ended SIGNOFF OPEN, exit 0, after 4268 s. Every row's values equal those of the `.ci/run` on commit 5fe8dcf (3589 s, under `env -i`), which the datasheet gives, except the flow's, whose RTL changed in form between the two.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
 | lock_typical | at most 5 ps | 0.949 ps (tt) | loop | schematic | met |
 | lock_every_corner | at most 5 ps | 1.101 ps (ss), 1.076 ps (ss_wire2x), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
-| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.72 mW from the flow's estimate in the same run) | loop | schematic | met |
+| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.60 mW from the flow's estimate in the same run) | loop | schematic | met |
 | ref_spur | at most -35 dBc | -55.2 dBc (ss) | loop | schematic | met |
 | escapes (own) | 0 | 0 at every corner | loop | schematic | met |
 | drift (own) | at most 0.02 ps a cycle | 0.0158 (ss_wire2x), 0.0103 (tt), 0.0063 (ff), 0.0038 (ss) | loop | schematic | met |
@@ -55,12 +55,12 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | logic_reset | 0 | 0 of 299 output bits unknown after reset | reset | RTL in Icarus | met |
 | spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.40 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
 | flow_violations | 0 | 0 | flow | routed logic | met |
-| flow_setup | at least 0 ns | 0.142 ns | flow | routed logic, slow and fast Liberty corners | met |
+| flow_setup | at least 0 ns | 0.150 ns | flow | routed logic, slow and fast Liberty corners | met |
 | flow_hold | at least 0 ns | 0.020 ns | flow | routed logic, slow and fast Liberty corners | met |
 
 The whole loop locks at every corner and settles. At tt it gives 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement; at ss 1.101 ps, 3.24 mW, -55.2 dBc, 0.0038 and 10.2 %; at ss_wire2x 1.076 ps, 3.29 mW, -55.7 dBc, 0.0158 and 8.0 %; and at ff 0.567 ps, 6.20 mW, -57.9 dBc, 0.0063 and 11.3 %, with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs start within 1.1 to 8.4 ppm of the channel (note on the hold reading two cycles of a four-cycle pull). The lock window starts where the model's step has settled (8 to 16 cycles after the release), or one cycle past the first later start where the model's own step response drifts by less than 0.75 of the drift limit: 16 at tt and ff, 18 at ss and 19 at ss_wire2x (note on the lock window's start). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement).
 
-The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate rose from 2.00 mW and 1578 µm² of die in a `.ci/run` on commit 5ee0a3b, stopped after its flow had ended, to 2.72 mW and 1661 µm² with the search's two count registers and their compare.
+The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate rose from 2.00 mW and 1578 µm² of die in a `.ci/run` on commit 5ee0a3b, stopped after its flow had ended, to 2.60 mW and 1655 µm² with the search's two count registers and their compare.
 
 The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
@@ -83,7 +83,7 @@ You need the tools that this machine provides: ngspice 45 with its XSPICE code m
 | `make lock` | The main job: builds the co-simulated logic, runs the loop bench at tt through `signoff sim` (the model's fit at tt, the alignment runs and the closed transistor loop), and plots the lock transient into `doc/plots/lock_tt.png`. From a clean clone of commit 5fe8dcf, run as a new user would with nothing built, it took 2004 s (33 minutes) on this session's 8-core machine with nothing else running, and the loop bench printed 1984 CPU-seconds against its budget of 30 CPU-minutes (`bench:loop_two_runs`). |
 | `make model` | The model at tt: block runs, bandwidth and peaking on three channels, the fractional spur and the jitter estimate, and the phase-noise plot `doc/plots/phase_noise_tt.png`. |
 | `make test` | The test command: pytest on the measurement code and the model, the RTL testbenches in Icarus (every logic unit, the logic top and the co-simulation top), and `signoff run signoff/pll.toml`. |
-| `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. The flow bench, which runs the same flow, took 9.5 minutes of wall time and 14.4 CPU-minutes in the `.ci/run` named under Results. `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
+| `make flow` | The logic through the stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners, area and power. The flow bench, which runs the same flow, took 11.2 minutes of wall time and 16.8 CPU-minutes in the `.ci/run` named under Results. `make flow FLOW_TOP=frac_acc` runs the accumulator alone. |
 
 Other targets are `make ring`, `make pump`, `make pidtc` and `make divider` (each bench at tt), `make duty` (the duty bench at tt with seed 1 and the plot `doc/plots/duty_tt.png`), `make ring-corners` (the ring bench at every corner and the tuning plot `doc/plots/ring_corners.png`), `make crossings` (each block's shortest bench at the crossing corners, tabulated into `build/signoff/crossings/table.md`), `make area` (device, capacitor and resistor area by block), `make cosim` (the logic library for `d_cosim`) and `make test-rtl`. You run the logic bench with `PYTHONPATH=. python3 benches/logic_bench.py` from the project's root, or name cases after it (for example `long_run`). `LOGIC_TRACE=DIR` writes each case's cycle record, and `--strict` makes the command fail on any failed check. Its typical parameters in `benches/logic/parameters.json` are regenerated with `signoff sim benches/logic/parameters.toml logic_parameters --corner tt`.
 
@@ -181,30 +181,30 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 5fe8dcf (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 3589 s (60 minutes) of wall time, of which the spec check took 3194 s and the faults check 371 s, within the 90 minutes that the whole specification must fit and the plan's 70. The budgets are those of each bench a run.
+The times below are the CPU times that each run of the `.ci/run` on commit 0dfa561 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 4268 s (71 minutes) of wall time, of which the spec check took 3844 s and the faults check 396 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. The budgets are those of each bench a run. The same decks took 1.0 to 1.4 times the CPU time that they took in the `.ci/run` on commit 5fe8dcf on the same machine a few hours before (the loop bench at tt 2428 s against 1768, the pump bench at tt 62 to 68 s against 59 to 62), whose run took 3589 s, so the machine's speed varies between runs by about that much.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 3.3 to 3.8 min | 3.2 to 3.5 min | 2.4 to 3.1 min | 3.9 to 4.4 min |
-| pidtc | 5 min | 8 seeds | 2.7 to 2.8 min | 2.5 to 2.6 min | 2.4 to 2.5 min | 3.2 to 3.7 min |
-| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 2.2 min | 2.0 min | 2.0 to 2.1 min | 2.4 to 2.5 min |
-| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.3 min | | | |
-| pump | 1.5 min | 8 seeds | 1.0 min | 1.0 min | 1.0 min | 1.2 to 2.2 min |
-| divider | 5 min | 1 | 2.6 min | 2.8 min | 2.7 min | 3.8 min |
-| model | 8 min (R29) | 1 | 5.9 min, with the jitter estimate | 4.4 min | 4.8 min | 5.5 min |
-| loop | 30 min | 1 | 29.5 min | 27.2 min | 26.7 min | 41.9 min, trap at 2 ps |
-| logic | 5 min | 1, no corner | 0.7 min | | | |
+| ring | 6 min | 2 (-40 and 125 C) | 3.4 to 3.8 min | 3.3 to 3.5 min | 2.4 to 3.1 min | 3.9 to 4.5 min |
+| pidtc | 5 min | 8 seeds | 3.1 to 3.8 min | 2.9 to 3.6 min | 2.9 to 3.2 min | 4.0 to 4.7 min |
+| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 2.5 to 3.0 min | 2.2 to 2.7 min | 2.1 to 2.3 min | 2.5 to 2.6 min |
+| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.4 to 2.5 min | | | |
+| pump | 1.5 min | 8 seeds | 1.0 to 1.1 min | 1.0 to 1.2 min | 1.0 min | 1.2 to 2.3 min |
+| divider | 5 min | 1 | 2.7 min | 2.9 min | 2.7 min | 4.2 min |
+| model | 8 min (R29) | 1 | 6.4 min, with the jitter estimate | 5.9 min | 5.4 min | 8.5 min |
+| loop | 30 min | 1 | 40.5 min | 35.8 min | 36.2 min | 51.4 min, trap at 2 ps |
+| logic | 5 min | 1, no corner | 0.9 min | | | |
 | spread | | 1, no corner | 0.6 min | | | |
 | reset | | 1, no corner | under a minute | | | |
-| flow | 15 min | 1, no corner | 14.4 CPU-minutes, 9.5 minutes of wall time with two OpenROAD threads | | | |
+| flow | 15 min | 1, no corner | 16.8 CPU-minutes, 11.2 minutes of wall time with two OpenROAD threads | | | |
 
-The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). The loop bench at ff is over its budget by the lock run at 2 ps, which took 1719 CPU-seconds of its 2515; the pump bench at ff is over its budget with some seeds, and the duty bench is over the plan's 2 minutes at every corner and within R7's 3 (`bench:cpu_budgets`, `bench:loop_two_runs`).
+The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). In this run the loop bench is over its budget at every corner, and at ff its lock run at 2 ps took 2149 CPU-seconds of its 3082; the model bench is over R29's 8 minutes at ff, the pump bench at ff with some seeds and the flow bench by 1.8 CPU-minutes, and the duty bench is over the plan's 2 minutes at every corner and past R7's 3 by a second in one run at tt (181 s). In the run on commit 5fe8dcf the loop bench met its budget at tt, ss and ss_wire2x and the model and flow benches met theirs (`bench:cpu_budgets`, `bench:loop_two_runs`).
 
-Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 6 to 9 CPU-seconds a corner from the store, the divider fault reran the divider's decks in 144 to 212 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 2 CPU-seconds (note on CI past 7200 s with the circuit faults).
+Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 8 to 14 CPU-seconds a corner from the store, the divider fault reran the divider's decks in 156 to 220 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 3 CPU-seconds (note on CI past 7200 s with the circuit faults).
 
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 5fe8dcf (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 0dfa561 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|

@@ -37,3 +37,5 @@ At ss_wire2x on N = 19.1875 the helper loop now starts in band 61 at 1.25 % fast
 ## What it changed elsewhere
 
 The logic bench's case whose search ends one band off places its channel 0.8 of a band step above the middle of band 40 on bands narrowed to 1.25 band steps, beyond band 40's reach. The search now ends in band 41 directly, so the case's check that the search ends in band 40 fails, and the band step after the search (R5) is no longer reached by any case. In band 41 the case still declares lock only at 3.93 µs with 12.82 ps of lock error (`python3 benches/logic_bench.py band_one_off`, model), because K' of 0.12 /V on the narrowed band slows both the helper loop and the sampling loop (note on the band step and the helper loop's damping). The case stays in as a listed miss.
+
+The flow's estimate for the logic rose from 2.00 mW, 1578.1 µm² of die and 626.1 µm² of cells (the flow bench of that run on commit 5ee0a3b) to 2.72 mW, 1660.6 µm² and 659.9 µm² (the flow bench of the `.ci/run` on commit 5fe8dcf), with the search's two count registers and their compare; the setup slack at the slow Liberty corner went from 0.137 to 0.142 ns, and the hold slack stayed at 0.020 ns.
