@@ -16,6 +16,7 @@ JITTER_CHANNEL = 19.1875 + 2 ** -12
 JITTER_CORNERS = ["tt"]
 COLD_START_CHANNELS = [10.0625, 19.1875, 19.9375, 19.1875 + 2 ** -12]
 COLD_START_MODULE = "benches.logic.test_cold_start"
+CALIBRATION_CHANNEL = 19.1875 + 2 ** -12
 SETTLE_CYCLES = 1500
 BAND_LOW, BAND_HIGH = 1e4, 1e8
 
@@ -189,7 +190,7 @@ def jitter(settings, shared):
 
 
 def cold_start(settings, shared):
-    """coldstart_us of each channel: the logic in Icarus around the model fitted at this corner, from reset with G at its reset code."""
+    """coldstart_us of each channel, the logic in Icarus around the model fitted at this corner from reset with G at its reset code, and the parameters' path."""
     from benches import logic_bench
     from benches.logic import fit_parameters
 
@@ -214,7 +215,22 @@ def cold_start(settings, shared):
         row = own["coldstart_us"]
         progress(f"  N = {own['channel']['value']:.6f}: cold start {row['value']:.3f} us ({row['detail']}) (model and RTL)")
         figures.append(row["value"])
-    return figures, failures
+    return figures, failures, path
+
+
+def calibration_offset(settings, path):
+    """Mean G that the logic's calibration holds around the model fitted at this corner, less the G at which the model's DTC spans one interpolator step."""
+    from benches.logic import analog, calibration
+
+    parameters = analog.load(path)
+    low, high, mean = calibration.held_gains(settings.folder, parameters, CALIBRATION_CHANNEL, log=progress)
+    step = 1 / (CALIBRATION_CHANNEL * model.F_REF * model.TAPS)
+    span = nonlinearity.span_gain(np.array(parameters["dtc_delays_s"]), step)
+    if span is None:
+        raise RuntimeError("the model's DTC never spans one interpolator step")
+    progress(f"  calibration on N = {CALIBRATION_CHANNEL:.6f}: G {low} to {high}, mean {mean:.2f}, "
+             f"against {span:.2f}, where the model's DTC spans one interpolator step (model and RTL)")
+    return mean - span
 
 
 def main():
@@ -255,8 +271,9 @@ def main():
             progress(f"FAILED: {error}")
 
     # Cold start at every channel of the range and on the DTC's channel
+    path = None
     try:
-        figures, missing = cold_start(settings, shared)
+        figures, missing, path = cold_start(settings, shared)
     except (RuntimeError, ValueError) as error:
         figures, missing = [], [f"cold start not run: {error}"]
     for figure in figures:
@@ -264,6 +281,15 @@ def main():
     for text in missing:
         failures.append(text)
         progress(f"FAILED: {text}")
+
+    # DTC gain calibration on the same parameters, from lock with G at its reset code
+    try:
+        if path is None:
+            raise RuntimeError("no parameters were written")
+        print(f"cal_offset_codes = {calibration_offset(settings, path):.3f}", flush=True)
+    except (RuntimeError, ValueError) as error:
+        failures.append(f"calibration not run: {error}")
+        progress(f"FAILED: calibration not run: {error}")
 
     for name, seconds in settings.runs:
         progress(f"  run {name}: {seconds:.1f} CPU-s")

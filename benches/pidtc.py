@@ -5,8 +5,11 @@
 # its least-squares straight line over every 16-bit residue r, after the DTC
 # gain trim. The sampling error at r is r/2^16*T plus the DTC delay at the
 # accumulator's DTC code less the delay of the accumulator's tap, from the
-# measured tap and code delays. The trim is where sign-LMS on G settles, and
-# the worse of the two gains it dithers between is taken.
+# measured tap and code delays. The trim is where sign-LMS on G balances over
+# every residue, and the worse of the two gains it dithers between is taken.
+# inl_cal_ps is the worst INL at 5.0 GHz over the G codes that pll_logic's own
+# calibration holds once settled, run in Icarus around the typical model with
+# this run's tap and DTC tables.
 #
 # Every device, ring and sampler included, gets its own threshold offset
 # (delvtrand) drawn from the seed and its instance path, with sigma
@@ -17,12 +20,17 @@ import sys
 
 import numpy as np
 
+from benches.logic import analog, calibration
 from wachi import nonlinearity, pidtc, spice
 
 # Only the two ends of the range are swept with mismatch, because every run
 # is taken at 32 corner and seed points in sign-off.
 FREQUENCIES = (5.0e9, 2.5e9)
 NEAR = 0.03
+
+# The channel next to 5.0 GHz whose fine residue moves 2^-12 a cycle, so that
+# the calibration finds its pairs only across the wrap of the fine residue
+CALIBRATION_CHANNEL = 19.9375 + 2 ** -12
 
 
 def say(text):
@@ -84,12 +92,26 @@ def main():
                 say(f"{target / 1e9:.1f} GHz: G runs to its rail at {gain}, where the calibration sets cal_fail")
             say(f"{target / 1e9:.1f} GHz: G settles at {gain}, INL {value * 1e12:.2f} ps")
             inl[target] = value
-    except (spice.SimulationError, ValueError) as error:
+
+        # run the logic's calibration on these tables and take the INL at every G it holds
+        delays, period, _ = sweeps[5.0e9]
+        parameters = analog.load(analog.PARAMETERS)
+        parameters["dtc_delays_s"] = dtc.tolist()
+        parameters["tap_phases"] = ((delays - delays[0]) / period).tolist()
+        low, high, mean = calibration.held_gains(folder, parameters, CALIBRATION_CHANNEL, log=say)
+        residues = np.arange(2 ** nonlinearity.RESIDUE_BITS)
+        held = {gain: nonlinearity.inl(nonlinearity.sampling_error(delays, dtc, period, gain, residues), residues)
+                for gain in range(low, high + 1)}
+        say(f"5.0 GHz: the calibration holds G {low} to {high} (mean {mean:.2f}), INL "
+            + ", ".join(f"{value * 1e12:.2f} ps at {gain}" for gain, value in held.items()))
+        inl_cal = max(held.values())
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
         fail(str(error))
 
     say(f"ngspice used {spice.cpu_seconds():.0f} s of CPU")
     print(f"inl_ps = {inl[5.0e9] * 1e12:.3f}")
     print(f"inl_2g5_ps = {inl[2.5e9] * 1e12:.3f}")
+    print(f"inl_cal_ps = {inl_cal * 1e12:.3f}")
     print(f"dtc_range_ps = {dtc_range * 1e12:.3f}")
     print(f"pi_step_pct = {max(sweep[2] for sweep in sweeps.values()):.2f}")
 

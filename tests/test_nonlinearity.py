@@ -91,6 +91,38 @@ def test_trim_on_a_short_dtc_runs_to_the_rail():
     assert value > STEP / 10
 
 
+def test_span_gain_of_a_linear_dtc():
+    assert nonlinearity.span_gain(linear_dtc(STEP / 40), STEP) == pytest.approx(40)
+    assert nonlinearity.span_gain(linear_dtc(STEP / 20), STEP) == pytest.approx(20)
+
+
+def test_span_gain_interpolates_an_uneven_dtc():
+    dtc = linear_dtc(STEP / 20)
+    dtc[10:] += STEP / 20
+    assert nonlinearity.span_gain(dtc, STEP) == pytest.approx(19)
+
+
+def test_span_gain_of_a_short_dtc_is_none():
+    assert nonlinearity.span_gain(linear_dtc(STEP / 100), STEP) is None
+
+
+def test_span_gain_refuses_a_garbled_dtc():
+    dtc = linear_dtc(STEP / 40)
+    with pytest.raises(ValueError):
+        nonlinearity.span_gain(dtc[:63], STEP)
+    with pytest.raises(ValueError):
+        nonlinearity.span_gain(np.where(np.arange(64) == 5, np.nan, dtc), STEP)
+    with pytest.raises(ValueError):
+        nonlinearity.span_gain(dtc, -STEP)
+    assert nonlinearity.span_gain(dtc[::-1], STEP) is None
+
+
+def test_span_gain_takes_the_first_crossing_of_a_dtc_that_turns_back():
+    dtc = linear_dtc(STEP / 20)
+    dtc[30:] -= 2 * STEP
+    assert nonlinearity.span_gain(dtc, STEP) == pytest.approx(20)
+
+
 def test_balance_changes_sign_with_the_gain():
     residues = np.arange(2 ** 16)
     dtc = linear_dtc(STEP / 40)

@@ -122,6 +122,24 @@ def trim(tap_delays, dtc_delays, period):
     return worst, max(values), errors[worst], on_rail
 
 
+def span_gain(dtc_delays, step):
+    """G at which the DTC's delay over G codes first reaches one interpolator step, interpolated between codes; None where it never does.
+
+    On a channel whose fine residue moves slowly, the calibration finds its
+    pairs only across the wrap of the fine residue, where it compares the
+    DTC's delay at code G with one interpolator step, so this is where it settles.
+    """
+    dtc_delays = _delays(dtc_delays, CODES, "dtc_delays")
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError("step must be positive")
+    span = dtc_delays - dtc_delays[0]
+    reached = np.flatnonzero(span >= step)
+    if not reached.size or reached[0] == 0:
+        return None
+    code = int(reached[0])
+    return code - 1 + float((step - span[code - 1]) / (span[code] - span[code - 1]))
+
+
 def step_deviation_pct(tap_delays, period):
     """Largest deviation of one tap step from T/32, in percent, the step from tap 31 to tap 0 included."""
     tap_delays = _delays(tap_delays, TAPS, "tap_delays")

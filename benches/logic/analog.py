@@ -39,6 +39,19 @@ def load(path=None):
     return data
 
 
+def tap_phases(parameters):
+    """Each tap's delay as a share of the ring period: measured where the parameters carry them, else an even T/32 grid."""
+    if "tap_phases" not in parameters:
+        return np.arange(TAPS) / TAPS
+    phases = np.asarray(parameters["tap_phases"], dtype=float)
+    if phases.shape != (TAPS,) or not np.all(np.isfinite(phases)):
+        raise ValueError(f"tap_phases needs {TAPS} finite values")
+    steps = np.diff(np.append(phases, phases[0] + 1))
+    if np.any(steps <= 0):
+        raise ValueError("tap_phases must rise by less than one period from tap 0 to tap 31")
+    return phases - phases[0]
+
+
 def straight_ends(curve, low, high):
     """The curve between low and high, continued along its end slopes beyond them.
 
@@ -171,6 +184,7 @@ class Analog:
         self.fll_current = self.fll.current()
         self.filter = model.LoopFilter(**parameters["filter"])
         self.dtc = np.array(parameters["dtc_delays_s"])
+        self.tap_phases = tap_phases(parameters)
 
         # Borrow the model's filter and phase integration over one cycle
         ring = SimpleNamespace(curve=self.tuning.curve(parameters["fitted_bands"][0]), band=None,
@@ -276,7 +290,7 @@ class Analog:
         frequency = float(curve(self.vctrl))
 
         # Sample and compare with vhold
-        tap_delay = outputs.tap / (TAPS * frequency)
+        tap_delay = self.tap_phases[outputs.tap] / frequency
         dtc_delay = injection.dtc_scale * self.dtc[outputs.dtc_code]
         x = self.phase + frequency * (dtc_delay - tap_delay)
         error = (np.round(x) - x) / frequency

@@ -307,3 +307,12 @@ class Case:
         self.check(f"{what}: lock error over the last 20 cycles within 5 ps", error <= LOCK_ERROR_S, f"{error * 1e12:.2f} ps")
         self.check(f"{what}: no escape once locked", not any(record.escape for record in after),
                    f"{sum(record.escape for record in after)} escapes in {len(after)} cycles")
+
+
+async def gain_trace(case, count):
+    """G in use at every cycle for count cycles."""
+    gains = []
+    for _ in range(count):
+        gains.append(await case.read(DTC_GAIN))
+        await case.cycles(1)
+    return np.array(gains)

@@ -6,19 +6,10 @@ import numpy as np
 from benches.logic.analog import COMPARATOR_SIGMA, T_REF, TAPS, Injection, Tuning, load
 from benches.logic.harness import (BAND, BAND_OVERRIDE, COLD_START_CYCLES, CTRL, DCC, DIV_SHIFT, DTC_GAIN, ENABLE, FCW_FRAC,
                                    FCW_INT, GAIN_OVERRIDE, LMS_EN, LMS_STEP, LOSS_COUNT, SPREAD_CTRL, SPREAD_DEPTH,
-                                   SPREAD_RATE, STATUS, Case, value)
+                                   SPREAD_RATE, STATUS, Case, gain_trace, value)
 from wachi import model, nonlinearity
 
 GAIN_RESET = model.GAIN_RESET
-
-
-async def gain_trace(case, count):
-    """G in use at every cycle for count cycles."""
-    gains = []
-    for _ in range(count):
-        gains.append(await case.read(DTC_GAIN))
-        await case.cycles(1)
-    return np.array(gains)
 
 
 async def cold(dut, name, channel_n, test):
@@ -125,14 +116,13 @@ async def cold_start_dtc(dut):
     passed, detail = case.codes_follow_accumulator(case.analog.records[start:], GAIN_RESET)
     case.check("ratio, tap and DTC code follow the accumulator's equations at G 14", passed, detail)
 
-    # Calibrate G and compare with where sign-LMS settles on the model's DTC
-    frequency = channel / T_REF
-    taps = np.arange(TAPS) / (TAPS * frequency)
-    target, _, _, on_rail = nonlinearity.trim(taps, np.array(load()["dtc_delays_s"]), 1 / frequency)
+    # Calibrate G and compare with where the model's DTC spans one interpolator step
+    target = nonlinearity.span_gain(np.array(load()["dtc_delays_s"]), T_REF / (channel * TAPS))
     await case.write(CTRL, ENABLE | LMS_EN)
     gains = await gain_trace(case, 8000)
-    case.check(f"G calibrates from {GAIN_RESET} to within 1 of the model's balance {target}",
-               abs(int(gains[-1]) - target) <= 1 and not on_rail, f"G {gains[-1]} after 8000 cycles")
+    case.check(f"G calibrates from {GAIN_RESET} to within 1 of where the model's DTC spans one interpolator step",
+               target is not None and abs(int(gains[-1]) - target) <= 1,
+               f"G {gains[-1]} after 8000 cycles against {target:.2f}" if target is not None else "the DTC never spans a step")
     case.check("lock kept while G calibrates", case.locked() and await case.read(LOSS_COUNT) == 0)
     case.finish()
 
