@@ -98,7 +98,9 @@ def main():
         parameters = analog.load(analog.PARAMETERS)
         parameters["dtc_delays_s"] = dtc.tolist()
         parameters["tap_phases"] = ((delays - delays[0]) / period).tolist()
+        before = spice.cpu_seconds()
         low, high, mean = calibration.held_gains(folder, parameters, CALIBRATION_CHANNEL, log=say)
+        say(f"calibration in Icarus: {spice.cpu_seconds() - before:.0f} s of CPU")
         residues = np.arange(2 ** nonlinearity.RESIDUE_BITS)
         held = {gain: nonlinearity.inl(nonlinearity.sampling_error(delays, dtc, period, gain, residues), residues)
                 for gain in range(low, high + 1)}
@@ -108,7 +110,7 @@ def main():
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         fail(str(error))
 
-    say(f"ngspice used {spice.cpu_seconds():.0f} s of CPU")
+    say(f"ngspice and Icarus used {spice.cpu_seconds():.0f} s of CPU")
     print(f"inl_ps = {inl[5.0e9] * 1e12:.3f}")
     print(f"inl_2g5_ps = {inl[2.5e9] * 1e12:.3f}")
     print(f"inl_cal_ps = {inl_cal * 1e12:.3f}")

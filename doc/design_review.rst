@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, from the requirement and the
      - With the tap truncated and the DTC adding ``G*f``, the sampling error ramps from 0 to 13 ps at 1.95 MHz on N = 19.1875 + 2^-12 at tt, the LMS correlation is positive for every G, and G runs to a rail.
      - serious
      - Round the tap up when ``r[10:0]`` is not zero and let the DTC add the rest of the step, ``G*(2^11 - r[10:0])/2^11``. The LMS regressor becomes ``1 - f``.
-     - ``tests/rtl/frac_acc_tb.sv`` (every tap boundary and the values beside it), the pidtc bench (``inl`` over every tap and DTC code after the trim), and the logic bench's cold start on N = 19.1875 + 2^-12, whose codes follow the accumulator's equations and whose G calibrates from 14 to 17 against the model's balance of 16 (``benches/logic_bench.py`` on commit 836fc6f, RTL around the model). The model bench's cold start is not yet built.
+     - ``tests/rtl/frac_acc_tb.sv`` (every tap boundary and the values beside it), the pidtc bench (``inl`` over every tap and DTC code after the trim), and the logic bench's cold start on N = 19.1875 + 2^-12, whose codes follow the accumulator's equations and whose G calibrates from 14 to within a code of where the model's DTC spans one interpolator step (R30).
    * - R2
      - On N = 19.1875 the residue is always a multiple of T/16, the regressor is constant, and a comparator offset walks G to a rail while the loop is locked.
      - serious
@@ -181,3 +181,8 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - serious
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
      - The faults check in the sign-off run named in the README, which caught all three faults in 396 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 8 to 14 CPU-seconds a corner there, and in the spec check the model bench printed 325 to 510 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at ff; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
+   * - R30
+     - The DTC gain calibration settled a code high on slowly moving fine residues and wandered over 5 to 7 codes, so the INL missed 3 ps.
+     - serious
+     - A rounded DTC code, LMS_STEP 2 at reset.
+     - ``inl_cal``, ``cal_offset``, logic bench.

@@ -140,8 +140,8 @@ module dtc_lms (
                 slot_valid[sample_chop] <= 1'b0;
                 accumulator <= accumulator_next;
 
-                // Count the turns of the G code and the pairs in balance
-                if (accumulator_next == accumulator)
+                // Count the turns of the G code and the pairs that leave it alone
+                if (accumulator_next[12:FRACTION_BITS] == gain)
                     balanced <= balanced == 5'd16 ? balanced : balanced + 5'd1;
                 else
                     balanced <= 5'd0;
@@ -160,7 +160,7 @@ module dtc_lms (
             end
 
             // Call the calibration done once G has turned back twice, or
-            // once 16 pairs in a row have found G in balance
+            // once 16 pairs in a row have left the G code where it was
             if (reversals == 2'd2 || balanced == 5'd16)
                 cal_done <= 1'b1;
         end

@@ -40,11 +40,14 @@ module frac_acc (
     assign fine_nonzero = |fine;
     assign tap          = residue[15:11] + {4'b0, fine_nonzero} + TAP_OFFSET;
 
-    // DTC delay for the rest of the interpolator step
-    // The product is at most 63 * 2047, so it fits in 17 bits and the code
-    // never exceeds 62. The low 11 bits are the truncated remainder.
+    // DTC delay for the rest of the interpolator step, rounded to the nearest code
+    // Truncation would leave the code a whole LSB short just after each tap
+    // step, where the calibration finds its pairs on channels whose fine
+    // residue moves slowly, and G would settle a code high. The rounded
+    // product is at most 63 * 2047 + 1024, so it fits in 17 bits and the
+    // code never exceeds 63.
     assign rest        = 12'd2048 - {1'b0, fine};
-    assign dtc_product = {11'b0, dtc_gain} * {5'b0, rest};
+    assign dtc_product = {11'b0, dtc_gain} * {5'b0, rest} + 17'd1024;
     assign dtc_next    = fine_nonzero ? dtc_product[16:11] : 6'd0;
 
     // Launch codes on the falling edge

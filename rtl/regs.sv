@@ -60,6 +60,10 @@ module regs (
     localparam logic [15:0] F_RESET = 16'h3000;
     localparam logic [5:0]  GAIN_RESET = 6'd14;
 
+    // A quarter of a G code a pair. At one code a pair the interpolator's
+    // uneven steps walk G several codes about its balance.
+    localparam logic [2:0]  LMS_STEP_RESET = 3'd2;
+
     // Spread of 82 * 2^-14 (0.50 %) at 132 * 250 MHz / 2^20 (31.5 kHz)
     localparam logic [7:0]  DEPTH_RESET = 8'd82;
     localparam logic [9:0]  RATE_RESET = 10'd132;
@@ -89,7 +93,7 @@ module regs (
             gain_override <= 1'b0;
             band_set      <= 6'd0;
             gain_set      <= GAIN_RESET;
-            lms_step      <= 3'd0;
+            lms_step      <= LMS_STEP_RESET;
             cal_fail      <= 1'b0;
             fcw_error     <= 1'b0;
             spread_en     <= 1'b0;

@@ -15,14 +15,24 @@ def test_phase_codes_round_the_tap_up():
     print("tap and DTC code against the residue, at tap boundaries, taps offset by half a period")
     assert model.phase_codes(0x0000, 26) == (16, 0)
     assert model.phase_codes(0x3000, 26) == (22, 0)
-    assert model.phase_codes(0x3001, 26) == (23, (26 * 2047) >> 11)
-    assert model.phase_codes(0x37FF, 26) == (23, (26 * 1) >> 11)
+    assert model.phase_codes(0x3001, 26) == (23, 26)
+    assert model.phase_codes(0x37FF, 26) == (23, 0)
     assert model.phase_codes(0x3400, 32) == (23, 16)
     assert model.phase_codes(0x7FFF, 63) == (0, 0)
     assert model.phase_codes(0x8000, 63) == (0, 0)
-    assert model.phase_codes(0x8001, 63) == (1, (63 * 2047) >> 11)
+    assert model.phase_codes(0x8001, 63) == (1, 63)
     assert model.phase_codes(0xFFFF, 63) == (16, 0)
-    assert model.phase_codes(0xF801, 63) == (16, (63 * 2047) >> 11)
+    assert model.phase_codes(0xF801, 63) == (16, 63)
+
+
+def test_dtc_code_rounds_to_the_nearest_code():
+    print("DTC code G (2^11 - fine) / 2^11 rounded, half a code up, against truncation")
+    assert model.dtc_code(1, 26) == 26
+    assert model.dtc_code(1024, 33) == 17
+    assert model.dtc_code(1025, 33) == 16
+    assert model.dtc_code(2047, 63) == 0
+    assert model.dtc_code(0, 63) == 0
+    assert model.dtc_code(np.array([0, 1, 1024, 2047]), 40).tolist() == [0, 40, 20, 0]
 
 
 def test_code_offset_is_the_same_on_either_side_of_the_tap_wrap():

@@ -23,7 +23,7 @@ def test_phase_codes_round_the_tap_up():
     residues = np.array([0x0000, 0x0800, 0x0801, 0x0C00, 0xF801])
     tap, dtc = nonlinearity.phase_codes(residues, 40)
     assert tap.tolist() == [0, 1, 2, 2, 32]
-    assert dtc.tolist() == [0, 0, 39, 20, 39]
+    assert dtc.tolist() == [0, 0, 40, 20, 40]
 
 
 def test_phase_codes_refuse_bad_input():
@@ -56,7 +56,7 @@ def test_the_sign_of_the_error():
     # Sampling late (DTC too long) must give a positive error where the DTC acts most.
     residues = np.array([0x0801, 0x0FFF])
     errors = nonlinearity.sampling_error(ideal_taps(), linear_dtc(STEP / 16), PERIOD, 32, residues)
-    expected = -2046 / 2 ** 16 * PERIOD + 31 * STEP / 16
+    expected = -2046 / 2 ** 16 * PERIOD + 32 * STEP / 16
     assert errors[0] - errors[1] == pytest.approx(expected, abs=0.01e-12)
     assert errors[0] - errors[1] > 0.9 * STEP
 

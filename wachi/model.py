@@ -30,16 +30,24 @@ def accumulator_step(residue, fraction, n_int):
     return total % (1 << FRACTION_BITS), n_int + (total >> FRACTION_BITS)
 
 
+def dtc_code(fine, gain):
+    """DTC code for the fine bits of a residue, G (2^11 - fine) / 2^11 rounded, and 0 where the fine bits are zero."""
+    fine = np.asarray(fine, dtype=np.int64)
+    rounded = (np.asarray(gain, dtype=np.int64) * ((1 << FINE_BITS) - fine) + (1 << (FINE_BITS - 1))) >> FINE_BITS
+    codes = np.where(fine != 0, rounded, 0)
+    return int(codes) if codes.ndim == 0 else codes
+
+
 def phase_codes(residue, gain):
     """Tap (quadrant times 8 plus interpolator code) and DTC code from the residue, as frac_acc computes them.
 
     The tap is rounded up when the fine bits are not zero, and the DTC then adds
-    the rest of the step, G (2^11 - fine) / 2^11, truncated. Every tap carries
-    the offset of half a period (TAP_OFFSET).
+    the rest of the step, G (2^11 - fine) / 2^11, rounded to the nearest code.
+    Every tap carries the offset of half a period (TAP_OFFSET).
     """
     fine = residue & ((1 << FINE_BITS) - 1)
     tap = ((residue >> FINE_BITS) + (1 if fine else 0) + TAP_OFFSET) % TAPS
-    dtc = (gain * ((1 << FINE_BITS) - fine)) >> FINE_BITS if fine else 0
+    dtc = dtc_code(fine, gain)
     return tap, dtc
 
 

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from wachi import model
+
 TAPS = 32
 CODES = 64
 RESIDUE_BITS = 16
@@ -28,7 +30,7 @@ def phase_codes(residues, gain):
     """Tap (quadrant and interpolator code) and DTC code for each residue, as the accumulator sets them.
 
     The tap is rounded up to the next step when the fine part is not zero,
-    and the DTC adds gain*(2^11 - fine)/2^11 codes, truncated. The tap is
+    and the DTC adds gain*(2^11 - fine)/2^11 codes, rounded. The tap is
     returned before the modulo, 0 to 32, so that tap 32 reads as tap 0 one
     period later.
 
@@ -46,7 +48,7 @@ def phase_codes(residues, gain):
     fine = residues & (2 ** FINE_BITS - 1)
     nonzero = fine != 0
     tap = (residues >> FINE_BITS) + nonzero
-    dtc = np.where(nonzero, (int(gain) * (2 ** FINE_BITS - fine)) >> FINE_BITS, 0)
+    dtc = model.dtc_code(fine, int(gain))
     return tap, dtc
 
 

@@ -249,7 +249,7 @@ class Case:
             residues = (before + fraction) % size
             fine = residues & ((1 << model.FINE_BITS) - 1)
             taps = ((residues >> model.FINE_BITS) + (fine != 0) + model.TAP_OFFSET) % model.TAPS
-            codes = np.where(fine != 0, (gain * ((1 << model.FINE_BITS) - fine)) >> model.FINE_BITS, 0)
+            codes = model.dtc_code(fine, gain)
             fits = (taps == record.outputs.tap) & (codes == record.outputs.dtc_code)
             if index:
                 fits &= n_int + (before + fraction >= size) == record.outputs.ratio

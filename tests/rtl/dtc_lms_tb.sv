@@ -22,6 +22,10 @@ module dtc_lms_tb;
     real offset = 0.0;
     int  residue = 0;
 
+    // With dithered, the error follows G's fraction bits too, as a DTC
+    // dithered between two codes would, so G can settle inside one code
+    logic dithered = 1'b0;
+
     `include "report.svh"
 
     dtc_lms dut (.*);
@@ -44,7 +48,7 @@ module dtc_lms_tb;
             chop = enable ? !chop : 1'b0;
         end
         x = (residue % 2048) == 0 ? 0.5 : 1.0 - (residue % 2048) / 2048.0;
-        error = (gain - gain_true) * (x - 0.5) + (chop ? -offset : offset);
+        error = ((dithered ? dut.accumulator / 128.0 : gain) - gain_true) * (x - 0.5) + (chop ? -offset : offset);
         sign = error > 0.0;
     end
 
@@ -151,6 +155,16 @@ module dtc_lms_tb;
         expected = (4 + moved) / 8;
         check($sformatf("step 3 moves G by %0d against %0d pairs (expected %0d)", gain - 14, moved, expected),
               moved > 8 && gain - 14 == expected);
+
+        // A fine step that settles inside one G code still calls the calibration done
+        dithered = 1'b1;
+        start(16'h3123, 20.53, 0.0, 3);
+        run(4000);
+        clear_range();
+        run(1000);
+        check("step 3, dithered G_true = 20.53: G held at 20 and cal_done",
+              gain_low == 20 && gain_high == 20 && cal_done == 1'b1);
+        dithered = 1'b0;
 
         // Calibrations that cannot succeed reach a rail
         start(16'h3123, 90.0, 0.0, 0);

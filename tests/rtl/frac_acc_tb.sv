@@ -42,7 +42,7 @@ module frac_acc_tb;
 
     function automatic int model_dtc(int residue, int gain);
         int fine = residue % 2048;
-        return fine != 0 ? gain * (2048 - fine) / 2048 : 0;
+        return fine != 0 ? (gain * (2048 - fine) + 1024) / 2048 : 0;
     endfunction
 
     // Compare every output with the model

@@ -112,7 +112,7 @@ module regs_tb;
         expect_read("reset FCW_FRAC", 4'h0, 16'h3000);
         expect_read("reset FCW_INT", 4'h1, 16'd19);
         expect_read("reset CTRL", 4'h2, 16'h0000);
-        expect_read("reset LMS_STEP", 4'h5, 16'h0000);
+        expect_read("reset LMS_STEP", 4'h5, 16'h0002);
         expect_read("reset STATUS", 4'h6, 16'h0000);
         expect_read("reset SPREAD_CTRL", 4'hc, 16'h0000);
         expect_read("reset DIV_SHIFT", 4'h9, 16'h0000);

@@ -132,7 +132,7 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 
 ## Logic
 
-`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, plus 16, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11`, because the DTC can only add delay. The offset of 16 taps, half a period, places the sampler near its null when the helper loop has centred the mean divider edge on the reference edge (note on the hand-over's tap offset). `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The co-simulation top holds the DTC gain G at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC.
+`rtl/frac_acc.sv` is the first-order accumulator. On every falling reference edge it adds the 16-bit fraction, sets the divider ratio to N_int plus the carry, and sets the quadrant, interpolator code and DTC code from the new residue r. The tap is `r[15:11]`, plus one when `r[10:0]` is not zero, plus 16, modulo 32, and the DTC code is `G*(2^11 - r[10:0])/2^11` rounded to the nearest code, because the DTC can only add delay. The offset of 16 taps, half a period, places the sampler near its null when the helper loop has centred the mean divider edge on the reference edge (note on the hand-over's tap offset). `rtl/pll_logic_cosim.sv` wraps it for `d_cosim`, with one input vector and one output vector. It releases the divider reset on the first rising reference edge that follows a falling edge out of reset, so that the divider never counts on a ratio that no edge has loaded, and toggles the comparator's chop on every falling edge. The divider's first count after its release is short, by about 3.4 VCO periods at tt and 8 at ss, so its edges would lead the reference. A 4-bit skew input adds one VCO period to each of that many counts after the first, which centres the divider's edge on the reference by whole VCO periods as the sequencer will at the hand-over. The co-simulation top holds the DTC gain G at its reset code of 14, the trimmed value at tt near 4.8 GHz with the wider DTC.
 
 `rtl/pll_logic.sv` is the logic's top. It holds the registers, the start-up sequencer, the count-based band search, the lock detector, the sign-LMS calibration of G, the down-spread modulation of the channel word (`rtl/spread.sv`) and the duty loop (`rtl/dcc_loop.sv`), and `doc/logic.md` describes them with their ports and cycle counts. The transistor loop deck does not run this top yet (`logic:loop_cosim` in `signoff/pending`). Its host bus is synchronous to the reference, and a write is taken on the rising edge.
 
@@ -152,7 +152,7 @@ Every switched-out plate of the ring's bank, the interpolator's banks and the DT
 | 0xD | SPREAD_DEPTH | rw | [7:0] down-spread depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20, taken at the start of each period; 0 counts as 1 |
 
-At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, the duty loop is off with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz). DIV_SHIFT is 0. The first period starts 32 reference cycles after the enable, while the spread unit works out its peak and slope, and a period lasts 2^20/SPREAD_RATE cycles rounded up.
+At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, LMS_STEP = 2, the duty loop is off with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50 %) and SPREAD_RATE = 132 (31.47 kHz). DIV_SHIFT is 0. The first period starts 32 reference cycles after the enable, while the spread unit works out its peak and slope, and a period lasts 2^20/SPREAD_RATE cycles rounded up.
 
 ## Benches
 
@@ -160,9 +160,9 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, the duty loop is of
 |---|---|---|
 | ring | every band at both ends of the vctrl window (0.2 V and vdd - 0.2 V) and the bands that serve 2.5 to 5.0 GHz at three points inside it, at -40 and 125 C | f_low_ghz, f_high_ghz, overlap_pct, kprime_ratio, ring_power_mw |
 | pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer, the pump in both chop states | null_offset_mv (of both chop states together, as the loop sees it), gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv, chop_ripple_mv, chop_ripple_ps |
-| pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where the sign-LMS settles | inl_ps, inl_2g5_ps, dtc_range_ps, pi_step_pct |
+| pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where sign-LMS balances over every residue, then `pll_logic`'s own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with the run's tap and DTC tables, and the INL at every G that it holds once settled | inl_ps, inl_2g5_ps, inl_cal_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
-| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB, and the cold start of `pll_logic` in Icarus around the model fitted at the corner, from reset on N = 10.0625, 19.1875, 19.9375 and 19.1875 + 2^-12 | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc, coldstart_us |
+| model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB, and the cold start of `pll_logic` in Icarus around the model fitted at the corner, from reset on N = 10.0625, 19.1875, 19.9375 and 19.1875 + 2^-12, then its DTC gain calibration from lock on N = 19.1875 + 2^-12, the mean G held once settled less the G at which the model's DTC spans one interpolator step | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc, coldstart_us, cal_offset_codes |
 | logic | `pll_logic` in Icarus through cocotb around a reference-cycle model of the ring, divider, PFD and helper pump, sampler and pump, filter and vctrl monitor, built from the loop model's typical fit in `benches/logic/parameters.json`; 14 cases, each check printed as it is made | failures |
 | spread | `pll_logic` around the same model, the down-spread enabled after lock on N = 19.1875 and measured from the model's output frequency over two modulation periods | spread_depth_pct, spread_error_pct, spread_rate_khz, spread_peak_ppm, spread_mean_below_pct, spread_losses, failures |
 | reset | `pll_logic` in Icarus held in reset with every input driven, then every output bit and every register read back | unknown_outputs |

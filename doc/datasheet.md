@@ -112,7 +112,7 @@ The registers are 16 bits wide, and the host bus is synchronous to the reference
 | 0xD | SPREAD_DEPTH | rw | [7:0] depth in units of 2^-14 of the channel, taken at the start of each period |
 | 0xE | SPREAD_RATE | rw | [9:0] modulation frequency in units of 250 MHz/2^20 (238.4 Hz), 0 counting as 1, taken at the start of each period |
 
-At reset N = 19 and F = 0x3000 (N = 19.1875, 4.797 GHz), CTRL = 0, G = 14 and the DTC_GAIN override value is 14. The duty loop is disabled with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). The output frequency is (N + F/2^16) × 250 MHz. Pump gain registers are not in the map yet.
+At reset N = 19 and F = 0x3000 (N = 19.1875, 4.797 GHz), CTRL = 0, G = 14, the DTC_GAIN override value is 14 and LMS_STEP = 2. The duty loop is disabled with code 64, and the spread is off with SPREAD_DEPTH = 82 (0.50%) and SPREAD_RATE = 132 (31.47 kHz). The output frequency is (N + F/2^16) × 250 MHz. Pump gain registers are not in the map yet.
 
 ## Operation
 
@@ -153,9 +153,9 @@ The logic bench runs the logic top in Icarus around a reference-cycle model buil
 
 ### Calibration
 
-The DTC gain G sets the DTC's delay for each fine residue, `G*(2^11 - r[10:0])/2^11` codes. While CTRL.lms_en is set, CTRL.gain_override is clear and the sampling loop runs, the logic trims G by sign-LMS on the comparator's sign. It uses only pairs of cycles whose fine residues lie on opposite sides of one half, at most 4 cycles apart and in the same chop state, so the comparator's offset cancels. LMS_STEP sets the step, from one G code a pair (0) to 1/128 of a code (7).
+The DTC gain G sets the DTC's delay for each fine residue, `G*(2^11 - r[10:0])/2^11` codes rounded to the nearest code. While CTRL.lms_en is set, CTRL.gain_override is clear and the sampling loop runs, the logic trims G by sign-LMS on the comparator's sign. It uses only pairs of cycles whose fine residues lie on opposite sides of one half, at most 4 cycles apart and in the same chop state, so the comparator's offset cancels. LMS_STEP sets the step, from one G code a pair (0) to 1/128 of a code (7), and is 2 at reset. Keep it at 2 or above, because at one code a pair the interpolator's uneven steps walk G over several codes about its balance. On a channel whose fine residue moves slowly, such as N = 19.1875 + 2^-12, the pairs fall only at the wraps of the fine residue, and G settles where the DTC's delay over G codes equals one interpolator step.
 
-STATUS.cal_done is set once G has turned back twice, or after 16 balanced pairs in a row. A G that reaches 0 or 63 sets STATUS.cal_fail, and the lock is kept. Pairs exist only on channels whose fine residue crosses one half within a few cycles. On a channel whose fine residue is always zero (N = 19.1875, for example) G holds its value, which is the intended behaviour. A new channel word clears cal_done.
+STATUS.cal_done is set once G has turned back twice, or after 16 pairs in a row that leave the G code where it was. A G that reaches 0 or 63 sets STATUS.cal_fail, and the lock is kept. Pairs exist only on channels whose fine residue crosses one half within a few cycles. On a channel whose fine residue is always zero (N = 19.1875, for example) G holds its value, which is the intended behaviour. A new channel word clears cal_done.
 
 ### Locked operation
 

@@ -6,7 +6,7 @@ The loop model in `wachi/model.py` advances the sampling loop one reference cycl
 
 The state at reference edge k is vctrl and the filter's zero node (V), vhold (V) and theta, the ring's phase at the edge less N·k (cycles). Each cycle does the following:
 
-1. The codes in force come from the accumulator's residue exactly as `rtl/frac_acc.sv` computes them: the tap is r[15:11], plus one when r[10:0] is not zero, modulo 32, and the DTC code is G·(2^11 − r[10:0]) truncated by 11 bits.
+1. The codes in force come from the accumulator's residue exactly as `rtl/frac_acc.sv` computes them: the tap is r[15:11], plus one when r[10:0] is not zero, modulo 32, and the DTC code is G·(2^11 − r[10:0])/2^11 rounded to the nearest code.
 2. The sampled error is the interpolator's nearest rising crossing less the sampling instant. It is taken from the ring's phase at the sampling instant, moved by the DTC delay of the code and by the tap's delay, both from the interpolator and DTC tables.
 3. The sampler gives its voltage from the fitted curve against error, and the hold gate moves vhold by the fitted share of the difference.
 4. The pump's charge comes from the fitted curve against vhold. It arrives as a current pulse of the fitted width and start.
