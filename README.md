@@ -50,7 +50,7 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
 | jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.2 dBc (ss), -51.3 dBc (ff), -62.1 dBc (tt) | model | model | missed at ss and ss_wire2x |
-| cold_start | at most 3 us | 2.960 us (ss_wire2x, N = 19.9375); 2.172 to 2.864 us on every other channel and corner of the bench | model | model with the RTL in Icarus | met on the bench's four channels; two more channels are run outside the bench and miss at some corners (`bench:cold_start_channels`) |
+| cold_start | at most 3 us | 2.960 us (ss_wire2x, N = 19.9375); 2.172 to 2.864 us on every other channel and corner of the bench | model | model with the RTL in Icarus | met on the bench's four channels with the sampling pump held off until CENTRE by loop_en, which the analog top does not have yet; as built the pump also runs during the search and the FLL, and the cold start then fails 3 µs at ss_wire2x (datasheet, Reset and cold start); two more channels are run outside the bench and miss at some corners (`bench:cold_start_channels`) |
 | logic_bench | 0 failures | 3 failures, all in the band-one-off case, which now ends its search in the nearer band and locks at 3.93 us with 12.82 ps | logic | RTL around the model | open |
 | logic_reset | 0 | 0 of 299 output bits unknown after reset | reset | RTL in Icarus | met |
 | spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.40 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |

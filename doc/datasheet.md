@@ -47,9 +47,9 @@ Every digital port is a full-swing level between vss and vdd. The reference doma
 | clk_out | out | output clock | 2.5 to 5.0 GHz clock from ring phase p4 through the nine-stage output buffer, which inverts, loaded with 100 fF (the PHY clock load) in every bench |
 | en | in | static | bias enable (logic bias_en). Low holds the bias off. |
 | fll_en | in | static | FLL pump enable (logic fll_en) |
-| fll_bypass | in | static | dead-zone bypass of the FLL pump while acquiring (logic fll_bypass) |
+| fll_bypass | in | static | dead-zone bypass of the FLL pump (logic fll_bypass). Hold it high whenever fll_en is high, as the logic does. The pump's dead-zone mode is not used. |
 | preset | in | reference | high connects vctrl and the filter's zero node to vpreset (logic preset_en) |
-| vpreset | in | analog | preset voltage for vctrl. It must lie inside the vctrl window, 0.2 V to vdd - 0.2 V. The benches drive it through 1 kΩ. |
+| vpreset | in | analog | preset voltage for vctrl, inside the vctrl window of 0.2 V to vdd - 0.2 V. Drive it at vdd/2, the middle of the window, where the cold-start figures are taken. A preset near the edge of the window fails the cold-start row at ss_wire2x (Reset and cold start). The benches drive it through 1 kΩ. |
 | band0..band5 | in | reference | band code of the ring and of the interpolator's loads, band5 the most significant. A higher code gives a higher frequency. |
 | ratio0..ratio4 | in | reference, falling edge | divider ratio of the next count, 10 to 20, through code_drivers |
 | quad0, quad1 | in | reference, falling edge | phase_mux quadrant q = 2 quad1 + quad0, through code_drivers |
@@ -147,7 +147,9 @@ The figures of the bench's four channels come from the model bench of the `.ci/r
 | N = 19 + 65535/2^16, outside the bench | 2.880 µs | 2.712 µs | never within 5 ps in 4 µs, missed | 2.696 µs |
 | Bench CPU, with the fit | 356 s | 265 s | 265 sW | 327 s |
 
-The bench's four channels meet the row at every corner. The search ends on the highest band that its counts find too slow or on the band above, whichever they place nearer the channel, so the helper loop starts at most half a band step from the channel, plus the count's resolution of 10/(32·N). Before, it could start a whole band step slow, 2.3 % in band 60 at ss_wire2x on N = 19.1875, and that channel took 3.200 µs (note on the band search ending on the nearer band). While the helper loop settles, its mean pulse holds Vctrl away from the filter's zero node by the pump's mean current times R1, and once the pump stops Vctrl falls to the zero node. The sequencer therefore hands over only when the late count of the last 32 cycles is balanced, within 2 of 16 (4 from N = 19), which bounds that step to about 0.03 %. On the channels near an integer the hand-over follows the still-edge test after 320 cycles, where the balance does not apply, and these channels still take 3.45 to 3.61 µs at tt, ss and ff. At the top of the ratio range at ss_wire2x the hand-over comes at cycle 578, and the output never stays within 5 ps. The notes on Vctrl stepping to the zero node at the hand-over, on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
+The bench's four channels meet the row at every corner. These figures assume the sampling pump held off until CENTRE by loop_en, which the analog top does not have yet (`cell:pll_logic_pins`), and vpreset at vdd/2. As built the pump also runs during the search and the FLL, and the cold start then fails 3 µs at ss_wire2x, with 3.056 µs on N = 19.1875 and 3.120 µs on N = 19.1875 + 2^-12 (2.464 and 2.960 µs on the other two channels). It takes 2.196 to 2.428 µs at tt, 2.444 to 2.792 µs at ss and 2.108 to 2.676 µs at ff. With the pump gated but vpreset at 0.25 V, inside the window, the cold start at ss_wire2x takes 3.496 µs on N = 19.1875 and 3.536 µs on N = 19.1875 + 2^-12 and fails the row too, and it takes 1.992 to 2.992 µs at tt, ss and ff. Both cases were run outside the bench with `benches/logic/test_cold_start.py` on the parameters that the model bench wrote at each corner on commit ef742a0, in a copy of `benches/logic/analog.py` with the pump's loop_en gate taken out or the preset moved to 0.25 V (model with the RTL in Icarus).
+
+The search ends on the highest band that its counts find too slow or on the band above, whichever they place nearer the channel, so the helper loop starts at most half a band step from the channel, plus the count's resolution of 10/(32·N). Before, it could start a whole band step slow, 2.3 % in band 60 at ss_wire2x on N = 19.1875, and that channel took 3.200 µs (note on the band search ending on the nearer band). While the helper loop settles, its mean pulse holds Vctrl away from the filter's zero node by the pump's mean current times R1, and once the pump stops Vctrl falls to the zero node. The sequencer therefore hands over only when the late count of the last 32 cycles is balanced, within 2 of 16 (4 from N = 19), which bounds that step to about 0.03 %. On the channels near an integer the hand-over follows the still-edge test after 320 cycles, where the balance does not apply, and these channels still take 3.45 to 3.61 µs at tt, ss and ff. At the top of the ratio range at ss_wire2x the hand-over comes at cycle 578, and the output never stays within 5 ps. The notes on Vctrl stepping to the zero node at the hand-over, on the band-weighted helper pump and on the sampler's phase at the hand-over give the causes.
 
 The logic bench runs the logic top in Icarus around a reference-cycle model built from the typical fit, and it ends with failures = 3 (the logic bench of the `.ci/run` on commit 5fe8dcf, RTL in Icarus around the model). All three come from the case whose search should end one band off. That case narrows every band to 1.25 band steps over the vctrl window, the least overlap that the range allows, and places the channel 0.8 of a band step above the middle of band 40, beyond its reach. The search now ends on band 41, the nearer, so the check that it ends on band 40 fails, and in band 41 the case declares lock at 3.93 µs with 12.82 ps of lock error, because K' of about 0.12 /V slows the helper loop and the sampling loop alike.
 
