@@ -182,7 +182,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
      - The faults check in the sign-off run named in the README, which caught all three faults in 396 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 8 to 14 CPU-seconds a corner there, and in the spec check the model bench printed 325 to 510 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at ff; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
    * - R30
-     - The DTC gain calibration settled a code high on slowly moving fine residues and wandered over 5 to 7 codes, so the INL missed 3 ps.
+     - The DTC gain calibration settled a code high on slowly moving fine residues and wandered over 4 to 10 codes, so the INL missed 3 ps.
      - serious
      - A rounded DTC code, LMS_STEP 2 at reset.
      - ``inl_cal``, ``cal_offset``, logic bench.

@@ -94,7 +94,7 @@ dtc_lms trims G by sign-LMS while CTRL.lms_en is set, CTRL.gain_override is clea
 
 A cycle is used only when its fine residue f = r[10:0] is not zero and lies away from one half, with the regressor x = 1 − f/2^11 above 5/8 (the high side, f below 768) or below 3/8 (the low side, f above 1280). G is then updated only from a pair of such cycles on opposite sides, at most 4 cycles apart and in the same chop state (R2, R12). The comparator's offset changes sign with chop, so it is the same in both cycles of a pair and cancels in their difference (R18). A pair that is late on the high side and early on the low side means that the DTC adds too much, and G falls. The opposite pair raises G, and a pair with equal signs leaves G alone. sign is high when the new sample lies above vhold, in either chop state, which on the loop's rising crossing is a late sample.
 
-G is the top 6 bits of a 13-bit accumulator that starts in the middle of code 14. Each update moves it by 2^(7 − LMS_STEP) LSBs of the accumulator, so step 0 moves G one code a pair and step 7 moves it 1/128 of a code. LMS_STEP is 2 at reset, a quarter of a code a pair. At one code a pair the interpolator's uneven steps, which the pairs at the wraps visit one tap after another, walk G over 5 to 7 codes about its balance. A G that reaches 0 or 63 sets cal_fail, and the lock is kept. cal_done is set once the G code has turned back twice, or once 16 pairs in a row have left the G code where it was, which also covers a fine step that settles inside one code. A new channel word clears cal_done and any waiting cycles.
+G is the top 6 bits of a 13-bit accumulator that starts in the middle of code 14. Each update moves it by 2^(7 − LMS_STEP) LSBs of the accumulator, so step 0 moves G one code a pair and step 7 moves it 1/128 of a code. LMS_STEP is 2 at reset, a quarter of a code a pair. At one code a pair the interpolator's uneven steps, which the pairs at the wraps visit one tap after another, walk G over several codes about its balance. A G that reaches 0 or 63 sets cal_fail, and the lock is kept. cal_done is set once the G code has turned back twice, or once 16 pairs in a row have left the G code where it was, which also covers a fine step that settles inside one code. A new channel word clears cal_done and any waiting cycles.
 
 Pairs occur only where the residue crosses from the low side to the high side within 4 cycles. On N = 19.1875 + 2^-12 that happens at each wrap of the fine residue, twice in 128 cycles. Such a pair compares a cycle with DTC code 0 against the next tap with DTC code G, so on these channels G settles where the DTC's delay over G codes equals one interpolator step. frac_acc rounds the DTC code to the nearest code for this reason. With a truncated code the cycle after the wrap would be a whole code short, and G would settle about a code high. On N = 19.1875 the fine residue is always zero, and on a channel whose fine residue is frozen by a channel change (for example at 0x200) no pair exists, so G holds. With F = 1 one pair occurs every 2048 cycles.
 
