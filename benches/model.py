@@ -283,13 +283,14 @@ def main():
         progress(f"FAILED: {text}")
 
     # DTC gain calibration on the same parameters, from lock with G at its reset code
+    # A failed calibration leaves cal_offset_codes unprinted, which fails its
+    # row, and keeps the bench's other figures, which a loop fault must still move.
     try:
         if path is None:
             raise RuntimeError("no parameters were written")
         print(f"cal_offset_codes = {calibration_offset(settings, path):.3f}", flush=True)
     except (RuntimeError, ValueError) as error:
-        failures.append(f"calibration not run: {error}")
-        progress(f"FAILED: calibration not run: {error}")
+        progress(f"FAILED: calibration: {error}; cal_offset_codes is not given")
 
     for name, seconds in settings.runs:
         progress(f"  run {name}: {seconds:.1f} CPU-s")

@@ -92,28 +92,36 @@ def main():
                 say(f"{target / 1e9:.1f} GHz: G runs to its rail at {gain}, where the calibration sets cal_fail")
             say(f"{target / 1e9:.1f} GHz: G settles at {gain}, INL {value * 1e12:.2f} ps")
             inl[target] = value
+    except (spice.SimulationError, ValueError) as error:
+        fail(str(error))
 
-        # run the logic's calibration on these tables and take the INL at every G it holds
-        delays, period, _ = sweeps[5.0e9]
-        parameters = analog.load(analog.PARAMETERS)
-        parameters["dtc_delays_s"] = dtc.tolist()
-        parameters["tap_phases"] = ((delays - delays[0]) / period).tolist()
-        before = spice.cpu_seconds()
+    # run the logic's calibration on these tables and take the INL at every G it holds
+    # A failed calibration leaves inl_cal_ps unprinted, which fails its row,
+    # and keeps the bench's other figures.
+    inl_cal = None
+    delays, period, _ = sweeps[5.0e9]
+    parameters = analog.load(analog.PARAMETERS)
+    parameters["dtc_delays_s"] = dtc.tolist()
+    parameters["tap_phases"] = ((delays - delays[0]) / period).tolist()
+    before = spice.cpu_seconds()
+    try:
         low, high, mean = calibration.held_gains(folder, parameters, CALIBRATION_CHANNEL, log=say)
-        say(f"calibration in Icarus: {spice.cpu_seconds() - before:.0f} s of CPU")
+    except RuntimeError as error:
+        say(f"FAILED: calibration: {error}; inl_cal_ps is not given")
+    else:
         residues = np.arange(2 ** nonlinearity.RESIDUE_BITS)
         held = {gain: nonlinearity.inl(nonlinearity.sampling_error(delays, dtc, period, gain, residues), residues)
                 for gain in range(low, high + 1)}
         say(f"5.0 GHz: the calibration holds G {low} to {high} (mean {mean:.2f}), INL "
             + ", ".join(f"{value * 1e12:.2f} ps at {gain}" for gain, value in held.items()))
         inl_cal = max(held.values())
-    except (spice.SimulationError, ValueError, RuntimeError) as error:
-        fail(str(error))
+    say(f"calibration in Icarus: {spice.cpu_seconds() - before:.0f} s of CPU")
 
     say(f"ngspice and Icarus used {spice.cpu_seconds():.0f} s of CPU")
     print(f"inl_ps = {inl[5.0e9] * 1e12:.3f}")
     print(f"inl_2g5_ps = {inl[2.5e9] * 1e12:.3f}")
-    print(f"inl_cal_ps = {inl_cal * 1e12:.3f}")
+    if inl_cal is not None:
+        print(f"inl_cal_ps = {inl_cal * 1e12:.3f}")
     print(f"dtc_range_ps = {dtc_range * 1e12:.3f}")
     print(f"pi_step_pct = {max(sweep[2] for sweep in sweeps.values()):.2f}")
 

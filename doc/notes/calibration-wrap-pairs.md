@@ -26,3 +26,7 @@ frac_acc rounds the DTC code to the nearest code, `(G*(2^11 - f) + 2^10) >> 11`,
 ## Result
 
 The same runs on commit ef742a0, and again on commit c5918bc, which changes only documents: the calibration holds two to four adjacent codes, `inl_cal` is met in all 32 runs, worst 2.837 ps at ss_wire2x with seed 3 (G 9 to 11), and `cal_offset` lies between -0.35 codes at tt and 0.29 at ff. The `inl` row, still taken at the sign-LMS balance over every residue, moves from 2.58 to 2.553 ps at worst, `inl_2g5` from 4.005 to 4.212 ps, and the cold-start, bandwidth, peaking and spur figures of the model bench are unchanged. The logic bench's calibration ends on G 14 against 14.80, and its failures are back to the 3 of the band-one-off case. At step 2 the calibration takes 8192 to 22528 reference cycles to settle on N = 19.9375 + 2^-12, the longest at ff, where G climbs from 14 to about 25, and the pidtc bench spends 15 to 33 CPU-seconds a run on it in Icarus.
+
+## What it changed elsewhere
+
+The first `.ci/run` with the calibration in the model bench (commit 6216510) ended SIGNOFF FAIL after 5578 s, because its faults check missed the loop filter's C1 written a decade low. With the peaking at 7.2 dB the calibration case lost lock at tt, the model bench exited with 1, and its peaking figure was lost with the rest. A failed calibration now leaves only cal_offset_codes (or inl_cal_ps in the pidtc bench) unprinted, which fails that row, and the bench gives its other figures. On the patched copy at tt the model bench then gives 7.14 to 7.26 dB of peaking and no cal_offset_codes (`signoff sim signoff/pll.toml model --corner tt` with the fault's patch applied to the working tree on commit 6216510, model).
