@@ -135,7 +135,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - At ss, 125 C, 5.0 GHz and seed 3 the octant mux and its single weighted stage gave an INL of 4.69 ps against 3 ps (9 of 32 runs out) and steps 19 to 82 % off T/32. Its 2-fin mux gates carried about 1.4 ps of timing error each on ring edges near 1e10 V/s, and the path was not the specified technique.
      - serious
      - The quadrature select and three pipelined stages of one short-circuit-current-free cell, each output through the same restoring inverter, sized against mismatch from offset over slope (16-fin mux gates, 64 and 76 fins in stage 1, 16 and 20 in stage 2, 6 in stage 3, ring phase buffers of 24 and 12 fins), with loads that follow the band (note on the pipelined interpolator's sizing).
-     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. The eight ``inl`` misses of the ``.ci/run`` on commit 45b6ff8 came from the bench's tap sweep, which read the first tap of each quadrant before the mux had settled from the quadrant change (note on the tap sweep measured before the interpolator settled). With that tap held longer, the sign-off run named in the README meets ``inl`` (worst 2.58 ps), ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in four, so ``pi_step`` stays open with its attempts. The power row is met at 4.20 mW.
+     - The pidtc bench over eight seeds at every corner (``inl``, ``dtc_range``, ``inl_2g5``, ``pi_step``), and the power row. The eight ``inl`` misses of the ``.ci/run`` on commit 45b6ff8 came from the bench's tap sweep, which read the first tap of each quadrant before the mux had settled from the quadrant change (note on the tap sweep measured before the interpolator settled). With that tap held longer, the sign-off run named in the README meets ``inl`` (worst 2.553 ps), ``inl_cal`` (worst 2.837 ps), ``dtc_range`` and ``inl_2g5`` in every run, and ``pi_step`` in four, so ``pi_step`` stays open with its attempts. The power row is met at 4.20 mW.
    * - R21
      - The lock run at tt stopped on its time step after singular-matrix warnings on inner nodes of deselected mux gates and of the PFD's extracted kit flip-flops, which connect only to off devices in some state.
      - serious
@@ -155,7 +155,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - ``lock_typical`` and ``power``, met at the first landing, were back on the open list, and the sign-off run took 122 minutes.
      - serious
      - A met row is never listed as open again. Every bench has a CPU budget that fits the whole specification within 90 minutes of CI.
-     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. In the ``.ci/run`` on commit a75bd53 CI took 95 minutes. In the sign-off run named in the README (commit 0dfa561) it took 71 minutes, within the 90 but past the plan's 70, and the loop bench took 35.8 to 40.5 CPU-minutes at tt, ss and ss_wire2x and 51.4 at ff against 30; in the ``.ci/run`` on commit 5fe8dcf on the same machine the run took 60 minutes and the loop bench 26.7 to 29.5 and 41.9 (``bench:cpu_budgets``, ``bench:loop_two_runs``).
+     - CI and the README's CPU table. ``lock_typical`` and ``power`` are met at tt and are not listed. In the ``.ci/run`` on commit a75bd53 CI took 95 minutes. In the sign-off run named in the README (commit bb516d3) it took 86 minutes, within the 90 but past the plan's 70, and the loop bench took 42.4 to 44.9 CPU-minutes at tt, ss and ss_wire2x and 64.2 at ff against 30; in the ``.ci/run`` on commit 0dfa561 the run took 71 minutes; in the ``.ci/run`` on commit 5fe8dcf on the same machine the run took 60 minutes and the loop bench 26.7 to 29.5 and 41.9 (``bench:cpu_budgets``, ``bench:loop_two_runs``).
    * - R25
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
@@ -165,7 +165,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - Sign-off started the benches in the order in which rows first name them, so the ring, pidtc and duty runs went first and the loop bench's ff run, the longest, ended the spec check at 77 minutes.
      - serious
      - The locked limits list the closed loop's rows first, then the model's, the logic and flow, then the block benches, and the project's copy follows the lock.
-     - CI's wall time, in the README. In the sign-off run named there (commit 0dfa561) the loop bench starts at once, its ff run ends the spec check at 3844 s, and the whole ``.ci/run`` takes 4268 s.
+     - CI's wall time, in the README. In the sign-off run named there (commit bb516d3) the loop bench starts at once, its ff run ends the spec check at 4653 s, and the whole ``.ci/run`` takes 5160 s.
    * - R27
      - The model bench's cold start took 3.06 us at ss and never locked within 4 us at ff on N = 10.0625, because the helper pump's fixed current gave the helper loop 0.35 to 0.8 MHz and 0.33 to 0.75 damping across the bands, and the hand-over left the sampler 0.2 to 0.47 of a period from its null.
      - serious
@@ -180,7 +180,7 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The faults check held one fault, in the logic.
      - serious
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
-     - The faults check in the sign-off run named in the README, which caught all three faults in 396 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 8 to 14 CPU-seconds a corner there, and in the spec check the model bench printed 325 to 510 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at ff; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
+     - The faults check in the sign-off run named in the README, which caught all three faults in 471 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 26 to 40 CPU-seconds a corner there, most of them in its calibration and cold starts in Icarus, and in the spec check the model bench printed 337 to 560 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at tt; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
    * - R30
      - The DTC gain calibration settled a code high on slowly moving fine residues and wandered over 4 to 10 codes, so the INL missed 3 ps.
      - serious

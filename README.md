@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 0dfa561 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 32 of 34 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 396 s, and the run ended SIGNOFF OPEN, exit 0, after 4268 s. Every row's values equal those of the `.ci/run` on commit 5fe8dcf (3589 s, under `env -i`), which the datasheet gives, except the flow's, whose RTL changed in form between the two.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit bb516d3 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 34 of 36 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 471 s, and the run ended SIGNOFF OPEN, exit 0, after 5160 s. Every row's values equal those of the `.ci/run` on commit 6216510, whose faults check missed the C1 fault because the model bench's calibration case stopped the bench (note on the calibration settling high on the wraps of the fine residue).
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -27,9 +27,10 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | range_high | at least 5.0 GHz | 5.763 GHz (ss_wire2x, 125 C) | ring | schematic | met |
 | band_overlap | at least 20 % | 38.0 % (ss_wire2x, -40 C) | ring | schematic | met |
 | kprime_ratio (own) | at most 2 | 1.77 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 2.58 ps (ss_wire2x, seed 3); 1.21 ps at best (ff, seed 4) | pidtc | schematic | met |
+| inl | at most 3 ps | 2.553 ps (ss_wire2x, seed 3); 1.18 ps at best (ff, seed 2) | pidtc | schematic | met |
 | dtc_range | at least 12.5 ps | 15.27 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 4.01 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
+| inl_2g5 (own) | at most 6 ps | 4.21 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
+| inl_cal (own) | at most 3 ps | 2.837 ps (ss_wire2x, seed 3); 1.17 ps at best (ff, seed 2), at every G that the logic's calibration holds once settled | pidtc | schematic tables with the RTL in Icarus around the model | met |
 | pi_step (own) | at most 15 % | 55.2 % (ss_wire2x, seed 7); 13.9 % at best (ff, seed 2) | pidtc | schematic | open, 28 of 32 runs outside |
 | duty | 48.5 to 51.5 % | 51.07 % (ss_wire2x, duty_in 40, seed 3) to 49.53 % (ff, duty_in 40, seed 1) | duty | schematic | met |
 | duty_offset (own) | 48.5 to 51.5 % | 50.41 % (duty_in 40, -3 sigma) to 49.84 % (duty_in 60) at tt | duty_offset | schematic | met |
@@ -39,30 +40,31 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
 | lock_typical | at most 5 ps | 0.949 ps (tt) | loop | schematic | met |
 | lock_every_corner | at most 5 ps | 1.101 ps (ss), 1.076 ps (ss_wire2x), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
-| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.60 mW from the flow's estimate in the same run) | loop | schematic | met |
+| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.56 mW from the flow's estimate in the same run) | loop | schematic | met |
 | ref_spur | at most -35 dBc | -55.2 dBc (ss) | loop | schematic | met |
 | escapes (own) | 0 | 0 at every corner | loop | schematic | met |
 | drift (own) | at most 0.02 ps a cycle | 0.0158 (ss_wire2x), 0.0103 (tt), 0.0063 (ff), 0.0038 (ss) | loop | schematic | met |
 | model_agreement | at most 20 % | 15.75 % (tt), 11.31 % (ff), 10.22 % (ss), 8.04 % (ss_wire2x) | loop | model and schematic | met |
 | bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.16 ps (tt) | model | model, random parts estimated | met |
+| jitter | at most 5 ps | 1.17 ps (tt) | model | model, random parts estimated | met |
 | jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
+| jitter_stretch | at most 4 ps | 1.17 ps (tt) | model | model, estimate | met |
 | frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.2 dBc (ss), -51.3 dBc (ff), -62.1 dBc (tt) | model | model | missed at ss and ss_wire2x |
 | cold_start | at most 3 us | 2.960 us (ss_wire2x, N = 19.9375); 2.172 to 2.864 us on every other channel and corner of the bench | model | model with the RTL in Icarus | met on the bench's four channels with the sampling pump held off until CENTRE by loop_en, which the analog top does not have yet; as built the pump also runs during the search and the FLL, and the cold start then fails 3 µs at ss_wire2x (datasheet, Reset and cold start); two more channels are run outside the bench and miss at some corners (`bench:cold_start_channels`) |
+| cal_offset (own) | -1 to 1 code | -0.35 (tt) to 0.29 (ff), the calibration's mean G less the G at which the DTC spans one interpolator step | model | model with the RTL in Icarus | met |
 | logic_bench | 0 failures | 3 failures, all in the band-one-off case, which now ends its search in the nearer band and locks at 3.93 us with 12.82 ps | logic | RTL around the model | open |
 | logic_reset | 0 | 0 of 299 output bits unknown after reset | reset | RTL in Icarus | met |
-| spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.40 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
+| spread_depth, spread_lock, spread_bench (own) | within 10 %, 0, 0 | +0.41 % of the 0.50 % setting, no loss of lock, 0 failures | spread | RTL around the model | met |
 | flow_violations | 0 | 0 | flow | routed logic | met |
-| flow_setup | at least 0 ns | 0.150 ns | flow | routed logic, slow and fast Liberty corners | met |
-| flow_hold | at least 0 ns | 0.020 ns | flow | routed logic, slow and fast Liberty corners | met |
+| flow_setup | at least 0 ns | 0.119 ns | flow | routed logic, slow and fast Liberty corners | met |
+| flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
 
 The whole loop locks at every corner and settles. At tt it gives 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement; at ss 1.101 ps, 3.24 mW, -55.2 dBc, 0.0038 and 10.2 %; at ss_wire2x 1.076 ps, 3.29 mW, -55.7 dBc, 0.0158 and 8.0 %; and at ff 0.567 ps, 6.20 mW, -57.9 dBc, 0.0063 and 11.3 %, with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs start within 1.1 to 8.4 ppm of the channel (note on the hold reading two cycles of a four-cycle pull). The lock window starts where the model's step has settled (8 to 16 cycles after the release), or one cycle past the first later start where the model's own step response drifts by less than 0.75 of the drift limit: 16 at tt and ff, 18 at ss and 19 at ss_wire2x (note on the lock window's start). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement).
 
-The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate rose from 2.00 mW and 1578 µm² of die in a `.ci/run` on commit 5ee0a3b, stopped after its flow had ended, to 2.60 mW and 1655 µm² with the search's two count registers and their compare.
+The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate is 2.56 mW and 1649 µm² of die.
 
-The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs. The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs, both at the sign-LMS balance over every residue and at every G that the logic's own calibration holds once settled on a channel whose fine residue moves slowly, where the calibration finds its pairs only at the wraps of the fine residue (note on the calibration settling high on those wraps). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, from `make lock` on a clean clone of commit 5fe8dcf, schematic](doc/plots/lock_tt.png)
 
@@ -181,30 +183,30 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 0dfa561 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 4268 s (71 minutes) of wall time, of which the spec check took 3844 s and the faults check 396 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. The budgets are those of each bench a run. The same decks took 1.0 to 1.4 times the CPU time that they took in the `.ci/run` on commit 5fe8dcf on the same machine a few hours before (the loop bench at tt 2428 s against 1768, the pump bench at tt 62 to 68 s against 59 to 62), whose run took 3589 s, so the machine's speed varies between runs by about that much.
+The times below are the CPU times that each run of the `.ci/run` on commit bb516d3 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 5160 s (86 minutes) of wall time, of which the spec check took 4653 s and the faults check 471 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. The budgets are those of each bench a run. The same decks took 1.1 to 1.25 times the CPU time that they took in the `.ci/run` on commit 0dfa561 on the same machine (the loop bench at ff 3853 s against 3082, at tt 2692 s against 2428, the ring bench at tt 238 to 276 s against 204 to 228), so the machine's speed varies between runs by about that much. The pidtc bench's figures hold its calibration in Icarus, 15 to 33 CPU-seconds a run (`signoff sim signoff/pll.toml pidtc` on commit c5918bc), and the model bench's hold its calibration too.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 3.4 to 3.8 min | 3.3 to 3.5 min | 2.4 to 3.1 min | 3.9 to 4.5 min |
-| pidtc | 5 min | 8 seeds | 3.1 to 3.8 min | 2.9 to 3.6 min | 2.9 to 3.2 min | 4.0 to 4.7 min |
-| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 2.5 to 3.0 min | 2.2 to 2.7 min | 2.1 to 2.3 min | 2.5 to 2.6 min |
-| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.4 to 2.5 min | | | |
-| pump | 1.5 min | 8 seeds | 1.0 to 1.1 min | 1.0 to 1.2 min | 1.0 min | 1.2 to 2.3 min |
-| divider | 5 min | 1 | 2.7 min | 2.9 min | 2.7 min | 4.2 min |
-| model | 8 min (R29) | 1 | 6.4 min, with the jitter estimate | 5.9 min | 5.4 min | 8.5 min |
-| loop | 30 min | 1 | 40.5 min | 35.8 min | 36.2 min | 51.4 min, trap at 2 ps |
+| ring | 6 min | 2 (-40 and 125 C) | 4.0 to 4.6 min | 3.8 to 4.1 min | 2.9 to 3.8 min | 4.6 to 5.5 min |
+| pidtc | 5 min | 8 seeds | 4.1 to 4.5 min | 3.8 to 3.9 min | 3.6 to 3.9 min | 5.1 to 6.2 min |
+| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 3.1 to 3.6 min | 3.2 to 3.4 min | 2.6 to 2.8 min | 2.8 to 3.1 min |
+| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.9 to 3.2 min | | | |
+| pump | 1.5 min | 8 seeds | 1.2 to 1.3 min | 1.2 to 1.3 min | 1.2 to 1.3 min | 1.4 to 2.9 min |
+| divider | 5 min | 1 | 3.6 min | 3.7 min | 3.5 min | 4.9 min |
+| model | 8 min (R29) | 1 | 9.3 min, with the jitter estimate | 5.6 min | 6.1 min | 7.5 min |
+| loop | 30 min | 1 | 44.9 min | 42.4 min | 42.8 min | 64.2 min, trap at 2 ps |
 | logic | 5 min | 1, no corner | 0.9 min | | | |
-| spread | | 1, no corner | 0.6 min | | | |
+| spread | | 1, no corner | 0.7 min | | | |
 | reset | | 1, no corner | under a minute | | | |
-| flow | 15 min | 1, no corner | 16.8 CPU-minutes, 11.2 minutes of wall time with two OpenROAD threads | | | |
+| flow | 15 min | 1, no corner | 21.1 CPU-minutes, 13.8 minutes of wall time with two OpenROAD threads | | | |
 
-The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). In this run the loop bench is over its budget at every corner, and at ff its lock run at 2 ps took 2149 CPU-seconds of its 3082; the model bench is over R29's 8 minutes at ff, the pump bench at ff with some seeds and the flow bench by 1.8 CPU-minutes, and the duty bench is over the plan's 2 minutes at every corner and past R7's 3 by a second in one run at tt (181 s). In the run on commit 5fe8dcf the loop bench met its budget at tt, ss and ss_wire2x and the model and flow benches met theirs (`bench:cpu_budgets`, `bench:loop_two_runs`).
+The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). In this run the loop bench is over its budget at every corner, and at ff its lock run at 2 ps took 2517 CPU-seconds of its 3853. The model bench is over R29's 8 minutes at tt, the pidtc bench over its 5 minutes at ff, the pump bench at ff with some seeds, the divider bench is within its budget, the flow bench is over by 6.1 CPU-minutes, and the duty bench is over the plan's 2 minutes at every corner and over R7's 3 in some runs at tt and ss (up to 217 s). In the run on commit 5fe8dcf the loop bench met its budget at tt, ss and ss_wire2x and the model and flow benches met theirs (`bench:cpu_budgets`, `bench:loop_two_runs`).
 
-Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 8 to 14 CPU-seconds a corner from the store, the divider fault reran the divider's decks in 156 to 220 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 3 CPU-seconds (note on CI past 7200 s with the circuit faults).
+Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 26 to 40 CPU-seconds a corner, most of them in Icarus, with its block runs from the store, the divider fault reran the divider's decks in 189 to 277 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 5 CPU-seconds (note on CI past 7200 s with the circuit faults).
 
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 0dfa561 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking and frac_spur). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit bb516d3 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking, frac_spur and cal_offset, and the RTL around the model with schematic tables for inl_cal). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), inl_cal (0.23 ps, leaving 0.16 ps), inl_2g5 (0.37 ps), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|
@@ -215,7 +217,7 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.695 | 2.695 | 0.3043 |
 | peaking | at most 2 dB | 0.7184 | 1.282 | 0.7362 | 1.264 | 0.0178 |
 | frac_spur (stretch) | at most -40 dBc | -36.17 | -3.833 | -34.29 | -5.707 | 1.874 |
-| inl | at most 3 ps | 2.451 | 0.549 | 2.58 | 0.42 | 0.129 |
+| inl | at most 3 ps | 2.479 | 0.521 | 2.553 | 0.447 | 0.074 |
 | dtc_range | at least 12.5 ps | 45.13 | 32.63 | 42.13 | 29.63 | 3.002 |
 | duty | at least 48.5 and at most 51.5 % | 50.83 | 0.673 | 51.07 | 0.427 | 0.246 |
 | range_low | at most 2.5 GHz | 1.019 | 1.481 | 1.018 | 1.482 | -0.0006 |
@@ -225,11 +227,13 @@ The table gives each row's worst value and margin at ss and at ss_wire2x, and th
 | pump_null | at most 30 mV | 14.51 | 15.49 | 16.72 | 13.28 | 2.213 |
 | pump_gm | at least 0.7 and at most 1.3 | 0.9428 | 0.2428 | 0.9458 | 0.2458 | -0.003 |
 | sign_offset | at least 0 mV | 4.7 | 4.7 | 4.771 | 4.771 | -0.071 |
-| inl_2g5 | at most 6 ps | 3.977 | 2.023 | 4.005 | 1.995 | 0.028 |
+| inl_2g5 | at most 6 ps | 3.847 | 2.153 | 4.212 | 1.788 | 0.365 |
+| inl_cal | at most 3 ps | 2.604 | 0.396 | 2.837 | 0.163 | 0.233 |
 | pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
 | divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | escapes | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | drift | at most 0.02 ps | 0.003751 | 0.01625 | 0.01579 | 0.004212 | 0.01204 |
+| cal_offset | at least -1 and at most 1 | -0.065 | 0.935 | -0.12 | 0.88 | 0.055 |
 
 ## Documents
 

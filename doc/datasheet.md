@@ -145,7 +145,7 @@ The figures of the bench's four channels come from the model bench of the `.ci/r
 | N = 19.1875 + 2^-12 | 2.236 µs | 2.560 µs | 2.864 µs | 2.172 µs |
 | N = 10 + 2^-12, outside the bench | 3.592 µs, missed | 3.452 µs, missed | 2.732 µs | 3.612 µs, missed |
 | N = 19 + 65535/2^16, outside the bench | 2.880 µs | 2.712 µs | never within 5 ps in 4 µs, missed | 2.696 µs |
-| Bench CPU, with the fit | 356 s | 265 s | 265 sW | 327 s |
+| Bench CPU, with the fit | 356 s | 265 s | 265 s | 327 s |
 
 The bench's four channels meet the row at every corner. These figures assume the sampling pump held off until CENTRE by loop_en, which the analog top does not have yet (`cell:pll_logic_pins`), and vpreset at vdd/2. As built the pump also runs during the search and the FLL, and the cold start then fails 3 µs at ss_wire2x, with 3.056 µs on N = 19.1875 and 3.120 µs on N = 19.1875 + 2^-12 (2.464 and 2.960 µs on the other two channels). It takes 2.196 to 2.428 µs at tt, 2.444 to 2.792 µs at ss and 2.108 to 2.676 µs at ff. With the pump gated but vpreset at 0.25 V, inside the window, the cold start at ss_wire2x takes 3.496 µs on N = 19.1875 and 3.536 µs on N = 19.1875 + 2^-12 and fails the row too, and it takes 1.992 to 2.992 µs at tt, ss and ff. Both cases were run outside the bench with `benches/logic/test_cold_start.py` on the parameters that the model bench wrote at each corner on commit ef742a0, in a copy of `benches/logic/analog.py` with the pump's loop_en gate taken out or the preset moved to 0.25 V (model with the RTL in Icarus).
 
@@ -237,7 +237,7 @@ The code spans 37.1 to 67.5% at ff, its narrowest corner, which is ±12% about 5
 
 ## Results
 
-Unless a table names another run, every figure below comes from the `.ci/run` on commit 5fe8dcf (`signoff run signoff/pll.toml` on a clean clone under `env -i` with an empty HOME, 3589 s of wall time on this session's 8-core machine). Its verdict was SIGNOFF OPEN: 32 of 34 spec items met, the two misses (logic_bench and pi_step) listed in `signoff/pending`, and all three planted faults caught. A row marked open is not met, and its figure is the one the run gave. The pidtc and pump benches take mismatch seeds 1 to 8, the duty bench takes seeds 1 to 4, and the ring's rows run at -40 and 125 °C at every corner.
+Unless a table names another run, every figure below comes from the `.ci/run` on commit bb516d3 (`signoff run signoff/pll.toml` on a clean clone with an empty HOME, 5160 s of wall time on this session's 8-core machine). Its verdict was SIGNOFF OPEN: 34 of 36 spec items met, the two misses (logic_bench and pi_step) listed in `signoff/pending`, and all three planted faults caught. A row marked open is not met, and its figure is the one the run gave. The pidtc and pump benches take mismatch seeds 1 to 8, the duty bench takes seeds 1 to 4, and the ring's rows run at -40 and 125 °C at every corner.
 
 | Corner | Process | vdd | Temperature | R and C | Wire load on every net |
 |---|---|---|---|---|---|
@@ -276,10 +276,13 @@ The table below gives the ring bench at every corner and temperature. Schematic,
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| inl | at most 3 ps | 2.04 ps | 2.45 ps | 2.58 ps (seed 3), the worst | 1.82 ps | met |
+| inl | at most 3 ps | 2.02 ps | 2.48 ps | 2.553 ps (seed 3), the worst | 1.78 ps | met |
 | dtc_range | at least 12.5 ps | 26.93 ps | 45.14 ps | 42.13 ps | 15.27 ps (seed 6), the least | met |
-| inl_2g5 (own row) | at most 6 ps | 3.13 ps | 3.98 ps | 4.005 ps (seed 1), the worst | 3.00 ps | met |
+| inl_2g5 (own row) | at most 6 ps | 3.14 ps | 3.85 ps | 4.212 ps (seed 1), the worst | 3.07 ps | met |
+| inl_cal (own row) | at most 3 ps | 2.02 ps | 2.60 ps | 2.837 ps (seed 3), the worst | 1.78 ps | met |
 | pi_step (own row) | at most 15% | 30.28%, 6 of 8 seeds miss | 44.11%, 8 of 8 miss | 55.16% (seed 7), 8 of 8 miss | 31.90%, 6 of 8 miss | open |
+
+The inl row takes G where sign-LMS balances over every residue. The inl_cal row runs the logic's own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with each run's tap and DTC tables, and takes the INL at 5.0 GHz at every G code that the calibration holds once settled, two to four adjacent codes.
 
 The pi_step row is met only at tt with seeds 2 and 4 (14.23 and 14.08%) and at ff with seeds 2 and 7 (13.88 and 14.02%). The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths.
 
@@ -304,7 +307,7 @@ The pi_step row is met only at tt with seeds 2 and 4 (14.23 and 14.08%) and at f
 | drift (own row) | at most 0.02 ps a cycle | 0.0103 | 0.0038 | 0.0158, the worst | 0.0063 | met |
 | model_agreement | at most 20% | 15.75%, the worst | 10.22% | 8.04% | 11.31% | met |
 | Lock window start (no limit) | | 16 cycles | 18 cycles | 19 cycles | 16 cycles | |
-| CPU time (no limit) | | 1768 s | 1631 s | 1599 s | 2515 s | |
+| CPU time (no limit) | | 2692 s | 2546 s | 2566 s | 3853 s | |
 
 The lock error is the largest deviation of the output edges from an ideal grid at 19.1875 × 250 MHz over the last 20 reference cycles. Each lock run is released with its first sample 3.1 to 5.3 ps to the negative side of where the sampled error settles (step_ps), and with the held preset running the ring within 1.1 to 8.4 ppm of the channel. The lock window starts where the model's step has settled, at most 16 cycles after the release, or later where the model's own step response still drifts by 0.75 of the drift limit, as at ss and ss_wire2x, where the step's tail is slowest (note on the lock window's start).
 
@@ -316,13 +319,14 @@ Power is the supply power of the lock run at 4.797 GHz and includes the output b
 |---|---|---|---|---|---|---|
 | bandwidth | 4 to 16 MHz | 9.90 to 10.59 MHz | 7.00 to 7.91 MHz | 6.69 to 7.56 MHz, the lowest | 11.64 to 12.62 MHz, the highest | met |
 | peaking | at most 2 dB | 0.750 dB | 0.718 dB | 0.736 dB | 0.906 dB, the worst | met |
-| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.164 ps | | | | met, random parts estimated |
-| jitter_5db (own row) | at most 5 ps | 1.767 ps | | | | met, random parts estimated |
-| jitter_stretch | at most 4 ps | 1.164 ps | | | | met, estimate |
+| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.165 ps | | | | met, random parts estimated |
+| jitter_5db (own row) | at most 5 ps | 1.768 ps | | | | met, random parts estimated |
+| jitter_stretch | at most 4 ps | 1.165 ps | | | | met, estimate |
 | frac_spur (stretch) | at most -40 dBc | -62.1 dBc | -36.2 dBc | -34.3 dBc | -51.3 dBc | missed at ss and ss_wire2x, gates nothing |
 | cold_start | 3 µs to within 5 ps | 2.300 µs | 2.848 µs | 2.960 µs, the worst | 2.676 µs | met |
+| cal_offset (own row) | -1 to 1 code | -0.35, the farthest | -0.07 | -0.12 | 0.29 | met |
 
-Bandwidth and peaking are taken on N = 19.1875, 10.0625 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks. The cold start runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off and G at its reset code, and a channel that never locks within 5 ps prints the run's length of 4 µs. The cold start of every channel is given under Reset and cold start.
+Bandwidth and peaking are taken on N = 19.1875, 10.0625 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks. The cold start runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off and G at its reset code, and a channel that never locks within 5 ps prints the run's length of 4 µs. The cold start of every channel is given under Reset and cold start. cal_offset runs the logic's calibration in Icarus on N = 19.1875 + 2^-12 around the same model, from lock with G at its reset code, and gives the mean G held once settled less the G at which the model's DTC spans one interpolator step.
 
 | Channel | Figure | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|
@@ -340,10 +344,10 @@ Bandwidth and peaking are taken on N = 19.1875, 10.0625 and 19.9375, the fractio
 | logic_bench | 0 failures | 3 failures, all in the case whose search should end one band off: the search ends on the nearer band 41, and the case locks at 3.93 µs with 12.82 ps of lock error | RTL in Icarus around the model | open |
 | logic_reset | 0 unknown | 0 of 299 output bits unknown after reset | RTL in Icarus | met |
 | flow_violations | 0 | 0 after detailed routing and repair | routed logic | met |
-| flow_setup | at least 0 ns | 0.142 ns at the slow Liberty corner (0.303 ns at the fast) | routed logic, slow and fast Liberty corners | met |
-| flow_hold | at least 0 ns | 0.020 ns at the fast Liberty corner (0.042 ns at the slow) | routed logic, slow and fast Liberty corners | met |
+| flow_setup | at least 0 ns | 0.119 ns at the slow Liberty corner (0.295 ns at the fast) | routed logic, slow and fast Liberty corners | met |
+| flow_hold | at least 0 ns | 0.019 ns at the fast Liberty corner (0.038 ns at the slow) | routed logic, slow and fast Liberty corners | met |
 
-The flow bench in the same run also gave 1660.6 µm² of die, 659.9 µm² of cells and 2.72 mW at typical. In a `.ci/run` on commit 5ee0a3b, stopped after its flow had ended, the logic gave 1578.1 µm², 626.1 µm² and 2.00 mW; the difference is the band search's two count registers and their compare (note on the band search ending on the nearer band). The duty loop's sign only selects between two sums formed from registered values, so the half-cycle path into the falling-edge register of the duty code holds (note on duty sign on the falling edge's half-cycle budget).
+The flow bench in the same run also gave 1649.4 µm² of die, 654.8 µm² of cells and 2.56 mW at typical. The duty loop's sign only selects between two sums formed from registered values, so the half-cycle path into the falling-edge register of the duty code holds (note on duty sign on the falling edge's half-cycle budget).
 
 ### Duty cycle (duty bench, schematic, 4 seeds)
 
@@ -358,25 +362,25 @@ In the duty bench the buffer, its edge loads and the detector are transistors, t
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| spread_depth | within ±10% of the setting | +0.40% (0.5025% against 0.5005%) | met |
+| spread_depth | within ±10% of the setting | +0.41% (0.5025% against 0.5005%) | met |
 | spread_lock | 0 losses of lock | 0 | met |
 | spread_bench | 0 failures | 0 (rate 31.470 kHz, peak +16.5 ppm from the channel, mean 0.2502% below it) | met |
 
 ### Doubled wire loads
 
-Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (2.848 to 2.960 µs, which leaves 0.04 µs), drift (0.0038 to 0.0158 ps a cycle), range_high (0.147 GHz), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25%), and pi_step, already open, moves from 44.1% to 55.2%. The README's table of the doubled wire loads gives every row.
+Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (2.848 to 2.960 µs, which leaves 0.04 µs), inl_cal (2.604 to 2.837 ps, which leaves 0.16 ps), drift (0.0038 to 0.0158 ps a cycle), range_high (0.147 GHz), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25%), and pi_step, already open, moves from 44.1% to 55.2%. The README's table of the doubled wire loads gives every row.
 
 ## Random jitter and phase noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the `.ci/run` on commit 5fe8dcf, model), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.164 ps as estimated and 1.767 ps raised, at tt on N = 19.1875 + 2^-12 (model, from the same run). Of the random part of 1.153 ps, the ring gives 0.873 ps, the filter resistor 0.713 ps, the interpolator and DTC 0.206 ps, the sampler and pump 0.111 ps, the reference oscillator 0.050 ps and the reference buffer and clock 0.029 ps, and the fractional pattern adds 0.162 ps of deterministic jitter.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the `.ci/run` on commit bb516d3, model), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.165 ps as estimated and 1.768 ps raised, at tt on N = 19.1875 + 2^-12 (model, from the same run). Of the random part of 1.153 ps, the ring gives 0.873 ps, the filter resistor 0.713 ps, the interpolator and DTC 0.206 ps, the sampler and pump 0.111 ps, the reference oscillator 0.050 ps and the reference buffer and clock 0.029 ps, and the fractional pattern adds 0.171 ps of deterministic jitter.
 
 | Figure at tt (model, estimate) | Value |
 |---|---|
 | ring L(f) at 1 MHz | -89.60 dBc/Hz |
 | ring flicker corner | 334 kHz |
 | ring figure of merit at 10 MHz | -163.61 dBc/Hz |
-| integrated jitter, 10 kHz to 100 MHz | 1.164 ps |
-| integrated jitter, every transistor's noise raised by 5 dB | 1.767 ps |
+| integrated jitter, 10 kHz to 100 MHz | 1.165 ps |
+| integrated jitter, every transistor's noise raised by 5 dB | 1.768 ps |
 
 The reference is assumed to be a clean crystal oscillator at 250 MHz with this single-sideband phase noise, interpolated on log f and flat beyond the last point. It is not raised with the device noise.
 

@@ -199,7 +199,7 @@ At reset N = 19 and F = 0x3000 (N = 19.1875), CTRL = 0, DIV_SHIFT = 0, G = 14, t
 
 ## Verification
 
-Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation), the pll_logic_cosim_tb row from the same command on commit 3c68193, and the sequencer_tb row on commit 1dd8ee9.
+Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make test-rtl` (`bash tests/rtl/run.sh`). Each prints its cases and ends with a summary line, and a missing summary fails the run. The expected results are worked out from the rules above. These figures come from `bash tests/rtl/run.sh` on commit 6073660 (Icarus Verilog 13.0, RTL simulation), the pll_logic_cosim_tb row from the same command on commit 3c68193, the sequencer_tb row on commit 1dd8ee9, and the frac_acc_tb, regs_tb and dtc_lms_tb rows on commit ef742a0.
 
 | Testbench | Cases | Passed | Failed |
 |---|---|---|---|
@@ -208,7 +208,7 @@ Every unit has a self-checking Icarus testbench in `tests/rtl/`, run by `make te
 | regs_tb | reset values, read-back, channel words at and beyond the range, clearing writes, CTRL.manual, DIV_SHIFT counting down, stopping at 0 and replaced by a write, unlisted addresses | 79 | 0 |
 | lock_detect_tb | lock at 64 clean cycles, loss at 4 escapes in 16, not at 4 in 17, saturating count | 14 | 0 |
 | band_search_tb | four channels on a ring model, exact compare at N = 20, a divider that stops, rails and steps, step length | 29 | 0 |
-| dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, both rails | 17 | 0 |
+| dtc_lms_tb | convergence from both sides, offsets of ±100 codes for 10,000 cycles, N = 19.1875, a frozen fine residue, F = 1, LMS step, a step of 1/8 code that settles inside one code, both rails | 18 | 0 |
 | spread_tb | pass-through with the spread off, whole periods at four settings after the setup (depth, position of the deepest word, mean, the channel held through the setup and reached at the end), the shape, a stop at the end of a period, a stop during the first setup, a depth written mid-period, rate 0, N = 10 and just above it, a channel change to N = 10 at the deepest point | 33 | 0 |
 | sequencer_tb | state lengths, divider alignment with lengthened and shortened counts and its limit, band steps, hand-over at 0, 0.01, 0.1 and 0.5% drift on N = 19.1875, at 0.02 and 0.06% on N = 10.0625, a still edge 0.3 of a period early refused until it is centred, one 0.15 of a period early taken from N = 19 only, still and crossing edges near an integer, escapes, centring, a refused shift, relock, band override, HOLD entered from IDLE and kept through escapes, Vctrl flags and losses, RUN at the edge after manual is cleared, enable cleared in HOLD, manual ignored in every other state | 68 | 0 |
 | pll_logic_tb | reset, cold start on a ring model with the divider alignment, lock, refused channel word, gain override, loss and relock, manual start on an override band, host shifts later and earlier in HOLD and RUN checked against the ratios launched, shifts that wait on N = 10 and outside HOLD and RUN, lock after a manual start | 47 | 0 |

@@ -29,4 +29,4 @@ The same runs on commit ef742a0, and again on commit c5918bc, which changes only
 
 ## What it changed elsewhere
 
-The first `.ci/run` with the calibration in the model bench (commit 6216510) ended SIGNOFF FAIL after 5578 s, because its faults check missed the loop filter's C1 written a decade low. With the peaking at 7.2 dB the calibration case lost lock at tt, the model bench exited with 1, and its peaking figure was lost with the rest. A failed calibration now leaves only cal_offset_codes (or inl_cal_ps in the pidtc bench) unprinted, which fails that row, and the bench gives its other figures. On the patched copy at tt the model bench then gives 7.14 to 7.26 dB of peaking and no cal_offset_codes (`signoff sim signoff/pll.toml model --corner tt` with the fault's patch applied to the working tree on commit 6216510, model).
+The first `.ci/run` with the calibration in the model bench (commit 6216510) ended SIGNOFF FAIL after 5578 s, because its faults check missed the loop filter's C1 written a decade low. With the peaking at 7.2 dB the calibration case lost lock at tt, the model bench exited with 1, and its peaking figure was lost with the rest. A failed calibration now leaves only cal_offset_codes (or inl_cal_ps in the pidtc bench) unprinted, which fails that row, and the bench gives its other figures. On the patched copy at tt the model bench then gives 7.14 to 7.26 dB of peaking and no cal_offset_codes (`signoff sim signoff/pll.toml model --corner tt` with the fault's patch applied to the working tree on commit 6216510, model). In the `.ci/run` on commit bb516d3 the faults check caught all three faults, the C1 fault by the peaking row.
