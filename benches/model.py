@@ -90,7 +90,7 @@ def jitter(settings, shared):
     sources = {}
 
     # Fractional pattern first, from the model's own run, as it needs the interpolator tables
-    # The pattern is taken with G where the calibration settles, not at its reset code.
+    # The pattern is taken with G at the sign-LMS balance over every residue, not at its reset code.
     period = pattern_period(fitted.fraction)
     try:
         fitted.taps, fitted.dtc = fitted.table_source()

@@ -102,10 +102,12 @@ def inl(errors, residues):
 
 
 def trim(tap_delays, dtc_delays, period):
-    """DTC gain where sign-LMS settles, and the INL there.
+    """DTC gain where sign-LMS balances over every residue, and the INL there.
 
-    The calibration dithers between the two gains on either side of the
-    balance, so the worse INL of the two is returned. A balance that never
+    Sign-LMS dithers between the two gains on either side of the balance, so
+    the worse INL of the two is returned. The logic's calibration sees only
+    the wraps of the fine residue on a slowly moving channel and settles
+    nearer span_gain there. A balance that never
     changes sign leaves G at a rail, where the calibration would fail.
     Returns (gain, inl, errors at that gain, on_rail).
     """
