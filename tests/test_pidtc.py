@@ -137,13 +137,14 @@ def synthetic_taps(monkeypatch, period, settled, quadrant_error):
     ports = ("quad1", "quad0", "code2", "code1", "code0")
 
     def run_sweep(lines, step, stop, name, saved, folder, loop_like, finer=()):
+        # the sources drive the code drivers' inputs, which invert
         levels = {}
         for line in lines:
-            found = re.match(r"V(\w+) \S+ 0 pwl\((.*)\)", line)
-            if found and found.group(1) in ports:
-                levels[found.group(1)] = np.array(found.group(2).split(), dtype=float).reshape(-1, 2)
+            found = re.match(r"V(\w+)_n (\w+)_n 0 pwl\((.*)\)", line)
+            if found and found.group(1) in ports and found.group(2) == found.group(1):
+                levels[found.group(1)] = np.array(found.group(3).split(), dtype=float).reshape(-1, 2)
         grid = np.arange(0.0, stop + period, 1e-12)
-        bits = [np.interp(grid, levels[port][:, 0], levels[port][:, 1]) > 0.35 for port in ports]
+        bits = [np.interp(grid, levels[port][:, 0], levels[port][:, 1]) < 0.35 for port in ports]
         taps = sum(weight * bit for weight, bit in zip((16, 8, 4, 2, 1), bits))
         changes = grid[1:][np.diff(taps // 8) != 0]
         ring = 10e-12 + period * np.arange(int(stop / period) + 1)
@@ -230,6 +231,36 @@ def test_interpolator_line_refuses_an_unknown_port():
         pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "code2", "load0", "out"])
     with pytest.raises(pidtc.spice.SimulationError):
         pidtc._pi_line(["vdd", "vss", "a", "b", "code0", "code1", "octant0", "out"])
+
+
+def test_code_driver_line_follows_the_port_list():
+    codes = ["ratio0", "quad0", "quad1", "pi0", "pi1", "pi2", "dtc0"]
+    ports = ["vdd", "vss"] + [f"{code}_n" for code in codes] + codes
+    line = pidtc._driver_line(ports, pidtc.TAP_CODE_NETS)
+    print(line)
+    assert line == ("xdrivers vdd 0 0 quad0_n quad1_n code0_n code1_n code2_n 0 "
+                    "ratio0_spare quad0 quad1 code0 code1 code2 dtc0_spare code_drivers")
+    # the inputs follow the outputs by name, whatever their order
+    swapped = ["vdd", "vss", "pi2_n", "pi0_n"] + ["pi0", "pi2"]
+    assert pidtc._driver_line(swapped, {"pi0": "code0", "pi2": "code2"}) == "xdrivers vdd 0 code2_n code0_n code0 code2 code_drivers"
+
+
+def test_idle_code_drivers_are_left_out():
+    lines = ["Nxdrivers_npi0n code0 code0_n 0 0 nmos_lvt nfin=3",
+             "Nxdrivers_ndtc0p dtc0_spare 0 vdd vdd pmos_lvt nfin=3",
+             "Cxdrivers_cw_pi0_n code0_n 0 1.5e-16",
+             "Cxdrivers_cw_dtc0_n 0 0 1.5e-16",
+             "Cxdrivers_cw_dtc0 dtc0_spare 0 1.5e-16",
+             "Nxpi_nnb0 code0b code0 0 0 nmos_lvt nfin=1",
+             "Cspare_wire dtc0_spare 0 1f"]
+    kept = pidtc._without_idle_drivers(lines)
+    print(kept)
+    assert kept == [lines[0], lines[2], lines[5], lines[6]]
+
+
+def test_code_driver_line_refuses_a_code_without_an_output():
+    with pytest.raises(pidtc.spice.SimulationError):
+        pidtc._driver_line(["vdd", "vss", "pi0_n", "pi0"], pidtc.TAP_CODE_NETS)
 
 
 def test_mux_line_follows_the_port_list():

@@ -42,6 +42,11 @@ DTC_PERIOD = 1e-9
 
 RAIL_START = 0.12
 
+# The codes that the tap and DTC sweeps drive through the logic's output
+# drivers, by their top-level names, and the nets that they drive here
+TAP_CODE_NETS = {"quad0": "quad0", "quad1": "quad1", "pi0": "code0", "pi1": "code1", "pi2": "code2"}
+DTC_CODE_NETS = {f"dtc{bit}": f"dtc{bit}" for bit in range(6)}
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
@@ -374,7 +379,15 @@ def _level_pwl(levels, times, vdd):
 
 
 def _ring_lines(flattener, sspd_ports, band, vctrl, with_pi=True):
-    """Ring, mux, interpolator and sampler, with a 1-fin inverter on every phase as the top level's loads."""
+    """Ring, mux, interpolator and sampler, with a 1-fin inverter on every phase as the top level's loads.
+
+    With the interpolator, the quadrant and interpolator codes come through
+    the logic's output drivers as in the top level, from the nets quad0_n,
+    quad1_n and code0_n to code2_n. The sampling clock is held high through
+    1 kOhm, where the top level's sample timing holds it while the reference
+    is low; the reference buffer, DTC and sample timing in its place moved
+    the INL by under 0.03 ps at ss_wire2x and 4.95 GHz.
+    """
     lines = ["Vdd vdd 0 {vdd}",
              f"Vctrl_source vctrl_source 0 {vctrl:.6g}", "Rctrl vctrl_source vctrl {10k*rscale}",
              "Cctrl vctrl 0 {1p*cscale}"]
@@ -392,13 +405,54 @@ def _ring_lines(flattener, sspd_ports, band, vctrl, with_pi=True):
                 _mux_line(flattener.subckts["phase_mux"][0])]
     if with_pi:
         devices.append(_pi_line(flattener.subckts["pi"][0]))
+        devices.append(_driver_line(flattener.subckts["code_drivers"][0], TAP_CODE_NETS))
         devices.append(_sspd_line(sspd_ports, "phase_out", "clk_s", "0", "0"))
         lines += ["Vmid vmid_source 0 {vdd/2}", "Rmid vmid_source vmid 10k", "Cmid vmid 0 {1f*cscale}",
                   "Vclk_s clk_s_source 0 {vdd}", "Rclk_s clk_s_source clk_s 1k", "Cclk_s clk_s 0 {1f*cscale}"]
     else:
         lines += ["Ca phase_a 0 {2f*cscale}", "Cb phase_b 0 {2f*cscale}"]
-    lines += flattener.expand(devices)
+    lines += _without_idle_drivers(flattener.expand(devices))
     return lines
+
+
+def _without_idle_drivers(lines):
+    """Flat lines less the code drivers' inverters and wires of the codes that the deck does not drive.
+
+    Those inverters share only the ideal supplies with the driven ones, so
+    no driven net changes, and they took about a sixth of the tap sweep's
+    CPU time.
+    """
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith(("nxdrivers_", "cxdrivers_")):
+            nets = words[1:5] if words[0][0] in "Nn" else words[1:3]
+            if any(net.endswith("_spare") for net in nets) or all(net == "0" for net in nets):
+                continue
+        kept.append(line)
+    return kept
+
+
+def _driver_line(ports, nets):
+    """The logic's code drivers by their own port list.
+
+    nets maps a driven code (the top level's name) to the net that it drives
+    here, and that net's name with _n to the driver's input. The other
+    inputs are tied low and the other outputs go to spare nets.
+    """
+    known = {"vdd": "vdd", "vss": "0"}
+    for port in ports:
+        name = port.lower()
+        if name in known:
+            continue
+        if name.endswith("_n"):
+            known[name] = f"{nets[name[:-2]]}_n" if name[:-2] in nets else "0"
+        else:
+            known[name] = nets.get(name, f"{name}_spare")
+    missing = [code for code in nets if code not in known]
+    if missing:
+        raise spice.SimulationError(f"the code drivers have no output for {missing}")
+    return "xdrivers " + " ".join(known[port.lower()] for port in ports) + " code_drivers"
 
 
 def _mux_line(ports):
@@ -620,9 +674,9 @@ def tap_sweep(settings, folder, band, vctrl, period_guess, seed=None, vt_sigma=0
     lines += _ring_lines(flattener, sspd_ports, band, vctrl)
     codes = {"quad1": taps >> 4 & 1, "quad0": taps >> 3 & 1,
              "code2": taps >> 2 & 1, "code1": taps >> 1 & 1, "code0": taps & 1}
+    # the drivers invert
     for port, levels in codes.items():
-        lines += [f"V{port} {port}_source 0 pwl({_level_pwl(levels, starts[:-1], vdd)})",
-                  f"R{port} {port}_source {port} 1k", f"C{port} {port} 0 {{wire}}"]
+        lines.append(f"V{port}_n {port}_n 0 pwl({_level_pwl(1 - levels, starts[:-1], vdd)})")
     step = f"{max_step or min(period_guess / 50, TAP_MAX_STEP):.3g}"
     lines += [_ring_ic(flattener, vdd, {"vctrl": vctrl, "vmid": vdd / 2, "clk_s": vdd}, band)]
     # The default charge tolerance (1e-14 C) let the tap delays at tt and
@@ -670,8 +724,8 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
     """Delay from the reference pin to the sampling edge (clk_s falling) for every DTC code, relative to code 0.
 
     The codes change on the falling reference edge, as the logic launches
-    them, and code 0 runs twice first so that the open capacitor plates start
-    from where they are in use.
+    them, through the logic's output drivers, and code 0 runs twice first so
+    that the open capacitor plates start from where they are in use.
     """
     text, sspd_ports = _context(settings)
     vdd = settings["vdd"]
@@ -687,17 +741,18 @@ def dtc_sweep(settings, folder, seed=None, vt_sigma=0.0, name="dtc", period=DTC_
               "Rref ref_source ref 200", "Cref ref 0 {1f*cscale}",
               "Vmid vmid_source 0 {vdd/2}", "Rmid vmid_source vmid 10k", "Cmid vmid 0 {1f*cscale}",
               "Vvin vin_source 0 {vdd/2}", "Rvin vin_source vin 1k", "Cvin vin 0 {1f*cscale}"]
+    # through the logic's output drivers, which invert
     for bit in range(6):
-        lines += [f"Vcode{bit} code_source{bit} 0 pwl({_level_pwl(codes >> bit & 1, changes, vdd)})",
-                  f"Rcode{bit} code_source{bit} dtc{bit} 1k", f"Ccode{bit} dtc{bit} 0 {{wire}}"]
+        lines.append(f"Vdtc{bit}_n dtc{bit}_n 0 pwl({_level_pwl(1 - (codes >> bit & 1), changes, vdd)})")
     devices = ["xrefbuf vdd 0 ref ref_clean refbuf",
                "xdtc vdd 0 ref_clean dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 ref_delayed dtc",
                "xtiming vdd 0 ref_delayed clk_s clk_h clk_c pulse sample_timing",
                _sspd_line(sspd_ports, "vin", "clk_s", "clk_h", "clk_c"),
+               _driver_line(flattener.subckts["code_drivers"][0], DTC_CODE_NETS),
                # phase detector clock input and pump pulse input
                "Npfdn pfd_in ref_clean 0 0 nmos_lvt nfin=2", "Npfdp pfd_in ref_clean vdd vdd pmos_lvt nfin=2",
                "Npulsen pulse_in pulse 0 0 nmos_lvt nfin=1", "Npulsep pulse_in pulse vdd vdd pmos_lvt nfin=1"]
-    lines += flattener.expand(devices)
+    lines += _without_idle_drivers(flattener.expand(devices))
     lines += ["Cpfd pfd_in 0 {wire}", "Cpulse pulse_in 0 {wire}"]
     # Start from zero, because the sampler's latch has no operating point at ff.
     # The tighter charge tolerance moved single codes by up to 0.2 ps at tt and
