@@ -112,16 +112,37 @@ Cy_next y_next vss {wire}
 
 .subckt pi vdd vss a b code0 code1 code2 band0 band1 band2 band3 band4 band5 out
 
-* code complements
-Npc0 code0b code0 vdd vdd pmos_lvt nfin=1 $ 1 fin: two 4-fin gates
-Nnc0 code0b code0 vss vss nmos_lvt nfin=1 $ 1 fin: two 4-fin gates
-Npc1 code1b code1 vdd vdd pmos_lvt nfin=4 $ 4 fins: four 16-fin gates within 50 ps
-Nnc1 code1b code1 vss vss nmos_lvt nfin=4 $ 4 fins: four 16-fin gates within 50 ps
-Npc2 code2b code2 vdd vdd pmos_lvt nfin=12 $ 12 fins: four 48-fin gates within 50 ps
-Nnc2 code2b code2 vss vss nmos_lvt nfin=12 $ 12 fins: four 48-fin gates within 50 ps
-Ccode0b code0b vss {wire}
-Ccode1b code1b vss {wire}
+* select drivers
+* Each select pair is driven here, by two inverters of equal strength, and the
+* code pin sees one small inverter only. The edges that pass the select gates
+* kick their gate nets. With the true select driven from outside through the
+* logic's 3-fin output driver, the taps moved by up to 1.4 ps against select
+* nets held by ideal sources (ss_wire2x, 4.95 GHz); with these drivers they
+* stay within 0.15 ps of them.
+Npw2 code2w code2 vdd vdd pmos_lvt nfin=12 $ 12 fins: a quarter of the 48-fin driver that it feeds
+Nnw2 code2w code2 vss vss nmos_lvt nfin=12 $ 12 fins: a quarter of the 48-fin driver that it feeds
+Nps2 code2s code2w vdd vdd pmos_lvt nfin=48 $ 48 fins: four 48-fin gates, one fin in four
+Nns2 code2s code2w vss vss nmos_lvt nfin=48 $ 48 fins: four 48-fin gates, one fin in four
+Npb2 code2b code2s vdd vdd pmos_lvt nfin=48 $ 48 fins: matches the true select's driver
+Nnb2 code2b code2s vss vss nmos_lvt nfin=48 $ 48 fins: matches the true select's driver
+Npw1 code1w code1 vdd vdd pmos_lvt nfin=4 $ 4 fins: a quarter of the 16-fin driver that it feeds
+Nnw1 code1w code1 vss vss nmos_lvt nfin=4 $ 4 fins: a quarter of the 16-fin driver that it feeds
+Nps1 code1s code1w vdd vdd pmos_lvt nfin=16 $ 16 fins: four 16-fin gates, one fin in four
+Nns1 code1s code1w vss vss nmos_lvt nfin=16 $ 16 fins: four 16-fin gates, one fin in four
+Npb1 code1b code1s vdd vdd pmos_lvt nfin=16 $ 16 fins: matches the true select's driver
+Nnb1 code1b code1s vss vss nmos_lvt nfin=16 $ 16 fins: matches the true select's driver
+Npb0 code0b code0 vdd vdd pmos_lvt nfin=1 $ 1 fin: two 4-fin gates
+Nnb0 code0b code0 vss vss nmos_lvt nfin=1 $ 1 fin: two 4-fin gates
+Nps0 code0s code0b vdd vdd pmos_lvt nfin=1 $ 1 fin: matches the complement's driver
+Nns0 code0s code0b vss vss nmos_lvt nfin=1 $ 1 fin: matches the complement's driver
+Ccode2w code2w vss {wire}
+Ccode2s code2s vss {wire}
 Ccode2b code2b vss {wire}
+Ccode1w code1w vss {wire}
+Ccode1s code1s vss {wire}
+Ccode1b code1b vss {wire}
+Ccode0s code0s vss {wire}
+Ccode0b code0b vss {wire}
 
 * first two stages
 * Each stage's load per fin halves with its input spacing, so every ramp
@@ -129,8 +150,8 @@ Ccode2b code2b vss {wire}
 * about four times its fixed load and the cell's own capacitance together,
 * as the ring's bank is against its stage node. Stage 2 and 3 banks at 0.44
 * and 0.08 fF left their mid cells early at ff and 2.5 GHz (band 0).
-Xstage1 vdd vss a b code2 code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=76 load=100f bank=5f switch=10 gate=48 yload=192
-Xstage2 vdd vss x1 y1 code1 code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.6f switch=1 gate=16 yload=47
+Xstage1 vdd vss a b code2s code2b x1 y1 band0 band1 band2 band3 band4 band5 pi_stage fins=64 stack=76 load=100f bank=5f switch=10 gate=48 yload=192
+Xstage2 vdd vss x1 y1 code1s code1b x2 y2 band0 band1 band2 band3 band4 band5 pi_stage fins=16 stack=20 load=8.8f bank=0.6f switch=1 gate=16 yload=47
 
 * last stage passes one edge
 * End y and a gate load give y2 the load of x2, as in the other stages.
@@ -139,8 +160,8 @@ Xmid vdd vss x2 y2 mid band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=
 Xendy vdd vss y2 y2 endy band0 band1 band2 band3 band4 band5 pi_cell fins=6 stack=6 load=1.6f bank=0.125f switch=1
 Npyload vdd y2 vdd vdd pmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
 Nnyload vss y2 vss vss nmos_lvt nfin=12 $ the mid cell's leading devices less its ramp device, as the stage-3 mid ran early at 0.65 of them
-Xsel0 vdd vss endx x3 code0b code0 pi_gate fins=4
-Xsel1 vdd vss mid x3 code0 code0b pi_gate fins=4
+Xsel0 vdd vss endx x3 code0b code0s pi_gate fins=4
+Xsel1 vdd vss mid x3 code0s code0b pi_gate fins=4
 Cx3 x3 vss {wire}
 
 * output buffer
