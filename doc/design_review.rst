@@ -160,12 +160,12 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The lock runs started with a residual frequency error of about 200 ppm at ss, which the model's phase step did not have, and the ss run ended still drifting 0.12 ps a cycle.
      - serious
      - The model starts with the frequency that the lock run's held preset gave the ring, the band plates settle within each run, and the loop bench prints the drift of the sampled error over its lock window.
-     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the ``.ci/run`` on commit a75bd53 the drift was 0.0211 ps a cycle at ss_wire2x, where the tail of the step itself still fell 16 cycles after the release. The lock window now starts one cycle past the first start where the model's own step response drifts by less than 0.75 of the limit, where it does not from cycle 16 (note on the lock window's start), and in the sign-off run named in the README the drift is 0.0103 ps a cycle at tt, 0.0038 at ss, 0.0158 at ss_wire2x and 0.0063 at ff, met at every corner.
+     - ``model_agreement`` and the ``drift`` row of the project's own (at most 0.02 ps a cycle) at every corner. The hold now runs 26 ns and is read over a whole four-cycle pattern of the codes' pull with every period kept, and the second trim takes the K' that the two holds measured, so the lock runs met 1.9 to 4.1 ppm (note on the hold reading two cycles of a four-cycle pull). In the ``.ci/run`` on commit a75bd53 the drift was 0.0211 ps a cycle at ss_wire2x, where the tail of the step itself still fell 16 cycles after the release. The lock window now starts one cycle past the first start where the model's own step response drifts by less than 0.75 of the limit, where it does not from cycle 16 (note on the lock window's start), and in the sign-off run named in the README the drift is 0.0093 ps a cycle at tt, 0.0049 at ss, 0.0155 at ss_wire2x and 0.0047 at ff, met at every corner.
    * - R26
      - Sign-off started the benches in the order in which rows first name them, so the ring, pidtc and duty runs went first and the loop bench's ff run, the longest, ended the spec check at 77 minutes.
      - serious
-     - The locked limits list the closed loop's rows first, then the model's, the logic and flow, then the block benches, and the project's copy follows the lock.
-     - CI's wall time, in the README. In the sign-off run named there (commit bb516d3) the loop bench starts at once, its ff run ends the spec check at 4653 s, and the whole ``.ci/run`` takes 5160 s.
+     - The locked limits list the closed loop's rows first, then the model's, the logic and flow, then the block benches, and the project's copy follows the lock. The project's own rows name the divider and detector-offset benches before the pump's.
+     - CI's wall time, in the README. In the sign-off run named there (commit 0b1a628) the loop bench starts at once, its ff run ends 70 minutes into the spec check, which is bound by its CPU and ends at 4812 s, and the whole ``.ci/run`` takes 5365 s. On slower days of this machine the loop bench took up to 1.7 times as long and the whole run passed CI's 7200 s (``bench:cpu_budgets``, note on CI past its 7200 s on a slow machine).
    * - R27
      - The model bench's cold start took 3.06 us at ss and never locked within 4 us at ff on N = 10.0625, because the helper pump's fixed current gave the helper loop 0.35 to 0.8 MHz and 0.33 to 0.75 damping across the bands, and the hand-over left the sampler 0.2 to 0.47 of a period from its null.
      - serious
@@ -180,9 +180,14 @@ A review of the loop core after those repairs, with the mux and interpolator cel
      - The faults check held one fault, in the logic.
      - serious
      - Two circuit faults are planted as patches: the loop filter's C1 written a decade low, caught by the model's ``peaking`` row (6.65 to 7.27 dB at ss and tt on a patched copy), and the divider's ratio bits 0 and 2 crossed between its first and last 2/3 cell, caught by ``divider_counts`` (7 wrong counts at tt and ss on a patched copy). The model bench's fits were shortened (the tap table at 2 ps at ff, a band's tap table reused for a second channel, the ring's noise runs at 2 ps), which brought it to 923 CPU-seconds at tt, 706 at ss, 581 at ss_wire2x and 952 at ff on commit 69a5c8a, still above the 8 CPU-minutes that R29 sets (note on the model bench against 8 CPU-minutes a corner).
-     - The faults check in the sign-off run named in the README, which caught all three faults in 471 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 26 to 40 CPU-seconds a corner there, most of them in its calibration and cold starts in Icarus, and in the spec check the model bench printed 337 to 560 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at tt; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
+     - The faults check in the sign-off run named in the README, which caught all three faults in 516 s. With the two circuit faults, a ``.ci/run`` on commit b4c2c7b ran past CI's 7200 s, because the C1 fault reran the model bench's block runs at every corner. Every finished ngspice run is now kept in a store keyed by what it simulates, so a fault reruns only the decks that its patch changes: the C1 fault's model bench took 26 to 40 CPU-seconds a corner there, most of them in its calibration and cold starts in Icarus, and in the spec check the model bench printed 337 to 560 CPU-seconds a corner with the fit's runs shared with the loop bench, over R29's 8 CPU-minutes at tt; in the ``.ci/run`` on commit 5fe8dcf it printed 265 to 356, within them (``bench:cpu_budgets``) (note on CI past 7200 s with the circuit faults).
    * - R30
      - The DTC gain calibration settled a code high on slowly moving fine residues and wandered over 4 to 10 codes, so the INL missed 3 ps.
      - serious
      - A rounded DTC code, LMS_STEP 2 at reset.
      - ``inl_cal``, ``cal_offset``, logic bench.
+   * - R31
+     - Through the top's 3-fin code drivers, the interpolator's taps moved up to 1.4 ps and ``inl`` missed 3 ps at ss_wire2x.
+     - serious
+     - Select nets driven inside the interpolator.
+     - ``inl``, ``inl_cal``, on the top's drive.

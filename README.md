@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit bb516d3 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 34 of 36 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 471 s, and the run ended SIGNOFF OPEN, exit 0, after 5160 s. Every row's values equal those of the `.ci/run` on commit 6216510, whose faults check missed the C1 fault because the model bench's calibration case stopped the bench (note on the calibration settling high on the wraps of the fine residue).
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 0b1a628 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 34 of 36 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 516 s, and the run ended SIGNOFF OPEN, exit 0, after 5365 s.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|
@@ -27,30 +27,30 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | range_high | at least 5.0 GHz | 5.763 GHz (ss_wire2x, 125 C) | ring | schematic | met |
 | band_overlap | at least 20 % | 38.0 % (ss_wire2x, -40 C) | ring | schematic | met |
 | kprime_ratio (own) | at most 2 | 1.77 (ff, 125 C) | ring | schematic | met |
-| inl | at most 3 ps | 2.553 ps (ss_wire2x, seed 3); 1.18 ps at best (ff, seed 2) | pidtc | schematic | met |
+| inl | at most 3 ps | 2.596 ps (ss_wire2x, seed 3); 1.22 ps at best (ff, seed 2) | pidtc | schematic | met |
 | dtc_range | at least 12.5 ps | 15.27 ps (ff, seed 6) | pidtc | schematic | met |
-| inl_2g5 (own) | at most 6 ps | 4.21 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
-| inl_cal (own) | at most 3 ps | 2.837 ps (ss_wire2x, seed 3); 1.17 ps at best (ff, seed 2), at every G that the logic's calibration holds once settled | pidtc | schematic tables with the RTL in Icarus around the model | met |
-| pi_step (own) | at most 15 % | 55.2 % (ss_wire2x, seed 7); 13.9 % at best (ff, seed 2) | pidtc | schematic | open, 28 of 32 runs outside |
+| inl_2g5 (own) | at most 6 ps | 3.98 ps (ss_wire2x, seed 1) | pidtc | schematic | met |
+| inl_cal (own) | at most 3 ps | 2.880 ps (ss_wire2x, seed 3); 1.21 ps at best (ff, seed 2), at every G that the logic's calibration holds once settled | pidtc | schematic tables with the RTL in Icarus around the model | met |
+| pi_step (own) | at most 15 % | 61.1 % (ss_wire2x, seed 7); 12.8 % at best (ff, seed 2) | pidtc | schematic | open, 31 of 32 runs outside |
 | duty | 48.5 to 51.5 % | 51.07 % (ss_wire2x, duty_in 40, seed 3) to 49.53 % (ff, duty_in 40, seed 1) | duty | schematic | met |
 | duty_offset (own) | 48.5 to 51.5 % | 50.41 % (duty_in 40, -3 sigma) to 49.84 % (duty_in 60) at tt | duty_offset | schematic | met |
 | pump_null (own) | at most 30 mV | 16.7 mV (ss_wire2x, seed 4) | pump | schematic | met |
 | pump_gm (own) | 0.7 to 1.3 | 0.943 (ss, seed 4) to 1.038 | pump | schematic | met |
 | sign_offset (own) | at least 0 mV | 4.70 mV (ss, seed 2) | pump | schematic | met |
 | divider_counts (own) | 0 | 0 at every corner | divider | schematic | met |
-| lock_typical | at most 5 ps | 0.949 ps (tt) | loop | schematic | met |
-| lock_every_corner | at most 5 ps | 1.101 ps (ss), 1.076 ps (ss_wire2x), 0.949 ps (tt), 0.567 ps (ff) | loop | schematic | met |
-| power | at most 32 mW | 4.44 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.56 mW from the flow's estimate in the same run) | loop | schematic | met |
+| lock_typical | at most 5 ps | 0.922 ps (tt) | loop | schematic | met |
+| lock_every_corner | at most 5 ps | 1.126 ps (ss), 1.089 ps (ss_wire2x), 0.922 ps (tt), 0.580 ps (ff) | loop | schematic | met |
+| power | at most 32 mW | 4.43 mW (tt), with the output buffer and its duty code at 64; without the duty detector and the logic (2.56 mW from the flow's estimate in the same run) | loop | schematic | met |
 | ref_spur | at most -35 dBc | -55.2 dBc (ss) | loop | schematic | met |
 | escapes (own) | 0 | 0 at every corner | loop | schematic | met |
-| drift (own) | at most 0.02 ps a cycle | 0.0158 (ss_wire2x), 0.0103 (tt), 0.0063 (ff), 0.0038 (ss) | loop | schematic | met |
-| model_agreement | at most 20 % | 15.75 % (tt), 11.31 % (ff), 10.22 % (ss), 8.04 % (ss_wire2x) | loop | model and schematic | met |
+| drift (own) | at most 0.02 ps a cycle | 0.0155 (ss_wire2x), 0.0093 (tt), 0.0049 (ss), 0.0047 (ff) | loop | schematic | met |
+| model_agreement | at most 20 % | 13.84 % (tt), 10.14 % (ff), 9.84 % (ss), 7.80 % (ss_wire2x) | loop | model and schematic | met |
 | bandwidth | 4 to 16 MHz | 6.69 MHz (ss_wire2x) to 12.62 MHz (ff) | model | model | met |
 | peaking | at most 2 dB | 0.91 dB (ff) | model | model | met |
-| jitter | at most 5 ps | 1.17 ps (tt) | model | model, random parts estimated | met |
+| jitter | at most 5 ps | 1.16 ps (tt) | model | model, random parts estimated | met |
 | jitter_5db (own) | at most 5 ps | 1.77 ps (tt), every transistor's noise raised by 5 dB | model | model, random parts estimated | met |
-| jitter_stretch | at most 4 ps | 1.17 ps (tt) | model | model, estimate | met |
-| frac_spur (stretch) | at most -40 dBc | -34.3 dBc (ss_wire2x), -36.2 dBc (ss), -51.3 dBc (ff), -62.1 dBc (tt) | model | model | missed at ss and ss_wire2x |
+| jitter_stretch | at most 4 ps | 1.16 ps (tt) | model | model, estimate | met |
+| frac_spur (stretch) | at most -40 dBc | -34.6 dBc (ss_wire2x), -36.0 dBc (ss), -49.9 dBc (ff), -56.5 dBc (tt) | model | model | missed at ss and ss_wire2x |
 | cold_start | at most 3 us | 2.960 us (ss_wire2x, N = 19.9375); 2.172 to 2.864 us on every other channel and corner of the bench | model | model with the RTL in Icarus | met on the bench's four channels with the sampling pump held off until CENTRE by loop_en, which the analog top does not have yet; as built the pump also runs during the search and the FLL, and the cold start then fails 3 µs at ss_wire2x (datasheet, Reset and cold start); two more channels are run outside the bench and miss at some corners (`bench:cold_start_channels`) |
 | cal_offset (own) | -1 to 1 code | -0.35 (tt) to 0.29 (ff), the calibration's mean G less the G at which the DTC spans one interpolator step | model | model with the RTL in Icarus | met |
 | logic_bench | 0 failures | 3 failures, all in the band-one-off case, which now ends its search in the nearer band and locks at 3.93 us with 12.82 ps | logic | RTL around the model | open |
@@ -60,11 +60,11 @@ Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/
 | flow_setup | at least 0 ns | 0.119 ns | flow | routed logic, slow and fast Liberty corners | met |
 | flow_hold | at least 0 ns | 0.019 ns | flow | routed logic, slow and fast Liberty corners | met |
 
-The whole loop locks at every corner and settles. At tt it gives 0.949 ps of lock error, 4.44 mW, -56.7 dBc, no escape, a drift of 0.0103 ps a cycle and 15.7 % agreement; at ss 1.101 ps, 3.24 mW, -55.2 dBc, 0.0038 and 10.2 %; at ss_wire2x 1.076 ps, 3.29 mW, -55.7 dBc, 0.0158 and 8.0 %; and at ff 0.567 ps, 6.20 mW, -57.9 dBc, 0.0063 and 11.3 %, with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs start within 1.1 to 8.4 ppm of the channel (note on the hold reading two cycles of a four-cycle pull). The lock window starts where the model's step has settled (8 to 16 cycles after the release), or one cycle past the first later start where the model's own step response drifts by less than 0.75 of the drift limit: 16 at tt and ff, 18 at ss and 19 at ss_wire2x (note on the lock window's start). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement).
+The whole loop locks at every corner and settles. At tt it gives 0.922 ps of lock error, 4.43 mW, -56.6 dBc, no escape, a drift of 0.0093 ps a cycle and 13.8 % agreement; at ss 1.126 ps, 3.24 mW, -55.2 dBc, 0.0049 and 9.8 %; at ss_wire2x 1.089 ps, 3.29 mW, -55.9 dBc, 0.0155 and 7.8 %; and at ff 0.580 ps, 6.20 mW, -57.9 dBc, 0.0047 and 10.1 %, with trap at 2 ps, which goes through the kit's cards at -40 C (note on the stops at ff named on the gate loads). The alignment reads the held frequency over a whole four-cycle pattern of the codes' pull on the ring, every period kept, and trims from its second run on by the K' that its two holds measured, so the lock runs start within 0.5 to 13.5 ppm of the channel (note on the hold reading two cycles of a four-cycle pull). The lock window starts where the model's step has settled (8 to 16 cycles after the release), or one cycle past the first later start where the model's own step response drifts by less than 0.75 of the drift limit: 16 at tt and ff, 18 at ss and 19 at ss_wire2x (note on the lock window's start). The agreement compares each response less its own settled fractional pattern, because the two patterns differ by the interpolator's and DTC's nonlinearity, which the inl and frac_spur rows judge (note on the model's agreement).
 
 The cold start meets 3 us on the model bench's four channels at every corner since the band search ends on the nearer of the two bands that bracket the channel (note on the band search ending on the nearer band). The logic's flow estimate is 2.56 mW and 1649 µm² of die.
 
-The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. Its INL is met in all 32 runs, both at the sign-LMS balance over every residue and at every G that the logic's own calibration holds once settled on a channel whose fine residue moves slowly, where the calibration finds its pairs only at the wraps of the fine residue (note on the calibration settling high on those wraps). The steps still miss T/32 by more than 15 % in most runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
+The phase path is the specified one: the quadrature select, three pipelined interpolator stages sized against mismatch, and the DTC. The pidtc bench drives its codes through the logic's output drivers as the top level does, and each interpolator stage drives its own select nets, because through those drivers the former select drive moved the taps by up to 1.4 ps and missed the INL at ss_wire2x (note on the interpolator's taps moved by the drive of its select nets). Its INL is met in all 32 runs, both at the sign-LMS balance over every residue and at every G that the logic's own calibration holds once settled on a channel whose fine residue moves slowly, where the calibration finds its pairs only at the wraps of the fine residue (note on the calibration settling high on those wraps). The steps still miss T/32 by more than 15 % in 31 of 32 runs. The worst step mostly crosses a quadrant boundary and carries the skew between the mux's two paths, and a single step must stay within 0.94 ps, which the sizing for the INL budget does not give. The ring's figure of merit at tt is -163.6 dBc/Hz (model bench, estimate), near the physical bound, which is why the jitter is also given with the noise raised.
 
 ![Lock transient at tt, from `make lock` on a clean clone of commit 5fe8dcf, schematic](doc/plots/lock_tt.png)
 
@@ -99,7 +99,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. No block is drawn o
 |---|---|---|
 | ring | vdd vss vctrl band0..band5 p0..p7 | 120 |
 | phase_mux | vdd vss p0..p7 quad0 quad1 a b | 88 |
-| pi | vdd vss a b code0 code1 code2 band0..band5 out | 214 |
+| pi | vdd vss a b code0 code1 code2 band0..band5 out | 224 |
 | dtc | vdd vss in code0..code5 out | 10 |
 | refbuf | vdd vss in out | 4 |
 | sample_timing | vdd vss clk clk_s clk_h clk_c pulse | 40 |
@@ -120,7 +120,7 @@ The band code, the ratio and the phase codes are full-swing logic levels. A high
 
 Each even ring phase drives one clocked inverter into a and one into b, and each odd phase a dummy of the same input load, so every phase carries the same load whichever quadrant is selected. A deselected clocked inverter holds its inner nodes at the rails through 1-fin devices driven by its own enable, so no node of the mux is left without a DC path.
 
-Each interpolator stage forms its two end outputs and its midpoint with one kind of cell, an inverter on the leading input and a stacked branch that adds drive only once both inputs have switched, so the two inputs never fight and the cell draws no short-circuit current between them. An end cell takes one phase on both inputs, and every cell drives a restoring inverter, so the next stage always sees one edge shape. A stage passes on (end x, mid) when its bit is 0 and (mid, end y) when it is 1, through transmission gates. Each cell's integrating load is a fixed capacitor and a scaled copy of the ring's band bank, switched by the same band bits, so the ramp follows the ring's period at every band, corner and frequency and lasts at least twice the stage's input spacing. The devices are sized against threshold mismatch from offset over slope, about 0.45 ps of timing sigma for each of the mux and the three stages:
+Each interpolator stage forms its two end outputs and its midpoint with one kind of cell, an inverter on the leading input and a stacked branch that adds drive only once both inputs have switched, so the two inputs never fight and the cell draws no short-circuit current between them. An end cell takes one phase on both inputs, and every cell drives a restoring inverter, so the next stage always sees one edge shape. A stage passes on (end x, mid) when its bit is 0 and (mid, end y) when it is 1, through transmission gates. Both select nets of each stage are driven inside the interpolator by inverters of equal strength, one fin for every four fins of gate, and the code pin sees one small inverter, so the kicks that the passing edges give the select nets recover through the interpolator's own drivers rather than through whatever drives the code pins (note on the interpolator's taps moved by the drive of its select nets). Each cell's integrating load is a fixed capacitor and a scaled copy of the ring's band bank, switched by the same band bits, so the ramp follows the ring's period at every band, corner and frequency and lasts at least twice the stage's input spacing. The devices are sized against threshold mismatch from offset over slope, about 0.45 ps of timing sigma for each of the mux and the three stages:
 
 | Part | Input spacing at 5.0 GHz | Fins (inverter, stack) | Fixed load, bank bit 0 |
 |---|---|---|---|
@@ -162,7 +162,7 @@ At reset N = 19.1875 (N = 19, F = 0x3000), CTRL = 0, G = 14, LMS_STEP = 2, the d
 |---|---|---|
 | ring | every band at both ends of the vctrl window (0.2 V and vdd - 0.2 V) and the bands that serve 2.5 to 5.0 GHz at three points inside it, at -40 and 125 C | f_low_ghz, f_high_ghz, overlap_pct, kprime_ratio, ring_power_mw |
 | pump | sample timing, sampler, pump and bias with one mismatch seed and a mismatch-free copy, clocked from the reference buffer, the pump in both chop states | null_offset_mv (of both chop states together, as the loop sees it), gm_ratio, comparator_offset_mv, chopped_offset_mv, signature_margin_mv, chop_ripple_mv, chop_ripple_ps |
-| pidtc | ring, mux, interpolator and DTC with the sampler as load, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where sign-LMS balances over every residue, then `pll_logic`'s own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with the run's tap and DTC tables, and the INL at every G that it holds once settled | inl_ps, inl_2g5_ps, inl_cal_ps, dtc_range_ps, pi_step_pct |
+| pidtc | ring, mux, interpolator and DTC with the sampler as load, the quadrant, interpolator and DTC codes through the logic's output drivers as in the top level, one mismatch seed a run, every tap and DTC code near 5.0 and 2.5 GHz, G trimmed where sign-LMS balances over every residue, then `pll_logic`'s own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with the run's tap and DTC tables, and the INL at every G that it holds once settled | inl_ps, inl_2g5_ps, inl_cal_ps, dtc_range_ps, pi_step_pct |
 | divider | the divider on the transistor ring up to its top band, ratios 10 to 20 with ratio changes mid-run | count_errors, f_max_ghz |
 | model | block runs at the corner that fit the model, then bandwidth and peaking on N = 10.0625, 19.1875 and 19.9375, the fractional spur on N = 19 + 2^-6, at tt the jitter estimate on N = 19.1875 + 2^-12, also with every transistor's noise raised by 5 dB, and the cold start of `pll_logic` in Icarus around the model fitted at the corner, from reset on N = 10.0625, 19.1875, 19.9375 and 19.1875 + 2^-12, then its DTC gain calibration from lock on N = 19.1875 + 2^-12, the mean G held once settled less the G at which the model's DTC spans one interpolator step | bandwidth_mhz, peaking_db, frac_spur_dbc, jitter_ps, jitter_5db_ps, ring_fom_dbc, coldstart_us, cal_offset_codes |
 | logic | `pll_logic` in Icarus through cocotb around a reference-cycle model of the ring, divider, PFD and helper pump, sampler and pump, filter and vctrl monitor, built from the loop model's typical fit in `benches/logic/parameters.json`; 14 cases, each check printed as it is made | failures |
@@ -183,57 +183,57 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit bb516d3 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers. That `.ci/run` took 5160 s (86 minutes) of wall time, of which the spec check took 4653 s and the faults check 471 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. The budgets are those of each bench a run. The same decks took 1.1 to 1.25 times the CPU time that they took in the `.ci/run` on commit 0dfa561 on the same machine (the loop bench at ff 3853 s against 3082, at tt 2692 s against 2428, the ring bench at tt 238 to 276 s against 204 to 228), so the machine's speed varies between runs by about that much. The pidtc bench's figures hold its calibration in Icarus, 15 to 33 CPU-seconds a run (`signoff sim signoff/pll.toml pidtc` on commit c5918bc), and the model bench's hold its calibration too.
+The times below are the CPU times that each run of the `.ci/run` on commit 0b1a628 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers and nothing else beside it. That run took 5365 s of wall time, of which the spec check took 4812 s and the faults check 516 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. Its runs printed about 36,900 CPU-seconds, so the spec check is bound by its CPU. The loop bench has taken up to 1.7 times as long on slower days of this machine, and the whole run then passed CI's 7200 s (note on CI past its 7200 s on a slow machine). The budgets are those of each bench a run. The pidtc bench's figures hold its calibration in Icarus, 14 to 33 CPU-seconds a run, and the model bench's hold its calibration too.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
-| ring | 6 min | 2 (-40 and 125 C) | 4.0 to 4.6 min | 3.8 to 4.1 min | 2.9 to 3.8 min | 4.6 to 5.5 min |
-| pidtc | 5 min | 8 seeds | 4.1 to 4.5 min | 3.8 to 3.9 min | 3.6 to 3.9 min | 5.1 to 6.2 min |
-| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 3.1 to 3.6 min | 3.2 to 3.4 min | 2.6 to 2.8 min | 2.8 to 3.1 min |
-| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 2.9 to 3.2 min | | | |
-| pump | 1.5 min | 8 seeds | 1.2 to 1.3 min | 1.2 to 1.3 min | 1.2 to 1.3 min | 1.4 to 2.9 min |
-| divider | 5 min | 1 | 3.6 min | 3.7 min | 3.5 min | 4.9 min |
-| model | 8 min (R29) | 1 | 9.3 min, with the jitter estimate | 5.6 min | 6.1 min | 7.5 min |
-| loop | 30 min | 1 | 44.9 min | 42.4 min | 42.8 min | 64.2 min, trap at 2 ps |
-| logic | 5 min | 1, no corner | 0.9 min | | | |
-| spread | | 1, no corner | 0.7 min | | | |
+| ring | 6 min | 2 (-40 and 125 C) | 4.4 min | 4.5 min | 3.1 to 4.0 min | 5.1 to 5.9 min |
+| pidtc | 5 min | 8 seeds | 4.7 to 5.7 min | 3.9 to 4.5 min | 3.9 to 4.8 min | 5.0 to 6.1 min |
+| duty | 3 min (R7), 2 min (plan) | 2 duties times 4 seeds | 2.4 to 2.9 min | 2.1 to 2.4 min | 2.4 to 2.6 min | 2.8 to 3.4 min |
+| duty_offset | 3 min | 2 duties times 2 offsets, tt only | 3.0 to 3.2 min | | | |
+| pump | 1.5 min | 8 seeds | 1.4 to 1.5 min | 1.2 to 1.4 min | 1.2 to 1.4 min | 1.7 to 3.0 min |
+| divider | 5 min | 1 | 3.5 min | 3.7 min | 3.6 min | 5.1 min |
+| model | 8 min (R29) | 1 | 8.6 min, with the jitter estimate | 6.5 min | 6.0 min | 11.2 min |
+| loop | 30 min | 1 | 50.1 min | 46.5 min | 46.4 min | 65.1 min, trap at 2 ps |
+| logic | 5 min | 1, no corner | 0.8 min | | | |
+| spread | | 1, no corner | 0.9 min | | | |
 | reset | | 1, no corner | under a minute | | | |
-| flow | 15 min | 1, no corner | 21.1 CPU-minutes, 13.8 minutes of wall time with two OpenROAD threads | | | |
+| flow | 15 min | 1, no corner | 22.6 CPU-minutes, 14.9 minutes of wall time with two OpenROAD threads | | | |
 
-The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). In this run the loop bench is over its budget at every corner, and at ff its lock run at 2 ps took 2517 CPU-seconds of its 3853. The model bench is over R29's 8 minutes at tt, the pidtc bench over its 5 minutes at ff, the pump bench at ff with some seeds, the divider bench is within its budget, the flow bench is over by 6.1 CPU-minutes, and the duty bench is over the plan's 2 minutes at every corner and over R7's 3 in some runs at tt and ss (up to 217 s). In the run on commit 5fe8dcf the loop bench met its budget at tt, ss and ss_wire2x and the model and flow benches met theirs (`bench:cpu_budgets`, `bench:loop_two_runs`).
+The model and loop benches at one corner share the model's fit: every finished ngspice run is kept in the run store (`wachi/spice.py`), and the bench that comes second reads the fit's runs that the first made, so each bench's figure holds only the runs that it made itself, and their sum is what the corner cost. The model bench's time with no store was not measured on this machine (`bench:cpu_budgets`). In this run the loop bench is over its budget at every corner, and at ff its lock run at 2 ps took 2022 CPU-seconds of its 3906. The model bench is over R29's 8 minutes at tt and ff, the pidtc bench over its 5 minutes at tt and ff, the duty bench over the plan's 2 minutes at every corner and over R7's 3 at ff with some runs, the duty_offset bench over its 3 minutes, the pump bench over its 1.5 minutes at ff, the divider bench at ff and the flow over their budgets (`bench:cpu_budgets`, `bench:loop_two_runs`). The pidtc decks leave out the code drivers' inverters of the codes that they do not drive, which had taken a sixth to a third of their CPU time (note on CI past its 7200 s on a slow machine).
 
-Sign-off starts the runs in the order in which rows first name them, and the locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and its run at ff, the longest, ends the spec check. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 26 to 40 CPU-seconds a corner, most of them in Icarus, with its block runs from the store, the divider fault reran the divider's decks in 189 to 277 CPU-seconds a corner, and the lock detector's fault ran the logic bench in 5 CPU-seconds (note on CI past 7200 s with the circuit faults).
+Sign-off starts the runs in the order in which rows first name them. The locked limits list the closed loop's rows first, so the loop bench starts at once beside the model bench, and the project's own rows name the divider and detector-offset benches before the pump's, so that their runs of 3 to 5 minutes start before the pump's 32 runs of 1 to 3. In this run the loop bench's ff run ended 70 minutes into the spec check and the pump's last run 10 minutes after it. The faults check plants each fault in a copy of the project and its build, the run store included, so the loop filter's C1 fault reran the model bench at every corner in 32 to 44 CPU-seconds a corner, most of them in Icarus, with its block runs from the store, the divider fault reran the divider's decks in 214 to 284 CPU-seconds a corner, and the lock detector's fault ran the logic bench's cold-start case in 5 CPU-seconds (note on CI past 7200 s with the circuit faults). The check gives each of its three faults two cores, so the divider fault's four corners run two at a time and take most of its time.
 
 ## Doubled wire loads
 
-The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit bb516d3 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking, frac_spur and cal_offset, and the RTL around the model with schematic tables for inl_cal). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), inl_cal (0.23 ps, leaving 0.16 ps), inl_2g5 (0.37 ps), drift (0.012 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 44.1 % to 55.2 %.
+The table gives each row's worst value and margin at ss and at ss_wire2x, and the margin that the doubled wire loads take. It is written by `python3 tools/wire_table.py build/signoff/pll/spec/values.csv` from the values of the `.ci/run` on commit 0b1a628 (schematic, and model for model_agreement's model side, cold_start, bandwidth, peaking, frac_spur and cal_offset, and the RTL around the model with schematic tables for inl_cal). Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (0.11 us, leaving 0.04 us), inl (0.11 ps, leaving 0.40 ps), inl_2g5 (0.13 ps), inl_cal (0.07 ps, leaving 0.12 ps), drift (0.011 ps a cycle), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25 %), and pi_step, already open, moves from 52.6 % to 61.1 %.
 
 | Row | Limit | ss | Margin at ss | ss_wire2x | Margin at ss_wire2x | Margin lost |
 |---|---|---|---|---|---|---|
-| lock_every_corner | at most 5 ps | 1.101 | 3.899 | 1.076 | 3.924 | -0.02558 |
-| ref_spur | at most -35 dBc | -55.22 | 20.22 | -55.67 | 20.67 | -0.4515 |
-| model_agreement | at most 20 % | 10.22 | 9.785 | 8.041 | 11.96 | -2.175 |
+| lock_every_corner | at most 5 ps | 1.126 | 3.874 | 1.089 | 3.911 | -0.0376 |
+| ref_spur | at most -35 dBc | -55.22 | 20.22 | -55.86 | 20.86 | -0.6416 |
+| model_agreement | at most 20 % | 9.843 | 10.16 | 7.795 | 12.2 | -2.048 |
 | cold_start | at most 3 us | 2.848 | 0.152 | 2.96 | 0.04 | 0.112 |
-| bandwidth | at least 4 and at most 16 MHz | 6.999 | 2.999 | 6.695 | 2.695 | 0.3043 |
-| peaking | at most 2 dB | 0.7184 | 1.282 | 0.7362 | 1.264 | 0.0178 |
-| frac_spur (stretch) | at most -40 dBc | -36.17 | -3.833 | -34.29 | -5.707 | 1.874 |
-| inl | at most 3 ps | 2.479 | 0.521 | 2.553 | 0.447 | 0.074 |
-| dtc_range | at least 12.5 ps | 45.13 | 32.63 | 42.13 | 29.63 | 3.002 |
+| bandwidth | at least 4 and at most 16 MHz | 7.001 | 3.001 | 6.69 | 2.69 | 0.3113 |
+| peaking | at most 2 dB | 0.7183 | 1.282 | 0.7372 | 1.263 | 0.0189 |
+| frac_spur (stretch) | at most -40 dBc | -35.99 | -4.007 | -34.65 | -5.351 | 1.344 |
+| inl | at most 3 ps | 2.485 | 0.515 | 2.596 | 0.404 | 0.111 |
+| dtc_range | at least 12.5 ps | 45.14 | 32.64 | 42.14 | 29.64 | 3.006 |
 | duty | at least 48.5 and at most 51.5 % | 50.83 | 0.673 | 51.07 | 0.427 | 0.246 |
 | range_low | at most 2.5 GHz | 1.019 | 1.481 | 1.018 | 1.482 | -0.0006 |
 | range_high | at least 5 GHz | 5.91 | 0.9098 | 5.763 | 0.7629 | 0.1469 |
 | band_overlap | at least 20 % | 38.69 | 18.69 | 38 | 18 | 0.69 |
+| divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | kprime_ratio | at most 2 | 1.455 | 0.545 | 1.454 | 0.546 | -0.001 |
 | pump_null | at most 30 mV | 14.51 | 15.49 | 16.72 | 13.28 | 2.213 |
 | pump_gm | at least 0.7 and at most 1.3 | 0.9428 | 0.2428 | 0.9458 | 0.2458 | -0.003 |
 | sign_offset | at least 0 mV | 4.7 | 4.7 | 4.771 | 4.771 | -0.071 |
-| inl_2g5 | at most 6 ps | 3.847 | 2.153 | 4.212 | 1.788 | 0.365 |
-| inl_cal | at most 3 ps | 2.604 | 0.396 | 2.837 | 0.163 | 0.233 |
-| pi_step | at most 15 % | 44.11 | -29.11 | 55.16 | -40.16 | 11.05 |
-| divider_counts | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| inl_2g5 | at most 6 ps | 3.849 | 2.151 | 3.976 | 2.024 | 0.127 |
+| inl_cal | at most 3 ps | 2.806 | 0.194 | 2.88 | 0.12 | 0.074 |
+| pi_step | at most 15 % | 52.55 | -37.55 | 61.07 | -46.07 | 8.52 |
 | escapes | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| drift | at most 0.02 ps | 0.003751 | 0.01625 | 0.01579 | 0.004212 | 0.01204 |
-| cal_offset | at least -1 and at most 1 | -0.065 | 0.935 | -0.12 | 0.88 | 0.055 |
+| drift | at most 0.02 ps | 0.004934 | 0.01507 | 0.01549 | 0.004506 | 0.01056 |
+| cal_offset | at least -1 and at most 1 | -0.06 | 0.94 | 0.008 | 0.992 | -0.052 |
 
 ## Documents
 

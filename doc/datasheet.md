@@ -237,7 +237,7 @@ The code spans 37.1 to 67.5% at ff, its narrowest corner, which is ±12% about 5
 
 ## Results
 
-Unless a table names another run, every figure below comes from the `.ci/run` on commit bb516d3 (`signoff run signoff/pll.toml` on a clean clone with an empty HOME, 5160 s of wall time on this session's 8-core machine). Its verdict was SIGNOFF OPEN: 34 of 36 spec items met, the two misses (logic_bench and pi_step) listed in `signoff/pending`, and all three planted faults caught. A row marked open is not met, and its figure is the one the run gave. The pidtc and pump benches take mismatch seeds 1 to 8, the duty bench takes seeds 1 to 4, and the ring's rows run at -40 and 125 °C at every corner.
+Unless a table names another run, every figure below comes from the `.ci/run` on commit 0b1a628 (`signoff run signoff/pll.toml` on a clean clone with an empty HOME, 5365 s of wall time on this session's 8-core machine). Its verdict was SIGNOFF OPEN: 34 of 36 spec items met, the two misses (logic_bench and pi_step) listed in `signoff/pending`, and all three planted faults caught. A row marked open is not met, and its figure is the one the run gave. The pidtc and pump benches take mismatch seeds 1 to 8, the duty bench takes seeds 1 to 4, and the ring's rows run at -40 and 125 °C at every corner.
 
 | Corner | Process | vdd | Temperature | R and C | Wire load on every net |
 |---|---|---|---|---|---|
@@ -276,15 +276,15 @@ The table below gives the ring bench at every corner and temperature. Schematic,
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| inl | at most 3 ps | 2.02 ps | 2.48 ps | 2.553 ps (seed 3), the worst | 1.78 ps | met |
+| inl | at most 3 ps | 1.93 ps | 2.49 ps | 2.596 ps (seed 3), the worst | 1.86 ps | met |
 | dtc_range | at least 12.5 ps | 26.93 ps | 45.14 ps | 42.13 ps | 15.27 ps (seed 6), the least | met |
-| inl_2g5 (own row) | at most 6 ps | 3.14 ps | 3.85 ps | 4.212 ps (seed 1), the worst | 3.07 ps | met |
-| inl_cal (own row) | at most 3 ps | 2.02 ps | 2.60 ps | 2.837 ps (seed 3), the worst | 1.78 ps | met |
-| pi_step (own row) | at most 15% | 30.28%, 6 of 8 seeds miss | 44.11%, 8 of 8 miss | 55.16% (seed 7), 8 of 8 miss | 31.90%, 6 of 8 miss | open |
+| inl_2g5 (own row) | at most 6 ps | 3.17 ps | 3.85 ps | 3.976 ps (seed 1), the worst | 3.11 ps | met |
+| inl_cal (own row) | at most 3 ps | 1.83 ps | 2.81 ps | 2.880 ps (seed 3), the worst | 1.78 ps | met |
+| pi_step (own row) | at most 15% | 30.75%, 8 of 8 seeds miss | 52.55%, 8 of 8 miss | 61.07% (seed 7), 8 of 8 miss | 34.52%, 7 of 8 miss | open |
 
-The inl row takes G where sign-LMS balances over every residue. The inl_cal row runs the logic's own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with each run's tap and DTC tables, and takes the INL at 5.0 GHz at every G code that the calibration holds once settled, two to four adjacent codes.
+The bench drives the quadrant, interpolator and DTC codes through the logic's output drivers, as the top level does. The inl row takes G where sign-LMS balances over every residue. The inl_cal row runs the logic's own calibration in Icarus on N = 19.9375 + 2^-12 around the typical model with each run's tap and DTC tables, and takes the INL at 5.0 GHz at every G code that the calibration holds once settled, two to four adjacent codes.
 
-The pi_step row is met only at tt with seeds 2 and 4 (14.23 and 14.08%) and at ff with seeds 2 and 7 (13.88 and 14.02%). The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths.
+The pi_step row is met only at ff with seed 2 (12.75%). The worst interpolator step mostly crosses a quadrant boundary, where it carries the ring's quadrature spacing and the skew between the mux's two paths. Driven through 1 kOhm from ideal sources, as the bench drove the codes before, the steps read smaller, because that drive hid the kicks on the select nets (note on the interpolator's taps moved by the drive of its select nets).
 
 ### Detector and pump (pump bench, schematic, 8 seeds), divider (divider bench, schematic)
 
@@ -299,43 +299,43 @@ The pi_step row is met only at tt with seeds 2 and 4 (14.23 and 14.08%) and at f
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | at most 5 ps | 0.949 ps | | | | met |
-| lock_every_corner | at most 5 ps | 0.949 ps | 1.101 ps, the worst | 1.076 ps | 0.567 ps | met |
-| power | at most 32 mW at tt | 4.438 mW | 3.242 mW | 3.295 mW | 6.203 mW | met |
-| ref_spur | at most -35 dBc | -56.7 dBc | -55.2 dBc, the worst | -55.7 dBc | -57.9 dBc | met |
+| lock_typical | at most 5 ps | 0.922 ps | | | | met |
+| lock_every_corner | at most 5 ps | 0.922 ps | 1.126 ps, the worst | 1.089 ps | 0.580 ps | met |
+| power | at most 32 mW at tt | 4.435 mW | 3.240 mW | 3.293 mW | 6.199 mW | met |
+| ref_spur | at most -35 dBc | -56.6 dBc | -55.2 dBc, the worst | -55.9 dBc | -57.9 dBc | met |
 | escapes (own row) | 0 | 0 | 0 | 0 | 0 | met |
-| drift (own row) | at most 0.02 ps a cycle | 0.0103 | 0.0038 | 0.0158, the worst | 0.0063 | met |
-| model_agreement | at most 20% | 15.75%, the worst | 10.22% | 8.04% | 11.31% | met |
+| drift (own row) | at most 0.02 ps a cycle | 0.0093 | 0.0049 | 0.0155, the worst | 0.0047 | met |
+| model_agreement | at most 20% | 13.84%, the worst | 9.84% | 7.80% | 10.14% | met |
 | Lock window start (no limit) | | 16 cycles | 18 cycles | 19 cycles | 16 cycles | |
-| CPU time (no limit) | | 2692 s | 2546 s | 2566 s | 3853 s | |
+| CPU time (no limit) | | 3004 s | 2792 s | 2782 s | 3906 s | |
 
-The lock error is the largest deviation of the output edges from an ideal grid at 19.1875 × 250 MHz over the last 20 reference cycles. Each lock run is released with its first sample 3.1 to 5.3 ps to the negative side of where the sampled error settles (step_ps), and with the held preset running the ring within 1.1 to 8.4 ppm of the channel. The lock window starts where the model's step has settled, at most 16 cycles after the release, or later where the model's own step response still drifts by 0.75 of the drift limit, as at ss and ss_wire2x, where the step's tail is slowest (note on the lock window's start).
+The lock error is the largest deviation of the output edges from an ideal grid at 19.1875 × 250 MHz over the last 20 reference cycles. Each lock run is released with its first sample 3.3 to 6.0 ps to the negative side of where the sampled error settles (step_ps), and with the held preset running the ring within 0.5 to 13.5 ppm of the channel. The lock window starts where the model's step has settled, at most 16 cycles after the release, or later where the model's own step response still drifts by 0.75 of the drift limit, as at ss and ss_wire2x, where the step's tail is slowest (note on the lock window's start).
 
-Power is the supply power of the lock run at 4.797 GHz and includes the output buffer with its 100 fF load, with the duty code held at 64. It leaves out the duty detector, which is not in the top, and the logic, whose estimate from the flow in the same run is 2.72 mW at typical.
+Power is the supply power of the lock run at 4.797 GHz and includes the output buffer with its 100 fF load, with the duty code held at 64. It leaves out the duty detector, which is not in the top, and the logic, whose estimate from the flow in the same run is 2.56 mW at typical.
 
 ### Loop model (model bench, model fitted to schematic block runs)
 
 | Row | Limit | tt | ss | ss_wire2x | ff | Status |
 |---|---|---|---|---|---|---|
-| bandwidth | 4 to 16 MHz | 9.90 to 10.59 MHz | 7.00 to 7.91 MHz | 6.69 to 7.56 MHz, the lowest | 11.64 to 12.62 MHz, the highest | met |
-| peaking | at most 2 dB | 0.750 dB | 0.718 dB | 0.736 dB | 0.906 dB, the worst | met |
-| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.165 ps | | | | met, random parts estimated |
-| jitter_5db (own row) | at most 5 ps | 1.768 ps | | | | met, random parts estimated |
-| jitter_stretch | at most 4 ps | 1.165 ps | | | | met, estimate |
-| frac_spur (stretch) | at most -40 dBc | -62.1 dBc | -36.2 dBc | -34.3 dBc | -51.3 dBc | missed at ss and ss_wire2x, gates nothing |
+| bandwidth | 4 to 16 MHz | 9.90 to 10.59 MHz | 7.00 to 7.91 MHz | 6.69 to 7.56 MHz, the lowest | 11.59 to 12.62 MHz, the highest | met |
+| peaking | at most 2 dB | 0.750 dB | 0.718 dB | 0.737 dB | 0.908 dB, the worst | met |
+| jitter, 10 kHz to 100 MHz | at most 5 ps | 1.160 ps | | | | met, random parts estimated |
+| jitter_5db (own row) | at most 5 ps | 1.765 ps | | | | met, random parts estimated |
+| jitter_stretch | at most 4 ps | 1.160 ps | | | | met, estimate |
+| frac_spur (stretch) | at most -40 dBc | -56.5 dBc | -36.0 dBc | -34.6 dBc | -49.9 dBc | missed at ss and ss_wire2x, gates nothing |
 | cold_start | 3 µs to within 5 ps | 2.300 µs | 2.848 µs | 2.960 µs, the worst | 2.676 µs | met |
-| cal_offset (own row) | -1 to 1 code | -0.35, the farthest | -0.07 | -0.12 | 0.29 | met |
+| cal_offset (own row) | -1 to 1 code | -0.34, the farthest | -0.06 | 0.01 | 0.30 | met |
 
 Bandwidth and peaking are taken on N = 19.1875, 10.0625 and 19.9375, the fractional spur on N = 19 + 2^-6 and the jitter on N = 19.1875 + 2^-12, at tt only as the specification's row asks. The cold start runs the logic top in Icarus around the model fitted at each corner, from reset with LMS off and G at its reset code, and a channel that never locks within 5 ps prints the run's length of 4 µs. The cold start of every channel is given under Reset and cold start. cal_offset runs the logic's calibration in Icarus on N = 19.1875 + 2^-12 around the same model, from lock with G at its reset code, and gives the mean G held once settled less the G at which the model's DTC spans one interpolator step.
 
 | Channel | Figure | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|
 | N = 19.1875 | bandwidth | 9.95 MHz | 7.15 MHz | 6.73 MHz | 12.62 MHz |
-| N = 19.1875 | peaking | 0.749 dB | 0.713 dB | 0.735 dB | 0.872 dB |
-| N = 10.0625 | bandwidth | 10.59 MHz | 7.91 MHz | 7.56 MHz | 11.64 MHz |
-| N = 10.0625 | peaking | 0.742 dB | 0.709 dB | 0.712 dB | 0.906 dB |
+| N = 19.1875 | peaking | 0.749 dB | 0.713 dB | 0.735 dB | 0.871 dB |
+| N = 10.0625 | bandwidth | 10.59 MHz | 7.91 MHz | 7.56 MHz | 11.59 MHz |
+| N = 10.0625 | peaking | 0.742 dB | 0.709 dB | 0.713 dB | 0.908 dB |
 | N = 19.9375 | bandwidth | 9.90 MHz | 7.00 MHz | 6.69 MHz | 12.48 MHz |
-| N = 19.9375 | peaking | 0.750 dB | 0.718 dB | 0.736 dB | 0.876 dB |
+| N = 19.9375 | peaking | 0.750 dB | 0.718 dB | 0.737 dB | 0.876 dB |
 
 ### Logic (logic, reset and flow benches)
 
@@ -368,19 +368,19 @@ In the duty bench the buffer, its edge loads and the detector are transistors, t
 
 ### Doubled wire loads
 
-Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (2.848 to 2.960 µs, which leaves 0.04 µs), inl_cal (2.604 to 2.837 ps, which leaves 0.16 ps), drift (0.0038 to 0.0158 ps a cycle), range_high (0.147 GHz), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25%), and pi_step, already open, moves from 44.1% to 55.2%. The README's table of the doubled wire loads gives every row.
+Every row met at ss is also met at ss_wire2x. The largest losses of margin are on cold_start (2.848 to 2.960 µs, which leaves 0.04 µs), inl (2.485 to 2.596 ps, which leaves 0.40 ps), inl_cal (2.806 to 2.880 ps, which leaves 0.12 ps), drift (0.0049 to 0.0155 ps a cycle), range_high (0.147 GHz), dtc_range (3.0 ps), pump_null (2.2 mV) and duty (0.25%), and pi_step, already open, moves from 52.6% to 61.1%. The README's table of the doubled wire loads gives every row.
 
 ## Random jitter and phase noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the `.ci/run` on commit bb516d3, model), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.165 ps as estimated and 1.768 ps raised, at tt on N = 19.1875 + 2^-12 (model, from the same run). Of the random part of 1.153 ps, the ring gives 0.873 ps, the filter resistor 0.713 ps, the interpolator and DTC 0.206 ps, the sampler and pump 0.111 ps, the reference oscillator 0.050 ps and the reference buffer and clock 0.029 ps, and the fractional pattern adds 0.171 ps of deterministic jitter.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity, measured with 40 charge kicks in one transient, and from `.noise` at 32 bias points over its cycle. The in-loop sources (sampler, pump, interpolator, DTC, reference buffer and sampling clock) come from `.noise` and kT/C over the measured slopes, and the model shapes every source with the closed loop (`wachi/phase_noise.py`). The ASAP7 model cards set no noise parameters, so BSIM-CMG's defaults apply (TNOIMOD = 0, NTNOI = 1, EF = 1, EM = 4.1e7 V/m, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, LINTNOI = 0). With them the ring's figure of merit at tt is -163.6 dBc/Hz (read at 10 MHz, model bench in the `.ci/run` on commit 0b1a628, model), near the physical bound of a ring, so the estimate is likely optimistic. For that reason the jitter is also given with the noise of every transistor raised by 5 dB, and the jitter row must hold at both: 1.160 ps as estimated and 1.765 ps raised, at tt on N = 19.1875 + 2^-12 (model, from the same run). Of the random part of 1.153 ps, the ring gives 0.873 ps, the filter resistor 0.713 ps, the interpolator and DTC 0.208 ps, the sampler and pump 0.111 ps, the reference oscillator 0.050 ps and the reference buffer and clock 0.029 ps, and the fractional pattern adds 0.132 ps of deterministic jitter.
 
 | Figure at tt (model, estimate) | Value |
 |---|---|
 | ring L(f) at 1 MHz | -89.60 dBc/Hz |
 | ring flicker corner | 334 kHz |
 | ring figure of merit at 10 MHz | -163.61 dBc/Hz |
-| integrated jitter, 10 kHz to 100 MHz | 1.165 ps |
-| integrated jitter, every transistor's noise raised by 5 dB | 1.768 ps |
+| integrated jitter, 10 kHz to 100 MHz | 1.160 ps |
+| integrated jitter, every transistor's noise raised by 5 dB | 1.765 ps |
 
 The reference is assumed to be a clean crystal oscillator at 250 MHz with this single-sideband phase noise, interpolated on log f and flat beyond the last point. It is not raised with the device noise.
 
@@ -401,7 +401,7 @@ The area below is an estimate from the schematic netlists, since no block is dra
 | resistor | value over 1 kΩ/sq in squares 0.1 µm wide at a 0.2 µm pitch, 0.02 µm² a kΩ, an assumed strip because the kit has no resistor device |
 | wire load (`{wire}`) | left out, because it stands for wiring, not a drawn capacitor |
 
-Every corner scale is taken at 1. Each row is one instance of the top subcircuit `pll`, flattened, and code_drivers, which sits outside that subcircuit, is added as a row of its own. The table was computed by `make area` on commit cf5b160, whose cells are those of the `.ci/run` on commit 5904230.
+Every corner scale is taken at 1. Each row is one instance of the top subcircuit `pll`, flattened, and code_drivers and the duty detector, which sit outside that subcircuit, are added as rows of their own. The table was computed by `make area` on the cells of the `.ci/run` named at the head of Results.
 
 | Block | FinFETs | Fins | FinFET area (um^2) | Capacitor area (um^2) | Resistor area (um^2) | Total (um^2) |
 |---|---|---|---|---|---|---|
@@ -410,23 +410,22 @@ Every corner scale is taken at 1. Each row is one instance of the top subcircuit
 | sample_timing | 40 | 50 | 0.07 | 30.50 | 0.64 | 31.21 |
 | ring | 120 | 8052 | 11.74 | 1217.76 | 669.10 | 1898.60 |
 | phase_mux | 88 | 1128 | 1.64 | 0.00 | 0.00 | 1.64 |
-| pi | 214 | 7683 | 11.20 | 1312.40 | 4235.44 | 5559.04 |
+| pi | 224 | 7941 | 11.58 | 1312.40 | 4235.44 | 5559.42 |
 | sspd | 47 | 68 | 0.10 | 4.75 | 0.00 | 4.85 |
 | gm_pump | 72 | 206 | 0.30 | 10.00 | 56.40 | 66.70 |
 | loop_filter | 6 | 14 | 0.02 | 15000.00 | 0.20 | 15000.22 |
 | bias | 13 | 310 | 0.45 | 1500.00 | 65.26 | 1565.71 |
 | mmd | 135 | 153 | 0.22 | 0.00 | 0.00 | 0.22 |
 | pfd | 63 | 79 | 0.12 | 2.00 | 0.40 | 2.52 |
-| fll_pump | 46 | 59 | 0.09 | 16.00 | 5.80 | 21.89 |
+| fll_pump | 69 | 144 | 0.21 | 16.00 | 5.80 | 22.01 |
 | vctrl_mon | 42 | 48 | 0.07 | 0.00 | 0.00 | 0.07 |
-| outbuf | 10 | 292 | 0.43 | 0.00 | 0.00 | 0.43 |
+| outbuf | 88 | 3846 | 5.61 | 0.00 | 15591.28 | 15596.89 |
 | pll (top-level devices) | 12 | 12 | 0.02 | 0.00 | 0.00 | 0.02 |
 | code_drivers (outside the top subcircuit) | 36 | 108 | 0.16 | 0.00 | 0.00 | 0.16 |
-| total | 958 | 18305 | 26.69 | 19096.62 | 6111.43 | 25234.74 |
+| duty_det (outside the top subcircuit) | 31 | 70 | 0.10 | 22.50 | 5.60 | 28.20 |
+| total | 1100 | 22272 | 32.47 | 19119.12 | 21708.31 | 40859.90 |
 
-The total is about 0.025 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 59% of the total. Of the 6111 µm² of resistors, 5983 µm² are the holds of the switched-out band and DTC plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, 1552.4 µm² and 617.7 µm² on commit 64144a1.
-
-The table predates the duty corrector, so its outbuf row is the former five-stage buffer and it has no row for the duty detector. `make area` now counts the nine-stage buffer with its edge loads inside the top and adds the detector as a row outside it. On commit 4b1f354 (`python3 tools/area.py cells/*.sp`) the buffer comes to 88 FinFETs and 15597 µm², of which 15591 µm² are the resistors that hold its switched-out plates and that the strip rule charges by their value, and the detector to 31 FinFETs and 28 µm². The total is then about 0.041 mm². The inverter that forms the detector's complement is not in any cell, so it is not counted.
+The total is about 0.041 mm². The FinFET column counts the fin array alone and leaves out diffusion breaks, contacts, wells and the spacing between devices, so it is a lower bound for the devices. The loop filter's 30 pF is 37% of the total. Of the 21708 µm² of resistors, 21574 µm² are the holds of the switched-out band, DTC and edge-load plates, ideal resistors of up to 32 MΩ that give each plate a time constant of 4 ns, and the strip rule charges them by their value; the output buffer's come to 15591 µm² of them. The logic is not included. `make flow` prints its die and cell area (`area_um2`, `cell_area_um2`) from the routed flow, 1649.4 µm² and 654.8 µm² in the `.ci/run` on commit 0b1a628. The inverter that forms the duty detector's complement is not in any cell, so it is not counted.
 
 ## Plots
 
