@@ -19,7 +19,7 @@ wachi-sampler is a fractional-N sub-sampling PLL for the PHY clock of a wide sta
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 0b1a628 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 34 of 36 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 516 s, and the run ended SIGNOFF OPEN, exit 0, after 5365 s.
+Every figure below comes from one run of `.ci/run` (and so `signoff run signoff/pll.toml`) on a clean clone of commit 0b1a628 with the schematic (no layout is drawn) or with the model fitted to schematic block runs at the same corner, unless it names another run. That run was made as CI makes it, `d=$(mktemp -d) && git clone -q . $d/main && cd $d/main && CI=true HOME=$(mktemp -d) bash .ci/run`, on this session's 8-core machine with nothing else running. Its spec check was open, with 34 of 36 items met and the two misses (logic_bench, pi_step) on the open list in `signoff/pending`. Its lock check had nothing to compare, because the clone has no locked limits beside it, and it is not applicable there. Its faults check caught all three faults (the loop filter's C1, the divider's crossed ratio bits and the lock detector's count) in 516 s, and the run ended SIGNOFF OPEN, exit 0, after 5365 s. The `.ci/run` on commit 8461737, which adds only documents and a comment in `signoff/pll.toml`, gave every value of `values.csv` equal to the last digit and the same verdict after 6082 s (spec check 5621 s, faults check 419 s), made the same way an hour and a half later, when its runs printed about 43,100 CPU-seconds.
 
 | Row | Limit | Worst value (where) | Bench | Source | Status |
 |---|---|---|---|---|---|

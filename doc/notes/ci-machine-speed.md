@@ -56,4 +56,4 @@ The project's own rows in `signoff/pll.toml` name the divider and the detector-o
 
 ## Result
 
-The `.ci/run` on a clean clone of commit 0b1a628, with nothing beside it, ended SIGNOFF OPEN, exit 0, after 5365 s: 4812 s for the spec check and 516 s for the faults check, which caught all three faults. Every figure of `values.csv` equals the run on commit 83e2dc2 to the last digit. Its runs printed about 36,900 CPU-seconds (loop 12,483, pidtc 9,096, duty 5,016, pump 3,025, ring 2,160, model 1,940, flow 1,356, divider 951, duty_offset 750), and the loop bench's ff run, 3906 CPU-seconds with a lock run of 2022, ended 70 minutes into the spec check. So on that day the host ran the loop bench 1.6 to 1.7 times faster than in the run on commit f79bce2, and CI's wall time still follows the host it lands on. Holding it within 7200 s on the slowest host seen needs about a quarter less CPU, and what sets it is the simulated time and the devices of the decks, which the locked corners and seeds and the top-level decks fix (`bench:cpu_budgets`, `bench:loop_two_runs`).
+The `.ci/run` on a clean clone of commit 0b1a628, with nothing beside it, ended SIGNOFF OPEN, exit 0, after 5365 s: 4812 s for the spec check and 516 s for the faults check, which caught all three faults. Every figure of `values.csv` equals the run on commit 83e2dc2 to the last digit. Its runs printed about 36,900 CPU-seconds (loop 12,483, pidtc 9,096, duty 5,016, pump 3,025, ring 2,160, model 1,940, flow 1,356, divider 951, duty_offset 750), and the loop bench's ff run, 3906 CPU-seconds with a lock run of 2022, ended 70 minutes into the spec check. The `.ci/run` on commit 8461737, which adds only documents and a comment, made the same way an hour and a half later, gave the same values and verdict after 6082 s (spec check 5621 s, faults check 419 s), with about 43,100 CPU-seconds and the loop bench at 52.5 to 78.2 CPU-minutes a corner. So on that day the host ran the loop bench 1.6 to 1.7 times faster than in the run on commit f79bce2, and CI's wall time still follows the host it lands on. Holding it within 7200 s on the slowest host seen needs about a quarter less CPU, and what sets it is the simulated time and the devices of the decks, which the locked corners and seeds and the top-level decks fix (`bench:cpu_budgets`, `bench:loop_two_runs`).
