@@ -46,6 +46,7 @@ RAIL_START = 0.12
 # drivers, by their top-level names, and the nets that they drive here
 TAP_CODE_NETS = {"quad0": "quad0", "quad1": "quad1", "pi0": "code0", "pi1": "code1", "pi2": "code2"}
 DTC_CODE_NETS = {f"dtc{bit}": f"dtc{bit}" for bit in range(6)}
+DRIVERS = "xdrivers"
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -425,7 +426,7 @@ def _without_idle_drivers(lines):
     kept = []
     for line in lines:
         words = line.split()
-        if words[0].lower().startswith(("nxdrivers_", "cxdrivers_")):
+        if words[0].lower().startswith((f"n{DRIVERS}_", f"c{DRIVERS}_")):
             nets = words[1:5] if words[0][0] in "Nn" else words[1:3]
             if any(net.endswith("_spare") for net in nets) or all(net == "0" for net in nets):
                 continue
@@ -452,7 +453,7 @@ def _driver_line(ports, nets):
     missing = [code for code in nets if code not in known]
     if missing:
         raise spice.SimulationError(f"the code drivers have no output for {missing}")
-    return "xdrivers " + " ".join(known[port.lower()] for port in ports) + " code_drivers"
+    return f"{DRIVERS} " + " ".join(known[port.lower()] for port in ports) + " code_drivers"
 
 
 def _mux_line(ports):
