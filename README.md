@@ -183,7 +183,7 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 ## CPU time
 
-The times below are the CPU times that each run of the `.ci/run` on commit 0b1a628 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers and nothing else beside it. That run took 5365 s of wall time, of which the spec check took 4812 s and the faults check 516 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. Its runs printed about 36,900 CPU-seconds, so the spec check is bound by its CPU. The loop bench has taken up to 1.7 times as long on slower days of this machine, and the whole run then passed CI's 7200 s (note on CI past its 7200 s on a slow machine). The budgets are those of each bench a run. The pidtc bench's figures hold its calibration in Icarus, 14 to 33 CPU-seconds a run, and the model bench's hold its calibration too.
+The times below are the CPU times that each run of the `.ci/run` on commit 0b1a628 (named under Results) printed, one ngspice thread a run on this session's 8-core machine with the sign-off tool's eight workers and nothing else beside it. That run took 5365 s of wall time, of which the spec check took 4812 s and the faults check 516 s: within CI's 120 minutes and the 90 that the whole specification must fit, and past the plan's 70. Its runs printed about 36,900 CPU-seconds, so the spec check is bound by its CPU. The loop bench has taken up to 1.7 times as long on slower days of this machine, and the whole run then passed CI's 7200 s (note on CI past its 7200 s on a slow machine). The budgets are those of each bench a run. The pidtc bench's figures hold its calibration in Icarus, 16 to 36 CPU-seconds a run in that run, and the model bench's hold its calibration too.
 
 | Bench | Budget | Runs a corner | tt | ss | ss_wire2x | ff |
 |---|---|---|---|---|---|---|
